@@ -1,0 +1,26 @@
+CORNER ?= tt
+PYTHON ?= python3
+SIGNOFF ?= signoff
+
+.PHONY: setup loop bands blocks latch tuning plots test pytest signoff clean
+
+setup:
+	$(PYTHON) -m pip install --quiet -r requirements.txt
+
+loop bands blocks latch tuning: setup
+	$(SIGNOFF) sim signoff/pll.toml $@ --corner $(CORNER) --out build/signoff/$@-$(CORNER)
+
+pytest: setup
+	$(PYTHON) -m pytest -q tests
+
+signoff: setup
+	$(SIGNOFF) run signoff/pll.toml
+
+test: pytest signoff
+
+clean:
+	rm -rf build
+
+plots:
+	$(PYTHON) doc/plots/tuning.py build/signoff/tuning-tt/spec/tuning/tt
+	$(PYTHON) doc/plots/lock.py build/signoff/loop-tt/spec/loop/tt

@@ -1,0 +1,170 @@
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from hebe import measure, sim  # noqa: E402
+from hebe.netlist import device_count  # noqa: E402
+
+MODULUS = 8
+TARGET = 800e6
+REF_PERIOD = 10e-9
+REF_EDGE = 250e-12
+GAIN_TARGET = 225.0
+HOLD_RELEASE = 30e-9
+PHASE_ERROR = 1e-9
+PRESET_OFFSET = 0.03
+STEP_AT = 1.2e-6
+STEP = 100e-12
+AFTER_STEP = 1.5e-6
+LOCK_CYCLES = 20
+SPUR_CYCLES = 40
+TAPS = {"lo": "pre_lo", "mid": "pre_mid", "hi": "pre_hi"}
+RATIOS = {"lo": 0.30, "mid": 0.47, "hi": 0.64}
+
+
+def reference_source(edges, vdd, stop):
+    """PWL points of a 50% duty reference whose rising edges cross mid-swing at the given times."""
+    points = [(0.0, 0.0)]
+    for edge in edges:
+        rise = edge - REF_EDGE / 2
+        fall = rise + REF_PERIOD / 2
+        if rise <= points[-1][0] or fall + REF_EDGE > stop:
+            continue
+        points += [(rise, 0.0), (rise + REF_EDGE, vdd), (fall, vdd), (fall + REF_EDGE, 0.0)]
+    return " ".join(f"{t:.6e} {v:g}" for t, v in points)
+
+
+def deck(name, *, band, trim, vctrl, stop, ref_edges, release=None, tap=None, step=25e-12):
+    vdd = sim.corner()["vdd"]
+    levels = {
+        "en": 1, "pre_lo": tap == "lo", "pre_mid": tap == "mid", "pre_hi": tap == "hi",
+        **{f"band{k}": (band >> k) & 1 for k in range(4)},
+        **{f"trim{k}": (trim >> k) & 1 for k in range(4)},
+        "n_sel0": (MODULUS - 5) & 1, "n_sel1": (MODULUS - 5) >> 1 & 1,
+    }
+    controls = "\n".join(f"v{net} {net}_drv 0 {vdd * bool(level):g}\nr{net} {net}_drv {net} 1k" for net, level in levels.items())
+    if release is None:
+        hold_source = f"vhold hold_drv 0 {vdd:g}"
+    else:
+        hold_source = f"vhold hold_drv 0 pwl(0 {vdd:g} {release:.4e} {vdd:g} {release + 100e-12:.4e} 0)"
+    loads = "\n".join(f"xload{k} ph{k} vload 0 mux_inputs" for k in range(8))
+    phases = " ".join(f"ph{k}" for k in range(8))
+    return f"""* {name}
+{sim.includes("ip/pll_core.spice", "bench/loads.spice")}
+.options klu
+vdda vdda 0 {vdd:g}
+vload vload 0 {vdd:g}
+
+* reference through 50 ohm into the pin
+vref ref_drv 0 pwl({reference_source(ref_edges, vdd, stop)})
+rref ref_drv ref_in 50
+cpin ref_in 0 0.5p
+
+{controls}
+{hold_source}
+rhold hold_drv hold 1k
+
+x1 ref_in en hold pre_lo pre_mid pre_hi band0 band1 band2 band3 trim0 trim1 trim2 trim3 n_sel0 n_sel1
++ {phases} vdda 0 pll_core
+{loads}
+
+.ic v(x1.vctrl)={vctrl:.4f} v(x1.xlf.nz)={vctrl:.4f} v(x1.n0)={vdd:g} v(x1.n4)=0
+.save v(ph0) v(x1.fref) v(x1.fdiv) v(x1.vctrl) i(vdda) v(x1.vc_lo) v(x1.vc_mid) v(x1.vc_hi) v(ref_in)
+.tran {step:.3e} {stop:.4e} 0 {step:.3e}
+.end
+"""
+
+
+class Oscillator:
+    """Open-loop runs of the core with the detector held and vctrl preset to a ladder tap."""
+
+    def __init__(self):
+        self.frequency, self.taps = {}, {}
+
+    def at(self, band, tap):
+        if (band, tap) not in self.frequency:
+            vdd = sim.corner()["vdd"]
+            start = self.taps.get(tap, RATIOS[tap] * vdd)
+            _, wave = sim.run(deck(f"open_b{band}_{tap}", band=band, trim=0, vctrl=start, stop=35e-9,
+                                   ref_edges=[], tap=tap), f"open_b{band}_{tap}")
+            for name in RATIOS:
+                self.taps[name] = float(wave[f"v(x1.vc_{name})"][-1])
+            self.frequency[band, tap] = measure.frequency(wave["time"], wave["v(ph0)"], vdd / 2, 10e-9)
+        return self.frequency[band, tap]
+
+    def band_search(self):
+        code = 0
+        for bit in (8, 4, 2, 1):
+            if self.at(code | bit, "mid") <= TARGET:
+                code |= bit
+        if code < 15 and abs(self.at(code + 1, "mid") - TARGET) < abs(self.at(code, "mid") - TARGET):
+            code += 1
+        return code
+
+
+def main():
+    started = time.monotonic()
+    vdd = sim.corner()["vdd"]
+    oscillator = Oscillator()
+    band = oscillator.band_search()
+    points = [(oscillator.taps[tap], oscillator.at(band, tap)) for tap in ("lo", "mid", "hi")]
+    volts, freqs = zip(*points)
+    if not freqs[0] < TARGET < freqs[2]:
+        raise SystemExit(f"band {band} does not reach {TARGET / 1e6:g} MHz between the ladder taps: {freqs}")
+    slope = (freqs[2] - freqs[0]) / (volts[2] - volts[0])
+    trim = int(np.clip(round(GAIN_TARGET / (slope / 1e6 / MODULUS)) - 1, 0, 15))
+    preset = float(np.interp(TARGET, freqs, volts)) + PRESET_OFFSET
+
+    # divider phase with the detector held, to place the first reference edge
+    _, wave = sim.run(deck("phase", band=band, trim=trim, vctrl=preset, stop=HOLD_RELEASE + 30e-9,
+                           ref_edges=[HOLD_RELEASE + 12e-9]), "phase")
+    t = wave["time"]
+    divider = measure.crossings(t, wave["v(x1.fdiv)"], vdd / 2)
+    receiver = measure.crossings(t, wave["v(x1.fref)"], vdd / 2) - measure.crossings(t, wave["v(ref_in)"], vdd / 2)
+    first = divider[divider > HOLD_RELEASE + 2e-9][0] + PHASE_ERROR - receiver[0]
+    stop = STEP_AT + AFTER_STEP
+    edges = first + REF_PERIOD * np.arange(-int(first // REF_PERIOD), int((stop - first) // REF_PERIOD) + 1)
+    edges = np.where(edges > STEP_AT, edges + STEP, edges)
+
+    _, wave = sim.run(deck("loop", band=band, trim=trim, vctrl=preset, stop=stop, ref_edges=edges,
+                           release=HOLD_RELEASE), "loop")
+    t = wave["time"]
+    ref = measure.crossings(t, wave["v(x1.fref)"], vdd / 2)
+    div = measure.crossings(t, wave["v(x1.fdiv)"], vdd / 2)
+    osc = measure.crossings(t, wave["v(ph0)"], vdd / 2)
+    before = ref[ref < STEP_AT]
+    locked_before, _ = measure.lock_state(before, div, osc, MODULUS, LOCK_CYCLES)
+    locked, offset = measure.lock_state(ref, div, osc, MODULUS, LOCK_CYCLES)
+    error = measure.static_phase_error(ref, div, LOCK_CYCLES)
+    spur_from = ref[-(SPUR_CYCLES + 1)]
+    spur = measure.reference_spur_dbc(osc[osc >= spur_from][:SPUR_CYCLES * MODULUS], REF_PERIOD, MODULUS)
+    power = measure.mean_power(t, -wave["i(vdda)"], vdd, ref[-(LOCK_CYCLES + 1)], ref[-1])
+
+    times, offsets = measure.detector_offsets(ref[ref > HOLD_RELEASE], div)
+    control = np.interp(times, t, wave["v(x1.vctrl)"])
+    np.savetxt(sim.workdir() / "offsets.csv", np.column_stack([times, offsets, control]), delimiter=",",
+               header="fref_edge_s,fdiv_minus_fref_s,vctrl_v")
+    cells = Path(sim.environment("SIGNOFF_NETLIST")).read_text() + Path("ip/pll_core.spice").read_text()
+    loads = Path("bench/loads.spice").read_text()
+    devices = device_count(cells, "pll_core") + 8 * device_count(loads, "mux_inputs")
+
+    print(f"locked = {int(locked)}")
+    print(f"locked_before_step = {int(locked_before)}")
+    print(f"static_phase_error_ps = {error * 1e12:.3f}")
+    print(f"phase_offset_ps = {offset * 1e12:.3f}")
+    print(f"ref_spur_dbc = {spur:.2f}")
+    print(f"power_mw = {power * 1e3:.4f}")
+    print(f"band_code = {band}")
+    print(f"trim_code = {trim}")
+    print(f"kvco_window_mhz_per_v = {slope / 1e6:.2f}")
+    print(f"vctrl_locked_v = {float(np.mean(wave['v(x1.vctrl)'][t > ref[-(LOCK_CYCLES + 1)]])):.4f}")
+    print(f"loop_devices = {devices}")
+    print(f"loop_run_minutes = {(time.monotonic() - started) / 60:.2f}")
+
+
+if __name__ == "__main__":
+    main()

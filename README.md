@@ -1,0 +1,82 @@
+# Hebe-Strobe
+
+Hebe-Strobe is the clock IP of a DRAM controller PHY on SKY130 at 1.8 V. It is an integer-N
+charge-pump PLL that multiplies a 100 MHz reference by N = 5, 6, 7 or 8 and drives eight phases,
+45 degrees apart, at 500 to 800 MHz into the PHY's phase mux. A four-stage pseudo-differential ring
+gives the eight phases directly, so the quarter-cycle write-strobe shift is two phases from the
+command clock. The detector is a full-range TSPC phase-frequency detector, and the pump is a
+current-amplifier pump with a standby current, after Lee, Lee and Cho, "A High-Speed, Low-Power
+Phase Frequency Detector and Charge-Pump Circuits for High Frequency Phase-Locked Loops"
+(IEICE Transactions, Sections 2 to 4).
+
+```
+ref_in -> refrx --fref--> pfd --up,dn--> cp --vctrl--> lf --vctrl--> vco --n0..n7--> buf x8 --> ph0..ph7
+                           ^              ^ trim[3:0]   ^ preset     ^ band[3:0]          | tap (ph0 only)
+                           +--fdiv-- div (n_sel[1:0]) <-------------------------------------+
+bias --> cp unit current; res_high_po ladder vc_lo, vc_mid, vc_hi --> lf
+```
+
+Every block is a hand-written SPICE subcircuit of kit devices under `ip/`, one block a file, and
+`ip/pll_core.spice` joins them. The calibration logic, the loop model and the layouts of the
+detector and pump are not built yet. Until the logic exists, the benches set the band, trim and
+modulus as levels.
+
+## Getting started
+
+```
+make loop CORNER=tt
+make test
+```
+
+The first command installs the Python packages and runs the closed transistor loop at the typical
+corner (about 25 minutes on one thread). The second runs the unit tests and then
+`signoff run signoff/pll.toml`, every bench at every corner, which takes about half an hour on
+eight cores.
+
+The project needs `signoff`, the sign-off command installed on this machine, with ngspice 45 and
+the SKY130 kit under `$PDK_ROOT`. The last line of `signoff run` is its verdict, and only
+SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failed item stands in
+`signoff/pending`, the list of rows and parts that are not met or not built yet.
+
+## Results
+
+Figures are being recorded under `doc/runs`.
+
+## Blocks
+
+| Cell | Ports | Function |
+|---|---|---|
+| pll_refrx | in out vdda vssa | two-inverter receiver for the reference after its 50 ohm source |
+| pll_bias | en iref_cp vc_lo vc_mid vc_hi vdda vssa | beta multiplier with start-up, unit current sunk from the pump's `iref`, res_high_po ladder at 0.30, 0.47 and 0.64 of vdda |
+| pll_pfd | fref fdiv hold up upb dn dnb vdda vssa | full-range TSPC detector with reset device mr1 in each flip-flop and a pseudo-NOR reset; `hold` forces reset |
+| pll_cp | up upb dn dnb trim0..trim3 iref vctrl vdda vssa | current-amplifier pump, Icp = I_unit x (trim + 1) |
+| pll_lf | vctrl pre_lo pre_mid pre_hi vc_lo vc_mid vc_hi vdda vssa | R1 = 11.9 kohm with C1 = 26.7 pF, C2 = 1.78 pF, preset gates to the ladder |
+| pll_vco | vctrl band0..band3 n0..n7 vdda vssa | four-stage pseudo-differential ring, nfet-starved, 4-bit switched MIM bank on every node |
+| pll_buf | in out tap vdda vssa | inverting phase buffer with a tap inverter |
+| pll_div | clk n_sel0 n_sel1 fdiv vdda vssa | TSPC divide by 5 + n_sel, modulus taken at the terminal count |
+
+The band code rises with frequency, and code 15 has every bank capacitor off. Only ph0's tap drives
+the divider, so no phase carries the divider's state-dependent load.
+
+## Benches
+
+| Bench | Cells | Prints |
+|---|---|---|
+| bands | bias, vco, buf | all 16 bands at the ladder's own vc_lo and vc_hi, vco_top_mhz, vco_bottom_mhz, band_overlap_pct, Kvco, power |
+| loop | every leaf | locked, static_phase_error_ps, ref_spur_dbc, power_mw, the preset codes, device count |
+| blocks | every leaf | the pump and detector figures below (the model's rows come later) |
+| pump | bias, cp, pfd | pump currents over trim, window and temperature, net idle current, pulse transfer |
+| detector | refrx, pfd, div, cp, bias | reset overlap, detector offset, divider counts and speed, power |
+| latch | vco, buf | whether the ring leaves its common-mode latched state |
+
+The `loop` bench searches the band at vc_mid with the detector held, counts the kept band at vc_lo
+and vc_hi, and sets `trim + 1 = round(225 / (slope / N))` from that slope in MHz/V, as the
+calibration logic will. It presets vctrl 30 mV above the value that gives 800 MHz, releases the
+detector with a 1 ns phase error, steps the reference by 100 ps at 1.2 us and runs 1.5 us more.
+`locked` is 1 when each of the last 20 reference cycles holds exactly 8 oscillator cycles and the
+detector-input offset moves less than 10 ps. The static phase error is the magnitude of the mean
+offset over those cycles.
+
+Development decks under `bench/dev/` (a behavioural loop around the kit filter, the bias start-up,
+pump pulses, detector frequency response) are not signed off. The measurement code in `hebe/` has
+its tests under `tests/`.
