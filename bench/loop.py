@@ -17,7 +17,7 @@ GAIN_TARGET = 225.0
 HOLD_RELEASE = 30e-9
 PHASE_ERROR = 1e-9
 PRESET_OFFSET = 0.03
-STEP_AT = 1.2e-6
+STEP_AT = 1.5e-6
 STEP = 100e-12
 AFTER_STEP = 1.5e-6
 LOCK_CYCLES = 20
@@ -96,6 +96,13 @@ class Oscillator:
             self.frequency[band, tap] = measure.frequency(wave["time"], wave["v(ph0)"], vdd / 2, 10e-9)
         return self.frequency[band, tap]
 
+    def at_control(self, band, volts):
+        """Frequency with vctrl left on the filter at volts, no preset gate on."""
+        vdd = sim.corner()["vdd"]
+        name = f"open_b{band}_{1000 * volts:.0f}mv"
+        _, wave = sim.run(deck(name, band=band, trim=0, vctrl=volts, stop=35e-9, ref_edges=[]), name)
+        return measure.frequency(wave["time"], wave["v(ph0)"], vdd / 2, 10e-9)
+
     def band_search(self):
         code = 0
         for bit in (8, 4, 2, 1):
@@ -117,7 +124,13 @@ def main():
         raise SystemExit(f"band {band} does not reach {TARGET / 1e6:g} MHz between the ladder taps: {freqs}")
     slope = (freqs[2] - freqs[0]) / (volts[2] - volts[0])
     trim = int(np.clip(round(GAIN_TARGET / (slope / 1e6 / MODULUS)) - 1, 0, 15))
-    preset = float(np.interp(TARGET, freqs, volts)) + PRESET_OFFSET
+
+    # one secant step from the taps, since the tuning curve bends between them
+    guess = float(np.interp(TARGET, freqs, volts))
+    segment = 0 if guess < volts[1] else 1
+    local = (freqs[segment + 1] - freqs[segment]) / (volts[segment + 1] - volts[segment])
+    guess += (TARGET - oscillator.at_control(band, guess)) / local
+    preset = guess + PRESET_OFFSET
 
     # divider phase with the detector held, to place the first reference edge
     _, wave = sim.run(deck("phase", band=band, trim=trim, vctrl=preset, stop=HOLD_RELEASE + 30e-9,
@@ -161,7 +174,9 @@ def main():
     print(f"band_code = {band}")
     print(f"trim_code = {trim}")
     print(f"kvco_window_mhz_per_v = {slope / 1e6:.2f}")
-    print(f"vctrl_locked_v = {float(np.mean(wave['v(x1.vctrl)'][t > ref[-(LOCK_CYCLES + 1)]])):.4f}")
+    locked_control = float(np.mean(wave["v(x1.vctrl)"][t > ref[-(LOCK_CYCLES + 1)]]))
+    print(f"vctrl_locked_v = {locked_control:.4f}")
+    print(f"preset_offset_mv = {1000 * (preset - locked_control):.1f}")
     print(f"loop_devices = {devices}")
     print(f"loop_run_minutes = {(time.monotonic() - started) / 60:.2f}")
 

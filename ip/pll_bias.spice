@@ -1,9 +1,8 @@
-* iref_cp sinks I_unit (5 uA) out of the diode-connected pfet at the pump's iref pin.
-* en low pulls both core gates to their rails, so iref_cp carries no current. The
-* ladder stays on, because the filter preset uses its taps.
 .subckt pll_bias en iref_cp vc_lo vc_mid vc_hi vdda vssa
 
 * enable
+* en low pulls both core gates to their rails. The ladder stays on, because the filter
+* preset uses its taps.
 xinvp enb en vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static
 xinvn enb en vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static
 xoffn vbn enb vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, only holds a gate
@@ -24,11 +23,11 @@ xsu2 kick vbn vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 
 xsu3 kick enb vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, holds kick low when off
 xsu4 vbp kick vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pulls vbp until the core conducts
 
-* unit current out
+* unit current, sunk out of the pump's diode-connected pfet
 xm5 iref_cp vbn vssa vssa sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ equal to xm1
 
 * Reference ladder, 6.4 kohm and 280 uA at 1.8 V. A tap looks like 1.35 to 1.6 kohm,
-* so 107 pF presets with a time constant near 170 ns.
+* so the 28.5 pF filter presets with a time constant near 45 ns.
 xr1 vdda vc_hi vssa sky130_fd_pr__res_high_po w=2 l=13.12 $ 0.36 of the ladder
 xr2 vc_hi vc_mid vssa sky130_fd_pr__res_high_po w=2 l=5.6 $ 0.17
 xr3 vc_mid vc_lo vssa sky130_fd_pr__res_high_po w=2 l=5.6 $ 0.17

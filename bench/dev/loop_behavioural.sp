@@ -1,6 +1,6 @@
 * closed loop with behavioural oscillator, divider, detector and pump around the kit filter
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include ../../../ip/pll_lf.spice
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ip/pll_lf.spice
 .option method=trap
 .param vdd=1.8 icp=30u kvco=300e6 fc0=800e6 vc0=0.85 nmod=8 tstep_err=1n
 

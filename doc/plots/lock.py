@@ -18,7 +18,6 @@ def main(run_folder, output="doc/lock_tt.png"):
     figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6.4, 4.2), dpi=100)
     top.plot(time, offset, ".-", markersize=2, linewidth=0.6)
     top.set_ylabel("fdiv - fref (ps)")
-    top.set_ylim(max(offset.min(), -1200) - 50, min(offset.max(), 1200) + 50)
     top.grid(alpha=0.3)
     bottom.plot(time, control, linewidth=0.8)
     bottom.set_ylabel("vctrl (V)")

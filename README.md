@@ -64,18 +64,18 @@ the divider, so no phase carries the divider's state-dependent load.
 |---|---|---|
 | bands | bias, vco, buf | all 16 bands at the ladder's own vc_lo and vc_hi, vco_top_mhz, vco_bottom_mhz, band_overlap_pct, Kvco, power |
 | loop | every leaf | locked, static_phase_error_ps, ref_spur_dbc, power_mw, the preset codes, device count |
-| blocks | every leaf | the pump and detector figures below (the model's rows come later) |
-| pump | bias, cp, pfd | pump currents over trim, window and temperature, net idle current, pulse transfer |
-| detector | refrx, pfd, div, cp, bias | reset overlap, detector offset, divider counts and speed, power |
-| latch | vco, buf | whether the ring leaves its common-mode latched state |
+| blocks | every leaf | the pump figures of `bench/pump.py` (currents over trim, window and temperature, net idle current, pulse transfer with the real detector) and the detector figures of `bench/detector.py` (reset overlap, detector offset, divider counts and speed, power); the model's rows come later |
+| latch | vco, buf | whether the ring leaves its common-mode latched state, at both temperature ends |
+| tuning | bias, vco, buf | every band at seven control voltages across the pump window (`make tuning`, not run in CI) |
 
 The `loop` bench searches the band at vc_mid with the detector held, counts the kept band at vc_lo
 and vc_hi, and sets `trim + 1 = round(225 / (slope / N))` from that slope in MHz/V, as the
-calibration logic will. It presets vctrl 30 mV above the value that gives 800 MHz, releases the
-detector with a 1 ns phase error, steps the reference by 100 ps at 1.2 us and runs 1.5 us more.
-`locked` is 1 when each of the last 20 reference cycles holds exactly 8 oscillator cycles and the
-detector-input offset moves less than 10 ps. The static phase error is the magnitude of the mean
-offset over those cycles.
+calibration logic will. It finds the control voltage for 800 MHz with one more open-loop run,
+presets vctrl 30 mV above it, releases the detector with a 1 ns phase error, steps the reference by
+100 ps at 1.5 us and runs 1.5 us more. `locked` is 1 when each of the last 20 reference cycles
+holds exactly 8 oscillator cycles and the detector-input offset moves less than 10 ps. The static
+phase error is the magnitude of the mean offset over those cycles, and `phase_offset_ps` keeps its
+sign. The spur is read from the ph0 edges of the last 40 reference cycles.
 
 Development decks under `bench/dev/` (a behavioural loop around the kit filter, the bias start-up,
 pump pulses, detector frequency response) are not signed off. The measurement code in `hebe/` has
