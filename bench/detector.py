@@ -117,8 +117,7 @@ def detector_figures(corner, runs):
     fdiv = measure.crossings(time, probe["v(fdiv)"], half, "rise")
     receiver_delay = np.median([t - r for r in probe_rises for t in fref if 0 < t - r < 2e-9])
     fdiv_late = fdiv[fdiv > 40e-9]
-    phase = np.median((fdiv_late - fdiv_late[0]) % REFERENCE_PERIOD)
-    if phase > 0.1e-9 and phase < REFERENCE_PERIOD - 0.1e-9:
+    if measure.period_wander(fdiv_late, REFERENCE_PERIOD) > 0.1e-9:
         raise measure.MeasurementError("divider output is not periodic at the reference period")
     anchor = fdiv_late[0] % REFERENCE_PERIOD
 

@@ -17,6 +17,7 @@ GAIN_TARGET = 225.0
 HOLD_RELEASE = 30e-9
 PHASE_ERROR = 1e-9
 PRESET_OFFSET = 0.03
+SECANT_STEPS = 2
 STEP_AT = 1.5e-6
 STEP = 100e-12
 AFTER_STEP = 1.5e-6
@@ -125,11 +126,14 @@ def main():
     slope = (freqs[2] - freqs[0]) / (volts[2] - volts[0])
     trim = int(np.clip(round(GAIN_TARGET / (slope / 1e6 / MODULUS)) - 1, 0, 15))
 
-    # one secant step from the taps, since the tuning curve bends between them
+    # two secant steps from the taps, since the tuning curve bends between them
     guess = float(np.interp(TARGET, freqs, volts))
     segment = 0 if guess < volts[1] else 1
-    local = (freqs[segment + 1] - freqs[segment]) / (volts[segment + 1] - volts[segment])
-    guess += (TARGET - oscillator.at_control(band, guess)) / local
+    last = (volts[segment], freqs[segment])
+    for _ in range(SECANT_STEPS):
+        frequency = oscillator.at_control(band, guess)
+        local = (frequency - last[1]) / (guess - last[0])
+        last, guess = (guess, frequency), guess + (TARGET - frequency) / local
     preset = guess + PRESET_OFFSET
 
     # divider phase with the detector held, to place the first reference edge

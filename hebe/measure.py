@@ -257,3 +257,16 @@ def carried_band(low_kept, high_kept, low_other, high_other, rate):
     low_kept, high_kept, low_other, high_other = arrays
     band = int(np.argmin(np.abs((low_kept + high_kept) / 2 - rate)))
     return band, float(min(rate - low_other[band], high_other[band] - rate) / rate)
+
+
+def period_wander(edges, period):
+    """Largest distance of any edge from the grid of the given period through the first edge.
+
+    The distance wraps, so an edge a hair early of the grid counts as early, not as almost a
+    whole period late.
+    """
+    edges = np.asarray(edges, float)
+    if edges.size < 3:
+        raise MeasurementError("need three or more edges")
+    offset = (edges - edges[0]) % period
+    return float(np.max(np.minimum(offset, period - offset)))

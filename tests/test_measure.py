@@ -206,3 +206,16 @@ def test_carried_band_keeps_nearest_midpoint_and_signs_the_margin():
     assert band == 1 and margin == pytest.approx(40 / 640)
     with pytest.raises(MeasurementError):
         measure.carried_band(low, high, low[:2], high, 800.0)
+
+
+def test_period_wander_wraps_both_ways():
+    edges = 3e-9 + np.arange(8) * 10e-9
+    assert measure.period_wander(edges + np.array([0, 1, -1, 1, -1, 0, 0, 0]) * 1e-15, 10e-9) < 1e-14
+    late = edges.copy()
+    late[4] += 2e-9
+    assert measure.period_wander(late, 10e-9) == pytest.approx(2e-9)
+    early = edges.copy()
+    early[4] -= 3e-9
+    assert measure.period_wander(early, 10e-9) == pytest.approx(3e-9)
+    with pytest.raises(MeasurementError):
+        measure.period_wander(edges[:2], 10e-9)
