@@ -86,7 +86,7 @@ def detector_deck(corner, rises, stop):
             + clock_source(vdd, CLOCK_PERIOD)
             + select_sources(vdd, [(0.0, 3)])
             + "xdiv clk n_sel0 n_sel1 fdiv vdda_div 0 pll_div\n"
-            + f"vhold hold_src 0 0\nrhold hold_src hold 1k\n"
+            + "vhold hold_src 0 0\nrhold hold_src hold 1k\n"
             + "xpfd fref fdiv hold up upb dn dnb vdda_pfd 0 pll_pfd\n"
             + pump_load(vdd)
             + f".tran 2p {stop:.6g} 0 10p\n"

@@ -23,7 +23,6 @@ STEP = 100e-12
 AFTER_STEP = 1.5e-6
 LOCK_CYCLES = 20
 SPUR_CYCLES = 40
-TAPS = {"lo": "pre_lo", "mid": "pre_mid", "hi": "pre_hi"}
 RATIOS = {"lo": 0.30, "mid": 0.47, "hi": 0.64}
 
 
