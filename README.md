@@ -40,14 +40,14 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failed item stands in
 
 ## Results
 
-Every figure below is from schematic netlists (no layout is drawn yet) and from the first whole CI
-run, recorded in `doc/runs/2026-12-21-ci-1.md`. The loop model, the logic and the phase bench are
+Every figure below is from schematic netlists (no layout is drawn yet) and from the last whole CI
+run, recorded in `doc/runs/2026-12-21-ci-2.md`. The loop model, the logic and the phase bench are
 not built, so their rows are not measured. `signoff/pending` lists them.
 
 | Row | Limit | tt | ss_hot | ff_cold | Run |
 |---|---|---|---|---|---|
 | lock on transistors | 1 | 1 | 1 | 1 | loop |
-| static phase error | at most 100 ps | 43.4 ps | 110.6 ps (missed) | 12.3 ps | loop |
+| static phase error | at most 100 ps | 43.4 ps | 110.3 ps (missed) | 12.3 ps | loop |
 | reference spur | at most -32 dBc | -66.6 dBc | -64.7 dBc | -60.6 dBc | loop |
 | power, phase buffers included | at most 12 mW at tt | 3.78 mW | | | loop |
 | fastest band at vc_hi, worst of -40 and 105 C | at least 800 MHz | 1143.6 | 918.4 | 1384.1 | bands |
@@ -57,12 +57,12 @@ not built, so their rows are not measured. `signoff/pending` lists them.
 
 The static phase error at ss_hot comes from the pump, whose steered nodes leave a net up charge
 at zero offset. It stands in `signoff/pending` with its two recorded attempts. The loop deck holds
-431 devices, and one loop run took 14 to 16 minutes alone and 18 to 23 minutes inside CI.
+431 devices, and one loop run took 14 to 16 minutes alone and 21 to 26 minutes inside CI.
 
 ![tuning curves](doc/tuning_tt.png)
 
 `doc/tuning_tt.png` is drawn by `doc/plots/tuning.py` from `make tuning` at tt (schematic).
-`doc/lock_tt.png` is drawn by `doc/plots/lock.py` from the tt loop of the first CI run: the
+`doc/lock_tt.png` is drawn by `doc/plots/lock.py` from the tt loop of that CI run: the
 detector-input offset and vctrl from release through the 100 ps reference step at 1.5 us.
 
 ![lock transient](doc/lock_tt.png)
