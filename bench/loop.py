@@ -85,23 +85,21 @@ class Oscillator:
     def __init__(self):
         self.frequency, self.taps = {}, {}
 
+    def _open_loop(self, name, band, vctrl, tap=None):
+        _, wave = sim.run(deck(name, band=band, trim=0, vctrl=vctrl, stop=35e-9, ref_edges=[], tap=tap), name)
+        return measure.frequency(wave["time"], wave["v(ph0)"], sim.corner()["vdd"] / 2, 10e-9), wave
+
     def at(self, band, tap):
         if (band, tap) not in self.frequency:
-            vdd = sim.corner()["vdd"]
-            start = self.taps.get(tap, RATIOS[tap] * vdd)
-            _, wave = sim.run(deck(f"open_b{band}_{tap}", band=band, trim=0, vctrl=start, stop=35e-9,
-                                   ref_edges=[], tap=tap), f"open_b{band}_{tap}")
+            start = self.taps.get(tap, RATIOS[tap] * sim.corner()["vdd"])
+            self.frequency[band, tap], wave = self._open_loop(f"open_b{band}_{tap}", band, start, tap)
             for name in RATIOS:
                 self.taps[name] = float(wave[f"v(x1.vc_{name})"][-1])
-            self.frequency[band, tap] = measure.frequency(wave["time"], wave["v(ph0)"], vdd / 2, 10e-9)
         return self.frequency[band, tap]
 
     def at_control(self, band, volts):
         """Frequency with vctrl left on the filter at volts, no preset gate on."""
-        vdd = sim.corner()["vdd"]
-        name = f"open_b{band}_{1000 * volts:.0f}mv"
-        _, wave = sim.run(deck(name, band=band, trim=0, vctrl=volts, stop=35e-9, ref_edges=[]), name)
-        return measure.frequency(wave["time"], wave["v(ph0)"], vdd / 2, 10e-9)
+        return self._open_loop(f"open_b{band}_{1000 * volts:.0f}mv", band, volts)[0]
 
     def band_search(self):
         code = 0
