@@ -35,7 +35,7 @@ def deck(band, tap, vdd, temp, name, vctrl=None, stop=None):
 
     lines += ["* bias and ladder, iref sinking from the pump's diode-connected pfet",
               "ren en vdd_bias 1k",
-              "xbias en iref vc_lo vc_mid vc_hi vdd_bias 0 pll_bias",
+              "xbias en iref vc_lo vc_ml vc_mid vc_mh vc_hi vdd_bias 0 pll_bias",
               "xiref iref iref vdd_bias vdd_bias sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58", ""]
     control = tap if vctrl is None else "vctrl"
     if vctrl is not None:

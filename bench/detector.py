@@ -36,7 +36,7 @@ def device(name, kind, drain, gate, source, bulk, width):
 def pump_load(vdd):
     # the pump itself, mid-window at trim 3
     return (f"ven en 0 {vdd}\n"
-            "xbias en iref vc_lo vc_mid vc_hi vdda_aux 0 pll_bias\n"
+            "xbias en iref vc_lo vc_ml vc_mid vc_mh vc_hi vdda_aux 0 pll_bias\n"
             f"vctl vctl_src 0 {0.47 * vdd:.4f}\nrctl vctl_src vctrl 100\n"
             f"vtrim_hi trim_hi 0 {vdd}\n"
             "xcp up upb dn dnb trim_hi trim_hi 0 0 iref vctrl vdda_aux 0 pll_cp\n")

@@ -23,7 +23,7 @@ STEP = 100e-12
 AFTER_STEP = 1.5e-6
 LOCK_CYCLES = 20
 SPUR_CYCLES = 40
-RATIOS = {"lo": 0.30, "mid": 0.47, "hi": 0.64}
+RATIOS = {"lo": 0.30, "ml": 0.42, "mid": 0.47, "mh": 0.52, "hi": 0.64}
 
 
 def reference_source(edges, vdd, stop):
@@ -41,7 +41,8 @@ def reference_source(edges, vdd, stop):
 def deck(name, *, band, trim, vctrl, stop, ref_edges, release=None, tap=None, step=25e-12):
     vdd = sim.corner()["vdd"]
     levels = {
-        "en": 1, "pre_lo": tap == "lo", "pre_mid": tap == "mid", "pre_hi": tap == "hi",
+        "en": 1, "pre_lo": tap == "lo", "pre_ml": tap == "ml", "pre_mid": tap == "mid", "pre_mh": tap == "mh",
+        "pre_hi": tap == "hi",
         **{f"band{k}": (band >> k) & 1 for k in range(4)},
         **{f"trim{k}": (trim >> k) & 1 for k in range(4)},
         "n_sel0": (MODULUS - 5) & 1, "n_sel1": (MODULUS - 5) >> 1 & 1,
@@ -68,12 +69,12 @@ cpin ref_in 0 0.5p
 {hold_source}
 rhold hold_drv hold 1k
 
-x1 ref_in en hold pre_lo pre_mid pre_hi band0 band1 band2 band3 trim0 trim1 trim2 trim3 n_sel0 n_sel1
+x1 ref_in en hold pre_lo pre_ml pre_mid pre_mh pre_hi band0 band1 band2 band3 trim0 trim1 trim2 trim3 n_sel0 n_sel1
 + {phases} vdda 0 pll_core
 {loads}
 
 .ic v(x1.vctrl)={vctrl:.4f} v(x1.xlf.nz)={vctrl:.4f} v(x1.n0)={vdd:g} v(x1.n4)=0
-.save v(ph0) v(x1.fref) v(x1.fdiv) v(x1.vctrl) i(vdda) v(x1.vc_lo) v(x1.vc_mid) v(x1.vc_hi) v(ref_in)
+.save v(ph0) v(x1.fref) v(x1.fdiv) v(x1.vctrl) i(vdda) v(x1.vc_lo) v(x1.vc_ml) v(x1.vc_mid) v(x1.vc_mh) v(x1.vc_hi) v(ref_in)
 .tran {step:.3e} {stop:.4e} 0 {step:.3e}
 .end
 """

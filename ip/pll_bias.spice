@@ -1,4 +1,4 @@
-.subckt pll_bias en iref_cp vc_lo vc_mid vc_hi vdda vssa
+.subckt pll_bias en iref_cp vc_lo vc_ml vc_mid vc_mh vc_hi vdda vssa
 
 * enable
 * en low pulls both core gates to their rails. The ladder stays on, because the filter
@@ -29,13 +29,17 @@ xm5 iref_cp vbn vssa vssa sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.
 * Reference ladder, 6.4 kohm and 280 uA at 1.8 V. A tap looks like 1.35 to 1.6 kohm,
 * so the 28.5 pF filter presets with a time constant near 45 ns.
 xr1 vdda vc_hi vssa sky130_fd_pr__res_high_po w=2 l=13.12 $ 0.36 of the ladder
-xr2 vc_hi vc_mid vssa sky130_fd_pr__res_high_po w=2 l=5.6 $ 0.17
-xr3 vc_mid vc_lo vssa sky130_fd_pr__res_high_po w=2 l=5.6 $ 0.17
+xr2a vc_hi vc_mh vssa sky130_fd_pr__res_high_po w=2 l=3.57 $ 0.12
+xr2b vc_mh vc_mid vssa sky130_fd_pr__res_high_po w=2 l=0.77 $ 0.05, mostly head
+xr3a vc_mid vc_ml vssa sky130_fd_pr__res_high_po w=2 l=0.77 $ 0.05, mostly head
+xr3b vc_ml vc_lo vssa sky130_fd_pr__res_high_po w=2 l=3.57 $ 0.12
 xr4 vc_lo vssa vssa sky130_fd_pr__res_high_po w=2 l=10.76 $ 0.30
 
 * wire
 cwiref iref_cp vssa 20f $ wire to the pump
 cwlo vc_lo vssa 20f $ wire to the filter
+cwml vc_ml vssa 20f $ wire to the filter
 cwmid vc_mid vssa 20f $ wire to the filter
+cwmh vc_mh vssa 20f $ wire to the filter
 cwhi vc_hi vssa 20f $ wire to the filter
 .ends pll_bias

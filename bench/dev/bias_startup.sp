@@ -10,7 +10,7 @@
 
 * supply ramps from zero, en rides on it
 vdd vdda 0 pwl(0 0 {ramp} {supply})
-xbias vdda iref lo mid hi vdda 0 pll_bias
+xbias vdda iref lo ml mid mh hi vdda 0 pll_bias
 
 * pump reference diode
 vsense iload iref 0

@@ -10,7 +10,7 @@
 .option method=trap
 
 vdd vdda 0 {s}
-xbias vdda iref lo mid hi vdda 0 pll_bias
+xbias vdda iref lo ml mid mh hi vdda 0 pll_bias
 xpump up upb dn dnb vdda vdda vdda 0 iref vctrl vdda 0 pll_cp
 
 * filter capacitance as a plain load, started mid window

@@ -37,10 +37,12 @@ aout [up_d dn_d fref_d fdiv_d] [up dn frefa fdiva] out_dac
 bcp 0 vctrl i={icp*(v(up)-v(dn))/vdd}
 
 * filter, presets off
-xlf vctrl 0 0 0 vlo vmid vhi vdda 0 pll_lf
+xlf vctrl 0 0 0 0 0 vlo vml vmid vmh vhi vdda 0 pll_lf
 rlad1 vdda vhi 36k
-rlad2 vhi vmid 17k
-rlad3 vmid vlo 17k
+rlad2a vhi vmh 12k
+rlad2b vmh vmid 5k
+rlad3a vmid vml 5k
+rlad3b vml vlo 12k
 rlad4 vlo 0 30k
 
 .ic v(vctrl)={vc0+0.02} v(xlf.nz)={vc0+0.02}
