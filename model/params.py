@@ -1,0 +1,213 @@
+import math
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+from scipy.interpolate import PchipInterpolator
+
+BANDS = 16
+TAPS = ("lo", "ml", "mid", "mh", "hi")
+WINDOW_MARGIN = 0.05
+LEAST_POINTS = 7
+
+SCALARS = {
+    "supply": ("vdda_v",),
+    "reference": ("frequency_hz",),
+    "pump": ("unit_up_a", "unit_dn_a", "idle_a", "zero_offset_s", "pulse_gain"),
+    "detector": ("reset_s", "offset_s"),
+    "filter": ("r1_ohm", "c1_f", "c2_f", "preset_tau_s"),
+    "ladder": tuple(f"vc_{tap}" for tap in TAPS),
+    "divider": ("delay_s",),
+    "loop": ("sampling_delay_s",),
+}
+POSITIVE = {"supply.vdda_v", "reference.frequency_hz", "pump.unit_up_a", "pump.unit_dn_a", "pump.pulse_gain",
+            "filter.r1_ohm", "filter.c1_f", "filter.c2_f", "filter.preset_tau_s"}
+NOT_NEGATIVE = {"detector.reset_s", "divider.delay_s", "loop.sampling_delay_s"}
+
+
+class ModelError(ValueError):
+    pass
+
+
+class Tuning:
+    """Frequency of one band against vctrl, monotonic between the measured points."""
+
+    def __init__(self, volts, hertz, name="curve"):
+        volts, hertz = np.asarray(volts, float), np.asarray(hertz, float)
+        if volts.size < 2 or volts.shape != hertz.shape:
+            raise ModelError(f"{name}: vctrl_v and frequency_hz must be lists of equal length, two or more")
+        if np.any(np.diff(volts) <= 0):
+            raise ModelError(f"{name}.vctrl_v must rise strictly")
+        if np.any(np.diff(hertz) <= 0) or hertz[0] <= 0:
+            raise ModelError(f"{name}.frequency_hz is not positive and monotonic")
+        self.volts, self.hertz = volts, hertz
+        self._curve = PchipInterpolator(volts, hertz, extrapolate=False)
+        self._slope = self._curve.derivative()
+        self._ends = (float(self._slope(volts[0])), float(self._slope(volts[-1])))
+
+    def frequency(self, vctrl):
+        # straight lines beyond the measured points, floored at zero
+        v = np.asarray(vctrl, float)
+        inside = np.clip(v, self.volts[0], self.volts[-1])
+        result = self._curve(inside)
+        result = result + np.where(v < self.volts[0], (v - self.volts[0]) * self._ends[0], 0.0)
+        result = result + np.where(v > self.volts[-1], (v - self.volts[-1]) * self._ends[1], 0.0)
+        return np.maximum(result, 0.0)
+
+    def slope(self, vctrl):
+        v = np.asarray(vctrl, float)
+        inside = self._slope(np.clip(v, self.volts[0], self.volts[-1]))
+        return np.where(v < self.volts[0], self._ends[0], np.where(v > self.volts[-1], self._ends[1], inside))
+
+    def control_for(self, hertz):
+        """vctrl at which the band runs at hertz, inside the measured points."""
+        if not self.hertz[0] <= hertz <= self.hertz[-1]:
+            raise ModelError(f"{hertz / 1e6:.2f} MHz lies outside {self.hertz[0] / 1e6:.2f} to "
+                             f"{self.hertz[-1] / 1e6:.2f} MHz")
+        roots = self._curve.solve(hertz, extrapolate=False)
+        return float(roots[0]) if roots.size else float(np.interp(hertz, self.hertz, self.volts))
+
+
+@dataclass(frozen=True)
+class Params:
+    vdda: float
+    ref_frequency: float
+    unit_up: float
+    unit_dn: float
+    idle: float
+    zero_offset: float
+    pulse_gain: float
+    reset: float
+    detector_offset: float
+    r1: float
+    c1: float
+    c2: float
+    preset_tau: float
+    ladder: dict
+    bands: tuple
+    divider_delay: float
+    sampling_delay: float
+    tables: dict
+
+    @property
+    def ref_period(self):
+        return 1.0 / self.ref_frequency
+
+    def icp(self, trim, direction="mean"):
+        unit = {"up": self.unit_up, "dn": self.unit_dn, "mean": 0.5 * (self.unit_up + self.unit_dn)}[direction]
+        return unit * (trim + 1) * self.pulse_gain
+
+    def window(self):
+        return self.ladder["lo"] - WINDOW_MARGIN, self.ladder["hi"] + WINDOW_MARGIN
+
+
+def _number(tables, section, key):
+    name = f"{section}.{key}"
+    try:
+        value = tables[section][key]
+    except (KeyError, TypeError):
+        raise ModelError(f"missing key {name}") from None
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise ModelError(f"{name} must be a finite number, not {value!r}")
+    if name in POSITIVE and value <= 0:
+        raise ModelError(f"{name} must be positive, not {value!r}")
+    if name in NOT_NEGATIVE and value < 0:
+        raise ModelError(f"{name} must not be negative, not {value!r}")
+    return float(value)
+
+
+def _numbers(tables, name, values):
+    if not isinstance(values, list) or not values:
+        raise ModelError(f"{name} must be a list of numbers")
+    for value in values:
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise ModelError(f"{name} holds {value!r}, not a finite number")
+    return [float(value) for value in values]
+
+
+def parse_params(tables):
+    """Params from the tables of a parameter file, every key checked."""
+    if not isinstance(tables, dict):
+        raise ModelError("a parameter file holds tables")
+    values = {f"{section}.{key}": _number(tables, section, key) for section, keys in SCALARS.items() for key in keys}
+    ladder = {tap: values[f"ladder.vc_{tap}"] for tap in TAPS}
+    if not all(ladder[a] < ladder[b] for a, b in zip(TAPS, TAPS[1:])):
+        raise ModelError("ladder taps must rise from vc_lo to vc_hi")
+
+    oscillator = tables.get("oscillator")
+    if not isinstance(oscillator, dict):
+        raise ModelError("missing table oscillator")
+    low, high = ladder["lo"] - WINDOW_MARGIN, ladder["hi"] + WINDOW_MARGIN
+    bands = []
+    for band in range(BANDS):
+        name = f"oscillator.band{band}"
+        table = oscillator.get(f"band{band}")
+        if not isinstance(table, dict):
+            raise ModelError(f"missing table {name}")
+        for key in ("vctrl_v", "frequency_hz"):
+            if key not in table:
+                raise ModelError(f"missing key {name}.{key}")
+        volts = _numbers(tables, f"{name}.vctrl_v", table["vctrl_v"])
+        hertz = _numbers(tables, f"{name}.frequency_hz", table["frequency_hz"])
+        if len(volts) < LEAST_POINTS:
+            raise ModelError(f"{name}.vctrl_v holds {len(volts)} points, {LEAST_POINTS} needed")
+        # the measured vctrl sits a few mV off its set value, so allow 10 mV at the window edges
+        if volts[0] > low + 0.01 or volts[-1] < high - 0.01:
+            raise ModelError(f"{name}.vctrl_v must span {low:.3f} to {high:.3f} V")
+        bands.append(Tuning(volts, hertz, name))
+
+    return Params(
+        vdda=values["supply.vdda_v"], ref_frequency=values["reference.frequency_hz"],
+        unit_up=values["pump.unit_up_a"], unit_dn=values["pump.unit_dn_a"], idle=values["pump.idle_a"],
+        zero_offset=values["pump.zero_offset_s"], pulse_gain=values["pump.pulse_gain"],
+        reset=values["detector.reset_s"], detector_offset=values["detector.offset_s"],
+        r1=values["filter.r1_ohm"], c1=values["filter.c1_f"], c2=values["filter.c2_f"],
+        preset_tau=values["filter.preset_tau_s"], ladder=ladder, bands=tuple(bands),
+        divider_delay=values["divider.delay_s"], sampling_delay=values["loop.sampling_delay_s"], tables=tables)
+
+
+def load_params(path):
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise ModelError(f"cannot read parameter file {path}: {error.strerror}") from None
+    try:
+        tables = tomllib.loads(text)
+    except tomllib.TOMLDecodeError as error:
+        raise ModelError(f"{path} is not valid TOML: {error}") from None
+    try:
+        return parse_params(tables)
+    except ModelError as error:
+        raise ModelError(f"{path}: {error}") from None
+
+
+def _toml_value(value):
+    if isinstance(value, bool):
+        return "true" if value else "false"
+    if isinstance(value, (int, float, np.floating, np.integer)):
+        return repr(float(value)) if not isinstance(value, (int, np.integer)) else str(int(value))
+    if isinstance(value, str):
+        return '"' + value.replace("\\", "\\\\").replace('"', '\\"') + '"'
+    if isinstance(value, (list, tuple, np.ndarray)):
+        return "[" + ", ".join(_toml_value(item) for item in value) + "]"
+    raise ModelError(f"cannot write {value!r} to a parameter file")
+
+
+def format_params(tables, comment):
+    """TOML text of nested tables of scalars and lists, with a first comment line."""
+    lines = [f"# {comment}"]
+
+    def write(prefix, table):
+        scalars = {key: value for key, value in table.items() if not isinstance(value, dict)}
+        if scalars:
+            lines.extend(["", f"[{prefix}]"])
+            lines.extend(f"{key} = {_toml_value(value)}" for key, value in scalars.items())
+        for key, value in table.items():
+            if isinstance(value, dict):
+                write(f"{prefix}.{key}", value)
+
+    for section, table in tables.items():
+        write(section, table)
+    return "\n".join(lines) + "\n"
