@@ -11,22 +11,20 @@ xc2 vctrl vssa sky130_fd_pr__cap_mim_m3_1 w=29.68 l=29.68  $ 1.78 pF
 * bottom plates sit on vssa, so their parasitic to substrate needs no model here
 cwire vctrl vssa 30f  $ wire, pump to filter to ring
 
-* preset gates to the ladder
-xip pre_lo prelob vdda vssa pll_lf_inv
-ximl pre_ml premlb vdda vssa pll_lf_inv
-xim pre_mid premidb vdda vssa pll_lf_inv
+* Preset gates to the ladder, lvt and on nz. On vctrl they had to charge c1 through r1
+* (360 ns), and the regular devices left the upper taps 110 to 230 mV short when cold.
+* Each tap gets the device that conducts at its level, sized so that the ladder's own
+* resistance sets the settling at ss. Off, every gate has a reverse gate-source voltage.
+xnlo nz pre_lo vc_lo vssa sky130_fd_pr__nfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ 0.30 vdda, nfet alone, sized at 105 c
+xnml nz pre_ml vc_ml vssa sky130_fd_pr__nfet_01v8_lvt w=14 l=0.35 ad=4.06 as=4.06 pd=28.58 ps=28.58  $ 0.42 vdda, pfet adds little
+xnmid nz pre_mid vc_mid vssa sky130_fd_pr__nfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xpmid nz premidb vc_mid vdda sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ carries the hot corner
+xnmh nz pre_mh vc_mh vssa sky130_fd_pr__nfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ both weak near 0.55 vdda
+xpmh nz premhb vc_mh vdda sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xphi nz prehib vc_hi vdda sky130_fd_pr__pfet_01v8_lvt w=48 l=0.35 ad=13.92 as=13.92 pd=96.58 ps=96.58  $ 0.64 vdda, pfet alone, slews from vc_lo
+ximid pre_mid premidb vdda vssa pll_lf_inv
 ximh pre_mh premhb vdda vssa pll_lf_inv
-xih pre_hi prehib vdda vssa pll_lf_inv
-xnl vctrl pre_lo vc_lo vssa sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ long l, leakage
-xpl vctrl prelob vc_lo vdda sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xnml vctrl pre_ml vc_ml vssa sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpml vctrl premlb vc_ml vdda sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xnm vctrl pre_mid vc_mid vssa sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpm vctrl premidb vc_mid vdda sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xnmh vctrl pre_mh vc_mh vssa sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpmh vctrl premhb vc_mh vdda sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xnh vctrl pre_hi vc_hi vssa sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xph vctrl prehib vc_hi vdda sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xihi pre_hi prehib vdda vssa pll_lf_inv
 .ends
 
 .subckt pll_lf_inv a y vdda vssa
