@@ -4,7 +4,8 @@ import numpy as np
 class Filter:
     """R1 in series with C1 from vctrl to ground, C2 across, driven by a constant current.
 
-    The preset gate is a resistance from vctrl to its tap, preset_tau / (C1 + C2).
+    The preset gate is a resistance preset_tau / (C1 + C2) from the node between R1 and C1 to its
+    tap, so vctrl follows that node through R1.
     """
 
     def __init__(self, r1, c1, c2, preset_tau):
@@ -14,8 +15,8 @@ class Filter:
         self.r_preset = preset_tau / self.total
 
         conductance = 1.0 / r1 + 1.0 / self.r_preset
-        self._a_preset = np.array([[-conductance / c2, 1.0 / (r1 * c2)],
-                                   [1.0 / (r1 * c1), -1.0 / (r1 * c1)]])
+        self._a_preset = np.array([[-1.0 / (r1 * c2), 1.0 / (r1 * c2)],
+                                   [1.0 / (r1 * c1), -conductance / c1]])
         self._rates, self._modes = np.linalg.eig(self._a_preset)
         self._modes_inverse = np.linalg.inv(self._modes)
 
@@ -39,7 +40,7 @@ class Filter:
 
     def preset(self, vctrl, vzero, current, tap):
         """(vctrl, vzero) against elapsed time with the preset gate on and the pump current."""
-        drive = np.array([(current + tap / self.r_preset) / self.c2, 0.0])
+        drive = np.array([current / self.c2, tap / (self.r_preset * self.c1)])
         final = -np.linalg.solve(self._a_preset, drive)
         weights = self._modes_inverse @ (np.array([vctrl, vzero]) - final)
 

@@ -196,3 +196,34 @@ class Loop:
             self._outputs.append(self.time + self.params.divider_delay)
             _, div_lag = self._lags()
             self._push(self.time + div_lag, "div")
+
+
+def detector_offsets(ref_edges, div_edges, period):
+    """fdiv minus fref at each fref edge that has an fdiv edge within half a period, NaN elsewhere."""
+    ref_edges, div_edges = np.asarray(ref_edges, float), np.asarray(div_edges, float)
+    if not div_edges.size:
+        return np.full(ref_edges.shape, np.nan)
+    index = np.searchsorted(div_edges, ref_edges)
+    before = div_edges[np.clip(index - 1, 0, div_edges.size - 1)]
+    after = div_edges[np.clip(index, 0, div_edges.size - 1)]
+    nearest = np.where(np.abs(before - ref_edges) <= np.abs(after - ref_edges), before, after)
+    offsets = nearest - ref_edges
+    return np.where(np.abs(offsets) < period / 2, offsets, np.nan)
+
+
+def settled_loop(params, band, trim, modulus, vctrl=None, cycles=100):
+    """A loop started at its lock point with fref placed at its zero offset, run for cycles reference periods.
+
+    Returns the loop and the time of its next fref edge.
+    """
+    from .analysis import lock_control
+
+    period = params.ref_period
+    vctrl = lock_control(params, band, modulus) if vctrl is None else vctrl
+    loop = Loop(params, vctrl)
+    loop.apply(en=1, hold=0, preset=None, band=band, trim=trim, n_sel=modulus - BASE_MODULUS)
+    loop._modulus = modulus
+    first = modulus / loop.frequency_hz() + params.divider_delay - params.zero_offset
+    edges = first + period * np.arange(cycles)
+    loop.run_until(edges[-1], edges)
+    return loop, edges[-1] + period

@@ -1,0 +1,90 @@
+from dataclasses import dataclass, field
+
+import numpy as np
+
+from .params import BANDS, ModelError
+
+K0 = 100
+PRESET_CYCLES = 40
+SEARCH_CYCLES = 64
+GAIN_CYCLES = 256
+MODULI = (5, 6, 7, 8)
+
+
+@dataclass
+class Calibration:
+    modulus: int
+    band: int = 0
+    trim: int = 0
+    failed: bool = False
+    dcount: int = 0
+    counts: dict = field(default_factory=dict)
+
+
+def count(params, band, tap, modulus, cycles):
+    """fdiv edges in a window of reference cycles, vctrl held on a ladder tap, window aligned to an fdiv edge."""
+    hertz = float(params.bands[band].frequency(params.ladder[tap]))
+    return int(np.floor(hertz * cycles / (params.ref_frequency * modulus) + 1e-9))
+
+
+def trim_code(dcount, k0=K0):
+    """trim from trim + 1 = round(K0 / dcount), halves rounded up, saturated to 1..16."""
+    if dcount <= 0:
+        return 15
+    return int(np.clip((2 * k0 + dcount) // (2 * dcount), 1, 16)) - 1
+
+
+def band_search(params, modulus, record=None):
+    """Successive approximation at vc_mid, then the nearer of the code and the code above it."""
+    record = {} if record is None else record
+
+    def mid(band):
+        record[band, "mid"] = count(params, band, "mid", modulus, SEARCH_CYCLES)
+        return record[band, "mid"]
+
+    code = 0
+    for bit in (8, 4, 2, 1):
+        if mid(code | bit) <= SEARCH_CYCLES:
+            code |= bit
+    if code + 1 < BANDS and abs(mid(code + 1) - SEARCH_CYCLES) < abs(mid(code) - SEARCH_CYCLES):
+        return code + 1, code
+    return code, code + 1 if code + 1 < BANDS else None
+
+
+def calibrate(params, modulus, k0=K0):
+    """Band and trim for one rate, as the calibration logic finds them."""
+    result = Calibration(modulus)
+    kept, other = band_search(params, modulus, result.counts)
+
+    def brackets(band):
+        low = count(params, band, "lo", modulus, SEARCH_CYCLES)
+        high = count(params, band, "hi", modulus, SEARCH_CYCLES)
+        result.counts[band, "lo"], result.counts[band, "hi"] = low, high
+        return low <= SEARCH_CYCLES <= high
+
+    chosen = next((band for band in (kept, other) if band is not None and brackets(band)), None)
+    if chosen is None:
+        result.band, result.failed = kept, True
+        return result
+
+    low = count(params, chosen, "ml", modulus, GAIN_CYCLES)
+    high = count(params, chosen, "mh", modulus, GAIN_CYCLES)
+    result.counts[chosen, "ml"], result.counts[chosen, "mh"] = low, high
+    result.band, result.dcount = chosen, high - low
+    result.trim = trim_code(result.dcount, k0)
+    return result
+
+
+def calibrate_all(params, k0=K0):
+    return {modulus: calibrate(params, modulus, k0) for modulus in MODULI}
+
+
+def gain_constant(params, modulus=8, bandwidth_hz=3.2e6):
+    """K0 that puts the closed-loop bandwidth at bandwidth_hz for this rate, before rounding the trim."""
+    from . import analysis
+
+    result = calibrate(params, modulus)
+    if result.failed:
+        raise ModelError(f"N = {modulus} fails calibration, so K0 cannot be set from it")
+    units = analysis.units_for_bandwidth(params, result.band, modulus, bandwidth_hz)
+    return units * result.dcount
