@@ -24,3 +24,13 @@ clean:
 plots:
 	$(PYTHON) doc/plots/tuning.py build/signoff/tuning-tt/spec/tuning/tt
 	$(PYTHON) doc/plots/lock.py build/signoff/loop-tt/spec/loop/tt
+
+.PHONY: logic
+logic: setup
+	$(SIGNOFF) sim signoff/pll.toml logic --corner tt --out build/signoff/logic-tt
+
+.PHONY: params
+params: setup
+	$(SIGNOFF) sim signoff/pll.toml blocks --corner $(CORNER) --out build/signoff/params-$(CORNER)
+	mkdir -p model/params
+	cp build/signoff/params-$(CORNER)/spec/blocks/$(CORNER)/params.toml model/params/$(CORNER).toml

@@ -1,0 +1,467 @@
+module pll_ctrl #(
+    parameter int BIAS_CYCLES = 200,
+    parameter int PRESET_CYCLES = 40,
+    parameter int K0 = 100
+) (
+    input  logic       fref,
+    input  logic       rst_n,
+    input  logic       cfg_we,
+    input  logic [1:0] cfg_rate,
+    input  logic       fdiv,
+    output logic [3:0] band,
+    output logic [3:0] trim,
+    output logic [1:0] n_sel,
+    output logic       hold,
+    output logic       pre_lo,
+    output logic       pre_ml,
+    output logic       pre_mid,
+    output logic       pre_mh,
+    output logic       pre_hi,
+    output logic       en,
+    output logic       lock,
+    output logic       lol,
+    output logic       cal_fail
+);
+
+    localparam int COUNT_BITS = 10;
+    localparam int SEARCH_WINDOW = 64;
+    localparam int GAIN_WINDOW = 256;
+    localparam int LOCK_WINDOW = 32;
+    localparam int CLEAN_WINDOWS = 4;
+    localparam int SLIPS_TO_LOL = 2;
+    localparam int WATCHDOG_CYCLES = 16;
+    localparam logic [1:0] RESET_RATE = 2'd3;
+
+    typedef logic [COUNT_BITS-1:0] count_t;
+
+    localparam count_t TARGET = 64;
+
+    typedef enum logic [4:0] {
+        TAP_LO  = 5'b00001,
+        TAP_ML  = 5'b00010,
+        TAP_MID = 5'b00100,
+        TAP_MH  = 5'b01000,
+        TAP_HI  = 5'b10000
+    } tap_t;
+
+    typedef enum logic [3:0] {
+        BIAS,
+        SEARCH,
+        MID_FIRST,
+        MID_SECOND,
+        BRACKET_LO,
+        BRACKET_HI,
+        GAIN_LO,
+        GAIN_HI,
+        DIVIDE,
+        STORE,
+        HOLD,
+        LOAD,
+        ACQUIRE
+    } state_t;
+
+    // reset release, fref domain
+    logic [1:0] reset_sync;
+    logic reset_n;
+
+    always_ff @(posedge fref or negedge rst_n)
+        if (!rst_n) reset_sync <= '0;
+        else reset_sync <= {reset_sync[0], 1'b1};
+
+    assign reset_n = reset_sync[1];
+
+    // reset release, fdiv domain
+    logic [1:0] fdiv_reset_sync;
+    logic fdiv_reset_n;
+
+    always_ff @(posedge fdiv or negedge rst_n)
+        if (!rst_n) fdiv_reset_sync <= '0;
+        else fdiv_reset_sync <= {fdiv_reset_sync[0], 1'b1};
+
+    assign fdiv_reset_n = fdiv_reset_sync[1];
+
+    // free-running Gray count of fdiv edges
+    count_t fdiv_binary, fdiv_gray, fdiv_next;
+
+    assign fdiv_next = fdiv_binary + 1'b1;
+
+    always_ff @(posedge fdiv or negedge fdiv_reset_n)
+        if (!fdiv_reset_n) begin
+            fdiv_binary <= '0;
+            fdiv_gray <= '0;
+        end else begin
+            fdiv_binary <= fdiv_next;
+            fdiv_gray <= fdiv_next ^ (fdiv_next >> 1);
+        end
+
+    // Gray count into fref. The first stage takes the falling fref edge because a locked
+    // fdiv edge lands on the rising one, so the sampled count never straddles it.
+    count_t gray_fall, gray_sync, fdiv_count;
+
+    always_ff @(negedge fref or negedge reset_n)
+        if (!reset_n) gray_fall <= '0;
+        else gray_fall <= fdiv_gray;
+
+    always_ff @(posedge fref or negedge reset_n)
+        if (!reset_n) gray_sync <= '0;
+        else gray_sync <= gray_fall;
+
+    always_comb begin
+        fdiv_count[COUNT_BITS-1] = gray_sync[COUNT_BITS-1];
+        for (int i = COUNT_BITS - 2; i >= 0; i--)
+            fdiv_count[i] = fdiv_count[i+1] ^ gray_sync[i];
+    end
+
+    // register
+    logic [1:0] rate;
+
+    always_ff @(posedge fref or negedge reset_n)
+        if (!reset_n) rate <= RESET_RATE;
+        else if (cfg_we) rate <= cfg_rate;
+
+    // sequencer
+    state_t state;
+    logic [11:0] timer;
+    logic counting;
+    count_t base;
+    count_t count;
+    logic [1:0] rate_cal;
+    logic [1:0] rate_use;
+    logic [1:0] bit_index;
+    logic [3:0] code;
+    logic [3:0] band_first, band_keep, band_other;
+    count_t count_first;
+    logic tried_other;
+    logic failed;
+    count_t count_ml;
+    logic [COUNT_BITS:0] dcount;
+    logic [15:0] threshold;
+    logic [4:0] quotient;
+    logic [3:0] band_store [4];
+    logic [3:0] trim_store [4];
+    logic [3:0] fail_store;
+    logic calibrated;
+    logic acquire_start;
+    logic write_after_cal;
+    logic measured;
+    logic [3:0] trial, searched;
+    logic brackets_low;
+
+    logic [COUNT_BITS:0] difference;
+
+    assign count = fdiv_count - base;
+    assign difference = {1'b0, count} - {1'b0, count_ml};
+    assign measured = counting && timer == 0;
+    assign trial = code | (4'b1000 >> bit_index);
+
+    // a trial bit stays when the band is still at or under the target
+    assign searched = count <= TARGET ? trial : code;
+    assign write_after_cal = cfg_we && (state == HOLD || state == LOAD || state == ACQUIRE);
+
+    function automatic count_t distance(count_t value);
+        return value > TARGET ? value - TARGET : TARGET - value;
+    endfunction
+
+    always_ff @(posedge fref or negedge reset_n)
+        if (!reset_n) begin
+            state <= BIAS;
+            timer <= 12'(BIAS_CYCLES - 1);
+            counting <= 1'b0;
+            base <= '0;
+            rate_cal <= '0;
+            rate_use <= '0;
+            bit_index <= '0;
+            code <= '0;
+            band_first <= '0;
+            band_keep <= '0;
+            band_other <= '0;
+            count_first <= '0;
+            tried_other <= 1'b0;
+            failed <= 1'b0;
+            brackets_low <= 1'b0;
+            count_ml <= '0;
+            dcount <= '0;
+            threshold <= '0;
+            quotient <= '0;
+            fail_store <= '0;
+            for (int r = 0; r < 4; r++) begin
+                band_store[r] <= '0;
+                trim_store[r] <= '0;
+            end
+            calibrated <= 1'b0;
+            acquire_start <= 1'b0;
+            band <= '0;
+            trim <= '0;
+            n_sel <= '0;
+            hold <= 1'b1;
+            {pre_hi, pre_mh, pre_mid, pre_ml, pre_lo} <= '0;
+            en <= 1'b0;
+        end else begin
+            en <= 1'b1;
+            acquire_start <= 1'b0;
+
+            if (timer != 0) timer <= timer - 1'b1;
+
+            case (state)
+                BIAS: begin
+                    {pre_hi, pre_mh, pre_mid, pre_ml, pre_lo} <= TAP_MID;
+                    if (timer == 0) begin
+                        state <= SEARCH;
+                        rate_cal <= '0;
+                        n_sel <= '0;
+                        bit_index <= '0;
+                        code <= '0;
+                        band <= 4'b1000;
+                        timer <= 12'(PRESET_CYCLES - 1);
+                        counting <= 1'b0;
+                    end
+                end
+
+                SEARCH, MID_FIRST, MID_SECOND, BRACKET_LO, BRACKET_HI, GAIN_LO, GAIN_HI: begin
+                    if (!counting && timer == 0) begin
+                        counting <= 1'b1;
+                        base <= fdiv_count;
+                        timer <= 12'((state == GAIN_LO || state == GAIN_HI ? GAIN_WINDOW : SEARCH_WINDOW) - 1);
+                    end
+
+                    if (measured) begin
+                        counting <= 1'b0;
+                        timer <= 12'(PRESET_CYCLES - 1);
+
+                        case (state)
+                            SEARCH: begin
+                                code <= searched;
+                                if (bit_index == 2'd3) begin
+                                    state <= MID_FIRST;
+                                    band <= searched;
+                                    band_first <= searched;
+                                end else begin
+                                    bit_index <= bit_index + 1'b1;
+                                    band <= searched | (4'b0100 >> bit_index);
+                                end
+                            end
+
+                            MID_FIRST: begin
+                                count_first <= count;
+                                band <= band_first == 4'd15 ? 4'd14 : band_first + 1'b1;
+                                state <= MID_SECOND;
+                            end
+
+                            MID_SECOND: begin
+                                if (distance(count_first) <= distance(count)) begin
+                                    band_keep <= band_first;
+                                    band_other <= band;
+                                    band <= band_first;
+                                end else begin
+                                    band_keep <= band;
+                                    band_other <= band_first;
+                                end
+                                tried_other <= 1'b0;
+                                state <= BRACKET_LO;
+                                {pre_hi, pre_mh, pre_mid, pre_ml, pre_lo} <= TAP_LO;
+                            end
+
+                            BRACKET_LO: begin
+                                brackets_low <= count <= TARGET;
+                                state <= BRACKET_HI;
+                                {pre_hi, pre_mh, pre_mid, pre_ml, pre_lo} <= TAP_HI;
+                            end
+
+                            BRACKET_HI: begin
+                                if (brackets_low && count >= TARGET) begin
+                                    failed <= 1'b0;
+                                    state <= GAIN_LO;
+                                    {pre_hi, pre_mh, pre_mid, pre_ml, pre_lo} <= TAP_ML;
+                                end else if (!tried_other) begin
+                                    tried_other <= 1'b1;
+                                    band <= band_other;
+                                    state <= BRACKET_LO;
+                                    {pre_hi, pre_mh, pre_mid, pre_ml, pre_lo} <= TAP_LO;
+                                end else begin
+                                    failed <= 1'b1;
+                                    band <= band_keep;
+                                    quotient <= 5'd1;
+                                    state <= STORE;
+                                    {pre_hi, pre_mh, pre_mid, pre_ml, pre_lo} <= TAP_MID;
+                                end
+                            end
+
+                            GAIN_LO: begin
+                                count_ml <= count;
+                                state <= GAIN_HI;
+                                {pre_hi, pre_mh, pre_mid, pre_ml, pre_lo} <= TAP_MH;
+                            end
+
+                            GAIN_HI: begin
+                                dcount <= difference;
+                                quotient <= 5'd1;
+                                threshold <= 16'(difference) + 16'({difference, 1'b0});
+                                state <= DIVIDE;
+                                {pre_hi, pre_mh, pre_mid, pre_ml, pre_lo} <= TAP_MID;
+                            end
+
+                            default: ;
+                        endcase
+                    end
+                end
+
+                // trim + 1 = round(K0 / dcount): step the quotient while (2q + 1) dcount <= 2 K0
+                DIVIDE: begin
+                    if (dcount[COUNT_BITS] || dcount == 0) begin
+                        quotient <= 5'd16;
+                        state <= STORE;
+                    end else if (quotient != 5'd16 && threshold <= 16'(2 * K0)) begin
+                        quotient <= quotient + 1'b1;
+                        threshold <= threshold + 16'({dcount, 1'b0});
+                    end else begin
+                        state <= STORE;
+                    end
+                end
+
+                STORE: begin
+                    band_store[rate_cal] <= band;
+                    trim_store[rate_cal] <= 4'(quotient - 1'b1);
+                    fail_store[rate_cal] <= failed;
+                    trim <= 4'(quotient - 1'b1);
+                    timer <= 12'(PRESET_CYCLES - 1);
+                    counting <= 1'b0;
+
+                    if (rate_cal == 2'd3) begin
+                        calibrated <= 1'b1;
+                        state <= HOLD;
+                    end else begin
+                        state <= SEARCH;
+                        rate_cal <= rate_cal + 1'b1;
+                        n_sel <= rate_cal + 1'b1;
+                        bit_index <= '0;
+                        code <= '0;
+                        band <= 4'b1000;
+                    end
+                end
+
+                HOLD: begin
+                    if (!cfg_we) state <= LOAD;
+                    rate_use <= rate;
+                    band <= band_store[rate];
+                    trim <= trim_store[rate];
+                    n_sel <= rate;
+                    timer <= 12'(PRESET_CYCLES - 1);
+                    {pre_hi, pre_mh, pre_mid, pre_ml, pre_lo} <= TAP_MID;
+                end
+
+                LOAD: begin
+                    if (cfg_we) begin
+                        state <= HOLD;
+                    end else if (timer == 0) begin
+                        state <= ACQUIRE;
+                        hold <= 1'b0;
+                        acquire_start <= 1'b1;
+                        {pre_hi, pre_mh, pre_mid, pre_ml, pre_lo} <= '0;
+                    end
+                end
+
+                ACQUIRE: begin
+                    if (cfg_we) begin
+                        state <= HOLD;
+                        hold <= 1'b1;
+                    end
+                end
+
+                default: state <= BIAS;
+            endcase
+        end
+
+    assign cal_fail = calibrated && fail_store[rate_use];
+
+    // lock detector
+    logic [4:0] window_timer;
+    count_t window_base;
+    count_t window_count;
+    logic [2:0] clean;
+    logic [1:0] slips;
+    logic armed;
+    logic lock_q;
+    logic lol_q;
+    logic [1:0] lost_sync;
+    logic reference_lost;
+
+    assign window_count = fdiv_count - window_base;
+
+    always_ff @(posedge fref or negedge reset_n)
+        if (!reset_n) begin
+            window_timer <= '0;
+            window_base <= '0;
+            clean <= '0;
+            slips <= '0;
+            armed <= 1'b0;
+            lock_q <= 1'b0;
+            lol_q <= 1'b0;
+        end else if (write_after_cal) begin
+            clean <= '0;
+            slips <= '0;
+            armed <= 1'b0;
+            lock_q <= 1'b0;
+            lol_q <= 1'b0;
+        end else if (acquire_start) begin
+            window_timer <= 5'(LOCK_WINDOW - 1);
+            window_base <= fdiv_count;
+            clean <= '0;
+            lock_q <= 1'b0;
+        end else if (state != ACQUIRE) begin
+            clean <= '0;
+            lock_q <= 1'b0;
+        end else begin
+            if (window_timer != 0) window_timer <= window_timer - 1'b1;
+            else begin
+                window_timer <= 5'(LOCK_WINDOW - 1);
+                window_base <= fdiv_count;
+                if (window_count != count_t'(LOCK_WINDOW)) begin
+                    clean <= '0;
+                    lock_q <= 1'b0;
+                    if (armed && slips != 2'(SLIPS_TO_LOL)) slips <= slips + 1'b1;
+                    if (armed && slips == 2'(SLIPS_TO_LOL - 1)) lol_q <= 1'b1;
+                end else if (clean != 3'(CLEAN_WINDOWS)) begin
+                    clean <= clean + 1'b1;
+                    if (clean == 3'(CLEAN_WINDOWS - 1)) begin
+                        lock_q <= 1'b1;
+                        armed <= 1'b1;
+                    end
+                end
+            end
+            if (armed && lost_sync[1]) lol_q <= 1'b1;
+        end
+
+    // reference watchdog, fdiv domain
+    logic [2:0] beat_divider;
+    logic [2:0] beat_sync;
+    logic [1:0] armed_sync;
+    logic [4:0] quiet;
+
+    always_ff @(posedge fref or negedge reset_n)
+        if (!reset_n) beat_divider <= '0;
+        else beat_divider <= beat_divider + 1'b1;
+
+    always_ff @(posedge fdiv or negedge fdiv_reset_n)
+        if (!fdiv_reset_n) begin
+            beat_sync <= '0;
+            armed_sync <= '0;
+            quiet <= '0;
+            reference_lost <= 1'b0;
+        end else begin
+            beat_sync <= {beat_sync[1:0], beat_divider[2]};
+            armed_sync <= {armed_sync[0], armed};
+            if (beat_sync[2] != beat_sync[1]) quiet <= '0;
+            else if (quiet != 5'(WATCHDOG_CYCLES)) quiet <= quiet + 1'b1;
+            if (!armed_sync[1]) reference_lost <= 1'b0;
+            else if (quiet == 5'(WATCHDOG_CYCLES)) reference_lost <= 1'b1;
+        end
+
+    always_ff @(posedge fref or negedge reset_n)
+        if (!reset_n) lost_sync <= '0;
+        else lost_sync <= {lost_sync[0], reference_lost};
+
+    // armed clears on a write, so lol falls at once and not after the fdiv crossing
+    assign lock = lock_q && !(reference_lost && armed);
+    assign lol = lol_q || (reference_lost && armed);
+
+endmodule

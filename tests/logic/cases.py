@@ -1,0 +1,388 @@
+import os
+
+import cocotb
+import numpy as np
+from cocotb.triggers import ReadOnly, Timer
+
+import model.calibration as calibration
+from harness import Closed, OUTPUTS
+from reference import RATES, corner_files, load, outcomes, variant
+
+CALIBRATION_LIMIT = 9000
+LOCK_LIMIT = 2000
+HELD_CYCLES = 200
+FREQUENCY_TOLERANCE = 0.002
+
+
+def report(bench, name):
+    assert not bench.failures, f"{name}: {len(bench.failures)} failed checks, first: {bench.failures[0]}"
+
+
+async def calibrate(bench):
+    """Reset, release, and wait for the end of calibration."""
+    await bench.start()
+    cycles = await bench.until(lambda state: bench.internal("calibrated"), CALIBRATION_LIMIT)
+    if cycles is None:
+        bench.fail(f"calibration did not finish in {CALIBRATION_LIMIT} cycles")
+    else:
+        bench.dut._log.info(f"calibration took {cycles} cycles")
+    return cycles
+
+
+def check_stores(bench, params, rates=RATES, expect_failed=()):
+    """Stored band, trim and failed bit of each rate against the model's own search."""
+    for rate in rates:
+        stored = stored_codes(bench, rate)
+        nominal, possible = outcomes(params, 5 + rate)
+        if stored != nominal:
+            if stored in possible:
+                bench.dut._log.info(f"N = {5 + rate}: stored {stored}, model {nominal}, "
+                                    "reachable by one count of window phase")
+            else:
+                bench.fail(f"N = {5 + rate}: stored (band, trim, failed) {stored}, model {nominal}, "
+                           f"reachable {sorted(possible)}")
+        if stored[2] != (rate in expect_failed):
+            bench.fail(f"N = {5 + rate}: failed bit {stored[2]}, expected {rate in expect_failed}")
+
+
+def stored_codes(bench, rate):
+    dut = bench.dut
+    band = int(dut.band_store[rate].value)
+    trim = int(dut.trim_store[rate].value)
+    failed = bool((int(dut.fail_store.value) >> rate) & 1)
+    return band, trim, failed
+
+
+async def acquire(bench, rate, label=""):
+    """Wait for lock at rate, then check the codes in use, the flags and the frequency, and hold lock."""
+    cycles = await bench.until(lambda state: state["lock"], LOCK_LIMIT)
+    if cycles is None:
+        bench.fail(f"{label}N = {5 + rate} did not lock in {LOCK_LIMIT} cycles")
+        return None
+    state = bench.state
+    expected = stored_codes(bench, rate)
+    if (state["band"], state["trim"]) != expected[:2] or state["n_sel"] != rate:
+        bench.fail(f"{label}locked with band {state['band']}, trim {state['trim']}, n_sel {state['n_sel']}; "
+                   f"stored for N = {5 + rate}: band {expected[0]}, trim {expected[1]}")
+    if state["cal_fail"] or state["lol"]:
+        bench.fail(f"{label}locked at N = {5 + rate} with cal_fail {state['cal_fail']}, lol {state['lol']}")
+    for _ in range(HELD_CYCLES):
+        await bench.step()
+        if not bench.state["lock"] or bench.state["lol"]:
+            bench.fail(f"{label}N = {5 + rate}: lock {bench.state['lock']}, lol {bench.state['lol']} "
+                       "after lock")
+            break
+    target = (5 + rate) * bench.params.ref_frequency
+    error = bench.loop.frequency_hz() / target - 1
+    if abs(error) > FREQUENCY_TOLERANCE:
+        bench.fail(f"{label}N = {5 + rate}: lock flagged with the oscillator {100 * error:+.2f}% off")
+    bench.dut._log.info(f"{label}N = {5 + rate} locked after {cycles} cycles, band {state['band']}, "
+                        f"trim {state['trim']}")
+    return cycles
+
+
+async def startup(dut, params, expect_failed=()):
+    bench = Closed(dut, params)
+    if await calibrate(bench) is None:
+        return bench
+    check_stores(bench, params, expect_failed=expect_failed)
+    return bench
+
+
+# reset
+
+@cocotb.test()
+async def reset_outputs(dut):
+    """Outputs known right after reset, through bias settling, and after a reset in operation."""
+    bench = Closed(dut, load("synthetic"))
+    await bench.start()
+    await bench.run(300)
+
+    bench.schedule(bench.period // 4, "rst_n", 0)
+    await bench.step()
+    await Timer(1, "ns")
+    state, unknown = bench.sample()
+    bench.check(state, unknown)
+    expected = {"hold": 1, "en": 0, "lock": 0, "lol": 0, "cal_fail": 0, "pre_lo": 0, "pre_ml": 0, "pre_mid": 0,
+                "pre_mh": 0, "pre_hi": 0}
+    wrong = {name: state[name] for name, value in expected.items() if state[name] != value}
+    if wrong:
+        bench.fail(f"outputs in reset {wrong}, expected {expected}")
+    await ReadOnly()
+    await bench.step()
+    bench.schedule(bench.period // 2 + 1, "rst_n", 1)
+    await bench.run(50)
+
+    record = os.environ.get("LOGIC_RESET_RECORD")
+    if record:
+        with open(record, "w") as file:
+            file.write(f"{bench.unknowns}\n")
+    dut._log.info(f"unknown outputs counted: {bench.unknowns} over {len(OUTPUTS)} outputs")
+    report(bench, "reset_outputs")
+
+
+@cocotb.test()
+async def constants_match_model(dut):
+    """K0 and the preset wait of the logic are the model's."""
+    k0, preset = int(dut.K0.value), int(dut.PRESET_CYCLES.value)
+    assert k0 == calibration.K0, f"logic K0 = {k0}, model K0 = {calibration.K0}"
+    assert preset == calibration.PRESET_CYCLES, \
+        f"logic PRESET_CYCLES = {preset}, model PRESET_CYCLES = {calibration.PRESET_CYCLES}"
+
+
+# start-up at each corner
+
+def startup_case(corner):
+    async def case(dut):
+        params = load(corner)
+        bench = await startup(dut, params)
+        if not bench.failures:
+            await acquire(bench, 3, "after calibration: ")
+            for rate in (0, 1, 2):
+                await bench.write(rate)
+                await acquire(bench, rate)
+        report(bench, f"startup_{corner}")
+
+    case.__doc__ = f"start-up with the {corner} parameters: every rate calibrated as the model searches, and locked"
+    return cocotb.test(name=f"startup_{corner}")(case)
+
+
+for _corner in corner_files():
+    globals()[f"startup_{_corner}"] = startup_case(_corner)
+
+
+# band search at the edges of the bank
+
+@cocotb.test()
+async def rate_between_bands(dut):
+    """800 MHz midway between two bands at vc_mid: either band kept if it brackets, then lock."""
+    centres = [float(band.frequency(0.846)) for band in load("synthetic").bands]
+    scale = 800e6 / np.sqrt(centres[10] * centres[11])
+    params = variant(scale=scale)
+    bench = await startup(dut, params)
+    band = stored_codes(bench, 3)[0]
+    if band not in (10, 11):
+        bench.fail(f"N = 8 midway between bands 10 and 11 kept band {band}")
+    await acquire(bench, 3)
+    report(bench, "rate_between_bands")
+
+
+@cocotb.test()
+async def lowest_band(dut):
+    """500 MHz just under band 0 at vc_mid: band 0 found and locked."""
+    params = variant(scale=505e6 / 420e6)
+    nominal, _ = outcomes(params, 5)
+    assert nominal[0] == 0, f"case built wrongly: the model keeps band {nominal[0]} for N = 5"
+    bench = await startup(dut, params)
+    await bench.write(0)
+    await acquire(bench, 0)
+    if bench.state["band"] != 0:
+        bench.fail(f"N = 5 locked in band {bench.state['band']}, not 0")
+    report(bench, "lowest_band")
+
+
+@cocotb.test()
+async def highest_band(dut):
+    """800 MHz just over band 15 at vc_mid: band 15 found and locked."""
+    centre = float(load("synthetic").bands[15].frequency(0.846))
+    params = variant(scale=795e6 / centre)
+    nominal, _ = outcomes(params, 8)
+    assert nominal[0] == 15, f"case built wrongly: the model keeps band {nominal[0]} for N = 8"
+    bench = await startup(dut, params)
+    await acquire(bench, 3)
+    if bench.state["band"] != 15:
+        bench.fail(f"N = 8 locked in band {bench.state['band']}, not 15")
+    report(bench, "highest_band")
+
+
+@cocotb.test()
+async def rate_out_of_reach(dut):
+    """800 MHz above band 15 at vc_hi: cal_fail for N = 8 only, the other rates lock."""
+    params = variant(scale=0.62)
+    nominal, _ = outcomes(params, 8)
+    assert nominal[2], "case built wrongly: the model calibrates N = 8"
+    bench = await startup(dut, params, expect_failed=(3,))
+    if not bench.failures:
+        await bench.run(2)
+        if bench.state["cal_fail"] != 1:
+            bench.fail("cal_fail low with N = 8 in use after its calibration failed")
+        for rate in (0, 1, 2):
+            await bench.write(rate)
+            await acquire(bench, rate)
+        await bench.write(3)
+        await bench.run(3)
+        if bench.state["cal_fail"] != 1:
+            bench.fail("cal_fail low after N = 8 was written again")
+        held = await bench.until(lambda state: state["lock"], 1000)
+        if held is not None:
+            bench.fail(f"lock flagged at N = 8, which no band reaches, after {held} cycles")
+    report(bench, "rate_out_of_reach")
+
+
+@cocotb.test()
+async def trim_saturation(dut):
+    """A flat tuning curve saturates the trim at 15 and a steep one at 0, as the model rounds them."""
+    flat = variant(shape=lambda x: 1 + 0.1 * np.sign(x) * np.abs(x / 0.36) ** 3, points=41)
+    steep = variant(shape=lambda x: 1 + 0.25 * np.tanh(x / 0.04), points=41)
+    for name, params, trim in (("flat", flat, 15), ("steep", steep, 0)):
+        nominal = [outcomes(params, 5 + rate)[0] for rate in RATES]
+        assert any(codes[1] == trim for codes in nominal), \
+            f"case built wrongly: the {name} curves give trims {[codes[1] for codes in nominal]}"
+        bench = await startup(dut, params)
+        trims = [stored_codes(bench, rate)[1] for rate in RATES]
+        dut._log.info(f"{name} curves: trims {trims}, model {[codes[1] for codes in nominal]}")
+        if trim not in trims:
+            bench.fail(f"{name} curves: no rate reached trim {trim}, trims {trims}")
+        report(bench, f"trim_saturation ({name})")
+
+
+# register writes
+
+@cocotb.test()
+async def writes_during_calibration(dut):
+    """Writes during calibration change nothing until it ends; the last one is loaded."""
+    params = load("synthetic")
+    bench = Closed(dut, params)
+    await bench.start()
+    for cycles, rate in ((100, 1), (1500, 2), (2500, 0), (1500, 1)):
+        await bench.run(cycles)
+        if bench.internal("calibrated"):
+            bench.fail(f"calibration ended before the write of N = {5 + rate}")
+        await bench.write(rate)
+    finished = await bench.until(lambda state: bench.internal("calibrated"), CALIBRATION_LIMIT)
+    if finished is None:
+        bench.fail("calibration did not finish after writes")
+    else:
+        await bench.write(2)
+        check_stores(bench, params)
+        await acquire(bench, 2)
+    report(bench, "writes_during_calibration")
+
+
+@cocotb.test()
+async def write_during_acquisition(dut):
+    """A write before lock restarts acquisition with the new rate's codes."""
+    params = load("synthetic")
+    bench = Closed(dut, params)
+    await calibrate(bench)
+    released = await bench.until(lambda state: not state["hold"], 100)
+    if released is None:
+        bench.fail("hold not released after calibration")
+    await bench.run(20)
+    if bench.state["lock"]:
+        bench.fail("lock flagged 20 cycles after release")
+    await bench.write(0)
+    await bench.run(2)
+    if not bench.state["hold"] or bench.state["lock"]:
+        bench.fail(f"after a write in acquisition: hold {bench.state['hold']}, lock {bench.state['lock']}")
+    await acquire(bench, 0)
+    report(bench, "write_during_acquisition")
+
+
+@cocotb.test()
+async def writes_repeated(dut):
+    """Writes back to back and during the reload: the last rate wins, lock stays low until it locks."""
+    params = load("synthetic")
+    bench = Closed(dut, params)
+    await calibrate(bench)
+    await acquire(bench, 3)
+    await bench.write(1)
+    await bench.write(2)
+    await bench.run(3)
+    await bench.write(0)
+    await bench.run(10)
+    await bench.write(2)
+    for _ in range(30):
+        await bench.step()
+        if bench.state["lock"] or bench.state["lol"]:
+            bench.fail(f"lock {bench.state['lock']}, lol {bench.state['lol']} during the reload")
+            break
+    await acquire(bench, 2)
+    report(bench, "writes_repeated")
+
+
+@cocotb.test()
+async def rate_change_500_to_800(dut):
+    """From lock at 500 MHz to 800 MHz with the stored code: lock drops at the write and returns."""
+    params = load("synthetic")
+    bench = Closed(dut, params)
+    await calibrate(bench)
+    await bench.write(0)
+    await acquire(bench, 0)
+    await bench.write(3)
+    await bench.step()
+    if bench.state["lock"]:
+        bench.fail("lock still high one cycle after the write")
+    cycles = await acquire(bench, 3)
+    if cycles is not None:
+        dut._log.info(f"500 to 800 MHz: lock flagged {cycles + 2} cycles after the write")
+    report(bench, "rate_change_500_to_800")
+
+
+# lock detector
+
+@cocotb.test()
+async def reference_stopped(dut):
+    """fref stops for 1 us: the fdiv watchdog sets lol and drops lock; lol stays until a write."""
+    params = load("synthetic")
+    bench = Closed(dut, params)
+    await calibrate(bench)
+    await acquire(bench, 3)
+    bench.reference = False
+    seen = await bench.until(lambda state: state["lol"] and not state["lock"], 100)
+    if seen is None:
+        bench.fail("lol not set or lock not dropped within 100 reference periods of fref stopping")
+    else:
+        dut._log.info(f"lol set {seen} reference periods after fref stopped")
+        await bench.run(100 - seen)
+    bench.reference = True
+    await bench.run(300)
+    if not bench.state["lol"]:
+        bench.fail("lol cleared after fref restarted")
+    await bench.write(3)
+    await bench.run(2)
+    if bench.state["lol"]:
+        bench.fail("lol still set after a write")
+    await acquire(bench, 3, "after restart: ")
+    report(bench, "reference_stopped")
+
+
+def off_frequency_case(offset):
+    async def case(dut):
+        params = load("synthetic")
+        bench = Closed(dut, params)
+        await calibrate(bench)
+        await acquire(bench, 3)
+        bench.synthetic_period = round(bench.period / (1 + offset))
+        lost = await bench.until(lambda state: state["lol"], 1500)
+        if lost is None:
+            bench.fail(f"fdiv {100 * offset:+.1f}% off for 1500 cycles without lol")
+        else:
+            dut._log.info(f"fdiv {100 * offset:+.1f}% off: lol after {lost} cycles")
+        report(bench, f"off_frequency {offset}")
+
+    case.__doc__ = f"fdiv {100 * offset:+.1f}% off the reference after lock: lol set"
+    return case
+
+
+off_frequency_0p5 = cocotb.test(name="off_frequency_0p5")(off_frequency_case(0.005))
+off_frequency_2 = cocotb.test(name="off_frequency_2")(off_frequency_case(-0.02))
+
+
+@cocotb.test()
+async def fdiv_edge_sweep(dut):
+    """fdiv delayed -4 to +4 ns around the fref edge with 0.2 ns rms jitter: no slip, lock held."""
+    params = load("synthetic")
+    bench = Closed(dut, params, seed=7)
+    await calibrate(bench)
+    await acquire(bench, 3)
+    bench.jitter_ps = 200.0
+    for offset in (-4000, -3000, -2000, -1000, -500, -200, 0, 200, 500, 1000, 2000, 3000, 4000):
+        bench.offset_ps = offset
+        for _ in range(96):
+            await bench.step()
+            if not bench.state["lock"] or bench.state["lol"] or bench.internal("slips"):
+                bench.fail(f"fdiv at {offset / 1000:+.1f} ns: lock {bench.state['lock']}, "
+                           f"lol {bench.state['lol']}, slips {bench.internal('slips')}")
+                break
+    report(bench, "fdiv_edge_sweep")
