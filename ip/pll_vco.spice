@@ -59,112 +59,148 @@ xbn3 bandb3 band3 vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.1
 cbandb3 bandb3 vssa 8f  $ wire
 
 * bank bit 0
+* An off switch would leave its bottom plate floating, and the plate would pump its own level
+* below ground over microseconds. The hold nfet across each capacitor conducts only while the
+* switch is off and keeps the plate at its node's mean, so both junctions stay reverse-biased.
+* Placed across the capacitor and not to a rail, it cannot make an off capacitor look on.
 * bottom plate on the switch side, estimated at 5% of the mim value
 xcb0n0 n0 sb0n0 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1  $ lsb, sets the top band step
 cbp0n0 sb0n0 vssa 0.441f  $ bottom-plate estimate
 xms0n0 sb0n0 bandb0 vssa vssa sky130_fd_pr__nfet_01v8 w=1.1 l=0.15 ad=0.319 as=0.319 pd=2.78 ps=2.78  $ ron well below the cap reactance
+xmh0n0 n0 band0 sb0n0 vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ ties an off plate to its node's mean
 xcb0n1 n1 sb0n1 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1  $ lsb, sets the top band step
 cbp0n1 sb0n1 vssa 0.441f  $ bottom-plate estimate
 xms0n1 sb0n1 bandb0 vssa vssa sky130_fd_pr__nfet_01v8 w=1.1 l=0.15 ad=0.319 as=0.319 pd=2.78 ps=2.78  $ ron well below the cap reactance
+xmh0n1 n1 band0 sb0n1 vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ ties an off plate to its node's mean
 xcb0n2 n2 sb0n2 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1  $ lsb, sets the top band step
 cbp0n2 sb0n2 vssa 0.441f  $ bottom-plate estimate
 xms0n2 sb0n2 bandb0 vssa vssa sky130_fd_pr__nfet_01v8 w=1.1 l=0.15 ad=0.319 as=0.319 pd=2.78 ps=2.78  $ ron well below the cap reactance
+xmh0n2 n2 band0 sb0n2 vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ ties an off plate to its node's mean
 xcb0n3 n3 sb0n3 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1  $ lsb, sets the top band step
 cbp0n3 sb0n3 vssa 0.441f  $ bottom-plate estimate
 xms0n3 sb0n3 bandb0 vssa vssa sky130_fd_pr__nfet_01v8 w=1.1 l=0.15 ad=0.319 as=0.319 pd=2.78 ps=2.78  $ ron well below the cap reactance
+xmh0n3 n3 band0 sb0n3 vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ ties an off plate to its node's mean
 xcb0n4 n4 sb0n4 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1  $ lsb, sets the top band step
 cbp0n4 sb0n4 vssa 0.441f  $ bottom-plate estimate
 xms0n4 sb0n4 bandb0 vssa vssa sky130_fd_pr__nfet_01v8 w=1.1 l=0.15 ad=0.319 as=0.319 pd=2.78 ps=2.78  $ ron well below the cap reactance
+xmh0n4 n4 band0 sb0n4 vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ ties an off plate to its node's mean
 xcb0n5 n5 sb0n5 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1  $ lsb, sets the top band step
 cbp0n5 sb0n5 vssa 0.441f  $ bottom-plate estimate
 xms0n5 sb0n5 bandb0 vssa vssa sky130_fd_pr__nfet_01v8 w=1.1 l=0.15 ad=0.319 as=0.319 pd=2.78 ps=2.78  $ ron well below the cap reactance
+xmh0n5 n5 band0 sb0n5 vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ ties an off plate to its node's mean
 xcb0n6 n6 sb0n6 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1  $ lsb, sets the top band step
 cbp0n6 sb0n6 vssa 0.441f  $ bottom-plate estimate
 xms0n6 sb0n6 bandb0 vssa vssa sky130_fd_pr__nfet_01v8 w=1.1 l=0.15 ad=0.319 as=0.319 pd=2.78 ps=2.78  $ ron well below the cap reactance
+xmh0n6 n6 band0 sb0n6 vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ ties an off plate to its node's mean
 xcb0n7 n7 sb0n7 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1  $ lsb, sets the top band step
 cbp0n7 sb0n7 vssa 0.441f  $ bottom-plate estimate
 xms0n7 sb0n7 bandb0 vssa vssa sky130_fd_pr__nfet_01v8 w=1.1 l=0.15 ad=0.319 as=0.319 pd=2.78 ps=2.78  $ ron well below the cap reactance
+xmh0n7 n7 band0 sb0n7 vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ ties an off plate to its node's mean
 
 * bank bit 1
 * bottom plate on the switch side, estimated at 5% of the mim value
 xcb1n0 n0 sb1n0 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=4.2  $ 2x lsb
 cbp1n0 sb1n0 vssa 0.882f  $ bottom-plate estimate
 xms1n0 sb1n0 bandb1 vssa vssa sky130_fd_pr__nfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98  $ ron well below the cap reactance
+xmh1n0 n0 band1 sb1n0 vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ ties an off plate to its node's mean
 xcb1n1 n1 sb1n1 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=4.2  $ 2x lsb
 cbp1n1 sb1n1 vssa 0.882f  $ bottom-plate estimate
 xms1n1 sb1n1 bandb1 vssa vssa sky130_fd_pr__nfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98  $ ron well below the cap reactance
+xmh1n1 n1 band1 sb1n1 vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ ties an off plate to its node's mean
 xcb1n2 n2 sb1n2 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=4.2  $ 2x lsb
 cbp1n2 sb1n2 vssa 0.882f  $ bottom-plate estimate
 xms1n2 sb1n2 bandb1 vssa vssa sky130_fd_pr__nfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98  $ ron well below the cap reactance
+xmh1n2 n2 band1 sb1n2 vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ ties an off plate to its node's mean
 xcb1n3 n3 sb1n3 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=4.2  $ 2x lsb
 cbp1n3 sb1n3 vssa 0.882f  $ bottom-plate estimate
 xms1n3 sb1n3 bandb1 vssa vssa sky130_fd_pr__nfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98  $ ron well below the cap reactance
+xmh1n3 n3 band1 sb1n3 vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ ties an off plate to its node's mean
 xcb1n4 n4 sb1n4 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=4.2  $ 2x lsb
 cbp1n4 sb1n4 vssa 0.882f  $ bottom-plate estimate
 xms1n4 sb1n4 bandb1 vssa vssa sky130_fd_pr__nfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98  $ ron well below the cap reactance
+xmh1n4 n4 band1 sb1n4 vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ ties an off plate to its node's mean
 xcb1n5 n5 sb1n5 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=4.2  $ 2x lsb
 cbp1n5 sb1n5 vssa 0.882f  $ bottom-plate estimate
 xms1n5 sb1n5 bandb1 vssa vssa sky130_fd_pr__nfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98  $ ron well below the cap reactance
+xmh1n5 n5 band1 sb1n5 vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ ties an off plate to its node's mean
 xcb1n6 n6 sb1n6 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=4.2  $ 2x lsb
 cbp1n6 sb1n6 vssa 0.882f  $ bottom-plate estimate
 xms1n6 sb1n6 bandb1 vssa vssa sky130_fd_pr__nfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98  $ ron well below the cap reactance
+xmh1n6 n6 band1 sb1n6 vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ ties an off plate to its node's mean
 xcb1n7 n7 sb1n7 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=4.2  $ 2x lsb
 cbp1n7 sb1n7 vssa 0.882f  $ bottom-plate estimate
 xms1n7 sb1n7 bandb1 vssa vssa sky130_fd_pr__nfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98  $ ron well below the cap reactance
+xmh1n7 n7 band1 sb1n7 vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ ties an off plate to its node's mean
 
 * bank bit 2
 * bottom plate on the switch side, estimated at 5% of the mim value
 xcb2n0 n0 sb2n0 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=8.4  $ 4x lsb
 cbp2n0 sb2n0 vssa 1.76f  $ bottom-plate estimate
 xms2n0 sb2n0 bandb2 vssa vssa sky130_fd_pr__nfet_01v8 w=4.4 l=0.15 ad=1.276 as=1.276 pd=9.38 ps=9.38  $ ron well below the cap reactance
+xmh2n0 n0 band2 sb2n0 vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ ties an off plate to its node's mean
 xcb2n1 n1 sb2n1 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=8.4  $ 4x lsb
 cbp2n1 sb2n1 vssa 1.76f  $ bottom-plate estimate
 xms2n1 sb2n1 bandb2 vssa vssa sky130_fd_pr__nfet_01v8 w=4.4 l=0.15 ad=1.276 as=1.276 pd=9.38 ps=9.38  $ ron well below the cap reactance
+xmh2n1 n1 band2 sb2n1 vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ ties an off plate to its node's mean
 xcb2n2 n2 sb2n2 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=8.4  $ 4x lsb
 cbp2n2 sb2n2 vssa 1.76f  $ bottom-plate estimate
 xms2n2 sb2n2 bandb2 vssa vssa sky130_fd_pr__nfet_01v8 w=4.4 l=0.15 ad=1.276 as=1.276 pd=9.38 ps=9.38  $ ron well below the cap reactance
+xmh2n2 n2 band2 sb2n2 vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ ties an off plate to its node's mean
 xcb2n3 n3 sb2n3 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=8.4  $ 4x lsb
 cbp2n3 sb2n3 vssa 1.76f  $ bottom-plate estimate
 xms2n3 sb2n3 bandb2 vssa vssa sky130_fd_pr__nfet_01v8 w=4.4 l=0.15 ad=1.276 as=1.276 pd=9.38 ps=9.38  $ ron well below the cap reactance
+xmh2n3 n3 band2 sb2n3 vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ ties an off plate to its node's mean
 xcb2n4 n4 sb2n4 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=8.4  $ 4x lsb
 cbp2n4 sb2n4 vssa 1.76f  $ bottom-plate estimate
 xms2n4 sb2n4 bandb2 vssa vssa sky130_fd_pr__nfet_01v8 w=4.4 l=0.15 ad=1.276 as=1.276 pd=9.38 ps=9.38  $ ron well below the cap reactance
+xmh2n4 n4 band2 sb2n4 vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ ties an off plate to its node's mean
 xcb2n5 n5 sb2n5 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=8.4  $ 4x lsb
 cbp2n5 sb2n5 vssa 1.76f  $ bottom-plate estimate
 xms2n5 sb2n5 bandb2 vssa vssa sky130_fd_pr__nfet_01v8 w=4.4 l=0.15 ad=1.276 as=1.276 pd=9.38 ps=9.38  $ ron well below the cap reactance
+xmh2n5 n5 band2 sb2n5 vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ ties an off plate to its node's mean
 xcb2n6 n6 sb2n6 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=8.4  $ 4x lsb
 cbp2n6 sb2n6 vssa 1.76f  $ bottom-plate estimate
 xms2n6 sb2n6 bandb2 vssa vssa sky130_fd_pr__nfet_01v8 w=4.4 l=0.15 ad=1.276 as=1.276 pd=9.38 ps=9.38  $ ron well below the cap reactance
+xmh2n6 n6 band2 sb2n6 vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ ties an off plate to its node's mean
 xcb2n7 n7 sb2n7 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=8.4  $ 4x lsb
 cbp2n7 sb2n7 vssa 1.76f  $ bottom-plate estimate
 xms2n7 sb2n7 bandb2 vssa vssa sky130_fd_pr__nfet_01v8 w=4.4 l=0.15 ad=1.276 as=1.276 pd=9.38 ps=9.38  $ ron well below the cap reactance
+xmh2n7 n7 band2 sb2n7 vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ ties an off plate to its node's mean
 
 * bank bit 3
 * bottom plate on the switch side, estimated at 5% of the mim value
 xcb3n0 n0 sb3n0 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=16.8  $ 8x lsb
 cbp3n0 sb3n0 vssa 3.53f  $ bottom-plate estimate
 xms3n0 sb3n0 bandb3 vssa vssa sky130_fd_pr__nfet_01v8 w=8.8 l=0.15 ad=2.552 as=2.552 pd=18.18 ps=18.18  $ ron well below the cap reactance
+xmh3n0 n0 band3 sb3n0 vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ ties an off plate to its node's mean
 xcb3n1 n1 sb3n1 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=16.8  $ 8x lsb
 cbp3n1 sb3n1 vssa 3.53f  $ bottom-plate estimate
 xms3n1 sb3n1 bandb3 vssa vssa sky130_fd_pr__nfet_01v8 w=8.8 l=0.15 ad=2.552 as=2.552 pd=18.18 ps=18.18  $ ron well below the cap reactance
+xmh3n1 n1 band3 sb3n1 vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ ties an off plate to its node's mean
 xcb3n2 n2 sb3n2 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=16.8  $ 8x lsb
 cbp3n2 sb3n2 vssa 3.53f  $ bottom-plate estimate
 xms3n2 sb3n2 bandb3 vssa vssa sky130_fd_pr__nfet_01v8 w=8.8 l=0.15 ad=2.552 as=2.552 pd=18.18 ps=18.18  $ ron well below the cap reactance
+xmh3n2 n2 band3 sb3n2 vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ ties an off plate to its node's mean
 xcb3n3 n3 sb3n3 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=16.8  $ 8x lsb
 cbp3n3 sb3n3 vssa 3.53f  $ bottom-plate estimate
 xms3n3 sb3n3 bandb3 vssa vssa sky130_fd_pr__nfet_01v8 w=8.8 l=0.15 ad=2.552 as=2.552 pd=18.18 ps=18.18  $ ron well below the cap reactance
+xmh3n3 n3 band3 sb3n3 vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ ties an off plate to its node's mean
 xcb3n4 n4 sb3n4 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=16.8  $ 8x lsb
 cbp3n4 sb3n4 vssa 3.53f  $ bottom-plate estimate
 xms3n4 sb3n4 bandb3 vssa vssa sky130_fd_pr__nfet_01v8 w=8.8 l=0.15 ad=2.552 as=2.552 pd=18.18 ps=18.18  $ ron well below the cap reactance
+xmh3n4 n4 band3 sb3n4 vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ ties an off plate to its node's mean
 xcb3n5 n5 sb3n5 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=16.8  $ 8x lsb
 cbp3n5 sb3n5 vssa 3.53f  $ bottom-plate estimate
 xms3n5 sb3n5 bandb3 vssa vssa sky130_fd_pr__nfet_01v8 w=8.8 l=0.15 ad=2.552 as=2.552 pd=18.18 ps=18.18  $ ron well below the cap reactance
+xmh3n5 n5 band3 sb3n5 vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ ties an off plate to its node's mean
 xcb3n6 n6 sb3n6 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=16.8  $ 8x lsb
 cbp3n6 sb3n6 vssa 3.53f  $ bottom-plate estimate
 xms3n6 sb3n6 bandb3 vssa vssa sky130_fd_pr__nfet_01v8 w=8.8 l=0.15 ad=2.552 as=2.552 pd=18.18 ps=18.18  $ ron well below the cap reactance
+xmh3n6 n6 band3 sb3n6 vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ ties an off plate to its node's mean
 xcb3n7 n7 sb3n7 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=16.8  $ 8x lsb
 cbp3n7 sb3n7 vssa 3.53f  $ bottom-plate estimate
 xms3n7 sb3n7 bandb3 vssa vssa sky130_fd_pr__nfet_01v8 w=8.8 l=0.15 ad=2.552 as=2.552 pd=18.18 ps=18.18  $ ron well below the cap reactance
+xmh3n7 n7 band3 sb3n7 vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ ties an off plate to its node's mean
 
 * ring node wiring
 cwn0 n0 vssa 3f  $ wire
