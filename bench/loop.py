@@ -18,9 +18,10 @@ HOLD_RELEASE = 30e-9
 PHASE_ERROR = 1e-9
 PRESET_OFFSET = 0.03
 SECANT_STEPS = 2
-STEP_AT = 1.5e-6
+STEP_AT = 1.8e-6
 STEP = 100e-12
-AFTER_STEP = 1.5e-6
+AFTER_STEP = 1.2e-6
+SETTLED_DRIFT = 2e-12
 LOCK_CYCLES = 20
 SPUR_CYCLES = 40
 RATIOS = {"lo": 0.30, "ml": 0.42, "mid": 0.47, "mh": 0.52, "hi": 0.64}
@@ -152,9 +153,14 @@ def main():
     div = measure.crossings(t, wave["v(x1.fdiv)"], vdd / 2)
     osc = measure.crossings(t, wave["v(ph0)"], vdd / 2)
     before = ref[ref < STEP_AT]
-    locked_before, _ = measure.lock_state(before, div, osc, MODULUS, LOCK_CYCLES)
+    locked_before, offset_before = measure.lock_state(before, div, osc, MODULUS, LOCK_CYCLES)
+    drift_before = measure.offset_drift(before, div, LOCK_CYCLES)
+    settled_before = locked_before and abs(drift_before) < SETTLED_DRIFT
     locked, offset = measure.lock_state(ref, div, osc, MODULUS, LOCK_CYCLES)
-    error = measure.static_phase_error(ref, div, LOCK_CYCLES)
+    drift = measure.offset_drift(ref, div, LOCK_CYCLES)
+
+    # judged before the step and at the end, the worse kept
+    error = max(measure.static_phase_error(before, div, LOCK_CYCLES), measure.static_phase_error(ref, div, LOCK_CYCLES))
     spur_from = ref[-(SPUR_CYCLES + 1)]
     spur = measure.reference_spur_dbc(osc[osc >= spur_from][:SPUR_CYCLES * MODULUS], REF_PERIOD, MODULUS)
     power = measure.mean_power(t, -wave["i(vdda)"], vdd, ref[-(LOCK_CYCLES + 1)], ref[-1])
@@ -169,8 +175,12 @@ def main():
 
     print(f"locked = {int(locked)}")
     print(f"locked_before_step = {int(locked_before)}")
+    print(f"settled_before_step = {int(settled_before)}")
     print(f"static_phase_error_ps = {error * 1e12:.3f}")
     print(f"phase_offset_ps = {offset * 1e12:.3f}")
+    print(f"phase_offset_before_step_ps = {offset_before * 1e12:.3f}")
+    print(f"offset_drift_ps = {drift * 1e12:.3f}")
+    print(f"offset_drift_before_step_ps = {drift_before * 1e12:.3f}")
     print(f"ref_spur_dbc = {spur:.2f}")
     print(f"power_mw = {power * 1e3:.4f}")
     print(f"band_code = {band}")

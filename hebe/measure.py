@@ -92,6 +92,22 @@ def static_phase_error(ref_edges, div_edges, cycles=20):
     return float(abs(np.mean(offsets)))
 
 
+
+def offset_drift(ref_edges, div_edges, cycles=20):
+    """Change of the fdiv-minus-fref offset across the last cycles reference edges, from a fitted line.
+
+    Signed: positive when fdiv moves later. A loop still creeping to its final phase shows here
+    even when every offset lies within the lock window.
+    """
+    ref_edges = np.asarray(ref_edges, float)
+    if ref_edges.size < cycles or cycles < 3:
+        raise MeasurementError(f"{ref_edges.size} reference edges; {max(cycles, 3)} needed")
+    times, offsets = detector_offsets(ref_edges[-cycles:], div_edges)
+    if offsets.size != cycles:
+        raise MeasurementError("an fdiv edge is missing near a reference edge")
+    slope = np.polyfit(times - times[0], offsets, 1)[0]
+    return float(slope * (times[-1] - times[0]))
+
 def reference_spur_dbc(osc_edges, ref_period, modulus):
     """Level of the first reference sideband, from the oscillator's rising edges.
 

@@ -219,3 +219,19 @@ def test_period_wander_wraps_both_ways():
     assert measure.period_wander(early, 10e-9) == pytest.approx(3e-9)
     with pytest.raises(MeasurementError):
         measure.period_wander(edges[:2], 10e-9)
+
+
+def test_offset_drift_of_a_known_creep():
+    ref = 100e-9 + np.arange(40) * 10e-9
+    creep = np.linspace(0, 1.9e-12, 40)
+    assert measure.offset_drift(ref, ref - 50e-12 + creep) == pytest.approx(19 * 1.9e-12 / 39, rel=1e-6)
+    assert measure.offset_drift(ref, ref - 50e-12 - creep) == pytest.approx(-19 * 1.9e-12 / 39, rel=1e-6)
+    assert measure.offset_drift(ref, ref + 80e-12) == pytest.approx(0.0, abs=1e-18)
+
+
+def test_offset_drift_refuses_short_or_gapped_input():
+    ref = 100e-9 + np.arange(40) * 10e-9
+    with pytest.raises(MeasurementError):
+        measure.offset_drift(ref[:10], ref[:10])
+    with pytest.raises(MeasurementError):
+        measure.offset_drift(ref, np.delete(ref, 35))
