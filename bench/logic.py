@@ -20,11 +20,11 @@ def main():
         print(f"logic bench: {error}", file=sys.stderr)
         return 1
     except Exception as error:
-        print(f"logic bench: the simulation broke: {error!r}", file=sys.stderr)
+        print(f"logic bench: the simulation broke ({error!r}), see {folder / 'sim.log'}", file=sys.stderr)
         return 1
 
     for name in found["failed"]:
-        print(f"failed case: {name}")
+        print(f"failed case {name}: {found['messages'][name]}", file=sys.stderr)
     if found["missing"] or found["unexpected"]:
         print(f"logic bench: cases not run {found['missing']}, cases not listed {found['unexpected']}",
               file=sys.stderr)

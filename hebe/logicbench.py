@@ -16,21 +16,21 @@ def tally(path, expected):
     except ElementTree.ParseError as error:
         raise LogicBenchError(f"{path} is not a results file: {error}") from None
     cases = root.iter("testcase")
-    ran, failed = [], []
+    ran, failed, messages = [], [], {}
     for case in cases:
         name = case.get("name")
         if not name:
             raise LogicBenchError(f"{path} holds a test case with no name")
         ran.append(name)
-        if case.find("failure") is not None or case.find("error") is not None:
+        problem = next((case.find(tag) for tag in ("failure", "error", "skipped") if case.find(tag) is not None), None)
+        if problem is not None:
             failed.append(name)
-        elif case.find("skipped") is not None:
-            failed.append(name)
+            messages[name] = problem.get("message") or problem.tag
     if not ran:
         raise LogicBenchError(f"{path} records no test case")
     missing = sorted(set(expected) - set(ran))
     unexpected = sorted(set(ran) - set(expected))
-    return {"ran": ran, "failed": failed, "missing": missing, "unexpected": unexpected}
+    return {"ran": ran, "failed": failed, "messages": messages, "missing": missing, "unexpected": unexpected}
 
 
 def read_count(path):

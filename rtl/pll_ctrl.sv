@@ -106,10 +106,8 @@ module pll_ctrl #(
         if (!reset_n) gray_sync <= '0;
         else gray_sync <= gray_fall;
 
-    always_comb begin
-        fdiv_count[COUNT_BITS-1] = gray_sync[COUNT_BITS-1];
-        for (int i = COUNT_BITS - 2; i >= 0; i--)
-            fdiv_count[i] = fdiv_count[i+1] ^ gray_sync[i];
+    for (genvar i = 0; i < COUNT_BITS; i++) begin : gray_to_binary
+        assign fdiv_count[i] = ^gray_sync[COUNT_BITS-1:i];
     end
 
     // register

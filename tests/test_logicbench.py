@@ -19,6 +19,7 @@ def test_counts_failures_and_errors(tmp_path):
     path = results(tmp_path, PASSED.format("a"), FAILED.format("b"), ERROR.format("c"), PASSED.format("d"))
     found = tally(path, ["a", "b", "c", "d"])
     assert found["failed"] == ["b", "c"]
+    assert found["messages"] == {"b": "assert 1 == 0", "c": "SimFailure"}
     assert found["missing"] == [] and len(found["ran"]) == 4
 
 

@@ -26,18 +26,18 @@ def simulate(folder, cases=None):
     """Build pll_ctrl in Icarus and run the cocotb cases; return the results file."""
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
-    for stale in (RESULTS, RESET_RECORD):
+    for stale in (RESULTS, RESET_RECORD, "sim.log"):
         (folder / stale).unlink(missing_ok=True)
     runner = get_runner("icarus")
     runner.build(sources=[ROOT / "rtl" / "pll_ctrl.sv"], hdl_toplevel="pll_ctrl", build_dir=folder,
-                 timescale=("1ns", "1ps"), always=True)
+                 timescale=("1ns", "1ps"), always=True, log_file=folder / "build.log")
     # the runner hands its own sys.path to the simulator as PYTHONPATH
     for folder_on_path in (str(ROOT), str(HERE)):
         if folder_on_path not in sys.path:
             sys.path.insert(0, folder_on_path)
     return runner.test(test_module="cases", hdl_toplevel="pll_ctrl", build_dir=folder, test_dir=folder,
                        results_xml=RESULTS, testcase=cases, seed=1,
-                       extra_env={"LOGIC_RESET_RECORD": str(folder / RESET_RECORD)})
+                       extra_env={"LOGIC_RESET_RECORD": str(folder / RESET_RECORD)}, log_file=folder / "sim.log")
 
 
 if __name__ == "__main__":
