@@ -1,15 +1,229 @@
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
+import numpy as np
+from scipy.optimize import minimize_scalar
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+import bands  # noqa: E402
 import detector  # noqa: E402
+import filter as loop_filter  # noqa: E402
 import pump  # noqa: E402
+from hebe import measure, sim  # noqa: E402
+from model import analysis, calibration, load_params  # noqa: E402
+from model.filter import Filter  # noqa: E402
+from model.params import BANDS, TAPS, WINDOW_MARGIN, format_params  # noqa: E402
+
+RATIOS = {"lo": 0.30, "ml": 0.42, "mid": 0.47, "mh": 0.52, "hi": 0.64}
+OPPOSITE = {"lo": "hi", "ml": "mh", "mid": "lo", "mh": "ml", "hi": "lo"}
+PRESET_RUN = 400e-9
+REFERENCE_HZ = 100e6
+SAMPLING_DELAY = 5e-9
+WORKERS = 2
+
+SETTLE = 3e-9
+RAMP = 0.2e-9
+PLATEAU_CYCLES = 14
+STEPS_PER_CYCLE = 60
+TOP_RATIO = 1.3
+LOW_RATIO = 0.7
+
+
+def preset_deck(vdd, temp, tap):
+    """Bias ladder and filter, vctrl and the zero node started on the opposite tap, one gate on."""
+    start = RATIOS[OPPOSITE[tap]] * vdd
+    gates = "\n".join(f"vpre_{name} pre_{name} 0 {vdd if name == tap else 0.0:g}" for name in TAPS)
+    return f"""* preset to {tap}
+{sim.includes()}
+.options temp={temp} method=trap
+vdda vdda 0 {vdd:g}
+ven en 0 {vdd:g}
+xbias en iref vc_lo vc_ml vc_mid vc_mh vc_hi vdda 0 pll_bias
+xiref iref iref vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xlf vctrl pre_lo pre_ml pre_mid pre_mh pre_hi vc_lo vc_ml vc_mid vc_mh vc_hi vdda 0 pll_lf
+{gates}
+
+* estimated loads on vctrl: ring starving gate and pump output drains
+cring vctrl 0 60f
+cpump vctrl 0 50f
+
+.ic v(vctrl)={start:.4f} v(xlf.nz)={start:.4f}
+.tran 0.2n {PRESET_RUN:.4e} 0 0.5n
+.save v(vctrl) {" ".join(f"v(vc_{name})" for name in TAPS)}
+.end
+"""
+
+
+def preset_fit(vectors, tap, values):
+    """preset_tau_s for which the model's preset from the same start best follows the measured vctrl."""
+    time, vctrl = vectors["time"], vectors["v(vctrl)"]
+    target = float(vectors[f"v(vc_{tap})"][-1])
+
+    def error(log_tau):
+        model = Filter(values["r1_ohm"], values["c1_f"], values["c2_f"], 10.0 ** log_tau)
+        state = model.preset(vctrl[0], vctrl[0], 0.0, target)
+        return float(np.mean((state(time)[0] - vctrl) ** 2))
+
+    best = minimize_scalar(error, bounds=(-10.0, -6.0), method="bounded", options={"xatol": 1e-4})
+    if abs(vctrl[-1] - target) > 2e-3:
+        raise sim.SimulationError(f"preset to {tap} ends {1e3 * (vctrl[-1] - target):.1f} mV from its tap")
+    return 10.0 ** best.x, {name: float(vectors[f"v(vc_{name})"][-1]) for name in TAPS}
+
+
+def filter_tables(corner, pool):
+    values = loop_filter.values()
+    runs = {tap: pool.submit(sim.run, preset_deck(corner["vdd"], corner["temp"], tap), f"preset_{tap}")
+            for tap in TAPS}
+    fits = {tap: preset_fit(runs[tap].result()[1], tap, values) for tap in TAPS}
+    taus = {tap: fit[0] for tap, fit in fits.items()}
+    ladder = fits["mid"][1]
+    return ({"r1_ohm": values["r1_ohm"], "c1_f": values["c1_f"], "c2_f": values["c2_f"],
+             "preset_tau_s": max(taus.values())}, {f"vc_{tap}": ladder[tap] for tap in TAPS}, taus)
+
+
+def divider_delay(corner):
+    """Divider clock rising edge to fdiv rising edge, N = 8 at 800 MHz."""
+    period = 1.25e-9
+    deck = detector.divider_deck(corner, period, [(0.0, 3)], 40 * period)
+    _, wave = sim.run(deck, "divider_delay")
+    half = corner["vdd"] / 2
+    clock = measure.crossings(wave["time"], wave["v(clk)"], half, "rise")
+    output = measure.crossings(wave["time"], wave["v(fdiv)"], half, "rise")
+    output = output[output > 10 * period]
+    if output.size < 3 or clock.size < 8:
+        raise sim.SimulationError(f"divider gave {output.size} fdiv edges after start-up")
+    latest = clock[np.searchsorted(clock, output) - 1]
+    return float(np.median(output - latest))
+
+
+def tuning_deck(band, volts, hertz, corner, name):
+    """Ring, buffers and mux-input loads with vctrl stepped through volts, one plateau each.
+
+    hertz is the expected frequency at the middle plateau. It sets the time step for the top
+    plateau and, scaled down for the lower ones, the length of each plateau.
+    """
+    vdd, temp = corner["vdd"], corner["temp"]
+    step = 1.0 / (STEPS_PER_CYCLE * TOP_RATIO * hertz)
+    lengths = [SETTLE + PLATEAU_CYCLES / (hertz * (LOW_RATIO if k < len(volts) // 2 else 1.0))
+               for k in range(len(volts))]
+    starts = np.concatenate([[0.0], np.cumsum(lengths)])
+    points = [(0.0, volts[0])]
+    for start, volt in zip(starts[1:-1], volts[1:]):
+        points += [(start, points[-1][1]), (start + RAMP, volt)]
+    pwl = " ".join(f"{t:.5e} {v:.4f}" for t, v in points)
+    bits = [vdd if (band >> bit) & 1 else 0.0 for bit in range(4)]
+    lines = [f"* tuning of band {band}", sim.includes("bench/loads.spice"),
+             f".options temp={temp} method=trap klu", "",
+             f"vvco vdd_vco 0 {vdd}", f"vbuf vdd_buf 0 {vdd}", f"vmux vdd_mux 0 {vdd}", "",
+             "* vctrl held by the bench through its source resistance",
+             f"vset vset 0 pwl({pwl})", "rset vset vctrl 100", "cset vctrl 0 2p", "",
+             "* band code through the register's output resistance"]
+    lines += [f"vband{bit} bandsrc{bit} 0 {level}\nrband{bit} bandsrc{bit} band{bit} 1k" for bit, level in enumerate(bits)]
+    lines += ["", "* oscillator, buffers, loads",
+              f"xvco vctrl band0 band1 band2 band3 " + " ".join(f"r{k}" for k in range(8)) + " vdd_vco 0 pll_vco"]
+    lines += [f"xbuf{k} r{k} ph{k} tap{k} vdd_buf 0 pll_buf\nxmux{k} ph{k} vdd_mux 0 mux_inputs" for k in range(8)]
+    lines += [f"ctap{k} tap{k} 0 3f" for k in range(8)]
+    lines += ["", "* start from one differential wavefront, since the mid-rail balance point is metastable",
+              ".ic " + " ".join(f"v(r{k})={vdd if k < 4 else 0.0}" for k in range(8)),
+              f".tran {step:.4g} {starts[-1]:.5e} 0 {step:.4g}",
+              ".save v(r0) v(r4) v(vctrl)", ".end", ""]
+    return "\n".join(lines), starts
+
+
+def plateaus(vectors, starts):
+    """(vctrl, frequency) of each plateau, from the ring's differential rising edges after its settling."""
+    time = vectors["time"]
+    edges = measure.crossings(time, vectors["v(r0)"] - vectors["v(r4)"], 0.0, "rise")
+    result = []
+    for begin, end in zip(starts[:-1], starts[1:]):
+        inside = edges[(edges > begin + SETTLE) & (edges <= end)]
+        if inside.size < PLATEAU_CYCLES // 2 + 1:
+            raise measure.MeasurementError(f"{inside.size} ring edges in the plateau from {begin:.3e} s")
+        window = (time >= inside[0]) & (time <= inside[-1])
+        result.append((float(np.mean(vectors["v(vctrl)"][window])), (inside.size - 1) / (inside[-1] - inside[0])))
+    return result
+
+
+def tuning_band(band, volts, corner):
+    """One band: a short run at vc_mid for its frequency, then every plateau in one run."""
+    guess = bands.guess_mhz(band) * 1e6
+    mid = volts[len(volts) // 2]
+    deck, starts = tuning_deck(band, [mid], 0.5 * guess, corner, f"tune{band}_guess")
+    _, vectors = sim.run(deck, f"tune{band}_guess")
+    hertz = plateaus(vectors, starts)[0][1]
+    deck, starts = tuning_deck(band, volts, hertz, corner, f"tune{band}")
+    _, vectors = sim.run(deck, f"tune{band}")
+    return plateaus(vectors, starts)
+
+
+def tuning_tables(corner, ladder, pool):
+    """Every band at the five taps and 50 mV outside the window."""
+    volts = [ladder["vc_lo"] - WINDOW_MARGIN] + [ladder[f"vc_{tap}"] for tap in TAPS] + \
+        [ladder["vc_hi"] + WINDOW_MARGIN]
+    curves = pool.map(lambda band: tuning_band(band, volts, corner), range(BANDS))
+    return {f"band{band}": {"vctrl_v": [round(v, 5) for v, _ in points],
+                            "frequency_hz": [round(f, 0) for _, f in points]}
+            for band, points in enumerate(curves)}
 
 
 def main():
-    pump.main()
-    detector.main()
+    corner = sim.corner()
+    pump_figures = pump.main()
+    detector_figures = detector.main()
+    for name, figures in (("pump", pump_figures), ("detector", detector_figures)):
+        if not isinstance(figures, dict):
+            raise sim.SimulationError(f"the {name} bench returned no figures for the model")
+
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        filter_values, ladder, taus = filter_tables(corner, pool)
+        delay = pool.submit(divider_delay, corner)
+        oscillator = tuning_tables(corner, ladder, pool)
+
+    tables = {
+        "supply": {"vdda_v": corner["vdd"]},
+        "reference": {"frequency_hz": REFERENCE_HZ},
+        "pump": {key: float(pump_figures[key]) for key in
+                 ("unit_up_a", "unit_dn_a", "idle_a", "zero_offset_s", "pulse_gain")},
+        "detector": {key: float(detector_figures[key]) for key in ("reset_s", "offset_s")},
+        "filter": filter_values,
+        "ladder": ladder,
+        "divider": {"delay_s": delay.result()},
+        "loop": {"sampling_delay_s": SAMPLING_DELAY},
+        "oscillator": oscillator,
+    }
+    path = sim.workdir() / "params.toml"
+    path.write_text(format_params(tables, f"generated by bench/blocks.py at {corner['name']} from schematic netlists"))
+    params = load_params(path)
+
+    for tap in TAPS:
+        print(f"preset_tau_ns_{tap} = {taus[tap] * 1e9:.2f}")
+    print(f"divider_delay_ps = {params.divider_delay * 1e12:.1f}")
+    print(f"filter_r1_kohm = {params.r1 / 1e3:.3f}")
+    print(f"filter_c1_pf = {params.c1 * 1e12:.3f}")
+    print(f"filter_c2_pf = {params.c2 * 1e12:.3f}")
+
+    results = calibration.calibrate_all(params)
+    failed = [modulus for modulus, result in results.items() if result.failed]
+    for modulus, result in results.items():
+        print(f"cal_fail_{modulus} = {int(result.failed)}")
+        if result.failed:
+            continue
+        figures = analysis.loop_figures(params, result.band, result.trim, modulus)
+        print(f"band_code_{modulus} = {result.band}")
+        print(f"trim_code_{modulus} = {result.trim}")
+        print(f"dcount_{modulus} = {result.dcount}")
+        print(f"kvco_lock_mhz_per_v_{modulus} = {figures['kvco_hz_per_v'] / 1e6:.1f}")
+        print(f"crossover_mhz_{modulus} = {figures['crossover_hz'] / 1e6:.3f}")
+        print(f"bandwidth_mhz = {figures['bandwidth_hz'] / 1e6:.3f}")
+        print(f"phase_margin_deg = {figures['phase_margin_deg']:.2f}")
+    if failed:
+        raise SystemExit(f"calibration fails for N = {', '.join(map(str, failed))}, so those rates have no loop figures")
+
+    relock, _ = analysis.relock(params, results)
+    print(f"relock_us = {relock * 1e6:.3f}")
 
 
 if __name__ == "__main__":
