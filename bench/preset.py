@@ -81,15 +81,17 @@ def main():
 
     _, wave = sim.run(settle_deck(vdd), "preset_settle")
     time, vctrl = wave["time"], wave["v(vctrl)"]
-    worst = 0.0
+    worst, slowest = 0.0, 0.0
     previous = FIRST[0]
     for tap, start, stop in schedule()[1:]:
         target = float(wave[f"v(vc_{tap})"][time <= stop][-1])
         settle = preset.settling_time(time, vctrl, target, start, stop, TOLERANCE)
         print(f"preset_{previous}_{tap}_ns = {settle * 1e9:.1f}")
         worst = max(worst, settle)
+        slowest = max(slowest, preset.tail_time_constant(time, vctrl, target, start, stop))
         previous = tap
     print(f"preset_settle_ns = {worst * 1e9:.1f}")
+    print(f"preset_tau_ns = {slowest * 1e9:.1f}")
 
     _, point = sim.run(leak_deck(vdd), "preset_leak")
     print(f"preset_leak_na = {abs(float(point['i(vprobe)'][0])) * 1e9:.4f}")

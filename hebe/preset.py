@@ -66,3 +66,14 @@ def fit_filter(frequency, admittance):
     model = s * c2 + s * c1 / (1 + s * r1 * c1)
     residual = float(np.max(np.abs(model - admittance) / np.abs(admittance)))
     return {"r1_ohm": float(r1), "c1_f": float(c1), "c2_f": float(c2), "residual": residual}
+
+
+def tail_time_constant(time, value, target, start, stop, upper=20e-3, lower=2e-3):
+    """Time constant of the last approach, from the settling times to two tolerances."""
+    if not upper > lower > 0:
+        raise MeasurementError("the upper tolerance must exceed the lower, both positive")
+    late = settling_time(time, value, target, start, stop, lower)
+    early = settling_time(time, value, target, start, stop, upper)
+    if not late > early:
+        raise MeasurementError("no approach between the two tolerances")
+    return (late - early) / np.log(upper / lower)

@@ -78,3 +78,12 @@ def test_filter_fit_refuses_garbled_input():
         preset.fit_filter(frequency, np.where(frequency > 1e6, np.nan, good))
     with pytest.raises(MeasurementError):
         preset.fit_filter(frequency, 1 / 1e3 * np.ones_like(good))
+
+
+def test_tail_time_constant_of_known_exponentials():
+    time = np.linspace(0, 2e-6, 40001)
+    for tau in (45e-9, 90e-9):
+        wave = exponential(time, 0.2e-6, 1.15, 0.54, tau)
+        assert preset.tail_time_constant(time, wave, 0.54, 0.2e-6, 2e-6) == pytest.approx(tau, rel=1e-3)
+    with pytest.raises(MeasurementError):
+        preset.tail_time_constant(time, wave, 0.54, 0.2e-6, 2e-6, upper=1e-3, lower=2e-3)
