@@ -3,7 +3,6 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
-from scipy.optimize import minimize_scalar
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
@@ -12,9 +11,8 @@ import bands  # noqa: E402
 import detector  # noqa: E402
 import filter as loop_filter  # noqa: E402
 import pump  # noqa: E402
-from hebe import measure, sim  # noqa: E402
+from hebe import measure, sim, tuning  # noqa: E402
 from model import analysis, calibration, load_params  # noqa: E402
-from model.filter import Filter  # noqa: E402
 from model.params import BANDS, TAPS, WINDOW_MARGIN, format_params  # noqa: E402
 
 RATIOS = {"lo": 0.30, "ml": 0.42, "mid": 0.47, "mh": 0.52, "hi": 0.64}
@@ -58,19 +56,13 @@ cpump vctrl 0 50f
 
 
 def preset_fit(vectors, tap, values):
-    """preset_tau_s for which the model's preset from the same start best follows the measured vctrl."""
+    """The model's preset time constant fitted to this run, and the ladder taps at its end."""
     time, vctrl = vectors["time"], vectors["v(vctrl)"]
     target = float(vectors[f"v(vc_{tap})"][-1])
-
-    def error(log_tau):
-        model = Filter(values["r1_ohm"], values["c1_f"], values["c2_f"], 10.0 ** log_tau)
-        state = model.preset(vctrl[0], vctrl[0], 0.0, target)
-        return float(np.mean((state(time)[0] - vctrl) ** 2))
-
-    best = minimize_scalar(error, bounds=(-10.0, -6.0), method="bounded", options={"xatol": 1e-4})
     if abs(vctrl[-1] - target) > 2e-3:
         raise sim.SimulationError(f"preset to {tap} ends {1e3 * (vctrl[-1] - target):.1f} mV from its tap")
-    return 10.0 ** best.x, {name: float(vectors[f"v(vc_{name})"][-1]) for name in TAPS}
+    tau = tuning.preset_tau(time, vctrl, target, values["r1_ohm"], values["c1_f"], values["c2_f"])
+    return tau, {name: float(vectors[f"v(vc_{name})"][-1]) for name in TAPS}
 
 
 def filter_tables(corner, pool):
@@ -92,11 +84,7 @@ def divider_delay(corner):
     half = corner["vdd"] / 2
     clock = measure.crossings(wave["time"], wave["v(clk)"], half, "rise")
     output = measure.crossings(wave["time"], wave["v(fdiv)"], half, "rise")
-    output = output[output > 10 * period]
-    if output.size < 3 or clock.size < 8:
-        raise sim.SimulationError(f"divider gave {output.size} fdiv edges after start-up")
-    latest = clock[np.searchsorted(clock, output) - 1]
-    return float(np.median(output - latest))
+    return tuning.edge_delay(clock, output[output > 10 * period])
 
 
 def tuning_deck(band, volts, hertz, corner, name):
@@ -134,17 +122,8 @@ def tuning_deck(band, volts, hertz, corner, name):
 
 
 def plateaus(vectors, starts):
-    """(vctrl, frequency) of each plateau, from the ring's differential rising edges after its settling."""
-    time = vectors["time"]
-    edges = measure.crossings(time, vectors["v(r0)"] - vectors["v(r4)"], 0.0, "rise")
-    result = []
-    for begin, end in zip(starts[:-1], starts[1:]):
-        inside = edges[(edges > begin + SETTLE) & (edges <= end)]
-        if inside.size < PLATEAU_CYCLES // 2 + 1:
-            raise measure.MeasurementError(f"{inside.size} ring edges in the plateau from {begin:.3e} s")
-        window = (time >= inside[0]) & (time <= inside[-1])
-        result.append((float(np.mean(vectors["v(vctrl)"][window])), (inside.size - 1) / (inside[-1] - inside[0])))
-    return result
+    return tuning.plateaus(vectors["time"], vectors["v(r0)"] - vectors["v(r4)"], vectors["v(vctrl)"], starts,
+                           SETTLE, PLATEAU_CYCLES // 2 + 1)
 
 
 def tuning_band(band, volts, corner):
