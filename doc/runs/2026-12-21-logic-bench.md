@@ -1,0 +1,33 @@
+# Logic bench, first runs
+
+`signoff sim signoff/pll.toml logic --corner tt` ran `rtl/pll_ctrl.sv` in Icarus Verilog 13 with cocotb 2.1,
+closed around the loop model. No corner parameter file existed yet, so every case used the synthetic loop
+of `tests/cases/logic_params.toml` or a variant of it (bands 6.5% apart, tuning of plus or minus 10% about
+vc_mid, preset time constant 60 ns). K0 was 100 in the logic and in the model's calibration.
+
+| Figure | Value |
+|---|---|
+| cases run | 16 |
+| failures | 0 |
+| reset_unknowns | 0 |
+| run time | 96 s |
+| calibration, reset release to the load of the programmed rate | 5922 cycles (59.2 us) |
+| lock flagged after a write, hold and preset included | 169 to 204 cycles |
+| 500 to 800 MHz with the stored code, write to lock flag | 204 cycles |
+| lol after fref stopped (watchdog) | 20 reference periods |
+| lol with fdiv 0.5% fast after lock | 312 cycles |
+| lol with fdiv 2% slow after lock | 88 cycles |
+
+Five stored codes differed from the model's nominal search (N = 6 in the lowest-band case, N = 5 and 6 in
+the highest-band case, N = 6 at start-up in earlier runs) and each lay in the set that the model gives when
+any of its counts reads one edge more, as a window of the logic does depending on its phase. The testbench
+accepts these and logs them.
+
+## Checks of the testbench
+
+| Run | Result |
+|---|---|
+| band search fault patched into a copy of the committed tree, `python3 bench/logic.py` | failures = 14 of 16 cases, exit code 0, reset_unknowns = 0 |
+| reset of the trim register removed in a copy, reset case alone | 357 unknown outputs counted |
+| start-up case on a copy with `tests/cases/model_params.toml` as the tt file, K0 = 100 in the logic against 130 in the model | trims one step off at every rate, case failed |
+| the same with K0 = 130 in the logic | passed, every rate locked |
