@@ -30,8 +30,8 @@ xm5 iref_cp vbn vssa vssa sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.
 * so the 28.5 pF filter presets with a time constant near 45 ns.
 xr1 vdda vc_hi vssa sky130_fd_pr__res_high_po w=2 l=13.12 $ 0.36 of the ladder
 xr2a vc_hi vc_mh vssa sky130_fd_pr__res_high_po w=2 l=3.57 $ 0.12
-xr2b vc_mh vc_mid vssa sky130_fd_pr__res_high_po w=2 l=0.77 $ 0.05, mostly head
-xr3a vc_mid vc_ml vssa sky130_fd_pr__res_high_po w=2 l=0.77 $ 0.05, mostly head
+xr2b vc_mh vc_mid vssa sky130_fd_pr__res_high_po w=2 l=0.77 $ 0.05, half of it head
+xr3a vc_mid vc_ml vssa sky130_fd_pr__res_high_po w=2 l=0.77 $ 0.05, half of it head
 xr3b vc_ml vc_lo vssa sky130_fd_pr__res_high_po w=2 l=3.57 $ 0.12
 xr4 vc_lo vssa vssa sky130_fd_pr__res_high_po w=2 l=10.76 $ 0.30
 
