@@ -18,8 +18,8 @@ vc_mid, preset time constant 60 ns). K0 was 100 in the logic and in the model's 
 | lol with fdiv 0.5% fast after lock | 312 cycles |
 | lol with fdiv 2% slow after lock | 88 cycles |
 
-Five stored codes differed from the model's nominal search (N = 6 in the lowest-band case, N = 5 and 6 in
-the highest-band case, N = 6 at start-up in earlier runs) and each lay in the set that the model gives when
+Three stored codes differed from the model's nominal search (N = 6 in the lowest-band case, N = 5 and 6 in
+the highest-band case) and each lay in the set that the model gives when
 any of its counts reads one edge more, as a window of the logic does depending on its phase. The testbench
 accepts these and logs them.
 
