@@ -6,7 +6,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from hebe import measure, sim  # noqa: E402
 
 RELEASE = 10e-9
-STOP = 60e-9
+# the slowest setting at ss runs near 200 MHz, so 100 ns after release holds twice LEAST_CYCLES
+STOP = 110e-9
 LEAST_CYCLES = 10
 PAIRS_HIGH = (0, 2)
 
