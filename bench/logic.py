@@ -20,7 +20,7 @@ def main():
         print(f"logic bench: {error}", file=sys.stderr)
         return 1
     except Exception as error:
-        print(f"logic bench: the simulation broke ({error!r}), see {folder / 'sim.log'}", file=sys.stderr)
+        print(f"logic bench: the simulation broke ({error!r}), see the logs in {folder}", file=sys.stderr)
         return 1
 
     for name in found["failed"]:

@@ -85,24 +85,25 @@ class Closed:
                         n_sel=state["n_sel"])
 
     def fdiv_edges(self, rises, start, stop):
+        """fdiv events in simulator time for the model's rising edges, or for the synthetic clock."""
         if self.synthetic_period is not None:
             rises = []
             edge = self.last_rise + self.synthetic_period
             while edge <= stop + self.latency:
                 rises.append(edge)
                 edge += self.synthetic_period
-            events = []
         else:
-            events = []
-            rises = [self.origin + round(rise * 1e12) + self.latency for rise in rises]
-            rises = [rise + round(self.offset_ps + self.random.gauss(0.0, self.jitter_ps)) if self.jitter_ps
-                     else rise + round(self.offset_ps) for rise in rises]
+            rises = [self.origin + self.latency + round(rise * 1e12 + self.offset_ps
+                                                        + self.random.gauss(0.0, self.jitter_ps))
+                     for rise in rises]
+        events = []
         for rise in rises:
             rise = max(rise, start + 1)
             if self.last_rise is not None and rise <= self.last_rise:
                 continue
-            width = min((rise - self.last_rise) // 2 if self.last_rise is not None else self.period // 2,
-                        self.period // 2)
+            # the next rise is not known yet, so the pulse ends at 0.4 of the last interval
+            width = self.period // 2 if self.last_rise is None else min(2 * (rise - self.last_rise) // 5,
+                                                                          self.period // 2)
             events += [(rise, 1), (rise + max(width, 1), 0)]
             self.last_rise = rise
         return events

@@ -31,3 +31,10 @@ accepts these and logs them.
 | reset of the trim register removed in a copy, reset case alone | 357 unknown outputs counted |
 | start-up case on a copy with `tests/cases/model_params.toml` as the tt file, K0 = 100 in the logic against 130 in the model | trims one step off at every rate, case failed |
 | the same with K0 = 130 in the logic | passed, every rate locked |
+
+## Rerun with K0 = 130
+
+The model's calibration moved K0 to 130, and the logic's default followed. The same command again ran 16
+cases with failures = 0 and reset_unknowns = 0 in 87 s. Calibration took 5926 cycles (59.3 us), and every
+rate of the synthetic loop kept trim 5. The highest-band case kept band 7 (trim 6) for N = 5 and band 10
+for N = 6 against the model's nominal 8 and 11, each reachable by one count of window phase.
