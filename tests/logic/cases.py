@@ -8,6 +8,7 @@ import model.calibration as calibration
 from harness import Closed, OUTPUTS
 from reference import RATES, corner_files, load, outcomes, variant
 
+BIAS_CYCLES = 200
 CALIBRATION_LIMIT = 9000
 LOCK_LIMIT = 2000
 HELD_CYCLES = 200
@@ -26,6 +27,9 @@ async def calibrate(bench):
         bench.fail(f"calibration did not finish in {CALIBRATION_LIMIT} cycles")
     else:
         bench.dut._log.info(f"calibration took {cycles} cycles")
+    settled = None if bench.search_start is None else bench.search_start - bench.released
+    if settled is None or settled < BIAS_CYCLES:
+        bench.fail(f"band search began {settled} cycles after release, before {BIAS_CYCLES} of bias settling")
     return cycles
 
 
@@ -99,6 +103,7 @@ async def reset_outputs(dut):
     await bench.run(300)
 
     bench.schedule(bench.period // 4, "rst_n", 0)
+    bench.released = None
     await bench.step()
     await Timer(1, "ns")
     state, unknown = bench.sample()
@@ -111,6 +116,7 @@ async def reset_outputs(dut):
     await ReadOnly()
     await bench.step()
     bench.schedule(bench.period // 2 + 1, "rst_n", 1)
+    bench.released = bench.cycle
     await bench.run(50)
 
     record = os.environ.get("LOGIC_RESET_RECORD")

@@ -38,7 +38,8 @@ class Closed:
         self.unknowns = 0
         self.state = None
         self.previous = None
-        self.trace = []
+        self.released = None
+        self.search_start = None
 
     def fail(self, text):
         if len(self.failures) < 20:
@@ -66,6 +67,13 @@ class Closed:
             self.unknowns += len(unknown)
             self.fail("unknown outputs " + ", ".join(unknown))
             return
+        if self.released is not None and self.cycle > self.released + 2:
+            if not state["en"]:
+                self.fail("en low after reset release")
+            if state["band"] and self.search_start is None:
+                self.search_start = self.cycle
+            if not state["hold"] and not self.internal("calibrated"):
+                self.fail("hold low during calibration")
         presets = [name for name in PRESETS if state[name]]
         if len(presets) > 1:
             self.fail(f"presets {presets} asserted together")
@@ -149,6 +157,7 @@ class Closed:
         await ReadOnly()
         await self.run(reset_cycles)
         self.schedule(self.period // 2 + 1, "rst_n", 1)
+        self.released = self.cycle
 
     def schedule(self, offset, name, value):
         """Drive an input at offset ps into the current reference period."""
