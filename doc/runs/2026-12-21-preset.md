@@ -56,3 +56,11 @@ and -40 C.
 temperature ends: vco_top_mhz 1185.1 and 1100.5, vco_bottom_mhz 310.66 and 300.81,
 band_overlap_pct 38.48 and 39.88 (-40 C, 105 C). The ring cell held uncommitted changes at the
 time, so these figures check the new instance line, not the ring.
+
+## Loop after the port change
+
+`signoff sim signoff/pll.toml loop --corner tt` with the new pll_core ports and preset gates, from
+schematic netlists, locked (locked 1, static_phase_error_ps 52.6, ref_spur_dbc -60.2, power_mw
+3.53, band 13, trim 5, loop_devices 492) in 7.2 minutes alone. The loop bench, the ring and the
+model held uncommitted changes at the time, so this checks the instance lines and the open-loop
+presets, not the loop figures.
