@@ -227,6 +227,7 @@ def main():
     for name in ("pfd_reset_ps", "pfd_up_ps", "pfd_dn_ps", "pfd_offset_ps", "div_ok", "div_fmax_mhz",
                  "pfd_power_uw", "div_power_uw", "refrx_power_uw"):
         print(f"{name} = {figures[name]:.4g}")
+    return {"reset_s": figures["pfd_reset_ps"] * 1e-12, "offset_s": figures["pfd_offset_ps"] * 1e-12, **figures}
 
 
 if __name__ == "__main__":

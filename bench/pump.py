@@ -9,6 +9,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from hebe import measure, sim  # noqa: E402
+from hebe.pump import cycle_charges, settle_cycles, zero_and_gain  # noqa: E402
 
 TRIMS = (0, 7, 15)
 TEMPS = {"cold": -40.0, "hot": 105.0}
@@ -17,17 +18,23 @@ LADDER = {"lo": 0.30, "hi": 0.64}
 MARGIN = 0.05
 SWEEP_POINTS = 9
 
-OFFSETS_PS = (-300, -150, -50, 0, 50, 150, 300)
-FIT_SPAN_PS = 150
-LEVELS = {"lo": 0, "mid": SWEEP_POINTS // 2, "hi": SWEEP_POINTS - 1}
 PERIOD = 10e-9
-FIRST_EDGE = 2e-9
-COUNT_CYCLES = 4
-STEP = 100e-12
+CLOCK_PERIOD = 1.25e-9
+MODULUS = 8
 
-# The down mirror input has no standby current and takes about 200 ns to reach its
-# periodic level after the operating point, so counting starts after 30 cycles.
-SETTLE_CYCLES = 30
+# trims that calibration chooses at each corner
+CALIBRATED_TRIM = {"tt": 6, "ss_hot": 5, "ff_cold": 7}
+
+# detector-input offsets, fdiv minus fref
+SWEEP_PS = (-150, -100, -50, -25, 0, 25, 50, 100, 150)
+SWEEP_HOLD = 3
+ZERO_SPAN_PS = 100
+STEP_PS = 600
+STEP_BEFORE = 6
+STEP_AFTER = 12
+WARM_CYCLES = 4
+PROBE_CYCLES = 6
+WINDOW_LEAD = 2e-9
 
 
 def window(vdd):
@@ -69,53 +76,129 @@ def deck(vdd, temp, trim, up, dn):
     return "\n".join(lines) + "\n"
 
 
-def level_volts(vdd, level):
-    low, high = window(vdd)
-    return low + (high - low) * LEVELS[level] / (SWEEP_POINTS - 1)
+def bits_of(trim):
+    return [(trim >> bit) & 1 for bit in range(4)]
 
 
-def pulse_deck(vdd, temp, trim, level, offset):
-    """Detector and pump at one input offset, vctrl held by a source."""
-    bits = [(trim >> bit) & 1 for bit in range(4)]
-    stop = FIRST_EDGE + (SETTLE_CYCLES + COUNT_CYCLES + 0.5) * PERIOD
-    high = PERIOD / 2 - 100e-12
+def reference_source(vdd, crossings):
+    """PWL of a 50% duty reference with 250 ps edges, crossing mid-swing at the given times."""
+    edge = 250e-12
+    points = [(0.0, 0.0)]
+    for crossing in crossings:
+        rise = crossing - edge / 2
+        points += [(rise, 0.0), (rise + edge, vdd), (rise + PERIOD / 2, vdd), (rise + PERIOD / 2 + edge, 0.0)]
+    return "vref ref_src 0 pwl(" + " ".join(f"{t:.9g} {v:.4g}" for t, v in points) + ")"
+
+
+def pulse_deck(vdd, temp, trim, crossings, stop):
+    """Receiver, detector, pump and filter wired as in pll_core, the divider on a clock source."""
+    high = CLOCK_PERIOD / 2 - 80e-12
+    select = MODULUS - 5
     lines = [
-        f"* pump pulse transfer {trim} {level} {offset:g}",
-        sim.includes(),
+        f"* pump pulse transfer, trim {trim}",
+        sim.includes("bench/loads.spice"),
         f".temp {temp:g}",
         "",
-        "* supplies, bias, detector and pump",
-        f"vbias vdd_bias 0 {vdd:g}",
-        f"vpump vdd_pump 0 {vdd:g}",
-        f"vpfd vdd_pfd 0 {vdd:g}",
+        "* supplies and bias",
+        f"vdda vdda 0 {vdd:g}",
         f"ven en 0 {vdd:g}",
-        "vhold hold 0 0",
-        "xbias en iref lo ml mid mh hi vdd_bias 0 pll_bias",
-        "xpfd fref fdiv hold up upb dn dnb vdd_pfd 0 pll_pfd",
-        "xpump up upb dn dnb trim0 trim1 trim2 trim3 iref vctrl vdd_pump 0 pll_cp",
+        "xbias en iref vc_lo vc_ml vc_mid vc_mh vc_hi vdda 0 pll_bias",
         "",
-        "* reference and divider edges through 100 ohm",
-        f"vref refsrc 0 pulse(0 {vdd:g} {FIRST_EDGE:.6g} 100p 100p {high:.6g} {PERIOD:.6g})",
-        "rref refsrc fref 100",
-        f"vdiv divsrc 0 pulse(0 {vdd:g} {FIRST_EDGE + offset * 1e-12:.6g} 100p 100p {high:.6g} {PERIOD:.6g})",
-        "rdiv divsrc fdiv 100",
+        "* reference through 50 ohm into the pin",
+        reference_source(vdd, crossings),
+        "rref ref_src ref_in 50",
+        "cpin ref_in 0 0.5p",
+        "xrefrx ref_in fref vdda 0 pll_refrx",
+        "",
+        "* divider clocked from ring-node edges through a phase buffer's tap",
+        f"vring ring 0 pulse(0 {vdd:g} 0 80p 80p {high:.6g} {CLOCK_PERIOD:.6g})",
+        "xbuf ring ph0 tap0 vdda 0 pll_buf",
+        "xload ph0 vdda 0 mux_inputs",
+        f"vsel0 n_sel0 0 {vdd * (select & 1):g}",
+        f"vsel1 n_sel1 0 {vdd * (select >> 1 & 1):g}",
+        "xdiv tap0 n_sel0 n_sel1 fdiv vdda 0 pll_div",
+        "",
+        "* detector, pump and filter; vcharge carries the pump current into the filter",
+        "vhold hold 0 0",
+        "xpfd fref fdiv hold up upb dn dnb vdda 0 pll_pfd",
+        "xcp up upb dn dnb trim0 trim1 trim2 trim3 iref cpout vdda 0 pll_cp",
+        "vcharge cpout vctrl 0",
+        "xlf vctrl pre_lo pre_ml pre_mid pre_mh pre_hi vc_lo vc_ml vc_mid vc_mh vc_hi vdda 0 pll_lf",
     ]
-    lines += [f"vtrim{bit} trim{bit} 0 {vdd if value else 0:g}" for bit, value in enumerate(bits)]
+    lines += [f"vpre_{tap} pre_{tap} 0 0" for tap in ("lo", "ml", "mid", "mh", "hi")]
+    lines += [f"vtrim{bit} trim{bit} 0 {vdd if value else 0:g}" for bit, value in enumerate(bits_of(trim))]
     lines += [
         "",
-        f"vctrl vctrl 0 {level_volts(vdd, level):.6g}",
-        f".tran {STEP:.3g} {stop:.6g}",
+        "* wire, as in pll_core",
+        "cw_fref fref 0 15f",
+        "cw_fdiv fdiv 0 15f",
+        "cw_up up 0 8f",
+        "cw_upb upb 0 8f",
+        "cw_dn dn 0 8f",
+        "cw_dnb dnb 0 8f",
+        "cw_iref iref 0 20f",
+        "cw_tap0 tap0 0 10f",
+        "",
+        f".ic v(vctrl)={0.47 * vdd:.4f} v(xlf.nz)={0.47 * vdd:.4f}",
+        f".tran 5p {stop:.6g} 0 10p",
+        ".save v(fref) v(fdiv) i(vcharge) v(vctrl)",
         ".end",
     ]
     return "\n".join(lines) + "\n"
 
 
-def pulse_point(vdd, temp, trim, level, offset):
-    """Charge delivered into vctrl per reference cycle (C)."""
-    name = f"pulse_t{trim}_{level}_{offset:+d}".replace("-", "m").replace("+", "p")
-    _, vectors = sim.run(pulse_deck(vdd, temp, trim, level, offset), name)
-    start = FIRST_EDGE + SETTLE_CYCLES * PERIOD - PERIOD / 4
-    return measure.charge_per_cycle(vectors["time"], vectors["i(vctrl)"], start, PERIOD, COUNT_CYCLES)
+def edge_times(vectors, vdd):
+    time = vectors["time"]
+    return {name: measure.crossings(time, vectors[f"v({name})"], vdd / 2) for name in ("fref", "fdiv")}
+
+
+def probe(vdd, temp, trim):
+    """First settled fdiv edge, and the delay from the source's mid-swing crossing to fref."""
+    crossings = [2e-9 + k * PERIOD for k in range(PROBE_CYCLES)]
+    _, vectors = sim.run(pulse_deck(vdd, temp, trim, crossings, PROBE_CYCLES * PERIOD), "pulse_probe")
+    edges = edge_times(vectors, vdd)
+    late = edges["fdiv"][edges["fdiv"] > PROBE_CYCLES * PERIOD / 2]
+    if late.size < 2 or measure.period_wander(late, PERIOD) > 20e-12:
+        raise measure.MeasurementError("the divider does not settle to the reference period in the probe")
+    delays = [fref - ref for ref in crossings for fref in edges["fref"] if 0 < fref - ref < 2e-9]
+    if not delays:
+        raise measure.MeasurementError("no receiver edge in the probe")
+    return late[0], float(np.median(delays))
+
+
+def pulse_run(vdd, temp, trim, anchor, receiver, offsets_ps, name):
+    """Charge into the filter and the measured offset of every reference cycle, one offset a cycle."""
+    first = anchor + 2 * PERIOD
+    lead_in = [first - k * PERIOD - receiver for k in range(int((first - 2e-9) // PERIOD), 0, -1)]
+    crossings = lead_in + [first + k * PERIOD - offset * 1e-12 - receiver for k, offset in enumerate(offsets_ps)]
+    stop = first + len(offsets_ps) * PERIOD
+    _, vectors = sim.run(pulse_deck(vdd, temp, trim, crossings, stop), name)
+    edges = edge_times(vectors, vdd)
+    fref = edges["fref"][edges["fref"] > first - PERIOD / 2]
+    if fref.size != len(offsets_ps):
+        raise measure.MeasurementError(f"{name}: {fref.size} reference edges, {len(offsets_ps)} expected")
+    _, offsets = measure.detector_offsets(fref, edges["fdiv"])
+    if offsets.size != fref.size:
+        raise measure.MeasurementError(f"{name}: an fdiv edge is missing near a reference edge")
+    charges = cycle_charges(vectors["time"], vectors["i(vcharge)"], fref, WINDOW_LEAD, PERIOD)
+    return offsets, charges
+
+
+def pulse_transfer(vdd, temp, trim, pool):
+    """Zero offset, slope and settling of the charge per cycle against the detector-input offset."""
+    anchor, receiver = probe(vdd, temp, trim)
+    sweep = [0] * WARM_CYCLES + [offset for offset in SWEEP_PS for _ in range(SWEEP_HOLD)]
+    steps = {sign: [0] * WARM_CYCLES + [sign * STEP_PS] * STEP_BEFORE + [0] * STEP_AFTER for sign in (-1, 1)}
+    runs = {"sweep": pool.submit(pulse_run, vdd, temp, trim, anchor, receiver, sweep, "pulse_sweep")}
+    for sign, offsets in steps.items():
+        name = f"pulse_step_{'m' if sign < 0 else 'p'}{STEP_PS}"
+        runs[sign] = pool.submit(pulse_run, vdd, temp, trim, anchor, receiver, offsets, name)
+
+    offsets, charges = runs["sweep"].result()
+    last = np.arange(WARM_CYCLES + SWEEP_HOLD - 1, len(sweep), SWEEP_HOLD)
+    zero, slope = zero_and_gain(offsets[last], charges[last], ZERO_SPAN_PS * 1e-12)
+    settle = {sign: settle_cycles(runs[sign].result()[1], WARM_CYCLES + STEP_BEFORE) for sign in steps}
+    return {"zero": zero, "slope": slope, "settle": settle, "offsets": offsets[last], "charges": charges[last]}
 
 
 def point(vdd, temp, trim, state):
@@ -138,14 +221,13 @@ def main():
     corner = sim.corner()
     vdd = corner["vdd"]
     own = corner["temp"]
+    trim_used = CALIBRATED_TRIM[corner["name"]]
     jobs = [(temp, trim, state) for temp in TEMPS.values() for trim in TRIMS for state in STATES]
-    if own not in TEMPS.values():
-        jobs += [(own, 0, state) for state in STATES]
-    jobs += [(own, trim, state) for trim in TRIMS for state in ("up", "dn") if (own, trim, state) not in jobs]
-    pulses = [(trim, level, offset) for trim in TRIMS for level in LEVELS for offset in OFFSETS_PS]
+    jobs += [(own, trim, state) for trim in sorted({0, trim_used}) for state in STATES]
+    jobs = list(dict.fromkeys(jobs))
     with ThreadPoolExecutor(max_workers=2) as pool:
         results = dict(zip(jobs, pool.map(lambda job: point(vdd, *job), jobs)))
-        charges = dict(zip(pulses, pool.map(lambda job: pulse_point(vdd, own, *job), pulses)))
+        transfer = pulse_transfer(vdd, own, trim_used, pool)
 
     idle_pct, mismatch, window_pct = [], [], []
     for label, temp in TEMPS.items():
@@ -178,29 +260,29 @@ def main():
     print(f"cp_static_uw = {idle_own['pump_supply'][middle] * vdd * 1e6:.3f}")
     print(f"bias_static_uw = {idle_own['bias_supply'][middle] * vdd * 1e6:.3f}")
 
-    # pulse transfer, charge per cycle against input offset, over the dc pump current
-    ratios, slopes, offsets_ps = [], [], []
-    for trim in TRIMS:
-        for level, index in LEVELS.items():
-            icp = (results[(own, trim, "up")]["out"][index] - results[(own, trim, "dn")]["out"][index]) / 2
-            offsets = np.array(OFFSETS_PS) * 1e-12
-            charge = np.array([charges[(trim, level, offset)] for offset in OFFSETS_PS])
-            ratio = measure.fitted_slope(offsets, charge, FIT_SPAN_PS * 1e-12) / icp
-            local = measure.local_slopes(offsets, charge) / icp
-            zero = measure.zero_offset(offsets, charge) * 1e12
-            ratios.append(ratio)
-            slopes += list(local)
-            offsets_ps.append(zero)
-            print(f"cp_gain_ratio_{trim}_{level} = {ratio:.4f}")
-            print(f"cp_offset_ps_{trim}_{level} = {zero:.3f}")
-            if level == "mid":
-                for offset, value in zip(OFFSETS_PS, charge):
-                    tag = f"m{-offset}" if offset < 0 else f"{offset}"
-                    print(f"cp_charge_fc_{trim}_{tag} = {value * 1e15:.4f}")
-    print(f"cp_gain_ratio = {max(ratios, key=lambda value: abs(value - 1)):.4f}")
-    print(f"cp_gain_ratio_max = {max(slopes):.4f}")
-    print(f"cp_gain_ratio_min = {min(slopes):.4f}")
-    print(f"cp_offset_ps = {max(offsets_ps, key=abs):.3f}")
+    # pulse transfer at the calibrated trim, against the dc current there
+    up = results[(own, trim_used, "up")]["out"][middle]
+    dn = -results[(own, trim_used, "dn")]["out"][middle]
+    idle = results[(own, trim_used, "idle")]["out"][middle]
+    gain = transfer["slope"] / ((up + dn) / 2)
+    settle = max(transfer["settle"].values())
+    print(f"cp_trim_used = {trim_used}")
+    for offset, charge in zip(SWEEP_PS, transfer["charges"]):
+        print(f"cp_charge_fc_{'m' if offset < 0 else ''}{abs(offset)} = {charge * 1e15:.4f}")
+    print(f"cp_zero_offset_ps = {transfer['zero'] * 1e12:.3f}")
+    print(f"cp_pulse_gain = {gain:.4f}")
+    for sign, count in transfer["settle"].items():
+        print(f"cp_settle_cycles_{'m' if sign < 0 else 'p'}{STEP_PS} = {count}")
+    print(f"cp_settle_cycles = {settle}")
+    return {
+        "unit_up_a": up / (trim_used + 1),
+        "unit_dn_a": dn / (trim_used + 1),
+        "idle_a": idle,
+        "zero_offset_s": transfer["zero"],
+        "pulse_gain": gain,
+        "settle_cycles": settle,
+        "trim": trim_used,
+    }
 
 
 if __name__ == "__main__":
