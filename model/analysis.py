@@ -113,7 +113,7 @@ def relock(params, calibrations, start=5, end=8, reload_cycles=RELOAD_CYCLES, pr
     loop.apply(hold=1, preset="mid", band=second.band, trim=second.trim, n_sel=end - BASE_MODULUS)
     loop.run_until(edges[release - 1], edges[load:release])
     loop.apply(hold=0, preset=None)
-    divs = loop.run_until(edges[-1], edges[release:])
+    divs = loop.run_until(edges[-1] + period / 2, edges[release:])
 
     offsets = detector_offsets(edges[release:], divs, period)
     final = np.mean(offsets[-SETTLED_CYCLES:])

@@ -4,7 +4,7 @@ import numpy as np
 
 from .params import BANDS, ModelError
 
-K0 = 130
+K0 = 101
 PRESET_CYCLES = 40
 SEARCH_CYCLES = 64
 GAIN_CYCLES = 256
