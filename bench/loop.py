@@ -5,15 +5,18 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
 
+import filter as filter_fit  # noqa: E402
 from hebe import measure, sim  # noqa: E402
 from hebe.netlist import device_count  # noqa: E402
+from model import calibration, compare  # noqa: E402
+from model.params import Params, Tuning  # noqa: E402
 
 MODULUS = 8
 TARGET = 800e6
 REF_PERIOD = 10e-9
 REF_EDGE = 250e-12
-GAIN_TARGET = 225.0
 HOLD_RELEASE = 30e-9
 PHASE_ERROR = 1e-9
 PRESET_OFFSET = 0.03
@@ -75,17 +78,67 @@ x1 ref_in en hold pre_lo pre_ml pre_mid pre_mh pre_hi band0 band1 band2 band3 tr
 {loads}
 
 .ic v(x1.vctrl)={vctrl:.4f} v(x1.xlf.nz)={vctrl:.4f} v(x1.n0)={vdd:g} v(x1.n4)=0
-.save v(ph0) v(x1.fref) v(x1.fdiv) v(x1.vctrl) i(vdda) v(x1.vc_lo) v(x1.vc_ml) v(x1.vc_mid) v(x1.vc_mh) v(x1.vc_hi) v(ref_in)
+.save v(ph0) v(x1.fref) v(x1.fdiv) v(x1.vctrl) v(x1.up) v(x1.dn) i(vdda) v(x1.vc_lo) v(x1.vc_ml) v(x1.vc_mid) v(x1.vc_mh) v(x1.vc_hi) v(ref_in)
 .tran {step:.3e} {stop:.4e} 0 {step:.3e}
 .end
 """
+
+
+def pump_currents(trim, vctrl):
+    """Pump output per unit of trim + 1 with the detector held up and down, and the idle current, at vctrl."""
+    vdd = sim.corner()["vdd"]
+    current = {}
+    for state, (up, dn) in {"up": (1, 0), "dn": (0, 1), "idle": (0, 0)}.items():
+        drives = {"up": up, "upb": 1 - up, "dn": dn, "dnb": 1 - dn, **{f"trim{k}": (trim >> k) & 1 for k in range(4)}}
+        sources = "\n".join(f"v{net} {net} 0 {vdd * level:g}" for net, level in drives.items())
+        text = f"""* pump {state} at {vctrl:.4f} V
+{sim.includes()}
+vdda vdda 0 {vdd:g}
+ven en 0 {vdd:g}
+xbias en iref vc_lo vc_ml vc_mid vc_mh vc_hi vdda 0 pll_bias
+xcp up upb dn dnb trim0 trim1 trim2 trim3 iref vctrl vdda 0 pll_cp
+{sources}
+vctrl vctrl 0 {vctrl:.4f}
+.op
+.end
+"""
+        # a source's current is positive into its plus node, which the pump drives
+        _, wave = sim.run(text, f"pump_{state}")
+        current[state] = float(np.real(wave["i(vctrl)"][0]))
+    units = trim + 1
+    return {"unit_up": (current["up"] - current["idle"]) / units, "unit_dn": (current["idle"] - current["dn"]) / units,
+            "idle": current["idle"]}
+
+
+def reset_overlap(time, up, dn, start, stop):
+    """Mean width of the shorter detector pulse each cycle, which is the reset overlap."""
+    vdd = sim.corner()["vdd"]
+    widths = []
+    for wave in (up, dn):
+        found = measure.pulses(time, wave, vdd / 2, start, stop)
+        if not found:
+            raise measure.MeasurementError("no detector pulse in the settled window")
+        widths.append(np.mean([fall - rise for rise, fall in found]))
+    return float(min(widths))
+
+
+def model_params(curve, taps, pump, fitted, reset, zero_offset, band):
+    """Loop model parameters from this run's own measurements. Only the band in use is measured here."""
+    vdd = sim.corner()["vdd"]
+    volts, hertz = zip(*curve)
+    tuning = Tuning(volts, hertz, f"band{band}")
+    return Params(vdda=vdd, ref_frequency=1 / REF_PERIOD, unit_up=pump["unit_up"], unit_dn=pump["unit_dn"],
+                  idle=0.0, zero_offset=zero_offset, pulse_gain=1.0, reset=reset, detector_offset=0.0,
+                  r1=fitted["r1_ohm"], c1=fitted["c1_f"], c2=fitted["c2_f"], preset_tau=60e-9,
+                  ladder=dict(taps), bands=tuple(tuning if index == band else None for index in range(16)),
+                  divider_delay=0.0, sampling_delay=0.0, tables={})
 
 
 class Oscillator:
     """Open-loop runs of the core with the detector held and vctrl preset to a ladder tap."""
 
     def __init__(self):
-        self.frequency, self.taps = {}, {}
+        self.frequency, self.taps, self.controls = {}, {}, {}
 
     def _open_loop(self, name, band, vctrl, tap=None):
         _, wave = sim.run(deck(name, band=band, trim=0, vctrl=vctrl, stop=35e-9, ref_edges=[], tap=tap), name)
@@ -101,16 +154,28 @@ class Oscillator:
 
     def at_control(self, band, volts):
         """Frequency with vctrl left on the filter at volts, no preset gate on."""
-        return self._open_loop(f"open_b{band}_{1000 * volts:.0f}mv", band, volts)[0]
+        frequency = self._open_loop(f"open_b{band}_{1000 * volts:.0f}mv", band, volts)[0]
+        self.controls.setdefault(band, []).append((volts, frequency))
+        return frequency
+
+    def count(self, band, tap, cycles):
+        """fdiv edges that the logic counts in a window of reference cycles with vctrl on a tap."""
+        return int(np.floor(self.at(band, tap) * cycles * REF_PERIOD / MODULUS + 1e-9))
 
     def band_search(self):
+        """The band the calibration logic keeps: successive approximation, the nearer neighbour, bracketing."""
+        target = calibration.SEARCH_CYCLES
         code = 0
         for bit in (8, 4, 2, 1):
-            if self.at(code | bit, "mid") <= TARGET:
+            if self.count(code | bit, "mid", target) <= target:
                 code |= bit
-        if code < 15 and abs(self.at(code + 1, "mid") - TARGET) < abs(self.at(code, "mid") - TARGET):
-            code += 1
-        return code
+        kept, other = code, code + 1 if code < 15 else None
+        if other is not None and abs(self.count(other, "mid", target) - target) < abs(self.count(code, "mid", target) - target):
+            kept, other = other, code
+        for band in (kept, other):
+            if band is not None and self.count(band, "lo", target) <= target <= self.count(band, "hi", target):
+                return band
+        raise SystemExit(f"calibration fails: neither band {kept} nor {other} brackets {TARGET / 1e6:g} MHz")
 
 
 def main():
@@ -120,10 +185,10 @@ def main():
     band = oscillator.band_search()
     points = [(oscillator.taps[tap], oscillator.at(band, tap)) for tap in ("lo", "mid", "hi")]
     volts, freqs = zip(*points)
-    if not freqs[0] < TARGET < freqs[2]:
-        raise SystemExit(f"band {band} does not reach {TARGET / 1e6:g} MHz between the ladder taps: {freqs}")
-    slope = (freqs[2] - freqs[0]) / (volts[2] - volts[0])
-    trim = int(np.clip(round(GAIN_TARGET / (slope / 1e6 / MODULUS)) - 1, 0, 15))
+
+    # trim from the counts the logic takes at vc_ml and vc_mh
+    dcount = oscillator.count(band, "mh", calibration.GAIN_CYCLES) - oscillator.count(band, "ml", calibration.GAIN_CYCLES)
+    trim = calibration.trim_code(dcount)
 
     # two secant steps from the taps, since the tuning curve bends between them
     guess = float(np.interp(TARGET, freqs, volts))
@@ -134,6 +199,9 @@ def main():
         local = (frequency - last[1]) / (guess - last[0])
         last, guess = (guess, frequency), guess + (TARGET - frequency) / local
     preset = guess + PRESET_OFFSET
+    curve = [(oscillator.taps[tap], oscillator.at(band, tap)) for tap in RATIOS]
+    curve = sorted(curve + [point for point in oscillator.controls[band]
+                            if min(abs(point[0] - volts) for volts, _ in curve) > 5e-3])
 
     # divider phase with the detector held, to place the first reference edge
     _, wave = sim.run(deck("phase", band=band, trim=trim, vctrl=preset, stop=HOLD_RELEASE + 30e-9,
@@ -165,6 +233,24 @@ def main():
     spur = measure.reference_spur_dbc(osc[osc >= spur_from][:SPUR_CYCLES * MODULUS], REF_PERIOD, MODULUS)
     power = measure.mean_power(t, -wave["i(vdda)"], vdd, ref[-(LOCK_CYCLES + 1)], ref[-1])
 
+    # model against transistors on the reference step, each from its own settled offset
+    after = ref[ref > STEP_AT]
+    after = after[after < t[-1] - REF_PERIOD / 2]
+    _, transistor = measure.detector_offsets(after, div)
+    if transistor.size != after.size:
+        raise measure.MeasurementError("an fdiv edge is missing after the reference step")
+    transistor = transistor - offset_before
+    settled_from = before[-(LOCK_CYCLES + 1)]
+    reset = reset_overlap(t, wave["v(x1.up)"], wave["v(x1.dn)"], settled_from, before[-1])
+    control_before = float(np.mean(wave["v(x1.vctrl)"][(t > settled_from) & (t < STEP_AT)]))
+    pump = pump_currents(trim, control_before)
+    fitted = filter_fit.values()
+    params = model_params(curve, oscillator.taps, pump, fitted, reset, offset_before, band)
+    predicted = compare.step_response(params, band, trim, MODULUS, STEP, cycles=transistor.size, vctrl=control_before)
+    model_error = compare.error_pct(transistor, predicted, STEP)
+    np.savetxt(sim.workdir() / "step.csv", np.column_stack([after - after[0], transistor, predicted]), delimiter=",",
+               header="time_after_step_s,transistor_offset_s,model_offset_s")
+
     times, offsets = measure.detector_offsets(ref[ref > HOLD_RELEASE], div)
     control = np.interp(times, t, wave["v(x1.vctrl)"])
     np.savetxt(sim.workdir() / "offsets.csv", np.column_stack([times, offsets, control]), delimiter=",",
@@ -185,7 +271,11 @@ def main():
     print(f"power_mw = {power * 1e3:.4f}")
     print(f"band_code = {band}")
     print(f"trim_code = {trim}")
-    print(f"kvco_window_mhz_per_v = {slope / 1e6:.2f}")
+    print(f"gain_dcount = {dcount}")
+    print(f"model_error_pct = {model_error:.2f}")
+    print(f"icp_ua = {(pump['unit_up'] + pump['unit_dn']) / 2 * (trim + 1) * 1e6:.3f}")
+    print(f"reset_overlap_ps = {reset * 1e12:.1f}")
+    print(f"filter_r1_kohm = {fitted['r1_ohm'] / 1e3:.3f}")
     locked_control = float(np.mean(wave["v(x1.vctrl)"][t > ref[-(LOCK_CYCLES + 1)]]))
     print(f"vctrl_locked_v = {locked_control:.4f}")
     print(f"preset_offset_mv = {1000 * (preset - locked_control):.1f}")
