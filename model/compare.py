@@ -7,6 +7,7 @@ STEP = 100e-12
 CYCLES = 150
 SETTLE_CYCLES = 200
 BEFORE_CYCLES = 20
+SETTLED_WANDER = 1e-12
 
 
 def step_response(params, band, trim, modulus, step=STEP, cycles=CYCLES, vctrl=None, settle_cycles=SETTLE_CYCLES):
@@ -22,8 +23,8 @@ def step_response(params, band, trim, modulus, step=STEP, cycles=CYCLES, vctrl=N
     before = start + period * np.arange(BEFORE_CYCLES)
     divs = loop.run_until(before[-1], before)
     settled = detector_offsets(before, divs, period)
-    if not np.all(np.isfinite(settled)):
-        raise ModelError("the loop is not locked before the step")
+    if not np.all(np.isfinite(settled)) or np.ptp(settled) > SETTLED_WANDER:
+        raise ModelError("the loop has not settled before the step")
 
     after = before[-1] + period * np.arange(1, cycles + 1) + step
     tail = after[-1] + period / 2
