@@ -38,3 +38,19 @@ The model's calibration moved K0 to 130, and the logic's default followed. The s
 cases with failures = 0 and reset_unknowns = 0 in 87 s. Calibration took 5926 cycles (59.3 us), and every
 rate of the synthetic loop kept trim 5. The highest-band case kept band 7 (trim 6) for N = 5 and band 10
 for N = 6 against the model's nominal 8 and 11, each reachable by one count of window phase.
+
+## Rerun with the corner parameter files and K0 = 101
+
+With `model/params/tt.toml`, `ss_hot.toml` and `ff_cold.toml` written by the blocks bench from schematic
+netlists, and K0 = 101 in the model and the logic, the same command ran 19 cases with failures = 0 and
+reset_unknowns = 0 in 106 s. Every rate calibrated and locked at each corner.
+
+| Corner | Calibration | N = 5 | N = 6 | N = 7 | N = 8 |
+|---|---|---|---|---|---|
+| tt | 5922 cycles | band 7, trim 4 | band 9, trim 4 | band 11, trim 4 | band 12, trim 4 |
+| ss_hot | 5920 cycles | band 11, trim 3 | band 13, trim 3 | band 14, trim 4 | band 15, trim 4 |
+| ff_cold | 5925 cycles | band 0, trim 5 | band 4, trim 4 | band 6, trim 5 | band 9, trim 5 |
+
+Two codes differed from the model's nominal search (tt N = 8, band 12 against 13; ff_cold N = 7, band 6
+against 7), each reachable by one count of window phase. Lock was flagged 171 to 203 cycles after
+calibration ended or after each write, hold and preset included.
