@@ -267,6 +267,9 @@ def main():
     gain = transfer["slope"] / ((up + dn) / 2)
     settle = max(transfer["settle"].values())
     print(f"cp_trim_used = {trim_used}")
+    print(f"cp_unit_up_ua = {up / (trim_used + 1) * 1e6:.4f}")
+    print(f"cp_unit_dn_ua = {dn / (trim_used + 1) * 1e6:.4f}")
+    print(f"cp_idle_mid_na = {idle * 1e9:.3f}")
     for offset, charge in zip(SWEEP_PS, transfer["charges"]):
         print(f"cp_charge_fc_{'m' if offset < 0 else ''}{abs(offset)} = {charge * 1e15:.4f}")
     print(f"cp_zero_offset_ps = {transfer['zero'] * 1e12:.3f}")
