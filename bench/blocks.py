@@ -33,7 +33,8 @@ LOW_RATIO = 0.7
 def preset_deck(vdd, temp, tap):
     """Bias ladder and filter, vctrl and the zero node started on the opposite tap, one gate on."""
     start = RATIOS[OPPOSITE[tap]] * vdd
-    gates = "\n".join(f"vpre_{name} pre_{name} 0 {vdd if name == tap else 0.0:g}" for name in TAPS)
+    gates = "\n".join(f"vpre_{name} pre_{name}_drv 0 {vdd if name == tap else 0.0:g}\n"
+                      f"rpre_{name} pre_{name}_drv pre_{name} 1k" for name in TAPS)
     return f"""* preset to {tap}
 {sim.includes()}
 .options temp={temp} method=trap
