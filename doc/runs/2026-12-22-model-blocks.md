@@ -56,3 +56,10 @@ tree and K0 = 130. It gave 3.93 to 4.96 MHz at tt, 4.41 to 5.34 MHz with margins
 ff_cold missed the 5 MHz limit. Its relock at ff_cold read 12.000 us, the whole run,
 from a fault in the settling check. Both are described in the failure notes on the first K0 and on
 the relock end.
+
+## Pump output fault
+
+The blocks bench also ran at tt on a copy of the same commit with the planted pump fault (output
+mirror devices at a quarter of their width) applied. The pump unit fell to 1.48 uA, the trims
+stayed at 4, and the model gave 0.888 to 1.173 MHz of bandwidth, 43.9 to 49.9 degrees of margin
+and 4.5 us of relock, so loop_bandwidth, phase_margin and relock_time all failed.
