@@ -6,7 +6,7 @@ from .params import ModelError
 LOWEST_HZ = 1e3
 HIGHEST_HZ = 1e9
 GRID = 2000
-RELOAD_CYCLES = 2
+RELOAD_CYCLES = 1
 LOCK_CYCLES = 300
 RELOCK_SPAN = 12e-6
 RELOCK_TOLERANCE = 20e-12
@@ -92,8 +92,9 @@ def relock(params, calibrations, start=5, end=8, reload_cycles=RELOAD_CYCLES, pr
            span=RELOCK_SPAN, tolerance=RELOCK_TOLERANCE):
     """Time from a rate write to the last detector offset outside tolerance of the final offset.
 
-    The loop is locked at the start rate, then the stored codes of the end rate are loaded under
-    hold with vctrl preset to vc_mid, and hold is released after the preset wait.
+    The loop is locked at the start rate. Hold is asserted on the fref edge of the write, the stored
+    codes of the end rate and the preset to vc_mid follow reload_cycles later, and hold is
+    released after the preset wait, as the logic does.
     """
     from .calibration import PRESET_CYCLES
     from .loop import BASE_MODULUS, detector_offsets, settled_loop
@@ -109,16 +110,18 @@ def relock(params, calibrations, start=5, end=8, reload_cycles=RELOAD_CYCLES, pr
     edges = write + period * np.arange(int(round(span / period)))
     load = reload_cycles
     release = load + preset_cycles
-    loop.run_until(edges[load - 1], edges[:load])
-    loop.apply(hold=1, preset="mid", band=second.band, trim=second.trim, n_sel=end - BASE_MODULUS)
-    loop.run_until(edges[release - 1], edges[load:release])
+    loop.run_until(edges[0], edges[:1])
+    loop.apply(hold=1)
+    loop.run_until(edges[load], edges[1:load + 1])
+    loop.apply(preset="mid", band=second.band, trim=second.trim, n_sel=end - BASE_MODULUS)
+    loop.run_until(edges[release], edges[load + 1:release + 1])
     loop.apply(hold=0, preset=None)
-    divs = loop.run_until(edges[-1] + period / 2, edges[release:])
+    divs = loop.run_until(edges[-1] + period / 2, edges[release + 1:])
 
-    offsets = detector_offsets(edges[release:], divs, period)
+    offsets = detector_offsets(edges[release + 1:], divs, period)
     final = np.mean(offsets[-SETTLED_CYCLES:])
     if not np.all(np.isfinite(offsets[-SETTLED_CYCLES:])) or np.ptp(offsets[-SETTLED_CYCLES:]) > tolerance:
         return span, final
     outside = np.nonzero(~(np.abs(offsets - final) <= tolerance))[0]
-    settled = edges[release + outside[-1] + 1] if outside.size else edges[release]
+    settled = edges[release + outside[-1] + 2] if outside.size else edges[release + 1]
     return settled - write, final

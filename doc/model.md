@@ -86,10 +86,11 @@ fails calibration. The gain count is `dcount = count(vc_mh) - count(vc_ml)` over
 filter, the local oscillator gain from the tuning curve's derivative, 1/N and the 5 ns sampling
 delay as exp(-s Td). The bandwidth is the highest frequency at which the reference-to-output phase
 transfer is 3 dB down, and the phase margin is read at the open-loop unity-gain crossover with
-the delay included. The relock time runs the time-domain model from lock at 500 MHz: the write
-falls on an fref edge, the 800 MHz codes are loaded under hold two reference cycles later with the
-preset to vc_mid, hold is released after `PRESET_CYCLES`, and the time is counted to the last
-detector offset more than 20 ps from the final one.
+the delay included. The relock time runs the time-domain model from lock at 500 MHz. Hold is
+asserted on the fref edge of the write, the stored 800 MHz codes and the preset to vc_mid follow
+one reference cycle later, and hold is released `PRESET_CYCLES` after that, as the logic does. The
+time is counted from the write to the fref edge after the last detector offset more than 20 ps
+from the final one.
 
 `model/compare.py` gives the model's response to a 100 ps delay of fref from a settled start, as
 the detector-input offset of each following reference cycle less the settled offset, and
