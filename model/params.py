@@ -98,9 +98,6 @@ class Params:
         unit = {"up": self.unit_up, "dn": self.unit_dn, "mean": 0.5 * (self.unit_up + self.unit_dn)}[direction]
         return unit * (trim + 1) * self.pulse_gain
 
-    def window(self):
-        return self.ladder["lo"] - WINDOW_MARGIN, self.ladder["hi"] + WINDOW_MARGIN
-
 
 def _number(tables, section, key):
     name = f"{section}.{key}"
@@ -117,7 +114,7 @@ def _number(tables, section, key):
     return float(value)
 
 
-def _numbers(tables, name, values):
+def _numbers(name, values):
     if not isinstance(values, list) or not values:
         raise ModelError(f"{name} must be a list of numbers")
     for value in values:
@@ -148,8 +145,8 @@ def parse_params(tables):
         for key in ("vctrl_v", "frequency_hz"):
             if key not in table:
                 raise ModelError(f"missing key {name}.{key}")
-        volts = _numbers(tables, f"{name}.vctrl_v", table["vctrl_v"])
-        hertz = _numbers(tables, f"{name}.frequency_hz", table["frequency_hz"])
+        volts = _numbers(f"{name}.vctrl_v", table["vctrl_v"])
+        hertz = _numbers(f"{name}.frequency_hz", table["frequency_hz"])
         if len(volts) < LEAST_POINTS:
             raise ModelError(f"{name}.vctrl_v holds {len(volts)} points, {LEAST_POINTS} needed")
         # the measured vctrl sits a few mV off its set value, so allow 10 mV at the window edges

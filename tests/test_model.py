@@ -1,4 +1,3 @@
-import copy
 import tomllib
 from pathlib import Path
 
