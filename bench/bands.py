@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from hebe import measure, sim  # noqa: E402
+from hebe import measure, ring, sim  # noqa: E402
 
 BANDS = 16
 SETTLE = 6e-9
@@ -121,7 +121,7 @@ def main():
     nearest = min(results, key=lambda result: abs(result["mhz"] - 800.0))
     print(f"vco_top_mhz = {high[BANDS - 1]:.2f}")
     print(f"vco_bottom_mhz = {low[0]:.2f}")
-    print(f"band_overlap_pct = {measure.band_overlap_pct(low, high):.2f}")
+    print(f"band_overlap_pct = {ring.code_overlap_pct(low, high):.2f}")
     for band in range(BANDS):
         print(f"band{band}_lo_mhz = {low[band]:.2f}")
         print(f"band{band}_hi_mhz = {high[band]:.2f}")
