@@ -22,8 +22,8 @@ PERIOD = 10e-9
 CLOCK_PERIOD = 1.25e-9
 MODULUS = 8
 
-# trims that calibration chooses at each corner
-CALIBRATED_TRIM = {"tt": 6, "ss_hot": 5, "ff_cold": 7}
+# trims that calibration chooses for 800 MHz at each corner, with K0 = 101 (blocks bench, schematic)
+CALIBRATED_TRIM = {"tt": 4, "ss_hot": 4, "ff_cold": 5}
 
 # detector-input offsets, fdiv minus fref
 SWEEP_PS = (-150, -100, -50, -25, 0, 25, 50, 100, 150)
