@@ -17,6 +17,7 @@ LATE = 3e-6
 WIDTH = 50e-9
 CHANGE = 100e-9
 SECANT_STEPS = 3
+NEAR = 0.01
 
 
 def deck(name, vdd, temp, vctrl, bands, stop):
@@ -77,7 +78,10 @@ def control_for_target(vdd, temp, band):
         if f1 == f0:
             raise measure.MeasurementError(f"band {band}: no tuning between {v0:.3f} and {v1:.3f} V")
         volts = min(max(v1 + (TARGET - f1) * (v1 - v0) / (f1 - f0), 0.2 * vdd), 0.8 * vdd)
-    return points[-1][0], points[-1][1]
+    volts, hertz = points[-1]
+    if abs(hertz - TARGET) > NEAR * TARGET:
+        raise measure.MeasurementError(f"band {band}: the secant steps end at {hertz / 1e6:.1f} MHz")
+    return volts, hertz
 
 
 def main():
