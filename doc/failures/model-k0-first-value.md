@@ -8,6 +8,6 @@ measured gain counts fell to 18 to 23 (23 and 24 in the first estimate), which r
 by one or two steps.
 
 K0 is now 101, the value that puts N = 8 at 3.2 MHz at tt from the measured parameter file before
-the trim is rounded. The blocks bench then gave 2.77 to 4.32 MHz with at least 54.2 degrees at
+the trim is rounded. The blocks bench then gave 2.76 to 4.37 MHz with at least 54.1 degrees at
 every rate and corner. K0 must be set again whenever the tuning curves or the pump
 unit move, and the logic takes the same value.
