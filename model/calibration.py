@@ -5,7 +5,7 @@ import numpy as np
 from .params import BANDS, ModelError
 
 K0 = 101
-PRESET_CYCLES = 40
+PRESET_CYCLES = 70
 SEARCH_CYCLES = 64
 GAIN_CYCLES = 256
 MODULI = (5, 6, 7, 8)

@@ -1,6 +1,6 @@
 module pll_ctrl #(
     parameter int BIAS_CYCLES = 200,
-    parameter int PRESET_CYCLES = 40,
+    parameter int PRESET_CYCLES = 70,
     parameter int K0 = 101
 ) (
     input  logic       fref,

@@ -80,7 +80,7 @@ fails calibration. The gain count is `dcount = count(vc_mh) - count(vc_ml)` over
 | Constant | Value | Use |
 |---|---|---|
 | `K0` | 101 | trim law, the same value in the logic |
-| `PRESET_CYCLES` | 40 | preset wait in reference cycles, the same value in the logic |
+| `PRESET_CYCLES` | 70 | preset wait in reference cycles, the same value in the logic |
 
 `model/analysis.py` gives the linear loop at each rate's lock point: pump current after trim, the
 filter, the local oscillator gain from the tuning curve's derivative, 1/N and the 5 ns sampling
