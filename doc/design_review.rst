@@ -4,8 +4,10 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in it, working
 concrete cases by hand. Each finding below holds for the plan as written and was fixed there
 before the first circuit. A second set of cases (S1 to S4) was read from the plan later and
-checked against the design as it now stands. The last column names the test or run that
-covers the case, or says plainly that none does yet.
+checked against the design as it now stands. A third set (P1 to P7) was read from the netlists
+and waveforms of the first closed loop on transistors, and four of them were measured with short
+probes of those netlists. The last column names the test or run that covers the case, or says
+plainly that none does yet.
 
 .. list-table::
    :header-rows: 1
@@ -21,16 +23,18 @@ covers the case, or says plainly that none does yet.
        ff, -40 C, N = 5.
      - serious
      - ``trim + 1 = round(K0 / dcount)``, saturated to 1..16.
-     - Not covered yet. The trim law sits in the logic and the model, neither of which is
-       built. The loop bench applies the same law to its open-loop counts.
+     - Logic bench case ``trim_saturation`` and the start-up cases, whose codes are checked
+       against the model's own search; model rows loop_bandwidth and phase_margin at every
+       rate and corner.
    * - R2
      - Bands judged in a wider window than calibration uses, and a search that keeps one
        side of the target, set ``cal_fail`` for a rate that locks.
      - serious
      - Bands judged at the ladder's own taps, the neighbouring band counted too, 20%
        overlap budgeted inside the window.
-     - ``bands`` rows (band_top, band_bottom, band_overlap) at the ladder's taps. Logic cases
-       not covered yet.
+     - ``bands`` rows (band_top, band_bottom, band_overlap) at the ladder's taps. Logic bench
+       cases ``rate_between_bands``, ``lowest_band``, ``highest_band`` and
+       ``rate_out_of_reach``.
    * - R3
      - A starved ring can be slowest cold, so a ring that just meets 800 MHz at ss, 105 C
        misses it at ss, -40 C.
@@ -49,23 +53,26 @@ covers the case, or says plainly that none does yet.
      - A rate written during start-up loads codes that were never searched.
      - serious
      - Writes during calibration are held, and only the sequencer drives the codes under hold.
-     - Not covered yet. The logic is not built.
+     - Logic bench cases ``writes_during_calibration``, ``write_during_acquisition`` and
+       ``writes_repeated``.
    * - R6
      - A 32-cycle window misses a loop 2% off frequency, and a stopped reference freezes lock.
      - moderate
      - Slips accumulated from a free-running Gray counter, and an fdiv-clocked watchdog.
-     - Not covered yet. The logic is not built.
+     - Logic bench cases ``off_frequency_0p5``, ``off_frequency_2`` and
+       ``reference_stopped``.
    * - R7
      - Lock stays high through acquisition after a rate change, and lol set then stays set.
      - moderate
      - Lock drops at each write, lol is armed only from the next lock.
-     - Not covered yet. The logic is not built.
+     - Logic bench cases ``rate_change_500_to_800`` and ``writes_repeated``.
    * - R8
      - The divider's clocked gates load ph0 with 4 to 6 ps of state-dependent delay.
      - moderate
      - Every buffer drives an identical tap inverter, and only ph0's tap feeds the divider.
-     - Built in ``pll_buf`` and ``pll_core``. The ``phases`` bench, which holds the real
-       divider, is not built yet.
+     - Built in ``pll_buf`` and ``pll_core``, and since P7 the tap is two stages. The
+       ``spacing`` development bench holds the real divider without mismatch. The ``phases``
+       bench is not built yet.
    * - R9
      - The spacing budget added mismatch terms linearly, 9 ps against an 8 ps row.
      - moderate
@@ -75,7 +82,8 @@ covers the case, or says plainly that none does yet.
      - A 3.2 MHz crossover gives a closed-loop bandwidth of 5.45 MHz.
      - moderate
      - The figure is the closed-loop -3 dB frequency, the crossover sits near 2 MHz.
-     - Filter sized for a 2 MHz crossover. The model row is not covered yet.
+     - Filter sized for a 2 MHz crossover. The model's loop_bandwidth row is the closed-loop
+       -3 dB frequency of the reference-to-output phase transfer.
    * - R11
      - Whole mux4_1 cells as phase loads put about 1,130 devices in the loop deck.
      - moderate
@@ -103,9 +111,76 @@ covers the case, or says plainly that none does yet.
      - serious
      - Sample the Gray count on the falling fref edge, half a period from the locked fdiv
        edge.
-     - Not covered yet. The rule stands in ``signoff/pending`` until the logic is built.
+     - Built in ``pll_ctrl``. Logic bench case ``fdiv_edge_sweep`` moves fdiv from -4 to
+       +4 ns around the fref edge with 0.2 ns rms of seeded jitter and sees no slip.
    * - S4
      - A signed static phase error of -200 ps passes a row with a maximum of 100 ps.
      - moderate
      - The loop bench prints the magnitude of the mean offset, and the signed value apart.
      - ``tests/test_measure.py`` checks leading and lagging offsets of 130 and 210 ps.
+   * - P1
+     - The bottom plates of the off bank capacitors floated, dipped below ground until their
+       switches conducted, and pumped their own level. With vctrl held in band 15 at ss, 105 C
+       the ring drifted 0.455% from 100 ns to 3 us after start and 0.496% after a band change,
+       which was the slow tail of the loop at ss_hot.
+     - serious
+     - A minimum nfet across each bank capacitor, gated by its band bit, holds an off plate
+       at the mean of its own ring node. The plates swing 0.23 to 1.58 V, so both junctions
+       stay reverse-biased. The fastest band is about 4% slower.
+     - ``drift`` bench, row bank_drift (at most 0.05% at every corner, -40 C and 105 C),
+       worst 0.0006%.
+   * - P2
+     - The down path's diode node c had no standby and idled in subthreshold. At ss_hot,
+       trim 5, the down path delivered nothing for 6 cycles, and after an offset step from
+       -620 ps to 0 the charge per cycle took 12 cycles to settle within 2%.
+     - serious
+     - The down current comes from cascoded, trimmed pfet legs steered into the nfet mirror
+       input b, so each path passes one mirror that the standby keeps on. The up cascode
+       follower runs at one unit with 12 um cascodes.
+     - Pump figures in ``blocks``, row pump_settle (at most 3 cycles), 2 at every corner.
+       Row static_phase_error at every corner.
+   * - P3
+     - The pulse bench gave a zero offset of -36 ps at ss_hot and -12 ps at tt where the
+       loop sat at -110 and -43 ps. It used 100 ohm sources, no wire loads, vctrl held on a
+       source and other trims.
+     - serious
+     - The pulse bench is built on the core's wiring with the real receiver, divider and tap,
+       the wire loads, pll_lf on vctrl and the trims calibration chooses.
+     - ``cp_zero_offset_ps`` in ``blocks`` against ``phase_offset_before_step_ps`` in
+       ``loop``: within 0.7, 1.4 and 3.2 ps at tt, ss_hot and ff_cold in
+       ``doc/runs/2026-12-22-ci-3.md``. Not a row, because benches share no results.
+   * - P4
+     - The trim read the window secant of S-shaped tuning curves. From the closed-form loop,
+       the local gains at 800 MHz gave 5.5 MHz at tt and 7.0 MHz with 49.6 degrees at
+       ff_cold.
+     - serious
+     - Two more ladder taps, vc_ml and vc_mh at 0.42 and 0.52 of vdda, and the gain counted
+       between them over 256 cycles, next to where the loop sits. K0 = 101, set from the
+       model for 3.2 MHz at N = 8 and tt. The curves were not straightened, because
+       degenerating the starving device costs range at ss_hot.
+     - Rows loop_bandwidth and phase_margin at every rate and corner, from each rate's
+       lock-point gain in the model.
+   * - P5
+     - Presetting vctrl through pre_hi left it 181, 228 and 110 mV short of vc_hi after
+       2.9 us at tt, ss and ff at -40 C, and 46 mV short at ss and 105 C.
+     - serious
+     - lvt preset gates on the zero node, so C1 no longer charges through R1, one device type
+       for each tap level. The preset wait is 70 reference cycles.
+     - ``preset`` bench, row preset_settle (at most 490 ns at every corner, -40 C and
+       105 C), worst 430 ns at ss, 105 C. Off leakage 0.14 nA at ff, 105 C.
+   * - P6
+     - The loop at ss_hot was judged unsettled, and the lock test passes a loop that
+       drifts 1.2 ps in 20 cycles.
+     - moderate
+     - The reference step comes at 2.5 us. The loop bench prints ``settled_before_step`` and
+       the offset drift before the step and at the end, judges the static phase error on
+       both windows, and the model's step response refuses an unsettled start.
+     - ``loop`` bench figures. Drift before the step under 0.6 ps at every corner.
+   * - P7
+     - The divider's load on tap 0 alone skewed the phases, 1.3, 3.2 and 0.6 ps of
+       systematic spacing error at tt, ss_hot and ff_cold.
+     - moderate
+     - A two-stage tap in every buffer, so every ring node and first tap stage carries the
+       same load and the divider sits one stage further from the ring.
+     - ``spacing`` development bench with the real divider and no mismatch, 0.002, 0.004 and
+       0.002 ps. The phase_spacing rows stay pending until the ``phases`` bench exists.

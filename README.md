@@ -11,15 +11,15 @@ Phase Frequency Detector and Charge-Pump Circuits for High Frequency Phase-Locke
 
 ```
 ref_in -> refrx --fref--> pfd --up,dn--> cp --vctrl--> lf --vctrl--> vco --n0..n7--> buf x8 --> ph0..ph7
-                           ^              ^ trim[3:0]   ^ preset     ^ band[3:0]          | tap (ph0 only)
+                           ^              ^ trim[3:0]   ^ pre_*      ^ band[3:0]          | tap (ph0 only)
                            +--fdiv-- div (n_sel[1:0]) <-------------------------------------+
-bias --> cp unit current; res_high_po ladder vc_lo, vc_mid, vc_hi --> lf
+bias --> cp unit current; res_high_po ladder vc_lo, vc_ml, vc_mid, vc_mh, vc_hi --> lf
+pll_ctrl (SystemVerilog, on fref): start-up, band search, pump trim, lock and loss of lock, rate register
 ```
 
 Every block is a hand-written SPICE subcircuit of kit devices under `ip/`, one block a file, and
-`ip/pll_core.spice` joins them. The calibration logic, the loop model and the layouts of the
-detector and pump are not built yet. Until the logic exists, the benches set the band, trim and
-modulus as levels.
+`ip/pll_core.spice` joins them. The calibration logic is `rtl/pll_ctrl.sv`, and the loop model is
+the Python package `model/`. The layouts of the detector and pump are not drawn yet.
 
 ## Getting started
 
@@ -29,79 +29,170 @@ make test
 ```
 
 The first command installs the Python packages and runs the closed transistor loop at the typical
-corner (about 25 minutes on one thread). The second runs the unit tests and then
-`signoff run signoff/pll.toml`, every bench at every corner, which takes about half an hour on
-eight cores.
+corner (about 8 minutes on one thread alone). The second runs the unit tests and then
+`signoff run signoff/pll.toml`, every bench at every corner and the planted faults, which takes
+about 45 minutes on eight cores.
 
-The project needs `signoff`, the sign-off command installed on this machine, with ngspice 45 and
-the SKY130 kit under `$PDK_ROOT`. The last line of `signoff run` is its verdict, and only
-SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failed item stands in
-`signoff/pending`, the list of rows and parts that are not met or not built yet.
+The project needs `signoff`, the sign-off command installed on this machine, with ngspice 45, the
+SKY130 kit under `$PDK_ROOT` and Icarus Verilog 13 on PATH. cocotb comes from PyPI through
+`requirements.txt`. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed
+off. SIGNOFF OPEN means that every failed item stands in `signoff/pending`, the list of rows and
+parts that are not met or not built yet.
 
 ## Results
 
-Every figure below is from schematic netlists (no layout is drawn yet) and from the last whole CI
-run, recorded in `doc/runs/2026-12-21-ci-2.md`. The loop model, the logic and the phase bench are
-not built, so their rows are not measured. `signoff/pending` lists them.
+Every figure below comes from the whole CI run recorded in `doc/runs/2026-12-22-ci-3.md`.
+Transistor figures are from schematic netlists (no layout is drawn yet), and model figures are
+from the loop model with its parameters from the block benches at the same corner. The relock
+figures come from the blocks bench after the preset wait became 70 cycles
+(`doc/runs/2026-12-22-relock.md`). Rows without a figure stand in `signoff/pending`.
 
-| Row | Limit | tt | ss_hot | ff_cold | Run |
+| Row | Limit | tt | ss_hot | ff_cold | Source, bench |
 |---|---|---|---|---|---|
-| lock on transistors | 1 | 1 | 1 | 1 | loop |
-| static phase error | at most 100 ps | 43.4 ps | 110.3 ps (missed) | 12.3 ps | loop |
-| reference spur | at most -32 dBc | -66.6 dBc | -64.7 dBc | -60.6 dBc | loop |
-| power, phase buffers included | at most 12 mW at tt | 3.78 mW | | | loop |
-| fastest band at vc_hi, worst of -40 and 105 C | at least 800 MHz | 1143.6 | 918.4 | 1384.1 | bands |
-| slowest band at vc_lo, worst of -40 and 105 C | at most 500 MHz | 312.8 | 212.6 | 446.7 | bands |
-| least band overlap, worst of -40 and 105 C | at least 10% | 35.0% | 29.3% | 39.4% | bands |
-| ring leaves the latched state, -40 and 105 C | 1 | 1 | 1 | 1 | latch |
+| lock on transistors | 1 | 1 | 1 | 1 | schematic, loop |
+| static phase error | at most 100 ps | 41.0 ps | 51.6 ps | 11.9 ps | schematic, loop |
+| reference spur | at most -32 dBc | -64.0 dBc | -62.7 dBc | -61.1 dBc | schematic, loop |
+| power, phase buffers included | at most 12 mW at tt | 3.52 mW | | | schematic, loop |
+| model against transistors, 100 ps step | at most 20% | 15.5% | 9.2% | 8.0% | schematic and model, loop |
+| fastest band at vc_hi, worst of -40 and 105 C | at least 800 MHz | 1100.6 | 885.3 | 1330.9 | schematic, bands |
+| slowest band at vc_lo, worst of -40 and 105 C | at most 500 MHz | 310.7 | 211.3 | 443.6 | schematic, bands |
+| least band overlap, worst of -40 and 105 C | at least 10% | 38.5% | 32.4% | 43.3% | schematic, bands |
+| closed-loop bandwidth, N = 5 / 6 / 7 / 8 | 2 to 5 MHz | 4.11 / 2.76 / 2.95 / 3.32 | 3.33 / 3.75 / 3.77 / 4.37 | 4.14 / 3.53 / 4.28 / 4.25 | model, blocks |
+| phase margin, worst rate | at least 50 deg | 56.97 | 54.08 | 57.14 | model, blocks |
+| relock 500 to 800 MHz | at most 4 us | 1.61 us | 1.87 us | 1.33 us | model, blocks |
+| logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | Icarus, logic |
+| integrated random jitter (estimate) | at most 10 ps | | | | not built |
+| phase spacing | at most 8 ps | | | | not built |
+| logic slack and violations | at least 0 ns, 0 | | | | not built |
 
-The static phase error at ss_hot comes from the pump, whose steered nodes leave a net up charge
-at zero offset. It stands in `signoff/pending` with its two recorded attempts. The loop deck holds
-431 devices, and one loop run took 14 to 16 minutes alone and 21 to 26 minutes inside CI.
+The project's own rows, also met at every corner and at -40 and 105 C where marked:
+
+| Row | Limit | Worst | Where | Source, bench |
+|---|---|---|---|---|
+| ring leaves the latched state (-40, 105 C) | 1 | 1 | every point | schematic, latch |
+| bank drift, 100 ns to 3 us after start and after a band change (-40, 105 C) | at most 0.05% | 0.0006% | tt, 105 C | schematic, drift |
+| preset settling to 2 mV from the opposite tap (-40, 105 C) | at most 490 ns | 430 ns | ss, 105 C | schematic, preset |
+| pump charge settling after a 600 ps offset step | at most 3 cycles | 2 | every corner | schematic, blocks |
+
+The static phase error is judged on the 20 cycles before the reference step and on the last 20,
+the worse kept. The calibrated 800 MHz codes were band 13 trim 4 at tt, band 15 trim 4 at ss_hot
+and band 9 trim 5 at ff_cold. The loop deck holds 511 devices, and one loop run took 8 to 10
+minutes alone and 21 to 23 minutes inside CI.
+
+![lock transient](doc/lock_tt.png)
+
+`doc/lock_tt.png` is drawn by `doc/plots/lock.py` and `doc/step_tt.png` by `doc/plots/step.py`,
+both from the tt loop of that CI run: the detector-input offset and vctrl from release through the
+100 ps reference step at 2.5 us, and the step response of the transistors beside the model's.
+
+![step response](doc/step_tt.png)
 
 ![tuning curves](doc/tuning_tt.png)
 
-`doc/tuning_tt.png` is drawn by `doc/plots/tuning.py` from `make tuning` at tt (schematic).
-`doc/lock_tt.png` is drawn by `doc/plots/lock.py` from the tt loop of that CI run: the
-detector-input offset and vctrl from release through the 100 ps reference step at 1.5 us.
-
-![lock transient](doc/lock_tt.png)
+`doc/tuning_tt.png` is drawn by `doc/plots/tuning.py` from `make tuning` at tt (schematic), run
+before the bank repair. The bank's hold devices have since slowed the fastest band by about 4%.
 
 ## Blocks
 
 | Cell | Ports | Function |
 |---|---|---|
 | pll_refrx | in out vdda vssa | two-inverter receiver for the reference after its 50 ohm source |
-| pll_bias | en iref_cp vc_lo vc_mid vc_hi vdda vssa | beta multiplier with start-up, unit current sunk from the pump's `iref`, res_high_po ladder at 0.30, 0.47 and 0.64 of vdda |
+| pll_bias | en iref_cp vc_lo vc_ml vc_mid vc_mh vc_hi vdda vssa | beta multiplier with start-up, unit current sunk from the pump's `iref`, res_high_po ladder at 0.30, 0.42, 0.47, 0.52 and 0.64 of vdda |
 | pll_pfd | fref fdiv hold up upb dn dnb vdda vssa | full-range TSPC detector with reset device mr1 in each flip-flop and a pseudo-NOR reset; `hold` forces reset |
-| pll_cp | up upb dn dnb trim0..trim3 iref vctrl vdda vssa | current-amplifier pump, Icp = I_unit x (trim + 1) |
-| pll_lf | vctrl pre_lo pre_mid pre_hi vc_lo vc_mid vc_hi vdda vssa | R1 = 11.9 kohm with C1 = 26.7 pF, C2 = 1.78 pF, preset gates to the ladder |
-| pll_vco | vctrl band0..band3 n0..n7 vdda vssa | four-stage pseudo-differential ring, nfet-starved, 4-bit switched MIM bank on every node |
-| pll_buf | in out tap vdda vssa | inverting phase buffer with a tap inverter |
+| pll_cp | up upb dn dnb trim0..trim3 iref vctrl vdda vssa | current-amplifier pump, Icp = I_unit x (trim + 1); up current from nfet legs into the pfet mirror input, down current from pfet legs into the nfet mirror input, both inputs kept on by the standby |
+| pll_lf | vctrl pre_lo pre_ml pre_mid pre_mh pre_hi vc_lo vc_ml vc_mid vc_mh vc_hi vdda vssa | R1 = 11.9 kohm with C1 = 26.7 pF, C2 = 1.78 pF; lvt preset gates from the zero node to the ladder taps |
+| pll_vco | vctrl band0..band3 n0..n7 vdda vssa | four-stage pseudo-differential ring, nfet-starved, 4-bit switched MIM bank on every node; a hold nfet across each bank capacitor keeps an off bottom plate at its node's mean |
+| pll_buf | in out tap vdda vssa | inverting phase buffer with a two-stage tap, so the tap follows the input |
 | pll_div | clk n_sel0 n_sel1 fdiv vdda vssa | TSPC divide by 5 + n_sel, modulus taken at the terminal count |
 
 The band code rises with frequency, and code 15 has every bank capacitor off. Only ph0's tap drives
-the divider, so no phase carries the divider's state-dependent load.
+the divider, and every buffer carries the same two-stage tap, so every ring node sees the same
+load.
+
+## Calibration logic
+
+`rtl/pll_ctrl.sv` is clocked by fref. Only a free-running 10-bit Gray counter and a watchdog run on
+fdiv.
+
+| Port | Dir | Meaning |
+|---|---|---|
+| fref | in | 100 MHz reference |
+| rst_n | in | active-low reset, asserted asynchronously, released through two flip-flops in each clock domain |
+| cfg_we, cfg_rate[1:0] | in | register write, sampled on the rising fref edge |
+| fdiv | in | divider output |
+| band[3:0], trim[3:0], n_sel[1:0] | out | codes in use, changed only while hold is asserted |
+| hold | out | detector held in reset, asserted from reset through calibration and each code reload |
+| pre_lo, pre_ml, pre_mid, pre_mh, pre_hi | out | one-hot filter preset to a ladder tap, or none |
+| en | out | bias enable, low in reset |
+| lock | out | four 32-cycle windows without a slip; dropped by a slip, a write or the watchdog |
+| lol | out | sticky loss of lock, armed at lock, set by two slips or the watchdog, cleared by a write or reset |
+| cal_fail | out | the rate in use failed calibration |
+
+| Register field | Reset | Codes |
+|---|---|---|
+| cfg_rate[1:0] | 3 | 0: N = 5 (500 MHz), 1: N = 6 (600 MHz), 2: N = 7 (700 MHz), 3: N = 8 (800 MHz) |
+
+After reset the bias settles for 200 cycles. Then each rate is calibrated in turn. The band is
+found by a 4-step successive approximation at vc_mid with 64-cycle windows (a bit is kept when the
+window counts at most 64 fdiv edges), the code above is counted too and the nearer one kept, and the
+kept band must hold the target between its vc_lo and vc_hi counts, or else the other one is tried.
+A rate that neither band reaches sets its cal_fail bit. The gain is counted at vc_ml and vc_mh
+over 256 cycles, and `trim + 1 = round(101 / dcount)`, saturated to 1..16. Every preset waits 70
+cycles before its count. The four rates take about 7,120 cycles (71 us) in the logic bench, after
+which the programmed rate is loaded under hold with vctrl preset to vc_mid and then released. Lock
+was flagged 200 to 235 cycles after that in the logic bench. A write during calibration is held
+until calibration ends. A write after that drops lock, reloads the stored codes under hold and
+restarts acquisition. Slips are counted from the Gray count, which the fref domain captures on the
+falling fref edge, half a period from the locked fdiv edge.
+
+## Loop model
+
+`model/` is an edge-by-edge loop: the oscillator phase is integrated from the band's measured
+tuning curve, the detector and pump act on the fref and fdiv edges with the measured unit
+currents, idle current, pulse gain, reset overlap and zero offset, and the filter advances by its
+exact state equations between events. `model/calibration.py` mirrors the logic's search and trim,
+and `model/analysis.py` gives the bandwidth, margin (5 ns sampling delay included) and relock.
+The blocks bench writes the parameter file of its corner, and `make params CORNER=...` copies it
+to `model/params/`, where the files for tt, ss_hot and ff_cold are committed as generated. An
+integrator can run the model on other values from such a file. `doc/model.md` is its reference.
+The model holds no noise yet.
 
 ## Benches
 
 | Bench | Cells | Prints |
 |---|---|---|
 | bands | bias, vco, buf | all 16 bands at the ladder's own vc_lo and vc_hi, vco_top_mhz, vco_bottom_mhz, band_overlap_pct, Kvco, power |
-| loop | every leaf | locked, static_phase_error_ps, ref_spur_dbc, power_mw, the preset codes, device count |
-| blocks | every leaf | the pump figures of `bench/pump.py` (currents over trim, window and temperature, net idle current, pulse transfer with the real detector) and the detector figures of `bench/detector.py` (reset overlap, detector offset, divider counts and speed, power); the model's rows come later |
+| loop | every leaf | locked, static_phase_error_ps, offset drift before the step and at the end, ref_spur_dbc, power_mw, model_error_pct, the calibrated codes, device count |
+| blocks | every leaf | pump figures (currents over trim, window and temperature, idle current, pulse transfer on the core's wiring, cp_settle_cycles), detector figures, the tuning curves of all 16 bands, and from the model bandwidth_mhz and phase_margin_deg for each rate and relock_us |
 | latch | vco, buf | whether the ring leaves its common-mode latched state, at both temperature ends |
+| drift | vco, buf | drift_pct of the ring with vctrl held near 800 MHz, 100 ns to 3 us after start and after a band change |
+| preset | bias, lf | preset_settle_ns from the opposite tap, preset_leak_na, the preset time constant |
+| logic | none (Icarus) | failures and reset_unknowns of the cocotb bench in `tests/logic/`, closed around the loop model at the three corners' parameter files |
 | tuning | bias, vco, buf | every band at seven control voltages across the pump window (`make tuning`, not run in CI) |
+| spacing | vco, buf, div | systematic phase spacing with the real divider and no mismatch (not run in CI) |
 
-The `loop` bench searches the band at vc_mid with the detector held, counts the kept band at vc_lo
-and vc_hi, and sets `trim + 1 = round(225 / (slope / N))` from that slope in MHz/V, as the
-calibration logic will. It finds the control voltage for 800 MHz with one more open-loop run,
-presets vctrl 30 mV above it, releases the detector with a 1 ns phase error, steps the reference by
-100 ps at 1.5 us and runs 1.5 us more. `locked` is 1 when each of the last 20 reference cycles
-holds exactly 8 oscillator cycles and the detector-input offset moves less than 10 ps. The static
-phase error is the magnitude of the mean offset over those cycles, and `phase_offset_ps` keeps its
-sign. The spur is read from the ph0 edges of the last 40 reference cycles.
+The `loop` bench calibrates as the logic does, from open-loop runs with the detector held: the
+band search at vc_mid, the bracket at vc_lo and vc_hi, and the trim from the counts at vc_ml and
+vc_mh. It finds the control voltage for 800 MHz with two secant runs, presets vctrl 30 mV above
+it, releases the detector with a 1 ns phase error, steps the reference by 100 ps at 2.5 us and
+runs 1.2 us more. `locked` is 1 when each of the last 20 reference cycles holds exactly 8
+oscillator cycles and the detector-input offset moves less than 10 ps. The static phase error is
+the magnitude of the mean offset over 20 cycles, and `phase_offset_ps` keeps its sign. The spur
+is read from the ph0 edges of the last 40 reference cycles. For `model_error_pct` the bench
+measures the pump's unit currents and the filter at its corner, builds the model from them and
+the band's seven measured curve points, and compares the two step responses, each from its own
+settled offset.
 
 Development decks under `bench/dev/` (a behavioural loop around the kit filter, the bias start-up,
 pump pulses, detector frequency response) are not signed off. The measurement code in `hebe/` has
 its tests under `tests/`.
+
+## Planted faults
+
+Each is a patch that signoff applies to a copy of the project.
+
+| Patch | Slip | Caught by |
+|---|---|---|
+| tests/faults/pump_output_narrow.patch | pump output mirror at a quarter of its width | loop_bandwidth (model) |
+| tests/faults/band_bank_swap.patch | capacitor sizes of bank bits 1 and 2 swapped | band_overlap |
+| tests/faults/band_search_inverted.patch | band search comparison inverted | logic_bench |
