@@ -149,27 +149,6 @@ def charge_per_cycle(time, current, start, period, cycles):
     return integral(time, current, start, start + period * cycles) / cycles
 
 
-def band_overlap_pct(low, high):
-    """Least overlap of adjacent bands, as a share of the narrower span.
-
-    low[k] and high[k] are band k's frequencies at the bottom and top of the window; band k + 1
-    must be the faster one. A gap counts as negative overlap.
-    """
-    low, high = np.asarray(low, float), np.asarray(high, float)
-    if low.shape != high.shape or low.ndim != 1 or low.size < 2:
-        raise MeasurementError("need two or more bands, each with a low and a high frequency")
-    if not (np.all(np.isfinite(low)) and np.all(np.isfinite(high))):
-        raise MeasurementError("a band frequency is missing")
-    span = high - low
-    if np.any(span <= 0):
-        raise MeasurementError("a band does not rise with control voltage")
-    if np.any(np.diff(low) <= 0):
-        raise MeasurementError("bands are not in rising order")
-    overlap = high[:-1] - low[1:]
-    narrower = np.minimum(span[:-1], span[1:])
-    return float(np.min(100 * overlap / narrower))
-
-
 def pulses(time, value, level, start, stop):
     """(rise, fall) of each whole high pulse whose rise lies in [start, stop)."""
     rises = crossings(time, value, level, "rise")

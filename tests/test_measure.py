@@ -116,21 +116,6 @@ def test_mean_power_of_known_current():
         measure.mean_power(time, current, 1.8, 0, 20e-9)
 
 
-def test_band_overlap_picks_the_least_in_either_order():
-    assert measure.band_overlap_pct([500.0, 580.0, 620.0], [600.0, 680.0, 720.0]) == pytest.approx(20.0)
-    assert measure.band_overlap_pct([500.0, 540.0, 620.0], [600.0, 640.0, 700.0]) == pytest.approx(25.0)
-
-
-def test_band_overlap_gap_is_negative_and_garbage_fails():
-    assert measure.band_overlap_pct([500.0, 620.0], [600.0, 700.0]) == pytest.approx(-25.0)
-    with pytest.raises(MeasurementError):
-        measure.band_overlap_pct([500.0, 480.0], [600.0, 700.0])
-    with pytest.raises(MeasurementError):
-        measure.band_overlap_pct([500.0, np.nan], [600.0, 700.0])
-    with pytest.raises(MeasurementError):
-        measure.band_overlap_pct([500.0], [600.0])
-
-
 def test_pulses_pairs_rise_with_next_fall():
     time = np.arange(0, 10.0, 0.01)
     value = np.where(((time > 1) & (time < 1.5)) | ((time > 4) & (time < 6)), 1.0, 0.0)
