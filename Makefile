@@ -24,6 +24,7 @@ clean:
 plots:
 	$(PYTHON) doc/plots/tuning.py build/signoff/tuning-tt/spec/tuning/tt
 	$(PYTHON) doc/plots/lock.py build/signoff/loop-tt/spec/loop/tt
+	$(PYTHON) doc/plots/step.py build/signoff/loop-tt/spec/loop/tt
 
 .PHONY: logic
 logic: setup
