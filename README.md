@@ -89,8 +89,9 @@ both from the tt loop of that CI run: the detector-input offset and vctrl from r
 
 ![tuning curves](doc/tuning_tt.png)
 
-`doc/tuning_tt.png` is drawn by `doc/plots/tuning.py` from `make tuning` at tt (schematic), run
-before the bank repair. The bank's hold devices have since slowed the fastest band by about 4%.
+`doc/tuning_tt.png` is drawn by `doc/plots/tuning.py` from the `tuning` bench at tt (schematic),
+run on commit "README, review table P1 to P7 and run records for the repaired pump and ring, the
+logic and the model", with the bank's hold devices in place.
 
 ## Blocks
 
