@@ -41,7 +41,8 @@ parts that are not met or not built yet.
 
 ## Results
 
-Every figure below comes from the whole CI run recorded in `doc/runs/2026-12-22-ci-3.md`.
+Every figure below comes from the whole CI run recorded in `doc/runs/2026-12-22-ci-3.md`, and was
+given again by the one in `doc/runs/2026-12-22-ci-4.md`.
 Transistor figures are from schematic netlists (no layout is drawn yet), and model figures are
 from the loop model with its parameters from the block benches at the same corner. The relock
 figures come from the blocks bench after the preset wait became 70 cycles
@@ -77,7 +78,7 @@ The project's own rows, also met at every corner and at -40 and 105 C where mark
 The static phase error is judged on the 20 cycles before the reference step and on the last 20,
 the worse kept. The calibrated 800 MHz codes were band 13 trim 4 at tt, band 15 trim 4 at ss_hot
 and band 9 trim 5 at ff_cold. The loop deck holds 511 devices, and one loop run took 8 to 10
-minutes alone and 21 to 23 minutes inside CI.
+minutes alone and 17 to 23 minutes inside CI.
 
 ![lock transient](doc/lock_tt.png)
 
