@@ -160,35 +160,20 @@ class Oscillator:
 
     def count(self, band, tap, cycles):
         """fdiv edges that the logic counts in a window of reference cycles with vctrl on a tap."""
-        return int(np.floor(self.at(band, tap) * cycles * REF_PERIOD / MODULUS + 1e-9))
-
-    def band_search(self):
-        """The band the calibration logic keeps: successive approximation, the nearer neighbour, bracketing."""
-        target = calibration.SEARCH_CYCLES
-        code = 0
-        for bit in (8, 4, 2, 1):
-            if self.count(code | bit, "mid", target) <= target:
-                code |= bit
-        kept, other = code, code + 1 if code < 15 else None
-        if other is not None and abs(self.count(other, "mid", target) - target) < abs(self.count(code, "mid", target) - target):
-            kept, other = other, code
-        for band in (kept, other):
-            if band is not None and self.count(band, "lo", target) <= target <= self.count(band, "hi", target):
-                return band
-        raise SystemExit(f"calibration fails: neither band {kept} nor {other} brackets {TARGET / 1e6:g} MHz")
+        return calibration.window_count(self.at(band, tap), cycles, MODULUS, 1 / REF_PERIOD)
 
 
 def main():
     started = time.monotonic()
     vdd = sim.corner()["vdd"]
     oscillator = Oscillator()
-    band = oscillator.band_search()
+    # band and trim as the logic finds them, from open-loop counts
+    calibrated = calibration.calibrate_counts(oscillator.count, MODULUS)
+    if calibrated.failed:
+        raise SystemExit(f"calibration fails: no band brackets {TARGET / 1e6:g} MHz")
+    band, trim, dcount = calibrated.band, calibrated.trim, calibrated.dcount
     points = [(oscillator.taps[tap], oscillator.at(band, tap)) for tap in ("lo", "mid", "hi")]
     volts, freqs = zip(*points)
-
-    # trim from the counts the logic takes at vc_ml and vc_mh
-    dcount = oscillator.count(band, "mh", calibration.GAIN_CYCLES) - oscillator.count(band, "ml", calibration.GAIN_CYCLES)
-    trim = calibration.trim_code(dcount)
 
     # two secant steps from the taps, since the tuning curve bends between them
     guess = float(np.interp(TARGET, freqs, volts))

@@ -21,10 +21,15 @@ class Calibration:
     counts: dict = field(default_factory=dict)
 
 
+def window_count(hertz, cycles, modulus, ref_frequency):
+    """fdiv edges in a window of reference cycles at a steady oscillator frequency, window aligned to an fdiv edge."""
+    return int(np.floor(hertz * cycles / (ref_frequency * modulus) + 1e-9))
+
+
 def count(params, band, tap, modulus, cycles):
-    """fdiv edges in a window of reference cycles, vctrl held on a ladder tap, window aligned to an fdiv edge."""
+    """fdiv edges in a window of reference cycles, vctrl held on a ladder tap."""
     hertz = float(params.bands[band].frequency(params.ladder[tap]))
-    return int(np.floor(hertz * cycles / (params.ref_frequency * modulus) + 1e-9))
+    return window_count(hertz, cycles, modulus, params.ref_frequency)
 
 
 def trim_code(dcount, k0=K0):
@@ -34,12 +39,15 @@ def trim_code(dcount, k0=K0):
     return int(np.clip((2 * k0 + dcount) // (2 * dcount), 1, 16)) - 1
 
 
-def band_search(params, modulus, record=None):
-    """Successive approximation at vc_mid, then the nearer of the code and the code above it."""
+def search_counts(counter, record=None):
+    """Successive approximation at vc_mid, then the nearer of the code and the code above it.
+
+    counter(band, tap, cycles) gives the fdiv edges of one window.
+    """
     record = {} if record is None else record
 
     def mid(band):
-        record[band, "mid"] = count(params, band, "mid", modulus, SEARCH_CYCLES)
+        record[band, "mid"] = counter(band, "mid", SEARCH_CYCLES)
         return record[band, "mid"]
 
     code = 0
@@ -51,14 +59,18 @@ def band_search(params, modulus, record=None):
     return code, code + 1 if code + 1 < BANDS else None
 
 
-def calibrate(params, modulus, k0=K0):
-    """Band and trim for one rate, as the calibration logic finds them."""
+def band_search(params, modulus, record=None):
+    return search_counts(lambda band, tap, cycles: count(params, band, tap, modulus, cycles), record)
+
+
+def calibrate_counts(counter, modulus, k0=K0):
+    """Band and trim for one rate from the windows counter(band, tap, cycles) gives, as the logic finds them."""
     result = Calibration(modulus)
-    kept, other = band_search(params, modulus, result.counts)
+    kept, other = search_counts(counter, result.counts)
 
     def brackets(band):
-        low = count(params, band, "lo", modulus, SEARCH_CYCLES)
-        high = count(params, band, "hi", modulus, SEARCH_CYCLES)
+        low = counter(band, "lo", SEARCH_CYCLES)
+        high = counter(band, "hi", SEARCH_CYCLES)
         result.counts[band, "lo"], result.counts[band, "hi"] = low, high
         return low <= SEARCH_CYCLES <= high
 
@@ -67,12 +79,17 @@ def calibrate(params, modulus, k0=K0):
         result.band, result.failed = kept, True
         return result
 
-    low = count(params, chosen, "ml", modulus, GAIN_CYCLES)
-    high = count(params, chosen, "mh", modulus, GAIN_CYCLES)
+    low = counter(chosen, "ml", GAIN_CYCLES)
+    high = counter(chosen, "mh", GAIN_CYCLES)
     result.counts[chosen, "ml"], result.counts[chosen, "mh"] = low, high
     result.band, result.dcount = chosen, high - low
     result.trim = trim_code(result.dcount, k0)
     return result
+
+
+def calibrate(params, modulus, k0=K0):
+    """Band and trim for one rate, as the calibration logic finds them."""
+    return calibrate_counts(lambda band, tap, cycles: count(params, band, tap, modulus, cycles), modulus, k0)
 
 
 def calibrate_all(params, k0=K0):

@@ -51,27 +51,22 @@ def outcomes(params, modulus):
     nominal = calibration.calibrate(params, modulus, calibration.K0)
     results = set()
     stack = [()]
-    original = calibration.count
-    try:
-        while stack:
-            prefix = stack.pop()
-            taken = []
+    while stack:
+        prefix = stack.pop()
+        taken = []
 
-            def count(params_, band, tap, modulus_, cycles):
-                hertz = float(params_.bands[band].frequency(params_.ladder[tap]))
-                exact = hertz * cycles / (params_.ref_frequency * modulus_)
-                low = math.floor(exact + 1e-9)
-                options = [low] if exact - low < 1e-9 else [low, low + 1]
-                index = len(taken)
-                pick = prefix[index] if index < len(prefix) else 0
-                if index >= len(prefix) and len(options) == 2:
-                    stack.append(tuple(taken) + (1,))
-                taken.append(pick)
-                return options[pick]
+        def count(band, tap, cycles):
+            hertz = float(params.bands[band].frequency(params.ladder[tap]))
+            exact = hertz * cycles / (params.ref_frequency * modulus)
+            low = math.floor(exact + 1e-9)
+            options = [low] if exact - low < 1e-9 else [low, low + 1]
+            index = len(taken)
+            pick = prefix[index] if index < len(prefix) else 0
+            if index >= len(prefix) and len(options) == 2:
+                stack.append(tuple(taken) + (1,))
+            taken.append(pick)
+            return options[pick]
 
-            calibration.count = count
-            result = calibration.calibrate(params, modulus, calibration.K0)
-            results.add((result.band, result.trim, result.failed))
-    finally:
-        calibration.count = original
+        result = calibration.calibrate_counts(count, modulus, calibration.K0)
+        results.add((result.band, result.trim, result.failed))
     return (nominal.band, nominal.trim, nominal.failed), results
