@@ -2,7 +2,7 @@ CORNER ?= tt
 PYTHON ?= python3
 SIGNOFF ?= signoff
 
-.PHONY: setup loop bands blocks latch tuning plots test pytest signoff clean
+.PHONY: setup layout loop bands blocks latch tuning plots test pytest signoff clean
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -13,8 +13,20 @@ loop bands blocks latch tuning: setup
 pytest: setup
 	$(PYTHON) -m pytest -q tests
 
-signoff: setup
-	$(SIGNOFF) run signoff/pll.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/pll_*.tcl))
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: $(LAYOUTS)
+
+build/layout/%.gds: layout/%.tcl
+	mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< < /dev/null > $*.log 2>&1 || { tail -20 $*.log; exit 1; }
+	test -s $@
+
+# every configuration runs, and the first failure is the exit status
+signoff: setup layout
+	status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
 
 test: pytest signoff
 

@@ -42,7 +42,9 @@ def run(deck, name, folder=None):
     deck_path, raw_path, log_path = (folder / f"{name}{end}" for end in (".sp", ".raw", ".log"))
     deck_path.write_text(deck)
     raw_path.unlink(missing_ok=True)
-    done = subprocess.run(["ngspice", "-b", "-r", str(raw_path), str(deck_path)], cwd=folder,
+    # -r would save every node over a deck's own write
+    saves = [] if writes_own(deck, raw_path.name) else ["-r", str(raw_path)]
+    done = subprocess.run(["ngspice", "-b", *saves, str(deck_path)], cwd=folder,
                           capture_output=True, text=True)
     log = done.stdout + done.stderr
     log_path.write_text(log)
@@ -52,6 +54,11 @@ def run(deck, name, folder=None):
     if not raw_path.exists():
         raise SimulationError(f"ngspice wrote no raw file for {deck_path}")
     return log, read_raw(raw_path)
+
+
+def writes_own(deck, raw_name):
+    """True where the deck's control block writes the raw file itself."""
+    return any(line.split()[:2] == ["write", raw_name] for line in deck.splitlines())
 
 
 def _fatal(line):
