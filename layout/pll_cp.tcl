@@ -1,0 +1,370 @@
+# pll_cp: rows of single-finger devices, pfets above and nfets below, each row
+# wired by m2 stubs to m3 tracks in the channels beside it and the tracks joined
+# by m2 spines outside the guard rings
+
+drc off
+
+# start from an empty cell, never from the last run's file
+file delete -force pll_cp.mag
+load pll_cp
+snap internal
+
+set model(n) sky130_fd_pr__nfet_01v8
+set model(nl) sky130_fd_pr__nfet_01v8_lvt
+set model(p) sky130_fd_pr__pfet_01v8
+set model(pl) sky130_fd_pr__pfet_01v8_lvt
+
+proc grid {value} { return [format %.3f [expr {round($value * 200.0) / 200.0}]] }
+
+proc rect {layer x1 y1 x2 y2} {
+    box [grid $x1]um [grid $y1]um [grid $x2]um [grid $y2]um
+    paint $layer
+}
+
+proc square {layer x y size} {
+    set half [expr {$size / 2.0}]
+    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+proc via1 {x y} {
+    square m1 $x $y 0.32
+    square m2 $x $y 0.32
+    square via1 $x $y 0.26
+}
+
+proc via2 {x y} {
+    rect m2 [expr {$x - 0.16}] [expr {$y - 0.185}] [expr {$x + 0.16}] [expr {$y + 0.185}]
+    square m3 $x $y 0.38
+    square via2 $x $y 0.28
+}
+
+proc rep {count args} {
+    set out {}
+    for {set i 0} {$i < $count} {incr i} { lappend out $args }
+    return $out
+}
+
+# devices: model w l left gate right, drawn as one finger each; wider
+# schematic devices are repeated units that LVS merges back
+
+# pfet legs on iref, unit order 4 3 4 2 4 3 4 1 ref vbn 0 4 3 4 2 4 3 4 so every
+# binary leg shares the reference centroid
+set unit(4) {pl 4 1 vdda iref td3}
+set unit(3) {pl 4 1 vdda iref td2}
+set unit(2) {pl 4 1 vdda iref td1}
+set unit(1) {pl 4 1 vdda iref td0}
+set unit(0) {pl 4 1 vdda iref sd}
+set unit(r) {pl 4 1 vdda iref iref}
+set unit(v) {pl 4 1 vdda iref vbn}
+set legs {}
+foreach key {4 3 4 2 4 3 4 1 r v 0 4 3 4 2 4 3 4} { lappend legs $unit($key) }
+set row(p1) [concat {{pl 1 3 vdda iref vsb} {pl 1 1 vdda iref vns} {pl 4 1 vdda vdda vdda}} \
+    $legs {{pl 4 1 vdda vdda vdda} {pl 1 1 vdda iref vnc}}]
+
+# down trim switches at the leg drains, cascode, trim inverters
+set row(p2) [concat [rep 2 p 4 0.15 td3 trimb3 sd] {{p 4 0.15 td2 trimb2 sd} {p 4 0.15 td1 trimb1 sd} \
+    {p 2 0.15 td0 trimb0 sd} {p 4 0.15 td2 trimb2 sd}} [rep 2 p 4 0.15 td3 trimb3 sd] \
+    [rep 8 pl 4 0.5 sd vps xd] \
+    {{p 0.84 0.15 vdda trim0 trimb0} {p 0.84 0.15 vdda trim1 trimb1} \
+    {p 0.84 0.15 vdda trim2 trimb2} {p 0.84 0.15 vdda trim3 trimb3}}]
+
+# steering gates and dummy diodes, away from vctrl
+set row(p3) [concat {{p 4 0.15 xd dnb b} {p 4 0.15 xd dn dd}} [rep 4 pl 4 1 vdda du du] \
+    {{p 0.42 4 vdda vps vps} {p 1 0.15 xu upb a} {p 1 0.15 xu up du}}]
+
+# pfet mirror, inputs and outputs interleaved between dummies
+set pa {pl 4 1 vdda a a1}
+set po {pl 4 1 vdda a o1}
+set pac {p 4 1 a1 vpc a}
+set poc {p 4 1 o1 vpc vctrl}
+set row(p4) [list {pl 4 1 vdda vdda vdda} $pa $po $po $pa {pl 4 1 vdda vdda vdda} \
+    {p 4 1 vdda vdda vdda} $pac $poc $poc $pac $pac $poc {p 4 1 vdda vdda vdda}]
+
+# nfet mirror, the same pattern
+set nac {n 5 1 b1 vnc b}
+set noc {n 5 1 o2 vnc vctrl}
+set na {n 5 1 vssa b b1}
+set no {n 5 1 vssa b o2}
+set row(n1) [list {n 5 1 vssa vssa vssa} $nac $noc $noc $nac {n 5 1 vssa vssa vssa} \
+    {n 5 1 vssa vssa vssa} $na $no $no $na {n 5 1 vssa vssa vssa}]
+
+# steering gates, dummy diode, up cascode, trim inverters
+set row(n2) [concat {{n 1 0.15 xu up a} {n 1 0.15 xu upb du} {n 1 0.15 xd dn b} {n 1 0.15 xd dnb dd}} \
+    [rep 4 n 4 1 vssa dd dd] [rep 2 n 4 0.5 su vns xu] \
+    {{n 0.42 0.15 vssa trim0 trimb0} {n 0.42 0.15 vssa trim1 trimb1} \
+    {n 0.42 0.15 vssa trim2 trimb2} {n 0.42 0.15 vssa trim3 trimb3}}]
+
+# standby, follower, cascode bias diodes, up trim switches
+set row(n3) [concat {{n 1 1 a vsb b} {nl 1 0.5 vdda a vpc} {n 1 1 sbrep vsb vsb}} \
+    [rep 2 n 5 1 vssa sbrep sbrep] {{n 0.5 4 vssa vnc vnc} {n 0.42 8 vssa vns vns} \
+    {n 1 0.15 vssa trim0 tu0} {n 2 0.15 vssa trim1 tu1} {n 4 0.15 vssa trim2 tu2}} \
+    [rep 2 n 4 0.15 vssa trim3 tu3]]
+
+# nfet legs on vbn in the order of the pfet legs
+set unit(4) {n 4 1 tu3 vbn su}
+set unit(3) {n 4 1 tu2 vbn su}
+set unit(2) {n 4 1 tu1 vbn su}
+set unit(1) {n 4 1 tu0 vbn su}
+set unit(0) {n 4 1 vssa vbn su}
+set unit(r) {n 4 1 vssa vbn vbn}
+set unit(v) {n 4 1 vssa vbn vpc}
+set legs {}
+foreach key {4 3 4 2 4 3 4 1 r v 0 4 3 4 2 4 3 4} { lappend legs $unit($key) }
+set row(n4) [concat {{n 1 1 vssa vbn vps} {n 4 1 vssa vssa vssa}} $legs {{n 4 1 vssa vssa vssa}}]
+
+# channels top to bottom: nets reached from the row above, then from the row
+# below; a net ending one list and starting the next shares its track
+set rows {p1 p2 p3 p4 n1 n2 n3 n4}
+set channel(0) {{} {vdda iref}}
+set channel(1) {{vdda iref vbn sd td0 td1 td2 td3 vnc vns vsb} {vps trimb0 trimb1 trimb2 trimb3 trim0 trim1 trim2 trim3}}
+set channel(2) {{vdda trimb0 trimb1 trimb2 trimb3 sd td0 td1 td2 td3 xd} {dnb dn upb up du vps}}
+set channel(3) {{xd b dd du xu vps vdda a} {a vpc vdda}}
+# vctrl sits alone between the two mirrors
+set channel(4) {{vdda a1 a o1 vctrl} {vctrl o2 b b1 vssa}}
+set channel(5) {{vssa vnc b} {b xu a du xd dd su trimb0 trimb1 trimb2 trimb3 vssa}}
+set channel(6) {{up upb dn dnb dd trim0 trim1 trim2 trim3 vns} {vns a b vdda vpc sbrep vsb vnc tu0 tu1 tu2 tu3 vssa}}
+set channel(7) {{vsb a sbrep vnc vns trim0 trim1 trim2 trim3} {tu0 tu1 tu2 tu3 su vbn vpc vps vssa}}
+set channel(8) {{vssa vbn} {}}
+
+set spines(left) {vdda iref vbn sd td0 td1 td2 td3 vnc vns vsb vps trimb0 trimb1 trimb2 trimb3 trim0 trim1 trim2 trim3}
+set spines(right) {vssa xd dd du xu a b dnb dn upb up vpc su sbrep tu0 tu1 tu2 tu3}
+
+set pitch 0.75
+set clear 0.6
+set gap 0.6
+
+proc widest {name} {
+    global row
+    set most 0
+    foreach device $row($name) { set most [expr {max($most, [lindex $device 1])}] }
+    return $most
+}
+
+# vertical plan: channel tracks and row diffusion edges, top down
+proc tracks {index cursor} {
+    global channel pitch track span
+    lassign $channel($index) upper lower
+    set list $upper
+    if {[llength $upper] && [llength $lower] && [lindex $upper end] eq [lindex $lower 0]} {
+        set lower [lrange $lower 1 end]
+        set shared 1
+    } else {
+        set shared 0
+    }
+    set y $cursor
+    set k 0
+    foreach net $upper {
+        set track($index,up,$net) [list $y $k]
+        lappend track(list,$index) $k $net $y
+        set last $y
+        set y [expr {$y - $pitch}]
+        incr k
+    }
+    if {$shared} { set track($index,down,[lindex $upper end]) $track($index,up,[lindex $upper end]) }
+    foreach net $lower {
+        set track($index,down,$net) [list $y $k]
+        lappend track(list,$index) $k $net $y
+        set last $y
+        set y [expr {$y - $pitch}]
+        incr k
+    }
+    set span($index) [list $cursor $last]
+    return $last
+}
+
+set cursor 0.0
+set cursor [tracks 0 $cursor]
+set index 1
+foreach name $rows {
+    set w [widest $name]
+    if {[string index $name 0] eq "p"} {
+        set top($name) [expr {$cursor - $clear - 0.745}]
+        set bottom($name) [expr {$top($name) - $w}]
+        set low($name) [expr {$bottom($name) - 0.96}]
+        set high($name) [expr {$top($name) + 0.745}]
+    } else {
+        set high($name) [expr {$cursor - $clear}]
+        set top($name) [expr {$high($name) - 0.96}]
+        set bottom($name) [expr {$top($name) - $w}]
+        set low($name) [expr {$bottom($name) - 0.70}]
+    }
+    set cursor [tracks $index [expr {$low($name) - $clear}]]
+    incr index
+}
+
+# devices and stubs
+set count 0
+set right 0.0
+set index 0
+foreach name $rows {
+    set pfet [expr {[string index $name 0] eq "p"}]
+    set above $index
+    set below [expr {$index + 1}]
+    set x 0.0
+    foreach device $row($name) {
+        lassign $device kind w l left gate drain
+        set half [expr {$l / 2.0 + ($pfet ? 0.47 : 0.29)}]
+        set centre [expr {$x + $half}]
+        if {$pfet} {
+            set diffbottom [expr {$top($name) - $w}]
+            box [grid $x]um [grid [expr {$diffbottom - 0.31}]]um [grid $x]um [grid [expr {$diffbottom - 0.31}]]um
+            magic::gencell sky130::$model($kind) d[incr count] w $w l $l nf 1 guard 0 topc 1 botc 0
+        } else {
+            box [grid $x]um [grid [expr {$bottom($name) - 0.44}]]um [grid $x]um [grid [expr {$bottom($name) - 0.44}]]um
+            magic::gencell sky130::$model($kind) d[incr count] w $w l $l nf 1 guard 0 topc 0 botc 1
+        }
+        set offset [expr {$l / 2.0 + 0.145}]
+        set stripe [list [expr {$centre - $offset}] $left 0.30 [expr {$centre + $offset}] $drain 0.80]
+        if {$pfet} {
+            # pfet: gate up to the channel above, source and drain down
+            set gy [expr {$top($name) + 0.585}]
+            rect m1 [expr {$centre - 0.16}] [expr {$top($name) + 0.3}] [expr {$centre + 0.16}] [expr {$top($name) + 0.745}]
+            via1 $centre $gy
+            lassign $track($above,down,$gate) ty
+            rect m2 [expr {$centre - 0.1}] $gy [expr {$centre + 0.1}] $ty
+            via2 $centre $ty
+            lappend stubs($above,$ty) $centre
+            set net($above,$ty) $gate
+            foreach {sx snet drop} $stripe {
+                set sy [expr {$diffbottom - $drop}]
+                rect m1 [expr {$sx - 0.115}] [expr {$sy - 0.05}] [expr {$sx + 0.115}] [expr {$diffbottom + 0.05}]
+                via1 $sx $sy
+                lassign $track($below,up,$snet) ty
+                rect m2 [expr {$sx - 0.1}] $ty [expr {$sx + 0.1}] $sy
+                via2 $sx $ty
+                lappend stubs($below,$ty) $sx
+                set net($below,$ty) $snet
+            }
+        } else {
+            # nfet: source and drain up to the channel above, gate down
+            set gy [expr {$bottom($name) - 0.54}]
+            rect m1 [expr {$centre - 0.16}] [expr {$bottom($name) - 0.70}] [expr {$centre + 0.16}] [expr {$bottom($name) - 0.3}]
+            via1 $centre $gy
+            lassign $track($below,up,$gate) ty
+            rect m2 [expr {$centre - 0.1}] $ty [expr {$centre + 0.1}] $gy
+            via2 $centre $ty
+            lappend stubs($below,$ty) $centre
+            set net($below,$ty) $gate
+            set difftop [expr {$bottom($name) + $w}]
+            foreach {sx snet drop} $stripe {
+                set sy [expr {$difftop + $drop}]
+                rect m1 [expr {$sx - 0.115}] [expr {$difftop - 0.05}] [expr {$sx + 0.115}] [expr {$sy + 0.05}]
+                via1 $sx $sy
+                lassign $track($above,down,$snet) ty
+                rect m2 [expr {$sx - 0.1}] $sy [expr {$sx + 0.1}] $ty
+                via2 $sx $ty
+                lappend stubs($above,$ty) $sx
+                set net($above,$ty) $snet
+            }
+        }
+        set x [expr {$x + 2 * $half + $gap}]
+    }
+    set right [expr {max($right, $x)}]
+    incr index
+}
+
+# guard rings: ntap around the pfet rows, ptap around the nfet rows
+set ringleft -1.6
+set ringright [expr {$right + 1.0}]
+set ptop [expr {$high(p1) + 1.0 + 0.75 * 2}]
+set pbottom [expr {$low(p4) - 1.2}]
+set ntop [expr {$high(n1) + 1.2}]
+set nbottom [expr {$low(n4) - 1.0 - 0.75 * 2}]
+
+# a frame between two insets of a rectangle
+proc frame {layer x1 y1 x2 y2 a b} {
+    rect $layer [expr {$x1 + $a}] [expr {$y1 + $a}] [expr {$x2 - $a}] [expr {$y1 + $b}]
+    rect $layer [expr {$x1 + $a}] [expr {$y2 - $b}] [expr {$x2 - $a}] [expr {$y2 - $a}]
+    rect $layer [expr {$x1 + $a}] [expr {$y1 + $a}] [expr {$x1 + $b}] [expr {$y2 - $a}]
+    rect $layer [expr {$x2 - $b}] [expr {$y1 + $a}] [expr {$x2 - $a}] [expr {$y2 - $a}]
+}
+
+# tap contacts on the outer half, li to m1 contacts on the inner half
+proc ring {tap contact x1 y1 x2 y2} {
+    frame $tap $x1 $y1 $x2 $y2 0 0.8
+    frame li $x1 $y1 $x2 $y2 0 0.8
+    frame $contact $x1 $y1 $x2 $y2 0.12 0.29
+    frame mcon $x1 $y1 $x2 $y2 0.58 0.75
+    frame m1 $x1 $y1 $x2 $y2 0.46 0.84
+}
+
+# tap strips across the channels keep every diffusion within latch-up reach of a tap
+proc strip {tap contact x1 x2 y} {
+    rect $tap $x1 [expr {$y - 0.25}] $x2 [expr {$y + 0.25}]
+    rect li $x1 [expr {$y - 0.25}] $x2 [expr {$y + 0.25}]
+    rect $contact [expr {$x1 + 0.52}] [expr {$y - 0.085}] [expr {$x2 - 0.52}] [expr {$y + 0.085}]
+}
+foreach {index tap contact} {1 nsubdiff nsubdiffcont 2 nsubdiff nsubdiffcont 3 nsubdiff nsubdiffcont \
+        5 psubdiff psubdiffcont 6 psubdiff psubdiffcont 7 psubdiff psubdiffcont} {
+    lassign $span($index) first last
+    strip $tap $contact [expr {$ringleft + 0.4}] [expr {$ringright - 0.4}] [expr {($first + $last) / 2.0}]
+}
+
+rect nwell [expr {$ringleft - 0.3}] [expr {$pbottom - 0.3}] [expr {$ringright + 0.3}] [expr {$ptop + 0.3}]
+ring nsubdiff nsubdiffcont $ringleft $pbottom $ringright $ptop
+ring psubdiff psubdiffcont $ringleft $nbottom $ringright $ntop
+
+# tracks out to the spines; every net with more than one track has a spine
+set leftspine [expr {$ringleft - 1.4}]
+set rightspine [expr {$ringright + 1.4}]
+foreach side {left right} {
+    set k 0
+    foreach name $spines($side) {
+        if {$side eq "left"} {
+            set spinex($name) [expr {$leftspine - 0.6 * $k}]
+        } else {
+            set spinex($name) [expr {$rightspine + 0.6 * $k}]
+        }
+        incr k
+    }
+}
+foreach key [array names net] {
+    lassign [split $key ,] index ty
+    set name $net($key)
+    lappend trackys($name) $ty
+}
+foreach key [array names net] {
+    lassign [split $key ,] index ty
+    set name $net($key)
+    set xs [lsort -real $stubs($key)]
+    set x1 [expr {[lindex $xs 0] - 0.3}]
+    set x2 [expr {[lindex $xs end] + 0.3}]
+    if {[llength $trackys($name)] > 1} {
+        if {![info exists spinex($name)]} { error "net $name has no spine" }
+        set x1 [expr {min($x1, $spinex($name) - 0.3)}]
+        set x2 [expr {max($x2, $spinex($name) + 0.3)}]
+        via2 $spinex($name) $ty
+    }
+    rect m3 $x1 [expr {$ty - 0.2}] $x2 [expr {$ty + 0.2}]
+    set trackend($name) [list $x1 $ty]
+    # body ties where a supply track crosses its ring
+    if {$name eq "vdda" && $ty > $pbottom} {
+        set tx [expr {$x1 < $ringleft ? $ringleft + 0.65 : $ringright - 0.65}]
+        via1 $tx [expr {$ty + 0.45}]
+        rect m2 [expr {$tx - 0.16}] $ty [expr {$tx + 0.16}] [expr {$ty + 0.45}]
+        via2 $tx $ty
+    }
+    if {$name eq "vssa" && $ty < $ntop} {
+        set tx [expr {$x1 < $ringleft ? $ringleft + 0.65 : $ringright - 0.65}]
+        via1 $tx [expr {$ty + 0.45}]
+        rect m2 [expr {$tx - 0.16}] $ty [expr {$tx + 0.16}] [expr {$ty + 0.45}]
+        via2 $tx $ty
+    }
+}
+foreach name [array names spinex] {
+    if {![info exists trackys($name)]} { error "spine $name has no track" }
+    set ys [lsort -real $trackys($name)]
+    rect m2 [expr {$spinex($name) - 0.15}] [expr {[lindex $ys 0] - 0.2}] [expr {$spinex($name) + 0.15}] [expr {[lindex $ys end] + 0.2}]
+}
+
+# ports on their tracks
+foreach name {up upb dn dnb trim0 trim1 trim2 trim3 iref vctrl vdda vssa} {
+    lassign $trackend($name) x y
+    box [grid $x]um [grid [expr {$y - 0.2}]]um [grid [expr {$x + 0.4}]]um [grid [expr {$y + 0.2}]]um
+    label $name c metal3
+}
+
+select top cell
+puts "pll_cp bbox [box values]"
+writeall force
+gds write pll_cp.gds
