@@ -58,8 +58,8 @@ set unit(r) {pl 4 1 vdda iref iref}
 set unit(v) {pl 4 1 vdda iref vbn}
 set legs {}
 foreach key {4 3 4 2 4 3 4 1 r v 0 4 3 4 2 4 3 4} { lappend legs $unit($key) }
-set row(p1) [concat {{pl 1 3 vdda iref vsb} {pl 1 1 vdda iref vns} {pl 4 1 vdda vdda vdda}} \
-    $legs {{pl 4 1 vdda vdda vdda} {pl 1 1 vdda iref vnc}}]
+set row(p1) [concat {{pl 1 3 vdda iref vsb} {pl 1 1 vdda iref vns} {pl 1 1 vdda iref vnc} \
+    {pl 4 1 vdda vdda vdda}} $legs {{pl 4 1 vdda vdda vdda}}]
 
 # down trim switches at the leg drains, cascode, trim inverters
 set row(p2) [concat [rep 2 p 4 0.15 td3 trimb3 sd] {{p 4 0.15 td2 trimb2 sd} {p 4 0.15 td1 trimb1 sd} \
@@ -126,8 +126,10 @@ set channel(6) {{up upb dn dnb dd trim0 trim1 trim2 trim3 vns} {vns a b vdda vpc
 set channel(7) {{vsb a sbrep vnc vns trim0 trim1 trim2 trim3} {tu0 tu1 tu2 tu3 su vbn vpc vps vssa}}
 set channel(8) {{vssa vbn} {}}
 
-set spines(left) {vdda iref vbn sd td0 td1 td2 td3 vnc vns vsb vps trimb0 trimb1 trimb2 trimb3 trim0 trim1 trim2 trim3}
-set spines(right) {vssa xd dd du xu a b dnb dn upb up vpc su sbrep tu0 tu1 tu2 tu3}
+# the steered nodes and mirror inputs take the left spines, nearest the short
+# rows that begin there; the leg, trim and supply nets go right
+set spines(left) {xu xd du dd a vps b vpc vns vnc vsb sbrep up upb dn dnb}
+set spines(right) {vdda vssa iref vbn sd su td0 td1 td2 td3 tu0 tu1 tu2 tu3 trimb0 trimb1 trimb2 trimb3 trim0 trim1 trim2 trim3}
 
 set pitch 0.75
 set clear 0.6
