@@ -30,7 +30,6 @@ xmndb dnb dn vssa vssa sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2
 xmpru prst upb vdda vdda sky130_fd_pr__pfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ series pull-up, sets the overlap
 xmprd2 rst dnb prst vdda sky130_fd_pr__pfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ series pull-up, sets the overlap
 xmnld rst holdb vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=1.0 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak load, ratioed against the pull-up
-cwrst rst vssa 2f $ wire
 
 * hold
 xmphi holdb hold vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum drive, static input
