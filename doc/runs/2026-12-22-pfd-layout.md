@@ -2,7 +2,7 @@
 
 The detector `pll_pfd` is drawn by `layout/pll_pfd.tcl` from the kit's device generators in Magic 8.3.629, as two rows of single-finger devices, pfets above and nfets below, with the divider flip-flop the mirror image of the reference flip-flop about the centre line and the pseudo-NOR reset on that line. The cell is 18.8 x 11.9 um (223.72 um2). Its schematic lost the estimated 2 fF wire load on rst, and every device kept its name and size.
 
-Run: `make layout`, then `signoff run signoff/pfd.toml` on the commit "Planted detector layout fault: dnb output pin left open from its seam, caught by LVS", which ended in SIGNOFF PASS in 12 s of wall time on up to two cores. DRC (Magic's full rules and the kit's KLayout deck) found no error, LVS matched the 26 devices, and the planted fault was caught. The schematic figures come from `signoff sim signoff/pfd.toml overlap --corner CORNER --schematic` on the same commit.
+Run: `make layout`, then `signoff run signoff/pfd.toml` on the commit "Planted detector layout fault: dnb output pin left open from its seam, caught by LVS", which ended in SIGNOFF PASS after 12 s of wall time and 18 s of processor time. DRC (Magic's full rules and the kit's KLayout deck) found no error, LVS matched the 26 devices, and the planted fault was caught. The schematic figures come from `signoff sim signoff/pfd.toml overlap --corner CORNER --schematic` on the same commit.
 
 ## Reset overlap
 
@@ -15,7 +15,7 @@ The overlap bench drives fref and fdiv together from 100 ohm sources with 100 ps
 | pfd_dn_ps | 305.9 | 223.2 | 393.5 | 290.2 | 244.0 | 176.5 |
 | pfd_charge_ps | 294.8 | 218.7 | 390.3 | 292.9 | 232.4 | 171.8 |
 
-The row is met at every corner, with 3% to spare at ss_hot. The extracted overlap is 37% to 39% longer than the schematic one, because the wiring of the reset loop slows each of its stages. The charge-equivalent width follows the overlap within 4%, so the switches carry the whole current during the pulse. Up and down widths agree within 0.4 ps.
+The row is met at every corner, with 3% to spare at ss_hot. The extracted overlap is 36% to 39% longer than the schematic one, because the wiring of the reset loop slows each of its stages. The charge-equivalent width follows the overlap within 4%, so the switches carry the whole current during the pulse. The extracted up and down widths agree within 0.4 ps.
 
 ## Extracted wiring
 
