@@ -27,8 +27,9 @@ def deck(band, tap, vdd, temp, name, vctrl=None, stop=None):
     stop = stop or SETTLE + CYCLES / (0.6e6 * guess_mhz(band))
     step = 1.0 / (fastest * STEPS_PER_CYCLE)
     bits = [vdd if (band >> bit) & 1 else 0.0 for bit in range(4)]
+    # .temp, since the header's .temp outranks an .options temp in the deck
     lines = [f"* band {band} at {tap}", sim.includes("bench/loads.spice"),
-             f".options temp={temp} method=trap", ""]
+             f".temp {temp:g}", ".options method=trap", ""]
 
     lines += ["* supplies, measured apart",
               f"vvco vdd_vco 0 {vdd}", f"vbuf vdd_buf 0 {vdd}", f"vmux vdd_mux 0 {vdd}", f"vbias vdd_bias 0 {vdd}", ""]
@@ -84,7 +85,7 @@ def analyse(vectors, vdd, band, control):
 
 def point(job):
     band, tap, vdd, temp, vctrl = job
-    name = f"band{band}_{tap}" if vctrl is None else f"kvco{band}_{vctrl:.3f}"
+    name = f"band{band}_{tap}_{temp:g}" if vctrl is None else f"kvco{band}_{vctrl:.3f}_{temp:g}"
     stop = None
     for _ in range(RETRIES):
         _, vectors = sim.run(deck(band, tap, vdd, temp, name, vctrl, stop), name)

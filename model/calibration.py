@@ -63,18 +63,27 @@ def band_search(params, modulus, record=None):
     return search_counts(lambda band, tap, cycles: count(params, band, tap, modulus, cycles), record)
 
 
-def calibrate_counts(counter, modulus, k0=K0):
-    """Band and trim for one rate from the windows counter(band, tap, cycles) gives, as the logic finds them."""
-    result = Calibration(modulus)
-    kept, other = search_counts(counter, result.counts)
+def choose_band(counter, record=None):
+    """The searched band, or the other one, whose vc_lo and vc_hi windows bracket the target count.
+
+    Gives the chosen band, None where neither brackets, and the band that the search kept.
+    """
+    record = {} if record is None else record
+    kept, other = search_counts(counter, record)
 
     def brackets(band):
         low = counter(band, "lo", SEARCH_CYCLES)
         high = counter(band, "hi", SEARCH_CYCLES)
-        result.counts[band, "lo"], result.counts[band, "hi"] = low, high
+        record[band, "lo"], record[band, "hi"] = low, high
         return low <= SEARCH_CYCLES <= high
 
-    chosen = next((band for band in (kept, other) if band is not None and brackets(band)), None)
+    return next((band for band in (kept, other) if band is not None and brackets(band)), None), kept
+
+
+def calibrate_counts(counter, modulus, k0=K0):
+    """Band and trim for one rate from the windows counter(band, tap, cycles) gives, as the logic finds them."""
+    result = Calibration(modulus)
+    chosen, kept = choose_band(counter, result.counts)
     if chosen is None:
         result.band, result.failed = kept, True
         return result

@@ -1,0 +1,90 @@
+import importlib.util
+from pathlib import Path
+
+import pytest
+
+from hebe import bandhold
+from hebe.measure import MeasurementError
+from model import calibration
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def load_bench():
+    spec = importlib.util.spec_from_file_location("bandhold_bench", ROOT / "bench" / "bandhold.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_margin_takes_the_nearer_end():
+    assert bandhold.hold_margin_pct(800.0, 760.0, 880.0) == pytest.approx(5.0)
+    assert bandhold.hold_margin_pct(800.0, 720.0, 840.0) == pytest.approx(5.0)
+    assert bandhold.hold_margin_pct(800.0, 700.0, 816.0) == pytest.approx(2.0)
+    assert bandhold.hold_margin_pct(500.0, 490.0, 600.0) == pytest.approx(2.0)
+
+
+def test_margin_is_negative_outside_the_reach():
+    assert bandhold.hold_margin_pct(800.0, 700.0, 792.0) == pytest.approx(-1.0)
+    assert bandhold.hold_margin_pct(800.0, 808.0, 900.0) == pytest.approx(-1.0)
+
+
+def test_margin_refuses_garbled_input():
+    with pytest.raises(MeasurementError):
+        bandhold.hold_margin_pct(800.0, 880.0, 760.0)
+    with pytest.raises(MeasurementError):
+        bandhold.hold_margin_pct(800.0, float("nan"), 880.0)
+    with pytest.raises(MeasurementError):
+        bandhold.hold_margin_pct(0.0, 760.0, 880.0)
+
+
+def test_worst_margin_in_either_order():
+    assert bandhold.worst_margin({"n8_cold": -0.5, "n5_hot": 3.0}) == ("n8_cold", -0.5)
+    assert bandhold.worst_margin({"n5_hot": 3.0, "n8_cold": -0.5}) == ("n8_cold", -0.5)
+    assert bandhold.worst_margin({"a": 4.0, "b": 1.5}) == ("b", 1.5)
+
+
+def test_worst_margin_refuses_nothing_or_nan():
+    with pytest.raises(MeasurementError):
+        bandhold.worst_margin({})
+    with pytest.raises(MeasurementError):
+        bandhold.worst_margin({"a": float("nan"), "b": 1.0})
+
+
+class Curves:
+    """Bands 10 % apart at vc_mid, 10 % wide either side, and 6 % slower when hot."""
+
+    def mhz(self, band, tap, temp):
+        scale = {"lo": 0.9, "mid": 1.0, "hi": 1.1}[tap] * (0.94 if temp > 0 else 1.0)
+        return 400.0 * 1.1 ** band * scale
+
+
+def test_held_band_is_the_search_choice_judged_at_the_other_end():
+    bench = load_bench()
+    # cold, 800 MHz lies 2.6 % above band 7's vc_mid and 7 % below band 8's, so band 7 is kept
+    band, margin = bench.held(Curves(), 8, -40.0, 105.0)
+    assert band == 7
+    high = 400.0 * 1.1 ** 7 * 1.1 * 0.94
+    assert margin == pytest.approx(100.0 * (high - 800.0) / 800.0)
+
+    band, margin = bench.held(Curves(), 8, 105.0, -40.0)
+    assert band == 8
+    low = 400.0 * 1.1 ** 8 * 0.9
+    assert margin == pytest.approx(100.0 * (800.0 - low) / 800.0)
+
+
+def test_choose_band_falls_back_to_the_neighbour_that_brackets():
+    counts = {(5, "mid"): 60, (6, "mid"): 66, (5, "lo"): 50, (5, "hi"): 70, (6, "lo"): 58, (6, "hi"): 72}
+
+    def counter(band, tap, cycles):
+        if tap == "mid" and (band, tap) not in counts:
+            return 100 if band > 6 else 10
+        return counts[band, tap]
+
+    assert calibration.choose_band(counter) == (6, 6)
+
+    # band 6 is nearer at vc_mid, but its vc_lo window then counts above the target
+    counts[6, "lo"] = 65
+    assert calibration.choose_band(counter) == (5, 6)
+    counts[5, "hi"] = 62
+    assert calibration.choose_band(counter) == (None, 6)
