@@ -49,3 +49,17 @@ params: setup
 	-$(SIGNOFF) sim signoff/pll.toml blocks --corner $(CORNER) --out build/signoff/params-$(CORNER)
 	mkdir -p model/params
 	cp build/signoff/params-$(CORNER)/spec/blocks/$(CORNER)/params.toml model/params/$(CORNER).toml
+
+.PHONY: crossings
+CROSSINGS := ss_cold ff_hot ff_low_hot ff_cold_rc_high ss_hot_rc_low
+CROSSING_BENCHES := latch bands bandhold drift preset blocks
+# outside CI, one run at a time; every bench runs at every crossing, and the first failure is the exit status
+crossings: setup
+	mkdir -p build/crossings
+	status=0; for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
+		start=$$(date +%s); \
+		$(SIGNOFF) sim bench/crossings.toml $$bench --corner $$corner --out build/crossings/$$bench-$$corner \
+			> build/crossings/$$bench-$$corner.log 2>&1; \
+		code=$$?; [ $$code -eq 0 ] || status=1; \
+		echo "$$bench $$corner exit $$code after $$(( $$(date +%s) - start )) s" | tee -a build/crossings/times.txt; \
+	done; done; exit $$status
