@@ -85,14 +85,14 @@ proc device {name type slot w l gate left right} {
 set left {
     xmpcr p -6.5 1.0  fref vdda pref
     xmprr p -5.5 1.0  rst  pref aref
-    xmppr p -4.5 1.5  aref vdda bref
+    xmppr p -4.5 2.0  aref vdda bref
     xmpur p -3.5 2.0  bref vdda up
     xmpub p -2.5 2.0  up   vdda upb
     xmncr n -6.5 1.0  fref nref bref
     xmnrr n -5.5 1.5  rst  vssa aref
     xmnar n -4.5 1.0  aref nref vssa
-    xmnur n -3.5 1.0  bref vssa up
-    xmnub n -2.5 1.0  up   vssa upb
+    xmnur n -3.5 2.0  bref vssa up
+    xmnub n -2.5 2.0  up   vssa upb
 }
 set mirror {xmpcr xmpcd xmprr xmprd xmppr xmppd xmpur xmpdn xmpub xmpdb
             xmncr xmncd xmnrr xmnrd xmnar xmnad xmnur xmndn xmnub xmndb
@@ -194,6 +194,8 @@ dict for {net xs} $c_pins {
         continue
     }
     set y [expr {[tcl::mathfunc::max {*}[dict get $c_levels $net]] + 0.07}]
+    # the output inverters' nfets reach below the pin vias, so their pieces stay level with the vias
+    if {$net in {up upb dn dnb}} { set y [expr {max($y, -4.2)}] }
     set xs [lsort -real $xs]
     hline metal1 $y [expr {[lindex $xs 0] - 0.115}] [expr {[lindex $xs end] + 0.115}]
     dict set c_piece $net $y
