@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Pump currents from pll_bias and pll_cp, and the charge that pll_pfd and pll_cp deliver per reference cycle."""
 
+import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -217,11 +218,21 @@ def point(vdd, temp, trim, state):
     }
 
 
+def calibrated_trim(name):
+    """The table's trim, or for a corner outside it the trim that its parameter pump_trim names."""
+    if name in CALIBRATED_TRIM:
+        return CALIBRATED_TRIM[name]
+    given = os.environ.get("SIGNOFF_PUMP_TRIM")
+    if not given:
+        raise SystemExit(f"corner {name} has no calibrated trim; give it as the corner parameter pump_trim")
+    return int(given)
+
+
 def main():
     corner = sim.corner()
     vdd = corner["vdd"]
     own = corner["temp"]
-    trim_used = CALIBRATED_TRIM[corner["name"]]
+    trim_used = calibrated_trim(corner["name"])
     jobs = [(temp, trim, state) for temp in TEMPS.values() for trim in TRIMS for state in STATES]
     jobs += [(own, trim, state) for trim in sorted({0, trim_used}) for state in STATES]
     jobs = list(dict.fromkeys(jobs))
