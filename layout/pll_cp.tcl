@@ -68,9 +68,10 @@ set row(p2) [concat [rep 2 p 4 0.15 td3 trimb3 sd] {{p 4 0.15 td2 trimb2 sd} {p 
     {{p 0.84 0.15 vdda trim0 trimb0} {p 0.84 0.15 vdda trim1 trimb1} \
     {p 0.84 0.15 vdda trim2 trimb2} {p 0.84 0.15 vdda trim3 trimb3}}]
 
-# steering gates and dummy diodes, away from vctrl
-set row(p3) [concat {{p 4 0.15 xd dnb b} {p 4 0.15 xd dn dd}} [rep 4 pl 4 1 vdda du du] \
-    {{p 0.42 4 vdda vps vps} {p 1 0.15 xu upb a} {p 1 0.15 xu up du}}]
+# steering gates and dummy diodes, away from vctrl, the gates at the right end
+# where the nfet steering row begins
+set row(p3) [concat {{p 0.42 4 vdda vps vps}} [rep 4 pl 4 1 vdda du du] \
+    {{p 4 0.15 xd dnb b} {p 4 0.15 xd dn dd} {p 1 0.15 xu upb a} {p 1 0.15 xu up du}}]
 
 # pfet mirror, inputs and outputs interleaved between dummies
 set pa {pl 4 1 vdda a a1}
@@ -112,23 +113,31 @@ set legs {}
 foreach key {4 3 4 2 4 3 4 1 r v 0 4 3 4 2 4 3 4} { lappend legs $unit($key) }
 set row(n4) [concat {{n 1 1 vssa vbn vps} {n 4 1 vssa vssa vssa}} $legs {{n 4 1 vssa vssa vssa}}]
 
-# channels top to bottom: nets reached from the row above, then from the row
-# below; a net ending one list and starting the next shares its track
-set rows {p1 p2 p3 p4 n1 n2 n3 n4}
+# rows top to bottom; the two steering rows turn their gates to the channel
+# between them, so each switch line is one short track, and the mirrors face
+# each other across the vctrl channel
+set rows {p1 p2 p3 n2 n3 p4 n1 n4}
+foreach name $rows { set gateup($name) [expr {[string index $name 0] eq "p"}] }
+set gateup(p3) 0
+set gateup(n2) 1
+
+# channels: one track a net, in the order of the two lists, nets of the row
+# above first so that stubs from above and below do not cross
 set channel(0) {{} {vdda iref}}
 set channel(1) {{vdda iref vbn sd td0 td1 td2 td3 vnc vns vsb} {vps trimb0 trimb1 trimb2 trimb3 trim0 trim1 trim2 trim3}}
-set channel(2) {{vdda trimb0 trimb1 trimb2 trimb3 sd td0 td1 td2 td3 xd} {dnb dn upb up du vps}}
-set channel(3) {{xd b dd du xu vps vdda a} {a vpc vdda}}
+set channel(2) {{sd td0 td1 td2 td3 trimb0 trimb1 trimb2 trimb3 vdda xd} {xd vdda b dd du vps xu a}}
+# static trim lines keep each switch line apart from its complement
+set channel(3) {{vps du up trim0 upb trim1 dn trim2 dnb trim3} {dd vns}}
+set channel(4) {{xu du xd dd su trimb0 trimb1 trimb2 trimb3 a b vssa} {vssa vdda vpc sbrep vsb vnc vns tu0 tu1 tu2 tu3}}
+set channel(5) {{trim0 trim1 trim2 trim3 vns vnc sbrep vsb a} {a vpc vdda}}
 # vctrl sits alone between the two mirrors
-set channel(4) {{vdda a1 a o1 vctrl} {vctrl o2 b b1 vssa}}
-set channel(5) {{vssa vnc b} {b xu a du xd dd su trimb0 trimb1 trimb2 trimb3 vssa}}
-set channel(6) {{up upb dn dnb dd trim0 trim1 trim2 trim3 vns} {vns a b vdda vpc sbrep vsb vnc tu0 tu1 tu2 tu3 vssa}}
-set channel(7) {{vsb a sbrep vnc vns trim0 trim1 trim2 trim3} {tu0 tu1 tu2 tu3 su vbn vpc vps vssa}}
+set channel(6) {{vdda a1 a o1 vctrl} {vctrl o2 b b1 vssa}}
+set channel(7) {{vnc b vssa} {vssa tu0 tu1 tu2 tu3 su vbn vpc vps}}
 set channel(8) {{vssa vbn} {}}
 
-# the steered nodes and mirror inputs take the left spines, nearest the short
-# rows that begin there; the leg, trim and supply nets go right
-set spines(left) {xu xd du dd a vps b vpc vns vnc vsb sbrep up upb dn dnb}
+# the steered nodes drop through lanes between the two steering rows
+set spines(lane) {xu du xd dd}
+set spines(left) {a vps b vpc vns vnc vsb sbrep}
 set spines(right) {vdda vssa iref vbn sd su td0 td1 td2 td3 tu0 tu1 tu2 tu3 trimb0 trimb1 trimb2 trimb3 trim0 trim1 trim2 trim3}
 
 set pitch 0.75
@@ -146,29 +155,13 @@ proc widest {name} {
 proc tracks {index cursor} {
     global channel pitch track span
     lassign $channel($index) upper lower
-    set list $upper
-    if {[llength $upper] && [llength $lower] && [lindex $upper end] eq [lindex $lower 0]} {
-        set lower [lrange $lower 1 end]
-        set shared 1
-    } else {
-        set shared 0
-    }
     set y $cursor
-    set k 0
-    foreach net $upper {
-        set track($index,up,$net) [list $y $k]
-        lappend track(list,$index) $k $net $y
+    set last $y
+    foreach net [concat $upper $lower] {
+        if {[info exists track($index,$net)]} continue
+        set track($index,$net) $y
         set last $y
         set y [expr {$y - $pitch}]
-        incr k
-    }
-    if {$shared} { set track($index,down,[lindex $upper end]) $track($index,up,[lindex $upper end]) }
-    foreach net $lower {
-        set track($index,down,$net) [list $y $k]
-        lappend track(list,$index) $k $net $y
-        set last $y
-        set y [expr {$y - $pitch}]
-        incr k
     }
     set span($index) [list $cursor $last]
     return $last
@@ -179,7 +172,7 @@ set cursor [tracks 0 $cursor]
 set index 1
 foreach name $rows {
     set w [widest $name]
-    if {[string index $name 0] eq "p"} {
+    if {$gateup($name)} {
         set top($name) [expr {$cursor - $clear - 0.745}]
         set bottom($name) [expr {$top($name) - $w}]
         set low($name) [expr {$bottom($name) - 0.96}]
@@ -202,27 +195,31 @@ foreach name $rows {
     set pfet [expr {[string index $name 0] eq "p"}]
     set above $index
     set below [expr {$index + 1}]
-    set x 0.0
+    set x [expr {$name eq "n2" ? $width(p3) + 0.4 + 0.6 * [llength $spines(lane)] : 0.0}]
     foreach device $row($name) {
         lassign $device kind w l left gate drain
         set half [expr {$l / 2.0 + ($pfet ? 0.47 : 0.29)}]
         set centre [expr {$x + $half}]
-        if {$pfet} {
+        if {$gateup($name)} {
             set diffbottom [expr {$top($name) - $w}]
-            box [grid $x]um [grid [expr {$diffbottom - 0.31}]]um [grid $x]um [grid [expr {$diffbottom - 0.31}]]um
-            magic::gencell sky130::$model($kind) d[incr count] w $w l $l nf 1 guard 0 topc 1 botc 0
+            set difftop $top($name)
+            set base [expr {$diffbottom - ($pfet ? 0.31 : 0.13)}]
         } else {
-            box [grid $x]um [grid [expr {$bottom($name) - 0.44}]]um [grid $x]um [grid [expr {$bottom($name) - 0.44}]]um
-            magic::gencell sky130::$model($kind) d[incr count] w $w l $l nf 1 guard 0 topc 0 botc 1
+            set diffbottom $bottom($name)
+            set difftop [expr {$bottom($name) + $w}]
+            set base [expr {$diffbottom - ($pfet ? 0.5 : 0.44)}]
         }
+        box [grid $x]um [grid $base]um [grid $x]um [grid $base]um
+        magic::gencell sky130::$model($kind) d[incr count] w $w l $l nf 1 guard 0 \
+            topc $gateup($name) botc [expr {!$gateup($name)}]
         set offset [expr {$l / 2.0 + 0.145}]
         set stripe [list [expr {$centre - $offset}] $left 0.30 [expr {$centre + $offset}] $drain 0.80]
-        if {$pfet} {
-            # pfet: gate up to the channel above, source and drain down
-            set gy [expr {$top($name) + 0.585}]
-            rect m1 [expr {$centre - 0.16}] [expr {$top($name) + 0.3}] [expr {$centre + 0.16}] [expr {$top($name) + 0.745}]
+        if {$gateup($name)} {
+            # gate up to the channel above, source and drain down
+            set gy [expr {$difftop + 0.585}]
+            rect m1 [expr {$centre - 0.16}] [expr {$difftop + 0.3}] [expr {$centre + 0.16}] [expr {$difftop + 0.745}]
             via1 $centre $gy
-            lassign $track($above,down,$gate) ty
+            set ty $track($above,$gate)
             rect m2 [expr {$centre - 0.1}] $gy [expr {$centre + 0.1}] $ty
             via2 $centre $ty
             lappend stubs($above,$ty) $centre
@@ -231,28 +228,27 @@ foreach name $rows {
                 set sy [expr {$diffbottom - $drop}]
                 rect m1 [expr {$sx - 0.115}] [expr {$sy - 0.05}] [expr {$sx + 0.115}] [expr {$diffbottom + 0.05}]
                 via1 $sx $sy
-                lassign $track($below,up,$snet) ty
+                set ty $track($below,$snet)
                 rect m2 [expr {$sx - 0.1}] $ty [expr {$sx + 0.1}] $sy
                 via2 $sx $ty
                 lappend stubs($below,$ty) $sx
                 set net($below,$ty) $snet
             }
         } else {
-            # nfet: source and drain up to the channel above, gate down
-            set gy [expr {$bottom($name) - 0.54}]
-            rect m1 [expr {$centre - 0.16}] [expr {$bottom($name) - 0.70}] [expr {$centre + 0.16}] [expr {$bottom($name) - 0.3}]
+            # source and drain up to the channel above, gate down
+            set gy [expr {$diffbottom - 0.54}]
+            rect m1 [expr {$centre - 0.16}] [expr {$diffbottom - 0.70}] [expr {$centre + 0.16}] [expr {$diffbottom - 0.3}]
             via1 $centre $gy
-            lassign $track($below,up,$gate) ty
+            set ty $track($below,$gate)
             rect m2 [expr {$centre - 0.1}] $ty [expr {$centre + 0.1}] $gy
             via2 $centre $ty
             lappend stubs($below,$ty) $centre
             set net($below,$ty) $gate
-            set difftop [expr {$bottom($name) + $w}]
             foreach {sx snet drop} $stripe {
                 set sy [expr {$difftop + $drop}]
                 rect m1 [expr {$sx - 0.115}] [expr {$difftop - 0.05}] [expr {$sx + 0.115}] [expr {$sy + 0.05}]
                 via1 $sx $sy
-                lassign $track($above,down,$snet) ty
+                set ty $track($above,$snet)
                 rect m2 [expr {$sx - 0.1}] $sy [expr {$sx + 0.1}] $ty
                 via2 $sx $ty
                 lappend stubs($above,$ty) $sx
@@ -262,16 +258,19 @@ foreach name $rows {
         set x [expr {$x + 2 * $half + $gap}]
     }
     set right [expr {max($right, $x)}]
+    set width($name) $x
     incr index
 }
 
-# guard rings: ntap around the pfet rows, ptap around the nfet rows
+# guard rings: ntap around each pfet group, ptap around each nfet group
 set ringleft -1.6
 set ringright [expr {$right + 1.0}]
-set ptop [expr {$high(p1) + 1.0 + 0.75 * 2}]
-set pbottom [expr {$low(p4) - 1.2}]
-set ntop [expr {$high(n1) + 1.2}]
-set nbottom [expr {$low(n4) - 1.0 - 0.75 * 2}]
+set rings {}
+foreach {tap first last} {nsubdiff p1 p3 psubdiff n2 n3 nsubdiff p4 p4 psubdiff n1 n4} {
+    set ringtop [expr {$high($first) + ($first eq "p1" ? 2.5 : 1.2)}]
+    set ringbottom [expr {$low($last) - ($last eq "n4" ? 2.5 : 1.2)}]
+    lappend rings [list $tap $ringbottom $ringtop]
+}
 
 # a frame between two insets of a rectangle
 proc frame {layer x1 y1 x2 y2 a b} {
@@ -296,27 +295,30 @@ proc strip {tap contact x1 x2 y} {
     rect li $x1 [expr {$y - 0.25}] $x2 [expr {$y + 0.25}]
     rect $contact [expr {$x1 + 0.52}] [expr {$y - 0.085}] [expr {$x2 - 0.52}] [expr {$y + 0.085}]
 }
-foreach {index tap contact} {1 nsubdiff nsubdiffcont 2 nsubdiff nsubdiffcont 3 nsubdiff nsubdiffcont \
-        5 psubdiff psubdiffcont 6 psubdiff psubdiffcont 7 psubdiff psubdiffcont} {
+foreach {index tap contact} {1 nsubdiff nsubdiffcont 2 nsubdiff nsubdiffcont \
+        4 psubdiff psubdiffcont 7 psubdiff psubdiffcont} {
     lassign $span($index) first last
     strip $tap $contact [expr {$ringleft + 0.4}] [expr {$ringright - 0.4}] [expr {($first + $last) / 2.0}]
 }
 
-rect nwell [expr {$ringleft - 0.3}] [expr {$pbottom - 0.3}] [expr {$ringright + 0.3}] [expr {$ptop + 0.3}]
-ring nsubdiff nsubdiffcont $ringleft $pbottom $ringright $ptop
-ring psubdiff psubdiffcont $ringleft $nbottom $ringright $ntop
+foreach item $rings {
+    lassign $item tap ringbottom ringtop
+    if {$tap eq "nsubdiff"} {
+        rect nwell [expr {$ringleft - 0.3}] [expr {$ringbottom - 0.3}] [expr {$ringright + 0.3}] [expr {$ringtop + 0.3}]
+        ring nsubdiff nsubdiffcont $ringleft $ringbottom $ringright $ringtop
+    } else {
+        ring psubdiff psubdiffcont $ringleft $ringbottom $ringright $ringtop
+    }
+}
 
 # tracks out to the spines; every net with more than one track has a spine
 set leftspine [expr {$ringleft - 1.4}]
 set rightspine [expr {$ringright + 1.4}]
-foreach side {left right} {
+foreach side {left right lane} {
     set k 0
     foreach name $spines($side) {
-        if {$side eq "left"} {
-            set spinex($name) [expr {$leftspine - 0.6 * $k}]
-        } else {
-            set spinex($name) [expr {$rightspine + 0.6 * $k}]
-        }
+        set spinex($name) [expr {$side eq "left" ? $leftspine - 0.6 * $k : \
+            ($side eq "right" ? $rightspine + 0.6 * $k : $width(p3) + 0.2 + 0.6 * $k)}]
         incr k
     }
 }
@@ -340,16 +342,14 @@ foreach key [array names net] {
     rect m3 $x1 [expr {$ty - 0.2}] $x2 [expr {$ty + 0.2}]
     set trackend($name) [list $x1 $ty]
     # body ties where a supply track crosses its ring
-    if {$name eq "vdda" && $ty > $pbottom} {
+    foreach item $rings {
+        lassign $item tap ringbottom ringtop
+        set supply [expr {$tap eq "nsubdiff" ? "vdda" : "vssa"}]
+        if {$name ne $supply || $ty < $ringbottom + 0.2 || $ty > $ringtop - 0.2} continue
+        set step [expr {$ty + 1.07 <= $ringtop ? 0.45 : -0.45}]
         set tx [expr {$x1 < $ringleft ? $ringleft + 0.65 : $ringright - 0.65}]
-        via1 $tx [expr {$ty + 0.45}]
-        rect m2 [expr {$tx - 0.16}] $ty [expr {$tx + 0.16}] [expr {$ty + 0.45}]
-        via2 $tx $ty
-    }
-    if {$name eq "vssa" && $ty < $ntop} {
-        set tx [expr {$x1 < $ringleft ? $ringleft + 0.65 : $ringright - 0.65}]
-        via1 $tx [expr {$ty + 0.45}]
-        rect m2 [expr {$tx - 0.16}] $ty [expr {$tx + 0.16}] [expr {$ty + 0.45}]
+        via1 $tx [expr {$ty + $step}]
+        rect m2 [expr {$tx - 0.16}] $ty [expr {$tx + 0.16}] [expr {$ty + $step}]
         via2 $tx $ty
     }
 }
