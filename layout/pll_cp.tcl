@@ -1,6 +1,6 @@
-# pll_cp: rows of single-finger devices, pfets above and nfets below, each row
-# wired by m2 stubs to m3 tracks in the channels beside it and the tracks joined
-# by m2 spines outside the guard rings
+# pll_cp: rows of single-finger devices in guard-ringed groups, each row wired
+# by m2 stubs to m3 tracks in the channels beside it, the tracks joined by m2
+# spines outside the rings or by lanes between the two steering rows
 
 drc off
 
@@ -68,8 +68,8 @@ set row(p2) [concat [rep 2 p 4 0.15 td3 trimb3 sd] {{p 4 0.15 td2 trimb2 sd} {p 
     {{p 0.84 0.15 vdda trim0 trimb0} {p 0.84 0.15 vdda trim1 trimb1} \
     {p 0.84 0.15 vdda trim2 trimb2} {p 0.84 0.15 vdda trim3 trimb3}}]
 
-# steering gates and dummy diodes, away from vctrl, the gates at the right end
-# where the nfet steering row begins
+# steering gates and dummy diodes, away from vctrl, the switches at the right
+# end beside the lanes to the nfet steering row
 set row(p3) [concat {{p 0.42 4 vdda vps vps}} [rep 4 pl 4 1 vdda du du] \
     {{p 4 0.15 xd dnb b} {p 4 0.15 xd dn dd} {p 1 0.15 xu upb a} {p 1 0.15 xu up du}}]
 
@@ -195,7 +195,7 @@ foreach name $rows {
     set pfet [expr {[string index $name 0] eq "p"}]
     set above $index
     set below [expr {$index + 1}]
-    set x [expr {$name eq "n2" ? $width(p3) + 0.4 + 0.6 * [llength $spines(lane)] : 0.0}]
+    set x [expr {$name eq "n2" ? $width(p3) + 0.4 + 1.0 * [llength $spines(lane)] : 0.0}]
     foreach device $row($name) {
         lassign $device kind w l left gate drain
         set half [expr {$l / 2.0 + ($pfet ? 0.47 : 0.29)}]
@@ -318,7 +318,7 @@ foreach side {left right lane} {
     set k 0
     foreach name $spines($side) {
         set spinex($name) [expr {$side eq "left" ? $leftspine - 0.6 * $k : \
-            ($side eq "right" ? $rightspine + 0.6 * $k : $width(p3) + 0.2 + 0.6 * $k)}]
+            ($side eq "right" ? $rightspine + 0.6 * $k : $width(p3) + 0.3 + 1.0 * $k)}]
         incr k
     }
 }
