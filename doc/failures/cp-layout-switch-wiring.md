@@ -14,5 +14,6 @@ Three changes were made in turn, each checked with the same deck.
 | static trim lines between each switch line and its complement | -84.5 ps | 34.6 uA |
 | steering rows turned to face one channel, switch lines a single track each | +10.5 ps | 34.6 uA |
 | steered nodes through lanes between the steering rows | +2.9 ps | 32.4 uA |
+| lanes at 1.0 um pitch in place of 0.6 um | -0.9 ps | 32.4 uA |
 
-In the final layout each switch line carries 3.0 to 3.8 fF and at most 0.9 fF to another switch line. The slope stays above the schematic's because of the 14 to 30 fF left on the steered nodes: in the layout before the lanes, removing their capacitors returned the slope to 24.9 uA and the zero to -61 ps. The schematic with 14, 21, 30 and 22 fF from xu, du, xd and dd to ground gave +33.9 ps and 29.5 uA, so the pulse transfer of the design itself depends on those nodes. They join the cascodes, the dummy diodes and two rows of switches, and their wiring cannot shrink much further in this floorplan.
+In the final layout each switch line carries 3.2 to 4.0 fF and at most 1.0 fF to another switch line. The slope stays above the schematic's because of the 13 to 29 fF left on the steered nodes: in the layout before the lanes, removing their capacitors returned the slope to 24.9 uA and the zero to -61 ps. The schematic with 14, 21, 30 and 22 fF from xu, du, xd and dd to ground gave +33.9 ps and 29.5 uA, so the pulse transfer of the design itself depends on those nodes. They join the cascodes, the dummy diodes and two rows of switches, and their wiring cannot shrink much further in this floorplan.

@@ -4,14 +4,14 @@ The pump is drawn by `layout/pll_cp.tcl` through `make layout`, which leaves `bu
 
 ## Sign-off
 
-Run: `signoff run signoff/cp.toml`, which took 5.3 s of wall time and ended in SIGNOFF PASS.
+Run: `signoff run signoff/cp.toml`, which took 5 to 7 s of wall time (four runs) and ended in SIGNOFF PASS.
 
 | Check | Result |
 |---|---|
 | DRC, Magic full rules and the kit's KLayout deck | no error |
 | LVS | unique match, 73 devices and 43 nets on each side after merging |
 | Area | 11030 um2 (83.2 um by 132.4 um) |
-| Extracted wiring capacitance | 1249 fF |
+| Extracted wiring capacitance | 1247 fF |
 
 The row `current_mismatch` is the up against the down current into vctrl held at 0.47 vdda, trim 4, with the switch levels and trim bits fed through 2 kohm and iref sunk by a res_high_po of 1 by 770 um (`bench/cp_match.sp`). The limit is 8%. The schematic figures come from `signoff sim signoff/cp.toml match --corner CORNER --schematic`.
 
@@ -29,12 +29,12 @@ Wiring capacitance from `signoff extract signoff/cp.toml pll_cp`, to every other
 
 | Net | Capacitance | Net | Capacitance |
 |---|---|---|---|
-| vctrl | 13.3 fF | a | 40.3 fF |
-| up | 3.0 fF | b | 43.7 fF |
-| upb | 3.1 fF | xu | 13.9 fF |
-| dn | 3.6 fF | du | 20.7 fF |
-| dnb | 3.8 fF | xd | 30.1 fF |
-| iref | 35.7 fF | dd | 21.6 fF |
+| vctrl | 13.3 fF | a | 40.5 fF |
+| up | 3.2 fF | b | 44.0 fF |
+| upb | 3.4 fF | xu | 13.4 fF |
+| dn | 3.8 fF | du | 19.7 fF |
+| dnb | 4.0 fF | xd | 28.7 fF |
+| iref | 35.7 fF | dd | 21.0 fF |
 | vbn | 59.0 fF | o1, o2 | 12.6 fF, 9.9 fF |
 
 ## Pulse transfer
@@ -44,7 +44,7 @@ The pulse sweep deck that the `blocks` bench wrote at tt (trim 4) was rerun with
 | Pump | Zero of charge per cycle | Slope | Charge at zero offset |
 |---|---|---|---|
 | schematic | -29.3 ps | 24.4 uA | 0.71 fC |
-| extracted | +2.9 ps | 32.4 uA | -0.04 fC |
+| extracted | -0.9 ps | 32.4 uA | 0.08 fC |
 
 Against the bench's DC current of 24.6 uA at that trim, the extracted slope is a pulse gain near 1.32, where the schematic gives 0.99. The earlier layouts that led here are listed in the note on the switch wiring.
 
