@@ -38,34 +38,6 @@ def worst_drift_pct(drifts):
     return name, abs(values[name])
 
 
-def spacing_errors(phase_edges, period):
-    """Spacing from each phase's rising edges to the next phase's following edge, less period / count.
-
-    phase_edges lists the rising-edge times of ph0, ph1, ... in order of lag.  Every spacing is
-    averaged over the cycles that all phases share, and the errors come back in the same order,
-    the last one from the final phase around to ph0.
-    """
-    count = len(phase_edges)
-    if count < 2 or not period > 0:
-        raise MeasurementError("need two phases or more and a positive period")
-    lists = [np.asarray(edges, float) for edges in phase_edges]
-    if any(edges.ndim != 1 or edges.size < 3 or not np.all(np.isfinite(edges)) for edges in lists):
-        raise MeasurementError("every phase needs three rising edges or more")
-    ideal = period / count
-    errors = []
-    for index, edges in enumerate(lists):
-        following = lists[(index + 1) % count]
-        after = np.searchsorted(following, edges, side="right")
-        usable = after < following.size
-        if np.count_nonzero(usable) < 2:
-            raise MeasurementError(f"phase {index} has too few edges followed by the next phase")
-        gaps = following[after[usable]] - edges[usable]
-        if np.any(gaps > 1.5 * ideal) or np.any(gaps < 0.5 * ideal):
-            raise MeasurementError(f"phase {index} to the next is not near {ideal:g} s; phases out of order")
-        errors.append(float(np.mean(gaps)) - ideal)
-    return errors
-
-
 def code_overlap_pct(low, high):
     """Least overlap of bands k and k + 1, as a share of the narrower span, for every code step.
 

@@ -63,50 +63,6 @@ def test_worst_drift_takes_the_largest_magnitude_in_either_order():
         ring.worst_drift_pct({"start": float("nan")})
 
 
-def phases(period, offsets, cycles=20):
-    return [np.arange(cycles) * period + offset for offset in offsets]
-
-
-def test_spacing_errors_of_known_phases():
-    period = 1.25e-9
-    ideal = period / 8
-    offsets = [k * ideal for k in range(8)]
-    assert np.allclose(ring.spacing_errors(phases(period, offsets), period), 0.0, atol=1e-18)
-
-    # ph4 late by 3 ps: ph3 to ph4 long, ph4 to ph5 short
-    offsets[4] += 3e-12
-    errors = ring.spacing_errors(phases(period, offsets), period)
-    assert errors[3] == pytest.approx(3e-12, abs=1e-16)
-    assert errors[4] == pytest.approx(-3e-12, abs=1e-16)
-    assert max(abs(error) for error in errors[:3] + errors[5:]) < 1e-16
-
-
-def test_spacing_wraps_from_the_last_phase_to_ph0():
-    period = 1.25e-9
-    ideal = period / 8
-    offsets = [k * ideal for k in range(8)]
-    offsets[0] += 2e-12
-    errors = ring.spacing_errors(phases(period, offsets), period)
-    assert errors[7] == pytest.approx(2e-12, abs=1e-16)
-    assert errors[0] == pytest.approx(-2e-12, abs=1e-16)
-
-
-def test_spacing_refuses_swapped_or_missing_phases():
-    period = 1.25e-9
-    ideal = period / 8
-    offsets = [k * ideal for k in range(8)]
-    offsets[2], offsets[3] = offsets[3], offsets[2]
-    with pytest.raises(MeasurementError):
-        ring.spacing_errors(phases(period, offsets), period)
-    offsets = [k * ideal for k in range(8)]
-    lists = phases(period, offsets)
-    lists[5] = lists[5][:2]
-    with pytest.raises(MeasurementError):
-        ring.spacing_errors(lists, period)
-    with pytest.raises(MeasurementError):
-        ring.spacing_errors(phases(period, offsets), 0.0)
-
-
 def test_code_overlap_of_known_bands():
     low = [400.0, 500.0, 600.0]
     high = [600.0, 700.0, 800.0]
