@@ -1,0 +1,71 @@
+# Block benches at the crossings
+
+The locked corners pair each process with one supply and temperature end and with passives that move the same way. The specification's ranges also allow the crossings below, and `make crossings` runs the short block benches there, outside CI, through the configuration `bench/crossings.toml` (kind models, the same cells, kit and simulator options as the sign-off configuration, no rows). The passive crossings keep the supply and temperature of the locked corner whose transistors they use, so that only the resistors and capacitors differ from that corner.
+
+| Crossing | Process | Supply | Temperature | res_high_po and MIM |
+|---|---|---|---|---|
+| ss_cold | ss | 1.71 V | -40 C | high |
+| ff_hot | ff | 1.89 V | 105 C | low |
+| ff_low_hot | ff | 1.71 V | 105 C | low |
+| ff_cold_rc_high | ff | 1.89 V | -40 C | high |
+| ss_hot_rc_low | ss | 1.71 V | 105 C | low |
+
+The benches are latch, bands, bandhold, drift, preset and blocks, each at the crossing's own temperature except bandhold, which runs both ends in its own decks. The ring benches at ss_cold and ff_hot repeat the locked corners' runs at -40 C and 105 C, which the rows with two temperatures already make, and gave the same figures as those runs. blocks had run only at each locked corner's own temperature, so it is new at every crossing.
+
+## Runs
+
+Everything was run from schematic netlists in clean exports of the repository. `make crossings` ran in an export of commit "Crossings configuration and make crossings: the short block benches at the supply, temperature and passive crossings, outside CI", one bench at a time with two simulations side by side, and took 40 minutes. There every blocks run stopped at once, because the pump bench looked its calibrated trim up by the corner's name. After the pump bench took the trim from the corner parameter `pump_trim`, `make crossings CROSSING_BENCHES=blocks` ran again in an export of commit "Pump bench takes its calibrated trim from the corner parameter pump_trim outside the locked corners; crossings set it". The crossings set pump_trim to the trim that calibration chose for 800 MHz at the locked corner of the same process (4 for ss, 5 for ff). The model's own calibration then chose trim 6 at ff_hot and 4 at ff_cold_rc_high for 800 MHz, so the pulse figures there come from the neighbouring trim. This second run took 30 minutes.
+
+| Bench | Time at each crossing |
+|---|---|
+| latch | 8 to 11 s |
+| bands | 87 to 129 s |
+| bandhold | 90 to 132 s |
+| drift | 240 to 287 s |
+| preset | 3 to 4 s |
+| blocks | 337 to 404 s, and 228 s to the stop at ss_cold |
+
+## Results
+
+| Bench | Crossing | Key figures | Rows |
+|---|---|---|---|
+| latch | ss_cold | 21 cycles | ring_start met |
+| latch | ff_hot | 42 cycles | ring_start met |
+| latch | ff_low_hot | 36 cycles | ring_start met |
+| latch | ff_cold_rc_high | 35 cycles | ring_start met |
+| latch | ss_hot_rc_low | 27 cycles | ring_start met |
+| bands | ss_cold | top 907.44 MHz, bottom 208.03 MHz, overlap 32.40%, 548.7 MHz/V | band_top, band_bottom, band_overlap met |
+| bands | ff_hot | top 1330.87 MHz, bottom 418.49 MHz, overlap 43.34%, 227.4 MHz/V | band_top, band_bottom, band_overlap met |
+| bands | ff_low_hot | top 1177.59 MHz, bottom 362.73 MHz, overlap 48.09%, 380.4 MHz/V | band_top, band_bottom, band_overlap met |
+| bands | ff_cold_rc_high | top 1465.83 MHz, bottom 343.38 MHz, overlap 13.68%, 341.9 MHz/V | band_top, band_bottom, band_overlap met |
+| bands | ss_hot_rc_low | top 894.89 MHz, bottom 272.32 MHz, overlap 57.45%, 443.3 MHz/V | band_top, band_bottom, band_overlap met |
+| bandhold | ss_cold | 8.94% (600 MHz calibrated hot) | band_hold met |
+| bandhold | ff_hot | 0.87% (500 MHz calibrated cold) | band_hold met |
+| bandhold | ff_low_hot | 1.80% (700 MHz calibrated cold) | band_hold met |
+| bandhold | ff_cold_rc_high | -3.04% (500 MHz calibrated cold), also -1.42% at 600 MHz and -2.52% at 700 MHz | band_hold missed |
+| bandhold | ss_hot_rc_low | 5.91% (700 MHz calibrated cold) | band_hold met |
+| drift | ss_cold | 0.0000%, band 15 at 0.7809 V | bank_drift met |
+| drift | ff_hot | 0.0002%, band 10 at 0.8291 V | bank_drift met |
+| drift | ff_low_hot | 0.0004%, band 12 at 0.7250 V | bank_drift met |
+| drift | ff_cold_rc_high | 0.0002%, band 11 at 0.8038 V | bank_drift met |
+| drift | ss_hot_rc_low | 0.0000%, band 15 at 0.7583 V | bank_drift met |
+| preset | ss_cold | 425.0 ns, time constant 72.2 ns | preset_settle met |
+| preset | ff_hot | 258.3 ns, time constant 45.1 ns | preset_settle met |
+| preset | ff_low_hot | 258.3 ns, time constant 46.5 ns | preset_settle met |
+| preset | ff_cold_rc_high | 392.0 ns, time constant 66.0 ns | preset_settle met |
+| preset | ss_hot_rc_low | 267.7 ns, time constant 47.8 ns | preset_settle met |
+| blocks | ss_cold | pump settling 3 cycles, detector offset -7.99 ps; stopped at the filter preset fit, so no model figures | pump_settle met; loop_bandwidth, phase_margin and relock_time not measured |
+| blocks | ff_hot | pump settling 2 cycles, bandwidth 3.22 / 3.52 / 4.48 / 4.43 MHz for N = 5 / 6 / 7 / 8, phase margin 56.98 deg worst, relock 1.61 us, 800 MHz at band 10 trim 6 | pump_settle, loop_bandwidth, phase_margin, relock_time met |
+| blocks | ff_low_hot | pump settling 2 cycles, bandwidth 4.25 / 2.99 / 5.42 / 5.03 MHz for N = 5 / 6 / 7 / 8, phase margin 55.62 deg worst, relock 1.67 us, 800 MHz at band 12 trim 5 | loop_bandwidth missed; pump_settle, phase_margin, relock_time met |
+| blocks | ff_cold_rc_high | pump settling 2 cycles, bandwidth 2.03 / 3.17 / 2.94 / 3.59 MHz for N = 5 / 6 / 7 / 8, phase margin 56.97 deg worst, relock 2.27 us, 800 MHz at band 11 trim 4 | pump_settle, loop_bandwidth, phase_margin, relock_time met |
+| blocks | ss_hot_rc_low | pump settling 2 cycles, bandwidth 3.71 / 4.39 / 3.39 / 5.69 MHz for N = 5 / 6 / 7 / 8, phase margin 55.25 deg worst, relock 1.54 us, 800 MHz at band 15 trim 4 | loop_bandwidth missed; pump_settle, phase_margin, relock_time met |
+
+## Misses
+
+The band hold misses where fast transistors meet high passives. At ff_cold_rc_high the high MIM corner makes every bank capacitor larger against the ring's fixed load, so each code step is wider and the overlap of adjacent bands falls to 13.68% of the narrower span (43.34% with low passives). Calibrated at -40 C for 500 MHz, the search keeps band 4 (485.9 MHz at vc_mid against 518.3 MHz for band 5, both 2 counts from the target, where a tie keeps the lower code). Band 4 reaches 517.9 MHz at vc_hi at -40 C and 484.8 MHz at 105 C, so 500 MHz lies 3.04% above its reach once hot. Only 6.6% of tuning lies between vc_mid and vc_hi in that band, against 12.4% below vc_mid.
+
+At ss_cold the blocks bench stopped where it fits the loop model's single preset time constant to the filter's preset runs. From vc_lo (0.513 V) to vc_hi (1.095 V), vctrl departs from the best first-order preset by 16.8 mV rms, and the bench accepts 2% of the step, 11.6 mV. The four other presets fitted with 61.6 to 69.5 ns. The preset still settles in time, since the preset bench gave 425.0 ns at this crossing against the row's 490 ns, so the filter works here but the model's preset does not describe it, and the model figures of this crossing are missing. The pump and detector parts of the bench ran.
+
+At ff_low_hot the loop model puts the closed-loop bandwidth at 5.42 MHz for N = 7 and 5.03 MHz for N = 8, above the 5 MHz limit. The trim comes from the gain counted between vc_ml and vc_mh (dcount 18, so trim 5, at both rates), while the oscillator's gain at the locked control voltage is 337.1 and 358.0 MHz/V, and the pump's pulse gain is 1.23. At ff_hot the same figures are dcount 15, trim 6, 263.1 and 297.0 MHz/V and a pulse gain of 1.08.
+
+At ss_hot_rc_low the bandwidth for N = 8 is 5.69 MHz. Here dcount is 22 at 800 MHz, so trim 4, the oscillator's gain at the locked control voltage is 495.1 MHz/V, and the pump's pulse gain is 1.37. The pump's unit currents are 4.85 and 5.15 uA (up, down) against 4.01 and 3.95 uA in the committed ss_hot parameter file, whose pulse gain is 1.07, and the locked ss_hot corner gave 4.37 MHz for N = 8. The calibration sets the trim from the oscillator's counted gain alone, so the unit current's spread with the resistor corner reaches the bandwidth.
