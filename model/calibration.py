@@ -4,7 +4,7 @@ import numpy as np
 
 from .params import BANDS, ModelError
 
-K0 = 101
+K0 = 76
 PRESET_CYCLES = 70
 SEARCH_CYCLES = 64
 GAIN_CYCLES = 256

@@ -79,7 +79,7 @@ fails calibration. The gain count is `dcount = count(vc_mh) - count(vc_ml)` over
 
 | Constant | Value | Use |
 |---|---|---|
-| `K0` | 101 | trim law, the same value in the logic |
+| `K0` | 76 | trim law, the same value in the logic |
 | `PRESET_CYCLES` | 70 | preset wait in reference cycles, the same value in the logic |
 
 `model/analysis.py` gives the linear loop at each rate's lock point: pump current after trim, the
