@@ -52,6 +52,6 @@ Plain ngspice runs in `build/phases/attempt/` took the final decks of samples 2 
 | 6 / 3 um | 745.21 | 6.341 | 750.95 | 5.875 |
 | 3 / 3 um (nfet doubled only) | 774.22 | 6.177 | 777.69 | 6.014 |
 
-Doubling the nfet alone gave nearly all of the gain at 3 to 3.2% of frequency, against 6.2 to 6.8% for doubling both devices. The same copies with the nfet doubled were then run for all 20 samples, each at its own final vctrl (774.2 to 777.9 MHz). The worst was 6.870 ps (sample 6, rising edges, ph7 to ph0) and the mean 5.18 ps, with no sample beyond 8 ps, against 9.687 ps and 6.24 ps for the same decks with the committed buffer judged the same way. Rising edges now set the worst in 13 samples, and seven samples came out 0.13 to 0.85 ps worse than with the committed buffer, because their worst spacing was already on rising edges or close to it.
+Doubling the nfet alone gave nearly all of the gain at 3 to 3.2% of frequency, against 6.2 to 6.8% for doubling both devices. The same copies with the nfet doubled were then run for all 20 samples, each at its own final vctrl (774.2 to 777.9 MHz). The worst was 6.870 ps (sample 6, rising edges, ph7 to ph0) and the mean 5.18 ps, with no sample beyond 8 ps, against 9.687 ps and 6.24 ps for the same decks with the committed buffer judged the same way. Rising edges now set the worst in 13 samples, and seven samples came out 0.13 to 0.85 ps worse than with the committed buffer, all of them samples whose worst stayed under 7 ps.
 
 The cell was not changed, so `bands`, `latch`, `drift`, the loop and this bench were not run with either width at 800 MHz.
