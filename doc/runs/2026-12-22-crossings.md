@@ -69,3 +69,25 @@ At ss_cold the blocks bench stopped where it fits the loop model's single preset
 At ff_low_hot the loop model puts the closed-loop bandwidth at 5.42 MHz for N = 7 and 5.03 MHz for N = 8, above the 5 MHz limit. The trim comes from the gain counted between vc_ml and vc_mh (dcount 18, so trim 5, at both rates), while the oscillator's gain at the locked control voltage is 337.1 and 358.0 MHz/V, and the pump's pulse gain is 1.23. At ff_hot the same figures are dcount 15, trim 6, 263.1 and 297.0 MHz/V and a pulse gain of 1.08.
 
 At ss_hot_rc_low the bandwidth for N = 8 is 5.69 MHz. Here dcount is 22 at 800 MHz, so trim 4, the oscillator's gain at the locked control voltage is 495.1 MHz/V, and the pump's pulse gain is 1.37. The pump's unit currents are 4.85 and 5.15 uA (up, down) against 4.01 and 3.95 uA in the committed ss_hot parameter file, whose pulse gain is 1.07, and the locked ss_hot corner gave 4.37 MHz for N = 8. The calibration sets the trim from the oscillator's counted gain alone, so the unit current's spread with the resistor corner reaches the bandwidth.
+
+## Blocks with the drawn detector and pump, K0 = 76
+
+The sign-off configuration now extracts pll_pfd and pll_cp from their GDS, and K0 is 76 in the model and the logic. The crossings configuration takes the same two drawn cells, and pump_trim is now the trim that calibration chooses for 800 MHz at the locked corner of the same process with K0 = 76 (2 for ss, 3 for ff). `make crossings CROSSING_BENCHES=blocks` ran at the five crossings in a clean export of commit "Crossings configuration: drawn detector and pump, pump_trim at the K0 = 76 calibrated trims", after `make layout` there, one run at a time with two simulations side by side. The detector and pump were simulated from Magic's extraction of the drawn cells, and the other six cells from schematic netlists. A run took 413 to 464 s, and 287 s to the stop at ss_cold.
+
+| Crossing | Bandwidth for N = 5 / 6 / 7 / 8 (MHz) | Worst phase margin (deg) | Relock (us) | Pump settling (cycles) | Pulse gain | Zero offset (ps) | Detector reset (ps) | Detector offset (ps) | Model trim at 800 MHz |
+|---|---|---|---|---|---|---|---|---|---|
+| ss_cold | not measured | not measured | not measured | 2 | 1.327 | 134.6 | 335.0 | -10.97 | not measured |
+| ff_hot | 2.452 / 2.663 / 3.350 / 3.309 | 56.34 | 1.610 | 2 | 1.134 | -56.2 | 199.6 | -5.25 | 4 |
+| ff_low_hot | 2.804 / 2.046 / 3.551 / 3.292 | 54.59 | 1.560 | 2 | 1.221 | -50.2 | 232.2 | -6.90 | 3 |
+| ff_cold_rc_high | 1.619 / 2.486 / 2.301 / 3.395 | 57.44 | 2.270 | 2 | 1.223 | -18.8 | 196.3 | -5.38 | 3 |
+| ss_hot_rc_low | 2.926 / 3.437 / 2.182 / 3.526 | 55.10 | 1.470 | 2 | 1.431 | -62.8 | 307.0 | -8.95 | 2 |
+
+The pulse gain, zero offset and pump settling are measured at pump_trim. At ff_hot the model chose trim 4 for 800 MHz, so those figures there come from the neighbouring trim. At the other three crossings with model figures the two trims agree.
+
+pump_settle (at most 3 cycles) is met at all five crossings. phase_margin (at least 50 deg) and relock_time (at most 4 us) are met at the four crossings with model figures. loop_bandwidth (2 to 5 MHz) is met at ff_hot, ff_low_hot and ss_hot_rc_low and missed at ff_cold_rc_high, where N = 5 gives 1.619 MHz. The misses above 5 MHz of the schematic run at ff_low_hot and ss_hot_rc_low are gone, and the highest bandwidth at any crossing is now 3.551 MHz. Three rates come within 0.31 MHz of the floor: 2.046 MHz for N = 6 at ff_low_hot, 2.182 MHz for N = 7 at ss_hot_rc_low and 2.301 MHz for N = 7 at ff_cold_rc_high.
+
+At ss_cold the bench stopped again at the filter preset fit, with the same 16.8 mV rms error as in the schematic run, because the filter and the ladder did not change. The pump and detector parts ran, and the loop figures of this crossing are still missing.
+
+At ff_cold_rc_high the N = 5 calibration keeps band 4, as in the band hold miss. This band gives 464.9 MHz at vc_ml, 499.5 MHz at vc_mh (0.984 V) and 517.5 MHz at vc_hi, so 500 MHz locks at about vc_mh, where the band flattens. The gain count between vc_ml and vc_mh (dcount 17, about 182 MHz/V) sets trim 3, while the oscillator's gain at the lock point is 105.7 MHz/V. With K0 = 101 the same count gave trim 5 and 2.03 MHz, so the lower K0 removed the margin that this rate had above the floor.
+
+The zero offset at ss_cold is 134.6 ps, against 75.0 ps on the schematic pair at trim 4. Near zero offset the charge per cycle rises by 0.017 fC/ps at trim 2 against 0.026 fC/ps at trim 4, and its value at zero offset is -2.09 fC against -1.69 fC, so the offset grew mostly with the lower trim. This is above the 100 ps that the static phase error row allows on the closed loop at the locked corners. The loop bench was not run at the crossings, so the static phase error there is not measured.
