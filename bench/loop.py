@@ -1,5 +1,6 @@
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -8,6 +9,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import filter as filter_fit  # noqa: E402
+import pump as pump_bench  # noqa: E402
 from hebe import measure, sim  # noqa: E402
 from hebe.netlist import device_count  # noqa: E402
 from model import calibration, compare  # noqa: E402
@@ -122,13 +124,13 @@ def reset_overlap(time, up, dn, start, stop):
     return float(min(widths))
 
 
-def model_params(curve, taps, pump, fitted, reset, zero_offset, band):
+def model_params(curve, taps, pump, fitted, reset, zero_offset, band, pulse_gain):
     """Loop model parameters from this run's own measurements. Only the band in use is measured here."""
     vdd = sim.corner()["vdd"]
     volts, hertz = zip(*curve)
     tuning = Tuning(volts, hertz, f"band{band}")
     return Params(vdda=vdd, ref_frequency=1 / REF_PERIOD, unit_up=pump["unit_up"], unit_dn=pump["unit_dn"],
-                  idle=0.0, zero_offset=zero_offset, pulse_gain=1.0, reset=reset, detector_offset=0.0,
+                  idle=0.0, zero_offset=zero_offset, pulse_gain=pulse_gain, reset=reset, detector_offset=0.0,
                   r1=fitted["r1_ohm"], c1=fitted["c1_f"], c2=fitted["c2_f"], preset_tau=60e-9,
                   ladder=dict(taps), bands=tuple(tuning if index == band else None for index in range(16)),
                   divider_delay=0.0, sampling_delay=0.0, tables={})
@@ -172,6 +174,9 @@ def main():
     if calibrated.failed:
         raise SystemExit(f"calibration fails: no band brackets {TARGET / 1e6:g} MHz")
     band, trim, dcount = calibrated.band, calibrated.trim, calibrated.dcount
+
+    # the pump's pulse transfer at this trim runs beside the loop, so it adds no wall time
+    pulses = ThreadPoolExecutor(1).submit(pump_bench.pulse_sweep, vdd, sim.corner()["temp"], trim)
     points = [(oscillator.taps[tap], oscillator.at(band, tap)) for tap in ("lo", "mid", "hi")]
     volts, freqs = zip(*points)
 
@@ -229,8 +234,10 @@ def main():
     reset = reset_overlap(t, wave["v(x1.up)"], wave["v(x1.dn)"], settled_from, before[-1])
     control_before = float(np.mean(wave["v(x1.vctrl)"][(t > settled_from) & (t < STEP_AT)]))
     pump = pump_currents(trim, control_before)
+    icp = (pump["unit_up"] + pump["unit_dn"]) / 2 * (trim + 1)
+    pulse_gain = pulses.result()["slope"] / icp
     fitted = filter_fit.values()
-    params = model_params(curve, oscillator.taps, pump, fitted, reset, offset_before, band)
+    params = model_params(curve, oscillator.taps, pump, fitted, reset, offset_before, band, pulse_gain)
     predicted = compare.step_response(params, band, trim, MODULUS, STEP, cycles=transistor.size, vctrl=control_before)
     model_error = compare.error_pct(transistor, predicted, STEP)
     np.savetxt(sim.workdir() / "step.csv", np.column_stack([after - after[0], transistor, predicted]), delimiter=",",
@@ -258,7 +265,8 @@ def main():
     print(f"trim_code = {trim}")
     print(f"gain_dcount = {dcount}")
     print(f"model_error_pct = {model_error:.2f}")
-    print(f"icp_ua = {(pump['unit_up'] + pump['unit_dn']) / 2 * (trim + 1) * 1e6:.3f}")
+    print(f"icp_ua = {icp * 1e6:.3f}")
+    print(f"pulse_gain = {pulse_gain:.4f}")
     print(f"reset_overlap_ps = {reset * 1e12:.1f}")
     print(f"filter_r1_kohm = {fitted['r1_ohm'] / 1e3:.3f}")
     locked_control = float(np.mean(wave["v(x1.vctrl)"][t > ref[-(LOCK_CYCLES + 1)]]))

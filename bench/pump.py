@@ -185,21 +185,34 @@ def pulse_run(vdd, temp, trim, anchor, receiver, offsets_ps, name):
     return offsets, charges
 
 
+SWEEP = [0] * WARM_CYCLES + [offset for offset in SWEEP_PS for _ in range(SWEEP_HOLD)]
+
+
+def sweep_transfer(offsets, charges):
+    """Zero offset and slope from the last cycle of each held offset of the sweep."""
+    last = np.arange(WARM_CYCLES + SWEEP_HOLD - 1, len(SWEEP), SWEEP_HOLD)
+    zero, slope = zero_and_gain(offsets[last], charges[last], ZERO_SPAN_PS * 1e-12)
+    return {"zero": zero, "slope": slope, "offsets": offsets[last], "charges": charges[last]}
+
+
+def pulse_sweep(vdd, temp, trim):
+    """Zero offset and slope of the charge per cycle against the detector-input offset."""
+    anchor, receiver = probe(vdd, temp, trim)
+    return sweep_transfer(*pulse_run(vdd, temp, trim, anchor, receiver, SWEEP, "pulse_sweep"))
+
+
 def pulse_transfer(vdd, temp, trim, pool):
     """Zero offset, slope and settling of the charge per cycle against the detector-input offset."""
     anchor, receiver = probe(vdd, temp, trim)
-    sweep = [0] * WARM_CYCLES + [offset for offset in SWEEP_PS for _ in range(SWEEP_HOLD)]
     steps = {sign: [0] * WARM_CYCLES + [sign * STEP_PS] * STEP_BEFORE + [0] * STEP_AFTER for sign in (-1, 1)}
-    runs = {"sweep": pool.submit(pulse_run, vdd, temp, trim, anchor, receiver, sweep, "pulse_sweep")}
+    runs = {"sweep": pool.submit(pulse_run, vdd, temp, trim, anchor, receiver, SWEEP, "pulse_sweep")}
     for sign, offsets in steps.items():
         name = f"pulse_step_{'m' if sign < 0 else 'p'}{STEP_PS}"
         runs[sign] = pool.submit(pulse_run, vdd, temp, trim, anchor, receiver, offsets, name)
 
-    offsets, charges = runs["sweep"].result()
-    last = np.arange(WARM_CYCLES + SWEEP_HOLD - 1, len(sweep), SWEEP_HOLD)
-    zero, slope = zero_and_gain(offsets[last], charges[last], ZERO_SPAN_PS * 1e-12)
-    settle = {sign: settle_cycles(runs[sign].result()[1], WARM_CYCLES + STEP_BEFORE) for sign in steps}
-    return {"zero": zero, "slope": slope, "settle": settle, "offsets": offsets[last], "charges": charges[last]}
+    transfer = sweep_transfer(*runs["sweep"].result())
+    transfer["settle"] = {sign: settle_cycles(runs[sign].result()[1], WARM_CYCLES + STEP_BEFORE) for sign in steps}
+    return transfer
 
 
 def point(vdd, temp, trim, state):

@@ -3,7 +3,7 @@
 
 * phase output
 xpo out in vdda vdda sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ drives the mux load, wide for matching
-xno out in vssa vssa sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ half the pfet, equal edges
+xno out in vssa vssa sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ as wide as the pfet: its mismatch set the falling-edge spacing
 
 * tap, two stages in every buffer
 * The divider loads only the tap of ph0. Its slow, state-dependent edge reaches the ring node
