@@ -23,8 +23,8 @@ PERIOD = 10e-9
 CLOCK_PERIOD = 1.25e-9
 MODULUS = 8
 
-# trims that calibration chooses for 800 MHz at each corner, with K0 = 76 (blocks bench, drawn detector and pump)
-CALIBRATED_TRIM = {"tt": 3, "ss_hot": 2, "ff_cold": 3}
+# trims that calibration chooses for 800 MHz at each corner, with K0 = 76 (blocks bench, drawn detector and pump, 3 um buffer nfet)
+CALIBRATED_TRIM = {"tt": 3, "ss_hot": 3, "ff_cold": 3}
 
 # detector-input offsets, fdiv minus fref
 SWEEP_PS = (-150, -100, -50, -25, 0, 25, 50, 100, 150)

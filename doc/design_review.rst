@@ -6,7 +6,9 @@ concrete cases by hand. Each finding below holds for the plan as written and was
 before the first circuit. A second set of cases (S1 to S4) was read from the plan later and
 checked against the design as it now stands. A third set (P1 to P7) was read from the netlists
 and waveforms of the first closed loop on transistors, and four of them were measured with short
-probes of those netlists. The last column names the test or run that covers the case, or says
+probes of those netlists. A fourth set (D1 to D8) came up while the detector and pump were drawn
+and put back into the loop, and while the phases, band-hold and crossing benches were first run.
+The last column names the test or run that covers the case, or says
 plainly that none does yet.
 
 .. list-table::
@@ -184,3 +186,64 @@ plainly that none does yet.
        same load and the divider sits one stage further from the ring.
      - ``spacing`` development bench with the real divider and no mismatch, 0.002, 0.004 and
        0.002 ps. The phase_spacing rows stay pending until the ``phases`` bench exists.
+   * - D1
+     - The drawn detector's reset overlap was 301, 388 and 240 ps at tt, ss_hot and ff_cold,
+       36 to 39% longer than the schematic's, from 2 to 6 fF of wire on each node of the
+       reset loop, and 3% inside the 400 ps that the pump's mismatch allows.
+     - moderate
+     - The output inverters' nfets and the b-node pull-ups widened, both flip-flops alike.
+       Drawn overlap 245, 310 and 197 ps.
+     - Row reset_overlap of ``signoff/pfd.toml`` (100 to 400 ps, extracted, every corner).
+   * - D2
+     - The up legs drawn as single wide nfets read 5% more current a micron in the kit's
+       model than four 4 um units, so the schematic hid a 5% up and down mismatch that the
+       drawn repeated units showed.
+     - moderate
+     - Up legs repeated as 4 um units in the schematic too, like the down legs.
+     - Row current_mismatch of ``signoff/cp.toml`` (at most 8%, extracted): 5.35, 5.02
+       and 5.67%.
+   * - D3
+     - The drawn pump's pulse gain was 1.26, 1.41 and 1.22, against about 1 on the
+       schematic, because the steered nodes carry 14 to 30 fF of wire. With K0 = 101 the
+       model gave up to 5.59 MHz, and five rate and corner pairs missed the 5 MHz limit.
+     - serious
+     - K0 set again from the model on the drawn parameter files, 76, in the model and the
+       logic. The pulse gain itself was not brought back to 1.
+     - Rows loop_bandwidth and phase_margin at every rate and corner.
+   * - D4
+     - The loop bench built its model with a pulse gain of 1, so with the drawn pump the
+       model agreement fell to 18.3 and 18.5% at ss_hot and ff_cold against the 20% limit.
+     - moderate
+     - The loop bench measures the pulse transfer at its own trim, beside the loop run, and
+       gives it to the model.
+     - Row model_agreement at every corner.
+   * - D5
+     - With fixed-seed mismatch the phase spacing reached 9.73 ps at tt (4 of 20 samples over
+       8 ps), mostly from the buffer's 1.5 um output nfet on falling edges.
+     - serious
+     - The buffer's output nfet as wide as its pfet, 3 um. The ring runs about 3% slower.
+     - ``phases`` bench, rows phase_spacing (20 samples at tt) and phase_spacing_corners.
+   * - D6
+     - A band chosen cold does not hold 800 MHz hot at tt: band 12 reaches 794.7 MHz at vc_hi
+       at 105 C. Adjacent bands overlap by about 10% of the rate, and the ring slows by 5.6%
+       from -40 to 105 C.
+     - serious
+     - Not fixed. A smaller floor device in the ring held every rate on a copy, but doubles
+       the gain in the lower half of the window and was not run through the loop.
+     - ``bandhold`` bench, row band_hold, unmet and listed in ``signoff/pending``.
+   * - D7
+     - The trim law reads the gain between vc_ml and vc_mh, but a rate that lands near a
+       window edge locks where the curve is flatter. At tt N = 7 locks at vc_mh with half
+       the gain of N = 8 at the same trim, 2.09 MHz, and at ff with high passives N = 5
+       gave 1.62 MHz.
+     - moderate
+     - Not fixed. The rows hold at the locked corners, the least 2.09 MHz at tt.
+     - Rows loop_bandwidth (locked corners); the crossing stands in ``signoff/pending``.
+   * - D8
+     - The drift and bands decks write their few vectors themselves, but the runner also
+       passed ``-r``, which saves every node, so a CI run wrote 15 GB of waveforms and its
+       planted-fault stage then failed, most likely for want of disk (the CI log shows only
+       the error).
+     - serious
+     - A deck that writes its own raw file runs without ``-r``.
+     - ``tests/test_sim.py``.
