@@ -33,10 +33,12 @@ test: pytest signoff
 clean:
 	rm -rf build
 
-plots:
+plots: layout
 	$(PYTHON) doc/plots/tuning.py build/signoff/tuning-tt/spec/tuning/tt
 	$(PYTHON) doc/plots/lock.py build/signoff/loop-tt/spec/loop/tt
 	$(PYTHON) doc/plots/step.py build/signoff/loop-tt/spec/loop/tt
+	$(PYTHON_EXE) doc/plots/layout.py pll_pfd
+	$(PYTHON_EXE) doc/plots/layout.py pll_cp
 
 .PHONY: logic
 logic: setup

@@ -18,8 +18,10 @@ pll_ctrl (SystemVerilog, on fref): start-up, band search, pump trim, lock and lo
 ```
 
 Every block is a hand-written SPICE subcircuit of kit devices under `ip/`, one block a file, and
-`ip/pll_core.spice` joins them. The calibration logic is `rtl/pll_ctrl.sv`, and the loop model is
-the Python package `model/`. The layouts of the detector and pump are not drawn yet.
+`ip/pll_core.spice` joins them. The detector and the pump are drawn in Magic from the kit's device
+generators by one Tcl script each under `layout/`, and every bench that holds them simulates their
+extracted netlists. The calibration logic is `rtl/pll_ctrl.sv`, and the loop model is the Python
+package `model/`.
 
 ## Getting started
 
@@ -29,61 +31,78 @@ make test
 ```
 
 The first command installs the Python packages and runs the closed transistor loop at the typical
-corner (about 8 minutes on one thread alone). The second runs the unit tests and then
-`signoff run signoff/pll.toml`, every bench at every corner and the planted faults, which takes
-about 45 minutes on eight cores.
+corner (about 12 minutes on one thread alone). The second runs the unit tests, draws the two
+layouts (`make layout`, into `build/layout/`) and then runs `signoff run` on every configuration in
+`signoff/`: `pll.toml` (every bench at every corner and its planted faults), `pfd.toml` and
+`cp.toml` (DRC, LVS, extraction and one row of each drawn block). The whole takes about an hour on
+eight cores.
 
-The project needs `signoff`, the sign-off command installed on this machine, with ngspice 45, the
-SKY130 kit under `$PDK_ROOT` and Icarus Verilog 13 on PATH. cocotb comes from PyPI through
+The project needs `signoff`, the sign-off command installed on this machine, with ngspice 45,
+Magic, Netgen and KLayout, the SKY130 kit under `$PDK_ROOT` and Icarus Verilog 13 on PATH. cocotb comes from PyPI through
 `requirements.txt`. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed
 off. SIGNOFF OPEN means that every failed item stands in `signoff/pending`, the list of rows and
 parts that are not met or not built yet.
 
 ## Results
 
-Every figure below comes from the whole CI run recorded in `doc/runs/2026-12-22-ci-3.md`, and was
-given again by the one in `doc/runs/2026-12-22-ci-4.md`.
-Transistor figures are from schematic netlists (no layout is drawn yet), and model figures are
-from the loop model with its parameters from the block benches at the same corner. The relock
-figures come from the blocks bench after the preset wait became 70 cycles
-(`doc/runs/2026-12-22-relock.md`). Rows without a figure stand in `signoff/pending`.
+The figures below come from the runs recorded in `doc/runs/2026-12-22-extracted-loop.md`. The
+detector and pump are their extracted layouts and the other blocks their schematics ("drawn" in
+the table), and model figures are from the loop model with its parameters from the blocks bench at
+the same corner, on the same netlists. Rows without a figure stand in `signoff/pending`.
 
 | Row | Limit | tt | ss_hot | ff_cold | Source, bench |
 |---|---|---|---|---|---|
-| lock on transistors | 1 | 1 | 1 | 1 | schematic, loop |
-| static phase error | at most 100 ps | 41.0 ps | 51.6 ps | 11.9 ps | schematic, loop |
-| reference spur | at most -32 dBc | -64.0 dBc | -62.7 dBc | -61.1 dBc | schematic, loop |
-| power, phase buffers included | at most 12 mW at tt | 3.52 mW | | | schematic, loop |
-| model against transistors, 100 ps step | at most 20% | 15.5% | 9.2% | 8.0% | schematic and model, loop |
-| fastest band at vc_hi, worst of -40 and 105 C | at least 800 MHz | 1100.6 | 885.3 | 1330.9 | schematic, bands |
-| slowest band at vc_lo, worst of -40 and 105 C | at most 500 MHz | 310.7 | 211.3 | 443.6 | schematic, bands |
-| least band overlap, worst of -40 and 105 C | at least 10% | 38.5% | 32.4% | 43.3% | schematic, bands |
-| closed-loop bandwidth, N = 5 / 6 / 7 / 8 | 2 to 5 MHz | 4.11 / 2.76 / 2.95 / 3.32 | 3.33 / 3.75 / 3.77 / 4.37 | 4.14 / 3.53 / 4.28 / 4.25 | model, blocks |
-| phase margin, worst rate | at least 50 deg | 56.97 | 54.08 | 57.14 | model, blocks |
-| relock 500 to 800 MHz | at most 4 us | 1.61 us | 1.87 us | 1.33 us | model, blocks |
+| lock on transistors | 1 | 1 | 1 | 1 | drawn, loop |
+| static phase error | at most 100 ps | 32.8 ps | 59.3 ps | 3.3 ps | drawn, loop |
+| reference spur | at most -32 dBc | -67.7 dBc | -72.5 dBc | -65.9 dBc | drawn, loop |
+| power, phase buffers included | at most 12 mW at tt | 3.67 mW | | | drawn, loop |
+| model against transistors, 100 ps step | at most 20% | 15.5% | 12.2% | 4.9% | drawn and model, loop |
+| fastest band at vc_hi, worst of -40 and 105 C | at least 800 MHz | 1060.0 | 854.1 | 1279.9 | schematic, bands |
+| slowest band at vc_lo, worst of -40 and 105 C | at most 500 MHz | 306.3 | 208.8 | 436.2 | schematic, bands |
+| least band overlap, worst of -40 and 105 C | at least 10% | 41.8% | 35.6% | 46.7% | schematic, bands |
+| phase spacing, no mismatch | at most 8 ps | 0.007 ps | 0.012 ps | 0.010 ps | schematic, phases |
+| phase spacing, 20 mismatch samples | at most 8 ps | 7.28 ps | | | schematic, phases |
+| closed-loop bandwidth, N = 5 / 6 / 7 / 8 | 2 to 5 MHz | 3.94 / 4.18 / 2.09 / 4.26 | 2.66 / 3.08 / 2.16 / 3.22 | 2.68 / 2.70 / 3.13 / 2.96 | model, blocks |
+| phase margin, worst rate | at least 50 deg | 56.68 | 57.58 | 56.20 | model, blocks |
+| relock 500 to 800 MHz | at most 4 us | 1.69 us | 2.54 us | 1.49 us | model, blocks |
 | logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | Icarus, logic |
 | integrated random jitter (estimate) | at most 10 ps | | | | not built |
-| phase spacing | at most 8 ps | | | | not built |
 | logic slack and violations | at least 0 ns, 0 | | | | not built |
 
-The project's own rows, also met at every corner and at -40 and 105 C where marked:
+The project's own rows, met at every corner and at -40 and 105 C where marked, except band hold:
 
 | Row | Limit | Worst | Where | Source, bench |
 |---|---|---|---|---|
 | ring leaves the latched state (-40, 105 C) | 1 | 1 | every point | schematic, latch |
-| bank drift, 100 ns to 3 us after start and after a band change (-40, 105 C) | at most 0.05% | 0.0006% | tt, 105 C | schematic, drift |
+| bank drift, 100 ns to 3 us after start and after a band change (-40, 105 C) | at most 0.05% | 0.0006% | tt, -40 C | schematic, drift |
 | preset settling to 2 mV from the opposite tap (-40, 105 C) | at most 490 ns | 430 ns | ss, 105 C | schematic, preset |
-| pump charge settling after a 600 ps offset step | at most 3 cycles | 2 | every corner | schematic, blocks |
+| pump charge settling after a 600 ps offset step | at most 3 cycles | 2 | tt, ss_hot | drawn, blocks |
+| band kept from one temperature end reaches its rate at the other | at least 0% | -1.39% (unmet) | ff_cold | schematic, bandhold |
+| detector reset overlap | 100 to 400 ps | 310 ps | ss_hot | extracted, pfd.toml |
+| pump up against down current at vc_mid | at most 8% | 5.67% | ff_cold | extracted, cp.toml |
 
+The preset row was last run before the buffer change, which does not touch the bias or filter.
 The static phase error is judged on the 20 cycles before the reference step and on the last 20,
-the worse kept. The calibrated 800 MHz codes were band 13 trim 4 at tt, band 15 trim 4 at ss_hot
-and band 9 trim 5 at ff_cold. The loop deck holds 511 devices, and one loop run took 8 to 10
-minutes alone and 17 to 23 minutes inside CI.
+the worse kept. The calibrated 800 MHz codes were band 13 trim 3 at tt, band 15 trim 3 at ss_hot
+and band 9 trim 3 at ff_cold. One loop run took 14 to 18 minutes beside other runs, and 28.7
+minutes at ss_hot with eleven simulations on eight cores.
+
+Band hold is unmet at ff_cold, where the ring slows by 7.7% from -40 to 105 C against a band
+overlap near 10% of the rate, so a band chosen cold misses each rate hot by up to 1.39%.
+`doc/runs/2026-12-22-band-hold.md` records three attempts on the ring. The drawn pump delivers
+more charge a pulse than its current alone (pulse gain 1.22 to 1.42), from the wiring of its
+steered nodes, and K0 was set from the model for it.
+
+The benches also ran once at the crossings of process, supply, temperature and passives that the
+ranges allow (`make crossings`, outside CI, `doc/runs/2026-12-22-crossings.md`). There the bandwidth
+fell to 1.62 MHz at N = 5 with fast transistors and high passives at -40 C, and at ss, 1.71 V and
+-40 C the blocks bench stops where it fits the model's preset time constant. Both stand in
+`signoff/pending`. Those runs predate the wider buffer nfet.
 
 ![lock transient](doc/lock_tt.png)
 
 `doc/lock_tt.png` is drawn by `doc/plots/lock.py` and `doc/step_tt.png` by `doc/plots/step.py`,
-both from the tt loop of that CI run: the detector-input offset and vctrl from release through the
+both from the tt loop run of `doc/runs/2026-12-22-extracted-loop.md`: the detector-input offset and vctrl from release through the
 100 ps reference step at 2.5 us, and the step response of the transistors beside the model's.
 
 ![step response](doc/step_tt.png)
@@ -92,7 +111,27 @@ both from the tt loop of that CI run: the detector-input offset and vctrl from r
 
 `doc/tuning_tt.png` is drawn by `doc/plots/tuning.py` from the `tuning` bench at tt (schematic),
 run on commit "README, review table P1 to P7 and run records for the repaired pump and ring, the
-logic and the model", with the bank's hold devices in place.
+logic and the model", with the bank's hold devices in place. It predates the 3 um buffer nfet,
+which lowers every curve by about 3%.
+
+## Layout
+
+| Cell | Script | Size | Devices | Checks |
+|---|---|---|---|---|
+| pll_pfd | layout/pll_pfd.tcl | 18.8 x 11.9 um | 26 | Magic and KLayout DRC clean, Netgen LVS match, `signoff/pfd.toml` |
+| pll_cp | layout/pll_cp.tcl | 83.2 x 132.5 um | 73 and 12 shorted dummies | Magic and KLayout DRC clean, Netgen LVS match, `signoff/cp.toml` |
+
+The detector's divider flip-flop is the mirror image of its reference flip-flop about the centre
+line, where the reset gate sits, so fref and fdiv see the same wiring and up and dn leave with equal
+lengths. The pump's unit legs are interdigitated about the reference with dummies at the row ends,
+the mirror pairs are interleaved between dummies, and vctrl is one 13 fF track between the two
+mirrors with no switch line beside it. Its steered nodes carry 13 to 29 fF and its mirror inputs
+about 40 fF of wire. The GDS is built by `make layout` and never committed. The pictures are drawn
+from it by `doc/plots/layout.py` through `$PYTHON_EXE`.
+
+![detector layout](doc/layout_pll_pfd.png)
+
+![pump layout](doc/layout_pll_cp.png)
 
 ## Blocks
 
@@ -101,10 +140,10 @@ logic and the model", with the bank's hold devices in place.
 | pll_refrx | in out vdda vssa | two-inverter receiver for the reference after its 50 ohm source |
 | pll_bias | en iref_cp vc_lo vc_ml vc_mid vc_mh vc_hi vdda vssa | beta multiplier with start-up, unit current sunk from the pump's `iref`, res_high_po ladder at 0.30, 0.42, 0.47, 0.52 and 0.64 of vdda |
 | pll_pfd | fref fdiv hold up upb dn dnb vdda vssa | full-range TSPC detector with reset device mr1 in each flip-flop and a pseudo-NOR reset; `hold` forces reset |
-| pll_cp | up upb dn dnb trim0..trim3 iref vctrl vdda vssa | current-amplifier pump, Icp = I_unit x (trim + 1); up current from nfet legs into the pfet mirror input, down current from pfet legs into the nfet mirror input, both inputs kept on by the standby |
+| pll_cp | up upb dn dnb trim0..trim3 iref vctrl vdda vssa | current-amplifier pump, Icp = I_unit x (trim + 1); up current from repeated 4 um nfet legs into the pfet mirror input, down current from repeated 4 um pfet legs into the nfet mirror input, both inputs kept on by the standby |
 | pll_lf | vctrl pre_lo pre_ml pre_mid pre_mh pre_hi vc_lo vc_ml vc_mid vc_mh vc_hi vdda vssa | R1 = 11.9 kohm with C1 = 26.7 pF, C2 = 1.78 pF; lvt preset gates from the zero node to the ladder taps |
 | pll_vco | vctrl band0..band3 n0..n7 vdda vssa | four-stage pseudo-differential ring, nfet-starved, 4-bit switched MIM bank on every node; a hold nfet across each bank capacitor keeps an off bottom plate at its node's mean |
-| pll_buf | in out tap vdda vssa | inverting phase buffer with a two-stage tap, so the tap follows the input |
+| pll_buf | in out tap vdda vssa | inverting phase buffer, output nfet and pfet both 3 um for phase matching, with a two-stage tap, so the tap follows the input |
 | pll_div | clk n_sel0 n_sel1 fdiv vdda vssa | TSPC divide by 5 + n_sel, modulus taken at the terminal count |
 
 The band code rises with frequency, and code 15 has every bank capacitor off. Only ph0's tap drives
@@ -139,7 +178,7 @@ found by a 4-step successive approximation at vc_mid with 64-cycle windows (a bi
 window counts at most 64 fdiv edges), the code above is counted too and the nearer one kept, and the
 kept band must hold the target between its vc_lo and vc_hi counts, or else the other one is tried.
 A rate that neither band reaches sets its cal_fail bit. The gain is counted at vc_ml and vc_mh
-over 256 cycles, and `trim + 1 = round(101 / dcount)`, saturated to 1..16. Every preset waits 70
+over 256 cycles, and `trim + 1 = round(76 / dcount)`, saturated to 1..16. Every preset waits 70
 cycles before its count. The four rates take about 7,120 cycles (71 us) in the logic bench, after
 which the programmed rate is loaded under hold with vctrl preset to vc_mid and then released. Lock
 was flagged 200 to 235 cycles after that in the logic bench. A write during calibration is held
@@ -170,8 +209,11 @@ The model holds no noise yet.
 | drift | vco, buf | drift_pct of the ring with vctrl held near 800 MHz, 100 ns to 3 us after start and after a band change |
 | preset | bias, lf | preset_settle_ns from the opposite tap, preset_leak_na, the preset time constant |
 | logic | none (Icarus) | failures and reset_unknowns of the cocotb bench in `tests/logic/`, closed around the loop model at the three corners' parameter files |
+| phases | vco, buf, div, mux4_1 | spacing_error_ps, the largest distance of any adjacent phase spacing from 156.25 ps over 20 cycles, rising and falling edges, with four whole mux4_1 cells on every phase and the real divider, vctrl set by secant runs to within 0.05% of 800 MHz |
+| bandhold | bias, vco, buf | band_hold_margin_pct, the least distance of each rate inside the reach of the band calibrated at the other temperature end |
 | tuning | bias, vco, buf | every band at seven control voltages across the pump window (`make tuning`, not run in CI) |
-| spacing | vco, buf, div | systematic phase spacing with the real divider and no mismatch (not run in CI) |
+| overlap (pfd.toml) | pll_pfd, extracted | pfd_overlap_ps with fref and fdiv together, loaded by the pump's switches |
+| match (cp.toml) | pll_cp, extracted | cp_mismatch_pct, up against down current at vc_mid, trim 4 |
 
 The `loop` bench calibrates as the logic does, from open-loop runs with the detector held: the
 band search at vc_mid, the bracket at vc_lo and vc_hi, and the trim from the counts at vc_ml and
@@ -181,9 +223,9 @@ runs 1.2 us more. `locked` is 1 when each of the last 20 reference cycles holds 
 oscillator cycles and the detector-input offset moves less than 10 ps. The static phase error is
 the magnitude of the mean offset over 20 cycles, and `phase_offset_ps` keeps its sign. The spur
 is read from the ph0 edges of the last 40 reference cycles. For `model_error_pct` the bench
-measures the pump's unit currents and the filter at its corner, builds the model from them and
-the band's seven measured curve points, and compares the two step responses, each from its own
-settled offset.
+measures the pump's unit currents, its pulse transfer at the loop's trim (run beside the loop) and
+the filter at its corner, builds the model from them and the band's seven measured curve points,
+and compares the two step responses, each from its own settled offset.
 
 Development decks under `bench/dev/` (a behavioural loop around the kit filter, the bias start-up,
 pump pulses, detector frequency response) are not signed off. The measurement code in `hebe/` has
@@ -198,3 +240,4 @@ Each is a patch that signoff applies to a copy of the project.
 | tests/faults/pump_output_narrow.patch | pump output mirror at a quarter of its width | loop_bandwidth (model) |
 | tests/faults/band_bank_swap.patch | capacitor sizes of bank bits 1 and 2 swapped | band_overlap |
 | tests/faults/band_search_inverted.patch | band search comparison inverted | logic_bench |
+| tests/faults/pfd_dnb_via_open.patch | the via from the dnb output to its pin left out of the detector's script | LVS of pll_pfd |
