@@ -237,7 +237,8 @@ Each is a patch that signoff applies to a copy of the project.
 
 | Patch | Slip | Caught by |
 |---|---|---|
-| tests/faults/pump_output_narrow.patch | pump output mirror at a quarter of its width | loop_bandwidth (model) |
+| tests/faults/pump_output_narrow.patch | pump output mirror at a quarter of its width in the schematic | LVS of pll_cp (`signoff/cp.toml`); in `signoff/pll.toml` it aims at loop_bandwidth and is a listed miss, since every bench there simulates the drawn pump |
+| tests/faults/filter_r1_short.patch | filter resistor drawn a quarter of its length | loop_bandwidth (model) |
 | tests/faults/band_bank_swap.patch | capacitor sizes of bank bits 1 and 2 swapped | band_overlap |
 | tests/faults/band_search_inverted.patch | band search comparison inverted | logic_bench |
 | tests/faults/pfd_dnb_via_open.patch | the via from the dnb output to its pin left out of the detector's script | LVS of pll_pfd |
