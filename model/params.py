@@ -25,6 +25,12 @@ POSITIVE = {"supply.vdda_v", "reference.frequency_hz", "pump.unit_up_a", "pump.u
             "filter.r1_ohm", "filter.c1_f", "filter.c2_f", "filter.preset_tau_s"}
 NOT_NEGATIVE = {"detector.reset_s", "divider.delay_s", "loop.sampling_delay_s"}
 
+# optional table, white part and flicker coefficient of each noise source
+NOISE = ("vco_white_rad2_hz", "vco_flicker_rad2_hz2", "pump_white_a2_hz", "pump_flicker_a2",
+         "r1_white_v2_hz", "r1_flicker_v2", "refrx_white_s2_hz", "refrx_flicker_s2",
+         "divider_white_s2_hz", "divider_flicker_s2", "detector_white_s2_hz", "detector_flicker_s2",
+         "buffer_white_s2_hz", "buffer_flicker_s2")
+
 
 class ModelError(ValueError):
     pass
@@ -89,6 +95,7 @@ class Params:
     divider_delay: float
     sampling_delay: float
     tables: dict
+    noise: dict = None
 
     @property
     def ref_period(self):
@@ -121,6 +128,22 @@ def _numbers(name, values):
         if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
             raise ModelError(f"{name} holds {value!r}, not a finite number")
     return [float(value) for value in values]
+
+
+def parse_noise(table):
+    """The noise table: every key of NOISE, each finite and not negative."""
+    if not isinstance(table, dict):
+        raise ModelError("noise must be a table")
+    unknown = sorted(set(table) - set(NOISE))
+    if unknown:
+        raise ModelError(f"noise holds unknown keys {', '.join(unknown)}")
+    values = {}
+    for key in NOISE:
+        value = _number({"noise": table}, "noise", key)
+        if value < 0:
+            raise ModelError(f"noise.{key} must not be negative, not {value!r}")
+        values[key] = value
+    return values
 
 
 def parse_params(tables):
@@ -161,7 +184,8 @@ def parse_params(tables):
         reset=values["detector.reset_s"], detector_offset=values["detector.offset_s"],
         r1=values["filter.r1_ohm"], c1=values["filter.c1_f"], c2=values["filter.c2_f"],
         preset_tau=values["filter.preset_tau_s"], ladder=ladder, bands=tuple(bands),
-        divider_delay=values["divider.delay_s"], sampling_delay=values["loop.sampling_delay_s"], tables=tables)
+        divider_delay=values["divider.delay_s"], sampling_delay=values["loop.sampling_delay_s"], tables=tables,
+        noise=parse_noise(tables["noise"]) if "noise" in tables else None)
 
 
 def load_params(path):
