@@ -1,9 +1,12 @@
+import importlib.util
 import math
 import tomllib
+from pathlib import Path
 
 import numpy as np
 import pytest
 
+from hebe.sim import SimulationError
 from model import ModelError, load_params
 from model import noise
 from model.params import NOISE, parse_params
@@ -240,3 +243,55 @@ def test_garbled_phase_noise_table_fails(tmp_path):
         noise.read_table(tmp_path / "nan.csv")
     with pytest.raises(ModelError, match="cannot read"):
         noise.read_table(tmp_path / "absent.csv")
+
+
+# pump noise bench and the blocks bench's use of the noise figures
+
+def bench_module(name):
+    spec = importlib.util.spec_from_file_location(name, Path(__file__).resolve().parent.parent / "bench" / f"{name}.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def noise_vectors(total, flicker):
+    hertz = np.geomspace(1e3, 1e8, total.size)
+    return {"frequency": hertz + 0j, "onoise_spectrum": np.sqrt(total),
+            "onoise.m.xpump.x1.msky130_fd_pr__nfet_01v8.1overf": np.sqrt(flicker / 2),
+            "onoise.m.xpump.x2.msky130_fd_pr__pfet_01v8.1overf": np.sqrt(flicker / 2),
+            "onoise.m.xpump.x1.msky130_fd_pr__nfet_01v8.id": np.sqrt(total - flicker)}
+
+
+def test_pump_noise_parts_apart():
+    pumpnoise = bench_module("pumpnoise")
+    hertz = np.geomspace(1e3, 1e8, 11)
+    flicker = 1e-18 / hertz
+    _, thermal, found = pumpnoise.noise_parts(noise_vectors(np.full(11, 4e-23) + flicker, flicker))
+    assert found == pytest.approx(flicker, rel=1e-9)
+    assert thermal == pytest.approx(np.full(11, 4e-23), rel=1e-6)
+
+
+@pytest.mark.parametrize("garble", ["no flicker", "nan", "flicker above total", "no total"])
+def test_garbled_pump_noise_table_fails(garble):
+    pumpnoise = bench_module("pumpnoise")
+    vectors = noise_vectors(np.full(11, 4e-23), np.full(11, 1e-23))
+    if garble == "no flicker":
+        vectors = {key: value for key, value in vectors.items() if not key.endswith("1overf")}
+    elif garble == "nan":
+        vectors["onoise_spectrum"][4] = np.nan
+    elif garble == "flicker above total":
+        vectors["onoise.m.xpump.x1.msky130_fd_pr__nfet_01v8.1overf"] = np.full(11, 1e-11)
+    else:
+        del vectors["onoise_spectrum"]
+    with pytest.raises(SimulationError):
+        pumpnoise.noise_parts(vectors)
+
+
+def test_on_window_weighting():
+    pumpnoise = bench_module("pumpnoise")
+    assert pumpnoise.windowed(4e-22, 1e-24, 0.025) == pytest.approx(0.025 * 4e-22 + 0.975 * 1e-24)
+    assert pumpnoise.windowed(1e-24, 4e-22, 0.025) == pytest.approx(0.025 * 1e-24 + 0.975 * 4e-22)
+    for share in (0.0, 1.0, -0.1):
+        with pytest.raises(SimulationError):
+            pumpnoise.windowed(1.0, 1.0, share)
+
