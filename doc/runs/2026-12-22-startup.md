@@ -1,0 +1,72 @@
+# Start-up timing from the model with the register-level logic
+
+The figures below come from the loop model with the calibration logic at register level:
+`rtl/pll_ctrl.sv` runs in Icarus Verilog 13 under cocotb 2.1 and is closed around the loop model by
+the logic bench's harness (`tests/logic/harness.py`), one reference period at a time. The model's
+parameters are the committed parameter files of the three corners, made by the blocks bench. No
+noise is modelled. They were made on commit "Start-up timing from pll_ctrl closed around the loop
+model: cold start, calibration of each rate and every rate change at the three corners" by
+
+```
+python3 tests/logic/startup.py --out build/package/startup --table build/package/startup.md --cases tests/cases/startup.toml
+```
+
+which took 51 s on one core for the three corners and also writes `tests/cases/startup.toml`, the
+figures that the package testbench checks.
+
+## Cold start and calibration
+
+Times are in us and, in parentheses, in reference cycles (rising fref edges). The reset is released
+half a period after an edge at the reset rate of 800 MHz, and cold start ends at the edge that
+asserts lock. A rate's calibration runs from the edge that enters its band search to the edge that
+enters the next rate's search, or hold after the last rate. The spans differ by one cycle where the
+trim division takes one step less.
+
+| Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| cold start, reset release to lock at 800 MHz | 73.18 us (7318) | 73.47 us (7347) | 73.50 us (7350) |
+| bias settling | 2.02 us (202) | 2.02 us (202) | 2.02 us (202) |
+| calibration of 500 MHz | 17.29 us (1729) | 17.28 us (1728) | 17.29 us (1729) |
+| calibration of 600 MHz | 17.29 us (1729) | 17.28 us (1728) | 17.29 us (1729) |
+| calibration of 700 MHz | 17.29 us (1729) | 17.28 us (1728) | 17.29 us (1729) |
+| calibration of 800 MHz | 17.29 us (1729) | 17.29 us (1729) | 17.29 us (1729) |
+| calibration, reset release to the load of the reset rate | 71.18 us (7118) | 71.15 us (7115) | 71.18 us (7118) |
+| codes (band, trim) at 500 / 600 / 700 / 800 MHz | 7, 3 / 9, 3 / 11, 3 / 13, 3 | 11, 2 / 13, 2 / 14, 2 / 15, 3 | 0, 3 / 4, 3 / 7, 3 / 9, 3 |
+
+## Rate changes
+
+Every ordered pair of rates was run once at each corner, in one sequence from lock at 800 MHz
+(800, 500, 600, 700, 800, 600, 500, 700, 600, 800, 700, 500, 800 MHz) with 500 cycles in lock before
+each write. A change is timed from the fref edge that samples cfg_we. The lock flag column ends at
+the edge that asserts lock. The 20 ps column ends at the fref edge after the last detector offset
+that lies more than 20 ps from its final value (the mean of the 20 offsets before the next write),
+the settling that the relock row of the model measures.
+
+| Rate change | tt lock flag | tt within 20 ps | ss_hot lock flag | ss_hot within 20 ps | ff_cold lock flag | ff_cold within 20 ps |
+|---|---|---|---|---|---|---|
+| 500 to 600 MHz | 2.00 us (200) | 2.27 us | 2.32 us (232) | 2.13 us | 2.00 us (200) | 1.42 us |
+| 500 to 700 MHz | 2.32 us (232) | 2.26 us | 2.00 us (200) | 2.24 us | 2.32 us (232) | 1.50 us |
+| 500 to 800 MHz | 2.32 us (232) | 1.69 us | 2.32 us (232) | 2.54 us | 2.32 us (232) | 1.49 us |
+| 600 to 500 MHz | 2.32 us (232) | 1.86 us | 2.00 us (200) | 2.39 us | 2.32 us (232) | 1.84 us |
+| 600 to 700 MHz | 2.00 us (200) | 2.15 us | 2.32 us (232) | 2.30 us | 2.32 us (232) | 1.50 us |
+| 600 to 800 MHz | 2.32 us (232) | 1.91 us | 2.32 us (232) | 2.47 us | 2.00 us (200) | 1.48 us |
+| 700 to 500 MHz | 2.00 us (200) | 1.70 us | 2.32 us (232) | 2.44 us | 2.00 us (200) | 1.76 us |
+| 700 to 600 MHz | 2.32 us (232) | 2.28 us | 2.00 us (200) | 2.00 us | 2.32 us (232) | 1.85 us |
+| 700 to 800 MHz | 2.32 us (232) | 1.80 us | 2.32 us (232) | 2.52 us | 2.00 us (200) | 1.47 us |
+| 800 to 500 MHz | 2.32 us (232) | 1.92 us | 2.00 us (200) | 2.37 us | 2.00 us (200) | 1.46 us |
+| 800 to 600 MHz | 2.32 us (232) | 2.32 us | 2.00 us (200) | 1.43 us | 2.32 us (232) | 1.82 us |
+| 800 to 700 MHz | 2.00 us (200) | 2.20 us | 2.32 us (232) | 2.31 us | 2.00 us (200) | 1.45 us |
+
+At tt the lock flag followed a write after 2.00 to 2.32 us (200 to 232), and the slowest settling to 20 ps was 2.32 us (800 to 600 MHz).
+
+At ss_hot the lock flag followed a write after 2.00 to 2.32 us (200 to 232), and the slowest settling to 20 ps was 2.54 us (500 to 800 MHz).
+
+At ff_cold the lock flag followed a write after 2.00 to 2.32 us (200 to 232), and the slowest settling to 20 ps was 1.85 us (700 to 600 MHz).
+
+The lock flag needs the reload, the 70-cycle preset and four clean 32-cycle windows, so it
+follows a write after 200 cycles, or 232 when the first window after release still counts a slip.
+The settling from 500 to 800 MHz (1.69, 2.54 and 1.49 us) equals the model's relock row at each
+corner. Every stored code is the one that the model's own search gives, except band 9 for 600 MHz at
+tt, where the model's search keeps band 10 and gives band 9 when one window counts one edge more. The
+harness hands each fdiv edge to the logic one reference period after the model makes it, which
+shifts no count.
