@@ -70,3 +70,41 @@ corner. Every stored code is the one that the model's own search gives, except b
 tt, where the model's search keeps band 10 and gives band 9 when one window counts one edge more. The
 harness hands each fdiv edge to the logic one reference period after the model makes it, which
 shifts no count.
+
+## Package model against the table
+
+The behavioural model of the package (`pkg/hebe_strobe.sv` with `pll_ctrl` inside) ran the example
+testbench in Icarus Verilog 13, on commit "Behavioural model of the whole IP for integrators around
+pll_ctrl, with its tt include generated from the parameter file, an example testbench checked
+against the start-up table, and the start-up run record", by
+
+```
+iverilog -g2012 -Wall -Wno-timescale -I pkg -I rtl -o tb.vvp pkg/hebe_strobe.sv pkg/tb_hebe_strobe.sv
+vvp -n tb.vvp
+vvp -n tb.vvp +hebe_strobe_band_scale=0.65 +expect_cal_fail=8
+```
+
+At ss_hot and ff_cold the two includes were made by `pkg/generate.py CORNER --out build/package/corners`
+and given to the same testbench by `-DHEBE_STROBE_PARAMS` and `-DHEBE_STROBE_TABLE`. Cycles are
+counted as above, and the testbench reads the calibration spans inside `pll_ctrl`.
+
+| Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| cold start, package against table | 7318 / 7318 | 7346 / 7347 | 7318 / 7350 |
+| calibration, package against table | 7118 / 7118 | 7114 / 7115 | 7118 / 7118 |
+| calibration of 800 MHz, package against table | 1729 / 1729 | 1728 / 1729 | 1729 / 1729 |
+| 800 to 500, 500 to 600, 600 to 700, 700 to 800 MHz to lock | 232, 200, 200, 232 | 200, 232, 232, 232 | 200, 200, 232, 200 |
+| the same in the table | 232, 200, 200, 232 | 200, 232, 232, 232 | 200, 200, 232, 200 |
+| worst phase spacing error | 0.015 ps | 0.015 ps | 0.010 ps |
+| verdict | PASS | FAIL | PASS |
+
+At ss_hot the 800 MHz trim came out 2 where the table holds 3, so the testbench failed on the codes
+in use at 800 MHz, and the calibration ran one cycle shorter for the smaller quotient. The model's
+own search gives trim 3 and gives 2 when one of its counts reads one edge differently, so the
+difference lies in the phase of the windows against the fdiv edges, which the harness hands to the
+logic one period late and the package model does not. The ff_cold cold start locked
+one window earlier than the table. Every other code and time matched. With the band scale of
+0.65 at tt the testbench saw cal_fail set and no lock at 800 MHz for 2,000 cycles, and lock after
+232, 200 and 264 cycles at 500, 600 and 700 MHz in bands 12, 14 and 15. The normal run took 13 s
+for 88 us and the unreachable run 18 s for 124 us. A run with the scale of 0.65 and no expected
+failure ended in FAIL with exit code 1.
