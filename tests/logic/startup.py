@@ -22,6 +22,7 @@ LOCK_LIMIT = 2000
 DWELL_CYCLES = 500
 SETTLE_TOLERANCE = 20e-12
 SETTLED_CYCLES = 20
+# codes of pll_ctrl's state_t
 STATE_SEARCH, STATE_HOLD = 1, 10
 
 
@@ -187,16 +188,17 @@ def startup_case(corner):
         params = load_params(corner_file(corner))
         bench = Closed(dut, params)
         period = bench.period * 1e-12
-        ref_edges, div_edges = [], []
+        fref_seen, fdiv_seen = [], []
         run_until = bench.loop.run_until
 
-        def recording(t_end, ref_edges_in=()):
-            rises = run_until(t_end, ref_edges=ref_edges_in)
-            ref_edges.extend(ref_edges_in)
-            div_edges.extend(rises)
+        # the model's own edges, for the detector offsets
+        def recording(t_end, ref_edges=()):
+            rises = run_until(t_end, ref_edges=ref_edges)
+            fref_seen.extend(ref_edges)
+            fdiv_seen.extend(rises)
             return rises
 
-        bench.loop.run_until = lambda t_end, ref_edges=(): recording(t_end, ref_edges)
+        bench.loop.run_until = recording
 
         def internal(name):
             return int(getattr(dut, name).value)
@@ -248,15 +250,16 @@ def startup_case(corner):
                 raise StartupError(f"{corner}: {megahertz(end)} MHz locked with other codes than stored")
             await dwell(end)
             stop = bench.cycle * period
-            ref = [edge for edge in ref_edges if write_edge * period < edge <= stop]
-            div = [edge for edge in div_edges if write_edge * period < edge <= stop + period]
+            ref = [edge for edge in fref_seen if write_edge * period < edge <= stop]
+            div = [edge for edge in fdiv_seen if write_edge * period < edge <= stop + period]
             settle = settle_time(ref, div, write_edge * period, period)
             relock.append({"from": start, "to": end, "lock_cycles": lock_edge - write_edge, "settle_s": settle})
             dut._log.info(f"{corner} {megahertz(start)} to {megahertz(end)} MHz: lock flag after "
                           f"{lock_edge - write_edge} cycles, within 20 ps after {settle * 1e6:.3f} us")
             rate = end
 
-        figures = {"period_s": period, "cold_start": cold_start, "bias": spans["bias"], "calibration": {str(r): spans["rates"][r] for r in RATES},
+        figures = {"period_s": period, "cold_start": cold_start, "bias": spans["bias"],
+                   "calibration": {str(rate): spans["rates"][rate] for rate in RATES},
                    "total_calibration": spans["total"], "codes": codes, "relock": relock}
         record = Path(os.environ["STARTUP_RECORD"])
         stored = json.loads(record.read_text()) if record.exists() else {}
