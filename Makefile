@@ -65,3 +65,8 @@ crossings: setup
 		code=$$?; [ $$code -eq 0 ] || status=1; \
 		echo "$$bench $$corner exit $$code after $$(( $$(date +%s) - start )) s" | tee -a build/crossings/times.txt; \
 	done; done; exit $$status
+
+.PHONY: startup
+startup: setup
+	$(PYTHON) tests/logic/startup.py --out build/startup --table build/startup/table.md --cases tests/cases/startup.toml
+	$(PYTHON) pkg/generate.py tt

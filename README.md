@@ -198,6 +198,103 @@ to `model/params/`, where the files for tt, ss_hot and ff_cold are committed as 
 integrator can run the model on other values from such a file. `doc/model.md` is its reference.
 The model holds no noise yet.
 
+## Integrator's model
+
+`pkg/hebe_strobe.sv` is a behavioural model of the whole IP for the integrators' own benches. It
+holds the real calibration logic, `rtl/pll_ctrl.sv`, included from `rtl/` and not copied, and a
+phase-domain model of the analog blocks that follows the loop model edge by edge. The detector and
+pump act on the fref and fdiv edges with the corner's unit currents, idle current, pulse gain,
+reset overlap and zero offset. The filter advances by its exact response to a constant pump current
+over each piece between events, and by trapezoidal steps of at most 0.25 ns while a preset gate is
+on. The oscillator phase is integrated from the band's tuning curve over pieces of at most a
+sixteenth of a cycle, the divider takes its modulus at the terminal count, and the eight
+phases are cut from the oscillator phase, so ph(k) lags ph0 by k x 45 degrees. The model runs in
+Icarus Verilog 13 and is not synthesisable.
+
+The corner's figures come from a generated include, `pkg/hebe_strobe_tt.svh`, which
+`pkg/generate.py` makes from `model/params/tt.toml`. Each band's curve is held as the same
+monotonic cubic pieces through the measured points that the loop model uses, continued as straight
+lines outside them. The generator checks the pieces against the loop model's curve before it
+writes the file. It writes `pkg/tb_hebe_strobe_tt.svh` for the example testbench too, from the
+start-up figures in `tests/cases/startup.toml`. `tests/test_package.py` fails when either include
+differs from what the generator makes from the committed files.
+
+### Use
+
+```
+iverilog -g2012 -Wall -Wno-timescale -I pkg -I rtl -o sim.vvp pkg/hebe_strobe.sv my_bench.sv
+vvp -n sim.vvp
+```
+
+`pll_ctrl` carries no timescale of its own, so it takes the package's 1 ns / 1 fs, and the
+timescale warning class is turned off for that reason. Icarus prints no other warning for the
+package. The model of another corner is made with `python3 pkg/generate.py ss_hot --out DIR` and
+compiled with `-I DIR -DHEBE_STROBE_PARAMS=\"hebe_strobe_ss_hot.svh\"`, and the testbench then
+takes `-DHEBE_STROBE_TABLE=\"tb_hebe_strobe_ss_hot.svh\"`.
+
+| Port | Dir | Meaning |
+|---|---|---|
+| ref_in | in | 100 MHz reference |
+| rst_n | in | active-low reset of the logic, asynchronous |
+| cfg_we, cfg_rate[1:0] | in | rate write, sampled on the rising ref_in edge (0 to 3 for 500 to 800 MHz) |
+| ph[7:0] | out | ph0 to ph7 of the core, 45 degrees apart in that order, 50% duty |
+| lock, lol, cal_fail | out | lock, sticky loss of lock, calibration failed for the rate in use |
+| band[3:0], trim[3:0] | out | codes in use, for observation |
+
+| Parameter, define or plusarg | Default | Meaning |
+|---|---|---|
+| `HEBE_STROBE_PARAMS` (define) | `"hebe_strobe_tt.svh"` | include with the corner's figures |
+| `BAND_SCALE` (parameter) | 1.0 | test hook of the model, every band's frequency scaled |
+| `+hebe_strobe_band_scale=X` | none | the same hook at run time, over the parameter |
+
+The band scale is a test hook of the model and not of the IP. It makes a rate unreachable so that
+cal_fail can be seen. The rate must lie beyond the band's reach up to the supply, because the curves
+continue as straight lines past vc_hi + 50 mV and the logic releases the loop at a failed rate too.
+At tt a scale of 0.65 leaves 800 MHz out of reach and 500 to 700 MHz calibrated. At 0.68 the bracket
+at vc_hi still failed, but the loop reached 800 MHz with vctrl near the supply and lock was asserted
+beside cal_fail.
+
+### Timing at tt
+
+The start-up figures come from the loop model with the register-level logic
+(`doc/runs/2026-12-22-startup.md`, `make startup`), and the package model at tt gave the same cycle
+counts in the example testbench.
+
+| Figure | Model with register-level logic | Package model | Tolerance of the testbench |
+|---|---|---|---|
+| reset release to lock at 800 MHz | 73.18 us (7318 cycles) | 7318 cycles | 34 cycles |
+| reset release to the end of calibration | 71.18 us (7118 cycles) | 7118 cycles | 2 cycles |
+| calibration of each rate | 17.29 us (1729 cycles) | 1729 cycles | 2 cycles |
+| write to lock, 800 to 500 and 700 to 800 MHz | 2.32 us (232 cycles) | 232 cycles | 34 cycles |
+| write to lock, 500 to 600 and 600 to 700 MHz | 2.00 us (200 cycles) | 200 cycles | 34 cycles |
+
+At ss_hot the 800 MHz trim of the package model came out 2 against 3, which the model's search
+also gives when one window count reads one edge differently, so the example testbench is run at tt
+only.
+
+### Example testbench
+
+`pkg/tb_hebe_strobe.sv` resets the model, writes 500, 600, 700 and 800 MHz in turn, waits for lock
+after each write, and checks the flags, the codes and the times against the table, ph0 within 0.1%
+of the rate and every phase spacing within 1 ps of the period over 8. With
+`+hebe_strobe_band_scale=0.65 +expect_cal_fail=8` it checks that cal_fail is set and lock stays low
+at 800 MHz while the other rates lock. It ends with `PASS tb_hebe_strobe` or `FAIL tb_hebe_strobe`
+and `$fatal` on failure, and `tests/test_package.py` runs both cases in CI (31 s).
+
+### What the model leaves out
+
+- Noise of every kind: the phases carry no jitter and no reference spur.
+- The supply and temperature: one corner's file at its own supply, no drift within a run, and no
+  power.
+- Mismatch and buffer delays: the phases are exactly 45 degrees apart, where the transistor
+  phases spread under mismatch (the mismatch row of the results), and the phase of ph0 against
+  ref_in is only as good as the divider delay and zero offset of the file.
+- The dynamics of the blocks below the detector edge: pump current steps at once with no
+  settling, the bias is ready at once and en only gates the pump, the ring starts at once at its
+  band's frequency, and a band change takes effect at once.
+- The ring's common-mode latch, the bank's drift and the band hold over temperature.
+- Gate-level timing of the logic, which runs as RTL.
+
 ## Benches
 
 | Bench | Cells | Prints |
