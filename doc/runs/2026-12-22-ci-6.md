@@ -10,4 +10,4 @@
 | signoff/pll.toml, spec | OPEN, 20 of 25 items passed in 2103 s; the five failed items (jitter, setup_slack, hold_slack, flow_violations, band_hold) stand in signoff/pending |
 | signoff/pll.toml, faults | OPEN, 3 of 4 caught in 1075 s: band_search_inverted, band_bank_swap and filter_r1_short caught, pump_output_narrow not caught and listed |
 
-Every figure of the passed rows equals the one of the extracted-loop record to its last digit, except that the worst phase spacing of the 20 samples read 7.275 ps as before. The pump output patch was then also given to the pump's own configuration, where its LVS catches it (a faults-only run of signoff/cp.toml in a scratch clone: "xpo is pfet_01v8_lvt W=2 L=1 in the schematic and W=8 L=1 in the layout").
+The worst and least figures that signoff printed for the passed rows (for example 59.335 and 3.268 ps of static phase error, 2.09 to 4.259 MHz of bandwidth, 7.275 ps of phase spacing over the 20 samples) are those of the extracted-loop record. The pump output patch was then also given to the pump's own configuration, where its LVS catches it (a faults-only run of signoff/cp.toml in a scratch clone: "xpo is pfet_01v8_lvt W=2 L=1 in the schematic and W=8 L=1 in the layout").
