@@ -9,6 +9,7 @@ import pytest
 from hebe.sim import SimulationError
 from model import ModelError, load_params
 from model import noise
+from model.calibration import calibrate_all
 from model.params import NOISE, parse_params
 from test_model import CASES, SYNTHETIC
 
@@ -295,3 +296,50 @@ def test_on_window_weighting():
         with pytest.raises(SimulationError):
             pumpnoise.windowed(1.0, 1.0, share)
 
+
+EDGES = {"vco_white_rad2_hz": 60.0, "vco_flicker_rad2_hz2": 2e7, "buffer_white_s2_hz": 1e-33,
+         "buffer_flicker_s2": 1e-28, "divider_white_s2_hz": 4e-33, "divider_flicker_s2": 1e-27,
+         "refrx_white_s2_hz": 3e-33, "refrx_flicker_s2": 1e-27, "detector_white_s2_hz": 2e-33,
+         "detector_flicker_s2": 1e-27, "vco_f0_hz": 800e6, "vco_isf_rms": 0.4, "vco_isf_dc": 0.05,
+         "vco_qmax_c": 1e-13}
+LOOP_PART = {"pump_white_a2_hz": 2.5e-24, "pump_flicker_a2": 1.7e-18, "r1_white_v2_hz": 2e-16, "r1_flicker_v2": 0.0}
+
+
+def stubbed_blocks(monkeypatch, tmp_path, edges):
+    blocks = bench_module("blocks")
+    monkeypatch.setattr(blocks.edges, "edge_noise", lambda corner, band, vctrl, pool: dict(edges))
+    monkeypatch.setattr(blocks.pumpnoise, "pump_noise", lambda *args: (dict(LOOP_PART), {"cp_noise_pa": 2.0}))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    return blocks
+
+
+def test_blocks_bench_prints_jitter_by_source(monkeypatch, tmp_path, capsys):
+    blocks = stubbed_blocks(monkeypatch, tmp_path, EDGES)
+    corner = {"name": "tt", "vdd": 1.8, "temp": 27.0}
+    params = load_params(SYNTHETIC)
+    result = calibrate_all(params)[MODULUS]
+    table = blocks.noise_table(corner, params, result)
+    assert set(table) == set(NOISE)
+    blocks.jitter(corner, parse_params({**params.tables, "noise": table}), result)
+
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    sources = [float(figures[f"rj_{name}_ps"]) for name in noise.SOURCES]
+    assert float(figures["rj_rms_ps"]) == pytest.approx(math.sqrt(sum(x ** 2 for x in sources)), abs=2e-3)
+    assert min(sources) > 0
+    comment, hertz, columns = noise.read_table(tmp_path / "phase_noise.csv")
+    assert "estimated" in comment and hertz[0] == pytest.approx(1e4) and hertz[-1] == pytest.approx(1e8)
+    assert list(columns) == list(noise.SOURCES) + ["total"]
+
+
+@pytest.mark.parametrize("garble, error", [
+    ({"divider_flicker_s2": None}, SimulationError),
+    ({"vco_white_rad2_hz": float("nan")}, ModelError),
+    ({"refrx_white_s2_hz": -1e-33}, ModelError),
+])
+def test_blocks_bench_stops_on_a_missing_or_garbled_edge_figure(monkeypatch, tmp_path, garble, error):
+    edges = {**EDGES, **garble}
+    edges = {key: value for key, value in edges.items() if value is not None}
+    blocks = stubbed_blocks(monkeypatch, tmp_path, edges)
+    params = load_params(SYNTHETIC)
+    with pytest.raises(error, match=next(iter(garble))):
+        blocks.noise_table({"name": "tt", "vdd": 1.8, "temp": 27.0}, params, calibrate_all(params)[MODULUS])

@@ -95,3 +95,72 @@ from the final one.
 `model/compare.py` gives the model's response to a 100 ps delay of fref from a settled start, as
 the detector-input offset of each following reference cycle less the settled offset, and
 `error_pct`, the largest difference between two such responses as a share of the step.
+
+## Noise
+
+`model/noise.py` estimates the random jitter at 800 MHz from the noise of each block and the
+model's own linear loop at the band and trim that calibration chose for N = 8. ngspice has no
+periodic noise analysis and its devices are silent in transient, so every figure here is an
+estimate built from simulated sensitivities and device noise, and none comes from a transient.
+
+Phase noise is the single-sided density Sphi(f) in rad^2/Hz at offset f, so L(f) = Sphi(f)/2. An
+edge-time error has the single-sided density St(f) in s^2/Hz, which is Sphi = (2 pi f0)^2 St at a
+carrier f0. Every source is given as a white part and a flicker coefficient, X(f) = white +
+flicker / f, and the sources are taken as independent. The loop is the one of the loop figures,
+
+```
+G(s) = Icp Z(s) Kvco / (N s) exp(-s Td),   H = G / (1 + G)
+Sphi_out = |N H|^2 Sphi_in + |1 - H|^2 Sphi_ring + (2 pi f0)^2 St_buffer
+rj = sqrt(integral of Sphi_out df from 100 kHz to 50 MHz) / (2 pi f0),   f0 = 800 MHz
+```
+
+with Icp the trimmed pump current (pulse gain included), Z the filter's impedance, Kvco the
+tuning curve's slope at the lock point and Td the 5 ns sampling delay. The reference-side sources
+enter as detector-input phase Sphi_in at fref.
+
+| Source | Keys of the `noise` table | To the output |
+|---|---|---|
+| ring | `vco_white_rad2_hz`, `vco_flicker_rad2_hz2`, free-running Sphi = white / f^2 + flicker / f^3 | 1 - H |
+| pump | `pump_white_a2_hz`, `pump_flicker_a2`, current into vctrl | (2 pi / Icp)^2, then N H |
+| R1 | `r1_white_v2_hz`, `r1_flicker_v2`, voltage in series with R1 | current \|s C1 / (1 + s R1 C1)\|^2 into vctrl, then as the pump |
+| reference receiver | `refrx_white_s2_hz`, `refrx_flicker_s2`, fref edge | (2 pi fref)^2, then N H |
+| divider | `divider_white_s2_hz`, `divider_flicker_s2`, fdiv edge | (2 pi fref)^2, then N H |
+| detector | `detector_white_s2_hz`, `detector_flicker_s2`, up and dn edge | (2 pi fref)^2, then N H |
+| phase buffer | `buffer_white_s2_hz`, `buffer_flicker_s2`, one phase's output edge | (2 pi f0)^2, unshaped |
+
+The ring's noise comes from its impulse sensitivity and the `.noise` of its devices at bias points
+across the cycle, and the receiver, divider, detector and buffer edges from the `.noise` of their
+output nodes over their slew. The run record "Ring phase noise and edge noise" describes the method
+(sections "Impulse sensitivity of the ring" to "Edges of the driven blocks") and its figures.
+
+The pump's noise is the current into vctrl held at its locked voltage, from `.noise` of the bias
+and the extracted pump at the calibrated trim (`bench/pumpnoise.py`, default solver, since KLU
+breaks `.noise`). Flicker is the sum of the generators that ngspice names 1overf, and the rest is
+thermal. It is taken with up and dn both on, as in the detector's reset overlap, and with both
+off. At lock the pump is on for the reset overlap once a reference period, a share d of it, so
+the loop sees
+
+```
+S_pump = d S_on + (1 - d) S_idle,   d = reset_s / Tref
+```
+
+for the white part and the flicker coefficient alike. This treats the on-window as sampling a
+noise much faster than the window. Noise that is slow against the window, flicker and the white
+noise below a few hundred MHz, reaches the filter with nearer d^2 than d, so the figure is an upper
+bound for the pump. R1's noise comes from `.noise` of the filter with every preset gate off, as
+the current that the filter drives into vctrl held still, referred back to a voltage in series
+with R1. The kit's res_high_po has no flicker noise, so that voltage is 4kTR at the corner's
+temperature, with a small low-frequency part from the preset gates' leakage at 105 C. Each
+density is fitted as white + flicker / f from 100 kHz to 10 MHz, and the bench prints the largest
+error of that fit.
+
+The blocks bench writes the `noise` table into its parameter file, prints `rj_rms_ps` and
+`rj_vco_ps`, `rj_pump_ps`, `rj_r1_ps`, `rj_reference_ps`, `rj_divider_ps`, `rj_detector_ps` and
+`rj_buffer_ps`, and writes Sphi_out by source from 10 kHz to 100 MHz to `phase_noise.csv` in its
+run folder, from which `doc/plots/phase_noise.py` draws the plot. The table is optional in a
+parameter file, and all fourteen keys must be present, finite and not negative where it is given.
+
+The estimate leaves out the reference's own phase noise ahead of the receiver, supply and
+substrate noise, the correlation between sources that share the bias, the mux load's own noise,
+the sampled nature of the detector beyond the sampling delay, and the folding of ring noise above
+fref/2. It is made at N = 8 only.
