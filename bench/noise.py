@@ -427,9 +427,11 @@ def edge_noise(corner, band, vctrl, pool):
         "refrx_white_s2_hz": receiver[0], "refrx_flicker_s2": receiver[1],
         "detector_white_s2_hz": detector_part[0], "detector_flicker_s2": detector_part[1],
     }
-    bad = [key for key, value in figures.items() if not (math.isfinite(value) and value >= 0 or key == "vco_isf_dc")]
-    if bad or not math.isfinite(figures["vco_isf_dc"]):
-        fail(f"noise figures missing or not finite: {', '.join(bad) or 'vco_isf_dc'}")
+    # every figure is positive but the ISF's mean, which only has to be finite
+    bad = [key for key, value in figures.items()
+           if not math.isfinite(value) or (value <= 0 and key != "vco_isf_dc")]
+    if bad:
+        fail(f"noise figures not finite or not positive: {', '.join(bad)}")
 
     # an estimate from simulated sensitivities and device noise, never a noise transient
     white, flicker = figures["vco_white_rad2_hz"], figures["vco_flicker_rad2_hz2"]

@@ -61,7 +61,7 @@ The ring node that drives a buffer is counted in the ring's figure only. In the 
 | ring's share in the closed loop (ps) | 2.29 | 3.19 | 2.46 |
 | wall time of `main()` (s) | 150 | 136 | 204 |
 
-The ring's share in the closed loop is the free-running Sphi passed through |1 / (1 + G)|^2 of the model at the calibrated band and trim of N = 8 and integrated from 100 kHz to 50 MHz (model, on the figures above). The wall times are with two threads at tt and ss_hot and one at ff_cold, each beside other runs on the machine.
+The ring's share in the closed loop is the free-running Sphi passed through |1 / (1 + G)|^2 of the model at the calibrated band and trim of N = 8 and integrated from 100 kHz to 50 MHz (model, on the figures above). The wall times are with two threads at tt and ss_hot and one at ff_cold, each beside other runs on the machine. Inside one run of `signoff sim signoff/pll.toml blocks --corner tt` the same figures came out, and the noise part took 2.4 minutes of the bench's 9.5 on its two threads.
 
 Shares of the ring's coefficients by kind of device, in percent of white and of flicker:
 
