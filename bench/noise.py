@@ -464,8 +464,51 @@ def edge_rate(block, figures):
     return figures["vco_f0_hz"] if block == "buffer" else 1 / detector.REFERENCE_PERIOD
 
 
+def seeded_check(corner, band, vctrl, pool, seeds=(1, 2, 3), sigma=50e-6, spacing=10e-12, cycles=400):
+    """Phase diffusion of the ring under a seeded white current into n0, against the ISF's prediction.
+
+    The current holds a new normal sample every spacing seconds, so its single-sided PSD is
+    2 sigma^2 spacing below a few GHz, far above the devices' own. The crossing-time variance
+    then grows as (T / 2 pi)^2 (dphi/dq)_rms^2 (PSD / 2) per second of lag.
+    """
+    ring = ring_noise(corner, band, vctrl, pool)
+    details = ring["details"]
+    period, vdd = 1 / ring["vco_f0_hz"], corner["vdd"]
+    settle = SETTLE_CYCLES * period
+    stop = settle + (cycles + 2) * period
+
+    def run(seed):
+        rng = np.random.default_rng(seed)
+        times = np.arange(settle, stop, spacing)
+        words = ["0", "0"] + [f"{value:.6e}" for pair in zip(times, rng.normal(0, sigma, times.size))
+                              for value in pair]
+        source = ["inoise 0 n0 pwl("] + ["+ " + " ".join(words[k:k + 16]) for k in range(0, len(words), 16)] + ["+ )"]
+        deck = ring_deck(corner, band, vctrl, period, stop, saves=["n0"], title=f"seeded noise {seed}")
+        deck = deck.replace(".ic ", "\n".join(source) + "\n.ic ", 1)
+        _, wave = sim.run(deck, f"seeded{seed}")
+        rises = measure.crossings(wave["time"], wave["v(n0)"], vdd / 2)
+        rises = rises[rises > settle + 2 * period]
+        count = np.arange(rises.size)
+        return rises - np.polyval(np.polyfit(count, rises, 1), count)
+
+    lags = np.arange(5, 41, 5)
+    slopes = []
+    for residual in pool.map(run, seeds):
+        spread = [np.var(residual[lag:] - residual[:-lag]) for lag in lags]
+        slopes.append(np.polyfit(lags * period, spread, 1)[0])
+    sensitivity_rms = details["gamma_rms"] / ring["vco_qmax_c"]
+    predicted = (period / (2 * math.pi)) ** 2 * sensitivity_rms ** 2 * (2 * sigma ** 2 * spacing) / 2
+    for seed, slope in zip(seeds, slopes):
+        print(f"seeded_{seed}_diffusion_s2_per_s = {slope:.4g}")
+    print(f"seeded_predicted_s2_per_s = {predicted:.4g}")
+    print(f"seeded_ratio = {np.mean(slopes) / predicted:.3f}")
+
+
 def main():
-    """Standalone run at the model's 800 MHz lock point, with the ring's share of the closed loop."""
+    """Standalone run at the model's 800 MHz lock point, with the ring's share of the closed loop.
+
+    With --seeded it checks the ISF against seeded white current in the transient instead.
+    """
     from model import analysis, calibration, load_params
     from model import noise as loop_noise
 
@@ -477,6 +520,10 @@ def main():
     vctrl = analysis.lock_control(params, result.band, DIVIDE)
     print(f"band = {result.band}")
     print(f"vctrl_v = {vctrl:.4f}")
+    if "--seeded" in sys.argv[1:]:
+        with ThreadPoolExecutor(max_workers=3) as pool:
+            seeded_check(corner, result.band, vctrl, pool)
+        return
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         figures = edge_noise(corner, result.band, vctrl, pool)
     for key, value in figures.items():

@@ -30,6 +30,10 @@ The eight ring nodes are alike by symmetry and each has its own devices, so a no
 
 The effective Gamma of the interface (`vco_isf_rms`, `vco_isf_dc`) is Gamma x alpha at n0, with alpha the square root of the node's white noise over its peak.
 
+## Check against a seeded noise transient
+
+`python3 bench/noise.py --seeded` at tt (band 13, vctrl 0.8075 V) drove n0 with a white current of its own in the transient: a new normal sample of 50 uA rms every 10 ps, seeds 1, 2 and 3, so a single-sided PSD of 5e-20 A^2/Hz, far above the devices' own. Over 400 cycles after 25 of settling, the variance of the n0 crossing times grows with the lag (5 to 40 cycles) by 5.38e-15, 7.62e-15 and 4.87e-15 s^2 per second in the three runs. The ISF of the same run predicts (T / 2 pi)^2 (dphi/dq)_rms^2 PSD / 2 = 5.32e-15 s^2/s, so the mean of the three is 1.12 times the prediction, within their spread. The injected current is stationary, so this checks the kicks, the ISF and the conversion of a white current to phase, not the noise read at the bias points.
+
 ## Edges of the driven blocks
 
 Each block's output edge is followed back through the nodes that switch on its path, and each node's own noise current moves its crossing. The circuit is frozen as above at the instant each node crosses half the supply, and the short-circuit noise current S_i (thermal and flicker apart) and the node capacitance C are read there. With the slew s at the crossing, the node integrates its noise over tau = (vdd / 2) / s, and the crossing moves by that charge over C s. For white noise every edge is independent, with sigma^2 = S_i tau / (2 (C s)^2), so St = 2 sigma^2 / f_edge. A flicker current moves every edge alike, so St = F (tau / (C s))^2 / f. The nodes of a path add.
