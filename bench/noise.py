@@ -207,10 +207,10 @@ def ring_sources(deck, phases, points, pool):
     node_white, node_flicker, tail_white, tail_flicker, capacitance = [], [], [], [], []
     for run in runs:
         (node, tail), farads = run.result()
-        for rows, (white, flicker) in ((node_white, split(node)), (tail_white, split(tail, TAIL_DEVICES))):
-            rows.append(white)
-        node_flicker.append(split(node)[1])
-        tail_flicker.append(split(tail, TAIL_DEVICES)[1])
+        for white, flicker, (white_part, flicker_part) in ((node_white, node_flicker, split(node)),
+                                                           (tail_white, tail_flicker, split(tail, TAIL_DEVICES))):
+            white.append(white_part)
+            flicker.append(flicker_part)
         capacitance.append(farads)
 
     def by_device(rows):
