@@ -2,7 +2,7 @@
 
 The ring's phase noise and the edge-time noise of the phase buffer, divider, reference receiver and detector are estimates built from simulated sensitivities and device noise. ngspice has no periodic noise analysis and its devices are silent in transient, so no figure here comes from a noise transient. `bench/noise.py` computes them at the 800 MHz lock point (N = 8) and hands them to the loop model through `edge_noise`, which the `blocks` bench calls. The math is in `hebe/isf.py`, with its known-answer tests in `tests/test_isf.py`.
 
-The runs below are `main()` of `bench/noise.py` on commit "Noise bench: ring impulse sensitivity from charge kicks, device noise at frozen bias points, and edge-time noise of buffer, divider, receiver and detector for the loop model", one corner at a time, with the header and cell netlist that signoff builds for the `blocks` bench. The ring, buffers, divider and receiver are schematics, and the detector and pump are their netlists extracted from layout. Band and vctrl are those of the model at each corner: the band from `calibrate_all` on `model/params/{corner}.toml` and vctrl from `lock_control` at N = 8.
+The runs below are `main()` of `bench/noise.py` on commit "Noise bench: ring impulse sensitivity from charge kicks, device noise at frozen bias points, and edge-time noise of buffer, divider, receiver and detector for the loop model", one corner at a time, with the header and cell netlist that signoff builds for the `blocks` bench. The later commits of `bench/noise.py` up to "Noise bench: read each bias point's node and tail tables once" gave the same figures at tt to the last digit printed. The ring, buffers, divider and receiver are schematics, and the detector and pump are their netlists extracted from layout. Band and vctrl are those of the model at each corner: the band from `calibrate_all` on `model/params/{corner}.toml` and vctrl from `lock_control` at N = 8.
 
 ## Impulse sensitivity of the ring
 
