@@ -32,9 +32,9 @@ rms jitter from 100 kHz to 50 MHz at 800 MHz, in ps, estimated.
 
 The row (at most 10 ps) and its stretch (at most 7 ps) are met at every corner. The worst corner is
 ss_hot at 3.83 ps, where the ring carries 69% of the variance (56% at tt, 70% at ff_cold). Against
-the jitter budget in "Hebe-Strobe architecture", section "Budgets", the pump and R1 together give 2.04, 2.11 and 1.62 ps (budget 4), the
-receiver, divider and detector together 0.08 to 0.10 ps (budget 4), the buffer 0.04 ps (budget 2)
-and the ring at most 3.19 ps (budget 6).
+the jitter budget in "Hebe-Strobe architecture", section "Budgets", the pump and R1 together give
+2.04, 2.11 and 1.62 ps (budget 4), the receiver, divider and detector together 0.08 to 0.10 ps
+(budget 4), the buffer 0.04 ps (budget 2) and the ring at most 3.19 ps (budget 6).
 
 | Loop at N = 8 | tt | ss_hot | ff_cold |
 |---|---|---|---|
