@@ -45,7 +45,8 @@ parts that are not met or not built yet.
 
 ## Results
 
-The figures below come from the runs recorded in `doc/runs/2026-12-22-extracted-loop.md`. The
+The figures below come from the runs recorded in `doc/runs/2026-12-22-extracted-loop.md`, the jitter
+from `doc/runs/2026-12-22-jitter.md`. The
 detector and pump are their extracted layouts and the other blocks their schematics ("drawn" in
 the table), and model figures are from the loop model with its parameters from the blocks bench at
 the same corner, on the same netlists. Rows without a figure stand in `signoff/pending`.
@@ -66,7 +67,7 @@ the same corner, on the same netlists. Rows without a figure stand in `signoff/p
 | phase margin, worst rate | at least 50 deg | 56.68 | 57.58 | 56.20 | model, blocks |
 | relock 500 to 800 MHz | at most 4 us | 1.69 us | 2.54 us | 1.49 us | model, blocks |
 | logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | Icarus, logic |
-| integrated random jitter (estimate) | at most 10 ps | | | | not built |
+| integrated random jitter, 100 kHz to 50 MHz (estimate) | at most 10 ps (stretch 7 ps) | 3.07 ps | 3.83 ps | 2.95 ps | estimate from .noise and impulse sensitivity, drawn pump and detector, model, blocks |
 | logic slack and violations | at least 0 ns, 0 | | | | not built |
 
 The project's own rows, met at every corner and at -40 and 105 C where marked, except band hold:
@@ -196,7 +197,7 @@ and `model/analysis.py` gives the bandwidth, margin (5 ns sampling delay include
 The blocks bench writes the parameter file of its corner, and `make params CORNER=...` copies it
 to `model/params/`, where the files for tt, ss_hot and ff_cold are committed as generated. An
 integrator can run the model on other values from such a file. `doc/model.md` is its reference.
-The model holds no noise yet.
+The blocks bench also gives the model the noise of every block (`bench/noise.py`, `bench/pumpnoise.py`), and `model/noise.py` shapes it into the estimated random jitter; see "Noise" in `doc/model.md`.
 
 ## Integrator's model
 
@@ -301,7 +302,7 @@ and `$fatal` on failure, and `tests/test_package.py` runs both cases in CI (31 s
 |---|---|---|
 | bands | bias, vco, buf | all 16 bands at the ladder's own vc_lo and vc_hi, vco_top_mhz, vco_bottom_mhz, band_overlap_pct, Kvco, power |
 | loop | every leaf | locked, static_phase_error_ps, offset drift before the step and at the end, ref_spur_dbc, power_mw, model_error_pct, the calibrated codes, device count |
-| blocks | every leaf | pump figures (currents over trim, window and temperature, idle current, pulse transfer on the core's wiring, cp_settle_cycles), detector figures, the tuning curves of all 16 bands, and from the model bandwidth_mhz and phase_margin_deg for each rate and relock_us |
+| blocks | every leaf | pump figures (currents over trim, window and temperature, idle current, pulse transfer on the core's wiring, cp_settle_cycles), detector figures, the tuning curves of all 16 bands, and from the model bandwidth_mhz and phase_margin_deg for each rate and relock_us, and the estimated rj_rms_ps at 800 MHz with its share by source from the ring's impulse sensitivity and the blocks' `.noise` |
 | latch | vco, buf | whether the ring leaves its common-mode latched state, at both temperature ends |
 | drift | vco, buf | drift_pct of the ring with vctrl held near 800 MHz, 100 ns to 3 us after start and after a band change |
 | preset | bias, lf | preset_settle_ns from the opposite tap, preset_leak_na, the preset time constant |
