@@ -40,21 +40,22 @@ def trim_code(dcount, k0=K0):
 
 
 def search_counts(counter, record=None):
-    """Successive approximation at vc_mid, then the nearer of the code and the code above it.
+    """Successive approximation at vc_mid, then the code above it where it reaches the target at vc_ml.
 
+    The code above puts the loop between vc_ml and vc_mid, below the flat top of the tuning curve.
     counter(band, tap, cycles) gives the fdiv edges of one window.
     """
     record = {} if record is None else record
 
-    def mid(band):
-        record[band, "mid"] = counter(band, "mid", SEARCH_CYCLES)
-        return record[band, "mid"]
+    def window(band, tap):
+        record[band, tap] = counter(band, tap, SEARCH_CYCLES)
+        return record[band, tap]
 
     code = 0
     for bit in (8, 4, 2, 1):
-        if mid(code | bit) <= SEARCH_CYCLES:
+        if window(code | bit, "mid") <= SEARCH_CYCLES:
             code |= bit
-    if code + 1 < BANDS and abs(mid(code + 1) - SEARCH_CYCLES) < abs(mid(code) - SEARCH_CYCLES):
+    if code + 1 < BANDS and window(code + 1, "ml") <= SEARCH_CYCLES:
         return code + 1, code
     return code, code + 1 if code + 1 < BANDS else None
 
@@ -90,7 +91,7 @@ def calibrate_counts(counter, modulus, k0=K0):
 
     low = counter(chosen, "ml", GAIN_CYCLES)
     high = counter(chosen, "mh", GAIN_CYCLES)
-    result.counts[chosen, "ml"], result.counts[chosen, "mh"] = low, high
+    result.counts[chosen, "gain_ml"], result.counts[chosen, "gain_mh"] = low, high
     result.band, result.dcount = chosen, high - low
     result.trim = trim_code(result.dcount, k0)
     return result

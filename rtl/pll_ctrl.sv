@@ -47,8 +47,7 @@ module pll_ctrl #(
     typedef enum logic [3:0] {
         BIAS,
         SEARCH,
-        MID_FIRST,
-        MID_SECOND,
+        ABOVE,
         BRACKET_LO,
         BRACKET_HI,
         GAIN_LO,
@@ -128,7 +127,6 @@ module pll_ctrl #(
     logic [1:0] bit_index;
     logic [3:0] code;
     logic [3:0] band_first, band_keep, band_other;
-    count_t count_first;
     logic tried_other;
     logic failed;
     count_t count_ml;
@@ -156,10 +154,6 @@ module pll_ctrl #(
     assign searched = count <= TARGET ? trial : code;
     assign write_after_cal = cfg_we && (state == HOLD || state == LOAD || state == ACQUIRE);
 
-    function automatic count_t distance(count_t value);
-        return value > TARGET ? value - TARGET : TARGET - value;
-    endfunction
-
     always_ff @(posedge fref or negedge reset_n)
         if (!reset_n) begin
             state <= BIAS;
@@ -173,7 +167,6 @@ module pll_ctrl #(
             band_first <= '0;
             band_keep <= '0;
             band_other <= '0;
-            count_first <= '0;
             tried_other <= 1'b0;
             failed <= 1'b0;
             brackets_low <= 1'b0;
@@ -215,7 +208,7 @@ module pll_ctrl #(
                     end
                 end
 
-                SEARCH, MID_FIRST, MID_SECOND, BRACKET_LO, BRACKET_HI, GAIN_LO, GAIN_HI: begin
+                SEARCH, ABOVE, BRACKET_LO, BRACKET_HI, GAIN_LO, GAIN_HI: begin
                     if (!counting && timer == 0) begin
                         counting <= 1'b1;
                         base <= fdiv_count;
@@ -230,23 +223,20 @@ module pll_ctrl #(
                             SEARCH: begin
                                 code <= searched;
                                 if (bit_index == 2'd3) begin
-                                    state <= MID_FIRST;
-                                    band <= searched;
+                                    state <= ABOVE;
+                                    band <= searched == 4'd15 ? 4'd14 : searched + 1'b1;
                                     band_first <= searched;
+                                    {pre_hi, pre_mh, pre_mid, pre_ml, pre_lo} <= TAP_ML;
                                 end else begin
                                     bit_index <= bit_index + 1'b1;
                                     band <= searched | (4'b0100 >> bit_index);
                                 end
                             end
 
-                            MID_FIRST: begin
-                                count_first <= count;
-                                band <= band_first == 4'd15 ? 4'd14 : band_first + 1'b1;
-                                state <= MID_SECOND;
-                            end
-
-                            MID_SECOND: begin
-                                if (distance(count_first) <= distance(count)) begin
+                            // the code above is counted at vc_ml and kept when it reaches the target there,
+                            // so the loop settles between vc_ml and vc_mid, below the flat top of the curve
+                            ABOVE: begin
+                                if (band_first == 4'd15 || count > TARGET) begin
                                     band_keep <= band_first;
                                     band_other <= band;
                                     band <= band_first;

@@ -52,16 +52,16 @@ def test_worst_margin_refuses_nothing_or_nan():
 
 
 class Curves:
-    """Bands 10 % apart at vc_mid, 10 % wide either side, and 6 % slower when hot."""
+    """Bands 10 % apart at vc_mid, 10 % wide either side, 4 % lower at vc_ml, and 6 % slower when hot."""
 
     def mhz(self, band, tap, temp):
-        scale = {"lo": 0.9, "mid": 1.0, "hi": 1.1}[tap] * (0.94 if temp > 0 else 1.0)
+        scale = {"lo": 0.9, "ml": 0.96, "mid": 1.0, "hi": 1.1}[tap] * (0.94 if temp > 0 else 1.0)
         return 400.0 * 1.1 ** band * scale
 
 
 def test_held_band_is_the_search_choice_judged_at_the_other_end():
     bench = load_bench()
-    # cold, 800 MHz lies 2.6 % above band 7's vc_mid and 7 % below band 8's, so band 7 is kept
+    # cold, 800 MHz lies 2.6 % above band 7's vc_mid, and band 8 runs 823 MHz at vc_ml, so band 7 is kept
     band, margin = bench.held(Curves(), 8, -40.0, 105.0)
     assert band == 7
     high = 400.0 * 1.1 ** 7 * 1.1 * 0.94
@@ -74,7 +74,7 @@ def test_held_band_is_the_search_choice_judged_at_the_other_end():
 
 
 def test_choose_band_falls_back_to_the_neighbour_that_brackets():
-    counts = {(5, "mid"): 60, (6, "mid"): 66, (5, "lo"): 50, (5, "hi"): 70, (6, "lo"): 58, (6, "hi"): 72}
+    counts = {(5, "mid"): 60, (6, "mid"): 66, (6, "ml"): 62, (5, "lo"): 50, (5, "hi"): 70, (6, "lo"): 58, (6, "hi"): 72}
 
     def counter(band, tap, cycles):
         if tap == "mid" and (band, tap) not in counts:
@@ -83,7 +83,7 @@ def test_choose_band_falls_back_to_the_neighbour_that_brackets():
 
     assert calibration.choose_band(counter) == (6, 6)
 
-    # band 6 is nearer at vc_mid, but its vc_lo window then counts above the target
+    # band 6 reaches the target at vc_ml, but its vc_lo window then counts above the target
     counts[6, "lo"] = 65
     assert calibration.choose_band(counter) == (5, 6)
     counts[5, "hi"] = 62

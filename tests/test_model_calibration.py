@@ -28,22 +28,25 @@ def test_count_floors_the_edges_in_the_window():
     assert count(params, 6, "mid", 5, 64) == 101
 
 
-def test_target_midway_between_two_bands_keeps_the_nearer():
-    # band 6 at 780 MHz counts 62, band 7 at 819 MHz counts 65 at N = 8
+def test_code_above_is_kept_where_it_reaches_the_target_at_vc_ml():
+    # band 6 counts 62 at vc_mid (780 MHz), and band 7 runs 783 MHz at vc_ml, counting 62 there
     params = bands_at(spaced(780e6 / 1.05 ** 6))
     result = calibrate(params, 8)
     assert (result.band, result.failed) == (7, False)
-    assert result.counts[6, "mid"] == 62 and result.counts[7, "mid"] == 65
-    params = bands_at(spaced(790e6 / 1.05 ** 6))
-    assert calibrate(params, 8).band == 6
+    assert result.counts[6, "mid"] == 62 and result.counts[7, "ml"] == 62
+    # band 6 counts 64 at vc_mid (810 MHz), and band 7 runs 814.5 MHz at vc_ml, counting 65 there
+    params = bands_at(spaced(810e6 / 1.05 ** 6))
+    result = calibrate(params, 8)
+    assert result.band == 6
+    assert result.counts[6, "mid"] == 64 and result.counts[7, "ml"] == 65
 
 
 def test_kept_band_that_misses_the_target_gives_way_to_its_neighbour():
-    # band 7 counts 63 and band 8 counts 65 at vc_mid, so band 7 is kept, but its window ends below 800 MHz
+    # band 7 counts 63 at vc_mid and band 8 counts 65 at vc_ml, so band 7 is kept, but its window ends below 800 MHz
     params = bands_at(spaced(790e6 / 1.05 ** 7))
     values = params.tables
     mid = params.ladder["mid"]
-    for band, centre, kvco in ((7, 790e6, 10e6), (8, 815e6, 60e6)):
+    for band, centre, kvco in ((7, 790e6, 10e6), (8, 815e6, 20e6)):
         curve = values["oscillator"][f"band{band}"]
         curve["frequency_hz"] = [centre + kvco * (v - mid) for v in curve["vctrl_v"]]
     params = parse_params(values)
@@ -54,7 +57,8 @@ def test_kept_band_that_misses_the_target_gives_way_to_its_neighbour():
 
 
 def test_bottom_and_top_bands():
-    low = bands_at(spaced(505e6))
+    # band 1 runs 510 MHz at vc_ml, above the target, so band 0 is kept
+    low = bands_at(spaced(520e6))
     result = calibrate(low, 5)
     assert (result.band, result.failed) == (0, False)
     high = bands_at(spaced(795e6 / 1.05 ** 15))

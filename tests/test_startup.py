@@ -7,7 +7,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent / "logic"))
 
-from startup import CHANGES, StartupError, calibration_spans, format_cases, format_table, read_record, \
+from startup import CHANGES, STATE_HOLD, StartupError, calibration_spans, format_cases, format_table, read_record, \
     settle_time  # noqa: E402
 
 PERIOD = 10e-9
@@ -54,7 +54,7 @@ def sequence(released=4):
         end = search.get(rate + 1, 7130)
         for edge in range(start, end):
             states[edge] = (1 if edge < start + 500 else 5, rate)
-    states.update({edge: (10, 3) for edge in range(7130, 7140)})
+    states.update({edge: (STATE_HOLD, 3) for edge in range(7130, 7140)})
     return states
 
 
@@ -68,7 +68,7 @@ def test_calibration_spans_missing_rate_or_hold_fail():
     broken = {edge: value for edge, value in states.items() if value != (1, 2)}
     with pytest.raises(StartupError):
         calibration_spans(broken, 4)
-    broken = {edge: value for edge, value in states.items() if value[0] != 10}
+    broken = {edge: value for edge, value in states.items() if value[0] != STATE_HOLD}
     with pytest.raises(StartupError):
         calibration_spans(broken, 4)
 

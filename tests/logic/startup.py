@@ -23,7 +23,7 @@ DWELL_CYCLES = 500
 SETTLE_TOLERANCE = 20e-12
 SETTLED_CYCLES = 20
 # codes of pll_ctrl's state_t
-STATE_SEARCH, STATE_HOLD = 1, 10
+STATE_SEARCH, STATE_HOLD = 1, 9
 
 
 class StartupError(RuntimeError):

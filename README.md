@@ -176,11 +176,13 @@ fdiv.
 
 After reset the bias settles for 200 cycles. Then each rate is calibrated in turn. The band is
 found by a 4-step successive approximation at vc_mid with 64-cycle windows (a bit is kept when the
-window counts at most 64 fdiv edges), the code above is counted too and the nearer one kept, and the
-kept band must hold the target between its vc_lo and vc_hi counts, or else the other one is tried.
+window counts at most 64 fdiv edges). The code above is then counted at vc_ml and kept when it
+counts at most 64 there, so that the loop settles between vc_ml and vc_mid, below the flat top of
+the tuning curve where the oscillator gain falls. The kept band must hold the target between its
+vc_lo and vc_hi counts, or else the other one is tried.
 A rate that neither band reaches sets its cal_fail bit. The gain is counted at vc_ml and vc_mh
 over 256 cycles, and `trim + 1 = round(76 / dcount)`, saturated to 1..16. Every preset waits 70
-cycles before its count. The four rates take about 7,120 cycles (71 us) in the logic bench, after
+cycles before its count. The four rates take about 6,580 cycles (65.8 us) with the loop model, after
 which the programmed rate is loaded under hold with vctrl preset to vc_mid and then released. Lock
 was flagged 200 to 235 cycles after that in the logic bench. A write during calibration is held
 until calibration ends. A write after that drops lock, reloads the stored codes under hold and
@@ -258,20 +260,20 @@ beside cal_fail.
 ### Timing at tt
 
 The start-up figures come from the loop model with the register-level logic
-(`doc/runs/2026-12-22-startup.md`, `make startup`), and the package model at tt gave the same cycle
-counts in the example testbench.
+(`doc/runs/2026-12-22-startup.md`, `make startup`), and the package model at tt gave the cycle
+counts below in the example testbench.
 
 | Figure | Model with register-level logic | Package model | Tolerance of the testbench |
 |---|---|---|---|
-| reset release to lock at 800 MHz | 73.18 us (7318 cycles) | 7318 cycles | 34 cycles |
-| reset release to the end of calibration | 71.18 us (7118 cycles) | 7118 cycles | 2 cycles |
-| calibration of each rate | 17.29 us (1729 cycles) | 1729 cycles | 2 cycles |
-| write to lock, 800 to 500 and 700 to 800 MHz | 2.32 us (232 cycles) | 232 cycles | 34 cycles |
-| write to lock, 500 to 600 and 600 to 700 MHz | 2.00 us (200 cycles) | 200 cycles | 34 cycles |
+| reset release to lock at 800 MHz | 67.81 us (6781 cycles) | 6813 cycles | 34 cycles |
+| reset release to the end of calibration | 65.81 us (6581 cycles) | 6581 cycles | 2 cycles |
+| calibration of each rate | 15.94 to 15.95 us (1594 to 1595 cycles) | 1594 to 1595 cycles | 2 cycles |
+| write to lock, 800 to 500, 500 to 600, 600 to 700 and 700 to 800 MHz | 2.32 us (232 cycles) | 232 cycles | 34 cycles |
 
-At ss_hot the 800 MHz trim of the package model came out 2 against 3, which the model's search
-also gives when one window count reads one edge differently, so the example testbench is run at tt
-only.
+A 256-cycle gain window reads one edge more or less with the phase at its start, so where
+76 / dcount lies near a rounding step the trim of the package model can differ from the table by
+one code (at tt, trim 3 against 2 at 500 MHz and 2 against 3 at 600 MHz). The testbench holds the
+band exactly and the trim within one code, and runs at tt only.
 
 ### Example testbench
 

@@ -72,7 +72,8 @@ monotonic between the points.
 `model/calibration.py` follows the calibration logic. Counts are the fdiv edges in a window of
 reference cycles with vctrl on a ladder tap, `floor(f x cycles / (fref x N))`. The band search
 takes four successive-approximation steps at vc_mid over 64 cycles and keeps a bit when the count
-is at most 64, then counts the code above too and keeps the nearer. The kept band must hold 64
+is at most 64, then counts the code above at vc_ml and keeps it when that count is at most 64, so
+the loop sits between vc_ml and vc_mid, below the flat top of the curve. The kept band must hold 64
 between its vc_lo and vc_hi counts, otherwise the other of the two is tried, otherwise the rate
 fails calibration. The gain count is `dcount = count(vc_mh) - count(vc_ml)` over 256 cycles, and
 `trim + 1 = floor(K0 / dcount + 1/2)`, saturated to 1..16, with 16 for a dcount of zero or less.

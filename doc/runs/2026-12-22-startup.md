@@ -108,3 +108,41 @@ one window earlier than the table. Every other code and time matched. With the b
 232, 200 and 264 cycles at 500, 600 and 700 MHz in bands 12, 14 and 15. The normal run took 13 s
 for 88 us and the unreachable run 18 s for 124 us. A run with the scale of 0.65 and no expected
 failure ended in FAIL with exit code 1.
+
+## After the band choice at vc_ml
+
+The tables above were made with the earlier band choice, which kept the nearer of the searched code and the code above by their vc_mid counts. The logic now counts the code above at vc_ml instead and keeps it when it reaches the target there, which saves one 64-cycle window and its preset for each rate. `make startup` on the commit that made this change gave the tables below (loop model with the register-level logic, 50 s for the three corners).
+
+| Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| cold start, reset release to lock at 800 MHz | 67.81 us (6781) | 68.10 us (6810) | 67.82 us (6782) |
+| bias settling | 2.02 us (202) | 2.02 us (202) | 2.02 us (202) |
+| calibration of 500 MHz | 15.94 us (1594) | 15.94 us (1594) | 15.95 us (1595) |
+| calibration of 600 MHz | 15.95 us (1595) | 15.94 us (1594) | 15.95 us (1595) |
+| calibration of 700 MHz | 15.95 us (1595) | 15.94 us (1594) | 15.95 us (1595) |
+| calibration of 800 MHz | 15.95 us (1595) | 15.94 us (1594) | 15.95 us (1595) |
+| calibration, reset release to the load of the reset rate | 65.81 us (6581) | 65.78 us (6578) | 65.82 us (6582) |
+| codes (band, trim) at 500 / 600 / 700 / 800 MHz | 7, 2 / 10, 3 / 11, 3 / 13, 3 | 11, 2 / 13, 2 / 14, 2 / 15, 2 | 1, 3 / 5, 3 / 7, 3 / 9, 3 |
+
+| Rate change | tt lock flag | tt within 20 ps | ss_hot lock flag | ss_hot within 20 ps | ff_cold lock flag | ff_cold within 20 ps |
+|---|---|---|---|---|---|---|
+| 500 to 600 MHz | 2.32 us (232) | 1.33 us | 2.32 us (232) | 2.13 us | 2.00 us (200) | 1.34 us |
+| 500 to 700 MHz | 2.32 us (232) | 2.26 us | 2.00 us (200) | 2.24 us | 2.00 us (200) | 1.49 us |
+| 500 to 800 MHz | 2.32 us (232) | 1.69 us | 2.32 us (232) | 2.44 us | 2.00 us (200) | 1.47 us |
+| 600 to 500 MHz | 2.00 us (200) | 1.49 us | 2.00 us (200) | 2.39 us | 2.00 us (200) | 1.32 us |
+| 600 to 700 MHz | 2.32 us (232) | 2.22 us | 2.32 us (232) | 2.30 us | 2.00 us (200) | 1.45 us |
+| 600 to 800 MHz | 2.00 us (200) | 1.57 us | 2.32 us (232) | 2.39 us | 2.00 us (200) | 1.44 us |
+| 700 to 500 MHz | 2.00 us (200) | 1.75 us | 2.32 us (232) | 2.44 us | 2.00 us (200) | 1.27 us |
+| 700 to 600 MHz | 2.32 us (232) | 1.01 us | 2.00 us (200) | 2.00 us | 2.00 us (200) | 1.41 us |
+| 700 to 800 MHz | 2.32 us (232) | 1.80 us | 2.32 us (232) | 2.43 us | 2.00 us (200) | 1.47 us |
+| 800 to 500 MHz | 2.32 us (232) | 1.89 us | 2.00 us (200) | 2.37 us | 2.00 us (200) | 1.40 us |
+| 800 to 600 MHz | 2.00 us (200) | 1.95 us | 2.00 us (200) | 1.43 us | 2.00 us (200) | 1.47 us |
+| 800 to 700 MHz | 2.00 us (200) | 2.20 us | 2.32 us (232) | 2.31 us | 2.00 us (200) | 1.45 us |
+
+At tt the lock flag followed a write after 2.00 to 2.32 us (200 to 232), and the slowest settling to 20 ps was 2.26 us (500 to 700 MHz).
+
+At ss_hot the lock flag followed a write after 2.00 to 2.32 us (200 to 232), and the slowest settling to 20 ps was 2.44 us (700 to 500 MHz).
+
+At ff_cold the lock flag followed a write after 2.00 to 2.00 us (200 to 200), and the slowest settling to 20 ps was 1.49 us (500 to 700 MHz).
+
+The package model at tt, in the example testbench of the same commit, took 6813 cycles from reset to lock (table 6781, inside the 34-cycle tolerance), 6581 cycles of calibration (table 6581), 1594 to 1595 cycles for each rate, and 232 cycles from each write to lock (table 232). It locked 500 MHz with band 7 trim 3 (table 7, 2) and 600 MHz with band 10 trim 2 (table 10, 3): a 256-cycle gain window reads one edge more or less with the phase at its start, so the testbench now holds the trim within one code of the table and the band exactly. Its verdict was PASS. The other corners were not rerun in the package model.
