@@ -11,7 +11,7 @@ export SDC_FILE = $(PROJECT_FLOW)/constraint.sdc
 export SYNTH_HDL_FRONTEND = slang
 export SYNTH_ARGS = -noabc
 
-# The platform's adder map gives ripple carry chains that miss 10 ns at the slow corner by 3 ns
+# The platform's adder map gives ripple carry chains, 2.4 ns short of 10 ns at the slow corner
 export ADDER_MAP_FILE :=
 
 # timing corners

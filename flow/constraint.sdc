@@ -3,9 +3,10 @@ current_design pll_ctrl
 # clocks
 create_clock -name fref -period 10.0 [get_ports fref]
 
-# fdiv is 100 MHz in lock, but calibration sweeps every band from vc_lo to vc_hi at N = 5. The
-# fastest band at the top of the pump window runs at 1.43 GHz (ff_cold), so fdiv reaches 285 MHz,
-# and 3.0 ns leaves room above that. The twisted-ring divider is high for 2 of 5 ring cycles.
+# fdiv is 100 MHz in lock, but during calibration and acquisition the ring can run in any band
+# anywhere in the pump window. At N = 5 the fastest band at the window's top (1.43 GHz at ff_cold)
+# gives 285 MHz, and 3.0 ns leaves room above that. The twisted-ring divider is high for 2 of 5
+# ring cycles.
 create_clock -name fdiv -period 3.0 -waveform {0.0 1.2} [get_ports fdiv]
 
 set_clock_uncertainty -setup 0.1 [all_clocks]

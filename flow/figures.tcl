@@ -10,7 +10,7 @@ set area 0.0
 set count 0
 foreach instance [$block getInsts] {
   set master [$instance getMaster]
-  if { [$master isCore] && ![$master isFiller] } {
+  if { [$master getType] in {CORE CORE_TIEHIGH CORE_TIELOW CORE_ANTENNACELL} } {
     set area [expr { $area + [ord::dbu_to_microns [$master getWidth]] * [ord::dbu_to_microns [$master getHeight]] }]
     incr count
   }
