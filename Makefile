@@ -71,3 +71,8 @@ crossings: setup
 startup: setup
 	$(PYTHON) tests/logic/startup.py --out build/startup --table build/startup/table.md --cases tests/cases/startup.toml
 	$(PYTHON) pkg/generate.py tt
+
+.PHONY: flow
+flow: setup
+	$(SIGNOFF) sim signoff/pll.toml flow --corner tt --out build/signoff/flow-tt
+	$(PYTHON_EXE) doc/plots/flow_layout.py build/signoff/flow-tt/spec/flow/tt/results/sky130hd/pll_ctrl/base/6_final.gds

@@ -12,7 +12,7 @@ from model import calibration  # noqa: E402
 
 REFERENCE = 100e6
 ENDS = {"cold": -40.0, "hot": 105.0}
-TAPS = {"lo": "vc_lo", "mid": "vc_mid", "hi": "vc_hi"}
+TAPS = {"lo": "vc_lo", "ml": "vc_ml", "mid": "vc_mid", "hi": "vc_hi"}
 
 
 class Frequencies:

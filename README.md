@@ -68,7 +68,7 @@ the same corner, on the same netlists. Rows without a figure stand in `signoff/p
 | relock 500 to 800 MHz | at most 4 us | 1.69 us | 2.54 us | 1.49 us | model, blocks |
 | logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | Icarus, logic |
 | integrated random jitter, 100 kHz to 50 MHz (estimate) | at most 10 ps (stretch 7 ps) | 3.07 ps | 3.83 ps | 2.95 ps | estimate from .noise and impulse sensitivity, drawn pump and detector, model, blocks |
-| logic slack and violations | at least 0 ns, 0 | | | | not built |
+| logic setup slack (slow), hold slack (fast), routing and antenna violations | at least 0 ns, 0 ns, 0 | 0.375 ns, 0.098 ns, 0 | | | OpenROAD flow, flow |
 
 The project's own rows, met at every corner and at -40 and 105 C where marked, except band hold:
 
@@ -188,6 +188,17 @@ was flagged 200 to 235 cycles after that in the logic bench. A write during cali
 until calibration ends. A write after that drops lock, reloads the stored codes under hold and
 restarts acquisition. Slips are counted from the Gray count, which the fref domain captures on the
 falling fref edge, half a period from the locked fdiv edge.
+
+The calibration logic goes through the kit's stock OpenROAD flow, platform sky130hd, by
+`bench/flow.py` with the settings in `flow/`, and this is the `flow` bench of `signoff/pll.toml`
+(`make flow`, about 5 minutes on two threads). It is timed at the slow corner (ss, 100 C, 1.60 V)
+and the fast corner (ff, -40 C, 1.95 V) with a 5% derate, with fref at 10 ns and fdiv at 3.0 ns,
+its fastest rate during calibration. After the floorplan, OpenROAD resynthesises the cones that
+fail at the slow corner, and the bench proves the routed netlist equal to the synthesized one
+register by register. The routed block holds 1,516 cells on 197 x 197 um with 0.375 ns of setup
+slack, 0.098 ns of hold slack and no routing or antenna violation (`doc/runs/2026-12-22-flow.md`).
+The routed block has not been through the kit's DRC deck or LVS. `lock` and `lol` carry the
+fdiv-domain watchdog flag through gates, so a reader in another clock domain must synchronise them.
 
 ## Loop model
 
