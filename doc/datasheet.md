@@ -1,0 +1,185 @@
+# Hebe-Strobe datasheet
+
+Hebe-Strobe is the clock IP of a DRAM controller PHY on SKY130 at 1.8 V. It is an integer-N
+charge-pump PLL that takes a 100 MHz reference and delivers eight phases, 45 degrees apart, at
+500, 600, 700 or 800 MHz, selected by a register write. The PHY takes its command clock from
+these phases, and the write strobe's quarter-cycle shift is two phases on. The IP calibrates its
+oscillator band and pump current at start-up for every rate, flags lock and loss of lock, and
+reports its calibration codes and a calibration failure.
+
+```
+ref_in -> refrx --fref--> pfd --up,dn--> cp --vctrl--> lf --vctrl--> vco --n0..n7--> buf x8 --> ph0..ph7
+                           ^              ^ trim[3:0]   ^ pre_*      ^ band[3:0]          | tap (ph0 only)
+                           +--fdiv-- div (n_sel[1:0]) <-------------------------------------+
+pll_ctrl (fref domain): start-up, band search, pump trim, lock and loss of lock, rate register
+```
+
+The detector is a full-range TSPC phase-frequency detector with a pseudo-NOR reset, and the pump
+is a current-amplifier pump with a standby current that keeps its output stage on. The oscillator
+is a four-stage pseudo-differential ring, starved from its nfet side, with a 4-bit switched MIM
+bank on every node. The filter is a two-pole, one-zero network of res_high_po and MIM capacitors
+with preset gates to a resistor ladder.
+
+## Ports
+
+| Port | Dir | Meaning |
+|---|---|---|
+| ref_in | in | 100 MHz reference, driven through a 50 ohm source |
+| rst_n | in | active-low reset, asynchronous assertion, synchronised release |
+| cfg_we | in | register write strobe, sampled on the rising fref edge |
+| cfg_rate[1:0] | in | rate field of the write |
+| ph0 to ph7 | out | eight phases, ph(k) lags ph0 by k x 45 degrees, each loaded by the PHY's phase mux |
+| lock | out | four 32-cycle reference windows without a slip |
+| lol | out | sticky loss of lock, armed at lock, set by two slips or a stopped reference |
+| cal_fail | out | the rate in use failed calibration |
+| band[3:0], trim[3:0] | out | calibration codes in use |
+| vdda, vssa | supply | 1.8 V, 5% either way |
+
+## Registers
+
+| Field | Reset | Codes |
+|---|---|---|
+| cfg_rate[1:0] | 3 | 0: N = 5 (500 MHz), 1: N = 6 (600 MHz), 2: N = 7 (700 MHz), 3: N = 8 (800 MHz) |
+
+A write during calibration is held until calibration ends. A write after that drops lock, reloads
+the codes stored for the new rate under hold and restarts acquisition.
+
+## Start-up sequence
+
+After reset is released the bias settles for 200 reference cycles. The logic then calibrates the
+four rates in turn with the detector held and vctrl preset to ladder taps: a band search at vc_mid,
+the code above counted at vc_ml, a bracket at vc_lo and vc_hi, and a gain count at vc_ml and vc_mh
+that sets the pump trim. The rate in the register is then loaded with vctrl preset to vc_mid, the
+detector is released, and lock is flagged after four 32-cycle windows without a slip. A rate
+change reloads that rate's stored codes and needs no new calibration.
+
+The times below come from the loop model with the register-level logic at each corner (run record
+"Start-up timing from the model with the register-level logic", section "After the band choice at
+vc_ml", `make startup`). They are model figures in reference cycles of 10 ns.
+
+| Event | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| bias settling | 2.02 us | 2.02 us | 2.02 us |
+| calibration of each rate | 15.94 to 15.95 us | 15.94 us | 15.95 us |
+| reset release to the end of calibration | 65.81 us | 65.78 us | 65.82 us |
+| reset release to lock at 800 MHz (cold start) | 67.81 us | 68.10 us | 67.82 us |
+| register write to lock flag, any rate change | 2.00 to 2.32 us | 2.00 to 2.32 us | 2.00 us |
+| register write to phase within 20 ps, slowest change | 2.26 us (500 to 700 MHz) | 2.44 us (700 to 500 MHz) | 1.49 us (500 to 700 MHz) |
+
+## Characteristics
+
+The specification asks every row to hold from -40 to 105 C. The corners are tt (1.8 V, 27 C),
+ss_hot (ss, 1.71 V, 105 C, high resistors and capacitors) and ff_cold (ff, 1.89 V, -40 C, low
+resistors and capacitors). Rows with two temperatures were run at -40 and 105 C at each corner's
+process and supply, and the worse figure is given. The source column says where each figure comes
+from: "extracted" where the detector and pump are their netlists extracted from layout and the
+other blocks schematics, "schematic" where every block in the bench is a schematic, and "model"
+where the loop model computes the figure from parameters that the blocks bench measured on the
+extracted pair and the schematics at the same corner.
+
+The runs are named by their records:
+
+| Run | Record | Commit |
+|---|---|---|
+| A | "CI run of 5ab6c90", `.ci/run` on a clean clone | 5ab6c90 |
+| B | "Band choice at vc_ml", blocks and bandhold benches at each corner | 6522850 (blocks), 7de915d (bandhold) |
+| C | "Random jitter estimate at 800 MHz", blocks bench at each corner | fe54c5e |
+| D | "OpenROAD flow of pll_ctrl", flow bench | e466923 |
+| E | "CI run of 5ab6c90", signoff/pfd.toml and signoff/cp.toml | 5ab6c90 |
+
+The band choice changed between runs A and B. It leaves the 800 MHz codes of the three corners as
+they were (band 13, 15 and 9, trim 3), so the closed-loop rows of run A still describe the design.
+
+| Row | Limit | tt | ss_hot | ff_cold | Source | Run |
+|---|---|---|---|---|---|---|
+| fastest band at vc_hi | at least 800 MHz | 1060.0 MHz | 854.1 MHz | 1279.9 MHz | schematic | A |
+| slowest band at vc_lo | at most 500 MHz | 306.3 MHz | 208.8 MHz | 436.2 MHz | schematic | A |
+| least overlap of adjacent bands | at least 10% | 41.8% | 35.6% | 46.7% | schematic | A |
+| lock on transistors at 800 MHz | 1 | 1 | 1 | 1 | extracted | A |
+| static phase error, no trim | at most 100 ps | 32.8 ps | 59.3 ps | 3.3 ps | extracted | A |
+| reference spur at 800 MHz | at most -32 dBc | -67.7 dBc | -72.5 dBc | -65.9 dBc | extracted | A |
+| power at 800 MHz, buffers included | at most 12 mW at tt | 3.67 mW | | | extracted | A |
+| model against transistors on a 100 ps step | at most 20% | 15.5% | 12.2% | 4.9% | extracted and model | A |
+| phase spacing at 800 MHz, no mismatch | at most 8 ps | 0.007 ps | 0.012 ps | 0.010 ps | schematic | A |
+| phase spacing, 20 mismatch samples | at most 8 ps | 7.28 ps | | | schematic | A |
+| bandwidth, N = 5 / 6 / 7 / 8 | 2 to 5 MHz | 3.94 / 4.18 / 2.71 / 4.26 | 2.66 / 3.08 / 2.16 / 3.22 | 3.46 / 3.34 / 3.13 / 2.96 | model | B |
+| phase margin, worst rate | at least 50 deg | 56.7 | 57.6 | 56.8 | model | B |
+| integrated random jitter, 100 kHz to 50 MHz, 800 MHz (estimate) | at most 10 ps | 3.07 ps | 3.83 ps | 2.95 ps | model on simulated sensitivities and device noise | C, repeated in B |
+| integrated random jitter, stretch (estimate) | at most 7 ps | 3.07 ps | 3.83 ps | 2.95 ps | as above | C |
+| settling after 500 to 800 MHz, to 20 ps | at most 4 us | 1.69 us | 2.54 us | 1.47 us | model | B |
+| logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | Icarus, register level | A |
+| setup slack (slow), hold slack (fast) with 5% derate | at least 0 ns | 0.375 ns, 0.098 ns | | | OpenROAD flow, routed | D |
+| routing and antenna violations | 0 | 0 | | | OpenROAD flow, routed | D |
+
+The project's own rows:
+
+| Row | Limit | tt | ss_hot | ff_cold | Source | Run |
+|---|---|---|---|---|---|---|
+| ring leaves its latched state | 1 | 1 | 1 | 1 | schematic | A |
+| bank drift, 100 ns to 3 us | at most 0.05% | 0.0006% | 0.0003% | 0.0000% | schematic | A |
+| preset settling from the opposite tap | at most 490 ns | 337.5 ns | 430.0 ns | 258.3 ns | schematic | A |
+| pump charge settling after 600 ps | at most 3 cycles | 2 | 2 | 1 | extracted | B |
+| band kept from one temperature end reaches each rate at the other | at least 0% | 1.24% | 6.07% | -1.39% (unmet) | schematic | B |
+| detector reset overlap | 100 to 400 ps | 245 ps | 310 ps | 197 ps | extracted | E |
+| pump up against down current at vc_mid | at most 8% | 5.35% | 5.02% | 5.67% | extracted | E |
+
+Band hold is unmet at ff_cold, where the ring slows by 7.7% from -40 to 105 C against a band
+overlap near 10% of the rate. A band chosen at -40 C misses 800 MHz at 105 C by 1.39% and 700 MHz
+by 0.59%, so at this corner a part calibrated at -40 C cannot hold 700 or 800 MHz at 105 C until a
+reset calibrates it again. Three ring changes were tried without meeting it (run record "Band codes held
+across temperature").
+
+The random jitter is an estimate. ngspice has no periodic noise analysis and its devices are
+silent in transient, so the ring's noise comes from its impulse sensitivity (charge kicks in one
+transient) and `.noise` at bias points across the cycle, the other blocks' from `.noise` at their
+switching points, and the loop model shapes every source at the trim chosen at that corner. The
+reference's own phase noise ahead of the receiver and supply noise are not included.
+
+| Source of jitter (estimate, ps rms) | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| ring | 2.29 | 3.19 | 2.46 |
+| pump | 1.78 | 1.83 | 1.47 |
+| filter resistor R1 | 0.99 | 1.05 | 0.67 |
+| receiver, divider, detector | 0.08 | 0.10 | 0.09 |
+| phase buffer | 0.04 | 0.04 | 0.04 |
+| total | 3.07 | 3.83 | 2.95 |
+
+## Plots
+
+![tuning curves at tt](tuning_tt.png)
+
+Tuning curves of all 16 bands at tt across the pump's window (schematic, `tuning` bench, run on the
+commit "README, review table P1 to P7 and run records for the repaired pump and ring, the logic and
+the model"). They predate the 3 um buffer output nfet, which lowers every curve by about 3%.
+
+![lock transient at tt](lock_tt.png)
+
+Lock transient at tt on transistors: detector-input offset and vctrl from the release of the
+detector through the 100 ps reference step at 2.5 us (extracted detector and pump, loop bench,
+run record "Loop on the drawn detector and pump", section "Present design").
+
+![step response at tt](step_tt.png)
+
+Response to the 100 ps reference step, transistors beside the model (same run).
+
+![phase noise by source at ss_hot](phase_noise.png)
+
+Phase noise by source at ss_hot, the worst corner for jitter, at 800 MHz (estimate, run C).
+
+![detector layout](layout_pll_pfd.png)
+
+![pump layout](layout_pll_cp.png)
+
+![routed calibration logic](layout_pll_ctrl.png)
+
+Layouts of the detector (18.8 x 11.9 um) and the pump (83.2 x 132.5 um), drawn in Magic by
+`layout/pll_pfd.tcl` and `layout/pll_cp.tcl`, and the calibration logic routed by the OpenROAD flow
+(197 x 197 um, run D). The other blocks are not drawn.
+
+## Integration
+
+`pkg/hebe_strobe.sv` is a behavioural model of the whole IP with the real calibration logic
+inside, for the integrators' own benches in Icarus Verilog. README.md, section "Integrator's
+model", describes its use, its parameters and what it leaves out. The IP's blocks, benches and
+sign-off are described in README.md.
+
