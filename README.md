@@ -45,8 +45,10 @@ parts that are not met or not built yet.
 
 ## Results
 
-The figures below come from the runs recorded in `doc/runs/2026-12-22-extracted-loop.md`, the jitter
-from `doc/runs/2026-12-22-jitter.md`. The
+The figures below come from the runs recorded in `doc/runs/2026-12-22-extracted-loop.md`, the model's
+bandwidth, margin and relock and the band hold from `doc/runs/2026-12-22-band-choice.md` (after the
+band choice moved to vc_ml), the jitter from `doc/runs/2026-12-22-jitter.md`, and the flow's figures
+from `doc/runs/2026-12-22-flow.md`. `doc/datasheet.md` gives them by corner with their runs. The
 detector and pump are their extracted layouts and the other blocks their schematics ("drawn" in
 the table), and model figures are from the loop model with its parameters from the blocks bench at
 the same corner, on the same netlists. Rows without a figure stand in `signoff/pending`.
@@ -63,9 +65,9 @@ the same corner, on the same netlists. Rows without a figure stand in `signoff/p
 | least band overlap, worst of -40 and 105 C | at least 10% | 41.8% | 35.6% | 46.7% | schematic, bands |
 | phase spacing, no mismatch | at most 8 ps | 0.007 ps | 0.012 ps | 0.010 ps | schematic, phases |
 | phase spacing, 20 mismatch samples | at most 8 ps | 7.28 ps | | | schematic, phases |
-| closed-loop bandwidth, N = 5 / 6 / 7 / 8 | 2 to 5 MHz | 3.94 / 4.18 / 2.09 / 4.26 | 2.66 / 3.08 / 2.16 / 3.22 | 2.68 / 2.70 / 3.13 / 2.96 | model, blocks |
-| phase margin, worst rate | at least 50 deg | 56.68 | 57.58 | 56.20 | model, blocks |
-| relock 500 to 800 MHz | at most 4 us | 1.69 us | 2.54 us | 1.49 us | model, blocks |
+| closed-loop bandwidth, N = 5 / 6 / 7 / 8 | 2 to 5 MHz | 3.94 / 4.18 / 2.71 / 4.26 | 2.66 / 3.08 / 2.16 / 3.22 | 3.46 / 3.34 / 3.13 / 2.96 | model, blocks |
+| phase margin, worst rate | at least 50 deg | 56.68 | 57.58 | 56.79 | model, blocks |
+| relock 500 to 800 MHz | at most 4 us | 1.69 us | 2.54 us | 1.47 us | model, blocks |
 | logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | Icarus, logic |
 | integrated random jitter, 100 kHz to 50 MHz (estimate) | at most 10 ps (stretch 7 ps) | 3.07 ps | 3.83 ps | 2.95 ps | estimate from .noise and impulse sensitivity, drawn pump and detector, model, blocks |
 | logic setup slack (slow), hold slack (fast), routing and antenna violations | at least 0 ns, 0 ns, 0 | 0.375 ns, 0.098 ns, 0 | | | OpenROAD flow, flow |
@@ -78,7 +80,7 @@ The project's own rows, met at every corner and at -40 and 105 C where marked, e
 | bank drift, 100 ns to 3 us after start and after a band change (-40, 105 C) | at most 0.05% | 0.0006% | tt, -40 C | schematic, drift |
 | preset settling to 2 mV from the opposite tap (-40, 105 C) | at most 490 ns | 430 ns | ss, 105 C | schematic, preset |
 | pump charge settling after a 600 ps offset step | at most 3 cycles | 2 | tt, ss_hot | drawn, blocks |
-| band kept from one temperature end reaches its rate at the other | at least 0% | -1.39% (unmet) | ff_cold | schematic, bandhold |
+| band kept from one temperature end reaches its rate at the other | at least 0% | -1.39% (unmet; tt 1.24%, ss_hot 6.07%) | ff_cold | schematic, bandhold |
 | detector reset overlap | 100 to 400 ps | 310 ps | ss_hot | extracted, pfd.toml |
 | pump up against down current at vc_mid | at most 8% | 5.67% | ff_cold | extracted, cp.toml |
 
