@@ -1,10 +1,9 @@
 """Draws doc/layout_pll_ctrl.png from the routed GDS of bench/flow.py; run with $PYTHON_EXE, which has klayout."""
 
-import os
 import sys
 from pathlib import Path
 
-import klayout.lay as lay
+from layout import draw
 
 GDS = Path("build/flow/results/sky130hd/pll_ctrl/base/6_final.gds")
 SIZE = 640
@@ -17,27 +16,7 @@ def main(gds=GDS, output="doc/layout_pll_ctrl.png"):
     gds = Path(gds)
     if not gds.is_file():
         raise SystemExit(f"{gds} is missing; run python3 bench/flow.py first")
-    properties = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/klayout/tech/sky130A.lyp"
-
-    view = lay.LayoutView()
-    view.set_config("background-color", "#ffffff")
-    view.set_config("grid-visible", "false")
-    view.set_config("text-visible", "false")
-    index = view.load_layout(str(gds), True)
-    layout = view.cellview(index).layout()
-    top = layout.cell("pll_ctrl")
-    if top is None:
-        raise SystemExit(f"{gds} holds no cell pll_ctrl")
-    view.select_cell(top.cell_index(), index)
-    view.load_layer_props(str(properties))
-    for layer in view.each_layer():
-        if layer.source_name.split(".")[0].lower() in HIDDEN or layer.name.split(".")[0].lower() in HIDDEN:
-            layer.visible = False
-    view.max_hier()
-    view.zoom_fit()
-    view.save_image(str(output), SIZE, SIZE)
-    box = top.dbbox()
-    print(f"wrote {output}, {box.width():.2f} x {box.height():.2f} um")
+    draw(gds, "pll_ctrl", output, SIZE, SIZE, HIDDEN, labels=False)
 
 
 if __name__ == "__main__":
