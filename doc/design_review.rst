@@ -237,8 +237,12 @@ plainly that none does yet.
        the gain of N = 8 at the same trim, 2.09 MHz, and at ff with high passives N = 5
        gave 1.62 MHz.
      - moderate
-     - Not fixed. The rows hold at the locked corners, the least 2.09 MHz at tt.
-     - Rows loop_bandwidth (locked corners); the crossing stands in ``signoff/pending``.
+     - The band search now counts the code above at vc_ml and keeps it where it reaches the
+       target there, so the loop settles between vc_ml and vc_mid. The least bandwidth at the
+       locked corners rose to 2.16 MHz (ss_hot, N = 7), tt N = 7 to 2.71 MHz, and
+       ff_cold_rc_high N = 6 and 7 from 1.63 and 1.45 MHz to 3.64 and 3.34 MHz.
+     - Rows loop_bandwidth and phase_margin (locked corners), ``tests/test_model_calibration.py``,
+       the logic bench; the crossings are run outside CI.
    * - D8
      - The drift and bands decks write their few vectors themselves, but the runner also
        passed ``-r``, which saves every node, so a CI run wrote 15 GB of waveforms and its

@@ -42,3 +42,22 @@ at ff_cold is unchanged, since its 800 MHz band stayed 9; with band 7 kept cold,
 
 The logic bench (`signoff sim signoff/pll.toml logic --corner tt`) gave 19 cases and no failures on
 the new logic, and with the planted band-search fault applied to a copy it failed 17 cases.
+
+## Crossing ff_cold_rc_high
+
+`signoff sim bench/crossings.toml blocks --corner ff_cold_rc_high` and the same for `bandhold`, in a
+clone of commit abc7194 with the band-hold bench of 7de915d (ff transistors at 1.89 V and -40 C with high resistors and MIM, the pump's
+pulse bench at trim 3), outside CI, one run at a time beside the fault check of the logic. Before
+the change, on commit c289ab2, the same two runs gave the left-hand figures.
+
+| Figure | Before (c289ab2) | After (abc7194) |
+|---|---|---|
+| bands, N = 5 / 6 / 7 / 8 | 5 / 7 / 9 / 11 | 5 / 8 / 10 / 11 |
+| bandwidth, N = 5 / 6 / 7 / 8 (MHz) | 3.716 / 1.630 / 1.453 / 3.485 | 3.716 / 3.643 / 3.336 / 3.485 |
+| phase margin, worst rate (deg) | 56.64 | 56.64 |
+| relock 500 to 800 MHz (us) | 2.050 | 2.050 |
+| rj_rms_ps (estimate) | 3.017 | 3.017 |
+| band hold, least margin | -4.54% (700 MHz kept cold) | -0.30% (800 MHz kept cold) |
+
+loop_bandwidth now holds at this crossing. Band hold still misses there by 0.30%, at 800 MHz in
+band 11 chosen at -40 C, whose 800 MHz code did not change.
