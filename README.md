@@ -322,6 +322,7 @@ and `$fatal` on failure, and `tests/test_package.py` runs both cases in CI (31 s
 | drift | vco, buf | drift_pct of the ring with vctrl held near 800 MHz, 100 ns to 3 us after start and after a band change |
 | preset | bias, lf | preset_settle_ns from the opposite tap, preset_leak_na, the preset time constant |
 | logic | none (Icarus) | failures and reset_unknowns of the cocotb bench in `tests/logic/`, closed around the loop model at the three corners' parameter files |
+| flow | none (OpenROAD, sky130hd) | setup_slack_ns (slow corner), hold_slack_ns (fast corner) and violations (routing and antenna) of the routed `pll_ctrl`, with the routed netlist proven equal to synthesis |
 | phases | vco, buf, div, mux4_1 | spacing_error_ps, the largest distance of any adjacent phase spacing from 156.25 ps over 20 cycles, rising and falling edges, with four whole mux4_1 cells on every phase and the real divider, vctrl set by secant runs to within 0.05% of 800 MHz |
 | bandhold | bias, vco, buf | band_hold_margin_pct, the least distance of each rate inside the reach of the band calibrated at the other temperature end |
 | tuning | bias, vco, buf | every band at seven control voltages across the pump window (`make tuning`, not run in CI) |
