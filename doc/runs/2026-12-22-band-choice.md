@@ -61,3 +61,9 @@ the change, on commit c289ab2, the same two runs gave the left-hand figures.
 
 loop_bandwidth now holds at this crossing. Band hold still misses there by 0.30%, at 800 MHz in
 band 11 chosen at -40 C, whose 800 MHz code did not change.
+
+## Crossing ss_cold
+
+`signoff sim bench/crossings.toml blocks --corner ss_cold` in the same clone stopped after 281 s
+where the bench fits the model's preset time constant: vctrl does not follow a single time constant
+there (16.8 mV rms, as in the first crossing run), so no loop figure is measured at this crossing.
