@@ -87,7 +87,9 @@ The runs are named by their records:
 | D | "OpenROAD flow of pll_ctrl", flow bench | e466923 |
 | E | "CI run of 5ab6c90", signoff/pfd.toml and signoff/cp.toml | 5ab6c90 |
 
-The band choice changed between runs A and B. It leaves the 800 MHz codes of the three corners as
+The CI run of 1090b7d (record "CI run of 1090b7d") ran every bench of these tables again after
+the last change to the design and gave the same figures to the digits shown. The band choice
+changed between runs A and B. It leaves the 800 MHz codes of the three corners as
 they were (band 13, 15 and 9, trim 3), so the closed-loop rows of run A still describe the design.
 
 | Row | Limit | tt | ss_hot | ff_cold | Source | Run |
