@@ -38,7 +38,8 @@ layouts (`make layout`, into `build/layout/`) and then runs `signoff run` on eve
 eight cores.
 
 The project needs `signoff`, the sign-off command installed on this machine, with ngspice 45,
-Magic, Netgen and KLayout, the SKY130 kit under `$PDK_ROOT` and Icarus Verilog 13 on PATH. cocotb comes from PyPI through
+Magic, Netgen and KLayout, the SKY130 kit under `$PDK_ROOT`, the OpenROAD flow under `$FLOW_HOME` with
+Yosys and OpenROAD, and Icarus Verilog 13 on PATH. cocotb comes from PyPI through
 `requirements.txt`. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed
 off. SIGNOFF OPEN means that every failed item stands in `signoff/pending`, the list of rows and
 parts that are not met or not built yet.
