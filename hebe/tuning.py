@@ -3,6 +3,11 @@ from scipy.optimize import minimize_scalar
 
 from hebe.measure import MeasurementError, _checked, crossings
 from model.filter import Filter
+from model.params import Gate
+
+GATE_POINTS = 12
+GATE_SPAN = 0.01
+GATE_STEP = 0.25e-9
 
 
 def plateaus(time, differential, vctrl, starts, settle, least_edges):
@@ -28,10 +33,11 @@ def plateaus(time, differential, vctrl, starts, settle, least_edges):
     return result
 
 
-def preset_tau(time, vctrl, target, r1, c1, c2):
+def preset_tau(time, vctrl, target, r1, c1, c2, limit=0.02):
     """preset_tau_s of the model's filter whose preset from vctrl's first value best follows vctrl.
 
-    The zero node is taken to start at vctrl's first value too.
+    The zero node is taken to start at vctrl's first value too. The fit must stay within limit
+    times the step in rms, unless limit is None.
     """
     time, vctrl = _checked(time, vctrl)
     if abs(vctrl[0] - target) < 0.05:
@@ -43,11 +49,51 @@ def preset_tau(time, vctrl, target, r1, c1, c2):
 
     best = minimize_scalar(error, bounds=(-10.0, -5.0), method="bounded", options={"xatol": 1e-5})
     tau = 10.0 ** best.x
-    if np.sqrt(best.fun) > 0.02 * abs(vctrl[0] - target):
+    if limit is not None and np.sqrt(best.fun) > limit * abs(vctrl[0] - target):
         raise MeasurementError(f"vctrl does not follow the model's preset: rms error {1e3 * np.sqrt(best.fun):.1f} mV")
     if not 1.01e-10 < tau < 0.99e-5:
         raise MeasurementError(f"preset time constant {tau:.3e} s lies at the end of the search")
     return tau
+
+
+def preset_gate(time, vctrl, vzero, target, r1, c1, c2, points=GATE_POINTS, limit=0.02):
+    """(across_v, conductance_s) of the preset gate, and the rms error of the model's preset with it.
+
+    The gate current is C1 dvzero/dt plus the current through R1, on a uniform grid. The conductance
+    is fitted as straight pieces between points spaced geometrically from the first voltage across
+    to GATE_SPAN of it. The model's preset with that gate must follow vctrl within limit times the
+    step in rms.
+    """
+    time, vctrl = _checked(time, vctrl)
+    _, vzero = _checked(time, vzero)
+    if not np.isfinite(target):
+        raise MeasurementError("the tap voltage is not finite")
+    first = vzero[0] - target
+    if abs(first) < 0.05:
+        raise MeasurementError("the preset starts within 50 mV of its tap, too close to fit")
+
+    grid = np.arange(time[0], time[-1], GATE_STEP)
+    v_grid, z_grid = np.interp(grid, time, vctrl), np.interp(grid, time, vzero)
+    out_of_zero = -(c1 * np.gradient(z_grid, GATE_STEP, edge_order=2) + (z_grid - v_grid) / r1)
+    across = z_grid - target
+
+    nodes = np.sort(first * np.geomspace(1.0, GATE_SPAN, points))
+    used = (np.sign(across) == np.sign(first)) & (np.abs(across) >= 0.5 * abs(first) * GATE_SPAN)
+    if np.count_nonzero(used) < 4 * points:
+        raise MeasurementError(f"{np.count_nonzero(used)} samples of the gate current, {4 * points} needed")
+    # the rows are divided by the voltage across, so every piece is fitted as a conductance
+    basis = np.stack([np.interp(across[used], nodes, np.eye(points)[k]) for k in range(points)], axis=1)
+    conductance, *_ = np.linalg.lstsq(basis, out_of_zero[used] / across[used], rcond=None)
+    if np.any(conductance <= 0):
+        raise MeasurementError("the gate current does not flow towards the tap")
+
+    gate = Gate(nodes, conductance)
+    state = Filter(r1, c1, c2, 1.0).preset(vctrl[0], vzero[0], 0.0, target, gate, time[-1] - time[0])
+    error = float(np.sqrt(np.mean((state(time - time[0])[0] - vctrl) ** 2)))
+    if limit is not None and error > limit * abs(first):
+        raise MeasurementError(f"vctrl does not follow the model's preset with the fitted gate: rms error "
+                               f"{1e3 * error:.1f} mV")
+    return nodes, conductance, error
 
 
 def edge_delay(clock_rises, output_rises):

@@ -1,11 +1,12 @@
 import numpy as np
+from scipy.integrate import solve_ivp
 
 
 class Filter:
     """R1 in series with C1 from vctrl to ground, C2 across, driven by a constant current.
 
     The preset gate is a resistance preset_tau / (C1 + C2) from the node between R1 and C1 to its
-    tap, so vctrl follows that node through R1.
+    tap, so vctrl follows that node through R1, unless a measured gate is given to preset.
     """
 
     def __init__(self, r1, c1, c2, preset_tau):
@@ -38,8 +39,14 @@ class Filter:
 
         return state
 
-    def preset(self, vctrl, vzero, current, tap):
-        """(vctrl, vzero) against elapsed time with the preset gate on and the pump current."""
+    def preset(self, vctrl, vzero, current, tap, gate=None, horizon=None):
+        """(vctrl, vzero) against elapsed time with the preset gate on and the pump current.
+
+        A measured gate (params.Gate) is integrated numerically up to horizon, and the state is
+        only defined from 0 to horizon.
+        """
+        if gate is not None:
+            return self._gated(vctrl, vzero, current, tap, gate, horizon)
         drive = np.array([current / self.c2, tap / (self.r_preset * self.c1)])
         final = -np.linalg.solve(self._a_preset, drive)
         weights = self._modes_inverse @ (np.array([vctrl, vzero]) - final)
@@ -49,6 +56,29 @@ class Filter:
             decay = np.exp(np.multiply.outer(elapsed, self._rates)) * weights
             result = final + decay @ self._modes.T
             return result[..., 0], result[..., 1]
+
+        return state
+
+    def _gated(self, vctrl, vzero, current, tap, gate, horizon):
+        if horizon is None or not horizon >= 0:
+            raise ValueError("a measured preset gate needs a horizon of zero or more")
+        start = np.array([vctrl, vzero], float)
+        if horizon == 0:
+            solution = None
+        else:
+            def rates(_, x):
+                through = (x[0] - x[1]) / self.r1
+                return [(current - through) / self.c2, (through - gate.current(x[1] - tap)) / self.c1]
+
+            solution = solve_ivp(rates, (0.0, horizon), start, method="RK45", rtol=1e-9, atol=1e-10,
+                                 dense_output=True).sol
+
+        def state(elapsed):
+            elapsed = np.clip(np.asarray(elapsed, float), 0.0, horizon)
+            if solution is None:
+                return np.full_like(elapsed, start[0]), np.full_like(elapsed, start[1])
+            values = solution(elapsed.ravel()).reshape((2,) + elapsed.shape)
+            return values[0], values[1]
 
         return state
 

@@ -140,10 +140,12 @@ class Loop:
 
     # filter and oscillator
 
-    def _segment(self):
+    def _segment(self, horizon):
         current = self.pump_current()
         if self.preset is not None:
-            return self.filter.preset(self.vctrl, self.vzero, current, self.params.ladder[self.preset]), False
+            gate = self.params.preset_gates[self.preset] if self.params.preset_gates else None
+            tap = self.params.ladder[self.preset]
+            return self.filter.preset(self.vctrl, self.vzero, current, tap, gate, horizon), False
         for rail in (0.0, self.params.vdda):
             push = current - (self.vctrl - self.vzero) / self.params.r1
             if abs(self.vctrl - rail) < ON_RAIL and (push < 0 if rail == 0.0 else push > 0):
@@ -162,8 +164,8 @@ class Loop:
         return half * float(np.sum(hertz * WEIGHTS))
 
     def _advance(self, target):
-        state, free = self._segment()
         full = target - self.time
+        state, free = self._segment(full)
         span, rail = full, None
 
         # a free filter may run into a rail, where the pump leaves compliance

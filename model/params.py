@@ -75,6 +75,30 @@ class Tuning:
         return float(roots[0]) if roots.size else float(np.interp(hertz, self.hertz, self.volts))
 
 
+class Gate:
+    """A preset gate's conductance against the voltage across it, zero node minus tap.
+
+    Straight between the measured points and held at the end values beyond them.
+    """
+
+    def __init__(self, across, conductance, name="gate"):
+        across, conductance = np.asarray(across, float), np.asarray(conductance, float)
+        if across.ndim != 1 or across.size < 2 or across.shape != conductance.shape:
+            raise ModelError(f"{name}: across_v and conductance_s must be lists of equal length, two or more")
+        if not (np.all(np.isfinite(across)) and np.all(np.isfinite(conductance))):
+            raise ModelError(f"{name} holds a non-finite value")
+        if np.any(np.diff(across) <= 0):
+            raise ModelError(f"{name}.across_v must rise strictly")
+        if np.any(conductance <= 0):
+            raise ModelError(f"{name}.conductance_s must be positive")
+        self.across, self.conductance = across, conductance
+
+    def current(self, across):
+        """Current out of the zero node into the tap."""
+        across = np.asarray(across, float)
+        return np.interp(across, self.across, self.conductance) * across
+
+
 @dataclass(frozen=True)
 class Params:
     vdda: float
@@ -96,6 +120,7 @@ class Params:
     sampling_delay: float
     tables: dict
     noise: dict = None
+    preset_gates: dict = None
 
     @property
     def ref_period(self):
@@ -146,6 +171,29 @@ def parse_noise(table):
     return values
 
 
+def parse_gates(table):
+    """The measured preset gate of every tap, or None for a file that has only preset_tau_s."""
+    if table is None:
+        return None
+    if not isinstance(table, dict):
+        raise ModelError("filter.preset_gate must be a table")
+    unknown = sorted(set(table) - set(TAPS))
+    if unknown:
+        raise ModelError(f"filter.preset_gate holds unknown keys {', '.join(unknown)}")
+    gates = {}
+    for tap in TAPS:
+        name = f"filter.preset_gate.{tap}"
+        gate = table.get(tap)
+        if not isinstance(gate, dict):
+            raise ModelError(f"missing table {name}")
+        for key in ("across_v", "conductance_s"):
+            if key not in gate:
+                raise ModelError(f"missing key {name}.{key}")
+        gates[tap] = Gate(_numbers(f"{name}.across_v", gate["across_v"]),
+                          _numbers(f"{name}.conductance_s", gate["conductance_s"]), name)
+    return gates
+
+
 def parse_params(tables):
     """Params from the tables of a parameter file, every key checked."""
     if not isinstance(tables, dict):
@@ -185,7 +233,8 @@ def parse_params(tables):
         r1=values["filter.r1_ohm"], c1=values["filter.c1_f"], c2=values["filter.c2_f"],
         preset_tau=values["filter.preset_tau_s"], ladder=ladder, bands=tuple(bands),
         divider_delay=values["divider.delay_s"], sampling_delay=values["loop.sampling_delay_s"], tables=tables,
-        noise=parse_noise(tables["noise"]) if "noise" in tables else None)
+        noise=parse_noise(tables["noise"]) if "noise" in tables else None,
+        preset_gates=parse_gates(tables["filter"].get("preset_gate")))
 
 
 def load_params(path):
