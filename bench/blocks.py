@@ -57,19 +57,23 @@ cpump vctrl 0 50f
 
 .ic v(vctrl)={start:.4f} v(xlf.nz)={start:.4f}
 .tran 0.2n {PRESET_RUN:.4e} 0 0.5n
-.save v(vctrl) {" ".join(f"v(vc_{name})" for name in TAPS)}
+.save v(vctrl) v(xlf.nz) {" ".join(f"v(vc_{name})" for name in TAPS)}
 .end
 """
 
 
 def preset_fit(vectors, tap, values):
-    """The model's preset time constant fitted to this run, and the ladder taps at its end."""
-    time, vctrl = vectors["time"], vectors["v(vctrl)"]
+    """The model's preset gate and single time constant fitted to this run, and the ladder taps at its end."""
+    time, vctrl, vzero = vectors["time"], vectors["v(vctrl)"], vectors["v(xlf.nz)"]
     target = float(vectors[f"v(vc_{tap})"][-1])
     if abs(vctrl[-1] - target) > 2e-3:
         raise sim.SimulationError(f"preset to {tap} ends {1e3 * (vctrl[-1] - target):.1f} mV from its tap")
-    tau = tuning.preset_tau(time, vctrl, target, values["r1_ohm"], values["c1_f"], values["c2_f"])
-    return tau, {name: float(vectors[f"v(vc_{name})"][-1]) for name in TAPS}
+    r1, c1, c2 = values["r1_ohm"], values["c1_f"], values["c2_f"]
+    across, conductance, error = tuning.preset_gate(time, vctrl, vzero, target, r1, c1, c2)
+    # the single time constant stays in the file for readers without the gate tables, and is not checked
+    tau = tuning.preset_tau(time, vctrl, target, r1, c1, c2, limit=None)
+    gate = {"across_v": across, "conductance_s": conductance}
+    return tau, gate, error, {name: float(vectors[f"v(vc_{name})"][-1]) for name in TAPS}
 
 
 def filter_tables(corner, pool):
@@ -78,9 +82,11 @@ def filter_tables(corner, pool):
             for tap in TAPS}
     fits = {tap: preset_fit(runs[tap].result()[1], tap, values) for tap in TAPS}
     taus = {tap: fit[0] for tap, fit in fits.items()}
-    ladder = fits["mid"][1]
+    errors = {tap: fit[2] for tap, fit in fits.items()}
+    ladder = fits["mid"][3]
     return ({"r1_ohm": values["r1_ohm"], "c1_f": values["c1_f"], "c2_f": values["c2_f"],
-             "preset_tau_s": max(taus.values())}, {f"vc_{tap}": ladder[tap] for tap in TAPS}, taus)
+             "preset_tau_s": max(taus.values()), "preset_gate": {tap: fits[tap][1] for tap in TAPS}},
+            {f"vc_{tap}": ladder[tap] for tap in TAPS}, taus, errors)
 
 
 def divider_delay(corner):
@@ -164,7 +170,7 @@ def main():
             raise sim.SimulationError(f"the {name} bench returned no figures for the model")
 
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        filter_values, ladder, taus = filter_tables(corner, pool)
+        filter_values, ladder, taus, errors = filter_tables(corner, pool)
         delay = pool.submit(divider_delay, corner)
         oscillator = tuning_tables(corner, ladder, pool)
 
@@ -187,6 +193,7 @@ def main():
 
     for tap in TAPS:
         print(f"preset_tau_ns_{tap} = {taus[tap] * 1e9:.2f}")
+        print(f"preset_gate_error_mv_{tap} = {errors[tap] * 1e3:.2f}")
     print(f"divider_delay_ps = {params.divider_delay * 1e12:.1f}")
     print(f"filter_r1_kohm = {params.r1 / 1e3:.3f}")
     print(f"filter_c1_pf = {params.c1 * 1e12:.3f}")

@@ -318,7 +318,7 @@ and `$fatal` on failure, and `tests/test_package.py` runs both cases in CI (31 s
 |---|---|---|
 | bands | bias, vco, buf | all 16 bands at the ladder's own vc_lo and vc_hi, vco_top_mhz, vco_bottom_mhz, band_overlap_pct, Kvco, power |
 | loop | every leaf | locked, static_phase_error_ps, offset drift before the step and at the end, ref_spur_dbc, power_mw, model_error_pct, the calibrated codes, device count |
-| blocks | every leaf | pump figures (currents over trim, window and temperature, idle current, pulse transfer on the core's wiring, cp_settle_cycles), detector figures, the tuning curves of all 16 bands, and from the model bandwidth_mhz and phase_margin_deg for each rate and relock_us, and the estimated rj_rms_ps at 800 MHz with its share by source from the ring's impulse sensitivity and the blocks' `.noise` |
+| blocks | every leaf | pump figures (currents over trim, window and temperature, idle current, pulse transfer on the core's wiring, cp_settle_cycles), detector figures, each preset gate's conductance against the voltage across it with preset_gate_error_mv, the tuning curves of all 16 bands, and from the model bandwidth_mhz and phase_margin_deg for each rate and relock_us, and the estimated rj_rms_ps at 800 MHz with its share by source from the ring's impulse sensitivity and the blocks' `.noise` |
 | latch | vco, buf | whether the ring leaves its common-mode latched state, at both temperature ends |
 | drift | vco, buf | drift_pct of the ring with vctrl held near 800 MHz, 100 ns to 3 us after start and after a band change |
 | preset | bias, lf | preset_settle_ns from the opposite tap, preset_leak_na, the preset time constant |

@@ -4,7 +4,8 @@ The loop model in `model/` is an edge-by-edge time-domain PLL in Python (numpy a
 oscillator phase is integrated from the band's tuning curve at the filter voltage, the divider
 gives an fdiv edge at every N-th oscillator cycle, and the detector and pump act on the fref and
 fdiv edges. Between two events the pump current is constant, so the filter is advanced with its
-exact state equations and no time step is taken. Every parameter comes from a file that the
+exact state equations and no time step is taken. The one exception is a preset through a measured
+gate, which is integrated numerically (RK45, relative tolerance 1e-9) between events. Every parameter comes from a file that the
 blocks bench writes at each corner from schematic netlists.
 
 ## Use
@@ -36,7 +37,7 @@ Invalid inputs, edges outside the span and unreadable parameter files raise `Mod
 | reference stopped | the detector waits for the next fref edge, so down stays on after an fdiv edge |
 | hold | detector held in reset, idle pump current only |
 | en low | no pump current |
-| preset | the node between R1 and C1 is tied to its ladder tap through `preset_tau_s / (C1 + C2)` |
+| preset | the node between R1 and C1 is tied to its ladder tap through the tap's measured gate, or through `preset_tau_s / (C1 + C2)` where the file has no gates |
 | n_sel | the divider takes the new modulus at its next terminal count |
 | vctrl at a rail | the pump leaves compliance, vctrl stays on the rail while C1 discharges through R1 |
 
@@ -50,7 +51,7 @@ tuning curve continues as a straight line with its end slope, floored at zero.
 ## Parameter file
 
 `model/params/CORNER.toml` is TOML. `make params CORNER=...` runs the blocks bench at the corner
-and copies the file it writes. Every key below is required.
+and copies the file it writes. Every key below is required unless it is marked optional.
 
 | Table | Keys |
 |---|---|
@@ -59,6 +60,7 @@ and copies the file it writes. Every key below is required.
 | `pump` | `unit_up_a`, `unit_dn_a` (per unit of trim + 1), `idle_a` (positive up), `zero_offset_s` (fdiv minus fref), `pulse_gain` |
 | `detector` | `reset_s`, `offset_s` |
 | `filter` | `r1_ohm`, `c1_f`, `c2_f`, `preset_tau_s` |
+| `filter.preset_gate.TAP`, TAP = lo, ml, mid, mh, hi | `across_v` (zero node minus tap, rising) and `conductance_s` (positive), optional as a set of five |
 | `ladder` | `vc_lo`, `vc_ml`, `vc_mid`, `vc_mh`, `vc_hi` (V) |
 | `divider` | `delay_s` (divider clock edge to fdiv edge) |
 | `loop` | `sampling_delay_s` |
@@ -66,6 +68,20 @@ and copies the file it writes. Every key below is required.
 
 Both lists of a curve must rise strictly. The curve is interpolated by PCHIP, so it stays
 monotonic between the points.
+
+The preset gates are not linear. The pfet that presets vc_hi alone saturates while most of the step
+lies across it, so at ss, 1.71 V and -40 C it conducts 0.25 mS with 0.58 V across and 0.55 mS
+near its tap, and no single time constant follows the preset from vc_lo to vc_hi (16.8 mV rms
+against 11.6 mV allowed). The blocks bench therefore presets each tap from the opposite one
+(vc_hi for vc_lo, vc_mh for vc_ml, vc_lo for the other three) with the real ladder and filter, and
+takes the gate current from the zero node and vctrl as `C1 dvz/dt + (vz - vctrl) / R1`. The
+conductance is fitted as straight pieces between twelve voltages spaced geometrically from the
+starting voltage across the gate down to a hundredth of it, and is held at the end values beyond
+them, so a preset from the unmeasured side sees the conductance measured nearest the tap. The bench
+stops when the model's preset with the fitted gate departs from the run by more than 2% of the
+step in rms. `preset_tau_s` is still written, as the largest of the five best single time
+constants, for readers that take no gate tables, and its fit is no longer checked. A file without
+`filter.preset_gate` keeps the linear gate.
 
 ## Calibration and loop figures
 
