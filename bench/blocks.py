@@ -14,6 +14,7 @@ import noise as edges  # noqa: E402
 import pump  # noqa: E402
 import pumpnoise  # noqa: E402
 from hebe import measure, sim, tuning  # noqa: E402
+from hebe.pump import sweep_charge_delay  # noqa: E402
 from model import analysis, calibration, load_params  # noqa: E402
 from model import noise as loop_noise  # noqa: E402
 from model.params import BANDS, NOISE, TAPS, WINDOW_MARGIN, format_params, parse_noise  # noqa: E402
@@ -168,6 +169,8 @@ def main():
     for name, figures in (("pump", pump_figures), ("detector", detector_figures)):
         if not isinstance(figures, dict):
             raise sim.SimulationError(f"the {name} bench returned no figures for the model")
+    # the pump bench leaves its pulse sweep in the run folder
+    pump_delay = sweep_charge_delay(sim.read_raw(sim.workdir() / "pulse_sweep.raw"), corner["vdd"])
 
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         filter_values, ladder, taus, errors = filter_tables(corner, pool)
@@ -177,8 +180,8 @@ def main():
     tables = {
         "supply": {"vdda_v": corner["vdd"]},
         "reference": {"frequency_hz": REFERENCE_HZ},
-        "pump": {key: float(pump_figures[key]) for key in
-                 ("unit_up_a", "unit_dn_a", "idle_a", "zero_offset_s", "pulse_gain")},
+        "pump": {**{key: float(pump_figures[key]) for key in
+                    ("unit_up_a", "unit_dn_a", "idle_a", "zero_offset_s", "pulse_gain")}, "delay_s": pump_delay},
         "detector": {key: float(detector_figures[key]) for key in ("reset_s", "offset_s")},
         "filter": filter_values,
         "ladder": ladder,
@@ -195,6 +198,7 @@ def main():
         print(f"preset_tau_ns_{tap} = {taus[tap] * 1e9:.2f}")
         print(f"preset_gate_error_mv_{tap} = {errors[tap] * 1e3:.2f}")
     print(f"divider_delay_ps = {params.divider_delay * 1e12:.1f}")
+    print(f"pump_delay_ns = {params.pump_delay * 1e9:.2f}")
     print(f"filter_r1_kohm = {params.r1 / 1e3:.3f}")
     print(f"filter_c1_pf = {params.c1 * 1e12:.3f}")
     print(f"filter_c2_pf = {params.c2 * 1e12:.3f}")

@@ -54,3 +54,51 @@ def zero_and_gain(offsets, charges, span):
     if slope <= 0:
         raise MeasurementError("charge does not rise with the offset")
     return float(-intercept / slope), float(slope)
+
+
+def charge_delay(time, current, ref_edges, div_edges, lead=1e-9, least_change=40e-12, points=4000):
+    """Mean delay of the pump's output charge behind the detector pulse that asks for it.
+
+    At every reference cycle whose fdiv-minus-fref offset differs from the cycle before by
+    least_change or more, the earlier cycle's current, aligned on its fref edge, is subtracted.
+    The remainder's centroid is taken against the middle of the added pulse, fref plus the mean of
+    the two offsets, and the delays are averaged with the added charge as weight.
+    """
+    from hebe.measure import _checked, detector_offsets
+
+    time, current = _checked(time, current)
+    edges, offsets = detector_offsets(ref_edges, div_edges)
+    if edges.size < 3:
+        raise MeasurementError("fewer than three reference cycles with an fdiv edge")
+    period = float(np.median(np.diff(edges)))
+    grid = np.linspace(-lead, period - lead, points, endpoint=False)
+    step = grid[1] - grid[0]
+
+    delays, weights = [], []
+    for k in range(1, edges.size):
+        if abs(offsets[k] - offsets[k - 1]) < least_change or edges[k] - edges[k - 1] > 1.5 * period:
+            continue
+        if edges[k] + grid[-1] > time[-1] or edges[k - 1] + grid[0] < time[0]:
+            continue
+        added = np.interp(edges[k] + grid, time, current) - np.interp(edges[k - 1] + grid, time, current)
+        charge = float(np.sum(added) * step)
+        if charge == 0:
+            continue
+        centroid = float(np.sum(added * grid) * step) / charge
+        delays.append(centroid - 0.5 * (offsets[k] + offsets[k - 1]))
+        weights.append(abs(charge))
+    if len(delays) < 2:
+        raise MeasurementError(f"{len(delays)} offset steps of {least_change * 1e12:.0f} ps or more, two needed")
+    return float(np.average(delays, weights=weights))
+
+
+def sweep_charge_delay(vectors, vdd):
+    """charge_delay of a pulse-sweep run that saved v(fref), v(fdiv) and the pump current i(vcharge)."""
+    from hebe.measure import crossings
+
+    for name in ("time", "v(fref)", "v(fdiv)", "i(vcharge)"):
+        if name not in vectors:
+            raise MeasurementError(f"the pulse sweep holds no {name}")
+    time = np.real(vectors["time"])
+    ref, div = (crossings(time, np.real(vectors[name]), vdd / 2) for name in ("v(fref)", "v(fdiv)"))
+    return charge_delay(time, np.real(vectors["i(vcharge)"]), ref, div)

@@ -23,12 +23,12 @@ def kvco_at_lock(params, band, modulus):
 
 
 def open_loop(params, icp, kvco, modulus, hertz):
-    """G(j 2 pi f): pump, filter, oscillator, 1/N and the sampling delay."""
+    """G(j 2 pi f): pump, filter, oscillator, 1/N, the sampling delay and the pump's charge delay."""
     s = 2j * np.pi * np.asarray(hertz, float)
     total = params.c1 + params.c2
     pole = params.r1 * params.c1 * params.c2 / total
     impedance = (1 + s * params.r1 * params.c1) / (s * total * (1 + s * pole))
-    return icp * impedance * kvco / (modulus * s) * np.exp(-s * params.sampling_delay)
+    return icp * impedance * kvco / (modulus * s) * np.exp(-s * (params.sampling_delay + params.pump_delay))
 
 
 def _gain(params, icp, kvco, modulus):
@@ -61,10 +61,11 @@ def crossover(gain):
 
 
 def phase_margin(params, hertz):
-    """180 degrees plus the open-loop phase, the sampling delay included."""
+    """180 degrees plus the open-loop phase, the sampling and pump delays included."""
     omega = 2 * np.pi * hertz
     pole = params.r1 * params.c1 * params.c2 / (params.c1 + params.c2)
-    phase = -np.pi + np.arctan(omega * params.r1 * params.c1) - np.arctan(omega * pole) - omega * params.sampling_delay
+    delay = params.sampling_delay + params.pump_delay
+    phase = -np.pi + np.arctan(omega * params.r1 * params.c1) - np.arctan(omega * pole) - omega * delay
     return float(np.degrees(np.pi + phase))
 
 

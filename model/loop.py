@@ -30,6 +30,7 @@ class Loop:
         self._phase = 0.0
         self._modulus = BASE_MODULUS
         self._up = self._dn = self._resetting = False
+        self._drive = (False, False)
         self._events = []
         self._sequence = 0
         self._generation = 0
@@ -54,6 +55,7 @@ class Loop:
             self.preset = preset
         if self.hold:
             self._up = self._dn = self._resetting = False
+            self._drive = (False, False)
             self._generation += 1
 
     def frequency_hz(self):
@@ -113,9 +115,14 @@ class Loop:
     # detector and pump
 
     def _detector(self, kind, generation):
+        if kind.startswith("pump"):
+            if generation == self._generation:
+                self._drive = (kind[4] == "1", kind[5] == "1")
+            return
         if kind == "reset":
             if generation == self._generation:
                 self._up = self._dn = self._resetting = False
+                self._deliver()
             return
         if self.hold or self._resetting:
             return
@@ -126,15 +133,24 @@ class Loop:
         if self._up and self._dn:
             self._resetting = True
             self._push(self.time + self.params.reset, "reset")
+        self._deliver()
+
+    def _deliver(self):
+        """The pump's output follows its switches after the measured charge delay."""
+        if self.params.pump_delay == 0:
+            self._drive = (self._up, self._dn)
+        else:
+            self._push(self.time + self.params.pump_delay, f"pump{int(self._up)}{int(self._dn)}")
 
     def pump_current(self):
-        """Current into vctrl, positive up. Hold leaves the idle current, en low stops the pump."""
+        """Current into vctrl, positive up. Hold leaves the idle current at once, en low stops the pump."""
         if not self.en:
             return 0.0
         current = self.params.idle
-        if self._up:
+        up, dn = self._drive
+        if up:
             current += self.params.icp(self.trim, "up")
-        if self._dn:
+        if dn:
             current -= self.params.icp(self.trim, "dn")
         return current
 

@@ -121,6 +121,7 @@ class Params:
     tables: dict
     noise: dict = None
     preset_gates: dict = None
+    pump_delay: float = 0.0
 
     @property
     def ref_period(self):
@@ -144,6 +145,16 @@ def _number(tables, section, key):
     if name in NOT_NEGATIVE and value < 0:
         raise ModelError(f"{name} must not be negative, not {value!r}")
     return float(value)
+
+
+def _optional(tables, section, key):
+    """A key that older files lack, zero when absent, otherwise finite and not negative."""
+    if key not in tables[section]:
+        return 0.0
+    value = _number(tables, section, key)
+    if value < 0:
+        raise ModelError(f"{section}.{key} must not be negative, not {value!r}")
+    return value
 
 
 def _numbers(name, values):
@@ -234,7 +245,8 @@ def parse_params(tables):
         preset_tau=values["filter.preset_tau_s"], ladder=ladder, bands=tuple(bands),
         divider_delay=values["divider.delay_s"], sampling_delay=values["loop.sampling_delay_s"], tables=tables,
         noise=parse_noise(tables["noise"]) if "noise" in tables else None,
-        preset_gates=parse_gates(tables["filter"].get("preset_gate")))
+        preset_gates=parse_gates(tables["filter"].get("preset_gate")),
+        pump_delay=_optional(tables, "pump", "delay_s"))
 
 
 def load_params(path):

@@ -98,3 +98,27 @@ def test_error_pct_known_answer_in_both_orders():
 def test_error_pct_refuses_bad_input(transistor, model, step):
     with pytest.raises(ModelError):
         compare.error_pct(transistor, model, step)
+
+
+def test_step_response_moves_in_the_first_cycle_after_the_step():
+    params, gain, zero = second_order()
+    natural = np.sqrt(gain)
+    damping = zero * natural / 2
+    step = 100e-12
+    response = compare.step_response(params, band=10, trim=0, modulus=MODULUS, step=step, cycles=40)
+    time = 10e-9 * np.arange(response.size)
+    ringing = natural * np.sqrt(1 - damping ** 2)
+    expected = -step * np.exp(-damping * natural * time) * (
+        np.cos(ringing * time) - damping / np.sqrt(1 - damping ** 2) * np.sin(ringing * time))
+    late = np.concatenate([expected[:1], expected[:-1]])
+    assert response[1] - response[0] > 0.05 * step
+    assert compare.error_pct(late, response, step) > 3 * compare.error_pct(expected, response, step)
+
+
+@pytest.mark.parametrize("split", [0.0, 2e-9, 5e-9])
+def test_pump_delay_adds_to_the_sampling_delay(split):
+    values = second_order(icp=20e-6, delay=5e-9 - split)[0].tables
+    values["pump"]["delay_s"] = split
+    figures = analysis.loop_figures(parse_params(values), band=10, trim=0, modulus=MODULUS)
+    reference = analysis.loop_figures(second_order(icp=20e-6, delay=5e-9)[0], band=10, trim=0, modulus=MODULUS)
+    assert figures["phase_margin_deg"] == pytest.approx(reference["phase_margin_deg"], abs=1e-9)

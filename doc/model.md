@@ -41,7 +41,9 @@ Invalid inputs, edges outside the span and unreadable parameter files raise `Mod
 | n_sel | the divider takes the new modulus at its next terminal count |
 | vctrl at a rail | the pump leaves compliance, vctrl stays on the rail while C1 discharges through R1 |
 
-The pump delivers `unit x (trim + 1) x pulse_gain` on up and on down, plus the idle current. The
+The pump delivers `unit x (trim + 1) x pulse_gain` on up and on down, plus the idle current.
+Its output follows the detector's up and down by `pump.delay_s`, the measured delay of the pump's
+output charge behind the pulse that asks for it (4.4 ns at tt), and hold stops it at once. The
 locked offset of fdiv against fref is placed at the pump's measured zero offset: the offset that
 the modelled idle current and up/down mismatch during the reset overlap give by themselves is
 compared with the measured one, and the difference delays one detector input. The detector's own
@@ -57,7 +59,7 @@ and copies the file it writes. Every key below is required unless it is marked o
 |---|---|
 | `supply` | `vdda_v` |
 | `reference` | `frequency_hz` |
-| `pump` | `unit_up_a`, `unit_dn_a` (per unit of trim + 1), `idle_a` (positive up), `zero_offset_s` (fdiv minus fref), `pulse_gain` |
+| `pump` | `unit_up_a`, `unit_dn_a` (per unit of trim + 1), `idle_a` (positive up), `zero_offset_s` (fdiv minus fref), `pulse_gain`, and optionally `delay_s` (zero when absent) |
 | `detector` | `reset_s`, `offset_s` |
 | `filter` | `r1_ohm`, `c1_f`, `c2_f`, `preset_tau_s` |
 | `filter.preset_gate.TAP`, TAP = lo, ml, mid, mh, hi | `across_v` (zero node minus tap, rising) and `conductance_s` (positive), optional as a set of five |
@@ -100,8 +102,8 @@ fails calibration. The gain count is `dcount = count(vc_mh) - count(vc_ml)` over
 | `PRESET_CYCLES` | 70 | preset wait in reference cycles, the same value in the logic |
 
 `model/analysis.py` gives the linear loop at each rate's lock point: pump current after trim, the
-filter, the local oscillator gain from the tuning curve's derivative, 1/N and the 5 ns sampling
-delay as exp(-s Td). The bandwidth is the highest frequency at which the reference-to-output phase
+filter, the local oscillator gain from the tuning curve's derivative, 1/N, and the 5 ns sampling
+delay and the pump's charge delay together as exp(-s Td). The bandwidth is the highest frequency at which the reference-to-output phase
 transfer is 3 dB down, and the phase margin is read at the open-loop unity-gain crossover with
 the delay included. The relock time runs the time-domain model from lock at 500 MHz. Hold is
 asserted on the fref edge of the write, the stored 800 MHz codes and the preset to vc_mid follow
