@@ -11,6 +11,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import filter as filter_fit  # noqa: E402
 import pump as pump_bench  # noqa: E402
 from hebe import measure, sim  # noqa: E402
+from hebe.pump import sweep_charge_delay  # noqa: E402
 from hebe.netlist import device_count  # noqa: E402
 from model import calibration, compare  # noqa: E402
 from model.params import Params, Tuning  # noqa: E402
@@ -124,7 +125,7 @@ def reset_overlap(time, up, dn, start, stop):
     return float(min(widths))
 
 
-def model_params(curve, taps, pump, fitted, reset, zero_offset, band, pulse_gain):
+def model_params(curve, taps, pump, fitted, reset, zero_offset, band, pulse_gain, pump_delay):
     """Loop model parameters from this run's own measurements. Only the band in use is measured here."""
     vdd = sim.corner()["vdd"]
     volts, hertz = zip(*curve)
@@ -133,7 +134,7 @@ def model_params(curve, taps, pump, fitted, reset, zero_offset, band, pulse_gain
                   idle=0.0, zero_offset=zero_offset, pulse_gain=pulse_gain, reset=reset, detector_offset=0.0,
                   r1=fitted["r1_ohm"], c1=fitted["c1_f"], c2=fitted["c2_f"], preset_tau=60e-9,
                   ladder=dict(taps), bands=tuple(tuning if index == band else None for index in range(16)),
-                  divider_delay=0.0, sampling_delay=0.0, tables={})
+                  divider_delay=0.0, sampling_delay=0.0, tables={}, pump_delay=pump_delay)
 
 
 class Oscillator:
@@ -224,7 +225,7 @@ def main():
     power = measure.mean_power(t, -wave["i(vdda)"], vdd, ref[-(LOCK_CYCLES + 1)], ref[-1])
 
     # model against transistors on the reference step, each from its own settled offset
-    after = ref[ref > STEP_AT]
+    after = measure.delayed_crossings(ref, edges, STEP_AT)
     after = after[after < t[-1] - REF_PERIOD / 2]
     _, transistor = measure.detector_offsets(after, div)
     if transistor.size != after.size:
@@ -236,8 +237,9 @@ def main():
     pump = pump_currents(trim, control_before)
     icp = (pump["unit_up"] + pump["unit_dn"]) / 2 * (trim + 1)
     pulse_gain = pulses.result()["slope"] / icp
+    pump_delay = sweep_charge_delay(sim.read_raw(sim.workdir() / "pulse_sweep.raw"), vdd)
     fitted = filter_fit.values()
-    params = model_params(curve, oscillator.taps, pump, fitted, reset, offset_before, band, pulse_gain)
+    params = model_params(curve, oscillator.taps, pump, fitted, reset, offset_before, band, pulse_gain, pump_delay)
     predicted = compare.step_response(params, band, trim, MODULUS, STEP, cycles=transistor.size, vctrl=control_before)
     model_error = compare.error_pct(transistor, predicted, STEP)
     np.savetxt(sim.workdir() / "step.csv", np.column_stack([after - after[0], transistor, predicted]), delimiter=",",

@@ -59,6 +59,31 @@ def detector_offsets(ref_edges, div_edges):
     return ref_edges[keep], offset[keep]
 
 
+def delayed_crossings(crossings, sources, step_at):
+    """The detector-input crossings of the source edges moved by a step at step_at, first one first.
+
+    Each crossing is matched to the latest source edge before it, so a source edge just ahead of
+    step_at whose crossing lands after it is not taken for the first delayed one.
+    """
+    crossings, sources = np.asarray(crossings, float), np.asarray(sources, float)
+    if crossings.ndim != 1 or sources.ndim != 1 or crossings.size < 2 or sources.size < 2:
+        raise MeasurementError("too few crossings or source edges")
+    if not (np.all(np.isfinite(crossings)) and np.all(np.isfinite(sources))):
+        raise MeasurementError("an edge time is not finite")
+    if np.any(np.diff(sources) <= 0) or np.any(np.diff(crossings) <= 0):
+        raise MeasurementError("edges must rise strictly")
+    period = float(np.median(np.diff(sources)))
+    index = np.searchsorted(sources, crossings, side="right") - 1
+    known = index >= 0
+    lag = crossings[known] - sources[index[known]]
+    if np.any(lag >= period / 2):
+        raise MeasurementError("a crossing lies more than half a period after its source edge")
+    moved = sources[index[known]] > step_at
+    if not moved.any():
+        raise MeasurementError(f"no source edge after {step_at:g} s")
+    return crossings[known][moved]
+
+
 def lock_state(ref_edges, div_edges, osc_edges, modulus, cycles=20, wander=10e-12):
     """(locked, mean offset) over the last cycles reference periods.
 

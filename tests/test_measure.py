@@ -220,3 +220,34 @@ def test_offset_drift_refuses_short_or_gapped_input():
         measure.offset_drift(ref[:10], ref[:10])
     with pytest.raises(MeasurementError):
         measure.offset_drift(ref, np.delete(ref, 35))
+
+
+def test_delayed_crossings_start_at_the_first_moved_source_edge():
+    sources = 10e-9 * np.arange(1, 40) + 3e-9
+    sources = np.where(sources > 200e-9, sources + 100e-12, sources)
+    crossings = sources + 105e-12
+    delayed = measure.delayed_crossings(crossings, sources, 200e-9)
+    assert delayed[0] == pytest.approx(203e-9 + 205e-12)
+    assert delayed.size == np.count_nonzero(sources > 200e-9)
+
+
+def test_delayed_crossings_skip_an_early_edge_that_crosses_after_the_step():
+    # this edge leaves its source 50 ps before the step and crosses 55 ps after it
+    sources = 10e-9 * np.arange(1, 40) - 50e-12
+    sources = np.where(sources > 200e-9, sources + 100e-12, sources)
+    crossings = sources + 105e-12
+    delayed = measure.delayed_crossings(crossings, sources, 200e-9)
+    assert crossings[crossings > 200e-9][0] == pytest.approx(200e-9 + 55e-12)
+    assert delayed[0] == pytest.approx(210e-9 + 55e-12 + 100e-12)
+
+
+def test_delayed_crossings_refuse_garbled_edges():
+    sources = 10e-9 * np.arange(1, 40)
+    with pytest.raises(measure.MeasurementError):
+        measure.delayed_crossings(sources + 6e-9, sources, 100e-9)
+    with pytest.raises(measure.MeasurementError):
+        measure.delayed_crossings(sources[::-1], sources, 100e-9)
+    with pytest.raises(measure.MeasurementError, match="no source edge"):
+        measure.delayed_crossings(sources + 1e-10, sources, 1e-6)
+    with pytest.raises(measure.MeasurementError):
+        measure.delayed_crossings(np.where(sources > 1e-7, np.nan, sources), sources, 5e-8)
