@@ -207,9 +207,10 @@ fdiv-domain watchdog flag through gates, so a reader in another clock domain mus
 
 `model/` is an edge-by-edge loop: the oscillator phase is integrated from the band's measured
 tuning curve, the detector and pump act on the fref and fdiv edges with the measured unit
-currents, idle current, pulse gain, reset overlap and zero offset, and the filter advances by its
-exact state equations between events. `model/calibration.py` mirrors the logic's search and trim,
-and `model/analysis.py` gives the bandwidth, margin (5 ns sampling delay included) and relock.
+currents, idle current, pulse gain, reset overlap, zero offset and the pump's charge delay, and the
+filter advances by its exact state equations between events, or through each tap's measured preset
+gate by numerical integration. `model/calibration.py` mirrors the logic's search and trim,
+and `model/analysis.py` gives the bandwidth, margin (5 ns sampling delay and the pump delay included) and relock.
 The blocks bench writes the parameter file of its corner, and `make params CORNER=...` copies it
 to `model/params/`, where the files for tt, ss_hot and ff_cold are committed as generated. An
 integrator can run the model on other values from such a file. `doc/model.md` is its reference.
@@ -307,8 +308,10 @@ and `$fatal` on failure, and `tests/test_package.py` runs both cases in CI (31 s
   phases spread under mismatch (the mismatch row of the results), and the phase of ph0 against
   ref_in is only as good as the divider delay and zero offset of the file.
 - The dynamics of the blocks below the detector edge: pump current steps at once with no
-  settling, the bias is ready at once and en only gates the pump, the ring starts at once at its
-  band's frequency, and a band change takes effect at once.
+  settling and without the loop model's charge delay, the bias is ready at once and en only gates
+  the pump, the ring starts at once at its band's frequency, and a band change takes effect at once.
+- The measured preset gates: the package presets through one time constant, `preset_tau_s`, which
+  at ss, 1.71 V and -40 C departs from the filter's preset by up to 16.8 mV rms.
 - The ring's common-mode latch, the bank's drift and the band hold over temperature.
 - Gate-level timing of the logic, which runs as RTL.
 

@@ -11,11 +11,14 @@ pulse sweep at trim 3, about a tenth of it has reached vctrl 2 ns after the fref
 thirds after 5 ns, and its centroid lies 4.40 ns behind the pulse (4.69 ns at ss, 1.71 V, -40 C).
 The model delivered it at the pulse. A smaller part comes from the transient deck itself. Moving
 the reference source's breakpoints by 100 ps, with the source disconnected from the circuit, moved
-the ring's edges by up to 2.7 ps over 35 ns (25 ps steps, 50 a cycle), and in the loop run the
-first moved edge shifted the ring by -0.57 ps.
+the ring's edges ahead by 0.9 ps more in every reference cycle (25 ps steps, 50 a cycle), and by
+less than 0.014 ps with 5 ps steps.
 
 The model's pump now follows the detector after the measured charge delay (`pump.delay_s`), which
 the blocks bench and the loop bench take from the pulse sweep, and the linear analysis adds it to
 the sampling delay. The loop bench now takes the first compared edge from the reference source
 edges that the step moved, so a source edge just before the step whose crossing lands after it can
 no longer shift the comparison by one cycle.
+
+The loop bench still runs with 25 ps steps, so its transistor response carries that drift while
+the offset lasts. A 5 ps step removes it, at about five times the run time.

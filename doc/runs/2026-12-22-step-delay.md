@@ -33,13 +33,23 @@ divider delay, and the ring's edges had moved by only 0.95 ps by then.
 The delay is the pump's. Its output charge for a changed pulse reaches vctrl over several
 nanoseconds, with its centroid 4.40 ns behind the pulse in the loop bench's own pulse sweep at
 trim 3. In the loop run, vctrl had not yet fallen 0.3 ns after the end of the down pulse, had
-fallen by 0.28 mV after 2.3 ns and by 0.98 mV after 8.3 ns, where the model drops 1.4 mV at once. The oscillator follows vctrl without delay (about
-0.6 ps of period per mV), so with the charge late the first fdiv edge after the step hardly moves
-(0.07 ps against 6.25 ps in the model). In addition, the ring's edges carry a numerical phase error
-where the reference source's breakpoints move. Four 75 ns runs of `pll_core` with the detector
-held, run by hand with ngspice on the same header and netlists, moved the ring's edges by up to
-2.7 ps when only the breakpoints of a disconnected source moved by 100 ps, and in the loop run the
-first moved edge shifted the ring by -0.57 ps.
+fallen by 0.28 mV after 2.3 ns and by 0.98 mV after 8.3 ns, where the model drops 1.4 mV at once.
+The oscillator follows vctrl without delay (about 0.6 ps of period per mV), so with the charge
+late the first fdiv edge after the step hardly moves (0.07 ps against 6.25 ps in the model).
+
+The transient deck adds a numerical phase error where the reference source's breakpoints move.
+Six 75 ns runs of `pll_core` with the detector held were run by hand with ngspice on the loop
+run's header and netlists: the reference on time and 100 ps late, once driving the receiver, once
+disconnected with ref_in grounded (both with 25 ps steps), and the disconnected pair again with
+5 ps steps. In the loop run the first moved edge shifted the ring by -0.57 ps.
+
+The deck's error is not a one-off kick. With the disconnected source's edges 100 ps late, the ring
+ran ahead by 0.9 ps more in every reference cycle (0.02, -0.88, -2.04 ps before the second, third
+and fourth moved edges), because the ring's period is exactly an eighth of the reference period
+and every cut in the time step lands at the same ring phase. The same two runs with a 5 ps step
+stayed within 0.014 ps of each other, and their ring ran at 802.26 MHz against 800.09 MHz with
+25 ps steps. In the loop the drift opposes the correction while the offset lasts, so the
+transistor response looks slower than the circuit is.
 
 ## Model after the change
 
@@ -61,11 +71,15 @@ transistor response is this run's and only the model's prediction is new.
 | model_error_pct | 15.52 (cycle 6) | 14.68 (cycle 8) |
 
 The pump delay explains the first cycle only in part. The transistor loop still rises more slowly
-over cycles 2 to 10, and the model shifted by a whole cycle would give 6.48%, so most of the
-remaining difference is not yet placed. The pump delivers 89% of its settled charge in the first
-changed cycle (3.48 against 3.89 fC for 150 ps), and vctrl carries the ring's gate and the pump's
-drains beside the filter's fitted C2 (about 0.11 pF as the preset bench estimates them). Neither
-is in the model.
+over cycles 2 to 10, and the model shifted by a whole cycle would give 6.48%. The deck's phase
+drift above is the likely cause of most of the rest. The ring, driven from a source on vctrl with
+25 ps steps in two more hand runs of 400 ns (a 2 mV step against none), has 410 MHz/V against the
+424 MHz/V of the model's curve at the lock point, while its edges in the loop lag the integral of
+vctrl as if it had 343 MHz/V, and the model with its pulse gain cut by 20% (a sensitivity, not a
+fit) would give 6.34%. The loop bench keeps its 25 ps step, and a run at 5 ps, about five times
+longer, was not made. The pump delivers 89% of its settled charge in the first changed cycle (3.48
+against 3.89 fC for 150 ps), and vctrl carries the ring's gate and the pump's drains beside the
+filter's fitted C2 (about 0.11 pF as the preset bench estimates them). Neither is in the model.
 
 With the committed tt parameter file and a 4.40 ns pump delay added, the linear analysis gives
 4.218 / 4.480 / 2.862 / 4.562 MHz for N = 5 / 6 / 7 / 8 and a worst phase margin of 52.75 deg
