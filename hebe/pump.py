@@ -1,6 +1,6 @@
 import numpy as np
 
-from hebe.measure import MeasurementError, integral
+from hebe.measure import MeasurementError, _checked, crossings, detector_offsets, integral
 
 
 def cycle_charges(time, current, edges, lead, period):
@@ -64,8 +64,6 @@ def charge_delay(time, current, ref_edges, div_edges, lead=1e-9, least_change=40
     The remainder's centroid is taken against the middle of the added pulse, fref plus the mean of
     the two offsets, and the delays are averaged with the added charge as weight.
     """
-    from hebe.measure import _checked, detector_offsets
-
     time, current = _checked(time, current)
     edges, offsets = detector_offsets(ref_edges, div_edges)
     if edges.size < 3:
@@ -94,8 +92,6 @@ def charge_delay(time, current, ref_edges, div_edges, lead=1e-9, least_change=40
 
 def sweep_charge_delay(vectors, vdd):
     """charge_delay of a pulse-sweep run that saved v(fref), v(fdiv) and the pump current i(vcharge)."""
-    from hebe.measure import crossings
-
     for name in ("time", "v(fref)", "v(fdiv)", "i(vcharge)"):
         if name not in vectors:
             raise MeasurementError(f"the pulse sweep holds no {name}")
