@@ -5,8 +5,8 @@ oscillator phase is integrated from the band's tuning curve at the filter voltag
 gives an fdiv edge at every N-th oscillator cycle, and the detector and pump act on the fref and
 fdiv edges. Between two events the pump current is constant, so the filter is advanced with its
 exact state equations and no time step is taken. The one exception is a preset through a measured
-gate, which is integrated numerically (RK45, relative tolerance 1e-9) between events. Every parameter comes from a file that the
-blocks bench writes at each corner from schematic netlists.
+gate, which is integrated numerically (RK45, relative tolerance 1e-9) between events. Every
+parameter comes from a file that the blocks bench writes at each corner from schematic netlists.
 
 ## Use
 
@@ -44,6 +44,8 @@ Invalid inputs, edges outside the span and unreadable parameter files raise `Mod
 The pump delivers `unit x (trim + 1) x pulse_gain` on up and on down, plus the idle current.
 Its output follows the detector's up and down by `pump.delay_s`, the measured delay of the pump's
 output charge behind the pulse that asks for it (4.4 ns at tt), and hold stops it at once. The
+blocks bench takes that delay from the pump's pulse sweep, as the centroid of the extra current
+after each step of the detector-input offset, less the middle of the added pulse. The
 locked offset of fdiv against fref is placed at the pump's measured zero offset: the offset that
 the modelled idle current and up/down mismatch during the reset overlap give by themselves is
 compared with the measured one, and the difference delays one detector input. The detector's own
