@@ -15,9 +15,11 @@ writes.
 |---|---|---|
 | `signoff sim signoff/pll.toml blocks --corner ss_hot --at temp=-40 --out build/signoff/blocks-ss_cold` | commit "Blocks bench fits each tap's preset gate from the zero node and vctrl, writes the gate tables and no longer stops on the single time constant" | 9.7 min |
 | `signoff sim signoff/pll.toml blocks --corner tt --out build/signoff/blocks-tt` | commit "Loop model: the pump's output follows its switches after the measured charge delay, which the blocks bench takes from the pulse sweep" | 9.6 min |
+| `signoff sim bench/crossings.toml blocks --corner ss_cold --out build/crossings/blocks-ss_cold` | commit "Step delay record: the deck's phase drift at moved reference breakpoints; README on the pump delay and the package's preset" | 8.8 min |
 
-The run at ss, 1.71 V and -40 C went through to the end. The run at tt also measured the pump's
-charge delay and gave it to the model.
+The runs at ss, 1.71 V and -40 C went through to the end, at the locked corner's other temperature
+and at the crossing ss_cold, whose pump runs at pump_trim 2. The runs at tt and at the crossing also
+measured the pump's charge delay and gave it to the model.
 
 ## Preset
 
@@ -34,15 +36,18 @@ vc_mh. The single time constants are printed and written as before but no longer
 
 ## Loop figures
 
-| Figure | ss, 1.71 V, -40 C | tt |
-|---|---|---|
-| bandwidth, N = 5 / 6 / 7 / 8 (MHz) | 2.209 / 3.294 / 2.755 / 3.103 | 4.218 / 4.480 / 2.862 / 4.562 |
-| worst phase margin (deg) | 57.74 | 52.75 |
-| relock 500 to 800 MHz (us) | 1.170 | 1.690 |
-| rj_rms_ps at 800 MHz | 3.798 | 3.189 |
-| pump charge delay in the model (ns) | none | 4.40 |
-| codes at 800 MHz (band, trim) | 15, 2 | 13, 3 |
-| pump settling (cycles) | 2 | 2 |
+| Figure | ss_hot at -40 C | crossing ss_cold | tt |
+|---|---|---|---|
+| bandwidth, N = 5 / 6 / 7 / 8 (MHz) | 2.209 / 3.294 / 2.755 / 3.103 | 2.501 / 3.777 / 3.153 / 3.558 | 4.218 / 4.480 / 2.862 / 4.562 |
+| worst phase margin (deg) | 57.74 | 53.32 | 52.75 |
+| relock 500 to 800 MHz (us) | 1.170 | 1.040 | 1.690 |
+| rj_rms_ps at 800 MHz | 3.798 | 3.773 | 3.189 |
+| pump charge delay in the model (ns) | none | 5.21 | 4.40 |
+| codes at 800 MHz (band, trim) | 15, 2 | 15, 2 | 13, 3 |
+| pump settling (cycles) | 2 | 2 | 2 |
+
+The preset gate fits at the crossing equal those at ss_hot at -40 C, since the filter and ladder
+see the same corner. The crossing's pump zero offset is 134.6 ps.
 
 The run at ss, 1.71 V and -40 C predates the pump delay. The pulse sweep of that run gives 4.69 ns,
 and the loop model with its parameter file and that delay gives 2.318 / 3.503 / 2.918 / 3.296 MHz,
@@ -52,4 +57,4 @@ delay lowers the worst margin from 56.68 to 52.75 deg and raises the bandwidth f
 
 The committed parameter files were not made again. They load as before, with the linear gate of
 `preset_tau_s` and no pump delay. The bench was not run at ss_hot at 105 C, at ff_cold or at the
-crossings of `bench/crossings.toml`.
+other four crossings.
