@@ -7,7 +7,7 @@ ss, 1.71 V and -40 C, where that fit departed from the run by 16.8 mV rms.
 
 ## Runs
 
-Both runs are from schematic netlists with the detector and pump extracted from their layout, after
+All three runs are from schematic netlists with the detector and pump extracted from their layout, after
 `make layout`. The model figures come from the loop model with the parameter file that the run
 writes.
 
