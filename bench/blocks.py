@@ -204,17 +204,44 @@ def main():
         print(f"dcount_{modulus} = {result.dcount}")
         print(f"kvco_lock_mhz_per_v_{modulus} = {figures['kvco_hz_per_v'] / 1e6:.1f}")
         print(f"crossover_mhz_{modulus} = {figures['crossover_hz'] / 1e6:.3f}")
-        print(f"bandwidth_mhz = {figures['bandwidth_hz'] / 1e6:.3f}")
-        print(f"phase_margin_deg = {figures['phase_margin_deg']:.2f}")
     if failed:
         raise SystemExit(f"calibration fails for N = {', '.join(map(str, failed))}, so those rates have no loop figures")
 
-    relock, _ = analysis.relock(params, results)
-    print(f"relock_us = {relock * 1e6:.3f}")
+    loop_rows(params, results)
 
     tables["noise"] = noise_table(corner, params, results[NOISE_MODULUS])
     path.write_text(format_params(tables, comment))
     jitter(corner, load_params(path), results[NOISE_MODULUS])
+
+
+def loop_rows(params, results):
+    """Bandwidth, margin and relock on every code the logic can store, each printed under the row's name too."""
+    stored = {modulus: calibration.outcomes(params, modulus) for modulus in calibration.MODULI}
+    failed_outcomes = 0
+    for modulus, found in stored.items():
+        print(f"outcomes_{modulus} = {len(found)}")
+        for outcome in found:
+            label = outcome_label(modulus, outcome)
+            print(f"cal_fail_{label} = {int(outcome.failed)}")
+            if outcome.failed:
+                failed_outcomes += 1
+                continue
+            figures = analysis.loop_figures(params, outcome.band, outcome.trim, modulus)
+            print(f"bandwidth_mhz_{label} = {figures['bandwidth_hz'] / 1e6:.3f}")
+            print(f"phase_margin_deg_{label} = {figures['phase_margin_deg']:.2f}")
+            print(f"bandwidth_mhz = {figures['bandwidth_hz'] / 1e6:.3f}")
+            print(f"phase_margin_deg = {figures['phase_margin_deg']:.2f}")
+    print(f"failed_outcomes = {failed_outcomes}")
+
+    for first in (found for found in stored[5] if not found.failed):
+        for second in (found for found in stored[8] if not found.failed):
+            relock, _ = analysis.relock(params, {**results, 5: first, 8: second})
+            print(f"relock_us_{outcome_label(5, first)}_{outcome_label(8, second)} = {relock * 1e6:.3f}")
+            print(f"relock_us = {relock * 1e6:.3f}")
+
+
+def outcome_label(modulus, outcome):
+    return f"n{modulus}_b{outcome.band}_t{outcome.trim}" + ("_failed" if outcome.failed else "")
 
 
 def noise_table(corner, params, result):

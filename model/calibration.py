@@ -1,3 +1,4 @@
+import math
 from dataclasses import dataclass, field
 
 import numpy as np
@@ -26,10 +27,22 @@ def window_count(hertz, cycles, modulus, ref_frequency):
     return int(np.floor(hertz * cycles / (ref_frequency * modulus) + 1e-9))
 
 
+def exact_count(params, band, tap, modulus, cycles):
+    """fdiv periods in a window of reference cycles, vctrl held on a ladder tap, not rounded."""
+    hertz = float(params.bands[band].frequency(params.ladder[tap]))
+    return hertz * cycles / (params.ref_frequency * modulus)
+
+
 def count(params, band, tap, modulus, cycles):
     """fdiv edges in a window of reference cycles, vctrl held on a ladder tap."""
     hertz = float(params.bands[band].frequency(params.ladder[tap]))
     return window_count(hertz, cycles, modulus, params.ref_frequency)
+
+
+def readings(exact):
+    """Edges a window can count with its phase: the exact value itself when whole, else either side of it."""
+    low = math.floor(exact + 1e-9)
+    return (low,) if exact - low < 1e-9 else (low, low + 1)
 
 
 def trim_code(dcount, k0=K0):
@@ -91,7 +104,7 @@ def calibrate_counts(counter, modulus, k0=K0):
 
     low = counter(chosen, "ml", GAIN_CYCLES)
     high = counter(chosen, "mh", GAIN_CYCLES)
-    result.counts[chosen, "gain_ml"], result.counts[chosen, "gain_mh"] = low, high
+    result.counts[chosen, "gain_low"], result.counts[chosen, "gain_high"] = low, high
     result.band, result.dcount = chosen, high - low
     result.trim = trim_code(result.dcount, k0)
     return result
@@ -100,6 +113,43 @@ def calibrate_counts(counter, modulus, k0=K0):
 def calibrate(params, modulus, k0=K0):
     """Band and trim for one rate, as the calibration logic finds them."""
     return calibrate_counts(lambda band, tap, cycles: count(params, band, tap, modulus, cycles), modulus, k0)
+
+
+def outcomes_counts(exact, modulus, k0=K0):
+    """Every calibration the logic can store, each window reading its exact count exact(band, tap, cycles)
+    rounded down or up, one entry a (band, trim, failed) code in order of that code.
+
+    The first reading of every window is the rounded-down one, so the nominal calibration is among them.
+    """
+    found = {}
+    pending = [()]
+    while pending:
+        prefix = pending.pop()
+        taken = []
+
+        def counter(band, tap, cycles):
+            options = readings(exact(band, tap, cycles))
+            index = len(taken)
+            if index < len(prefix):
+                pick = prefix[index]
+            else:
+                pick = 0
+                if len(options) == 2:
+                    pending.append(tuple(taken) + (1,))
+            taken.append(pick)
+            return options[pick]
+
+        result = calibrate_counts(counter, modulus, k0)
+        found.setdefault(code(result), result)
+    return [found[key] for key in sorted(found)]
+
+
+def outcomes(params, modulus, k0=K0):
+    return outcomes_counts(lambda band, tap, cycles: exact_count(params, band, tap, modulus, cycles), modulus, k0)
+
+
+def code(result):
+    return result.band, result.trim, result.failed
 
 
 def calibrate_all(params, k0=K0):

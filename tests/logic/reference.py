@@ -1,5 +1,4 @@
 import copy
-import math
 import tomllib
 from pathlib import Path
 
@@ -46,27 +45,7 @@ def variant(shape=None, scale=1.0, points=None):
 
 
 def outcomes(params, modulus):
-    """The model's calibration for one rate, and every (band, trim, failed) it can give when each count
-    reads its exact value rounded either way, as a window of the logic does depending on its phase."""
+    """The model's calibration for one rate, and every (band, trim, failed) the logic can store."""
     nominal = calibration.calibrate(params, modulus, calibration.K0)
-    results = set()
-    stack = [()]
-    while stack:
-        prefix = stack.pop()
-        taken = []
-
-        def count(band, tap, cycles):
-            hertz = float(params.bands[band].frequency(params.ladder[tap]))
-            exact = hertz * cycles / (params.ref_frequency * modulus)
-            low = math.floor(exact + 1e-9)
-            options = [low] if exact - low < 1e-9 else [low, low + 1]
-            index = len(taken)
-            pick = prefix[index] if index < len(prefix) else 0
-            if index >= len(prefix) and len(options) == 2:
-                stack.append(tuple(taken) + (1,))
-            taken.append(pick)
-            return options[pick]
-
-        result = calibration.calibrate_counts(count, modulus, calibration.K0)
-        results.add((result.band, result.trim, result.failed))
-    return (nominal.band, nominal.trim, nominal.failed), results
+    found = calibration.outcomes(params, modulus, calibration.K0)
+    return calibration.code(nominal), {calibration.code(result) for result in found}
