@@ -8,7 +8,8 @@ from .params import BANDS, ModelError
 K0 = 76
 PRESET_CYCLES = 70
 SEARCH_CYCLES = 64
-GAIN_CYCLES = 256
+GAIN_CYCLES = 512
+GAIN_TAPS = {"below": ("ml", "mid"), "above": ("mid", "mh")}
 MODULI = (5, 6, 7, 8)
 
 
@@ -68,6 +69,7 @@ def search_counts(counter, record=None):
     for bit in (8, 4, 2, 1):
         if window(code | bit, "mid") <= SEARCH_CYCLES:
             code |= bit
+    record["searched"] = code
     if code + 1 < BANDS and window(code + 1, "ml") <= SEARCH_CYCLES:
         return code + 1, code
     return code, code + 1 if code + 1 < BANDS else None
@@ -94,6 +96,15 @@ def choose_band(counter, record=None):
     return next((band for band in (kept, other) if band is not None and brackets(band)), None), kept
 
 
+def gain_taps(chosen, searched):
+    """Taps of the gain count, on the side of vc_mid where the chosen band will lock.
+
+    A band above the searched one runs faster than the target at vc_mid, so it locks below vc_mid,
+    and the searched band itself locks at or above it.
+    """
+    return GAIN_TAPS["below"] if chosen > searched else GAIN_TAPS["above"]
+
+
 def calibrate_counts(counter, modulus, k0=K0):
     """Band and trim for one rate from the windows counter(band, tap, cycles) gives, as the logic finds them."""
     result = Calibration(modulus)
@@ -102,8 +113,9 @@ def calibrate_counts(counter, modulus, k0=K0):
         result.band, result.failed = kept, True
         return result
 
-    low = counter(chosen, "ml", GAIN_CYCLES)
-    high = counter(chosen, "mh", GAIN_CYCLES)
+    taps = gain_taps(chosen, result.counts["searched"])
+    low = counter(chosen, taps[0], GAIN_CYCLES)
+    high = counter(chosen, taps[1], GAIN_CYCLES)
     result.counts[chosen, "gain_low"], result.counts[chosen, "gain_high"] = low, high
     result.band, result.dcount = chosen, high - low
     result.trim = trim_code(result.dcount, k0)

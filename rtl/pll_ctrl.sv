@@ -25,7 +25,7 @@ module pll_ctrl #(
 
     localparam int COUNT_BITS = 10;
     localparam int SEARCH_WINDOW = 64;
-    localparam int GAIN_WINDOW = 256;
+    localparam int GAIN_WINDOW = 512;
     localparam int LOCK_WINDOW = 32;
     localparam int CLEAN_WINDOWS = 4;
     localparam int SLIPS_TO_LOL = 2;
@@ -43,6 +43,13 @@ module pll_ctrl #(
         TAP_MH  = 5'b01000,
         TAP_HI  = 5'b10000
     } tap_t;
+
+    // gain count on the side of vc_mid where the chosen band locks: below it for the band above the
+    // searched one, at or above it for the searched band
+    localparam tap_t GAIN_BELOW_LO = TAP_ML;
+    localparam tap_t GAIN_BELOW_HI = TAP_MID;
+    localparam tap_t GAIN_ABOVE_LO = TAP_MID;
+    localparam tap_t GAIN_ABOVE_HI = TAP_MH;
 
     typedef enum logic [3:0] {
         BIAS,
@@ -128,8 +135,9 @@ module pll_ctrl #(
     logic [3:0] code;
     logic [3:0] band_first, band_keep, band_other;
     logic tried_other;
+    logic gain_below;
     logic failed;
-    count_t count_ml;
+    count_t count_low;
     logic [COUNT_BITS:0] dcount;
     logic [15:0] threshold;
     logic [4:0] quotient;
@@ -146,7 +154,7 @@ module pll_ctrl #(
     logic [COUNT_BITS:0] difference;
 
     assign count = fdiv_count - base;
-    assign difference = {1'b0, count} - {1'b0, count_ml};
+    assign difference = {1'b0, count} - {1'b0, count_low};
     assign measured = counting && timer == 0;
     assign trial = code | (4'b1000 >> bit_index);
 
@@ -168,9 +176,10 @@ module pll_ctrl #(
             band_keep <= '0;
             band_other <= '0;
             tried_other <= 1'b0;
+            gain_below <= 1'b0;
             failed <= 1'b0;
             brackets_low <= 1'b0;
-            count_ml <= '0;
+            count_low <= '0;
             dcount <= '0;
             threshold <= '0;
             quotient <= '0;
@@ -259,7 +268,9 @@ module pll_ctrl #(
                                 if (brackets_low && count >= TARGET) begin
                                     failed <= 1'b0;
                                     state <= GAIN_LO;
-                                    {pre_hi, pre_mh, pre_mid, pre_ml, pre_lo} <= TAP_ML;
+                                    gain_below <= band > band_first;
+                                    {pre_hi, pre_mh, pre_mid, pre_ml, pre_lo} <=
+                                        band > band_first ? GAIN_BELOW_LO : GAIN_ABOVE_LO;
                                 end else if (!tried_other) begin
                                     tried_other <= 1'b1;
                                     band <= band_other;
@@ -275,9 +286,9 @@ module pll_ctrl #(
                             end
 
                             GAIN_LO: begin
-                                count_ml <= count;
+                                count_low <= count;
                                 state <= GAIN_HI;
-                                {pre_hi, pre_mh, pre_mid, pre_ml, pre_lo} <= TAP_MH;
+                                {pre_hi, pre_mh, pre_mid, pre_ml, pre_lo} <= gain_below ? GAIN_BELOW_HI : GAIN_ABOVE_HI;
                             end
 
                             GAIN_HI: begin

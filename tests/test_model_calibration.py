@@ -74,13 +74,97 @@ def test_unreachable_rate_fails_and_the_others_calibrate():
     assert not any(results[n].failed for n in (5, 6, 7))
 
 
-def test_trim_from_the_gain_count():
+def test_trim_from_the_gain_count_below_vc_mid():
+    # band 10 counts 64 at vc_mid, band 11 runs 804 MHz at vc_ml, so band 11 is chosen and locks below vc_mid
     params = bands_at(spaced(800e6 / 1.05 ** 10))
     result = calibrate(params, 8)
-    step = params.ladder["mh"] - params.ladder["ml"]
-    dcount = count(params, 10, "mh", 8, 256) - count(params, 10, "ml", 8, 256)
-    assert result.dcount == dcount == pytest.approx(256 * 400e6 * step / 800e6, abs=1)
+    assert result.band == 11
+    assert calibration.gain_taps(11, 10) == ("ml", "mid")
+    step = params.ladder["mid"] - params.ladder["ml"]
+    cycles = calibration.GAIN_CYCLES
+    dcount = count(params, 11, "mid", 8, cycles) - count(params, 11, "ml", 8, cycles)
+    assert result.dcount == dcount == pytest.approx(cycles * 400e6 * step / 800e6, abs=1)
     assert result.trim + 1 == int(np.floor(K0 / dcount + 0.5))
+
+
+def test_searched_band_counts_its_gain_above_vc_mid():
+    assert calibration.gain_taps(10, 10) == ("mid", "mh")
+    assert calibration.gain_taps(9, 10) == ("mid", "mh")
+    assert calibration.gain_taps(11, 10) == ("ml", "mid")
+
+
+# every code the logic can store
+
+OFFSETS = {"lo": -8, "ml": -2, "mid": 0, "mh": 2, "hi": 8}
+
+
+def synthetic(mid_counts, extra=None):
+    """Exact counts of band b on a tap: mid_counts[b] + OFFSETS[tap] per 64 cycles, plus extra[(b, tap, cycles)]."""
+    extra = extra or {}
+
+    def exact(band, tap, cycles):
+        return (mid_counts[band] + OFFSETS[tap]) * cycles / 64 + extra.get((band, tap, cycles), 0.0)
+    return exact
+
+
+def codes(found):
+    return [calibration.code(result) for result in found]
+
+
+LADDER = [56 + band for band in range(16)]
+
+
+def test_readings_of_a_window():
+    assert calibration.readings(63.0) == (63,)
+    assert calibration.readings(63.4) == (63, 64)
+    assert calibration.readings(64 - 1e-12) == (64,)
+    with pytest.raises(ValueError):
+        calibration.readings(float("nan"))
+
+
+def test_whole_counts_give_one_outcome():
+    # band 8 counts 64 at vc_mid, band 9 counts 63 at vc_ml, and band 9 counts 504 and 520 at vc_ml and vc_mid
+    found = calibration.outcomes_counts(synthetic(LADDER), 8)
+    assert codes(found) == [(9, 4, False)]
+    assert found[0].dcount == 16
+
+
+def test_one_ambiguous_gain_count_gives_two_trims():
+    gain = calibration.GAIN_CYCLES
+    found = calibration.outcomes_counts(synthetic(LADDER, {(9, "mid", gain): 0.5}), 8)
+    assert codes(found) == [(9, 3, False), (9, 4, False)]
+    assert sorted(result.dcount for result in found) == [16, 17]
+
+
+def test_one_ambiguous_window_above_gives_two_bands():
+    # read 64 band 9 is chosen and counts below vc_mid, read 65 band 8 is kept and counts above it
+    found = calibration.outcomes_counts(synthetic(LADDER, {(9, "ml", 64): 1.5}), 8)
+    assert codes(found) == [(8, 4, False), (9, 4, False)]
+    assert [result.counts[result.band, "gain_low"] for result in found] == [512, 504]
+
+
+def test_readings_that_store_the_same_code_count_once():
+    gain = calibration.GAIN_CYCLES
+    extra = {(9, "mid", gain): 0.5, (9, "ml", gain): 0.5}
+    found = calibration.outcomes_counts(synthetic(LADDER, extra), 8)
+    # dcount 15, 16 or 17 gives trim 4, 4 or 3, and the first reading of each code is kept
+    assert sorted(result.dcount for result in found) == [16, 17]
+    assert codes(found) == [(9, 3, False), (9, 4, False)]
+
+
+def test_failed_reading_is_an_outcome():
+    # band 15 tops out at 63.5 counts on vc_hi, so one reading fails and the other brackets
+    slow = [40 + band for band in range(16)]
+    found = calibration.outcomes_counts(synthetic(slow, {(15, "hi", 64): 63.5 - 63}), 8)
+    assert [(band, failed) for band, _, failed in codes(found)] == [(15, True), (15, False)]
+
+
+def test_outcomes_hold_the_nominal_calibration():
+    params = bands_at(spaced(780e6 / 1.05 ** 6))
+    for modulus in calibration.MODULI:
+        found = codes(calibration.outcomes(params, modulus))
+        assert calibration.code(calibrate(params, modulus)) in found
+        assert len(found) == len(set(found))
 
 
 @pytest.mark.parametrize("dcount, k0, trim", [
