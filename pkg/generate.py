@@ -10,7 +10,7 @@ HERE = Path(__file__).resolve().parent
 ROOT = HERE.parent
 sys.path.insert(0, str(ROOT))
 
-from model import ModelError, load_params  # noqa: E402
+from model import ModelError, calibration, load_params  # noqa: E402
 from model.params import BANDS  # noqa: E402
 
 STARTUP = ROOT / "tests" / "cases" / "startup.toml"
@@ -108,7 +108,7 @@ def model_include(params, corner, source):
     return "\n".join(lines) + "\n"
 
 
-def bench_include(figures, corner, source):
+def bench_include(figures, corner, source, params):
     relock = {key: value for key, value in figures.items() if key.startswith("relock_")}
     expected = len([(a, b) for a in range(4) for b in range(4) if a != b])
     if len(relock) != expected:
@@ -123,6 +123,14 @@ def bench_include(figures, corner, source):
         lines.append(f"localparam int RATE{rate}_CALIBRATION_CYCLES = {cycles[rate]};")
         lines.append(f"localparam int RATE{rate}_BAND = {codes[rate][0]};")
         lines.append(f"localparam int RATE{rate}_TRIM = {codes[rate][1]};")
+    # a window reads one edge more or less with its phase, so every code the logic can store is accepted
+    lines += ["", "function automatic bit stored_code(input int rate, input int band, input int trim);",
+              "    stored_code = 1'b0;", "    case (rate)"]
+    for rate, modulus in enumerate(calibration.MODULI):
+        found = [result for result in calibration.outcomes(params, modulus) if not result.failed]
+        accepted = " || ".join(f"(band == {result.band} && trim == {result.trim})" for result in found) or "1'b0"
+        lines.append(f"        {rate}: stored_code = {accepted};")
+    lines += ["        default: ;", "    endcase", "endfunction"]
     lines += ["", "function automatic int relock_cycles(input int start, input int stop);",
               "    relock_cycles = -1;", "    case ({start[1:0], stop[1:0]})"]
     for key in sorted(relock):
@@ -152,7 +160,7 @@ def main():
             shown = startup_path.resolve().relative_to(ROOT)
         except ValueError:
             shown = startup_path
-        bench_text = bench_include(figures, corner, shown)
+        bench_text = bench_include(figures, corner, shown, params)
     except (ModelError, GenerateError, KeyError, ValueError) as error:
         print(f"generate: {error}", file=sys.stderr)
         return 1

@@ -133,12 +133,9 @@ module tb_hebe_strobe;
     task automatic check_locked(input int rate, input int band_expected, input int trim_expected);
         if (lol !== 1'b0 || cal_fail !== 1'b0)
             fail($sformatf("%0d MHz locked with lol %b, cal_fail %b", rate_mhz(rate), lol, cal_fail));
-        // a 256-cycle gain window reads one edge more or less with the phase at its start, so the trim
-        // may sit one code from the table where K0 / dcount lies near a rounding step
-        if (band_expected >= 0 && (band !== 4'(band_expected) || $isunknown(trim) || trim > trim_expected + 1
-                                   || trim + 1 < trim_expected))
-            fail($sformatf("%0d MHz locked with band %0d trim %0d, table band %0d trim %0d +- 1", rate_mhz(rate),
-                           band, trim, band_expected, trim_expected));
+        if (band_expected >= 0 && ($isunknown(band) || $isunknown(trim) || !stored_code(rate, band, trim)))
+            fail($sformatf("%0d MHz locked with band %0d trim %0d, not a stored code (table band %0d trim %0d)",
+                           rate_mhz(rate), band, trim, band_expected, trim_expected));
     endtask
 
     // lock and lol must hold once locked, except across a write

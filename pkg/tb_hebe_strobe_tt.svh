@@ -16,6 +16,17 @@ localparam int RATE3_CALIBRATION_CYCLES = 2106;
 localparam int RATE3_BAND = 13;
 localparam int RATE3_TRIM = 2;
 
+function automatic bit stored_code(input int rate, input int band, input int trim);
+    stored_code = 1'b0;
+    case (rate)
+        0: stored_code = (band == 7 && trim == 2) || (band == 7 && trim == 3) || (band == 7 && trim == 4);
+        1: stored_code = (band == 10 && trim == 2);
+        2: stored_code = (band == 11 && trim == 3) || (band == 11 && trim == 4) || (band == 12 && trim == 2);
+        3: stored_code = (band == 13 && trim == 2);
+        default: ;
+    endcase
+endfunction
+
 function automatic int relock_cycles(input int start, input int stop);
     relock_cycles = -1;
     case ({start[1:0], stop[1:0]})
