@@ -164,16 +164,35 @@ class Oscillator:
         """fdiv edges that the logic counts in a window of reference cycles with vctrl on a tap."""
         return calibration.window_count(self.at(band, tap), cycles, MODULUS, 1 / REF_PERIOD)
 
+    def exact(self, band, tap, cycles):
+        return self.at(band, tap) * cycles * REF_PERIOD / MODULUS
+
+
+def stored_codes(oscillator):
+    """The nominal calibration, every code the logic can store from these counts, and the one the loop runs.
+
+    The loop runs the stored code with the least pump current, which gives the lowest bandwidth and the
+    largest static phase error.
+    """
+    nominal = calibration.calibrate_counts(oscillator.count, MODULUS)
+    found = calibration.outcomes_counts(oscillator.exact, MODULUS)
+    passing = [result for result in found if not result.failed]
+    if nominal.failed or not passing:
+        raise SystemExit(f"calibration fails: no band brackets {TARGET / 1e6:g} MHz")
+    return nominal, found, min(passing, key=lambda result: (result.trim, result.band))
+
 
 def main():
     started = time.monotonic()
     vdd = sim.corner()["vdd"]
     oscillator = Oscillator()
-    # band and trim as the logic finds them, from open-loop counts
-    calibrated = calibration.calibrate_counts(oscillator.count, MODULUS)
-    if calibrated.failed:
-        raise SystemExit(f"calibration fails: no band brackets {TARGET / 1e6:g} MHz")
+    # band and trim as the logic stores them, from open-loop counts
+    nominal, found, calibrated = stored_codes(oscillator)
     band, trim, dcount = calibrated.band, calibrated.trim, calibrated.dcount
+    print(f"band_code_nominal = {nominal.band}")
+    print(f"trim_code_nominal = {nominal.trim}")
+    print(f"calibration_outcomes = {len(found)}")
+    print(f"failed_outcomes = {sum(result.failed for result in found)}")
 
     # the pump's pulse transfer at this trim runs beside the loop, so it adds no wall time
     pulses = ThreadPoolExecutor(1).submit(pump_bench.pulse_sweep, vdd, sim.corner()["temp"], trim)
