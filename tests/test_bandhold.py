@@ -1,11 +1,12 @@
 import importlib.util
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from hebe import bandhold
 from hebe.measure import MeasurementError
-from model import calibration
+from model import calibration, load_params
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -51,26 +52,62 @@ def test_worst_margin_refuses_nothing_or_nan():
         bandhold.worst_margin({"a": float("nan"), "b": 1.0})
 
 
+VOLTS = {"lo": 0.54, "ml": 0.756, "mid": 0.847, "mh": 0.937, "hi": 1.153}
+SCALES = {"lo": 0.9, "ml": 0.96, "mid": 1.0, "mh": 1.04, "hi": 1.1}
+
+
 class Curves:
-    """Bands 10 % apart at vc_mid, 10 % wide either side, 4 % lower at vc_ml, and 6 % slower when hot."""
+    """Bands 10 % apart at vc_mid, 10 % wide either side, 4 % lower at vc_ml, and 6 % slower when hot.
+
+    Straight between the taps, a pump of 5 uA a unit and the synthetic loop's filter, with no simulation.
+    """
+
+    base = load_params(ROOT / "tests" / "cases" / "model_params.toml")
 
     def mhz(self, band, tap, temp):
-        scale = {"lo": 0.9, "ml": 0.96, "mid": 1.0, "hi": 1.1}[tap] * (0.94 if temp > 0 else 1.0)
-        return 400.0 * 1.1 ** band * scale
+        return 400.0 * 1.1 ** band * SCALES[tap] * (0.94 if temp > 0 else 1.0)
+
+    def tap(self, band, tap, temp):
+        return {"mhz": self.mhz(band, tap, temp), "vctrl": VOLTS[tap]}
+
+    def control(self, band, volts, temp):
+        hertz = np.interp(volts, list(VOLTS.values()), [self.mhz(band, tap, temp) for tap in VOLTS])
+        return {"mhz": float(hertz), "vctrl": volts}
+
+    def pump(self, trim, volts, temp):
+        return {"unit_up": 5e-6, "unit_dn": 5e-6}
+
+    def filter(self, temp):
+        return {"r1_ohm": self.base.r1, "c1_f": self.base.c1, "c2_f": self.base.c2}
 
 
 def test_held_band_is_the_search_choice_judged_at_the_other_end():
     bench = load_bench()
     # cold, 800 MHz lies 2.6 % above band 7's vc_mid, and band 8 runs 823 MHz at vc_ml, so band 7 is kept
-    band, margin = bench.held(Curves(), 8, -40.0, 105.0)
-    assert band == 7
+    nominal, cases = bench.held(Curves(), 8, -40.0, 105.0)
+    assert nominal.band == 7 and {case["outcome"].band for case in cases} == {7}
     high = 400.0 * 1.1 ** 7 * 1.1 * 0.94
-    assert margin == pytest.approx(100.0 * (high - 800.0) / 800.0)
+    assert cases[0]["margin"] == pytest.approx(100.0 * (high - 800.0) / 800.0)
+    # hot, band 7 locks between vc_mh and vc_hi, on a straight segment
+    slope = 400.0 * 1.1 ** 7 * 0.94 * (1.1 - 1.04) / (1.153 - 0.937) * 1e6
+    assert cases[0]["figures"]["kvco_hz_per_v"] == pytest.approx(slope, rel=1e-3)
+    assert 1e6 < cases[0]["figures"]["bandwidth_hz"] < 20e6
 
-    band, margin = bench.held(Curves(), 8, 105.0, -40.0)
-    assert band == 8
+    nominal, cases = bench.held(Curves(), 8, 105.0, -40.0)
+    assert nominal.band == 8 and {case["outcome"].band for case in cases} == {8}
     low = 400.0 * 1.1 ** 8 * 0.9
-    assert margin == pytest.approx(100.0 * (800.0 - low) / 800.0)
+    assert cases[0]["margin"] == pytest.approx(100.0 * (800.0 - low) / 800.0)
+
+
+def test_band_that_loses_its_rate_has_no_loop_figures():
+    bench = load_bench()
+
+    class Shrunk(Curves):
+        def mhz(self, band, tap, temp):
+            return super().mhz(band, tap, temp) * (0.9 if temp > 0 else 1.0)
+
+    _, cases = bench.held(Shrunk(), 8, -40.0, 105.0)
+    assert all(case["margin"] < 0 and "figures" not in case for case in cases)
 
 
 def test_choose_band_falls_back_to_the_neighbour_that_brackets():
