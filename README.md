@@ -73,7 +73,7 @@ the same corner, on the same netlists. Rows without a figure stand in `signoff/p
 | integrated random jitter, 100 kHz to 50 MHz (estimate) | at most 10 ps (stretch 7 ps) | 3.07 ps | 3.83 ps | 2.95 ps | estimate from .noise and impulse sensitivity, drawn pump and detector, model, blocks |
 | logic setup slack (slow), hold slack (fast), routing and antenna violations | at least 0 ns, 0 ns, 0 | 0.375 ns, 0.098 ns, 0 | | | OpenROAD flow, flow |
 
-The project's own rows, met at every corner and at -40 and 105 C where marked, except band hold:
+The project's own rows, met at every corner and at -40 and 105 C where marked, except band hold and the loop rows at the other temperature end (`doc/runs/2026-12-22-other-end.md`):
 
 | Row | Limit | Worst | Where | Source, bench |
 |---|---|---|---|---|
@@ -82,6 +82,8 @@ The project's own rows, met at every corner and at -40 and 105 C where marked, e
 | preset settling to 2 mV from the opposite tap (-40, 105 C) | at most 490 ns | 430 ns | ss, 105 C | schematic, preset |
 | pump charge settling after a 600 ps offset step | at most 3 cycles | 2 | tt, ss_hot | drawn, blocks |
 | band kept from one temperature end reaches its rate at the other | at least 0% | -1.39% (unmet; tt 1.24%, ss_hot 6.07%) | ff_cold | schematic, bandhold |
+| model bandwidth at the other temperature end, codes stored at one end, every stored code | 2 to 5 MHz | 1.40 to 7.14 MHz (unmet) | tt, ff_cold | schematic, drawn pump and model, bandhold |
+| model phase margin at the other temperature end, every stored code | at least 50 deg | 48.7 deg (unmet; tt 51.65, ss_hot 52.14) | ff_cold | schematic, drawn pump and model, bandhold |
 | detector reset overlap | 100 to 400 ps | 310 ps | ss_hot | extracted, pfd.toml |
 | pump up against down current at vc_mid | at most 8% | 5.67% | ff_cold | extracted, cp.toml |
 

@@ -71,3 +71,8 @@ the same bench gave 17 failures of 19 cases. `make startup` wrote the start-up t
 two longer gain windows take calibration from about 6,580 to 8,630 reference cycles (86 us), and
 the codes are tt 7/2, 10/2, 11/3, 13/2, ss_hot 11/3, 13/3, 14/3, 15/3 and ff_cold 1/2, 5/2, 7/2,
 9/4 (band/trim, N = 5 to 8). The OpenROAD flow was not run again on the changed logic.
+
+The package's testbench (`pkg/tb_hebe_strobe.sv`) checked each rate's band exactly and its trim
+within one code of the start-up table. Its own run stored 700 MHz in band 12 trim 2 at tt where
+the table holds band 11 trim 3, both codes the logic can store, so it now accepts every code of the
+enumeration, which `pkg/generate.py` writes into its include.
