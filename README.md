@@ -185,9 +185,10 @@ window counts at most 64 fdiv edges). The code above is then counted at vc_ml an
 counts at most 64 there, so that the loop settles between vc_ml and vc_mid, below the flat top of
 the tuning curve where the oscillator gain falls. The kept band must hold the target between its
 vc_lo and vc_hi counts, or else the other one is tried.
-A rate that neither band reaches sets its cal_fail bit. The gain is counted at vc_ml and vc_mh
-over 256 cycles, and `trim + 1 = round(76 / dcount)`, saturated to 1..16. Every preset waits 70
-cycles before its count. The four rates take about 6,580 cycles (65.8 us) with the loop model, after
+A rate that neither band reaches sets its cal_fail bit. The gain is counted over 512 cycles
+between vc_ml and vc_mid for the code above the searched one and between vc_mid and vc_mh for the
+searched code, the side of vc_mid where each locks, and `trim + 1 = round(76 / dcount)`, saturated to 1..16. Every preset waits 70
+cycles before its count. The four rates take about 8,630 cycles (86.3 us) with the loop model, after
 which the programmed rate is loaded under hold with vctrl preset to vc_mid and then released. Lock
 was flagged 200 to 235 cycles after that in the logic bench. A write during calibration is held
 until calibration ends. A write after that drops lock, reloads the stored codes under hold and
@@ -282,14 +283,14 @@ counts below in the example testbench.
 | Figure | Model with register-level logic | Package model | Tolerance of the testbench |
 |---|---|---|---|
 | reset release to lock at 800 MHz | 67.81 us (6781 cycles) | 6813 cycles | 34 cycles |
-| reset release to the end of calibration | 65.81 us (6581 cycles) | 6581 cycles | 2 cycles |
-| calibration of each rate | 15.94 to 15.95 us (1594 to 1595 cycles) | 1594 to 1595 cycles | 2 cycles |
+| reset release to the end of calibration | 86.27 us (8627 cycles) | 8627 cycles | 2 cycles |
+| calibration of each rate | 21.06 to 21.07 us (2106 to 2107 cycles) | 2106 to 2107 cycles | 2 cycles |
 | write to lock, 800 to 500, 500 to 600, 600 to 700 and 700 to 800 MHz | 2.32 us (232 cycles) | 232 cycles | 34 cycles |
 
-A 256-cycle gain window reads one edge more or less with the phase at its start, so where
-76 / dcount lies near a rounding step the trim of the package model can differ from the table by
-one code (at tt, trim 3 against 2 at 500 MHz and 2 against 3 at 600 MHz). The testbench holds the
-band exactly and the trim within one code, and runs at tt only.
+Every window reads one edge more or less with the phase at its start, so the package model can
+store another code than the table where a count lies near a step (at tt, band 12 trim 2 against
+band 11 trim 3 at 700 MHz). The testbench accepts every code that the model's calibration can store
+at that rate, and runs at tt only.
 
 ### Example testbench
 

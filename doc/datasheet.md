@@ -48,23 +48,24 @@ the codes stored for the new rate under hold and restarts acquisition.
 
 After reset is released the bias settles for 200 reference cycles. The logic then calibrates the
 four rates in turn with the detector held and vctrl preset to ladder taps: a band search at vc_mid,
-the code above counted at vc_ml, a bracket at vc_lo and vc_hi, and a gain count at vc_ml and vc_mh
-that sets the pump trim. The rate in the register is then loaded with vctrl preset to vc_mid, the
+the code above counted at vc_ml, a bracket at vc_lo and vc_hi, and a gain count over 512 cycles that sets the pump trim,
+between vc_ml and vc_mid for the code above the searched one and between vc_mid and vc_mh for the
+searched code, the side of vc_mid where each locks. The rate in the register is then loaded with vctrl preset to vc_mid, the
 detector is released, and lock is flagged after four 32-cycle windows without a slip. A rate
 change reloads that rate's stored codes and needs no new calibration.
 
 The times below come from the loop model with the register-level logic at each corner (run record
-"Start-up timing from the model with the register-level logic", section "After the band choice at
-vc_ml", `make startup`). They are model figures in reference cycles of 10 ns.
+"Start-up timing from the model with the register-level logic", section "After the gain count beside
+the lock point", `make startup`). They are model figures in reference cycles of 10 ns.
 
 | Event | tt | ss_hot | ff_cold |
 |---|---|---|---|
 | bias settling | 2.02 us | 2.02 us | 2.02 us |
-| calibration of each rate | 15.94 to 15.95 us | 15.94 us | 15.95 us |
-| reset release to the end of calibration | 65.81 us | 65.78 us | 65.82 us |
-| reset release to lock at 800 MHz (cold start) | 67.81 us | 68.10 us | 67.82 us |
+| calibration of each rate | 21.06 to 21.07 us | 21.07 us | 21.06 to 21.08 us |
+| reset release to the end of calibration | 86.27 us | 86.30 us | 86.28 us |
+| reset release to lock at 800 MHz (cold start) | 88.27 us | 88.62 us | 88.28 us |
 | register write to lock flag, any rate change | 2.00 to 2.32 us | 2.00 to 2.32 us | 2.00 us |
-| register write to phase within 20 ps, slowest change | 2.26 us (500 to 700 MHz) | 2.44 us (700 to 500 MHz) | 1.49 us (500 to 700 MHz) |
+| register write to phase within 20 ps, slowest change | 2.26 us (500 to 700 MHz) | 2.54 us (500 to 800 MHz) | 1.92 us (500 to 700 MHz) |
 
 ## Characteristics
 

@@ -75,8 +75,9 @@ takes four successive-approximation steps at vc_mid over 64 cycles and keeps a b
 is at most 64, then counts the code above at vc_ml and keeps it when that count is at most 64, so
 the loop sits between vc_ml and vc_mid, below the flat top of the curve. The kept band must hold 64
 between its vc_lo and vc_hi counts, otherwise the other of the two is tried, otherwise the rate
-fails calibration. The gain count is `dcount = count(vc_mh) - count(vc_ml)` over 256 cycles, and
-`trim + 1 = floor(K0 / dcount + 1/2)`, saturated to 1..16, with 16 for a dcount of zero or less.
+fails calibration. The gain count `dcount` is taken over 512 cycles on the side of vc_mid where
+the chosen band locks, vc_ml to vc_mid for the code above the searched one and vc_mid to vc_mh for
+the searched code, and `trim + 1 = floor(K0 / dcount + 1/2)`, saturated to 1..16, with 16 for a dcount of zero or less.
 
 | Constant | Value | Use |
 |---|---|---|

@@ -146,3 +146,45 @@ At ss_hot the lock flag followed a write after 2.00 to 2.32 us (200 to 232), and
 At ff_cold the lock flag followed a write after 2.00 to 2.00 us (200 to 200), and the slowest settling to 20 ps was 1.49 us (500 to 700 MHz).
 
 The package model at tt, in the example testbench of the same commit, took 6813 cycles from reset to lock (table 6781, inside the 34-cycle tolerance), 6581 cycles of calibration (table 6581), 1594 to 1595 cycles for each rate, and 232 cycles from each write to lock (table 232). It locked 500 MHz with band 7 trim 3 (table 7, 2) and 600 MHz with band 10 trim 2 (table 10, 3): a 256-cycle gain window reads one edge more or less with the phase at its start, so the testbench now holds the trim within one code of the table and the band exactly. Its verdict was PASS. The other corners were not rerun in the package model.
+
+## After the gain count beside the lock point
+
+`make startup` at commit 92d0624 (model with the register-level logic, Icarus), after the gain count moved to
+the side of vc_mid where the chosen band locks, over 512 cycles. The two longer gain windows add
+about 512 cycles to each rate.
+
+| Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| cold start, reset release to lock at 800 MHz | 88.27 us (8827) | 88.62 us (8862) | 88.28 us (8828) |
+| bias settling | 2.02 us (202) | 2.02 us (202) | 2.02 us (202) |
+| calibration of 500 MHz | 21.06 us (2106) | 21.07 us (2107) | 21.06 us (2106) |
+| calibration of 600 MHz | 21.06 us (2106) | 21.07 us (2107) | 21.06 us (2106) |
+| calibration of 700 MHz | 21.07 us (2107) | 21.07 us (2107) | 21.06 us (2106) |
+| calibration of 800 MHz | 21.06 us (2106) | 21.07 us (2107) | 21.08 us (2108) |
+| calibration, reset release to the load of the reset rate | 86.27 us (8627) | 86.30 us (8630) | 86.28 us (8628) |
+| codes (band, trim) at 500 / 600 / 700 / 800 MHz | 7, 2 / 10, 2 / 11, 3 / 13, 2 | 11, 3 / 13, 3 / 14, 3 / 15, 3 | 1, 2 / 5, 2 / 7, 2 / 9, 4 |
+
+| Rate change | tt lock flag | tt within 20 ps | ss_hot lock flag | ss_hot within 20 ps | ff_cold lock flag | ff_cold within 20 ps |
+|---|---|---|---|---|---|---|
+| 500 to 600 MHz | 2.32 us (232) | 1.60 us | 2.32 us (232) | 2.07 us | 2.00 us (200) | 1.78 us |
+| 500 to 700 MHz | 2.32 us (232) | 2.26 us | 2.00 us (200) | 2.42 us | 2.00 us (200) | 1.92 us |
+| 500 to 800 MHz | 2.32 us (232) | 1.78 us | 2.32 us (232) | 2.54 us | 2.00 us (200) | 1.46 us |
+| 600 to 500 MHz | 2.00 us (200) | 1.49 us | 2.00 us (200) | 2.41 us | 2.00 us (200) | 1.77 us |
+| 600 to 700 MHz | 2.32 us (232) | 2.22 us | 2.32 us (232) | 2.52 us | 2.00 us (200) | 1.55 us |
+| 600 to 800 MHz | 2.00 us (200) | 1.50 us | 2.32 us (232) | 2.47 us | 2.00 us (200) | 1.38 us |
+| 700 to 500 MHz | 2.00 us (200) | 1.75 us | 2.32 us (232) | 2.47 us | 2.00 us (200) | 1.76 us |
+| 700 to 600 MHz | 2.32 us (232) | 1.69 us | 2.00 us (200) | 1.91 us | 2.00 us (200) | 1.82 us |
+| 700 to 800 MHz | 2.32 us (232) | 1.85 us | 2.32 us (232) | 2.52 us | 2.00 us (200) | 1.44 us |
+| 800 to 500 MHz | 2.32 us (232) | 1.89 us | 2.00 us (200) | 2.39 us | 2.00 us (200) | 1.81 us |
+| 800 to 600 MHz | 2.00 us (200) | 1.88 us | 2.00 us (200) | 1.18 us | 2.00 us (200) | 1.85 us |
+| 800 to 700 MHz | 2.00 us (200) | 2.20 us | 2.32 us (232) | 2.52 us | 2.00 us (200) | 1.55 us |
+
+At tt the lock flag followed a write after 2.00 to 2.32 us (200 to 232), and the slowest settling to 20 ps was 2.26 us (500 to 700 MHz).
+
+At ss_hot the lock flag followed a write after 2.00 to 2.32 us (200 to 232), and the slowest settling to 20 ps was 2.54 us (500 to 800 MHz).
+
+At ff_cold the lock flag followed a write after 2.00 to 2.00 us (200 to 200), and the slowest settling to 20 ps was 1.92 us (500 to 700 MHz).
+
+The package model at tt, in the example testbench of commit db0d6dc, took 8627 cycles of
+calibration (table 8627) and 2106 to 2107 cycles for each rate, and stored 700 MHz in band 12 trim 2,
+another code the logic can store there (the table holds band 11 trim 3).
