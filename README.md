@@ -73,6 +73,11 @@ the same corner, on the same netlists. Rows without a figure stand in `signoff/p
 | integrated random jitter, 100 kHz to 50 MHz (estimate) | at most 10 ps (stretch 7 ps) | 3.07 ps | 3.83 ps | 2.95 ps | estimate from .noise and impulse sensitivity, drawn pump and detector, model, blocks |
 | logic setup slack (slow), hold slack (fast), routing and antenna violations | at least 0 ns, 0 ns, 0 | 0.375 ns, 0.098 ns, 0 | | | OpenROAD flow, flow |
 
+The loop rows at tt were run again after the gain count moved beside the lock point
+(`doc/runs/2026-12-22-outcomes.md`), judged on every code the logic can store: bandwidth 2.09 to
+4.94 MHz, least margin 55.17 degrees, relock 1.78 us and random jitter 3.49 ps. The ss_hot and
+ff_cold entries of those rows come from the earlier gain count between vc_ml and vc_mh.
+
 The project's own rows, met at every corner and at -40 and 105 C where marked, except band hold and the loop rows at the other temperature end (`doc/runs/2026-12-22-other-end.md`):
 
 | Row | Limit | Worst | Where | Source, bench |

@@ -58,8 +58,15 @@ parameter files at commit 92d0624 (model). Each entry is band, trim (dcount), ba
 
 No code fails calibration at any corner. The worst relock from 500 to 800 MHz over every pair of
 stored codes is 1.78 us at tt (3 pairs), 2.54 us at ss_hot (1 pair) and 1.95 us at ff_cold
-(3 pairs). These are model figures on the committed parameter files; the blocks bench, which
-measures those parameters again, was not run after the change.
+(3 pairs). These are model figures on the committed parameter files.
+
+`signoff sim signoff/pll.toml blocks --corner tt --out build/signoff/blocks-tt` at commit bce1b92
+(detector and pump extracted, the other blocks schematics, loop figures from the model on the
+parameters the run measured) gave the same codes and figures at tt: bandwidth 2.090 to 4.943 MHz
+over the 8 stored codes, least margin 55.17 deg, relock 1.780 us over the 3 pairs of stored 500 and
+800 MHz codes, no failed code, and 3.49 ps of estimated random jitter at 800 MHz (3.07 ps before),
+since the nominal 800 MHz trim fell from 3 to 2 (dcount 24). The blocks bench was not run at ss_hot
+or ff_cold after the change.
 
 ## Logic
 
