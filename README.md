@@ -73,7 +73,12 @@ the same corner, on the same netlists. Rows without a figure stand in `signoff/p
 | integrated random jitter, 100 kHz to 50 MHz (estimate) | at most 10 ps (stretch 7 ps) | 3.07 ps | 3.83 ps | 2.95 ps | estimate from .noise and impulse sensitivity, drawn pump and detector, model, blocks |
 | logic setup slack (slow), hold slack (fast), routing and antenna violations | at least 0 ns, 0 ns, 0 | 0.375 ns, 0.098 ns, 0 | | | OpenROAD flow, flow |
 
-The project's own rows, met at every corner and at -40 and 105 C where marked, except band hold:
+The loop rows at tt were run again after the gain count moved beside the lock point
+(`doc/runs/2026-12-22-outcomes.md`), judged on every code the logic can store: bandwidth 2.09 to
+4.94 MHz, least margin 55.17 degrees, relock 1.78 us and random jitter 3.49 ps. The ss_hot and
+ff_cold entries of those rows come from the earlier gain count between vc_ml and vc_mh.
+
+The project's own rows, met at every corner and at -40 and 105 C where marked, except band hold and the loop rows at the other temperature end (`doc/runs/2026-12-22-other-end.md`):
 
 | Row | Limit | Worst | Where | Source, bench |
 |---|---|---|---|---|
@@ -82,6 +87,8 @@ The project's own rows, met at every corner and at -40 and 105 C where marked, e
 | preset settling to 2 mV from the opposite tap (-40, 105 C) | at most 490 ns | 430 ns | ss, 105 C | schematic, preset |
 | pump charge settling after a 600 ps offset step | at most 3 cycles | 2 | tt, ss_hot | drawn, blocks |
 | band kept from one temperature end reaches its rate at the other | at least 0% | -1.39% (unmet; tt 1.24%, ss_hot 6.07%) | ff_cold | schematic, bandhold |
+| model bandwidth at the other temperature end, codes stored at one end, every stored code | 2 to 5 MHz | 1.40 to 7.14 MHz (unmet) | tt, ff_cold | schematic, drawn pump and model, bandhold |
+| model phase margin at the other temperature end, every stored code | at least 50 deg | 48.7 deg (unmet; tt 51.65, ss_hot 52.14) | ff_cold | schematic, drawn pump and model, bandhold |
 | detector reset overlap | 100 to 400 ps | 310 ps | ss_hot | extracted, pfd.toml |
 | pump up against down current at vc_mid | at most 8% | 5.67% | ff_cold | extracted, cp.toml |
 
@@ -183,9 +190,10 @@ window counts at most 64 fdiv edges). The code above is then counted at vc_ml an
 counts at most 64 there, so that the loop settles between vc_ml and vc_mid, below the flat top of
 the tuning curve where the oscillator gain falls. The kept band must hold the target between its
 vc_lo and vc_hi counts, or else the other one is tried.
-A rate that neither band reaches sets its cal_fail bit. The gain is counted at vc_ml and vc_mh
-over 256 cycles, and `trim + 1 = round(76 / dcount)`, saturated to 1..16. Every preset waits 70
-cycles before its count. The four rates take about 6,580 cycles (65.8 us) with the loop model, after
+A rate that neither band reaches sets its cal_fail bit. The gain is counted over 512 cycles
+between vc_ml and vc_mid for the code above the searched one and between vc_mid and vc_mh for the
+searched code, the side of vc_mid where each locks, and `trim + 1 = round(76 / dcount)`, saturated to 1..16. Every preset waits 70
+cycles before its count. The four rates take about 8,630 cycles (86.3 us) with the loop model, after
 which the programmed rate is loaded under hold with vctrl preset to vc_mid and then released. Lock
 was flagged 200 to 235 cycles after that in the logic bench. A write during calibration is held
 until calibration ends. A write after that drops lock, reloads the stored codes under hold and
@@ -281,14 +289,14 @@ counts below in the example testbench.
 | Figure | Model with register-level logic | Package model | Tolerance of the testbench |
 |---|---|---|---|
 | reset release to lock at 800 MHz | 67.81 us (6781 cycles) | 6813 cycles | 34 cycles |
-| reset release to the end of calibration | 65.81 us (6581 cycles) | 6581 cycles | 2 cycles |
-| calibration of each rate | 15.94 to 15.95 us (1594 to 1595 cycles) | 1594 to 1595 cycles | 2 cycles |
+| reset release to the end of calibration | 86.27 us (8627 cycles) | 8627 cycles | 2 cycles |
+| calibration of each rate | 21.06 to 21.07 us (2106 to 2107 cycles) | 2106 to 2107 cycles | 2 cycles |
 | write to lock, 800 to 500, 500 to 600, 600 to 700 and 700 to 800 MHz | 2.32 us (232 cycles) | 232 cycles | 34 cycles |
 
-A 256-cycle gain window reads one edge more or less with the phase at its start, so where
-76 / dcount lies near a rounding step the trim of the package model can differ from the table by
-one code (at tt, trim 3 against 2 at 500 MHz and 2 against 3 at 600 MHz). The testbench holds the
-band exactly and the trim within one code, and runs at tt only.
+Every window reads one edge more or less with the phase at its start, so the package model can
+store another code than the table where a count lies near a step (at tt, band 12 trim 2 against
+band 11 trim 3 at 700 MHz). The testbench accepts every code that the model's calibration can store
+at that rate, and runs at tt only.
 
 ### Example testbench
 
