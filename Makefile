@@ -41,6 +41,11 @@ plots: layout
 	$(PYTHON_EXE) doc/plots/layout.py pll_cp
 	$(PYTHON) doc/plots/phase_noise.py build/signoff/blocks-ss_hot/spec/blocks/ss_hot "blocks bench at ss_hot, make blocks CORNER=ss_hot"
 
+.PHONY: loop-ss-cold
+# ss at 1.71 V and -40 C, where calibration picks the lowest trims
+loop-ss-cold: setup
+	$(SIGNOFF) sim signoff/pll.toml loop --corner ss_hot --at temp=-40 --out build/signoff/loop-ss-cold
+
 .PHONY: logic
 logic: setup
 	$(SIGNOFF) sim signoff/pll.toml logic --corner tt --out build/signoff/logic-tt

@@ -13,7 +13,7 @@ import pump as pump_bench  # noqa: E402
 from hebe import measure, sim  # noqa: E402
 from hebe.netlist import device_count  # noqa: E402
 from model import calibration, compare  # noqa: E402
-from model.params import Params, Tuning  # noqa: E402
+from model.params import ModelError, Params, Tuning  # noqa: E402
 
 MODULUS = 8
 TARGET = 800e6
@@ -223,26 +223,6 @@ def main():
     spur = measure.reference_spur_dbc(osc[osc >= spur_from][:SPUR_CYCLES * MODULUS], REF_PERIOD, MODULUS)
     power = measure.mean_power(t, -wave["i(vdda)"], vdd, ref[-(LOCK_CYCLES + 1)], ref[-1])
 
-    # model against transistors on the reference step, each from its own settled offset
-    after = ref[ref > STEP_AT]
-    after = after[after < t[-1] - REF_PERIOD / 2]
-    _, transistor = measure.detector_offsets(after, div)
-    if transistor.size != after.size:
-        raise measure.MeasurementError("an fdiv edge is missing after the reference step")
-    transistor = transistor - offset_before
-    settled_from = before[-(LOCK_CYCLES + 1)]
-    reset = reset_overlap(t, wave["v(x1.up)"], wave["v(x1.dn)"], settled_from, before[-1])
-    control_before = float(np.mean(wave["v(x1.vctrl)"][(t > settled_from) & (t < STEP_AT)]))
-    pump = pump_currents(trim, control_before)
-    icp = (pump["unit_up"] + pump["unit_dn"]) / 2 * (trim + 1)
-    pulse_gain = pulses.result()["slope"] / icp
-    fitted = filter_fit.values()
-    params = model_params(curve, oscillator.taps, pump, fitted, reset, offset_before, band, pulse_gain)
-    predicted = compare.step_response(params, band, trim, MODULUS, STEP, cycles=transistor.size, vctrl=control_before)
-    model_error = compare.error_pct(transistor, predicted, STEP)
-    np.savetxt(sim.workdir() / "step.csv", np.column_stack([after - after[0], transistor, predicted]), delimiter=",",
-               header="time_after_step_s,transistor_offset_s,model_offset_s")
-
     times, offsets = measure.detector_offsets(ref[ref > HOLD_RELEASE], div)
     control = np.interp(times, t, wave["v(x1.vctrl)"])
     np.savetxt(sim.workdir() / "offsets.csv", np.column_stack([times, offsets, control]), delimiter=",",
@@ -251,6 +231,7 @@ def main():
     loads = Path("bench/loads.spice").read_text()
     devices = device_count(cells, "pll_core") + 8 * device_count(loads, "mux_inputs")
 
+    # transistor figures
     print(f"locked = {int(locked)}")
     print(f"locked_before_step = {int(locked_before)}")
     print(f"settled_before_step = {int(settled_before)}")
@@ -264,17 +245,46 @@ def main():
     print(f"band_code = {band}")
     print(f"trim_code = {trim}")
     print(f"gain_dcount = {dcount}")
-    print(f"model_error_pct = {model_error:.2f}")
-    print(f"icp_ua = {icp * 1e6:.3f}")
-    print(f"pulse_gain = {pulse_gain:.4f}")
-    print(f"reset_overlap_ps = {reset * 1e12:.1f}")
-    print(f"filter_r1_kohm = {fitted['r1_ohm'] / 1e3:.3f}")
     locked_control = float(np.mean(wave["v(x1.vctrl)"][t > ref[-(LOCK_CYCLES + 1)]]))
     print(f"vctrl_locked_v = {locked_control:.4f}")
     print(f"preset_offset_mv = {1000 * (preset - locked_control):.1f}")
     print(f"loop_devices = {devices}")
-    print(f"loop_run_minutes = {(time.monotonic() - started) / 60:.2f}")
 
+    # pump, detector and filter as the model takes them
+    settled_from = before[-(LOCK_CYCLES + 1)]
+    reset = reset_overlap(t, wave["v(x1.up)"], wave["v(x1.dn)"], settled_from, before[-1])
+    control_before = float(np.mean(wave["v(x1.vctrl)"][(t > settled_from) & (t < STEP_AT)]))
+    pump = pump_currents(trim, control_before)
+    icp = (pump["unit_up"] + pump["unit_dn"]) / 2 * (trim + 1)
+    pulse_gain = pulses.result()["slope"] / icp
+    fitted = filter_fit.values()
+    print(f"icp_ua = {icp * 1e6:.3f}")
+    print(f"pulse_gain = {pulse_gain:.4f}")
+    print(f"reset_overlap_ps = {reset * 1e12:.1f}")
+    print(f"filter_r1_kohm = {fitted['r1_ohm'] / 1e3:.3f}")
+    sys.stdout.flush()
+
+    # model against transistors on the reference step, each from its own settled offset
+    # A comparison that cannot run leaves model_error_pct out, so only its own row fails and
+    # the figures above still reach their rows.
+    try:
+        after = ref[ref > STEP_AT]
+        after = after[after < t[-1] - REF_PERIOD / 2]
+        _, transistor = measure.detector_offsets(after, div)
+        if transistor.size != after.size:
+            raise measure.MeasurementError("an fdiv edge is missing after the reference step")
+        transistor = transistor - offset_before
+        params = model_params(curve, oscillator.taps, pump, fitted, reset, offset_before, band, pulse_gain)
+        predicted = compare.step_response(params, band, trim, MODULUS, STEP, cycles=transistor.size,
+                                          vctrl=control_before)
+        model_error = compare.error_pct(transistor, predicted, STEP)
+        np.savetxt(sim.workdir() / "step.csv", np.column_stack([after - after[0], transistor, predicted]),
+                   delimiter=",", header="time_after_step_s,transistor_offset_s,model_offset_s")
+    except (ModelError, measure.MeasurementError) as failure:
+        print(f"model comparison not run: {failure}", file=sys.stderr)
+    else:
+        print(f"model_error_pct = {model_error:.2f}")
+    print(f"loop_run_minutes = {(time.monotonic() - started) / 60:.2f}")
 
 if __name__ == "__main__":
     main()
