@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Pump currents from pll_bias and pll_cp, and the charge that pll_pfd and pll_cp deliver per reference cycle."""
 
+import argparse
 import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -11,6 +12,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from hebe import measure, sim  # noqa: E402
 from hebe.pump import cycle_charges, settle_cycles, zero_and_gain  # noqa: E402
+from model import calibration  # noqa: E402
 
 TRIMS = (0, 7, 15)
 TEMPS = {"cold": -40.0, "hot": 105.0}
@@ -153,10 +155,10 @@ def edge_times(vectors, vdd):
     return {name: measure.crossings(time, vectors[f"v({name})"], vdd / 2) for name in ("fref", "fdiv")}
 
 
-def probe(vdd, temp, trim):
+def probe(vdd, temp, trim, name="pulse_probe"):
     """First settled fdiv edge, and the delay from the source's mid-swing crossing to fref."""
     crossings = [2e-9 + k * PERIOD for k in range(PROBE_CYCLES)]
-    _, vectors = sim.run(pulse_deck(vdd, temp, trim, crossings, PROBE_CYCLES * PERIOD), "pulse_probe")
+    _, vectors = sim.run(pulse_deck(vdd, temp, trim, crossings, PROBE_CYCLES * PERIOD), name)
     edges = edge_times(vectors, vdd)
     late = edges["fdiv"][edges["fdiv"] > PROBE_CYCLES * PERIOD / 2]
     if late.size < 2 or measure.period_wander(late, PERIOD) > 20e-12:
@@ -195,10 +197,10 @@ def sweep_transfer(offsets, charges):
     return {"zero": zero, "slope": slope, "offsets": offsets[last], "charges": charges[last]}
 
 
-def pulse_sweep(vdd, temp, trim):
+def pulse_sweep(vdd, temp, trim, tag=""):
     """Zero offset and slope of the charge per cycle against the detector-input offset."""
-    anchor, receiver = probe(vdd, temp, trim)
-    return sweep_transfer(*pulse_run(vdd, temp, trim, anchor, receiver, SWEEP, "pulse_sweep"))
+    anchor, receiver = probe(vdd, temp, trim, f"pulse_probe{tag}")
+    return sweep_transfer(*pulse_run(vdd, temp, trim, anchor, receiver, SWEEP, f"pulse_sweep{tag}"))
 
 
 def pulse_transfer(vdd, temp, trim, pool):
@@ -312,5 +314,46 @@ def main():
     }
 
 
+def lowest_trim():
+    """The lowest trim that the logic can store, from the trim law at the largest count."""
+    return calibration.trim_code(2 ** 16 - 1)
+
+
+def zero_offsets(trims):
+    """Zero offset of the pulse transfer at each trim, at the corner's own temperature."""
+    corner = sim.corner()
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        runs = {trim: pool.submit(pulse_sweep, corner["vdd"], corner["temp"], trim, f"_t{trim}")
+                for trim in trims}
+        return {trim: run.result() for trim, run in runs.items()}
+
+
+def low_trim_figures(transfers, low):
+    """Printed figures: the zero offset and slope at each trim, and the magnitude at the lowest."""
+    if low not in transfers:
+        raise measure.MeasurementError(f"no pulse transfer at the lowest trim {low}")
+    figures = {}
+    for trim in sorted(transfers):
+        figures[f"cp_zero_offset_ps_t{trim}"] = transfers[trim]["zero"] * 1e12
+        figures[f"cp_slope_ua_t{trim}"] = transfers[trim]["slope"] * 1e6
+    figures["cp_low_trim"] = low
+    figures["cp_zero_offset_low_trim_ps"] = abs(transfers[low]["zero"]) * 1e12
+    return figures
+
+
+def low_trim_main(extra):
+    low = lowest_trim()
+    figures = low_trim_figures(zero_offsets(sorted({low, *extra})), low)
+    for name, value in figures.items():
+        print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
+
+
 if __name__ == "__main__":
-    main()
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--low-trim", action="store_true", help="zero offset at the lowest storable trim only")
+    parser.add_argument("--trims", default="", help="further trims to measure beside the lowest, comma separated")
+    options = parser.parse_args()
+    if options.low_trim:
+        low_trim_main([int(trim) for trim in options.trims.split(",") if trim])
+    else:
+        main()

@@ -106,3 +106,31 @@ def test_zero_and_gain_refuse_a_falling_or_short_line():
         zero_and_gain(offsets, offsets * 24e-6, 30e-12)
     with pytest.raises(MeasurementError):
         zero_and_gain(offsets, offsets[:2], 100e-12)
+
+
+def bench():
+    import sys
+    from pathlib import Path
+    sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "bench"))
+    import pump
+    return pump
+
+
+def test_lowest_trim_is_where_the_law_saturates():
+    from model.calibration import trim_code
+    pump = bench()
+    low = pump.lowest_trim()
+    assert low == min(trim_code(count) for count in range(1, 2 ** 16))
+    assert trim_code(2 * pump.calibration.K0 + 1) == low
+
+
+def test_low_trim_figure_is_the_magnitude_at_the_lowest_trim():
+    pump = bench()
+    transfers = {0: {"zero": -134.6e-12, "slope": 6e-6}, 2: {"zero": 60e-12, "slope": 16e-6}}
+    figures = pump.low_trim_figures(transfers, 0)
+    assert figures["cp_zero_offset_low_trim_ps"] == pytest.approx(134.6)
+    assert figures["cp_zero_offset_ps_t0"] == pytest.approx(-134.6)
+    assert figures["cp_zero_offset_ps_t2"] == pytest.approx(60.0)
+    assert pump.low_trim_figures(transfers, 2)["cp_zero_offset_low_trim_ps"] == pytest.approx(60.0)
+    with pytest.raises(MeasurementError):
+        pump.low_trim_figures(transfers, 1)
