@@ -73,7 +73,8 @@ the same corner, on the same netlists. Rows without a figure stand in `signoff/p
 | integrated random jitter, 100 kHz to 50 MHz (estimate) | at most 10 ps (stretch 7 ps) | 3.07 ps | 3.83 ps | 2.95 ps | estimate from .noise and impulse sensitivity, drawn pump and detector, model, blocks |
 | logic setup slack (slow), hold slack (fast), routing and antenna violations | at least 0 ns, 0 ns, 0 | 0.375 ns, 0.098 ns, 0 | | | OpenROAD flow, flow |
 
-The project's own rows, met at every corner and at -40 and 105 C where marked, except band hold:
+The project's own rows, met at every corner and at -40 and 105 C where marked, except band hold
+and the pump's zero offset:
 
 | Row | Limit | Worst | Where | Source, bench |
 |---|---|---|---|---|
@@ -84,6 +85,7 @@ The project's own rows, met at every corner and at -40 and 105 C where marked, e
 | band kept from one temperature end reaches its rate at the other | at least 0% | -1.39% (unmet; tt 1.24%, ss_hot 6.07%) | ff_cold | schematic, bandhold |
 | detector reset overlap | 100 to 400 ps | 310 ps | ss_hot | extracted, pfd.toml |
 | pump up against down current at vc_mid | at most 8% | 5.67% | ff_cold | extracted, cp.toml |
+| pump zero offset at the lowest storable trim (-40, 105 C) | at most 100 ps | 211.6 ps (unmet; 24.7 ps elsewhere) | ss, 1.71 V, -40 C | drawn, pump |
 
 The preset row was last run before the buffer change, which does not touch the bias or filter.
 The static phase error is judged on the 20 cycles before the reference step and on the last 20,
@@ -96,6 +98,11 @@ overlap near 10% of the rate, so a band chosen cold misses each rate hot by up t
 `doc/runs/2026-12-22-band-hold.md` records three attempts on the ring. The drawn pump delivers
 more charge a pulse than its current alone (pulse gain 1.22 to 1.42), from the wiring of its
 steered nodes, and K0 was set from the model for it.
+
+The pump's zero offset is unmet at ss, 1.71 V and -40 C, where it is 212 ps at trim 0 and about
+130 ps at every trim from 2 up, so a trim floor does not help. The down steered node gives the
+nfet mirror input a charge on every pulse that grows with the trimmed current
+(`doc/runs/2026-12-22-pump-offset.md`).
 
 The benches also ran once at the crossings of process, supply, temperature and passives that the
 ranges allow (`make crossings`, outside CI, `doc/runs/2026-12-22-crossings.md`). There the bandwidth
