@@ -14,5 +14,6 @@ None of the changes tried removes the spread over temperature. Each was run with
 | steering nfets lvt, down dummy 48 um | -76 / 10 / 13 ps | -370 / -94 ps at trims 0, 7 |
 | down cascode 16 um alone | 47 / 146 ps at trims 0, 2 | not run |
 | detector output inverters 4 um (schematic detector) | 148 ps at trim 2 | not run |
+| standby source 4/1 in place of 1/3 (about one unit) | -117, -24 ps at trims 0, 2 | -238, -66 ps at trims 0, 7 |
 
 The schematic detector in place of the drawn one gave 66.5 ps at trim 2, so the drawn detector's edges add about 70 ps at this corner. The pump is left as it was. A dummy level that follows the standby level of b, not the trimmed current, is the change that this points to.

@@ -58,5 +58,6 @@ The tail is the loop's own settling to the static phase error that this offset c
 | steering nfets lvt, down cascode 16 um | 16, 47, 93 ps at trims 0, 2, 7 | -270, -66 ps at trims 0, 7 |
 | steering nfets lvt, down dummy 48 um | -76, 10, 13 ps at trims 0, 2, 7 | -370, -94 ps at trims 0, 7 |
 | down cascode 16 um | 47, 146 ps at trims 0, 2 | not run |
+| standby source 4/1 in place of 1/3 (about one unit) | -117, -24 ps at trims 0, 2 | -238, -66 ps at trims 0, 7 |
 
-Each change moves the offset at one end of the temperature range by about as much as it moves it at the other end in the opposite direction, or adds a fixed charge that dominates at trim 0 when hot. None of them holds 60 ps at both ends, so the pump and the detector were not changed. A down dummy whose level follows the standby level of b rather than the trimmed current is what the measurements point to, and it was not tried.
+A larger standby brings b nearer its level under the pulse and cut the part that grows with the trim at ss and -40 C, which supports the cause above, but it left a fixed charge of about -0.5 fC cold and -1.3 fC hot at trim 0. Each change moves the offset at one end of the temperature range by about as much as it moves it at the other end in the opposite direction, or adds a fixed charge that dominates at trim 0 when hot. None of them holds 60 ps at both ends, so the pump and the detector were not changed. A down dummy whose level follows the standby level of b rather than the trimmed current is what the measurements point to, and it was not tried.
