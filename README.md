@@ -78,7 +78,7 @@ The loop rows at tt were run again after the gain count moved beside the lock po
 4.94 MHz, least margin 55.17 degrees, relock 1.78 us and random jitter 3.49 ps. The ss_hot and
 ff_cold entries of those rows come from the earlier gain count between vc_ml and vc_mh.
 
-The project's own rows, met at every corner and at -40 and 105 C where marked, except band hold and the loop rows at the other temperature end (`doc/runs/2026-12-22-other-end.md`):
+The project's own rows, met at every corner and at -40 and 105 C where marked, except band hold, the loop rows at the other temperature end (`doc/runs/2026-12-22-other-end.md`) and the pump's zero offset:
 
 | Row | Limit | Worst | Where | Source, bench |
 |---|---|---|---|---|
@@ -91,6 +91,7 @@ The project's own rows, met at every corner and at -40 and 105 C where marked, e
 | model phase margin at the other temperature end, every stored code | at least 50 deg | 48.7 deg (unmet; tt 51.65, ss_hot 52.14) | ff_cold | schematic, drawn pump and model, bandhold |
 | detector reset overlap | 100 to 400 ps | 310 ps | ss_hot | extracted, pfd.toml |
 | pump up against down current at vc_mid | at most 8% | 5.67% | ff_cold | extracted, cp.toml |
+| pump zero offset at the lowest storable trim (-40, 105 C) | at most 100 ps | 211.6 ps (unmet; 24.7 ps elsewhere) | ss, 1.71 V, -40 C | drawn, pump |
 
 The preset row was last run before the buffer change, which does not touch the bias or filter.
 The static phase error is judged on the 20 cycles before the reference step and on the last 20,
@@ -103,6 +104,11 @@ overlap near 10% of the rate, so a band chosen cold misses each rate hot by up t
 `doc/runs/2026-12-22-band-hold.md` records three attempts on the ring. The drawn pump delivers
 more charge a pulse than its current alone (pulse gain 1.22 to 1.42), from the wiring of its
 steered nodes, and K0 was set from the model for it.
+
+The pump's zero offset is unmet at ss, 1.71 V and -40 C, where it is 212 ps at trim 0 and about
+130 ps at every trim from 2 up, so a trim floor does not help. The down steered node gives the
+nfet mirror input a charge on every pulse that grows with the trimmed current
+(`doc/runs/2026-12-22-pump-offset.md`).
 
 The benches also ran once at the crossings of process, supply, temperature and passives that the
 ranges allow (`make crossings`, outside CI, `doc/runs/2026-12-22-crossings.md`). There the bandwidth
