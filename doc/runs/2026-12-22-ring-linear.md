@@ -53,6 +53,8 @@ and a gain ratio near 2.
 | V10 | V9b with the bank's unit capacitor 3.3 um square (2.47 times the area) and 0.85 um of switch per unit | 1039 / 1080 | 469 | 1.9 to 2.2 | tt -0.1 to +5.3%, ss +9.0%, ff -4.0% | tt 5.83%, ss_hot -2.71%, ff_cold 0.93% |
 | V11 | V10 with more degeneration (lvt 24/1 over 1.5 um) | 1040 / 1095 | 479 | 1.9 to 2.3 | ss +9.4 to +14.0%, ff -3.2 to -5.1% | not run |
 | V12 | V10 without the floor resistor, floor nfet 0.84/1 | 1039 / 1066 | 453 | 2.1 to 2.3 | ss +5.2 to +8.7%, ff -5.9 to -7.7% | not run |
+| V13 | V12 with an lvt floor nfet 0.84/1 | not run | 496 | 1.9 to 2.0 | ss +6.7% (band 12), ff -6.8% | not run |
+| V13b | V10 with an lvt floor nfet 0.63/1 | not run | 499 | 1.7 to 2.0 | ss +10.7% (band 12), ff -5.0% | not run |
 
 Overlap, Kvco at 800 MHz from the `bands` bench, ring start and bank drift were measured on no
 candidate.
@@ -108,7 +110,10 @@ band deck's ring supply at vc_mid), against about 1.5 mW for the committed ring 
   faster hot. At ff it is well above threshold and the floor nfet's mobility sets the drift, 4 to
   10% slower hot. A floor that cancels one corner doubles the other: V1's resistor floor gave +28 to
   +34% at tt, V2's nfet floor -2 to +2% at tt and +4 to +7% at ss, the mixture of V10 +9% at ss and
-  -4% at ff, and V12 without the resistor +5 to +9% at ss and -6 to -8% at ff.
+  -4% at ff, V12 without the resistor +5 to +9% at ss and -6 to -8% at ff, and V13 with an lvt
+  floor +7% and -7%. The ring itself adds to the rise at ss: at a given current its starved node
+  settles lower when its thresholds fall, and the same charge per cycle over a smaller swing is a
+  higher frequency.
 - The band hold at ss_hot misses in both directions for that reason. The band span from vc_lo to
   vc_hi is 25 to 30% of the rate, and 10% of drift with a rate anywhere between vc_ml and vc_mid
   leaves too little of it.
