@@ -12,12 +12,14 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import bands  # noqa: E402
 import filter as loop_filter  # noqa: E402
+import pump as pump_bench  # noqa: E402
 from hebe import bandhold, preset, sim  # noqa: E402
-from model import analysis, calibration, load_params  # noqa: E402
-from model.params import ModelError, Tuning  # noqa: E402
+from hebe.pump import sweep_charge_delay  # noqa: E402
+from model import analysis, calibration  # noqa: E402
+from model.params import BANDS, ModelError, Params, Tuning  # noqa: E402
 
-ROOT = Path(__file__).resolve().parent.parent
 REFERENCE = 100e6
+SAMPLING_DELAY = 5e-9
 ENDS = {"cold": -40.0, "hot": 105.0}
 TAPS = {"lo": "vc_lo", "ml": "vc_ml", "mid": "vc_mid", "mh": "vc_mh", "hi": "vc_hi"}
 LOCK_STEP = 0.02
@@ -38,8 +40,12 @@ class Runs:
 
 
 class Bench:
-    def __init__(self, pool, vdd, base):
-        self.runs, self.vdd, self.base = Runs(pool), vdd, base
+    def __init__(self, pool, vdd, pulses):
+        self.runs, self.vdd, self.pulses = Runs(pool), vdd, pulses
+
+    @property
+    def base(self):
+        return self.pulses.result()
 
     def tap(self, band, tap, temp):
         return self.runs.get(("tap", band, tap, temp), bands.point, (band, TAPS[tap], self.vdd, temp, None))
@@ -88,6 +94,23 @@ def filter_values(vdd, temp):
     lines.insert(2, f".temp {temp:g}")
     _, wave = sim.run("\n".join(lines), f"filter_ac_{temp:g}")
     return preset.fit_filter(np.real(wave["frequency"]), -wave["i(vac)"])
+
+
+def pulse_params(corner, trim):
+    """Pulse gain and charge delay of the drawn detector and pump at the corner's own temperature.
+
+    Both are taken at one trim and one temperature for every code, since a pulse sweep for each
+    trim and end would double the run.
+    """
+    vdd, temp = corner["vdd"], corner["temp"]
+    transfer = pump_bench.pulse_sweep(vdd, temp, trim)
+    delay = sweep_charge_delay(sim.read_raw(sim.workdir() / "pulse_sweep.raw"), vdd)
+    units = pump_units(trim, pump_bench.LADDER["lo"] * vdd / 2 + pump_bench.LADDER["hi"] * vdd / 2, vdd, temp)
+    gain = transfer["slope"] / ((units["unit_up"] + units["unit_dn"]) / 2 * (trim + 1))
+    return Params(vdda=vdd, ref_frequency=REFERENCE, unit_up=units["unit_up"], unit_dn=units["unit_dn"], idle=0.0,
+                  zero_offset=0.0, pulse_gain=gain, reset=0.0, detector_offset=0.0, r1=0.0, c1=0.0, c2=0.0,
+                  preset_tau=0.0, ladder={}, bands=(None,) * BANDS, divider_delay=0.0,
+                  sampling_delay=SAMPLING_DELAY, tables={}, pump_delay=delay)
 
 
 def curve_at(bench, band, temp, target):
@@ -148,16 +171,19 @@ def held(bench, modulus, kept_at, judged_at):
 def main():
     started = time.monotonic()
     corner = sim.corner()
-    # pulse gain, sampling delay and the reference from the corner's own parameter file, which the blocks bench
-    # measures at its temperature, since a pulse sweep at each end would double the run
-    base = load_params(ROOT / "model" / "params" / f"{corner['name']}.toml")
+    trim = pump_bench.calibrated_trim(corner["name"])
+    pulses = ThreadPoolExecutor(1).submit(pulse_params, corner, trim)
     cases = [(modulus, kept, judged) for modulus in calibration.MODULI
              for kept, judged in (("cold", "hot"), ("hot", "cold"))]
 
     # the cases wait on shared runs, so they get threads of their own beside the two simulation workers
     with ThreadPoolExecutor(max_workers=2) as simulations, ThreadPoolExecutor(max_workers=len(cases)) as searches:
-        bench = Bench(simulations, corner["vdd"], base)
+        bench = Bench(simulations, corner["vdd"], pulses)
         results = list(searches.map(lambda case: held(bench, case[0], ENDS[case[1]], ENDS[case[2]]), cases))
+    base = pulses.result()
+    print(f"pulse_trim = {trim}")
+    print(f"pulse_gain = {base.pulse_gain:.4f}")
+    print(f"pump_delay_ns = {base.pump_delay * 1e9:.3f}")
 
     margins, failed, unjudged = {}, 0, 0
     for (modulus, kept, judged), (nominal, found) in zip(cases, results):

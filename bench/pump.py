@@ -25,8 +25,8 @@ PERIOD = 10e-9
 CLOCK_PERIOD = 1.25e-9
 MODULUS = 8
 
-# nominal 800 MHz trims at each corner, K0 = 76, gain counted beside the lock point over 512 cycles
-CALIBRATED_TRIM = {"tt": 2, "ss_hot": 3, "ff_cold": 4}
+# nominal 800 MHz trims at each corner, K0 = 66, gain counted beside the lock point over 512 cycles
+CALIBRATED_TRIM = {"tt": 2, "ss_hot": 2, "ff_cold": 3}
 
 # detector-input offsets, fdiv minus fref
 SWEEP_PS = (-150, -100, -50, -25, 0, 25, 50, 100, 150)

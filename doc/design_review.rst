@@ -251,3 +251,116 @@ plainly that none does yet.
      - serious
      - A deck that writes its own raw file runs without ``-r``.
      - ``tests/test_sim.py``.
+
+Review of the calibrated loop with the drawn detector and pump
+--------------------------------------------------------------
+
+A later reading of the calibrated loop worked cases with the loop model and the committed
+parameter files, and ran the sign-off of a clean clone. C1 to C5 and C11 came from that reading,
+and C6 to C10 from a reading of the plan's section "Calibration that holds" that was written in
+answer to it. The logic's cases (C2, C5 to C10) are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - The die warms or cools after calibration and the lock point moves along the flat top
+       of its band's tuning curve. At tt, 700 MHz in band 11 trim 3 stored at -40 C gives
+       1.40 MHz at 105 C; at ff, -40 C, 800 MHz in band 9 misses its rate at 105 C by 1.39%.
+     - serious
+     - Not fixed. A ring without a flat top, whose drift over temperature keeps one small
+       sign at every corner, is needed. Two rounds of attempts are recorded in
+       ``doc/runs/2026-12-22-band-hold.md``, ``doc/runs/2026-12-22-ring-linear.md`` and
+       ``doc/runs/2026-12-22-ring-drift-second.md``; none met every row, so the ring is
+       unchanged.
+     - ``bandhold`` bench: rows band_hold, loop_bandwidth_drift and phase_margin_drift, each
+       judged on every code stored at one temperature end and measured at the other
+       (``doc/runs/2026-12-22-other-end.md``). All three are unmet and listed in
+       ``signoff/pending``.
+   * - C2
+     - A band stored cold stops reaching its rate hot; slips set lol, a write reloads the same
+       band, and lock, lol and cal_fail all stay low until reset.
+     - serious
+     - Not yet. Planned with the recovery of the calibration logic: an acquisition timeout,
+       and a search again at the next write of a stale or failed rate.
+     - Not covered yet.
+   * - C3
+     - The model counted each window as if it began on an fdiv edge, while the logic's windows
+       read one edge more or less with their phase, so the logic stores codes (tt 700 MHz band
+       11 trim 3, ss_hot 800 MHz trim 2) on which no row was judged.
+     - serious
+     - ``calibration.outcomes`` enumerates every code that the logic can store when each
+       count reads either way, and the logic bench checks its stored codes against it. The
+       gain is counted beside the lock point over 512 cycles. The loop bench runs the stored
+       code with the least pump current.
+     - Rows loop_bandwidth, phase_margin and relock_time print one figure for each stored code
+       (``blocks``), row calibration_outcomes counts stored codes with cal_fail set;
+       ``tests/test_model_calibration.py``, ``tests/test_loop_codes.py``
+       (``doc/runs/2026-12-22-outcomes.md``).
+   * - C4
+     - At ss, 1.71 V, -40 C the drawn pump's zero offset is 134.6 ps at trim 2 and the loop
+       locked with 158 ps of static phase error, after a slow tail while vctrl stayed flat.
+       The loop bench then stopped in its model comparison and printed nothing.
+     - serious
+     - Not fixed. The down steered node hands b a charge that grows with the trimmed current,
+       so a trim floor cannot help (130 ps at every trim from 2 up), and no change of the
+       switches, the down cascode, the dummy or the standby held both temperature ends. The
+       slow tail is the loop's own closed-loop pole (about 0.3 us) settling to that offset.
+       The loop bench prints its transistor figures ahead of the model comparison.
+     - ``pump`` bench, row pump_zero_offset at the lowest storable trim, -40 C and 105 C,
+       every corner: 211.6 ps at ss and -40 C, unmet and listed. ``make loop-ss-cold``,
+       157.8 ps (``doc/runs/2026-12-22-pump-offset.md``, ``doc/runs/2026-12-22-loop-ss-cold.md``).
+   * - C5
+     - lock asserts 200 to 232 cycles after a write while the detector-input phase is still up
+       to 109 ps from final at ss_hot.
+     - serious
+     - Not yet. Planned with the logic's lock criterion (a phase criterion or clean windows
+       that cover the slowest modelled settling).
+     - Not covered yet.
+   * - C6
+     - lol armed at hold release sets beside a good lock when the first windows slip.
+     - serious
+     - Not yet. Slips will count towards lol only from lock and age out; an acquisition
+       timeout covers release to lock.
+     - Not covered yet.
+   * - C7
+     - A drift of the die while at 500 MHz leaves the 800 MHz codes stale, and the next write
+       to 800 MHz times out.
+     - serious
+     - Not yet. A monitor trip will mark all four rates stale.
+     - Not covered yet.
+   * - C8
+     - A short reference pause inside a 256-cycle gain window moves the trim by up to five
+       codes with no flag.
+     - serious
+     - Not yet. Each count will be taken as two half windows and kept only when they agree
+       within one edge.
+     - Not covered yet.
+   * - C9
+     - Monitor thresholds on vc_lo and vc_hi trip after the rows are lost, and an unsized
+       comparator's offset moves the trip by 14 to 25 mV.
+     - serious
+     - Not yet. ``pll_vmon`` with its own taps inside the window by more than three sigma of
+       offset plus hysteresis.
+     - Not covered yet.
+   * - C10
+     - A search runs the phases off rate for about 19 us, up to 1,009 MHz at ff.
+     - serious
+     - Not yet. The datasheet will state the span, the outage and that a write is made with
+       the DRAM in self-refresh and the PHY's clock gated by lock.
+     - Not covered yet.
+   * - C11
+     - With 10 fF of wire on each ring node no band reaches 800 MHz at ss, so the range row
+       will not survive drawing the ring.
+     - serious
+     - Not fixed. The committed ring keeps its 3 fF estimate and reaches 854 MHz at ss. The
+       ring attempts with a floorplan estimate of 10 fF reached 1039 MHz at ss at 2.7 times
+       the ring's widths, but missed band hold.
+     - ``bands`` row band_top on the schematic; listed in ``signoff/pending`` as the ring's
+       speed margin.

@@ -3,11 +3,11 @@
 localparam string CORNER = "tt";
 localparam real VDDA = 1.8;
 localparam real REF_PERIOD_NS = 10.0;
-localparam real UNIT_UP_A = 4.79392167552356e-06;
-localparam real UNIT_DN_A = 5.0640220496042665e-06;
+localparam real UNIT_UP_A = 4.839071849195113e-06;
+localparam real UNIT_DN_A = 5.075316907854344e-06;
 localparam real IDLE_A = 3.7509720329786944e-10;
-localparam real ZERO_OFFSET_NS = -0.033237503640271934;
-localparam real PULSE_GAIN = 1.3174042469398222;
+localparam real ZERO_OFFSET_NS = -0.04324559318871905;
+localparam real PULSE_GAIN = 1.3412742428513333;
 localparam real RESET_NS = 0.24388295302823568;
 localparam real R1_OHM = 11885.362274619365;
 localparam real C1_F = 2.6782458812311383e-11;

@@ -29,18 +29,25 @@ def fake_oscillator(bench, extra_hz=None):
 def test_whole_counts_run_the_nominal_code():
     bench = load_bench()
     nominal, found, chosen = bench.stored_codes(fake_oscillator(bench))
-    assert (nominal.band, nominal.trim) == (9, 4)
-    assert len(found) == 1 and (chosen.band, chosen.trim) == (9, 4)
+    # band 9 counts 504 and 520 edges at vc_ml and vc_mid in the gain window
+    trim = bench.calibration.trim_code(16)
+    assert (nominal.band, nominal.trim) == (9, trim)
+    assert len(found) == 1 and (chosen.band, chosen.trim) == (9, trim)
 
 
 def test_loop_runs_the_stored_code_with_the_least_current():
-    # half an edge more on band 9 at vc_mid in the 512-cycle gain window reads dcount 16 or 17
+    # band 9 at vc_mid runs fast enough that its gain count reads the first dcount above 16 where the
+    # trim law steps, or one more, so the two readings store neighbouring trims
     bench = load_bench()
+    trim_code = bench.calibration.trim_code
+    dcount = next(count for count in range(16, 64) if trim_code(count) != trim_code(count + 1))
     window = bench.calibration.GAIN_CYCLES * bench.REF_PERIOD / bench.MODULUS
-    nominal, found, chosen = bench.stored_codes(fake_oscillator(bench, {(9, "mid"): 0.5 / window}))
-    assert (nominal.band, nominal.trim) == (9, 4)
-    assert sorted((result.band, result.trim) for result in found) == [(9, 3), (9, 4)]
-    assert (chosen.band, chosen.trim) == (9, 3)
+    extra = {(9, "mid"): (dcount - 16 + 0.5) / window}
+    nominal, found, chosen = bench.stored_codes(fake_oscillator(bench, extra))
+    low, high = sorted((trim_code(dcount), trim_code(dcount + 1)))
+    assert nominal.band == 9 and nominal.trim == trim_code(dcount)
+    assert sorted((result.band, result.trim) for result in found) == [(9, low), (9, high)]
+    assert (chosen.band, chosen.trim) == (9, low)
 
 
 def test_unreachable_rate_stops_the_bench():

@@ -113,6 +113,9 @@ def codes(found):
 
 LADDER = [56 + band for band in range(16)]
 
+# the trims below follow the trim law at this K0, not the product's
+K0_TEST = 76
+
 
 def test_readings_of_a_window():
     assert calibration.readings(63.0) == (63,)
@@ -124,21 +127,21 @@ def test_readings_of_a_window():
 
 def test_whole_counts_give_one_outcome():
     # band 8 counts 64 at vc_mid, band 9 counts 63 at vc_ml, and band 9 counts 504 and 520 at vc_ml and vc_mid
-    found = calibration.outcomes_counts(synthetic(LADDER), 8)
+    found = calibration.outcomes_counts(synthetic(LADDER), 8, K0_TEST)
     assert codes(found) == [(9, 4, False)]
     assert found[0].dcount == 16
 
 
 def test_one_ambiguous_gain_count_gives_two_trims():
     gain = calibration.GAIN_CYCLES
-    found = calibration.outcomes_counts(synthetic(LADDER, {(9, "mid", gain): 0.5}), 8)
+    found = calibration.outcomes_counts(synthetic(LADDER, {(9, "mid", gain): 0.5}), 8, K0_TEST)
     assert codes(found) == [(9, 3, False), (9, 4, False)]
     assert sorted(result.dcount for result in found) == [16, 17]
 
 
 def test_one_ambiguous_window_above_gives_two_bands():
     # read 64 band 9 is chosen and counts below vc_mid, read 65 band 8 is kept and counts above it
-    found = calibration.outcomes_counts(synthetic(LADDER, {(9, "ml", 64): 1.5}), 8)
+    found = calibration.outcomes_counts(synthetic(LADDER, {(9, "ml", 64): 1.5}), 8, K0_TEST)
     assert codes(found) == [(8, 4, False), (9, 4, False)]
     assert [result.counts[result.band, "gain_low"] for result in found] == [512, 504]
 
@@ -146,7 +149,7 @@ def test_one_ambiguous_window_above_gives_two_bands():
 def test_readings_that_store_the_same_code_count_once():
     gain = calibration.GAIN_CYCLES
     extra = {(9, "mid", gain): 0.5, (9, "ml", gain): 0.5}
-    found = calibration.outcomes_counts(synthetic(LADDER, extra), 8)
+    found = calibration.outcomes_counts(synthetic(LADDER, extra), 8, K0_TEST)
     # dcount 15, 16 or 17 gives trim 4, 4 or 3, and the first reading of each code is kept
     assert sorted(result.dcount for result in found) == [16, 17]
     assert codes(found) == [(9, 3, False), (9, 4, False)]
@@ -155,7 +158,7 @@ def test_readings_that_store_the_same_code_count_once():
 def test_failed_reading_is_an_outcome():
     # band 15 tops out at 63.5 counts on vc_hi, so one reading fails and the other brackets
     slow = [40 + band for band in range(16)]
-    found = calibration.outcomes_counts(synthetic(slow, {(15, "hi", 64): 63.5 - 63}), 8)
+    found = calibration.outcomes_counts(synthetic(slow, {(15, "hi", 64): 63.5 - 63}), 8, K0_TEST)
     assert [(band, failed) for band, _, failed in codes(found)] == [(15, True), (15, False)]
 
 

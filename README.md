@@ -198,7 +198,7 @@ the tuning curve where the oscillator gain falls. The kept band must hold the ta
 vc_lo and vc_hi counts, or else the other one is tried.
 A rate that neither band reaches sets its cal_fail bit. The gain is counted over 512 cycles
 between vc_ml and vc_mid for the code above the searched one and between vc_mid and vc_mh for the
-searched code, the side of vc_mid where each locks, and `trim + 1 = round(76 / dcount)`, saturated to 1..16. Every preset waits 70
+searched code, the side of vc_mid where each locks, and `trim + 1 = round(66 / dcount)`, saturated to 1..16. Every preset waits 70
 cycles before its count. The four rates take about 8,630 cycles (86.3 us) with the loop model, after
 which the programmed rate is loaded under hold with vctrl preset to vc_mid and then released. Lock
 was flagged 200 to 235 cycles after that in the logic bench. A write during calibration is held
