@@ -289,15 +289,15 @@ beside cal_fail.
 ### Timing at tt
 
 The start-up figures come from the loop model with the register-level logic
-(`doc/runs/2026-12-22-startup.md`, `make startup`), and the package model at tt gave the cycle
-counts below in the example testbench.
+(`doc/runs/2026-12-22-startup.md`, section "After K0 = 66", `make startup` on commit 79ccc4e), and
+the package model at tt gave the cycle counts below in the example testbench on the same commit.
 
 | Figure | Model with register-level logic | Package model | Tolerance of the testbench |
 |---|---|---|---|
-| reset release to lock at 800 MHz | 67.81 us (6781 cycles) | 6813 cycles | 34 cycles |
-| reset release to the end of calibration | 86.27 us (8627 cycles) | 8627 cycles | 2 cycles |
-| calibration of each rate | 21.06 to 21.07 us (2106 to 2107 cycles) | 2106 to 2107 cycles | 2 cycles |
-| write to lock, 800 to 500, 500 to 600, 600 to 700 and 700 to 800 MHz | 2.32 us (232 cycles) | 232 cycles | 34 cycles |
+| reset release to lock at 800 MHz | 88.58 us (8858 cycles) | 8859 cycles | 34 cycles |
+| reset release to the end of calibration | 86.26 us (8626 cycles) | 8627 cycles | 2 cycles |
+| calibration of each rate | 21.06 us (2106 cycles) | 2106 to 2107 cycles | 2 cycles |
+| write to lock, 800 to 500, 500 to 600, 600 to 700 and 700 to 800 MHz | 2.32, 2.32, 2.32 and 2.00 us | 232, 232, 232 and 200 cycles | 34 cycles |
 
 Every window reads one edge more or less with the phase at its start, so the package model can
 store another code than the table where a count lies near a step (at tt, band 12 trim 2 against

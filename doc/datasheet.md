@@ -55,17 +55,17 @@ detector is released, and lock is flagged after four 32-cycle windows without a 
 change reloads that rate's stored codes and needs no new calibration.
 
 The times below come from the loop model with the register-level logic at each corner (run record
-"Start-up timing from the model with the register-level logic", section "After the gain count beside
-the lock point", `make startup`). They are model figures in reference cycles of 10 ns.
+"Start-up timing from the model with the register-level logic", section "After K0 = 66",
+`make startup` on commit 79ccc4e). They are model figures in reference cycles of 10 ns.
 
 | Event | tt | ss_hot | ff_cold |
 |---|---|---|---|
 | bias settling | 2.02 us | 2.02 us | 2.02 us |
-| calibration of each rate | 21.06 to 21.07 us | 21.07 us | 21.06 to 21.08 us |
-| reset release to the end of calibration | 86.27 us | 86.30 us | 86.28 us |
-| reset release to lock at 800 MHz (cold start) | 88.27 us | 88.62 us | 88.28 us |
-| register write to lock flag, any rate change | 2.00 to 2.32 us | 2.00 to 2.32 us | 2.00 us |
-| register write to phase within 20 ps, slowest change | 2.26 us (500 to 700 MHz) | 2.54 us (500 to 800 MHz) | 1.92 us (500 to 700 MHz) |
+| calibration of each rate | 21.06 us | 21.06 us | 21.06 to 21.08 us |
+| reset release to the end of calibration | 86.26 us | 86.26 us | 86.30 us |
+| reset release to lock at 800 MHz (cold start) | 88.58 us | 88.26 us | 88.30 us |
+| register write to lock flag, any rate change | 2.00 to 2.32 us | 2.00 to 2.32 us | 2.00 to 2.32 us |
+| register write to phase within 20 ps, slowest change | 1.93 us (500 to 700 MHz) | 2.42 us (500 to 800 MHz) | 1.79 us (800 to 500 MHz) |
 
 ## Characteristics
 

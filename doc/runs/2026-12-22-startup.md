@@ -188,3 +188,43 @@ At ff_cold the lock flag followed a write after 2.00 to 2.00 us (200 to 200), an
 The package model at tt, in the example testbench of commit db0d6dc, took 8627 cycles of
 calibration (table 8627) and 2106 to 2107 cycles for each rate, and stored 700 MHz in band 12 trim 2,
 another code the logic can store there (the table holds band 11 trim 3).
+
+## After K0 = 66
+
+`make startup` at commit 79ccc4e (model with the register-level logic, Icarus), with K0 = 66 and the
+parameter files made again by the blocks bench at each corner, which now carry the pump's charge
+delay and the measured preset gates. The package include was written again from the tt file. The
+lock flag still follows a write after 200 to 232 cycles, while the phase settles within 20 ps after
+up to 2.42 us at ss_hot, so the flag can still come before the phase has settled.
+
+| Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| cold start, reset release to lock at 800 MHz | 88.58 us (8858) | 88.26 us (8826) | 88.30 us (8830) |
+| bias settling | 2.02 us (202) | 2.02 us (202) | 2.02 us (202) |
+| calibration of 500 MHz | 21.06 us (2106) | 21.06 us (2106) | 21.06 us (2106) |
+| calibration of 600 MHz | 21.06 us (2106) | 21.06 us (2106) | 21.08 us (2108) |
+| calibration of 700 MHz | 21.06 us (2106) | 21.06 us (2106) | 21.07 us (2107) |
+| calibration of 800 MHz | 21.06 us (2106) | 21.06 us (2106) | 21.07 us (2107) |
+| calibration, reset release to the load of the reset rate | 86.26 us (8626) | 86.26 us (8626) | 86.30 us (8630) |
+| codes (band, trim) at 500 / 600 / 700 / 800 MHz | 7, 2 / 10, 2 / 12, 2 / 13, 2 | 11, 2 / 13, 2 / 14, 2 / 15, 2 | 1, 2 / 4, 4 / 7, 3 / 9, 3 |
+
+| Rate change | tt lock flag | tt within 20 ps | ss_hot lock flag | ss_hot within 20 ps | ff_cold lock flag | ff_cold within 20 ps |
+|---|---|---|---|---|---|---|
+| 500 to 600 MHz | 2.32 us (232) | 1.54 us | 2.00 us (200) | 2.08 us | 2.32 us (232) | 1.49 us |
+| 500 to 700 MHz | 2.00 us (200) | 1.93 us | 2.00 us (200) | 2.21 us | 2.00 us (200) | 1.47 us |
+| 500 to 800 MHz | 2.32 us (232) | 1.77 us | 2.32 us (232) | 2.42 us | 2.00 us (200) | 1.46 us |
+| 600 to 500 MHz | 2.00 us (200) | 1.45 us | 2.00 us (200) | 2.38 us | 2.32 us (232) | 1.68 us |
+| 600 to 700 MHz | 2.32 us (232) | 1.64 us | 2.32 us (232) | 2.27 us | 2.32 us (232) | 1.48 us |
+| 600 to 800 MHz | 2.00 us (200) | 1.47 us | 2.32 us (232) | 2.38 us | 2.00 us (200) | 1.46 us |
+| 700 to 500 MHz | 2.32 us (232) | 1.87 us | 2.32 us (232) | 2.40 us | 2.00 us (200) | 1.74 us |
+| 700 to 600 MHz | 2.00 us (200) | 1.92 us | 2.00 us (200) | 1.87 us | 2.32 us (232) | 1.48 us |
+| 700 to 800 MHz | 2.00 us (200) | 1.79 us | 2.32 us (232) | 2.40 us | 2.00 us (200) | 1.45 us |
+| 800 to 500 MHz | 2.32 us (232) | 1.89 us | 2.00 us (200) | 2.34 us | 2.00 us (200) | 1.79 us |
+| 800 to 600 MHz | 2.00 us (200) | 1.89 us | 2.00 us (200) | 1.24 us | 2.32 us (232) | 1.47 us |
+| 800 to 700 MHz | 2.32 us (232) | 1.75 us | 2.32 us (232) | 2.27 us | 2.00 us (200) | 1.43 us |
+
+At tt the lock flag followed a write after 2.00 to 2.32 us (200 to 232), and the slowest settling to 20 ps was 1.93 us (500 to 700 MHz).
+
+At ss_hot the lock flag followed a write after 2.00 to 2.32 us (200 to 232), and the slowest settling to 20 ps was 2.42 us (500 to 800 MHz).
+
+At ff_cold the lock flag followed a write after 2.00 to 2.32 us (200 to 232), and the slowest settling to 20 ps was 1.79 us (800 to 500 MHz).
