@@ -46,81 +46,78 @@ parts that are not met or not built yet.
 
 ## Results
 
-The figures below come from the runs recorded in `doc/runs/2026-12-22-extracted-loop.md`, the model's
-bandwidth, margin and relock and the band hold from `doc/runs/2026-12-22-band-choice.md` (after the
-band choice moved to vc_ml), the jitter from `doc/runs/2026-12-22-jitter.md`, and the flow's figures
-from `doc/runs/2026-12-22-flow.md`. `doc/datasheet.md` gives them by corner with their runs. The
+The loop, model and logic figures below come from `doc/runs/2026-12-22-stored-codes-loop.md`
+(K0 = 66, every code the logic can store), the oscillator and phase figures from the CI run of
+1090b7d (`doc/runs/2026-12-22-ci-7.md`), whose ring, buffers and divider are unchanged since. The
 detector and pump are their extracted layouts and the other blocks their schematics ("drawn" in
 the table), and model figures are from the loop model with its parameters from the blocks bench at
-the same corner, on the same netlists. Rows without a figure stand in `signoff/pending`.
+the same corner, on the same netlists. "Least margin" is the distance of the worst figure from its
+limit. Rows without a figure, and every unmet row, stand in `signoff/pending`.
 
-| Row | Limit | tt | ss_hot | ff_cold | Source, bench |
+| Row | Limit | tt | ss_hot | ff_cold | Least margin | Source, bench |
+|---|---|---|---|---|---|---|
+| lock on transistors | 1 | 1 | 1 | 1 | met | drawn, loop |
+| static phase error | at most 100 ps | 43.7 ps | 45.9 ps | 18.3 ps | 54.1 ps | drawn, loop |
+| reference spur | at most -32 dBc | -70.8 dBc | -74.9 dBc | -66.5 dBc | 34.5 dB | drawn, loop |
+| power, phase buffers included | at most 12 mW at tt | 3.65 mW | | | 8.35 mW | drawn, loop |
+| model against transistors, 100 ps step | at most 20% | 16.0% | 13.4% | 8.6% | 4.0 points | drawn and model, loop |
+| fastest band at vc_hi, worst of -40 and 105 C | at least 800 MHz | 1060.0 | 854.1 | 1279.9 | 54.1 MHz | schematic, bands |
+| slowest band at vc_lo, worst of -40 and 105 C | at most 500 MHz | 306.3 | 208.8 | 436.2 | 63.8 MHz | schematic, bands |
+| least band overlap, worst of -40 and 105 C | at least 10% | 41.8% | 35.6% | 46.7% | 25.6 points | schematic, bands |
+| phase spacing, no mismatch | at most 8 ps | 0.007 ps | 0.012 ps | 0.010 ps | 7.99 ps | schematic, phases |
+| phase spacing, 20 mismatch samples | at most 8 ps | 7.28 ps | | | 0.72 ps | schematic, phases |
+| closed-loop bandwidth, every stored code of every rate | 2 to 5 MHz | 2.24 to 4.35 | 2.09 to 3.72 | 2.34 to 4.18 | 0.09 MHz | model, blocks |
+| phase margin, every stored code | at least 50 deg | 53.01 | 52.91 | 52.84 | 2.84 deg | model, blocks |
+| relock 500 to 800 MHz, every pair of stored codes | at most 4 us | 1.77 us | 2.52 us | 1.94 us | 1.48 us | model, blocks |
+| integrated random jitter, 100 kHz to 50 MHz (estimate) | at most 10 ps (stretch 7 ps) | 3.55 ps | 4.63 ps | 3.02 ps | 5.37 ps (stretch 2.37 ps) | estimate from .noise and impulse sensitivity, model, blocks |
+| logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | met | Icarus, logic |
+| logic setup slack (slow), hold slack (fast), routing and antenna violations | at least 0 ns, 0 ns, 0 | 0.314 ns, 0.182 ns, 0 | | | 0.182 ns | OpenROAD flow, flow |
+
+The project's own rows, at every corner and at -40 and 105 C where marked:
+
+| Row | Limit | Worst | Where | Least margin | Source, bench, record |
 |---|---|---|---|---|---|
-| lock on transistors | 1 | 1 | 1 | 1 | drawn, loop |
-| static phase error | at most 100 ps | 32.8 ps | 59.3 ps | 3.3 ps | drawn, loop |
-| reference spur | at most -32 dBc | -67.7 dBc | -72.5 dBc | -65.9 dBc | drawn, loop |
-| power, phase buffers included | at most 12 mW at tt | 3.67 mW | | | drawn, loop |
-| model against transistors, 100 ps step | at most 20% | 15.5% | 12.2% | 4.9% | drawn and model, loop |
-| fastest band at vc_hi, worst of -40 and 105 C | at least 800 MHz | 1060.0 | 854.1 | 1279.9 | schematic, bands |
-| slowest band at vc_lo, worst of -40 and 105 C | at most 500 MHz | 306.3 | 208.8 | 436.2 | schematic, bands |
-| least band overlap, worst of -40 and 105 C | at least 10% | 41.8% | 35.6% | 46.7% | schematic, bands |
-| phase spacing, no mismatch | at most 8 ps | 0.007 ps | 0.012 ps | 0.010 ps | schematic, phases |
-| phase spacing, 20 mismatch samples | at most 8 ps | 7.28 ps | | | schematic, phases |
-| closed-loop bandwidth, N = 5 / 6 / 7 / 8 | 2 to 5 MHz | 3.94 / 4.18 / 2.71 / 4.26 | 2.66 / 3.08 / 2.16 / 3.22 | 3.46 / 3.34 / 3.13 / 2.96 | model, blocks |
-| phase margin, worst rate | at least 50 deg | 56.68 | 57.58 | 56.79 | model, blocks |
-| relock 500 to 800 MHz | at most 4 us | 1.69 us | 2.54 us | 1.47 us | model, blocks |
-| logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | Icarus, logic |
-| integrated random jitter, 100 kHz to 50 MHz (estimate) | at most 10 ps (stretch 7 ps) | 3.07 ps | 3.83 ps | 2.95 ps | estimate from .noise and impulse sensitivity, drawn pump and detector, model, blocks |
-| logic setup slack (slow), hold slack (fast), routing and antenna violations | at least 0 ns, 0 ns, 0 | 0.375 ns, 0.098 ns, 0 | | | OpenROAD flow, flow |
+| ring leaves the latched state (-40, 105 C) | 1 | 1 | every point | met | schematic, latch, ci-7 |
+| bank drift, 100 ns to 3 us after start and after a band change (-40, 105 C) | at most 0.05% | 0.0006% | tt, -40 C | 0.049 points | schematic, drift, ci-7 |
+| preset settling to 2 mV from the opposite tap (-40, 105 C) | at most 490 ns | 430 ns | ss, 105 C | 60 ns | schematic, preset, ci-7 |
+| pump charge settling after a 600 ps offset step | at most 3 cycles | 2 | tt, ss_hot | 1 cycle | drawn, blocks, stored-codes-loop |
+| stored codes with cal_fail at a rate whose nominal calibration passes | 0 | 0 | every corner | met | model, blocks, stored-codes-loop |
+| band kept from one temperature end reaches its rate at the other, every stored code | at least 0% | -1.39% (unmet; tt 1.24%, ss_hot 6.07%) | ff_cold | -1.39 points | schematic, bandhold, stored-codes-loop |
+| model bandwidth at the other temperature end, every stored code | 2 to 5 MHz | 1.16 to 6.90 MHz (unmet at every corner) | tt | -1.90 MHz | schematic, drawn pump and model, bandhold, stored-codes-loop |
+| model phase margin at the other temperature end, every stored code | at least 50 deg | 45.11 deg (unmet; ss_hot 49.33, ff_cold 47.55) | tt | -4.89 deg | schematic, drawn pump and model, bandhold, stored-codes-loop |
+| pump zero offset at the lowest storable trim (-40, 105 C) | at most 100 ps | 211.6 ps (unmet; at most 24.7 ps elsewhere) | ss, 1.71 V, -40 C | -111.6 ps | drawn, pump, pump-offset |
+| detector reset overlap | 100 to 400 ps | 310 ps | ss_hot | 90 ps | extracted, pfd.toml, ci-7 |
+| pump up against down current at vc_mid | at most 8% | 5.67% | ff_cold | 2.33 points | extracted, cp.toml, ci-7 |
 
-The loop rows at tt were run again after the gain count moved beside the lock point
-(`doc/runs/2026-12-22-outcomes.md`), judged on every code the logic can store: bandwidth 2.09 to
-4.94 MHz, least margin 55.17 degrees, relock 1.78 us and random jitter 3.49 ps. The ss_hot and
-ff_cold entries of those rows come from the earlier gain count between vc_ml and vc_mh.
+The record names are the files under `doc/runs/` dated 2026-12-22. The static phase error is
+judged on the 20 cycles before the reference step and on the last 20, the worse kept. The loop ran
+the stored 800 MHz code with the least pump current: band 13 trim 2 at tt, band 15 trim 2 at
+ss_hot and band 9 trim 2 at ff_cold. One loop run took 14 to 19 minutes beside other runs.
 
-The project's own rows, met at every corner and at -40 and 105 C where marked, except band hold, the loop rows at the other temperature end (`doc/runs/2026-12-22-other-end.md`) and the pump's zero offset:
-
-| Row | Limit | Worst | Where | Source, bench |
-|---|---|---|---|---|
-| ring leaves the latched state (-40, 105 C) | 1 | 1 | every point | schematic, latch |
-| bank drift, 100 ns to 3 us after start and after a band change (-40, 105 C) | at most 0.05% | 0.0006% | tt, -40 C | schematic, drift |
-| preset settling to 2 mV from the opposite tap (-40, 105 C) | at most 490 ns | 430 ns | ss, 105 C | schematic, preset |
-| pump charge settling after a 600 ps offset step | at most 3 cycles | 2 | tt, ss_hot | drawn, blocks |
-| band kept from one temperature end reaches its rate at the other | at least 0% | -1.39% (unmet; tt 1.24%, ss_hot 6.07%) | ff_cold | schematic, bandhold |
-| model bandwidth at the other temperature end, codes stored at one end, every stored code | 2 to 5 MHz | 1.40 to 7.14 MHz (unmet) | tt, ff_cold | schematic, drawn pump and model, bandhold |
-| model phase margin at the other temperature end, every stored code | at least 50 deg | 48.7 deg (unmet; tt 51.65, ss_hot 52.14) | ff_cold | schematic, drawn pump and model, bandhold |
-| detector reset overlap | 100 to 400 ps | 310 ps | ss_hot | extracted, pfd.toml |
-| pump up against down current at vc_mid | at most 8% | 5.67% | ff_cold | extracted, cp.toml |
-| pump zero offset at the lowest storable trim (-40, 105 C) | at most 100 ps | 211.6 ps (unmet; 24.7 ps elsewhere) | ss, 1.71 V, -40 C | drawn, pump |
-
-The preset row was last run before the buffer change, which does not touch the bias or filter.
-The static phase error is judged on the 20 cycles before the reference step and on the last 20,
-the worse kept. The calibrated 800 MHz codes were band 13 trim 3 at tt, band 15 trim 3 at ss_hot
-and band 9 trim 3 at ff_cold. One loop run took 14 to 18 minutes beside other runs, and 28.7
-minutes at ss_hot with eleven simulations on eight cores.
-
-Band hold is unmet at ff_cold, where the ring slows by 7.7% from -40 to 105 C against a band
-overlap near 10% of the rate, so a band chosen cold misses each rate hot by up to 1.39%.
-`doc/runs/2026-12-22-band-hold.md` records three attempts on the ring. The drawn pump delivers
-more charge a pulse than its current alone (pulse gain 1.22 to 1.42), from the wiring of its
-steered nodes, and K0 was set from the model for it.
+The ring's tuning curve is flat above vc_mid and the ring slows by up to 7.7% from -40 to 105 C, so
+a code stored at one temperature end misses its rate at the other at ff_cold, and the gain at the
+lock point moves up to four times, which takes the model's bandwidth to 1.16 to 6.90 MHz and its
+margin to 45.11 degrees when the die drifts after calibration. Two rounds of ring attempts
+(`doc/runs/2026-12-22-ring-linear.md`, `doc/runs/2026-12-22-ring-drift-second.md`) found no ring
+that met band hold, range and gain shape together, so the ring is unchanged. The drawn pump
+delivers more charge a pulse than its current alone (pulse gain 1.22 to 1.38) and its output
+follows a pulse after 3.5 to 5.4 ns, and K0 was set from the model on every stored code with both.
 
 The pump's zero offset is unmet at ss, 1.71 V and -40 C, where it is 212 ps at trim 0 and about
 130 ps at every trim from 2 up, so a trim floor does not help. The down steered node gives the
 nfet mirror input a charge on every pulse that grows with the trimmed current
-(`doc/runs/2026-12-22-pump-offset.md`).
+(`doc/runs/2026-12-22-pump-offset.md`). The transistor loop there (`make loop-ss-cold`) locked with
+157.8 ps of static phase error on the design before K0 = 66 (`doc/runs/2026-12-22-loop-ss-cold.md`).
 
-The benches also ran once at the crossings of process, supply, temperature and passives that the
-ranges allow (`make crossings`, outside CI, `doc/runs/2026-12-22-crossings.md`). There the bandwidth
-fell to 1.62 MHz at N = 5 with fast transistors and high passives at -40 C, and at ss, 1.71 V and
--40 C the blocks bench stops where it fits the model's preset time constant. Both stand in
-`signoff/pending`. Those runs predate the wider buffer nfet.
+The benches also ran at the crossings of process, supply, temperature and passives that the
+ranges allow (`make crossings`, outside CI, `doc/runs/2026-12-22-crossings.md`). Every miss there
+stands in `signoff/pending` with its figure.
 
 ![lock transient](doc/lock_tt.png)
 
 `doc/lock_tt.png` is drawn by `doc/plots/lock.py` and `doc/step_tt.png` by `doc/plots/step.py`,
-both from the tt loop run of `doc/runs/2026-12-22-extracted-loop.md`: the detector-input offset and vctrl from release through the
-100 ps reference step at 2.5 us, and the step response of the transistors beside the model's.
+both from the tt loop run of `doc/runs/2026-12-22-stored-codes-loop.md`: the detector-input offset and vctrl from release
+through the 100 ps reference step at 2.5 us, and the step response of the transistors beside the model's.
 
 ![step response](doc/step_tt.png)
 
@@ -201,7 +198,7 @@ between vc_ml and vc_mid for the code above the searched one and between vc_mid 
 searched code, the side of vc_mid where each locks, and `trim + 1 = round(66 / dcount)`, saturated to 1..16. Every preset waits 70
 cycles before its count. The four rates take about 8,630 cycles (86.3 us) with the loop model, after
 which the programmed rate is loaded under hold with vctrl preset to vc_mid and then released. Lock
-was flagged 200 to 235 cycles after that in the logic bench. A write during calibration is held
+was flagged 200 to 232 cycles after that in the start-up runs. A write during calibration is held
 until calibration ends. A write after that drops lock, reloads the stored codes under hold and
 restarts acquisition. Slips are counted from the Gray count, which the fref domain captures on the
 falling fref edge, half a period from the locked fdiv edge.
@@ -212,8 +209,10 @@ The calibration logic goes through the kit's stock OpenROAD flow, platform sky13
 and the fast corner (ff, -40 C, 1.95 V) with a 5% derate, with fref at 10 ns and fdiv at 3.0 ns,
 its fastest rate during calibration. After the floorplan, OpenROAD resynthesises the cones that
 fail at the slow corner, and the bench proves the routed netlist equal to the synthesized one
-register by register. The routed block holds 1,516 cells on 197 x 197 um with 0.375 ns of setup
-slack, 0.098 ns of hold slack and no routing or antenna violation (`doc/runs/2026-12-22-flow.md`).
+register by register. On the present logic (K0 = 66, 512-cycle gain windows) the routed block holds
+1,466 cells on 195.5 x 195.5 um with 0.314 ns of setup slack, 0.182 ns of hold slack and no routing
+or antenna violation (`doc/runs/2026-12-22-stored-codes-loop.md`; the flow's settings and trials are
+in `doc/runs/2026-12-22-flow.md`).
 The routed block has not been through the kit's DRC deck or LVS. `lock` and `lol` carry the
 fdiv-domain watchdog flag through gates, so a reader in another clock domain must synchronise them.
 

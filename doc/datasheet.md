@@ -82,55 +82,64 @@ The runs are named by their records:
 
 | Run | Record | Commit |
 |---|---|---|
-| A | "CI run of 5ab6c90", `.ci/run` on a clean clone | 5ab6c90 |
-| B | "Band choice at vc_ml", blocks and bandhold benches at each corner | 6522850 (blocks), 7de915d (bandhold) |
-| C | "Random jitter estimate at 800 MHz", blocks bench at each corner | fe54c5e |
-| D | "OpenROAD flow of pll_ctrl", flow bench | e466923 |
-| E | "CI run of 5ab6c90", signoff/pfd.toml and signoff/cp.toml | 5ab6c90 |
+| A | "CI run of 1090b7d", `.ci/run` on a clean clone | 1090b7d |
+| B | "Loop rows on the stored codes, K0 = 66": blocks, loop, bandhold, logic and flow benches at each corner | 7af56b9 to 79ccc4e, as the record gives |
+| C | "Zero offset of the drawn detector and pump at low trim", pump bench at -40 and 105 C | 4bb4c7b |
 
-The CI run of 1090b7d (record "CI run of 1090b7d") ran every bench of these tables again after
-the last change to the design and gave the same figures to the digits shown. The band choice
-changed between runs A and B. It leaves the 800 MHz codes of the three corners as
-they were (band 13, 15 and 9, trim 3), so the closed-loop rows of run A still describe the design.
+The ring, buffers, divider, bias and filter are unchanged since run A, so its oscillator, phase,
+latch, drift and preset figures still describe the design. The model's rows are judged on every
+code that the logic can store, and the worst is given. "Least margin" is the distance of the worst
+figure from its limit.
 
-| Row | Limit | tt | ss_hot | ff_cold | Source | Run |
-|---|---|---|---|---|---|---|
-| fastest band at vc_hi | at least 800 MHz | 1060.0 MHz | 854.1 MHz | 1279.9 MHz | schematic | A |
-| slowest band at vc_lo | at most 500 MHz | 306.3 MHz | 208.8 MHz | 436.2 MHz | schematic | A |
-| least overlap of adjacent bands | at least 10% | 41.8% | 35.6% | 46.7% | schematic | A |
-| lock on transistors at 800 MHz | 1 | 1 | 1 | 1 | extracted | A |
-| static phase error, no trim | at most 100 ps | 32.8 ps | 59.3 ps | 3.3 ps | extracted | A |
-| reference spur at 800 MHz | at most -32 dBc | -67.7 dBc | -72.5 dBc | -65.9 dBc | extracted | A |
-| power at 800 MHz, buffers included | at most 12 mW at tt | 3.67 mW | | | extracted | A |
-| model against transistors on a 100 ps step | at most 20% | 15.5% | 12.2% | 4.9% | extracted and model | A |
-| phase spacing at 800 MHz, no mismatch | at most 8 ps | 0.007 ps | 0.012 ps | 0.010 ps | schematic | A |
-| phase spacing, 20 mismatch samples | at most 8 ps | 7.28 ps | | | schematic | A |
-| bandwidth, N = 5 / 6 / 7 / 8 | 2 to 5 MHz | 3.94 / 4.18 / 2.71 / 4.26 | 2.66 / 3.08 / 2.16 / 3.22 | 3.46 / 3.34 / 3.13 / 2.96 | model | B |
-| phase margin, worst rate | at least 50 deg | 56.7 | 57.6 | 56.8 | model | B |
-| integrated random jitter, 100 kHz to 50 MHz, 800 MHz (estimate) | at most 10 ps | 3.07 ps | 3.83 ps | 2.95 ps | model on simulated sensitivities and device noise | C, repeated in B |
-| integrated random jitter, stretch (estimate) | at most 7 ps | 3.07 ps | 3.83 ps | 2.95 ps | as above | C |
-| settling after 500 to 800 MHz, to 20 ps | at most 4 us | 1.69 us | 2.54 us | 1.47 us | model | B |
-| logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | Icarus, register level | A |
-| setup slack (slow), hold slack (fast) with 5% derate | at least 0 ns | 0.375 ns, 0.098 ns | | | OpenROAD flow, routed | D |
-| routing and antenna violations | 0 | 0 | | | OpenROAD flow, routed | D |
+| Row | Limit | tt | ss_hot | ff_cold | Least margin | Source | Run |
+|---|---|---|---|---|---|---|---|
+| fastest band at vc_hi | at least 800 MHz | 1060.0 MHz | 854.1 MHz | 1279.9 MHz | 54.1 MHz | schematic | A |
+| slowest band at vc_lo | at most 500 MHz | 306.3 MHz | 208.8 MHz | 436.2 MHz | 63.8 MHz | schematic | A |
+| least overlap of adjacent bands | at least 10% | 41.8% | 35.6% | 46.7% | 25.6 points | schematic | A |
+| lock on transistors at 800 MHz | 1 | 1 | 1 | 1 | met | extracted | B |
+| static phase error, no trim | at most 100 ps | 43.7 ps | 45.9 ps | 18.3 ps | 54.1 ps | extracted | B |
+| reference spur at 800 MHz | at most -32 dBc | -70.8 dBc | -74.9 dBc | -66.5 dBc | 34.5 dB | extracted | B |
+| power at 800 MHz, buffers included | at most 12 mW at tt | 3.65 mW | | | 8.35 mW | extracted | B |
+| model against transistors on a 100 ps step | at most 20% | 16.0% | 13.4% | 8.6% | 4.0 points | extracted and model | B |
+| phase spacing at 800 MHz, no mismatch | at most 8 ps | 0.007 ps | 0.012 ps | 0.010 ps | 7.99 ps | schematic | A |
+| phase spacing, 20 mismatch samples | at most 8 ps | 7.28 ps | | | 0.72 ps | schematic | A |
+| bandwidth, every stored code of every rate | 2 to 5 MHz | 2.24 to 4.35 MHz | 2.09 to 3.72 MHz | 2.34 to 4.18 MHz | 0.09 MHz | model | B |
+| phase margin, every stored code | at least 50 deg | 53.0 | 52.9 | 52.8 | 2.8 deg | model | B |
+| integrated random jitter, 100 kHz to 50 MHz, 800 MHz (estimate) | at most 10 ps | 3.55 ps | 4.63 ps | 3.02 ps | 5.37 ps | model on simulated sensitivities and device noise | B |
+| integrated random jitter, stretch (estimate) | at most 7 ps | 3.55 ps | 4.63 ps | 3.02 ps | 2.37 ps | as above | B |
+| settling after 500 to 800 MHz, to 20 ps, every pair of stored codes | at most 4 us | 1.77 us | 2.52 us | 1.94 us | 1.48 us | model | B |
+| logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | met | Icarus, register level | B |
+| setup slack (slow), hold slack (fast) with 5% derate | at least 0 ns | 0.314 ns, 0.182 ns | | | 0.182 ns | OpenROAD flow, routed | B |
+| routing and antenna violations | 0 | 0 | | | met | OpenROAD flow, routed | B |
 
 The project's own rows:
 
-| Row | Limit | tt | ss_hot | ff_cold | Source | Run |
-|---|---|---|---|---|---|---|
-| ring leaves its latched state | 1 | 1 | 1 | 1 | schematic | A |
-| bank drift, 100 ns to 3 us | at most 0.05% | 0.0006% | 0.0003% | 0.0000% | schematic | A |
-| preset settling from the opposite tap | at most 490 ns | 337.5 ns | 430.0 ns | 258.3 ns | schematic | A |
-| pump charge settling after 600 ps | at most 3 cycles | 2 | 2 | 1 | extracted | B |
-| band kept from one temperature end reaches each rate at the other | at least 0% | 1.24% | 6.07% | -1.39% (unmet) | schematic | B |
-| detector reset overlap | 100 to 400 ps | 245 ps | 310 ps | 197 ps | extracted | E |
-| pump up against down current at vc_mid | at most 8% | 5.35% | 5.02% | 5.67% | extracted | E |
+| Row | Limit | tt | ss_hot | ff_cold | Least margin | Source | Run |
+|---|---|---|---|---|---|---|---|
+| ring leaves its latched state | 1 | 1 | 1 | 1 | met | schematic | A |
+| bank drift, 100 ns to 3 us | at most 0.05% | 0.0006% | 0.0003% | 0.0000% | 0.049 points | schematic | A |
+| preset settling from the opposite tap | at most 490 ns | 337.5 ns | 430.0 ns | 258.3 ns | 60 ns | schematic | A |
+| pump charge settling after 600 ps | at most 3 cycles | 2 | 2 | 1 | 1 cycle | extracted | B |
+| stored codes with cal_fail where the nominal calibration passes | 0 | 0 | 0 | 0 | met | model | B |
+| band kept from one temperature end reaches each rate at the other, every stored code | at least 0% | 1.24% | 6.07% | -1.39% (unmet) | -1.39 points | schematic | B |
+| bandwidth at the other temperature end, every stored code | 2 to 5 MHz | 1.16 to 6.90 MHz (unmet) | 1.55 to 4.84 MHz (unmet) | 1.44 to 6.57 MHz (unmet) | -1.90 MHz | schematic and model | B |
+| phase margin at the other temperature end, every stored code | at least 50 deg | 45.1 (unmet) | 49.3 (unmet) | 47.6 (unmet) | -4.9 deg | schematic and model | B |
+| pump zero offset at the lowest storable trim, worst of -40 and 105 C | at most 100 ps | 24.7 ps | 211.6 ps (unmet, at -40 C) | 14.7 ps | -111.6 ps | extracted | C |
+| detector reset overlap | 100 to 400 ps | 245 ps | 310 ps | 197 ps | 90 ps | extracted | A |
+| pump up against down current at vc_mid | at most 8% | 5.35% | 5.02% | 5.67% | 2.33 points | extracted | A |
 
-Band hold is unmet at ff_cold, where the ring slows by 7.7% from -40 to 105 C against a band
-overlap near 10% of the rate. A band chosen at -40 C misses 800 MHz at 105 C by 1.39% and 700 MHz
+Band hold is unmet at ff_cold, where the ring slows by 7.7% from -40 to 105 C and its tuning
+curve is flat above vc_mid. A band chosen at -40 C misses 800 MHz at 105 C by 1.39% and 700 MHz
 by 0.59%, so at this corner a part calibrated at -40 C cannot hold 700 or 800 MHz at 105 C until a
-reset calibrates it again. Three ring changes were tried without meeting it (run record "Band codes held
-across temperature").
+reset calibrates it again. The same flat top moves the gain at the lock point up to four times
+between the two temperature ends, so the loop's bandwidth and margin leave their limits when the
+die drifts after calibration at every corner. The ring attempts (run records "Band codes held
+across temperature", "Ring with a linear tuning curve: attempts" and the second round) met no set of
+rows together.
+
+The pump's zero offset at ss, 1.71 V and -40 C is 212 ps at trim 0 and about 130 ps from trim 2
+up, so the static phase error there exceeds 100 ps: the transistor loop at that point locked with
+157.8 ps (run record "Loop at ss, 1.71 V and -40 C", before K0 = 66).
 
 The random jitter is an estimate. ngspice has no periodic noise analysis and its devices are
 silent in transient, so the ring's noise comes from its impulse sensitivity (charge kicks in one
@@ -138,14 +147,14 @@ transient) and `.noise` at bias points across the cycle, the other blocks' from 
 switching points, and the loop model shapes every source at the trim chosen at that corner. The
 reference's own phase noise ahead of the receiver and supply noise are not included.
 
-| Source of jitter (estimate, ps rms) | tt | ss_hot | ff_cold |
+| Source of jitter (estimate, ps rms, run B) | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| ring | 2.29 | 3.19 | 2.46 |
-| pump | 1.78 | 1.83 | 1.47 |
-| filter resistor R1 | 0.99 | 1.05 | 0.67 |
-| receiver, divider, detector | 0.08 | 0.10 | 0.09 |
+| ring | 2.80 | 4.00 | 2.52 |
+| pump | 1.86 | 1.95 | 1.50 |
+| filter resistor R1 | 1.17 | 1.26 | 0.69 |
+| receiver, divider, detector | 0.08 | 0.09 | 0.09 |
 | phase buffer | 0.04 | 0.04 | 0.04 |
-| total | 3.07 | 3.83 | 2.95 |
+| total | 3.55 | 4.63 | 3.02 |
 
 ## Plots
 
@@ -159,7 +168,7 @@ the model"). They predate the 3 um buffer output nfet, which lowers every curve 
 
 Lock transient at tt on transistors: detector-input offset and vctrl from the release of the
 detector through the 100 ps reference step at 2.5 us (extracted detector and pump, loop bench,
-run record "Loop on the drawn detector and pump", section "Present design").
+run B).
 
 ![step response at tt](step_tt.png)
 
@@ -167,7 +176,7 @@ Response to the 100 ps reference step, transistors beside the model (same run).
 
 ![phase noise by source at ss_hot](phase_noise.png)
 
-Phase noise by source at ss_hot, the worst corner for jitter, at 800 MHz (estimate, run C).
+Phase noise by source at ss_hot, the worst corner for jitter, at 800 MHz (estimate, run B).
 
 ![detector layout](layout_pll_pfd.png)
 
@@ -177,7 +186,7 @@ Phase noise by source at ss_hot, the worst corner for jitter, at 800 MHz (estima
 
 Layouts of the detector (18.8 x 11.9 um) and the pump (83.2 x 132.5 um), drawn in Magic by
 `layout/pll_pfd.tcl` and `layout/pll_cp.tcl`, and the calibration logic routed by the OpenROAD flow
-(197 x 197 um, run D). The other blocks are not drawn.
+(195.5 x 195.5 um, run B). The other blocks are not drawn.
 
 ## Integration
 

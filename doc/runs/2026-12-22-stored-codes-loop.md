@@ -36,7 +36,10 @@ over every stored code of the three new files (`python3` calls of `calibration.o
 | 67 to 70 | 2.14 to 2.24 MHz | 4.36 MHz | 50.64 deg (ss_hot, 600 MHz, band 13 trim 3) |
 | 72 to 76 | 2.24 MHz | 5.44 MHz (tt, 500 MHz, band 7 trim 4) | 49.91 deg |
 
-K0 = 66 is set in the model and the logic.
+K0 = 66 is set in the model and the logic. The sweep was run again on the final files, whose
+ss_hot and ff_cold pulse gains were measured at the trims that K0 = 66 gives: K0 = 65 and 66 give
+2.09 to 4.35 MHz and at least 52.84 degrees, 67 and 68 fall to 50.81 degrees, and 64 gives
+1.95 MHz.
 
 ## Model rows at each corner, K0 = 66
 
