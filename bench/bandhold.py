@@ -58,35 +58,11 @@ class Bench:
                              (band, "vctrl", self.vdd, temp, round(volts, 4)))
 
     def pump(self, trim, volts, temp):
-        return self.runs.get(("pump", trim, round(volts, 2), temp), pump_units, trim, round(volts, 2), self.vdd, temp)
+        volts = round(volts, 2)
+        return self.runs.get(("pump", trim, volts, temp), pump_bench.unit_currents, trim, volts, self.vdd, temp)
 
     def filter(self, temp):
         return self.runs.get(("filter", temp), filter_values, self.vdd, temp)
-
-
-def pump_units(trim, vctrl, vdd, temp):
-    """Pump output per unit of trim + 1 with the detector held up and down, at vctrl and temp."""
-    current = {}
-    for state, (up, dn) in {"up": (1, 0), "dn": (0, 1), "idle": (0, 0)}.items():
-        drives = {"up": up, "upb": 1 - up, "dn": dn, "dnb": 1 - dn, **{f"trim{k}": (trim >> k) & 1 for k in range(4)}}
-        sources = "\n".join(f"v{net} {net} 0 {vdd * level:g}" for net, level in drives.items())
-        text = f"""* pump {state} at {vctrl:.2f} V, {temp:g} C
-{sim.includes()}
-.temp {temp:g}
-vdda vdda 0 {vdd:g}
-ven en 0 {vdd:g}
-xbias en iref vc_lo vc_ml vc_mid vc_mh vc_hi vdda 0 pll_bias
-xcp up upb dn dnb trim0 trim1 trim2 trim3 iref vctrl vdda 0 pll_cp
-{sources}
-vctrl vctrl 0 {vctrl:.4f}
-.op
-.end
-"""
-        # a source's current is positive into its plus node, which the pump drives
-        _, wave = sim.run(text, f"pump_{state}_t{trim}_{1000 * vctrl:.0f}mv_{temp:g}")
-        current[state] = float(np.real(wave["i(vctrl)"][0]))
-    units = trim + 1
-    return {"unit_up": (current["up"] - current["idle"]) / units, "unit_dn": (current["idle"] - current["dn"]) / units}
 
 
 def filter_values(vdd, temp):
@@ -105,7 +81,8 @@ def pulse_params(corner, trim):
     vdd, temp = corner["vdd"], corner["temp"]
     transfer = pump_bench.pulse_sweep(vdd, temp, trim)
     delay = sweep_charge_delay(sim.read_raw(sim.workdir() / "pulse_sweep.raw"), vdd)
-    units = pump_units(trim, pump_bench.LADDER["lo"] * vdd / 2 + pump_bench.LADDER["hi"] * vdd / 2, vdd, temp)
+    middle = (pump_bench.LADDER["lo"] + pump_bench.LADDER["hi"]) / 2 * vdd
+    units = pump_bench.unit_currents(trim, middle, vdd, temp)
     gain = transfer["slope"] / ((units["unit_up"] + units["unit_dn"]) / 2 * (trim + 1))
     return Params(vdda=vdd, ref_frequency=REFERENCE, unit_up=units["unit_up"], unit_dn=units["unit_dn"], idle=0.0,
                   zero_offset=0.0, pulse_gain=gain, reset=0.0, detector_offset=0.0, r1=0.0, c1=0.0, c2=0.0,

@@ -87,32 +87,6 @@ x1 ref_in en hold pre_lo pre_ml pre_mid pre_mh pre_hi band0 band1 band2 band3 tr
 """
 
 
-def pump_currents(trim, vctrl):
-    """Pump output per unit of trim + 1 with the detector held up and down, and the idle current, at vctrl."""
-    vdd = sim.corner()["vdd"]
-    current = {}
-    for state, (up, dn) in {"up": (1, 0), "dn": (0, 1), "idle": (0, 0)}.items():
-        drives = {"up": up, "upb": 1 - up, "dn": dn, "dnb": 1 - dn, **{f"trim{k}": (trim >> k) & 1 for k in range(4)}}
-        sources = "\n".join(f"v{net} {net} 0 {vdd * level:g}" for net, level in drives.items())
-        text = f"""* pump {state} at {vctrl:.4f} V
-{sim.includes()}
-vdda vdda 0 {vdd:g}
-ven en 0 {vdd:g}
-xbias en iref vc_lo vc_ml vc_mid vc_mh vc_hi vdda 0 pll_bias
-xcp up upb dn dnb trim0 trim1 trim2 trim3 iref vctrl vdda 0 pll_cp
-{sources}
-vctrl vctrl 0 {vctrl:.4f}
-.op
-.end
-"""
-        # a source's current is positive into its plus node, which the pump drives
-        _, wave = sim.run(text, f"pump_{state}")
-        current[state] = float(np.real(wave["i(vctrl)"][0]))
-    units = trim + 1
-    return {"unit_up": (current["up"] - current["idle"]) / units, "unit_dn": (current["idle"] - current["dn"]) / units,
-            "idle": current["idle"]}
-
-
 def reset_overlap(time, up, dn, start, stop):
     """Mean width of the shorter detector pulse each cycle, which is the reset overlap."""
     vdd = sim.corner()["vdd"]
@@ -274,7 +248,7 @@ def main():
     settled_from = before[-(LOCK_CYCLES + 1)]
     reset = reset_overlap(t, wave["v(x1.up)"], wave["v(x1.dn)"], settled_from, before[-1])
     control_before = float(np.mean(wave["v(x1.vctrl)"][(t > settled_from) & (t < STEP_AT)]))
-    pump = pump_currents(trim, control_before)
+    pump = pump_bench.unit_currents(trim, control_before, vdd)
     icp = (pump["unit_up"] + pump["unit_dn"]) / 2 * (trim + 1)
     pulse_gain = pulses.result()["slope"] / icp
     fitted = filter_fit.values()

@@ -314,6 +314,36 @@ def main():
     }
 
 
+def unit_currents(trim, vctrl, vdd, temp=None):
+    """Pump output per unit of trim + 1 with the detector held up and down, and the idle current, at vctrl.
+
+    temp sets the deck's own temperature; without it the corner's holds.
+    """
+    current = {}
+    label = "" if temp is None else f"_{temp:g}"
+    for state, (up, dn) in {"up": (1, 0), "dn": (0, 1), "idle": (0, 0)}.items():
+        drives = {"up": up, "upb": 1 - up, "dn": dn, "dnb": 1 - dn, **{f"trim{k}": (trim >> k) & 1 for k in range(4)}}
+        sources = "\n".join(f"v{net} {net} 0 {vdd * level:g}" for net, level in drives.items())
+        text = f"""* pump {state} at {vctrl:.4f} V
+{sim.includes()}
+{"" if temp is None else f".temp {temp:g}"}
+vdda vdda 0 {vdd:g}
+ven en 0 {vdd:g}
+xbias en iref vc_lo vc_ml vc_mid vc_mh vc_hi vdda 0 pll_bias
+xcp up upb dn dnb trim0 trim1 trim2 trim3 iref vctrl vdda 0 pll_cp
+{sources}
+vctrl vctrl 0 {vctrl:.4f}
+.op
+.end
+"""
+        # a source's current is positive into its plus node, which the pump drives
+        _, wave = sim.run(text, f"pump_{state}_t{trim}_{1000 * vctrl:.0f}mv{label}")
+        current[state] = float(np.real(wave["i(vctrl)"][0]))
+    units = trim + 1
+    return {"unit_up": (current["up"] - current["idle"]) / units, "unit_dn": (current["idle"] - current["dn"]) / units,
+            "idle": current["idle"]}
+
+
 def lowest_trim():
     """The lowest trim that the logic can store, from the trim law at the largest count."""
     return calibration.trim_code(2 ** 16 - 1)
