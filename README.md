@@ -333,22 +333,24 @@ and `$fatal` on failure, and `tests/test_package.py` runs both cases in CI (31 s
 | Bench | Cells | Prints |
 |---|---|---|
 | bands | bias, vco, buf | all 16 bands at the ladder's own vc_lo and vc_hi, vco_top_mhz, vco_bottom_mhz, band_overlap_pct, Kvco, power |
-| loop | every leaf | locked, static_phase_error_ps, offset drift before the step and at the end, ref_spur_dbc, power_mw, model_error_pct, the calibrated codes, device count |
-| blocks | every leaf | pump figures (currents over trim, window and temperature, idle current, pulse transfer on the core's wiring, cp_settle_cycles), detector figures, each preset gate's conductance against the voltage across it with preset_gate_error_mv, the tuning curves of all 16 bands, and from the model bandwidth_mhz and phase_margin_deg for each rate and relock_us, and the estimated rj_rms_ps at 800 MHz with its share by source from the ring's impulse sensitivity and the blocks' `.noise` |
+| loop | every leaf | locked, static_phase_error_ps, offset drift before the step and at the end, ref_spur_dbc, power_mw, model_error_pct, the nominal code and the stored code with the least pump current that it runs, device count |
+| blocks | every leaf | pump figures (currents over trim, window and temperature, idle current, pulse transfer on the core's wiring, cp_settle_cycles), detector figures, each preset gate's conductance against the voltage across it with preset_gate_error_mv, the tuning curves of all 16 bands, the pump's charge delay, and from the model bandwidth_mhz and phase_margin_deg for every code that the logic can store, relock_us for every pair of stored 500 and 800 MHz codes, failed_outcomes, and the estimated rj_rms_ps at 800 MHz with its share by source from the ring's impulse sensitivity and the blocks' `.noise` |
 | latch | vco, buf | whether the ring leaves its common-mode latched state, at both temperature ends |
 | drift | vco, buf | drift_pct of the ring with vctrl held near 800 MHz, 100 ns to 3 us after start and after a band change |
 | preset | bias, lf | preset_settle_ns from the opposite tap, preset_leak_na, the preset time constant |
 | logic | none (Icarus) | failures and reset_unknowns of the cocotb bench in `tests/logic/`, closed around the loop model at the three corners' parameter files |
 | flow | none (OpenROAD, sky130hd) | setup_slack_ns (slow corner), hold_slack_ns (fast corner) and violations (routing and antenna) of the routed `pll_ctrl`, with the routed netlist proven equal to synthesis |
 | phases | vco, buf, div, mux4_1 | spacing_error_ps, the largest distance of any adjacent phase spacing from 156.25 ps over 20 cycles, rising and falling edges, with four whole mux4_1 cells on every phase and the real divider, vctrl set by secant runs to within 0.05% of 800 MHz |
-| bandhold | bias, vco, buf | band_hold_margin_pct, the least distance of each rate inside the reach of the band calibrated at the other temperature end |
+| bandhold | every leaf | band_hold_margin_pct, the least distance of each rate inside the reach of every band that the logic can store at the other temperature end, and for each stored code bandwidth_other_end_mhz and phase_margin_other_end_deg from the model on the band's curve, the pump's unit currents and the filter measured at the other end, with the pulse gain and charge delay at the corner's own temperature |
+| pump | refrx, bias, pfd, cp, lf, buf, div | cp_zero_offset_low_trim_ps, the detector-input offset at which the drawn detector and pump deliver no charge, at the lowest trim that the logic can store, run at -40 and 105 C |
 | tuning | bias, vco, buf | every band at seven control voltages across the pump window (`make tuning`, not run in CI) |
 | overlap (pfd.toml) | pll_pfd, extracted | pfd_overlap_ps with fref and fdiv together, loaded by the pump's switches |
 | match (cp.toml) | pll_cp, extracted | cp_mismatch_pct, up against down current at vc_mid, trim 4 |
 
 The `loop` bench calibrates as the logic does, from open-loop runs with the detector held: the
-band search at vc_mid, the bracket at vc_lo and vc_hi, and the trim from the counts at vc_ml and
-vc_mh. It finds the control voltage for 800 MHz with two secant runs, presets vctrl 30 mV above
+band search at vc_mid, the bracket at vc_lo and vc_hi, and the trim from the gain counts beside
+the lock point. It reads every count both ways, as the logic's windows can, and runs the stored
+code with the least pump current. It finds the control voltage for 800 MHz with two secant runs, presets vctrl 30 mV above
 it, releases the detector with a 1 ns phase error, steps the reference by 100 ps at 2.5 us and
 runs 1.2 us more. `locked` is 1 when each of the last 20 reference cycles holds exactly 8
 oscillator cycles and the detector-input offset moves less than 10 ps. The static phase error is
@@ -356,7 +358,8 @@ the magnitude of the mean offset over 20 cycles, and `phase_offset_ps` keeps its
 is read from the ph0 edges of the last 40 reference cycles. For `model_error_pct` the bench
 measures the pump's unit currents, its pulse transfer at the loop's trim (run beside the loop) and
 the filter at its corner, builds the model from them and the band's seven measured curve points,
-and compares the two step responses, each from its own settled offset.
+and compares the two step responses, each from its own settled offset. The transistor figures are
+printed before that comparison, so a comparison that cannot run leaves only `model_error_pct` out.
 
 Development decks under `bench/dev/` (a behavioural loop around the kit filter, the bias start-up,
 pump pulses, detector frequency response) are not signed off. The measurement code in `hebe/` has
