@@ -22,3 +22,7 @@ The ring was left unchanged. The band-hold miss that follows on that candidate (
 for rates stored at 105 C and judged at -40 C) went away with a reference falling 1.5% more
 (3.32% at ss_hot), but the drift then stays at +5.3% in band 11 at ss and -0.8% in band 0 at ff.
 The figures of every candidate are in the record of the second round of ring drift attempts.
+
+That candidate also missed bank_drift at ss_hot (1.18% against at most 0.05% with vctrl held near
+800 MHz). Its cause was not found; the oscillator's own reference and its large ring mirrors, which
+the committed ring does not have, are the first place to look.

@@ -8,8 +8,9 @@ at ff and -40 C. Its drift at vc_mid is +1.3% at tt, +2.5% (band 15) to +5.3% (b
 process and -0.8% (band 0) at ff_cold's process, so it still has two signs across the corners and
 exceeds 4% in the middle bands at ss. The other-end bandwidth leaves 2 to 5 MHz on one code at tt
 (5.48 MHz) and one at ff_cold (1.77 MHz), and the ring draws about four times the committed ring's
-power. The ring start and bank drift benches were not run on it. `ip/pll_vco.spice` is therefore
-unchanged.
+power. It starts from the latched state at tt, ss_hot and ff_cold at both temperature ends
+(`latch`), but its frequency with vctrl held moves by 1.18% at ss_hot (`drift`, against at most
+0.05%). `ip/pll_vco.spice` is therefore unchanged.
 
 ## How the candidates were run
 
@@ -209,6 +210,18 @@ ss_hot alone (7.9 minutes, beside the `bands` runs of C15) and then tt and ff_co
 
 No code failed calibration and none was out of reach at the other end.
 
+The `latch` bench (`signoff sim build/probe/c18/pll.toml latch --corner C --out build/latch-C18-C`)
+gave ring_start = 1 at tt, ss_hot and ff_cold, each at -40 and 105 C, with 29, 20 and 41 cycles in
+its window at 105 C.
+
+The `drift` bench (`signoff sim build/probe/c18/pll.toml drift --corner ss_hot --out
+build/drift-C18-ss_hot`, 7 minutes) missed bank_drift. Held near 800 MHz with vctrl fixed, C18 ran
+1.15% slow at -40 C (band 14 at 0.846 V) and 1.18% slow at 105 C (band 14 at 0.717 V) by its
+start-up figure, with a change of -0.41% and -0.45% by its second figure, against at most 0.05%.
+The committed ring holds this row. The cause was not found in the time. A likely one is the slow
+settling of the oscillator's own reference and of its large ring mirrors after power-up, which the
+committed ring does not have.
+
 Its probe points (MHz at vc_ml, vc_mid and vc_hi, with vc_lo added at ff):
 
 | Corner, band | -40 C | 105 C | Drift |
@@ -219,24 +232,24 @@ Its probe points (MHz at vc_ml, vc_mid and vc_hi, with vc_lo added at ff):
 | ff_cold, 0 | 440.9, 506.1, 527.0, 590.1 | 463.6, 506.9, 522.6, 573.7 | +5.1%, +0.2%, -0.8%, -2.8% |
 
 Against the aims, C18 meets band_hold at the three locked corners, the top band at ss, the bottom
-band at ff and the gain ratio on the probed points from vc_ml to vc_hi. It misses a drift of one
-sign within 4% (two signs at vc_mid, +5.3% in band 11 at ss), and the other-end bandwidth on one
-code at tt and one at ff_cold. Kvco, overlap, the gain above vc_hi and the drift below vc_ml were
+band at ff, the gain ratio on the probed points from vc_ml to vc_hi and ring start. It misses a
+drift of one sign within 4% (two signs at vc_mid, +5.3% in band 11 at ss), the other-end bandwidth
+on one code at tt and one at ff_cold, and bank_drift at ss_hot (1.18% against 0.05%). Kvco, overlap, the gain above vc_hi and the drift below vc_ml were
 not measured on it; on C15 the `bands` bench gave 215 to 309 MHz/V and an overlap of at least
 51.65%.
 
 ## Not run
 
-The `latch` (ring start) and `drift` (bank drift) benches were run on no candidate, nor were the
-passive crossings, the mismatch samples or any extracted netlist. The `loop`, `blocks` and `phases`
-benches were not run. The trims in the band-hold runs come from the committed calibration constants
+The `latch` and `drift` benches were run on C18 alone, and `drift` at ss_hot alone. Nothing was
+run at the passive crossings, on mismatch samples or on any extracted netlist. The `loop`, `blocks`
+and `phases` benches were not run. The trims in the band-hold runs come from the committed calibration constants
 and the committed pump and filter, which were set for the committed ring's gain.
 
 ## What the next attempt needs
 
 C18 is the starting point. It needs a drift of one sign, which asks for about 1 to 2% less rise at
-ss in the middle bands or the same more at ff, and then the ring start, bank drift, `bands` and the
-passive crossings measured on it.
+ss in the middle bands or the same more at ff, a cause and a cure for its 1.18% bank drift at
+ss_hot, and then `bands`, `drift` at the other corners and the passive crossings measured on it.
 
 The ring's starving mirrors need headroom at ss and -40 C, so that the ring draws the reference
 current at every corner. A cascode-free way is a lower ring current (a smaller bank and ring, which
