@@ -91,3 +91,57 @@ At ss_cold the bench stopped again at the filter preset fit, with the same 16.8 
 At ff_cold_rc_high the N = 5 calibration keeps band 4, as in the band hold miss. This band gives 464.9 MHz at vc_ml, 499.5 MHz at vc_mh (0.984 V) and 517.5 MHz at vc_hi, so 500 MHz locks at about vc_mh, where the band flattens. The gain count between vc_ml and vc_mh (dcount 17, about 182 MHz/V) sets trim 3, while the oscillator's gain at the lock point is 105.7 MHz/V. With K0 = 101 the same count gave trim 5 and 2.03 MHz, so the lower K0 removed the margin that this rate had above the floor.
 
 The zero offset at ss_cold is 134.6 ps, against 75.0 ps on the schematic pair at trim 4. Near zero offset the charge per cycle rises by 0.017 fC/ps at trim 2 against 0.026 fC/ps at trim 4, and its value at zero offset is -2.09 fC against -1.69 fC, so the offset grew mostly with the lower trim. This is above the 100 ps that the static phase error row allows on the closed loop at the locked corners. The loop bench was not run at the crossings, so the static phase error there is not measured.
+
+## After the stored codes, the measured preset gates and K0 = 66
+
+`make crossings` ran again after the loop rows moved onto every stored code, the model took the
+measured preset gates and the pump's charge delay, and K0 fell to 66. The design files are those of
+commit 79ccc4e. ss_cold, ff_hot and ff_low_hot ran one after the other in an export of commit 8bf5e2a
+with the changes of 79ccc4e to the calibration, the pump bench and, from ff_hot on, the band-hold
+bench and this configuration copied in; ff_cold_rc_high and ss_hot_rc_low ran in two exports of
+79ccc4e beside it (`make crossings CROSSINGS=...`), so three crossings ran side by side with other
+simulations. The band-hold bench at ss_cold first stopped, because it then read the committed
+parameter file of its corner and a crossing has none; it was run again at ss_cold after it measured
+its own pulse gain and charge delay. Every run exited with 0 apart from that first band-hold run.
+The detector and pump were extracted from the drawn cells, and every other cell was a schematic.
+
+| Bench | Time at each crossing |
+|---|---|
+| latch | 7 to 11 s |
+| bands | 78 to 156 s |
+| bandhold | 237 to 489 s |
+| drift | 268 to 418 s |
+| preset | 2 to 4 s |
+| blocks | 587 to 855 s |
+
+| Crossing | Ring start, bank drift, preset | Bands: top, bottom, overlap | Band hold | Bandwidth, every stored code | Least margin | Relock | Jitter (estimate) | Zero offset at the pulse trim |
+|---|---|---|---|---|---|---|---|---|
+| ss_cold | 1, 0.0001%, 425.0 ns | 875.4, 205.6 MHz, 35.6% | 6.07% | 2.05 to 3.78 MHz | 53.32 deg | 1.87 us | 3.77 ps | 134.6 ps (trim 2) |
+| ff_hot | 1, 0.0000%, 258.3 ns | 1279.9, 411.7 MHz, 46.7% | -1.39% | 2.14 to 3.37 MHz | 52.56 deg | 1.94 us | 3.90 ps | -56.2 ps (trim 3) |
+| ff_low_hot | 1, 0.0004%, 258.3 ns | 1132.7, 356.9 MHz, 51.1% | 6.35% | 2.57 to 3.79 MHz | 53.91 deg | 1.95 us | 3.86 ps | -50.2 ps (trim 3) |
+| ff_cold_rc_high | 1, 0.0000%, 392.0 ns | 1409.0, 339.1 MHz, 18.8% | -4.54% | 1.49 to 4.58 MHz | 51.08 deg | 2.04 us | 2.85 ps | -18.8 ps (trim 3) |
+| ss_hot_rc_low | 1, 0.0001%, 267.7 ns | 863.0, 268.2 MHz, 59.7% | 7.88% | 2.43 to 3.97 MHz | 52.98 deg | 1.74 us | 4.10 ps | -62.8 ps (trim 2) |
+
+| Crossing | Bandwidth at the other temperature end, every stored code | Least margin at the other end |
+|---|---|---|
+| ss_cold | 1.50 to 4.67 MHz | 50.16 deg |
+| ff_hot | 1.37 to 6.21 MHz | 46.25 deg |
+| ff_low_hot | 1.54 to 6.56 MHz | 48.40 deg |
+| ff_cold_rc_high | 1.03 to 6.26 MHz | 43.81 deg |
+| ss_hot_rc_low | 1.94 to 5.73 MHz | 50.79 deg |
+
+The blocks bench now runs through at ss_cold, with the preset gates fitted within 3.5 mV rms, so
+that crossing has its model figures. The misses are these:
+
+- loop_bandwidth at ff_cold_rc_high: 700 MHz can be stored in band 9 at trim 3 or 4 as well as in
+  band 10 at trim 2, because the band search's counts there read either way. Band 9 locks on the
+  flat top of its curve and gives 1.49 and 1.85 MHz.
+- band_hold at ff_cold_rc_high (-4.54%, 700 MHz in band 9 stored at -40 C, and -0.30% at 800 MHz in
+  band 11) and at ff_hot (-1.39%, the ff_cold case seen from the hot end).
+- loop_bandwidth_drift and phase_margin_drift at every crossing, as at the locked corners.
+- static_phase_error at ss_cold: 173.7 ps on transistors (record "Loop at ss, 1.71 V and -40 C",
+  section "After K0 = 66"), from the pump's zero offset at low trim (134.6 ps at trim 2 in the
+  blocks bench above, 211.6 ps at trim 0 in the pump bench).
+
+The ff_low_hot and ss_hot_rc_low bandwidth misses of the first schematic run stay gone, and the
+1.62 MHz of ff_cold_rc_high at N = 5 in the first drawn run is now 2.91 MHz at that rate (band 5 trim 2, its only stored code).
