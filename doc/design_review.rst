@@ -360,7 +360,8 @@ answer to it. The logic's cases (C2, C5 to C10) are not built yet.
        will not survive drawing the ring.
      - serious
      - Not fixed. The committed ring keeps its 3 fF estimate and reaches 854 MHz at ss. The
-       ring attempts with a floorplan estimate of 10 fF reached 1039 MHz at ss at 2.7 times
-       the ring's widths, but missed band hold.
+       ring attempts with a floorplan estimate of 10 fF reached 1039 to 1064 MHz at ss at 2.7
+       to 4 times the ring's widths and power, but missed band hold, bank drift or the gain
+       shape.
      - ``bands`` row band_top on the schematic; listed in ``signoff/pending`` as the ring's
        speed margin.
