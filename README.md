@@ -89,7 +89,9 @@ The project's own rows, at every corner and at -40 and 105 C where marked:
 | detector reset overlap | 100 to 400 ps | 310 ps | ss_hot | 90 ps | extracted, pfd.toml, ci-7 |
 | pump up against down current at vc_mid | at most 8% | 5.67% | ff_cold | 2.33 points | extracted, cp.toml, ci-7 |
 
-The record names are the files under `doc/runs/` dated 2026-12-22. The static phase error is
+The record names are the files under `doc/runs/` dated 2026-12-22. The CI run of 2bf4a3f
+(`doc/runs/2026-12-22-ci-8.md`, 61.8 minutes on eight cores) gave every figure of both tables
+again. The static phase error is
 judged on the 20 cycles before the reference step and on the last 20, the worse kept. The loop ran
 the stored 800 MHz code with the least pump current: band 13 trim 2 at tt, band 15 trim 2 at
 ss_hot and band 9 trim 2 at ff_cold. One loop run took 14 to 19 minutes beside other runs.

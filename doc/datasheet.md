@@ -86,7 +86,9 @@ The runs are named by their records:
 | B | "Loop rows on the stored codes, K0 = 66": blocks, loop, bandhold, logic and flow benches at each corner | 7af56b9 to 79ccc4e, as the record gives |
 | C | "Zero offset of the drawn detector and pump at low trim", pump bench at -40 and 105 C | 4bb4c7b |
 
-The ring, buffers, divider, bias and filter are unchanged since run A, so its oscillator, phase,
+The CI run of 2bf4a3f (record "CI run of 2bf4a3f") ran every bench of these tables again on the
+present design and gave the figures of runs A and B to the digits shown. The ring, buffers,
+divider, bias and filter are unchanged since run A, so its oscillator, phase,
 latch, drift and preset figures still describe the design. The model's rows are judged on every
 code that the logic can store, and the worst is given. "Least margin" is the distance of the worst
 figure from its limit.
