@@ -7,7 +7,7 @@ SIGNOFF ?= signoff
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
 
-loop bands blocks latch tuning: setup
+loop bands blocks latch tuning: setup layout
 	$(SIGNOFF) sim signoff/pll.toml $@ --corner $(CORNER) --out build/signoff/$@-$(CORNER)
 
 pytest: setup
@@ -43,7 +43,7 @@ plots: layout
 
 .PHONY: loop-ss-cold
 # ss at 1.71 V and -40 C, where calibration picks the lowest trims
-loop-ss-cold: setup
+loop-ss-cold: setup layout
 	$(SIGNOFF) sim signoff/pll.toml loop --corner ss_hot --at temp=-40 --out build/signoff/loop-ss-cold
 
 .PHONY: logic
@@ -52,7 +52,7 @@ logic: setup
 
 .PHONY: params
 # signoff sim also fails on rows that the parameter file does not need, so only a missing file stops the copy
-params: setup
+params: setup layout
 	rm -f build/signoff/params-$(CORNER)/spec/blocks/$(CORNER)/params.toml
 	-$(SIGNOFF) sim signoff/pll.toml blocks --corner $(CORNER) --out build/signoff/params-$(CORNER)
 	mkdir -p model/params
@@ -62,7 +62,7 @@ params: setup
 CROSSINGS := ss_cold ff_hot ff_low_hot ff_cold_rc_high ss_hot_rc_low
 CROSSING_BENCHES := latch bands bandhold drift preset blocks
 # outside CI, one run at a time; every bench runs at every crossing, and the first failure is the exit status
-crossings: setup
+crossings: setup layout
 	mkdir -p build/crossings
 	status=0; for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
 		start=$$(date +%s); \
