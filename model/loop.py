@@ -26,6 +26,8 @@ class Loop:
         self.vzero = float(vctrl)
         self.en, self.hold, self.preset = 0, 1, None
         self.band, self.trim, self.n_sel = 0, 0, 0
+        # every band's frequency scaled, as a die that has drifted since calibration
+        self.band_scale = 1.0
 
         self._phase = 0.0
         self._modulus = BASE_MODULUS
@@ -59,7 +61,12 @@ class Loop:
             self._generation += 1
 
     def frequency_hz(self):
-        return float(self.params.bands[self.band].frequency(self.vctrl))
+        return self.band_scale * float(self.params.bands[self.band].frequency(self.vctrl))
+
+    def monitor(self):
+        """Outputs of the vctrl window monitor, (below its low tap, above its high tap)."""
+        low, high = self.params.monitor
+        return int(self.vctrl < low), int(self.vctrl > high)
 
     def modulus(self):
         return BASE_MODULUS + self.n_sel
@@ -176,7 +183,7 @@ class Loop:
         half = 0.5 * elapsed / pieces
         centres = half * (2 * np.arange(pieces) + 1)
         points = centres[:, None] + half * NODES[None, :]
-        hertz = self.params.bands[self.band].frequency(state(points)[0])
+        hertz = self.band_scale * self.params.bands[self.band].frequency(state(points)[0])
         return half * float(np.sum(hertz * WEIGHTS))
 
     def _advance(self, target):

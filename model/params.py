@@ -23,6 +23,9 @@ SCALARS = {
 }
 POSITIVE = {"supply.vdda_v", "reference.frequency_hz", "pump.unit_up_a", "pump.unit_dn_a", "pump.pulse_gain",
             "filter.r1_ohm", "filter.c1_f", "filter.c2_f", "filter.preset_tau_s"}
+# vctrl window monitor taps as fractions of vdda, used where a file has no [monitor] table
+MONITOR_DEFAULT = (0.33, 0.61)
+
 NOT_NEGATIVE = {"detector.reset_s", "divider.delay_s", "loop.sampling_delay_s"}
 
 # optional table, white part and flicker coefficient of each noise source
@@ -122,6 +125,7 @@ class Params:
     noise: dict = None
     preset_gates: dict = None
     pump_delay: float = 0.0
+    monitor: tuple = None
 
     @property
     def ref_period(self):
@@ -205,6 +209,19 @@ def parse_gates(table):
     return gates
 
 
+def parse_monitor(tables, vdda, ladder):
+    """Low and high taps of the vctrl window monitor in volts, from [monitor] or the default fractions."""
+    table = tables.get("monitor")
+    if table is None:
+        return tuple(fraction * vdda for fraction in MONITOR_DEFAULT)
+    if not isinstance(table, dict):
+        raise ModelError("monitor must be a table")
+    low, high = _number(tables, "monitor", "low_v"), _number(tables, "monitor", "high_v")
+    if not ladder["lo"] < low < high < ladder["hi"]:
+        raise ModelError(f"monitor taps {low} and {high} V must lie in order inside vc_lo to vc_hi")
+    return low, high
+
+
 def parse_params(tables):
     """Params from the tables of a parameter file, every key checked."""
     if not isinstance(tables, dict):
@@ -246,7 +263,8 @@ def parse_params(tables):
         divider_delay=values["divider.delay_s"], sampling_delay=values["loop.sampling_delay_s"], tables=tables,
         noise=parse_noise(tables["noise"]) if "noise" in tables else None,
         preset_gates=parse_gates(tables["filter"].get("preset_gate")),
-        pump_delay=_optional(tables, "pump", "delay_s"))
+        pump_delay=_optional(tables, "pump", "delay_s"),
+        monitor=parse_monitor(tables, values["supply.vdda_v"], ladder))
 
 
 def load_params(path):

@@ -26,6 +26,7 @@ module pll_ctrl #(
     localparam int COUNT_BITS = 10;
     localparam int SEARCH_WINDOW = 64;
     localparam int GAIN_WINDOW = 512;
+    localparam int COUNT_TRIES = 4;
     localparam int LOCK_WINDOW = 32;
     localparam int CLEAN_WINDOWS = 4;
     localparam int SLIPS_TO_LOL = 2;
@@ -128,7 +129,11 @@ module pll_ctrl #(
     logic [11:0] timer;
     logic counting;
     count_t base;
+    count_t middle;
     count_t count;
+    count_t half_first, half_second, half_difference;
+    logic halves_agree;
+    logic [1:0] tries;
     logic [1:0] rate_cal;
     logic [1:0] rate_use;
     logic [1:0] bit_index;
@@ -154,6 +159,14 @@ module pll_ctrl #(
     logic [COUNT_BITS:0] difference;
 
     assign count = fdiv_count - base;
+
+    // A count is kept only when its two halves agree within one edge. The halves are contiguous, so
+    // a kept count is the whole window's, and a pause of the reference inside one half is caught.
+    assign half_first = middle - base;
+    assign half_second = fdiv_count - middle;
+    assign half_difference = half_first - half_second;
+    assign halves_agree = half_difference == count_t'(0) || half_difference == count_t'(1)
+                          || half_difference == '1;
     assign difference = {1'b0, count} - {1'b0, count_low};
     assign measured = counting && timer == 0;
     assign trial = code | (4'b1000 >> bit_index);
@@ -168,6 +181,8 @@ module pll_ctrl #(
             timer <= 12'(BIAS_CYCLES - 1);
             counting <= 1'b0;
             base <= '0;
+            middle <= '0;
+            tries <= '0;
             rate_cal <= '0;
             rate_use <= '0;
             bit_index <= '0;
@@ -224,8 +239,26 @@ module pll_ctrl #(
                         timer <= 12'((state == GAIN_LO || state == GAIN_HI ? GAIN_WINDOW : SEARCH_WINDOW) - 1);
                     end
 
-                    if (measured) begin
+                    if (counting && timer == 12'((state == GAIN_LO || state == GAIN_HI ? GAIN_WINDOW : SEARCH_WINDOW) / 2))
+                        middle <= fdiv_count;
+
+                    // halves apart: count again at once, and fail the rate after the last try
+                    if (measured && !halves_agree) begin
                         counting <= 1'b0;
+                        if (tries != 2'(COUNT_TRIES - 1)) begin
+                            tries <= tries + 1'b1;
+                        end else begin
+                            tries <= '0;
+                            failed <= 1'b1;
+                            quotient <= 5'd1;
+                            state <= STORE;
+                            {pre_hi, pre_mh, pre_mid, pre_ml, pre_lo} <= TAP_MID;
+                        end
+                    end
+
+                    if (measured && halves_agree) begin
+                        counting <= 1'b0;
+                        tries <= '0;
                         timer <= 12'(PRESET_CYCLES - 1);
 
                         case (state)

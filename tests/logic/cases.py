@@ -5,7 +5,7 @@ import numpy as np
 from cocotb.triggers import ReadOnly, Timer
 
 import model.calibration as calibration
-from harness import Closed, OUTPUTS
+from harness import STATE, Closed, OUTPUTS
 from reference import RATES, corner_files, load, outcomes, variant
 
 BIAS_CYCLES = 200
@@ -13,6 +13,9 @@ CALIBRATION_LIMIT = 9000
 LOCK_LIMIT = 2000
 HELD_CYCLES = 200
 FREQUENCY_TOLERANCE = 0.002
+SEARCH_WINDOW = 64
+GAIN_WINDOW = 512
+PAUSE_CYCLES = 10
 
 
 def report(bench, name):
@@ -155,6 +158,69 @@ def startup_case(corner):
 
 for _corner in corner_files():
     globals()[f"startup_{_corner}"] = startup_case(_corner)
+
+
+# counts taken in halves
+
+def window_of(state):
+    return GAIN_WINDOW if state in (STATE["GAIN_LO"], STATE["GAIN_HI"]) else SEARCH_WINDOW
+
+
+async def pause_at(bench, rate, state, half, cycles=PAUSE_CYCLES, tries=None, limit=CALIBRATION_LIMIT):
+    """Stop fref for cycles periods in the first or second half of the next count of state at rate.
+
+    Gives the count of tries before the pause, or None where that count never came.
+    """
+    def inside(_):
+        if bench.internal("rate_cal") != rate or bench.internal("state") != state or not bench.internal("counting"):
+            return False
+        if tries is not None and bench.internal("tries") != tries:
+            return False
+        window = window_of(state)
+        return bench.internal("timer") == (3 * window // 4 if half == 1 else window // 4)
+
+    if await bench.until(inside, limit) is None:
+        bench.fail(f"no count of state {state} at N = {5 + rate} to pause in")
+        return None
+    tries = bench.internal("tries")
+    bench.reference = False
+    await bench.run(cycles)
+    bench.reference = True
+    return tries
+
+
+@cocotb.test()
+async def pause_in_counts(dut):
+    """A 10-cycle reference pause in a search, bracket and gain count stores the codes the model finds
+    without it; a pause in every try of a gain count fails that rate."""
+    params = load("synthetic")
+    bench = Closed(dut, params)
+    await bench.start()
+    plan = ((0, STATE["SEARCH"], 1), (0, STATE["BRACKET_LO"], 2), (0, STATE["GAIN_LO"], 1), (1, STATE["SEARCH"], 2),
+            (1, STATE["BRACKET_HI"], 1), (1, STATE["GAIN_HI"], 2))
+    for rate, state, half in plan:
+        before = await pause_at(bench, rate, state, half)
+        if before is None:
+            break
+        retaken = await bench.until(lambda _: bench.internal("tries") == before + 1, 2 * GAIN_WINDOW)
+        if retaken is None:
+            bench.fail(f"N = {5 + rate}: a pause in half {half} of a count of state {state} was kept")
+        else:
+            dut._log.info(f"N = {5 + rate}, state {state}, half {half}: count taken again after {retaken} cycles")
+    stored = await bench.until(lambda _: bench.internal("rate_cal") == 2, CALIBRATION_LIMIT)
+    if stored is None:
+        bench.fail("rates 0 and 1 not stored after the pauses")
+    else:
+        check_stores(bench, params, rates=(0, 1))
+
+    for attempt in range(4):
+        if await pause_at(bench, 2, STATE["GAIN_LO"], 1 + attempt % 2, tries=attempt) is None:
+            break
+    if await bench.until(lambda _: bench.internal("rate_cal") == 3, CALIBRATION_LIMIT) is None:
+        bench.fail("rate 2 not stored after a pause in every try")
+    elif stored_codes(bench, 2)[2] is not True:
+        bench.fail(f"N = 7 stored {stored_codes(bench, 2)} after a pause in each of four tries, not failed")
+    report(bench, "pause_in_counts")
 
 
 # band search at the edges of the bank

@@ -9,6 +9,10 @@ OUTPUTS = ("band", "trim", "n_sel", "hold", "pre_lo", "pre_ml", "pre_mid", "pre_
            "cal_fail")
 PRESETS = {"pre_lo": "lo", "pre_ml": "ml", "pre_mid": "mid", "pre_mh": "mh", "pre_hi": "hi"}
 CODES = ("band", "trim", "n_sel")
+# codes of pll_ctrl's state_t
+STATES = ("BIAS", "SEARCH", "ABOVE", "BRACKET_LO", "BRACKET_HI", "GAIN_LO", "GAIN_HI", "DIVIDE", "STORE", "HOLD",
+          "LOAD", "ACQUIRE")
+STATE = {name: code for code, name in enumerate(STATES)}
 
 
 class Closed:
@@ -33,6 +37,7 @@ class Closed:
         self.offset_ps = 0.0
         self.jitter_ps = 0.0
         self.synthetic_period = None
+        self.drop_edges = 0
         self.random = random.Random(seed)
         self.failures = []
         self.unknowns = 0
@@ -105,6 +110,10 @@ class Closed:
                                                         + self.random.gauss(0.0, self.jitter_ps))
                      for rise in rises]
         events = []
+        if self.drop_edges and rises:
+            dropped = min(self.drop_edges, len(rises))
+            rises = rises[dropped:]
+            self.drop_edges -= dropped
         for rise in rises:
             rise = max(rise, start + 1)
             if self.last_rise is not None and rise <= self.last_rise:
@@ -158,6 +167,23 @@ class Closed:
         await self.run(reset_cycles)
         self.schedule(self.period // 2 + 1, "rst_n", 1)
         self.released = self.cycle
+
+    async def preload(self, codes, failed=(), rate=3):
+        """Reset, then load stored codes by the back door and enter hold, in place of a calibration.
+
+        codes holds (band, trim) for each rate. The sequencer then loads rate as after calibration.
+        """
+        await self.start(rate=rate)
+        await self.run(4)
+        await Timer(1, "ps")
+        dut = self.dut
+        for index, (band, trim) in enumerate(codes):
+            dut.band_store[index].value = band
+            dut.trim_store[index].value = trim
+        dut.fail_store.value = sum(1 << index for index in failed)
+        dut.calibrated.value = 1
+        dut.state.value = STATE["HOLD"]
+        await ReadOnly()
 
     def schedule(self, offset, name, value):
         """Drive an input at offset ps into the current reference period."""

@@ -11,7 +11,7 @@ RESET_RECORD = "reset_unknowns.txt"
 CASES = ("reset_outputs", "constants_match_model", "rate_between_bands", "lowest_band", "highest_band",
          "rate_out_of_reach", "trim_saturation", "writes_during_calibration", "write_during_acquisition",
          "writes_repeated", "rate_change_500_to_800", "reference_stopped", "off_frequency_0p5", "off_frequency_2",
-         "fdiv_edge_sweep")
+         "fdiv_edge_sweep", "pause_in_counts")
 
 
 def expected_cases():
