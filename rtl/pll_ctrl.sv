@@ -29,6 +29,9 @@ module pll_ctrl #(
     localparam int COUNT_TRIES = 4;
     localparam int LOCK_WINDOW = 32;
     localparam int CLEAN_WINDOWS = 4;
+    localparam int SETTLE_WINDOWS = 8;
+    localparam int AGE_WINDOWS = 16;
+    localparam int ACQUIRE_WINDOWS = 32;
     localparam int SLIPS_TO_LOL = 2;
     localparam int WATCHDOG_CYCLES = 16;
     localparam logic [1:0] RESET_RATE = 2'd3;
@@ -151,6 +154,11 @@ module pll_ctrl #(
     logic [3:0] fail_store;
     logic calibrated;
     logic acquire_start;
+    logic timed_out, slip_lost;
+    logic lock_q;
+    logic [1:0] lost_sync;
+    logic reference_lost;
+    logic [3:0] stale;
     logic write_after_cal;
     logic measured;
     logic [3:0] trial, searched;
@@ -199,6 +207,7 @@ module pll_ctrl #(
             threshold <= '0;
             quotient <= '0;
             fail_store <= '0;
+            stale <= '0;
             for (int r = 0; r < 4; r++) begin
                 band_store[r] <= '0;
                 trim_store[r] <= '0;
@@ -381,8 +390,9 @@ module pll_ctrl #(
                     {pre_hi, pre_mh, pre_mid, pre_ml, pre_lo} <= TAP_MID;
                 end
 
+                // a reference back from the watchdog reloads the codes in use
                 LOAD: begin
-                    if (cfg_we) begin
+                    if (cfg_we || lost_sync[1]) begin
                         state <= HOLD;
                     end else if (timer == 0) begin
                         state <= ACQUIRE;
@@ -393,80 +403,114 @@ module pll_ctrl #(
                 end
 
                 ACQUIRE: begin
-                    if (cfg_we) begin
+                    if (cfg_we || lost_sync[1]) begin
                         state <= HOLD;
                         hold <= 1'b1;
                     end
+                    if (timed_out || slip_lost) stale[rate_use] <= 1'b1;
                 end
 
                 default: state <= BIAS;
             endcase
         end
 
-    assign cal_fail = calibrated && fail_store[rate_use];
+    assign cal_fail = calibrated && fail_store[rate];
 
     // lock detector
     logic [4:0] window_timer;
     count_t window_base;
     count_t window_count;
     logic [2:0] clean;
+    logic [5:0] windows;
+    logic [4:0] age;
     logic [1:0] slips;
-    logic armed;
-    logic lock_q;
+    logic reached;
     logic lol_q;
-    logic [1:0] lost_sync;
-    logic reference_lost;
+    logic slipped;
 
     assign window_count = fdiv_count - window_base;
+    assign slipped = window_count != count_t'(LOCK_WINDOW);
 
+    // Lock needs SETTLE_WINDOWS windows from release, the last CLEAN_WINDOWS of them clean, so that
+    // it never comes before the slowest modelled settling. A slip counts toward lol only in lock, or
+    // while an earlier slip taken in lock has not aged out.
     always_ff @(posedge fref or negedge reset_n)
         if (!reset_n) begin
             window_timer <= '0;
             window_base <= '0;
             clean <= '0;
+            windows <= '0;
+            age <= '0;
             slips <= '0;
-            armed <= 1'b0;
+            reached <= 1'b0;
             lock_q <= 1'b0;
             lol_q <= 1'b0;
-        end else if (write_after_cal) begin
-            clean <= '0;
-            slips <= '0;
-            armed <= 1'b0;
-            lock_q <= 1'b0;
-            lol_q <= 1'b0;
-        end else if (acquire_start) begin
-            window_timer <= 5'(LOCK_WINDOW - 1);
-            window_base <= fdiv_count;
-            clean <= '0;
-            lock_q <= 1'b0;
-        end else if (state != ACQUIRE) begin
-            clean <= '0;
-            lock_q <= 1'b0;
+            timed_out <= 1'b0;
+            slip_lost <= 1'b0;
         end else begin
-            if (window_timer != 0) window_timer <= window_timer - 1'b1;
-            else begin
+            timed_out <= 1'b0;
+            slip_lost <= 1'b0;
+
+            if (write_after_cal) begin
+                lol_q <= 1'b0;
+            end else if (reached && lost_sync[1]) begin
+                lol_q <= 1'b1;
+            end
+
+            if (write_after_cal || acquire_start || state != ACQUIRE || lost_sync[1]) begin
                 window_timer <= 5'(LOCK_WINDOW - 1);
                 window_base <= fdiv_count;
-                if (window_count != count_t'(LOCK_WINDOW)) begin
+                clean <= '0;
+                windows <= '0;
+                age <= '0;
+                slips <= '0;
+                reached <= 1'b0;
+                lock_q <= 1'b0;
+            end else if (window_timer != 0) begin
+                window_timer <= window_timer - 1'b1;
+            end else begin
+                window_timer <= 5'(LOCK_WINDOW - 1);
+                window_base <= fdiv_count;
+                if (windows != 6'(ACQUIRE_WINDOWS)) windows <= windows + 1'b1;
+
+                if (slipped) begin
                     clean <= '0;
                     lock_q <= 1'b0;
-                    if (armed && slips != 2'(SLIPS_TO_LOL)) slips <= slips + 1'b1;
-                    if (armed && slips == 2'(SLIPS_TO_LOL - 1)) lol_q <= 1'b1;
-                end else if (clean != 3'(CLEAN_WINDOWS)) begin
-                    clean <= clean + 1'b1;
-                    if (clean == 3'(CLEAN_WINDOWS - 1)) begin
+                    age <= '0;
+                    if (lock_q || slips != 0) begin
+                        if (slips != 2'(SLIPS_TO_LOL)) slips <= slips + 1'b1;
+                        if (slips == 2'(SLIPS_TO_LOL - 1) && !lol_q) begin
+                            lol_q <= 1'b1;
+                            slip_lost <= 1'b1;
+                        end
+                    end
+                end else begin
+                    if (clean != 3'(CLEAN_WINDOWS)) clean <= clean + 1'b1;
+                    if ((clean >= 3'(CLEAN_WINDOWS - 1)) && windows >= 6'(SETTLE_WINDOWS - 1)) begin
                         lock_q <= 1'b1;
-                        armed <= 1'b1;
+                        reached <= 1'b1;
+                    end
+                    if (slips != 0) begin
+                        if (age == 5'(AGE_WINDOWS - 1)) begin
+                            slips <= '0;
+                            age <= '0;
+                        end else begin
+                            age <= age + 1'b1;
+                        end
                     end
                 end
+
+                // acquisition timeout, once from each release
+                if (!reached && windows == 6'(ACQUIRE_WINDOWS - 1)) begin
+                    lol_q <= 1'b1;
+                    timed_out <= 1'b1;
+                end
             end
-            if (armed && lost_sync[1]) lol_q <= 1'b1;
         end
 
-    // reference watchdog, fdiv domain
+    // reference watchdog, fdiv domain, running from reset
     logic [2:0] beat_divider;
     logic [2:0] beat_sync;
-    logic [1:0] armed_sync;
     logic [4:0] quiet;
 
     always_ff @(posedge fref or negedge reset_n)
@@ -476,24 +520,27 @@ module pll_ctrl #(
     always_ff @(posedge fdiv or negedge fdiv_reset_n)
         if (!fdiv_reset_n) begin
             beat_sync <= '0;
-            armed_sync <= '0;
             quiet <= '0;
             reference_lost <= 1'b0;
         end else begin
             beat_sync <= {beat_sync[1:0], beat_divider[2]};
-            armed_sync <= {armed_sync[0], armed};
-            if (beat_sync[2] != beat_sync[1]) quiet <= '0;
-            else if (quiet != 5'(WATCHDOG_CYCLES)) quiet <= quiet + 1'b1;
-            if (!armed_sync[1]) reference_lost <= 1'b0;
-            else if (quiet == 5'(WATCHDOG_CYCLES)) reference_lost <= 1'b1;
+            if (beat_sync[2] != beat_sync[1]) begin
+                quiet <= '0;
+                reference_lost <= 1'b0;
+            end else if (quiet != 5'(WATCHDOG_CYCLES)) begin
+                quiet <= quiet + 1'b1;
+            end else begin
+                reference_lost <= 1'b1;
+            end
         end
 
     always_ff @(posedge fref or negedge reset_n)
         if (!reset_n) lost_sync <= '0;
         else lost_sync <= {lost_sync[0], reference_lost};
 
-    // armed clears on a write, so lol falls at once and not after the fdiv crossing
-    assign lock = lock_q && !(reference_lost && armed);
-    assign lol = lol_q || (reference_lost && armed);
+    // The watchdog flag reaches lock and lol through gates only, so the PHY sees a stopped
+    // reference while the fref domain is frozen. reached holds still then.
+    assign lock = lock_q && !reference_lost && !cal_fail;
+    assign lol = lol_q || (reference_lost && reached);
 
 endmodule

@@ -6,7 +6,8 @@ from cocotb.triggers import ReadOnly, Timer
 
 import model.calibration as calibration
 from harness import STATE, Closed, OUTPUTS
-from reference import RATES, corner_files, load, outcomes, variant
+from reference import RATES, corner_files, load, outcomes, settling_files, variant
+from startup import CHANGES, StartupError, settle_time
 
 BIAS_CYCLES = 200
 CALIBRATION_LIMIT = 9000
@@ -16,6 +17,11 @@ FREQUENCY_TOLERANCE = 0.002
 SEARCH_WINDOW = 64
 GAIN_WINDOW = 512
 PAUSE_CYCLES = 10
+LOCK_WINDOW = 32
+AGE_WINDOWS = 16
+ACQUIRE_WINDOWS = 32
+RELOCK_BUDGET = 400
+SETTLE_DWELL = 100
 
 
 def report(bench, name):
@@ -86,6 +92,22 @@ async def acquire(bench, rate, label=""):
     bench.dut._log.info(f"{label}N = {5 + rate} locked after {cycles} cycles, band {state['band']}, "
                         f"trim {state['trim']}")
     return cycles
+
+
+def nominal(params):
+    """The model's nominal (band, trim) of every rate, and the rates it fails."""
+    found = [outcomes(params, 5 + rate)[0] for rate in RATES]
+    return [codes[:2] for codes in found], [rate for rate, codes in zip(RATES, found) if codes[2]]
+
+
+async def loaded(dut, params, rate=3, seed=1):
+    """The model's nominal codes loaded by the back door in place of a calibration, then hold."""
+    bench = Closed(dut, params, seed=seed)
+    codes, failed = nominal(params)
+    await bench.preload(codes, failed)
+    if rate != 3:
+        await bench.write(rate)
+    return bench
 
 
 async def startup(dut, params, expect_failed=()):
@@ -223,6 +245,152 @@ async def pause_in_counts(dut):
     report(bench, "pause_in_counts")
 
 
+# lock only once settled
+
+def settled_after(bench, start):
+    """Time from the fref edge of cycle start to the last detector offset outside 20 ps of final."""
+    period = bench.period * 1e-12
+    stop = bench.cycle * period
+    # the last fref edge can still lack its fdiv edge where fdiv lags
+    ref = [edge for edge in bench.ref_seen if start * period < edge <= stop - period]
+    div = [edge for edge in bench.div_seen if start * period < edge]
+    return settle_time(ref, div, start * period, period)
+
+
+async def relock_settled(bench, start, label):
+    """Lock after cycle start within the relock budget and never before the phase is within 20 ps of final.
+
+    Gives (cycles to lock, settling time in s), or None.
+    """
+    if await bench.until(lambda state: state["lock"], LOCK_LIMIT) is None:
+        bench.fail(f"{label}: no lock within {LOCK_LIMIT} cycles")
+        return None
+    cycles = bench.cycle - start
+    for _ in range(SETTLE_DWELL):
+        await bench.step()
+        if not bench.state["lock"]:
+            bench.fail(f"{label}: lock fell after {cycles} cycles")
+            return None
+    try:
+        settle = settled_after(bench, start)
+    except StartupError as error:
+        bench.fail(f"{label}: {error}")
+        return None
+    period = bench.period * 1e-12
+    if cycles * period < settle:
+        bench.fail(f"{label}: lock after {cycles * period * 1e6:.2f} us, phase within 20 ps only after "
+                   f"{settle * 1e6:.2f} us")
+    if cycles > RELOCK_BUDGET:
+        bench.fail(f"{label}: lock after {cycles} cycles, over the {RELOCK_BUDGET}-cycle relock budget")
+    bench.dut._log.info(f"{label}: lock after {cycles * period * 1e6:.2f} us, within 20 ps after "
+                        f"{settle * 1e6:.2f} us")
+    return cycles, settle
+
+
+def settled_case(name):
+    async def case(dut):
+        params = load(name)
+        bench = await loaded(dut, params)
+        found = [await relock_settled(bench, bench.cycle, f"{name} from the load of 800 MHz")]
+        for start, end in CHANGES:
+            await bench.write(end)
+            found.append(await relock_settled(bench, bench.cycle, f"{name} {100 * (5 + start)} to "
+                                                                  f"{100 * (5 + end)} MHz"))
+        if None not in found:
+            period = bench.period * 1e-12
+            least = min(cycles * period - settle for cycles, settle in found)
+            dut._log.info(f"{name}: lock after {min(c for c, _ in found)} to {max(c for c, _ in found)} cycles, "
+                          f"settled after at most {max(s for _, s in found) * 1e6:.2f} us, least margin "
+                          f"{least * 1e6:.2f} us")
+        report(bench, f"lock_settled_{name}")
+
+    case.__doc__ = f"lock never before the phase is within 20 ps of final, every rate change, {name} parameters"
+    return cocotb.test(name=f"lock_settled_{name}")(case)
+
+
+for _name in settling_files():
+    globals()[f"lock_settled_{_name}"] = settled_case(_name)
+
+
+@cocotb.test()
+async def reference_returns(dut):
+    """fref stops for 2 us at 700 MHz and returns: lol is set and stays, lock returns once settled without
+    a write, and no rate is made stale."""
+    params = load("tt")
+    bench = await loaded(dut, params, rate=2)
+    await acquire(bench, 2)
+    bench.reference = False
+    await bench.run(200)
+    if bench.state["lock"] or not bench.state["lol"]:
+        bench.fail(f"fref stopped 2 us: lock {bench.state['lock']}, lol {bench.state['lol']}")
+    bench.reference = True
+    await relock_settled(bench, bench.cycle, "after fref returned")
+    if not bench.state["lol"]:
+        bench.fail("lol cleared when lock returned")
+    if bench.internal("stale"):
+        bench.fail(f"stale rates {bench.internal('stale'):04b} after a stopped reference")
+    report(bench, "reference_returns")
+
+
+# loss of lock only from lock
+
+@cocotb.test()
+async def relock_slips(dut):
+    """Slips before lock leave lol low, a slip in lock ages out, and two slips in lock set lol."""
+    params = load("synthetic")
+    bench = await loaded(dut, params)
+    await acquire(bench, 3)
+    await bench.write(0)
+    if await bench.until(lambda state: not state["hold"], 200) is None:
+        bench.fail("hold not released after the write")
+    for _ in range(2):
+        bench.drop_edges = 1
+        await bench.run(LOCK_WINDOW)
+    if bench.internal("clean") or bench.internal("windows") < 2:
+        bench.fail(f"first windows not slipped: clean {bench.internal('clean')}, windows {bench.internal('windows')}")
+    await acquire(bench, 0, "relock after two slipped windows: ")
+
+    for round in range(2):
+        bench.drop_edges = 1
+        await bench.run(2 * LOCK_WINDOW)
+        if bench.state["lock"] or bench.state["lol"]:
+            bench.fail(f"one slip in lock: lock {bench.state['lock']}, lol {bench.state['lol']}")
+        await acquire(bench, 0, f"relock after slip {round + 1}: ")
+        await bench.run(AGE_WINDOWS * LOCK_WINDOW)
+
+    bench.drop_edges = 1
+    await bench.run(LOCK_WINDOW)
+    bench.drop_edges = 1
+    await bench.run(LOCK_WINDOW + 2)
+    if not bench.state["lol"] or bench.state["lock"]:
+        bench.fail(f"two slips in lock: lock {bench.state['lock']}, lol {bench.state['lol']}")
+    if not bench.internal("stale") & 1:
+        bench.fail("500 MHz not marked for a new search after lol")
+    report(bench, "relock_slips")
+
+
+@cocotb.test()
+async def acquisition_timeout(dut):
+    """A code that cannot lock: lol after the acquisition timeout, and the rate marked for a new search."""
+    params = load("synthetic")
+    bench = Closed(dut, params)
+    codes, failed = nominal(params)
+    codes[3] = (0, codes[3][1])
+    await bench.preload(codes, failed, 3)
+    released = await bench.until(lambda state: not state["hold"], 200)
+    lost = await bench.until(lambda state: state["lol"] or state["lock"], ACQUIRE_WINDOWS * LOCK_WINDOW + 100)
+    if lost is None or bench.state["lock"]:
+        bench.fail(f"band 0 at 800 MHz: lol {bench.state['lol']}, lock {bench.state['lock']} "
+                   f"{ACQUIRE_WINDOWS * LOCK_WINDOW + 100} cycles after release")
+    elif lost < ACQUIRE_WINDOWS * LOCK_WINDOW - 2:
+        bench.fail(f"lol {lost} cycles after release, before the timeout")
+    else:
+        dut._log.info(f"timeout: lol {lost} cycles after release {released}")
+    if not bench.internal("stale") & 8:
+        bench.fail("800 MHz not marked for a new search after the timeout")
+    report(bench, "acquisition_timeout")
+
+
 # band search at the edges of the bank
 
 @cocotb.test()
@@ -335,8 +503,7 @@ async def writes_during_calibration(dut):
 async def write_during_acquisition(dut):
     """A write before lock restarts acquisition with the new rate's codes."""
     params = load("synthetic")
-    bench = Closed(dut, params)
-    await calibrate(bench)
+    bench = await loaded(dut, params)
     released = await bench.until(lambda state: not state["hold"], 100)
     if released is None:
         bench.fail("hold not released after calibration")
@@ -355,8 +522,7 @@ async def write_during_acquisition(dut):
 async def writes_repeated(dut):
     """Writes back to back and during the reload: the last rate wins, lock stays low until it locks."""
     params = load("synthetic")
-    bench = Closed(dut, params)
-    await calibrate(bench)
+    bench = await loaded(dut, params)
     await acquire(bench, 3)
     await bench.write(1)
     await bench.write(2)
@@ -377,8 +543,7 @@ async def writes_repeated(dut):
 async def rate_change_500_to_800(dut):
     """From lock at 500 MHz to 800 MHz with the stored code: lock drops at the write and returns."""
     params = load("synthetic")
-    bench = Closed(dut, params)
-    await calibrate(bench)
+    bench = await loaded(dut, params)
     await bench.write(0)
     await acquire(bench, 0)
     await bench.write(3)
@@ -397,8 +562,7 @@ async def rate_change_500_to_800(dut):
 async def reference_stopped(dut):
     """fref stops for 1 us: the fdiv watchdog sets lol and drops lock; lol stays until a write."""
     params = load("synthetic")
-    bench = Closed(dut, params)
-    await calibrate(bench)
+    bench = await loaded(dut, params)
     await acquire(bench, 3)
     bench.reference = False
     seen = await bench.until(lambda state: state["lol"] and not state["lock"], 100)
@@ -422,8 +586,7 @@ async def reference_stopped(dut):
 def off_frequency_case(offset):
     async def case(dut):
         params = load("synthetic")
-        bench = Closed(dut, params)
-        await calibrate(bench)
+        bench = await loaded(dut, params)
         await acquire(bench, 3)
         bench.synthetic_period = round(bench.period / (1 + offset))
         lost = await bench.until(lambda state: state["lol"], 1500)
@@ -445,8 +608,7 @@ off_frequency_2 = cocotb.test(name="off_frequency_2")(off_frequency_case(-0.02))
 async def fdiv_edge_sweep(dut):
     """fdiv delayed -4 to +4 ns around the fref edge with 0.2 ns rms jitter: no slip, lock held."""
     params = load("synthetic")
-    bench = Closed(dut, params, seed=7)
-    await calibrate(bench)
+    bench = await loaded(dut, params, seed=7)
     await acquire(bench, 3)
     bench.jitter_ps = 200.0
     for offset in (-4000, -3000, -2000, -1000, -500, -200, 0, 200, 500, 1000, 2000, 3000, 4000):

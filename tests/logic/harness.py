@@ -38,6 +38,7 @@ class Closed:
         self.jitter_ps = 0.0
         self.synthetic_period = None
         self.drop_edges = 0
+        self.ref_seen, self.div_seen = [], []
         self.random = random.Random(seed)
         self.failures = []
         self.unknowns = 0
@@ -137,6 +138,8 @@ class Closed:
         model_stop = (self.cycle + 1) * self.period * 1e-12
         edges = [model_stop] if self.reference else []
         rises = self.loop.run_until(model_stop, ref_edges=edges)
+        self.ref_seen.extend(edges)
+        self.div_seen.extend(rises)
         events = [(time, "fdiv", value) for time, value in self.fdiv_edges(rises, start, stop)]
         if self.reference:
             events += [(start + self.period // 2, "fref", 0), (stop, "fref", 1)]

@@ -22,8 +22,17 @@ def corner_files():
     return found
 
 
+def settling_files():
+    """Parameter files of the corners that exist, and the generated ones of other temperature ends."""
+    found = {corner: path for corner, path in corner_files().items() if corner != "synthetic"}
+    for path in sorted((ROOT / "tests" / "cases").glob("params_*.toml")):
+        found[path.stem.removeprefix("params_")] = path
+    return found
+
+
 def load(name):
-    return load_params(corner_files()[name])
+    files = {**corner_files(), **settling_files()}
+    return load_params(files[name])
 
 
 def variant(shape=None, scale=1.0, points=None):

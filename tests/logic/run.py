@@ -11,15 +11,17 @@ RESET_RECORD = "reset_unknowns.txt"
 CASES = ("reset_outputs", "constants_match_model", "rate_between_bands", "lowest_band", "highest_band",
          "rate_out_of_reach", "trim_saturation", "writes_during_calibration", "write_during_acquisition",
          "writes_repeated", "rate_change_500_to_800", "reference_stopped", "off_frequency_0p5", "off_frequency_2",
-         "fdiv_edge_sweep", "pause_in_counts")
+         "fdiv_edge_sweep", "pause_in_counts",
+         "reference_returns", "relock_slips", "acquisition_timeout")
 
 
 def expected_cases():
     """Every case that must run: the fixed ones and a start-up for each parameter file present."""
     sys.path.insert(0, str(HERE))
-    from reference import corner_files
+    from reference import corner_files, settling_files
 
-    return list(CASES) + [f"startup_{name}" for name in corner_files()]
+    return (list(CASES) + [f"startup_{name}" for name in corner_files()]
+            + [f"lock_settled_{name}" for name in settling_files()])
 
 
 def simulate(folder, cases=None):

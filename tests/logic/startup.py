@@ -253,6 +253,10 @@ def startup_case(corner):
             ref = [edge for edge in fref_seen if write_edge * period < edge <= stop]
             div = [edge for edge in fdiv_seen if write_edge * period < edge <= stop + period]
             settle = settle_time(ref, div, write_edge * period, period)
+            if (lock_edge - write_edge) * period < settle:
+                raise StartupError(f"{corner}: {megahertz(start)} to {megahertz(end)} MHz flagged lock after "
+                                   f"{lock_edge - write_edge} cycles, before the phase settled to 20 ps "
+                                   f"({settle * 1e6:.2f} us)")
             relock.append({"from": start, "to": end, "lock_cycles": lock_edge - write_edge, "settle_s": settle})
             dut._log.info(f"{corner} {megahertz(start)} to {megahertz(end)} MHz: lock flag after "
                           f"{lock_edge - write_edge} cycles, within 20 ps after {settle * 1e6:.3f} us")
