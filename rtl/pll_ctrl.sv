@@ -8,6 +8,8 @@ module pll_ctrl #(
     input  logic       cfg_we,
     input  logic [1:0] cfg_rate,
     input  logic       fdiv,
+    input  logic       vmon_low,
+    input  logic       vmon_high,
     output logic [3:0] band,
     output logic [3:0] trim,
     output logic [1:0] n_sel,
@@ -20,7 +22,8 @@ module pll_ctrl #(
     output logic       en,
     output logic       lock,
     output logic       lol,
-    output logic       cal_fail
+    output logic       cal_fail,
+    output logic       drift
 );
 
     localparam int COUNT_BITS = 10;
@@ -34,6 +37,7 @@ module pll_ctrl #(
     localparam int ACQUIRE_WINDOWS = 32;
     localparam int SLIPS_TO_LOL = 2;
     localparam int WATCHDOG_CYCLES = 16;
+    localparam int DRIFT_SAMPLES = 16;
     localparam logic [1:0] RESET_RATE = 2'd3;
 
     typedef logic [COUNT_BITS-1:0] count_t;
@@ -159,6 +163,7 @@ module pll_ctrl #(
     logic [1:0] lost_sync;
     logic reference_lost;
     logic [3:0] stale;
+    logic drift_trip;
     logic write_after_cal;
     logic measured;
     logic [3:0] trial, searched;
@@ -408,6 +413,7 @@ module pll_ctrl #(
                         hold <= 1'b1;
                     end
                     if (timed_out || slip_lost) stale[rate_use] <= 1'b1;
+                    if (drift_trip) stale <= '1;
                 end
 
                 default: state <= BIAS;
@@ -507,6 +513,40 @@ module pll_ctrl #(
                 end
             end
         end
+
+    // vctrl window monitor, sampled only in lock since the presets hold vctrl on the outer taps
+    logic [1:0] low_sync, high_sync;
+    logic [4:0] outside;
+    logic drift_q;
+
+    always_ff @(posedge fref or negedge reset_n)
+        if (!reset_n) begin
+            low_sync <= '0;
+            high_sync <= '0;
+        end else begin
+            low_sync <= {low_sync[0], vmon_low};
+            high_sync <= {high_sync[0], vmon_high};
+        end
+
+    always_ff @(posedge fref or negedge reset_n)
+        if (!reset_n) begin
+            outside <= '0;
+            drift_q <= 1'b0;
+            drift_trip <= 1'b0;
+        end else begin
+            drift_trip <= 1'b0;
+            if (!lock_q || !(low_sync[1] || high_sync[1])) begin
+                outside <= '0;
+            end else if (outside != 5'(DRIFT_SAMPLES - 1)) begin
+                outside <= outside + 1'b1;
+            end else if (!drift_q) begin
+                drift_q <= 1'b1;
+                drift_trip <= 1'b1;
+            end
+            if (write_after_cal) drift_q <= 1'b0;
+        end
+
+    assign drift = drift_q;
 
     // reference watchdog, fdiv domain, running from reset
     logic [2:0] beat_divider;

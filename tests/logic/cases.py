@@ -22,6 +22,8 @@ AGE_WINDOWS = 16
 ACQUIRE_WINDOWS = 32
 RELOCK_BUDGET = 400
 SETTLE_DWELL = 100
+DRIFT_SAMPLES = 16
+WARMING_STEP = 1e-4
 
 
 def report(bench, name):
@@ -389,6 +391,51 @@ async def acquisition_timeout(dut):
     if not bench.internal("stale") & 8:
         bench.fail("800 MHz not marked for a new search after the timeout")
     report(bench, "acquisition_timeout")
+
+
+# drift monitor
+
+async def warm(bench, until, limit=20000, step=WARMING_STEP):
+    """Lower every band's frequency a little each cycle, as a warming die, until until(state) holds."""
+    for count in range(limit):
+        bench.loop.band_scale -= step
+        await bench.step()
+        if until(bench.state):
+            return count + 1
+    return None
+
+
+@cocotb.test()
+async def drift_monitor(dut):
+    """A short monitor pulse in lock and the outer taps during calibration leave drift low; vctrl past the
+    high tap in lock sets drift, marks every rate stale, and a write clears it."""
+    params = load("synthetic")
+    bench = await loaded(dut, params)
+    await acquire(bench, 3)
+    bench.monitor_forced = (0, 1)
+    await bench.run(DRIFT_SAMPLES - 4)
+    bench.monitor_forced = None
+    await bench.run(20)
+    bench.drift_expected = True
+    cycles = await warm(bench, lambda state: state["drift"])
+    if cycles is None:
+        bench.fail(f"no drift with every band scaled by {bench.loop.band_scale:.3f}")
+    else:
+        low, high = params.monitor
+        dut._log.info(f"drift after {cycles} cycles of warming, band scale {bench.loop.band_scale:.4f}, "
+                      f"vctrl {bench.loop.vctrl:.3f} V against the high tap {high:.3f} V")
+        if not bench.state["lock"]:
+            bench.fail("lock fell before drift was set")
+        if bench.internal("stale") != 15:
+            bench.fail(f"stale rates {bench.internal('stale'):04b} after drift, not every rate")
+    await bench.run(10)
+    if not bench.state["drift"]:
+        bench.fail("drift not sticky")
+    await bench.write(3)
+    await bench.run(2)
+    if bench.state["drift"]:
+        bench.fail("drift still set after a write")
+    report(bench, "drift_monitor")
 
 
 # band search at the edges of the bank

@@ -6,7 +6,7 @@ from cocotb.simtime import get_sim_time
 from model import Loop
 
 OUTPUTS = ("band", "trim", "n_sel", "hold", "pre_lo", "pre_ml", "pre_mid", "pre_mh", "pre_hi", "en", "lock", "lol",
-           "cal_fail")
+           "cal_fail", "drift")
 PRESETS = {"pre_lo": "lo", "pre_ml": "ml", "pre_mid": "mid", "pre_mh": "mh", "pre_hi": "hi"}
 CODES = ("band", "trim", "n_sel")
 # codes of pll_ctrl's state_t
@@ -39,6 +39,9 @@ class Closed:
         self.synthetic_period = None
         self.drop_edges = 0
         self.ref_seen, self.div_seen = [], []
+        self.monitor_forced = None
+        self.monitor = (0, 0)
+        self.drift_expected = False
         self.random = random.Random(seed)
         self.failures = []
         self.unknowns = 0
@@ -80,6 +83,8 @@ class Closed:
                 self.search_start = self.cycle
             if not state["hold"] and not self.internal("calibrated"):
                 self.fail("hold low during calibration")
+        if state["drift"] and not self.drift_expected:
+            self.fail("drift set")
         presets = [name for name in PRESETS if state[name]]
         if len(presets) > 1:
             self.fail(f"presets {presets} asserted together")
@@ -143,6 +148,11 @@ class Closed:
         events = [(time, "fdiv", value) for time, value in self.fdiv_edges(rises, start, stop)]
         if self.reference:
             events += [(start + self.period // 2, "fref", 0), (stop, "fref", 1)]
+        monitor = self.loop.monitor() if self.monitor_forced is None else self.monitor_forced
+        if monitor != self.monitor:
+            events += [(start + self.period // 4, "vmon_low", monitor[0]),
+                       (start + self.period // 4, "vmon_high", monitor[1])]
+            self.monitor = monitor
         self.pending = sorted(self.pending + events, key=lambda event: (event[0], event[1] == "fref"))
 
         while self.pending and self.pending[0][0] <= stop:
@@ -164,6 +174,8 @@ class Closed:
         dut.cfg_rate.value = rate
         dut.fref.value = 0
         dut.fdiv.value = 0
+        dut.vmon_low.value = 0
+        dut.vmon_high.value = 0
         await Timer(1, "ns")
         self.origin = self.now()
         await ReadOnly()
