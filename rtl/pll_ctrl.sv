@@ -164,6 +164,7 @@ module pll_ctrl #(
     logic reference_lost;
     logic [3:0] stale;
     logic drift_trip;
+    logic single, searched_once;
     logic write_after_cal;
     logic measured;
     logic [3:0] trial, searched;
@@ -181,7 +182,7 @@ module pll_ctrl #(
     assign halves_agree = half_difference == count_t'(0) || half_difference == count_t'(1)
                           || half_difference == '1;
     assign difference = {1'b0, count} - {1'b0, count_low};
-    assign measured = counting && timer == 0;
+    assign measured = counting && timer == 0 && !lost_sync[1];
     assign trial = code | (4'b1000 >> bit_index);
 
     // a trial bit stays when the band is still at or under the target
@@ -213,6 +214,8 @@ module pll_ctrl #(
             quotient <= '0;
             fail_store <= '0;
             stale <= '0;
+            single <= 1'b0;
+            searched_once <= 1'b0;
             for (int r = 0; r < 4; r++) begin
                 band_store[r] <= '0;
                 trim_store[r] <= '0;
@@ -228,6 +231,7 @@ module pll_ctrl #(
         end else begin
             en <= 1'b1;
             acquire_start <= 1'b0;
+            if (write_after_cal) searched_once <= 1'b0;
 
             if (timer != 0) timer <= timer - 1'b1;
 
@@ -247,7 +251,7 @@ module pll_ctrl #(
                 end
 
                 SEARCH, ABOVE, BRACKET_LO, BRACKET_HI, GAIN_LO, GAIN_HI: begin
-                    if (!counting && timer == 0) begin
+                    if (!counting && timer == 0 && !lost_sync[1]) begin
                         counting <= 1'b1;
                         base <= fdiv_count;
                         timer <= 12'((state == GAIN_LO || state == GAIN_HI ? GAIN_WINDOW : SEARCH_WINDOW) - 1);
@@ -349,6 +353,12 @@ module pll_ctrl #(
                             default: ;
                         endcase
                     end
+
+                    // a stopped reference seen by the watchdog restarts the count after a preset wait
+                    if (lost_sync[1]) begin
+                        counting <= 1'b0;
+                        timer <= 12'(PRESET_CYCLES - 1);
+                    end
                 end
 
                 // trim + 1 = round(K0 / dcount): step the quotient while (2q + 1) dcount <= 2 K0
@@ -368,11 +378,16 @@ module pll_ctrl #(
                     band_store[rate_cal] <= band;
                     trim_store[rate_cal] <= 4'(quotient - 1'b1);
                     fail_store[rate_cal] <= failed;
+                    stale[rate_cal] <= 1'b0;
                     trim <= 4'(quotient - 1'b1);
                     timer <= 12'(PRESET_CYCLES - 1);
                     counting <= 1'b0;
 
-                    if (rate_cal == 2'd3) begin
+                    if (single) begin
+                        single <= 1'b0;
+                        searched_once <= 1'b1;
+                        state <= HOLD;
+                    end else if (rate_cal == 2'd3) begin
                         calibrated <= 1'b1;
                         state <= HOLD;
                     end else begin
@@ -385,14 +400,28 @@ module pll_ctrl #(
                     end
                 end
 
+                // a stale or failed rate is searched again, once a write
                 HOLD: begin
-                    if (!cfg_we) state <= LOAD;
                     rate_use <= rate;
                     band <= band_store[rate];
                     trim <= trim_store[rate];
                     n_sel <= rate;
                     timer <= 12'(PRESET_CYCLES - 1);
                     {pre_hi, pre_mh, pre_mid, pre_ml, pre_lo} <= TAP_MID;
+                    if (!cfg_we) begin
+                        if ((stale[rate] || fail_store[rate]) && !(searched_once && rate == rate_cal)) begin
+                            state <= SEARCH;
+                            single <= 1'b1;
+                            rate_cal <= rate;
+                            bit_index <= '0;
+                            code <= '0;
+                            band <= 4'b1000;
+                            counting <= 1'b0;
+                            tries <= '0;
+                        end else begin
+                            state <= LOAD;
+                        end
+                    end
                 end
 
                 // a reference back from the watchdog reloads the codes in use

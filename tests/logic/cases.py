@@ -17,6 +17,7 @@ FREQUENCY_TOLERANCE = 0.002
 SEARCH_WINDOW = 64
 GAIN_WINDOW = 512
 PAUSE_CYCLES = 10
+SHORT_PAUSE = 6
 LOCK_WINDOW = 32
 AGE_WINDOWS = 16
 ACQUIRE_WINDOWS = 32
@@ -216,7 +217,7 @@ async def pause_at(bench, rate, state, half, cycles=PAUSE_CYCLES, tries=None, li
 @cocotb.test()
 async def pause_in_counts(dut):
     """A 10-cycle reference pause in a search, bracket and gain count stores the codes the model finds
-    without it; a pause in every try of a gain count fails that rate."""
+    without it, a pause in every try of a gain count fails that rate, and a 2 us stop restarts the count."""
     params = load("synthetic")
     bench = Closed(dut, params)
     await bench.start()
@@ -226,11 +227,15 @@ async def pause_in_counts(dut):
         before = await pause_at(bench, rate, state, half)
         if before is None:
             break
-        retaken = await bench.until(lambda _: bench.internal("tries") == before + 1, 2 * GAIN_WINDOW)
+        # halves apart take the count again at once, and the watchdog restarts it after a preset wait
+        retaken = await bench.until(lambda _: bench.internal("tries") == before + 1
+                                    or (not bench.internal("counting") and bench.internal("timer") > 60), 2 * GAIN_WINDOW)
         if retaken is None:
             bench.fail(f"N = {5 + rate}: a pause in half {half} of a count of state {state} was kept")
         else:
-            dut._log.info(f"N = {5 + rate}, state {state}, half {half}: count taken again after {retaken} cycles")
+            how = "halves apart" if bench.internal("tries") == before + 1 else "watchdog"
+            dut._log.info(f"N = {5 + rate}, state {state}, half {half}: count taken again after {retaken} cycles "
+                          f"({how})")
     stored = await bench.until(lambda _: bench.internal("rate_cal") == 2, CALIBRATION_LIMIT)
     if stored is None:
         bench.fail("rates 0 and 1 not stored after the pauses")
@@ -238,12 +243,23 @@ async def pause_in_counts(dut):
         check_stores(bench, params, rates=(0, 1))
 
     for attempt in range(4):
-        if await pause_at(bench, 2, STATE["GAIN_LO"], 1 + attempt % 2, tries=attempt) is None:
+        if await pause_at(bench, 2, STATE["GAIN_LO"], 1 + attempt % 2, cycles=SHORT_PAUSE, tries=attempt) is None:
             break
     if await bench.until(lambda _: bench.internal("rate_cal") == 3, CALIBRATION_LIMIT) is None:
         bench.fail("rate 2 not stored after a pause in every try")
     elif stored_codes(bench, 2)[2] is not True:
         bench.fail(f"N = 7 stored {stored_codes(bench, 2)} after a pause in each of four tries, not failed")
+
+    tries = await pause_at(bench, 3, STATE["GAIN_HI"], 1, cycles=200)
+    restarted = await bench.until(lambda _: not bench.internal("counting") and bench.internal("timer") > 60, 10)
+    if restarted is None:
+        bench.fail("count not restarted after fref stopped for 2 us")
+    elif bench.internal("tries") != tries:
+        bench.fail("a stopped reference was taken as a count whose halves disagree")
+    if await bench.until(lambda _: bench.internal("calibrated"), CALIBRATION_LIMIT) is None:
+        bench.fail("calibration did not end after fref stopped")
+    else:
+        check_stores(bench, params, rates=(3,))
     report(bench, "pause_in_counts")
 
 
@@ -390,7 +406,63 @@ async def acquisition_timeout(dut):
         dut._log.info(f"timeout: lol {lost} cycles after release {released}")
     if not bench.internal("stale") & 8:
         bench.fail("800 MHz not marked for a new search after the timeout")
+    await searched_again(bench, 3, params)
     report(bench, "acquisition_timeout")
+
+
+# recovery
+
+async def searched_again(bench, rate, params):
+    """Write rate, see it searched again and stored as the model finds it, then lock with the new codes."""
+    await bench.write(rate)
+    await bench.run(2)
+    if bench.state["lol"] or bench.state["drift"]:
+        bench.fail(f"lol {bench.state['lol']}, drift {bench.state['drift']} after the write")
+    if not bench.internal("single") or bench.internal("rate_cal") != rate:
+        bench.fail(f"N = {5 + rate} not searched again after the write")
+        return
+    if await bench.until(lambda _: not bench.internal("single"), CALIBRATION_LIMIT) is None:
+        bench.fail(f"search of N = {5 + rate} did not end")
+        return
+    check_stores(bench, params, rates=(rate,))
+    if bench.internal("stale") & (1 << rate):
+        bench.fail(f"N = {5 + rate} still stale after its search")
+    await acquire(bench, rate, "after the search: ")
+
+
+@cocotb.test()
+async def band_lost_recovered(dut):
+    """The band in use stops reaching 800 MHz while locked: drift, then lol, and one write searches again
+    and locks without reset."""
+    bench = await loaded(dut, load("synthetic"))
+    await acquire(bench, 3)
+    bench.drift_expected = True
+    cycles = await warm(bench, lambda state: state["lol"])
+    if cycles is None:
+        bench.fail(f"no lol with every band scaled by {bench.loop.band_scale:.3f}")
+    elif not bench.state["drift"]:
+        bench.fail("band lost without drift")
+    old = bench.state["band"]
+    scale = bench.loop.band_scale
+    dut._log.info(f"lol after {cycles} cycles of warming at band scale {scale:.4f}, band {old}")
+    await searched_again(bench, 3, variant(scale=scale))
+    if bench.state["band"] <= old:
+        bench.fail(f"band {bench.state['band']} after the search, not above {old}")
+    report(bench, "band_lost_recovered")
+
+
+@cocotb.test()
+async def warmed_at_500(dut):
+    """The die warms at 500 MHz until the monitor trips; the next write, to 800 MHz, searches that rate."""
+    bench = await loaded(dut, load("synthetic"), rate=0)
+    await acquire(bench, 0)
+    bench.drift_expected = True
+    if await warm(bench, lambda state: state["drift"]) is None:
+        bench.fail("no drift at 500 MHz")
+    scale = bench.loop.band_scale
+    dut._log.info(f"drift at 500 MHz, band scale {scale:.4f}")
+    await searched_again(bench, 3, variant(scale=scale))
+    report(bench, "warmed_at_500")
 
 
 # drift monitor
