@@ -200,7 +200,11 @@ class Loop:
                 index = outside[0]
                 rail = 0.0 if volts[index] < 0.0 else self.params.vdda
                 start = times[index - 1] if index else 0.0
-                span = brentq(lambda x: state(x)[0] - rail, start, times[index], xtol=1e-18)
+                # vctrl may start a rounding error past the rail, where there is no crossing to find
+                if (state(start)[0] - rail) * (volts[index] - rail) > 0:
+                    span = start
+                else:
+                    span = brentq(lambda x: state(x)[0] - rail, start, times[index], xtol=1e-18)
 
         remaining = self._modulus - self._phase
         cycles = self._cycles(state, span)

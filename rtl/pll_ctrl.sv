@@ -282,9 +282,18 @@ module pll_ctrl #(
                         case (state)
                             SEARCH: begin
                                 code <= searched;
-                                if (bit_index == 2'd3) begin
+                                if (bit_index == 2'd3 && searched == 4'd15) begin
+                                    // no code above the top band, so it is bracketed alone
+                                    state <= BRACKET_LO;
+                                    band <= searched;
+                                    band_first <= searched;
+                                    band_keep <= searched;
+                                    band_other <= searched;
+                                    tried_other <= 1'b1;
+                                    {pre_hi, pre_mh, pre_mid, pre_ml, pre_lo} <= TAP_LO;
+                                end else if (bit_index == 2'd3) begin
                                     state <= ABOVE;
-                                    band <= searched == 4'd15 ? 4'd14 : searched + 1'b1;
+                                    band <= searched + 1'b1;
                                     band_first <= searched;
                                     {pre_hi, pre_mh, pre_mid, pre_ml, pre_lo} <= TAP_ML;
                                 end else begin
@@ -296,7 +305,7 @@ module pll_ctrl #(
                             // the code above is counted at vc_ml and kept when it reaches the target there,
                             // so the loop settles between vc_ml and vc_mid, below the flat top of the curve
                             ABOVE: begin
-                                if (band_first == 4'd15 || count > TARGET) begin
+                                if (count > TARGET) begin
                                     band_keep <= band_first;
                                     band_other <= band;
                                     band <= band_first;
@@ -445,7 +454,16 @@ module pll_ctrl #(
                     if (drift_trip) stale <= '1;
                 end
 
-                default: state <= BIAS;
+                // an illegal state starts again from bias settling with the detector held
+                default: begin
+                    state <= BIAS;
+                    hold <= 1'b1;
+                    timer <= 12'(BIAS_CYCLES - 1);
+                    counting <= 1'b0;
+                    calibrated <= 1'b0;
+                    single <= 1'b0;
+                    {pre_hi, pre_mh, pre_mid, pre_ml, pre_lo} <= TAP_MID;
+                end
             endcase
         end
 

@@ -209,6 +209,42 @@ def test_stopped_reference_leaves_down_on_and_vctrl_on_its_rail():
     assert loop.vctrl == 0.0
 
 
+def test_vctrl_just_past_the_rail_and_pushed_on_stays_on_it():
+    params = parse_params(straight())
+    loop = Loop(params, vctrl=params.vdda + 1e-6)
+    loop.vzero = params.vdda + 0.1
+    loop.apply(en=1, hold=1, band=10)
+    loop.run_until(50e-9)
+    assert loop.vctrl <= params.vdda
+
+
+def test_band_scale_and_monitor_follow_vctrl():
+    params = parse_params(straight())
+    assert params.monitor == pytest.approx((0.33 * params.vdda, 0.61 * params.vdda))
+    loop = Loop(params, vctrl=params.ladder["mid"])
+    loop.apply(band=10)
+    hertz = loop.frequency_hz()
+    loop.band_scale = 0.9
+    assert loop.frequency_hz() == pytest.approx(0.9 * hertz)
+    assert loop.monitor() == (0, 0)
+    loop.vctrl = params.ladder["lo"]
+    assert loop.monitor() == (1, 0)
+    loop.vctrl = params.ladder["hi"]
+    assert loop.monitor() == (0, 1)
+
+
+def test_monitor_taps_from_the_file_in_order_inside_the_window():
+    values = straight()
+    values["monitor"] = {"low_v": 0.6, "high_v": 1.1}
+    assert parse_params(values).monitor == (0.6, 1.1)
+    values["monitor"] = {"low_v": 1.1, "high_v": 0.6}
+    with pytest.raises(ModelError, match="monitor"):
+        parse_params(values)
+    values["monitor"] = {"low_v": 0.6}
+    with pytest.raises(ModelError, match="high_v"):
+        parse_params(values)
+
+
 def test_modulus_changes_at_the_terminal_count():
     params = parse_params(straight())
     loop = Loop(params, vctrl=params.ladder["mid"])

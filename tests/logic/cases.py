@@ -542,12 +542,17 @@ async def lowest_band(dut):
 
 @cocotb.test()
 async def highest_band(dut):
-    """800 MHz just over band 15 at vc_mid: band 15 found and locked."""
+    """800 MHz just over band 15 at vc_mid: band 15 found without a count above it, and locked."""
     centre = float(load("synthetic").bands[15].frequency(0.846))
     params = variant(scale=795e6 / centre)
     nominal, _ = outcomes(params, 8)
     assert nominal[0] == 15, f"case built wrongly: the model keeps band {nominal[0]} for N = 8"
-    bench = await startup(dut, params)
+    bench = Closed(dut, params)
+    bench.visited = set()
+    await calibrate(bench)
+    check_stores(bench, params)
+    if (STATE["ABOVE"], 3) in bench.visited:
+        bench.fail("a code above band 15 was counted for N = 8, where the model counts none")
     await acquire(bench, 3)
     if bench.state["band"] != 15:
         bench.fail(f"N = 8 locked in band {bench.state['band']}, not 15")
@@ -556,7 +561,8 @@ async def highest_band(dut):
 
 @cocotb.test()
 async def rate_out_of_reach(dut):
-    """800 MHz above band 15 at vc_hi: cal_fail for N = 8 only, the other rates lock."""
+    """800 MHz above band 15 at vc_hi: cal_fail for N = 8 only and from the first cycle after its write, the
+    other rates lock, and N = 8 is searched again at its next write."""
     params = variant(scale=0.62)
     nominal, _ = outcomes(params, 8)
     assert nominal[2], "case built wrongly: the model calibrates N = 8"
@@ -569,12 +575,23 @@ async def rate_out_of_reach(dut):
             await bench.write(rate)
             await acquire(bench, rate)
         await bench.write(3)
+        await bench.step()
+        if bench.state["cal_fail"] != 1:
+            bench.fail("cal_fail low in the first cycle after N = 8 was written again")
+        if not bench.internal("single"):
+            bench.fail("N = 8, which failed calibration, not searched again at its write")
         await bench.run(3)
         if bench.state["cal_fail"] != 1:
             bench.fail("cal_fail low after N = 8 was written again")
-        held = await bench.until(lambda state: state["lock"], 1000)
+        held = await bench.until(lambda state: state["lock"], 3000)
         if held is not None:
             bench.fail(f"lock flagged at N = 8, which no band reaches, after {held} cycles")
+        if not bench.state["cal_fail"]:
+            bench.fail("cal_fail low after N = 8 was searched again")
+        await bench.write(0)
+        await bench.step()
+        if bench.state["cal_fail"]:
+            bench.fail("cal_fail still high in the first cycle after a write of N = 5")
     report(bench, "rate_out_of_reach")
 
 
@@ -673,6 +690,45 @@ async def rate_change_500_to_800(dut):
     if cycles is not None:
         dut._log.info(f"500 to 800 MHz: lock flagged {cycles + 2} cycles after the write")
     report(bench, "rate_change_500_to_800")
+
+
+@cocotb.test()
+async def synchronous_writer(dut):
+    """A writer clocked by fref changes cfg_we and cfg_rate 100 ps after the rising edge: the next edge takes
+    exactly that write."""
+    params = load("synthetic")
+    bench = await loaded(dut, params)
+    await acquire(bench, 3)
+    for rate in (1, 2):
+        bench.schedule(100, "cfg_rate", rate)
+        bench.schedule(100, "cfg_we", 1)
+        bench.schedule(bench.period + 100, "cfg_we", 0)
+        await bench.step()
+        await bench.step()
+        if bench.internal("rate") != rate or not bench.state["hold"]:
+            bench.fail(f"write of N = {5 + rate}: rate {bench.internal('rate')}, hold {bench.state['hold']}")
+        await acquire(bench, rate)
+    report(bench, "synchronous_writer")
+
+
+@cocotb.test()
+async def illegal_state(dut):
+    """An illegal sequencer state in lock returns to bias settling with hold asserted and calibrates again."""
+    bench = await loaded(dut, load("synthetic"))
+    await acquire(bench, 3)
+    await Timer(1, "ps")
+    dut.state.value = 13
+    await ReadOnly()
+    await bench.step()
+    await bench.step()
+    if not bench.state["hold"] or bench.state["lock"] or bench.internal("state") != STATE["BIAS"]:
+        bench.fail(f"after an illegal state: hold {bench.state['hold']}, lock {bench.state['lock']}, "
+                   f"state {bench.internal('state')}")
+    if await bench.until(lambda _: bench.internal("state") == STATE["SEARCH"], BIAS_CYCLES + 10) is None:
+        bench.fail("no calibration after the illegal state")
+    elif not bench.state["hold"] or bench.internal("calibrated"):
+        bench.fail("search with hold low or the old calibration kept")
+    report(bench, "illegal_state")
 
 
 # lock detector

@@ -42,6 +42,7 @@ class Closed:
         self.monitor_forced = None
         self.monitor = (0, 0)
         self.drift_expected = False
+        self.visited = None
         self.random = random.Random(seed)
         self.failures = []
         self.unknowns = 0
@@ -164,6 +165,8 @@ class Closed:
             await Timer(stop - self.now(), "ps")
         self.cycle += 1
         await ReadOnly()
+        if self.visited is not None:
+            self.visited.add((self.internal("state"), self.internal("rate_cal")))
 
     async def start(self, rate=0, reset_cycles=4):
         """Reset with the model off at vctrl = 0, then release rst_n halfway through a period."""

@@ -13,7 +13,8 @@ CASES = ("reset_outputs", "constants_match_model", "rate_between_bands", "lowest
          "writes_repeated", "rate_change_500_to_800", "reference_stopped", "off_frequency_0p5", "off_frequency_2",
          "fdiv_edge_sweep", "pause_in_counts",
          "reference_returns", "relock_slips", "acquisition_timeout",
-         "drift_monitor", "band_lost_recovered", "warmed_at_500")
+         "drift_monitor", "band_lost_recovered", "warmed_at_500",
+         "synchronous_writer", "illegal_state")
 
 
 def expected_cases():
