@@ -20,9 +20,15 @@ set_timing_derate -late 1.05
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [all_inputs]
 set_load 0.02 [all_outputs]
 
-# register port and outputs, on fref
+# The register's writer is clocked by fref and its outputs change 0 to 2 ns after the rising edge.
+# The register takes them without a synchroniser, so both the setup and the hold check below must hold.
 set_input_delay -max 2.0 -clock fref [get_ports {cfg_we cfg_rate[*]}]
 set_input_delay -min 0.0 -clock fref [get_ports {cfg_we cfg_rate[*]}]
+
+# the monitor's comparators are asynchronous and enter through two flip-flops each
+set_false_path -from [get_ports {vmon_low vmon_high}]
+
+# outputs, on fref
 set_output_delay -max 2.0 -clock fref [all_outputs]
 set_output_delay -min 0.0 -clock fref [all_outputs]
 
