@@ -18,6 +18,7 @@ module hebe_strobe #(
     output logic       lock,
     output logic       lol,
     output logic       cal_fail,
+    output logic       drift,
     output logic [3:0] band,
     output logic [3:0] trim
 );
@@ -32,10 +33,12 @@ module hebe_strobe #(
     logic fdiv = 1'b0;
     logic [1:0] n_sel;
     logic hold, pre_lo, pre_ml, pre_mid, pre_mh, pre_hi, en;
+    logic vmon_low = 1'b0;
+    logic vmon_high = 1'b0;
 
     pll_ctrl controller (
-        .fref(ref_in), .rst_n, .cfg_we, .cfg_rate, .fdiv, .band, .trim, .n_sel, .hold,
-        .pre_lo, .pre_ml, .pre_mid, .pre_mh, .pre_hi, .en, .lock, .lol, .cal_fail
+        .fref(ref_in), .rst_n, .cfg_we, .cfg_rate, .fdiv, .vmon_low, .vmon_high, .band, .trim, .n_sel, .hold,
+        .pre_lo, .pre_ml, .pre_mid, .pre_mh, .pre_hi, .en, .lock, .lol, .cal_fail, .drift
     );
 
     // test hook of the model, not of the IP: scales every band's frequency
@@ -158,6 +161,10 @@ module hebe_strobe #(
             hertz = next_hertz;
             time_ns += step;
         end
+
+        // window monitor, ideal comparators on its taps
+        vmon_low = vctrl < VMON_LOW_V;
+        vmon_high = vctrl > VMON_HIGH_V;
     endtask
 
     // controls from the logic

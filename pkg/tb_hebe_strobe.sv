@@ -21,16 +21,19 @@ module tb_hebe_strobe;
     localparam int LOCK_LIMIT = 2000;
     localparam int SETTLE_CYCLES = 100;
     localparam int MEASURE_CYCLES = 20;
+    localparam int SEARCH_LIMIT = 3000;
+    localparam int WARMING_LIMIT = 5000;
+    localparam real WARMING_STEP = 1e-4;
 
     logic ref_in = 1'b0;
     logic rst_n = 1'b0;
     logic cfg_we = 1'b0;
     logic [1:0] cfg_rate = 2'd0;
     wire [7:0] ph;
-    wire lock, lol, cal_fail;
+    wire lock, lol, cal_fail, drift;
     wire [3:0] band, trim;
 
-    hebe_strobe dut (.ref_in, .rst_n, .cfg_we, .cfg_rate, .ph, .lock, .lol, .cal_fail, .band, .trim);
+    hebe_strobe dut (.ref_in, .rst_n, .cfg_we, .cfg_rate, .ph, .lock, .lol, .cal_fail, .drift, .band, .trim);
 
     always #(PERIOD_NS / 2) ref_in = ~ref_in;
 
@@ -244,6 +247,37 @@ module tb_hebe_strobe;
                 previous = rate;
             end
             watching = 1'b0;
+
+            // recovery: every band slowed, as a warming die, until 800 MHz is lost, then one write
+            if (previous == 3 && lock === 1'b1) begin
+                int lost_band, warming;
+                lost_band = band;
+                warming = 0;
+                while (lol !== 1'b1 && warming < WARMING_LIMIT) begin
+                    @(posedge ref_in);
+                    dut.band_scale = dut.band_scale - WARMING_STEP;
+                    warming++;
+                end
+                $display("warming at 800 MHz: lol %b, drift %b, lock %b after %0d cycles, band scale %0.4f", lol,
+                         drift, lock, warming, dut.band_scale);
+                if (lol !== 1'b1) fail("no lol while the band in use ran out");
+                write(3, sampled);
+                @(posedge ref_in);
+                if (lol !== 1'b0 || drift !== 1'b0) fail($sformatf("lol %b, drift %b after the write", lol, drift));
+                await_lock(sampled, SEARCH_LIMIT, cycles);
+                if (cycles < 0) begin
+                    fail("800 MHz not locked again after the write");
+                end else begin
+                    $display("recovery: 800 MHz locked %0d cycles after the write, band %0d trim %0d, was band %0d",
+                             cycles, band, trim, lost_band);
+                    if (band <= lost_band) fail("the search after the write kept a band no faster");
+                    check_locked(3, -1, -1);
+                    repeat (SETTLE_CYCLES) @(posedge ref_in);
+                    check_phases(3);
+                end
+            end else begin
+                fail("no lock at 800 MHz before the recovery case");
+            end
         end
 
         $display("simulated %0.2f us", ($realtime - started) / 1000.0);
