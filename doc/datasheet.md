@@ -26,14 +26,19 @@ with preset gates to a resistor ladder.
 |---|---|---|
 | ref_in | in | 100 MHz reference, driven through a 50 ohm source |
 | rst_n | in | active-low reset, asynchronous assertion, synchronised release |
-| cfg_we | in | register write strobe, sampled on the rising fref edge |
+| cfg_we | in | register write strobe, sampled on the rising ref_in edge |
 | cfg_rate[1:0] | in | rate field of the write |
 | ph0 to ph7 | out | eight phases, ph(k) lags ph0 by k x 45 degrees, each loaded by the PHY's phase mux |
-| lock | out | four 32-cycle reference windows without a slip |
-| lol | out | sticky loss of lock, armed at lock, set by two slips or a stopped reference |
-| cal_fail | out | the rate in use failed calibration |
+| lock | out | phase settled: eight 32-cycle windows from the release of the detector, the last four without a slip; low while cal_fail is set or the reference is stopped |
+| lol | out | sticky loss of lock: two slips in lock, a stopped reference in lock, or no lock within 32 windows of release |
+| cal_fail | out | the rate in the register failed calibration |
+| drift | out | sticky: vctrl left the monitor's window while locked, so every rate is searched again at its next write |
 | band[3:0], trim[3:0] | out | calibration codes in use |
 | vdda, vssa | supply | 1.8 V, 5% either way |
+
+lock, lol and drift are cleared by a write and by reset. lock and lol reach the outputs from the
+reference watchdog through gates only, so they follow a stopped reference while the reference's
+own clock domain stands still. A reader in another clock domain must synchronise them.
 
 ## Registers
 
@@ -41,8 +46,17 @@ with preset gates to a resistor ladder.
 |---|---|---|
 | cfg_rate[1:0] | 3 | 0: N = 5 (500 MHz), 1: N = 6 (600 MHz), 2: N = 7 (700 MHz), 3: N = 8 (800 MHz) |
 
-A write during calibration is held until calibration ends. A write after that drops lock, reloads
-the codes stored for the new rate under hold and restarts acquisition.
+The writer must be clocked by the reference. cfg_we and cfg_rate must change between 0 and 2 ns
+after a rising ref_in edge and hold for one period, because the register takes them without a
+synchroniser. A writer clocked by the IP's own phases is not supported, since it sits at a fixed
+but unknown offset from the reference edge.
+
+A write during calibration is held until calibration ends. A write after that drops lock and
+clears lol and drift. It then either reloads the codes stored for the new rate under hold and
+restarts acquisition, with lock 3.28 us after the write, or searches that rate again and stores new
+codes, with lock about 24 us after the write. A rate is searched again when it failed calibration,
+when drift was set since its last search, or when it lost lock by slips or by the acquisition
+timeout while in use. A stopped reference makes no rate stale.
 
 ## Start-up sequence
 
@@ -50,22 +64,46 @@ After reset is released the bias settles for 200 reference cycles. The logic the
 four rates in turn with the detector held and vctrl preset to ladder taps: a band search at vc_mid,
 the code above counted at vc_ml, a bracket at vc_lo and vc_hi, and a gain count over 512 cycles that sets the pump trim,
 between vc_ml and vc_mid for the code above the searched one and between vc_mid and vc_mh for the
-searched code, the side of vc_mid where each locks. The rate in the register is then loaded with vctrl preset to vc_mid, the
-detector is released, and lock is flagged after four 32-cycle windows without a slip. A rate
-change reloads that rate's stored codes and needs no new calibration.
+searched code, the side of vc_mid where each locks. The top band has no code above it, so it is
+bracketed alone. Every count is taken as two halves and kept only when they agree within one
+edge, so a pause of the reference inside a count never stores a code. A count whose halves
+disagree four times fails the rate. The rate in the register is then loaded with vctrl preset to
+vc_mid, and the detector is released. lock is flagged eight 32-cycle windows after the release
+when the last four of them held exactly 32 divider edges, which covers the slowest settling of
+the detector-input phase to within 20 ps in the loop model (2.42 us after the write at ss_hot,
+2.24 us at ss, 1.71 V and -40 C) with 0.86 us to spare. Where lock has not come 32 windows
+(10.24 us) after the release, lol is set.
 
 The times below come from the loop model with the register-level logic at each corner (run record
-"Start-up timing from the model with the register-level logic", section "After K0 = 66",
-`make startup` on commit 79ccc4e). They are model figures in reference cycles of 10 ns.
+"Calibration logic that holds", `make startup`). They are model figures in reference cycles of 10 ns.
 
 | Event | tt | ss_hot | ff_cold |
 |---|---|---|---|
 | bias settling | 2.02 us | 2.02 us | 2.02 us |
-| calibration of each rate | 21.06 us | 21.06 us | 21.06 to 21.08 us |
-| reset release to the end of calibration | 86.26 us | 86.26 us | 86.30 us |
-| reset release to lock at 800 MHz (cold start) | 88.58 us | 88.26 us | 88.30 us |
-| register write to lock flag, any rate change | 2.00 to 2.32 us | 2.00 to 2.32 us | 2.00 to 2.32 us |
+| calibration of each rate | 21.06 us | 19.72 to 21.06 us | 21.06 to 21.08 us |
+| reset release to the end of calibration | 86.26 us | 84.92 us | 86.30 us |
+| reset release to lock at 800 MHz (cold start) | 89.54 us | 88.20 us | 89.58 us |
+| register write to lock flag, any rate change | 3.28 us | 3.28 us | 3.28 us |
 | register write to phase within 20 ps, slowest change | 1.93 us (500 to 700 MHz) | 2.42 us (500 to 800 MHz) | 1.79 us (800 to 500 MHz) |
+
+During a search the phases run off rate. The oscillator steps through the bands of the search at
+the ladder taps, so at ff_cold an 800 MHz search runs the phases from 704 to 1,009 MHz and a
+500 MHz search up to 753 MHz, for the 20 to 21 us of the search and the 3.3 us of acquisition
+after it. A write must therefore be made only with the DRAM in self-refresh and the PHY's clock
+gated by lock. A reload stays near the new rate, but its phases are not valid before lock either.
+
+A reference that stops drops lock and, from lock, sets lol within about 16 divider cycles. When it
+returns, the stored codes of the rate in use are reloaded without a write and lock returns once
+the loop has settled, while lol stays set. A reference that stops during a calibration count
+restarts that count.
+
+The following cases are not covered by the logic:
+
+- A writer that is not synchronous to ref_in (see "Registers").
+- Settling at the hot end of ff: the lock criterion was checked on the parameter files of tt,
+  ss_hot, ff_cold and ss at 1.71 V and -40 C, and no file at ff and 105 C was made.
+- The lock criterion was checked on the nominal codes of each rate. The codes that one more or
+  one less edge in a count would store were not run through every rate change.
 
 ## Characteristics
 

@@ -25,6 +25,8 @@ rises = loop.run_until(t_end, ref_edges=[...])
 | `run_until(t_end, ref_edges)` | advances to `t_end` (s) with the fref rising edges in (time, t_end], returns the fdiv rising edges in (time, t_end] |
 | `time`, `vctrl`, `frequency_hz()` | present time, filter voltage and oscillator frequency |
 | `pump_current()` | present current into vctrl, positive up |
+| `band_scale` | factor on every band's frequency, 1 by default, for a die that has drifted since calibration |
+| `monitor()` | the window monitor's outputs (vctrl below its low tap, vctrl above its high tap), each 0 or 1 |
 
 Invalid inputs, edges outside the span and unreadable parameter files raise `ModelError`.
 
@@ -68,7 +70,11 @@ and copies the file it writes. Every key below is required unless it is marked o
 | `ladder` | `vc_lo`, `vc_ml`, `vc_mid`, `vc_mh`, `vc_hi` (V) |
 | `divider` | `delay_s` (divider clock edge to fdiv edge) |
 | `loop` | `sampling_delay_s` |
+| `monitor` (optional) | `low_v`, `high_v`, the window monitor's taps, in order inside vc_lo to vc_hi |
 | `oscillator.bandB`, B = 0 to 15 | `vctrl_v` and `frequency_hz`, at least seven points from vc_lo - 50 mV to vc_hi + 50 mV |
+
+The window monitor `pll_vmon` has not been measured yet, so no file carries a `monitor` table and
+the model takes its taps at 0.33 and 0.61 of vdda until the blocks bench measures them.
 
 Both lists of a curve must rise strictly. The curve is interpolated by PCHIP, so it stays
 monotonic between the points.
