@@ -38,7 +38,10 @@ printed the model rows at ss and -40 C as met (bandwidth 2.051 to 3.777 MHz, mar
 53.32 deg, relock 1.87 us, jitter 3.773 ps, pump settling 2 cycles, no failed outcome) and
 dll_settle as not measured, since the delay line is not built. No file at ff and 105 C was made, so
 the hot end of ff was not judged. The settling was judged on the nominal codes only, not on every
-code that one edge more or less in a count could store.
+code that one edge more or less in a count could store. The blocks bench's relock figure, which runs every pair
+of storable 500 and 800 MHz codes in the same way from the write, gave at most 2.52 us at ss_hot
+(record of the stored-codes loop, 2026-12-22) and 1.87 us in the ss run at -40 C above, both
+under the 3.28 us flag.
 
 The acquisition timeout of 32 windows (1,024 cycles, 10.24 us from release) is three times the
 slowest lock above. `make startup` gave the same lock times with the codes that calibration
