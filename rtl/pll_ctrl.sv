@@ -595,7 +595,8 @@ module pll_ctrl #(
 
     assign drift = drift_q;
 
-    // reference watchdog, fdiv domain, running from reset
+    // Reference watchdog, fdiv domain, running from reset. The beat toggles every 40 ns, so the
+    // fastest fdiv of a search (3.0 ns) sees at most 14 cycles without a toggle, under the 16 that trip.
     logic [2:0] beat_divider;
     logic [2:0] beat_sync;
     logic [4:0] quiet;
