@@ -8,6 +8,8 @@ module pll_ctrl #(
     input  logic       cfg_we,
     input  logic [1:0] cfg_rate,
     input  logic       fdiv,
+    input  logic       vmon_low,
+    input  logic       vmon_high,
     output logic [3:0] band,
     output logic [3:0] trim,
     output logic [1:0] n_sel,
@@ -20,16 +22,22 @@ module pll_ctrl #(
     output logic       en,
     output logic       lock,
     output logic       lol,
-    output logic       cal_fail
+    output logic       cal_fail,
+    output logic       drift
 );
 
     localparam int COUNT_BITS = 10;
     localparam int SEARCH_WINDOW = 64;
     localparam int GAIN_WINDOW = 512;
+    localparam int COUNT_TRIES = 4;
     localparam int LOCK_WINDOW = 32;
     localparam int CLEAN_WINDOWS = 4;
+    localparam int SETTLE_WINDOWS = 8;
+    localparam int AGE_WINDOWS = 16;
+    localparam int ACQUIRE_WINDOWS = 32;
     localparam int SLIPS_TO_LOL = 2;
     localparam int WATCHDOG_CYCLES = 16;
+    localparam int DRIFT_SAMPLES = 16;
     localparam logic [1:0] RESET_RATE = 2'd3;
 
     typedef logic [COUNT_BITS-1:0] count_t;
@@ -128,7 +136,11 @@ module pll_ctrl #(
     logic [11:0] timer;
     logic counting;
     count_t base;
+    count_t middle;
     count_t count;
+    count_t half_first, half_second, half_difference;
+    logic halves_agree;
+    logic [1:0] tries;
     logic [1:0] rate_cal;
     logic [1:0] rate_use;
     logic [1:0] bit_index;
@@ -146,6 +158,13 @@ module pll_ctrl #(
     logic [3:0] fail_store;
     logic calibrated;
     logic acquire_start;
+    logic timed_out, slip_lost;
+    logic lock_q;
+    logic [1:0] lost_sync;
+    logic reference_lost;
+    logic [3:0] stale;
+    logic drift_trip;
+    logic single, searched_once;
     logic write_after_cal;
     logic measured;
     logic [3:0] trial, searched;
@@ -154,8 +173,16 @@ module pll_ctrl #(
     logic [COUNT_BITS:0] difference;
 
     assign count = fdiv_count - base;
+
+    // A count is kept only when its two halves agree within one edge. The halves are contiguous, so
+    // a kept count is the whole window's, and a pause of the reference inside one half is caught.
+    assign half_first = middle - base;
+    assign half_second = fdiv_count - middle;
+    assign half_difference = half_first - half_second;
+    assign halves_agree = half_difference == count_t'(0) || half_difference == count_t'(1)
+                          || half_difference == '1;
     assign difference = {1'b0, count} - {1'b0, count_low};
-    assign measured = counting && timer == 0;
+    assign measured = counting && timer == 0 && !lost_sync[1];
     assign trial = code | (4'b1000 >> bit_index);
 
     // a trial bit stays when the band is still at or under the target
@@ -168,6 +195,8 @@ module pll_ctrl #(
             timer <= 12'(BIAS_CYCLES - 1);
             counting <= 1'b0;
             base <= '0;
+            middle <= '0;
+            tries <= '0;
             rate_cal <= '0;
             rate_use <= '0;
             bit_index <= '0;
@@ -184,6 +213,9 @@ module pll_ctrl #(
             threshold <= '0;
             quotient <= '0;
             fail_store <= '0;
+            stale <= '0;
+            single <= 1'b0;
+            searched_once <= 1'b0;
             for (int r = 0; r < 4; r++) begin
                 band_store[r] <= '0;
                 trim_store[r] <= '0;
@@ -199,6 +231,7 @@ module pll_ctrl #(
         end else begin
             en <= 1'b1;
             acquire_start <= 1'b0;
+            if (write_after_cal) searched_once <= 1'b0;
 
             if (timer != 0) timer <= timer - 1'b1;
 
@@ -218,22 +251,49 @@ module pll_ctrl #(
                 end
 
                 SEARCH, ABOVE, BRACKET_LO, BRACKET_HI, GAIN_LO, GAIN_HI: begin
-                    if (!counting && timer == 0) begin
+                    if (!counting && timer == 0 && !lost_sync[1]) begin
                         counting <= 1'b1;
                         base <= fdiv_count;
                         timer <= 12'((state == GAIN_LO || state == GAIN_HI ? GAIN_WINDOW : SEARCH_WINDOW) - 1);
                     end
 
-                    if (measured) begin
+                    if (counting && timer == 12'((state == GAIN_LO || state == GAIN_HI ? GAIN_WINDOW : SEARCH_WINDOW) / 2))
+                        middle <= fdiv_count;
+
+                    // halves apart: count again at once, and fail the rate after the last try
+                    if (measured && !halves_agree) begin
                         counting <= 1'b0;
+                        if (tries != 2'(COUNT_TRIES - 1)) begin
+                            tries <= tries + 1'b1;
+                        end else begin
+                            tries <= '0;
+                            failed <= 1'b1;
+                            quotient <= 5'd1;
+                            state <= STORE;
+                            {pre_hi, pre_mh, pre_mid, pre_ml, pre_lo} <= TAP_MID;
+                        end
+                    end
+
+                    if (measured && halves_agree) begin
+                        counting <= 1'b0;
+                        tries <= '0;
                         timer <= 12'(PRESET_CYCLES - 1);
 
                         case (state)
                             SEARCH: begin
                                 code <= searched;
-                                if (bit_index == 2'd3) begin
+                                if (bit_index == 2'd3 && searched == 4'd15) begin
+                                    // no code above the top band, so it is bracketed alone
+                                    state <= BRACKET_LO;
+                                    band <= searched;
+                                    band_first <= searched;
+                                    band_keep <= searched;
+                                    band_other <= searched;
+                                    tried_other <= 1'b1;
+                                    {pre_hi, pre_mh, pre_mid, pre_ml, pre_lo} <= TAP_LO;
+                                end else if (bit_index == 2'd3) begin
                                     state <= ABOVE;
-                                    band <= searched == 4'd15 ? 4'd14 : searched + 1'b1;
+                                    band <= searched + 1'b1;
                                     band_first <= searched;
                                     {pre_hi, pre_mh, pre_mid, pre_ml, pre_lo} <= TAP_ML;
                                 end else begin
@@ -245,7 +305,7 @@ module pll_ctrl #(
                             // the code above is counted at vc_ml and kept when it reaches the target there,
                             // so the loop settles between vc_ml and vc_mid, below the flat top of the curve
                             ABOVE: begin
-                                if (band_first == 4'd15 || count > TARGET) begin
+                                if (count > TARGET) begin
                                     band_keep <= band_first;
                                     band_other <= band;
                                     band <= band_first;
@@ -302,6 +362,12 @@ module pll_ctrl #(
                             default: ;
                         endcase
                     end
+
+                    // a stopped reference seen by the watchdog restarts the count after a preset wait
+                    if (lost_sync[1]) begin
+                        counting <= 1'b0;
+                        timer <= 12'(PRESET_CYCLES - 1);
+                    end
                 end
 
                 // trim + 1 = round(K0 / dcount): step the quotient while (2q + 1) dcount <= 2 K0
@@ -321,11 +387,16 @@ module pll_ctrl #(
                     band_store[rate_cal] <= band;
                     trim_store[rate_cal] <= 4'(quotient - 1'b1);
                     fail_store[rate_cal] <= failed;
+                    stale[rate_cal] <= 1'b0;
                     trim <= 4'(quotient - 1'b1);
                     timer <= 12'(PRESET_CYCLES - 1);
                     counting <= 1'b0;
 
-                    if (rate_cal == 2'd3) begin
+                    if (single) begin
+                        single <= 1'b0;
+                        searched_once <= 1'b1;
+                        state <= HOLD;
+                    end else if (rate_cal == 2'd3) begin
                         calibrated <= 1'b1;
                         state <= HOLD;
                     end else begin
@@ -338,18 +409,33 @@ module pll_ctrl #(
                     end
                 end
 
+                // a stale or failed rate is searched again, once a write
                 HOLD: begin
-                    if (!cfg_we) state <= LOAD;
                     rate_use <= rate;
                     band <= band_store[rate];
                     trim <= trim_store[rate];
                     n_sel <= rate;
                     timer <= 12'(PRESET_CYCLES - 1);
                     {pre_hi, pre_mh, pre_mid, pre_ml, pre_lo} <= TAP_MID;
+                    if (!cfg_we) begin
+                        if ((stale[rate] || fail_store[rate]) && !(searched_once && rate == rate_cal)) begin
+                            state <= SEARCH;
+                            single <= 1'b1;
+                            rate_cal <= rate;
+                            bit_index <= '0;
+                            code <= '0;
+                            band <= 4'b1000;
+                            counting <= 1'b0;
+                            tries <= '0;
+                        end else begin
+                            state <= LOAD;
+                        end
+                    end
                 end
 
+                // a reference back from the watchdog reloads the codes in use
                 LOAD: begin
-                    if (cfg_we) begin
+                    if (cfg_we || lost_sync[1]) begin
                         state <= HOLD;
                     end else if (timer == 0) begin
                         state <= ACQUIRE;
@@ -360,80 +446,159 @@ module pll_ctrl #(
                 end
 
                 ACQUIRE: begin
-                    if (cfg_we) begin
+                    if (cfg_we || lost_sync[1]) begin
                         state <= HOLD;
                         hold <= 1'b1;
                     end
+                    if (timed_out || slip_lost) stale[rate_use] <= 1'b1;
+                    if (drift_trip) stale <= '1;
                 end
 
-                default: state <= BIAS;
+                // an illegal state starts again from bias settling with the detector held
+                default: begin
+                    state <= BIAS;
+                    hold <= 1'b1;
+                    timer <= 12'(BIAS_CYCLES - 1);
+                    counting <= 1'b0;
+                    calibrated <= 1'b0;
+                    single <= 1'b0;
+                    {pre_hi, pre_mh, pre_mid, pre_ml, pre_lo} <= TAP_MID;
+                end
             endcase
         end
 
-    assign cal_fail = calibrated && fail_store[rate_use];
+    assign cal_fail = calibrated && fail_store[rate];
 
     // lock detector
     logic [4:0] window_timer;
     count_t window_base;
     count_t window_count;
     logic [2:0] clean;
+    logic [5:0] windows;
+    logic [4:0] age;
     logic [1:0] slips;
-    logic armed;
-    logic lock_q;
+    logic reached;
     logic lol_q;
-    logic [1:0] lost_sync;
-    logic reference_lost;
+    logic slipped;
 
     assign window_count = fdiv_count - window_base;
+    assign slipped = window_count != count_t'(LOCK_WINDOW);
 
+    // Lock needs SETTLE_WINDOWS windows from release, the last CLEAN_WINDOWS of them clean, so that
+    // it never comes before the slowest modelled settling. A slip counts toward lol only in lock, or
+    // while an earlier slip taken in lock has not aged out.
     always_ff @(posedge fref or negedge reset_n)
         if (!reset_n) begin
             window_timer <= '0;
             window_base <= '0;
             clean <= '0;
+            windows <= '0;
+            age <= '0;
             slips <= '0;
-            armed <= 1'b0;
+            reached <= 1'b0;
             lock_q <= 1'b0;
             lol_q <= 1'b0;
-        end else if (write_after_cal) begin
-            clean <= '0;
-            slips <= '0;
-            armed <= 1'b0;
-            lock_q <= 1'b0;
-            lol_q <= 1'b0;
-        end else if (acquire_start) begin
-            window_timer <= 5'(LOCK_WINDOW - 1);
-            window_base <= fdiv_count;
-            clean <= '0;
-            lock_q <= 1'b0;
-        end else if (state != ACQUIRE) begin
-            clean <= '0;
-            lock_q <= 1'b0;
+            timed_out <= 1'b0;
+            slip_lost <= 1'b0;
         end else begin
-            if (window_timer != 0) window_timer <= window_timer - 1'b1;
-            else begin
+            timed_out <= 1'b0;
+            slip_lost <= 1'b0;
+
+            if (write_after_cal) begin
+                lol_q <= 1'b0;
+            end else if (reached && lost_sync[1]) begin
+                lol_q <= 1'b1;
+            end
+
+            if (write_after_cal || acquire_start || state != ACQUIRE || lost_sync[1]) begin
                 window_timer <= 5'(LOCK_WINDOW - 1);
                 window_base <= fdiv_count;
-                if (window_count != count_t'(LOCK_WINDOW)) begin
+                clean <= '0;
+                windows <= '0;
+                age <= '0;
+                slips <= '0;
+                reached <= 1'b0;
+                lock_q <= 1'b0;
+            end else if (window_timer != 0) begin
+                window_timer <= window_timer - 1'b1;
+            end else begin
+                window_timer <= 5'(LOCK_WINDOW - 1);
+                window_base <= fdiv_count;
+                if (windows != 6'(ACQUIRE_WINDOWS)) windows <= windows + 1'b1;
+
+                if (slipped) begin
                     clean <= '0;
                     lock_q <= 1'b0;
-                    if (armed && slips != 2'(SLIPS_TO_LOL)) slips <= slips + 1'b1;
-                    if (armed && slips == 2'(SLIPS_TO_LOL - 1)) lol_q <= 1'b1;
-                end else if (clean != 3'(CLEAN_WINDOWS)) begin
-                    clean <= clean + 1'b1;
-                    if (clean == 3'(CLEAN_WINDOWS - 1)) begin
+                    age <= '0;
+                    if (lock_q || slips != 0) begin
+                        if (slips != 2'(SLIPS_TO_LOL)) slips <= slips + 1'b1;
+                        if (slips == 2'(SLIPS_TO_LOL - 1) && !lol_q) begin
+                            lol_q <= 1'b1;
+                            slip_lost <= 1'b1;
+                        end
+                    end
+                end else begin
+                    if (clean != 3'(CLEAN_WINDOWS)) clean <= clean + 1'b1;
+                    if ((clean >= 3'(CLEAN_WINDOWS - 1)) && windows >= 6'(SETTLE_WINDOWS - 1)) begin
                         lock_q <= 1'b1;
-                        armed <= 1'b1;
+                        reached <= 1'b1;
+                    end
+                    if (slips != 0) begin
+                        if (age == 5'(AGE_WINDOWS - 1)) begin
+                            slips <= '0;
+                            age <= '0;
+                        end else begin
+                            age <= age + 1'b1;
+                        end
                     end
                 end
+
+                // acquisition timeout, once from each release
+                if (!reached && windows == 6'(ACQUIRE_WINDOWS - 1)) begin
+                    lol_q <= 1'b1;
+                    timed_out <= 1'b1;
+                end
             end
-            if (armed && lost_sync[1]) lol_q <= 1'b1;
         end
 
-    // reference watchdog, fdiv domain
+    // vctrl window monitor, sampled only in lock since the presets hold vctrl on the outer taps
+    logic [1:0] low_sync, high_sync;
+    logic [4:0] outside;
+    logic drift_q;
+
+    always_ff @(posedge fref or negedge reset_n)
+        if (!reset_n) begin
+            low_sync <= '0;
+            high_sync <= '0;
+        end else begin
+            low_sync <= {low_sync[0], vmon_low};
+            high_sync <= {high_sync[0], vmon_high};
+        end
+
+    always_ff @(posedge fref or negedge reset_n)
+        if (!reset_n) begin
+            outside <= '0;
+            drift_q <= 1'b0;
+            drift_trip <= 1'b0;
+        end else begin
+            drift_trip <= 1'b0;
+            if (!lock_q || !(low_sync[1] || high_sync[1])) begin
+                outside <= '0;
+            end else if (outside != 5'(DRIFT_SAMPLES - 1)) begin
+                outside <= outside + 1'b1;
+            end else if (!drift_q) begin
+                drift_q <= 1'b1;
+                drift_trip <= 1'b1;
+            end
+            if (write_after_cal) drift_q <= 1'b0;
+        end
+
+    assign drift = drift_q;
+
+    // Reference watchdog, fdiv domain, running from reset. The beat toggles every 40 ns, so the
+    // fastest fdiv of a search (3.0 ns) sees at most 14 cycles without a toggle, under the 16 that trip.
     logic [2:0] beat_divider;
     logic [2:0] beat_sync;
-    logic [1:0] armed_sync;
     logic [4:0] quiet;
 
     always_ff @(posedge fref or negedge reset_n)
@@ -443,24 +608,27 @@ module pll_ctrl #(
     always_ff @(posedge fdiv or negedge fdiv_reset_n)
         if (!fdiv_reset_n) begin
             beat_sync <= '0;
-            armed_sync <= '0;
             quiet <= '0;
             reference_lost <= 1'b0;
         end else begin
             beat_sync <= {beat_sync[1:0], beat_divider[2]};
-            armed_sync <= {armed_sync[0], armed};
-            if (beat_sync[2] != beat_sync[1]) quiet <= '0;
-            else if (quiet != 5'(WATCHDOG_CYCLES)) quiet <= quiet + 1'b1;
-            if (!armed_sync[1]) reference_lost <= 1'b0;
-            else if (quiet == 5'(WATCHDOG_CYCLES)) reference_lost <= 1'b1;
+            if (beat_sync[2] != beat_sync[1]) begin
+                quiet <= '0;
+                reference_lost <= 1'b0;
+            end else if (quiet != 5'(WATCHDOG_CYCLES)) begin
+                quiet <= quiet + 1'b1;
+            end else begin
+                reference_lost <= 1'b1;
+            end
         end
 
     always_ff @(posedge fref or negedge reset_n)
         if (!reset_n) lost_sync <= '0;
         else lost_sync <= {lost_sync[0], reference_lost};
 
-    // armed clears on a write, so lol falls at once and not after the fdiv crossing
-    assign lock = lock_q && !(reference_lost && armed);
-    assign lol = lol_q || (reference_lost && armed);
+    // The watchdog flag reaches lock and lol through gates only, so the PHY sees a stopped
+    // reference while the fref domain is frozen. reached holds still then.
+    assign lock = lock_q && !reference_lost && !cal_fail;
+    assign lol = lol_q || (reference_lost && reached);
 
 endmodule

@@ -5,14 +5,26 @@ import numpy as np
 from cocotb.triggers import ReadOnly, Timer
 
 import model.calibration as calibration
-from harness import Closed, OUTPUTS
-from reference import RATES, corner_files, load, outcomes, variant
+from harness import STATE, Closed, OUTPUTS
+from reference import RATES, corner_files, load, outcomes, settling_files, variant
+from startup import CHANGES, StartupError, settle_time
 
 BIAS_CYCLES = 200
 CALIBRATION_LIMIT = 9000
 LOCK_LIMIT = 2000
 HELD_CYCLES = 200
 FREQUENCY_TOLERANCE = 0.002
+SEARCH_WINDOW = 64
+GAIN_WINDOW = 512
+PAUSE_CYCLES = 10
+SHORT_PAUSE = 6
+LOCK_WINDOW = 32
+AGE_WINDOWS = 16
+ACQUIRE_WINDOWS = 32
+RELOCK_BUDGET = 400
+SETTLE_DWELL = 100
+DRIFT_SAMPLES = 16
+WARMING_STEP = 1e-4
 
 
 def report(bench, name):
@@ -83,6 +95,22 @@ async def acquire(bench, rate, label=""):
     bench.dut._log.info(f"{label}N = {5 + rate} locked after {cycles} cycles, band {state['band']}, "
                         f"trim {state['trim']}")
     return cycles
+
+
+def nominal(params):
+    """The model's nominal (band, trim) of every rate, and the rates it fails."""
+    found = [outcomes(params, 5 + rate)[0] for rate in RATES]
+    return [codes[:2] for codes in found], [rate for rate, codes in zip(RATES, found) if codes[2]]
+
+
+async def loaded(dut, params, rate=3, seed=1):
+    """The model's nominal codes loaded by the back door in place of a calibration, then hold."""
+    bench = Closed(dut, params, seed=seed)
+    codes, failed = nominal(params)
+    await bench.preload(codes, failed)
+    if rate != 3:
+        await bench.write(rate)
+    return bench
 
 
 async def startup(dut, params, expect_failed=()):
@@ -157,6 +185,331 @@ for _corner in corner_files():
     globals()[f"startup_{_corner}"] = startup_case(_corner)
 
 
+# counts taken in halves
+
+def window_of(state):
+    return GAIN_WINDOW if state in (STATE["GAIN_LO"], STATE["GAIN_HI"]) else SEARCH_WINDOW
+
+
+async def pause_at(bench, rate, state, half, cycles=PAUSE_CYCLES, tries=None, limit=CALIBRATION_LIMIT):
+    """Stop fref for cycles periods in the first or second half of the next count of state at rate.
+
+    Gives the count of tries before the pause, or None where that count never came.
+    """
+    def inside(_):
+        if bench.internal("rate_cal") != rate or bench.internal("state") != state or not bench.internal("counting"):
+            return False
+        if tries is not None and bench.internal("tries") != tries:
+            return False
+        window = window_of(state)
+        return bench.internal("timer") == (3 * window // 4 if half == 1 else window // 4)
+
+    if await bench.until(inside, limit) is None:
+        bench.fail(f"no count of state {state} at N = {5 + rate} to pause in")
+        return None
+    tries = bench.internal("tries")
+    bench.reference = False
+    await bench.run(cycles)
+    bench.reference = True
+    return tries
+
+
+@cocotb.test()
+async def pause_in_counts(dut):
+    """A 10-cycle reference pause in a search, bracket and gain count stores the codes the model finds
+    without it, a pause in every try of a gain count fails that rate, and a 2 us stop restarts the count."""
+    params = load("synthetic")
+    bench = Closed(dut, params)
+    await bench.start()
+    plan = ((0, STATE["SEARCH"], 1), (0, STATE["BRACKET_LO"], 2), (0, STATE["GAIN_LO"], 1), (1, STATE["SEARCH"], 2),
+            (1, STATE["BRACKET_HI"], 1), (1, STATE["GAIN_HI"], 2))
+    for rate, state, half in plan:
+        before = await pause_at(bench, rate, state, half)
+        if before is None:
+            break
+        # halves apart take the count again at once, and the watchdog restarts it after a preset wait
+        retaken = await bench.until(lambda _: bench.internal("tries") == before + 1
+                                    or (not bench.internal("counting") and bench.internal("timer") > 60), 2 * GAIN_WINDOW)
+        if retaken is None:
+            bench.fail(f"N = {5 + rate}: a pause in half {half} of a count of state {state} was kept")
+        else:
+            how = "halves apart" if bench.internal("tries") == before + 1 else "watchdog"
+            dut._log.info(f"N = {5 + rate}, state {state}, half {half}: count taken again after {retaken} cycles "
+                          f"({how})")
+    stored = await bench.until(lambda _: bench.internal("rate_cal") == 2, CALIBRATION_LIMIT)
+    if stored is None:
+        bench.fail("rates 0 and 1 not stored after the pauses")
+    else:
+        check_stores(bench, params, rates=(0, 1))
+
+    for attempt in range(4):
+        if await pause_at(bench, 2, STATE["GAIN_LO"], 1 + attempt % 2, cycles=SHORT_PAUSE, tries=attempt) is None:
+            break
+    if await bench.until(lambda _: bench.internal("rate_cal") == 3, CALIBRATION_LIMIT) is None:
+        bench.fail("rate 2 not stored after a pause in every try")
+    elif stored_codes(bench, 2)[2] is not True:
+        bench.fail(f"N = 7 stored {stored_codes(bench, 2)} after a pause in each of four tries, not failed")
+
+    tries = await pause_at(bench, 3, STATE["GAIN_HI"], 1, cycles=200)
+    restarted = await bench.until(lambda _: not bench.internal("counting") and bench.internal("timer") > 60, 10)
+    if restarted is None:
+        bench.fail("count not restarted after fref stopped for 2 us")
+    elif bench.internal("tries") != tries:
+        bench.fail("a stopped reference was taken as a count whose halves disagree")
+    if await bench.until(lambda _: bench.internal("calibrated"), CALIBRATION_LIMIT) is None:
+        bench.fail("calibration did not end after fref stopped")
+    else:
+        check_stores(bench, params, rates=(3,))
+    report(bench, "pause_in_counts")
+
+
+# lock only once settled
+
+def settled_after(bench, start):
+    """Time from the fref edge of cycle start to the last detector offset outside 20 ps of final."""
+    period = bench.period * 1e-12
+    stop = bench.cycle * period
+    # the last fref edge can still lack its fdiv edge where fdiv lags
+    ref = [edge for edge in bench.ref_seen if start * period < edge <= stop - period]
+    div = [edge for edge in bench.div_seen if start * period < edge]
+    return settle_time(ref, div, start * period, period)
+
+
+async def relock_settled(bench, start, label):
+    """Lock after cycle start within the relock budget and never before the phase is within 20 ps of final.
+
+    Gives (cycles to lock, settling time in s), or None.
+    """
+    if await bench.until(lambda state: state["lock"], LOCK_LIMIT) is None:
+        bench.fail(f"{label}: no lock within {LOCK_LIMIT} cycles")
+        return None
+    cycles = bench.cycle - start
+    for _ in range(SETTLE_DWELL):
+        await bench.step()
+        if not bench.state["lock"]:
+            bench.fail(f"{label}: lock fell after {cycles} cycles")
+            return None
+    try:
+        settle = settled_after(bench, start)
+    except StartupError as error:
+        bench.fail(f"{label}: {error}")
+        return None
+    period = bench.period * 1e-12
+    if cycles * period < settle:
+        bench.fail(f"{label}: lock after {cycles * period * 1e6:.2f} us, phase within 20 ps only after "
+                   f"{settle * 1e6:.2f} us")
+    if cycles > RELOCK_BUDGET:
+        bench.fail(f"{label}: lock after {cycles} cycles, over the {RELOCK_BUDGET}-cycle relock budget")
+    bench.dut._log.info(f"{label}: lock after {cycles * period * 1e6:.2f} us, within 20 ps after "
+                        f"{settle * 1e6:.2f} us")
+    return cycles, settle
+
+
+def settled_case(name):
+    async def case(dut):
+        params = load(name)
+        bench = await loaded(dut, params)
+        found = [await relock_settled(bench, bench.cycle, f"{name} from the load of 800 MHz")]
+        for start, end in CHANGES:
+            await bench.write(end)
+            found.append(await relock_settled(bench, bench.cycle, f"{name} {100 * (5 + start)} to "
+                                                                  f"{100 * (5 + end)} MHz"))
+        if None not in found:
+            period = bench.period * 1e-12
+            least = min(cycles * period - settle for cycles, settle in found)
+            dut._log.info(f"{name}: lock after {min(c for c, _ in found)} to {max(c for c, _ in found)} cycles, "
+                          f"settled after at most {max(s for _, s in found) * 1e6:.2f} us, least margin "
+                          f"{least * 1e6:.2f} us")
+        report(bench, f"lock_settled_{name}")
+
+    case.__doc__ = f"lock never before the phase is within 20 ps of final, every rate change, {name} parameters"
+    return cocotb.test(name=f"lock_settled_{name}")(case)
+
+
+for _name in settling_files():
+    globals()[f"lock_settled_{_name}"] = settled_case(_name)
+
+
+@cocotb.test()
+async def reference_returns(dut):
+    """fref stops for 2 us at 700 MHz and returns: lol is set and stays, lock returns once settled without
+    a write, and no rate is made stale."""
+    params = load("tt")
+    bench = await loaded(dut, params, rate=2)
+    await acquire(bench, 2)
+    bench.reference = False
+    await bench.run(200)
+    if bench.state["lock"] or not bench.state["lol"]:
+        bench.fail(f"fref stopped 2 us: lock {bench.state['lock']}, lol {bench.state['lol']}")
+    bench.reference = True
+    await relock_settled(bench, bench.cycle, "after fref returned")
+    if not bench.state["lol"]:
+        bench.fail("lol cleared when lock returned")
+    if bench.internal("stale"):
+        bench.fail(f"stale rates {bench.internal('stale'):04b} after a stopped reference")
+    report(bench, "reference_returns")
+
+
+# loss of lock only from lock
+
+@cocotb.test()
+async def relock_slips(dut):
+    """Slips before lock leave lol low, a slip in lock ages out, and two slips in lock set lol."""
+    params = load("synthetic")
+    bench = await loaded(dut, params)
+    await acquire(bench, 3)
+    await bench.write(0)
+    if await bench.until(lambda state: not state["hold"], 200) is None:
+        bench.fail("hold not released after the write")
+    for _ in range(2):
+        bench.drop_edges = 1
+        await bench.run(LOCK_WINDOW)
+    if bench.internal("clean") or bench.internal("windows") < 2:
+        bench.fail(f"first windows not slipped: clean {bench.internal('clean')}, windows {bench.internal('windows')}")
+    await acquire(bench, 0, "relock after two slipped windows: ")
+
+    for round in range(2):
+        bench.drop_edges = 1
+        await bench.run(2 * LOCK_WINDOW)
+        if bench.state["lock"] or bench.state["lol"]:
+            bench.fail(f"one slip in lock: lock {bench.state['lock']}, lol {bench.state['lol']}")
+        await acquire(bench, 0, f"relock after slip {round + 1}: ")
+        await bench.run(AGE_WINDOWS * LOCK_WINDOW)
+
+    bench.drop_edges = 1
+    await bench.run(LOCK_WINDOW)
+    bench.drop_edges = 1
+    await bench.run(LOCK_WINDOW + 2)
+    if not bench.state["lol"] or bench.state["lock"]:
+        bench.fail(f"two slips in lock: lock {bench.state['lock']}, lol {bench.state['lol']}")
+    if not bench.internal("stale") & 1:
+        bench.fail("500 MHz not marked for a new search after lol")
+    report(bench, "relock_slips")
+
+
+@cocotb.test()
+async def acquisition_timeout(dut):
+    """A code that cannot lock: lol after the acquisition timeout, and the rate marked for a new search."""
+    params = load("synthetic")
+    bench = Closed(dut, params)
+    codes, failed = nominal(params)
+    codes[3] = (0, codes[3][1])
+    await bench.preload(codes, failed, 3)
+    released = await bench.until(lambda state: not state["hold"], 200)
+    lost = await bench.until(lambda state: state["lol"] or state["lock"], ACQUIRE_WINDOWS * LOCK_WINDOW + 100)
+    if lost is None or bench.state["lock"]:
+        bench.fail(f"band 0 at 800 MHz: lol {bench.state['lol']}, lock {bench.state['lock']} "
+                   f"{ACQUIRE_WINDOWS * LOCK_WINDOW + 100} cycles after release")
+    elif lost < ACQUIRE_WINDOWS * LOCK_WINDOW - 2:
+        bench.fail(f"lol {lost} cycles after release, before the timeout")
+    else:
+        dut._log.info(f"timeout: lol {lost} cycles after release {released}")
+    if not bench.internal("stale") & 8:
+        bench.fail("800 MHz not marked for a new search after the timeout")
+    await searched_again(bench, 3, params)
+    report(bench, "acquisition_timeout")
+
+
+# recovery
+
+async def searched_again(bench, rate, params):
+    """Write rate, see it searched again and stored as the model finds it, then lock with the new codes."""
+    await bench.write(rate)
+    await bench.run(2)
+    if bench.state["lol"] or bench.state["drift"]:
+        bench.fail(f"lol {bench.state['lol']}, drift {bench.state['drift']} after the write")
+    if not bench.internal("single") or bench.internal("rate_cal") != rate:
+        bench.fail(f"N = {5 + rate} not searched again after the write")
+        return
+    if await bench.until(lambda _: not bench.internal("single"), CALIBRATION_LIMIT) is None:
+        bench.fail(f"search of N = {5 + rate} did not end")
+        return
+    check_stores(bench, params, rates=(rate,))
+    if bench.internal("stale") & (1 << rate):
+        bench.fail(f"N = {5 + rate} still stale after its search")
+    await acquire(bench, rate, "after the search: ")
+
+
+@cocotb.test()
+async def band_lost_recovered(dut):
+    """The band in use stops reaching 800 MHz while locked: drift, then lol, and one write searches again
+    and locks without reset."""
+    bench = await loaded(dut, load("synthetic"))
+    await acquire(bench, 3)
+    bench.drift_expected = True
+    cycles = await warm(bench, lambda state: state["lol"])
+    if cycles is None:
+        bench.fail(f"no lol with every band scaled by {bench.loop.band_scale:.3f}")
+    elif not bench.state["drift"]:
+        bench.fail("band lost without drift")
+    old = bench.state["band"]
+    scale = bench.loop.band_scale
+    dut._log.info(f"lol after {cycles} cycles of warming at band scale {scale:.4f}, band {old}")
+    await searched_again(bench, 3, variant(scale=scale))
+    if bench.state["band"] <= old:
+        bench.fail(f"band {bench.state['band']} after the search, not above {old}")
+    report(bench, "band_lost_recovered")
+
+
+@cocotb.test()
+async def warmed_at_500(dut):
+    """The die warms at 500 MHz until the monitor trips; the next write, to 800 MHz, searches that rate."""
+    bench = await loaded(dut, load("synthetic"), rate=0)
+    await acquire(bench, 0)
+    bench.drift_expected = True
+    if await warm(bench, lambda state: state["drift"]) is None:
+        bench.fail("no drift at 500 MHz")
+    scale = bench.loop.band_scale
+    dut._log.info(f"drift at 500 MHz, band scale {scale:.4f}")
+    await searched_again(bench, 3, variant(scale=scale))
+    report(bench, "warmed_at_500")
+
+
+# drift monitor
+
+async def warm(bench, until, limit=20000, step=WARMING_STEP):
+    """Lower every band's frequency a little each cycle, as a warming die, until until(state) holds."""
+    for count in range(limit):
+        bench.loop.band_scale -= step
+        await bench.step()
+        if until(bench.state):
+            return count + 1
+    return None
+
+
+@cocotb.test()
+async def drift_monitor(dut):
+    """A short monitor pulse in lock and the outer taps during calibration leave drift low; vctrl past the
+    high tap in lock sets drift, marks every rate stale, and a write clears it."""
+    params = load("synthetic")
+    bench = await loaded(dut, params)
+    await acquire(bench, 3)
+    bench.monitor_forced = (0, 1)
+    await bench.run(DRIFT_SAMPLES - 4)
+    bench.monitor_forced = None
+    await bench.run(20)
+    bench.drift_expected = True
+    cycles = await warm(bench, lambda state: state["drift"])
+    if cycles is None:
+        bench.fail(f"no drift with every band scaled by {bench.loop.band_scale:.3f}")
+    else:
+        low, high = params.monitor
+        dut._log.info(f"drift after {cycles} cycles of warming, band scale {bench.loop.band_scale:.4f}, "
+                      f"vctrl {bench.loop.vctrl:.3f} V against the high tap {high:.3f} V")
+        if not bench.state["lock"]:
+            bench.fail("lock fell before drift was set")
+        if bench.internal("stale") != 15:
+            bench.fail(f"stale rates {bench.internal('stale'):04b} after drift, not every rate")
+    await bench.run(10)
+    if not bench.state["drift"]:
+        bench.fail("drift not sticky")
+    await bench.write(3)
+    await bench.run(2)
+    if bench.state["drift"]:
+        bench.fail("drift still set after a write")
+    report(bench, "drift_monitor")
+
+
 # band search at the edges of the bank
 
 @cocotb.test()
@@ -189,12 +542,17 @@ async def lowest_band(dut):
 
 @cocotb.test()
 async def highest_band(dut):
-    """800 MHz just over band 15 at vc_mid: band 15 found and locked."""
+    """800 MHz just over band 15 at vc_mid: band 15 found without a count above it, and locked."""
     centre = float(load("synthetic").bands[15].frequency(0.846))
     params = variant(scale=795e6 / centre)
     nominal, _ = outcomes(params, 8)
     assert nominal[0] == 15, f"case built wrongly: the model keeps band {nominal[0]} for N = 8"
-    bench = await startup(dut, params)
+    bench = Closed(dut, params)
+    bench.visited = set()
+    await calibrate(bench)
+    check_stores(bench, params)
+    if (STATE["ABOVE"], 3) in bench.visited:
+        bench.fail("a code above band 15 was counted for N = 8, where the model counts none")
     await acquire(bench, 3)
     if bench.state["band"] != 15:
         bench.fail(f"N = 8 locked in band {bench.state['band']}, not 15")
@@ -203,7 +561,8 @@ async def highest_band(dut):
 
 @cocotb.test()
 async def rate_out_of_reach(dut):
-    """800 MHz above band 15 at vc_hi: cal_fail for N = 8 only, the other rates lock."""
+    """800 MHz above band 15 at vc_hi: cal_fail for N = 8 only and from the first cycle after its write, the
+    other rates lock, and N = 8 is searched again at its next write."""
     params = variant(scale=0.62)
     nominal, _ = outcomes(params, 8)
     assert nominal[2], "case built wrongly: the model calibrates N = 8"
@@ -216,12 +575,23 @@ async def rate_out_of_reach(dut):
             await bench.write(rate)
             await acquire(bench, rate)
         await bench.write(3)
+        await bench.step()
+        if bench.state["cal_fail"] != 1:
+            bench.fail("cal_fail low in the first cycle after N = 8 was written again")
+        if not bench.internal("single"):
+            bench.fail("N = 8, which failed calibration, not searched again at its write")
         await bench.run(3)
         if bench.state["cal_fail"] != 1:
             bench.fail("cal_fail low after N = 8 was written again")
-        held = await bench.until(lambda state: state["lock"], 1000)
+        held = await bench.until(lambda state: state["lock"], 3000)
         if held is not None:
             bench.fail(f"lock flagged at N = 8, which no band reaches, after {held} cycles")
+        if not bench.state["cal_fail"]:
+            bench.fail("cal_fail low after N = 8 was searched again")
+        await bench.write(0)
+        await bench.step()
+        if bench.state["cal_fail"]:
+            bench.fail("cal_fail still high in the first cycle after a write of N = 5")
     report(bench, "rate_out_of_reach")
 
 
@@ -269,8 +639,7 @@ async def writes_during_calibration(dut):
 async def write_during_acquisition(dut):
     """A write before lock restarts acquisition with the new rate's codes."""
     params = load("synthetic")
-    bench = Closed(dut, params)
-    await calibrate(bench)
+    bench = await loaded(dut, params)
     released = await bench.until(lambda state: not state["hold"], 100)
     if released is None:
         bench.fail("hold not released after calibration")
@@ -289,8 +658,7 @@ async def write_during_acquisition(dut):
 async def writes_repeated(dut):
     """Writes back to back and during the reload: the last rate wins, lock stays low until it locks."""
     params = load("synthetic")
-    bench = Closed(dut, params)
-    await calibrate(bench)
+    bench = await loaded(dut, params)
     await acquire(bench, 3)
     await bench.write(1)
     await bench.write(2)
@@ -311,8 +679,7 @@ async def writes_repeated(dut):
 async def rate_change_500_to_800(dut):
     """From lock at 500 MHz to 800 MHz with the stored code: lock drops at the write and returns."""
     params = load("synthetic")
-    bench = Closed(dut, params)
-    await calibrate(bench)
+    bench = await loaded(dut, params)
     await bench.write(0)
     await acquire(bench, 0)
     await bench.write(3)
@@ -325,14 +692,52 @@ async def rate_change_500_to_800(dut):
     report(bench, "rate_change_500_to_800")
 
 
+@cocotb.test()
+async def synchronous_writer(dut):
+    """A writer clocked by fref changes cfg_we and cfg_rate 100 ps after the rising edge: the next edge takes
+    exactly that write."""
+    params = load("synthetic")
+    bench = await loaded(dut, params)
+    await acquire(bench, 3)
+    for rate in (1, 2):
+        bench.schedule(100, "cfg_rate", rate)
+        bench.schedule(100, "cfg_we", 1)
+        bench.schedule(bench.period + 100, "cfg_we", 0)
+        await bench.step()
+        await bench.step()
+        if bench.internal("rate") != rate or not bench.state["hold"]:
+            bench.fail(f"write of N = {5 + rate}: rate {bench.internal('rate')}, hold {bench.state['hold']}")
+        await acquire(bench, rate)
+    report(bench, "synchronous_writer")
+
+
+@cocotb.test()
+async def illegal_state(dut):
+    """An illegal sequencer state in lock returns to bias settling with hold asserted and calibrates again."""
+    bench = await loaded(dut, load("synthetic"))
+    await acquire(bench, 3)
+    await Timer(1, "ps")
+    dut.state.value = 13
+    await ReadOnly()
+    await bench.step()
+    await bench.step()
+    if not bench.state["hold"] or bench.state["lock"] or bench.internal("state") != STATE["BIAS"]:
+        bench.fail(f"after an illegal state: hold {bench.state['hold']}, lock {bench.state['lock']}, "
+                   f"state {bench.internal('state')}")
+    if await bench.until(lambda _: bench.internal("state") == STATE["SEARCH"], BIAS_CYCLES + 10) is None:
+        bench.fail("no calibration after the illegal state")
+    elif not bench.state["hold"] or bench.internal("calibrated"):
+        bench.fail("search with hold low or the old calibration kept")
+    report(bench, "illegal_state")
+
+
 # lock detector
 
 @cocotb.test()
 async def reference_stopped(dut):
     """fref stops for 1 us: the fdiv watchdog sets lol and drops lock; lol stays until a write."""
     params = load("synthetic")
-    bench = Closed(dut, params)
-    await calibrate(bench)
+    bench = await loaded(dut, params)
     await acquire(bench, 3)
     bench.reference = False
     seen = await bench.until(lambda state: state["lol"] and not state["lock"], 100)
@@ -356,8 +761,7 @@ async def reference_stopped(dut):
 def off_frequency_case(offset):
     async def case(dut):
         params = load("synthetic")
-        bench = Closed(dut, params)
-        await calibrate(bench)
+        bench = await loaded(dut, params)
         await acquire(bench, 3)
         bench.synthetic_period = round(bench.period / (1 + offset))
         lost = await bench.until(lambda state: state["lol"], 1500)
@@ -379,8 +783,7 @@ off_frequency_2 = cocotb.test(name="off_frequency_2")(off_frequency_case(-0.02))
 async def fdiv_edge_sweep(dut):
     """fdiv delayed -4 to +4 ns around the fref edge with 0.2 ns rms jitter: no slip, lock held."""
     params = load("synthetic")
-    bench = Closed(dut, params, seed=7)
-    await calibrate(bench)
+    bench = await loaded(dut, params, seed=7)
     await acquire(bench, 3)
     bench.jitter_ps = 200.0
     for offset in (-4000, -3000, -2000, -1000, -500, -200, 0, 200, 500, 1000, 2000, 3000, 4000):

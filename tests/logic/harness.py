@@ -6,9 +6,13 @@ from cocotb.simtime import get_sim_time
 from model import Loop
 
 OUTPUTS = ("band", "trim", "n_sel", "hold", "pre_lo", "pre_ml", "pre_mid", "pre_mh", "pre_hi", "en", "lock", "lol",
-           "cal_fail")
+           "cal_fail", "drift")
 PRESETS = {"pre_lo": "lo", "pre_ml": "ml", "pre_mid": "mid", "pre_mh": "mh", "pre_hi": "hi"}
 CODES = ("band", "trim", "n_sel")
+# codes of pll_ctrl's state_t
+STATES = ("BIAS", "SEARCH", "ABOVE", "BRACKET_LO", "BRACKET_HI", "GAIN_LO", "GAIN_HI", "DIVIDE", "STORE", "HOLD",
+          "LOAD", "ACQUIRE")
+STATE = {name: code for code, name in enumerate(STATES)}
 
 
 class Closed:
@@ -33,6 +37,12 @@ class Closed:
         self.offset_ps = 0.0
         self.jitter_ps = 0.0
         self.synthetic_period = None
+        self.drop_edges = 0
+        self.ref_seen, self.div_seen = [], []
+        self.monitor_forced = None
+        self.monitor = (0, 0)
+        self.drift_expected = False
+        self.visited = None
         self.random = random.Random(seed)
         self.failures = []
         self.unknowns = 0
@@ -74,6 +84,8 @@ class Closed:
                 self.search_start = self.cycle
             if not state["hold"] and not self.internal("calibrated"):
                 self.fail("hold low during calibration")
+        if state["drift"] and not self.drift_expected:
+            self.fail("drift set")
         presets = [name for name in PRESETS if state[name]]
         if len(presets) > 1:
             self.fail(f"presets {presets} asserted together")
@@ -105,6 +117,10 @@ class Closed:
                                                         + self.random.gauss(0.0, self.jitter_ps))
                      for rise in rises]
         events = []
+        if self.drop_edges and rises:
+            dropped = min(self.drop_edges, len(rises))
+            rises = rises[dropped:]
+            self.drop_edges -= dropped
         for rise in rises:
             rise = max(rise, start + 1)
             if self.last_rise is not None and rise <= self.last_rise:
@@ -128,9 +144,16 @@ class Closed:
         model_stop = (self.cycle + 1) * self.period * 1e-12
         edges = [model_stop] if self.reference else []
         rises = self.loop.run_until(model_stop, ref_edges=edges)
+        self.ref_seen.extend(edges)
+        self.div_seen.extend(rises)
         events = [(time, "fdiv", value) for time, value in self.fdiv_edges(rises, start, stop)]
         if self.reference:
             events += [(start + self.period // 2, "fref", 0), (stop, "fref", 1)]
+        monitor = self.loop.monitor() if self.monitor_forced is None else self.monitor_forced
+        if monitor != self.monitor:
+            events += [(start + self.period // 4, "vmon_low", monitor[0]),
+                       (start + self.period // 4, "vmon_high", monitor[1])]
+            self.monitor = monitor
         self.pending = sorted(self.pending + events, key=lambda event: (event[0], event[1] == "fref"))
 
         while self.pending and self.pending[0][0] <= stop:
@@ -142,6 +165,8 @@ class Closed:
             await Timer(stop - self.now(), "ps")
         self.cycle += 1
         await ReadOnly()
+        if self.visited is not None:
+            self.visited.add((self.internal("state"), self.internal("rate_cal")))
 
     async def start(self, rate=0, reset_cycles=4):
         """Reset with the model off at vctrl = 0, then release rst_n halfway through a period."""
@@ -152,12 +177,31 @@ class Closed:
         dut.cfg_rate.value = rate
         dut.fref.value = 0
         dut.fdiv.value = 0
+        dut.vmon_low.value = 0
+        dut.vmon_high.value = 0
         await Timer(1, "ns")
         self.origin = self.now()
         await ReadOnly()
         await self.run(reset_cycles)
         self.schedule(self.period // 2 + 1, "rst_n", 1)
         self.released = self.cycle
+
+    async def preload(self, codes, failed=(), rate=3):
+        """Reset, then load stored codes by the back door and enter hold, in place of a calibration.
+
+        codes holds (band, trim) for each rate. The sequencer then loads rate as after calibration.
+        """
+        await self.start(rate=rate)
+        await self.run(4)
+        await Timer(1, "ps")
+        dut = self.dut
+        for index, (band, trim) in enumerate(codes):
+            dut.band_store[index].value = band
+            dut.trim_store[index].value = trim
+        dut.fail_store.value = sum(1 << index for index in failed)
+        dut.calibrated.value = 1
+        dut.state.value = STATE["HOLD"]
+        await ReadOnly()
 
     def schedule(self, offset, name, value):
         """Drive an input at offset ps into the current reference period."""
