@@ -258,7 +258,8 @@ Review of the calibrated loop with the drawn detector and pump
 A later reading of the calibrated loop worked cases with the loop model and the committed
 parameter files, and ran the sign-off of a clean clone. C1 to C5 and C11 came from that reading,
 and C6 to C10 from a reading of the plan's section "Calibration that holds" that was written in
-answer to it. The logic's cases (C2, C5 to C10) are not built yet.
+answer to it. The logic's cases (C2, C5 to C8, C10) are covered by cases of the logic bench
+(``tests/logic/cases.py``) run around the loop model (``doc/runs/2026-12-23-logic.md``).
 
 .. list-table::
    :header-rows: 1
@@ -287,9 +288,12 @@ answer to it. The logic's cases (C2, C5 to C10) are not built yet.
      - A band stored cold stops reaching its rate hot; slips set lol, a write reloads the same
        band, and lock, lol and cal_fail all stay low until reset.
      - serious
-     - Not yet. Planned with the recovery of the calibration logic: an acquisition timeout,
-       and a search again at the next write of a stale or failed rate.
-     - Not covered yet.
+     - A write to a rate that lost lock by slips or by the acquisition timeout, that failed
+       calibration, or that the drift monitor made stale searches that rate again and stores
+       its new codes. Other writes reload.
+     - Logic bench case band_lost_recovered (the 800 MHz band runs out while locked, one write
+       searches again and locks), and the recovery case of the package testbench
+       (doc/runs/2026-12-23-logic.md).
    * - C3
      - The model counted each window as if it began on an fdiv edge, while the logic's windows
        read one edge more or less with their phase, so the logic stores codes (tt 700 MHz band
@@ -320,28 +324,34 @@ answer to it. The logic's cases (C2, C5 to C10) are not built yet.
      - lock asserts 200 to 232 cycles after a write while the detector-input phase is still up
        to 109 ps from final at ss_hot.
      - serious
-     - Not yet. Planned with the logic's lock criterion (a phase criterion or clean windows
-       that cover the slowest modelled settling).
-     - Not covered yet.
+     - lock is flagged at the end of the eighth 32-cycle window after release when the last
+       four were clean, 3.28 us after a write, and is low while cal_fail is set or the
+       reference is stopped. The slowest modelled settling to 20 ps is 2.42 us (ss_hot) and
+       2.24 us (ss, 1.71 V, -40 C).
+     - Logic bench cases lock_settled at tt, ss_hot, ff_cold and ss, 1.71 V, -40 C over every
+       rate change; make startup fails on a flag before the phase is within 20 ps. The hot end
+       of ff has no parameter file and is not judged.
    * - C6
      - lol armed at hold release sets beside a good lock when the first windows slip.
      - serious
-     - Not yet. Slips will count towards lol only from lock and age out; an acquisition
-       timeout covers release to lock.
-     - Not covered yet.
+     - Slips count towards lol only in lock and age out after 16 clean windows. An acquisition
+       timeout of 32 windows after release sets lol and makes the rate stale.
+     - Logic bench cases relock_slips and acquisition_timeout.
    * - C7
      - A drift of the die while at 500 MHz leaves the 800 MHz codes stale, and the next write
        to 800 MHz times out.
      - serious
-     - Not yet. A monitor trip will mark all four rates stale.
-     - Not covered yet.
+     - A drift trip in lock sets the sticky drift output and marks all four rates stale.
+     - Logic bench cases warmed_at_500 and drift_monitor, with the monitor modelled by its
+       thresholds in the loop model.
    * - C8
      - A short reference pause inside a 256-cycle gain window moves the trim by up to five
        codes with no flag.
      - serious
-     - Not yet. Each count will be taken as two half windows and kept only when they agree
-       within one edge.
-     - Not covered yet.
+     - Every count is taken as two contiguous halves and kept only when they agree within one
+       edge, otherwise taken again; four disagreements fail the rate. The halves add up to the
+       window, so the model's outcome list is unchanged.
+     - Logic bench case pause_in_counts (10-cycle pauses in search, bracket and gain windows).
    * - C9
      - Monitor thresholds on vc_lo and vc_hi trip after the rows are lost, and an unsized
        comparator's offset moves the trip by 14 to 25 mV.
@@ -352,9 +362,10 @@ answer to it. The logic's cases (C2, C5 to C10) are not built yet.
    * - C10
      - A search runs the phases off rate for about 19 us, up to 1,009 MHz at ff.
      - serious
-     - Not yet. The datasheet will state the span, the outage and that a write is made with
-       the DRAM in self-refresh and the PHY's clock gated by lock.
-     - Not covered yet.
+     - The datasheet's start-up section states the off-rate span of a search (704 to 1,009 MHz
+       for 800 MHz at ff_cold), its outage, and that a write is made with the DRAM in
+       self-refresh and the PHY's clock gated by lock.
+     - doc/datasheet.md, section on the start-up sequence.
    * - C11
      - With 10 fF of wire on each ring node no band reaches 800 MHz at ss, so the range row
        will not survive drawing the ring.
@@ -365,3 +376,122 @@ answer to it. The logic's cases (C2, C5 to C10) are not built yet.
        shape.
      - ``bands`` row band_top on the schematic; listed in ``signoff/pending`` as the ring's
        speed margin.
+
+The lesser cases of the same reading and of the plan's amendment, with what covers each (logic
+bench cases of ``tests/logic/cases.py``, ``doc/runs/2026-12-23-logic.md``):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Case
+     - Fix
+     - Covered by
+   * - lock asserts beside cal_fail
+     - lock is held low while cal_fail is set
+     - rate_out_of_reach
+   * - the watchdog is blind during calibration
+     - a stopped reference restarts the count in progress
+     - pause_in_counts (a 2 us stop inside an 800 MHz gain count)
+   * - an illegal state goes to BIAS without hold
+     - illegal states return to bias settling with hold asserted
+     - illegal_state
+   * - slips never decay
+     - a slip ages out after 16 clean windows
+     - relock_slips
+   * - cfg_we and cfg_rate have no synchroniser
+     - the register is written from logic clocked by fref, and the flow's constraints hold that
+       path's setup and hold; a writer clocked by the IP's own phases is excluded in the datasheet
+     - synchronous_writer, ``flow/constraint.sdc``
+   * - cal_fail shows the previous rate's bit for one cycle after a write
+     - cal_fail follows the rate register
+     - rate_out_of_reach
+   * - at band_first = 15 ABOVE counts band 14 where the model counts nothing
+     - no code above band 15 is counted, as in the model
+     - highest_band
+   * - lol must reach the PHY while fref is stopped
+     - lock and lol take the fdiv watchdog through gates only
+     - reference_stopped, reference_returns
+   * - a failed rate should be searched at its next write
+     - a failed rate is stale
+     - rate_out_of_reach
+   * - a watchdog lol should not make a rate stale
+     - only slips in lock, the timeout and the monitor make a rate stale
+     - reference_returns
+   * - the drift flag must be masked from hold until lock and filtered
+     - the monitor inputs are sampled only in lock and must hold for 16 samples
+     - drift_monitor, and the harness's check in every case that drift stays low
+   * - relock at the other temperature end sets the lock criterion
+     - the criterion covers the settling at ss, 1.71 V, -40 C
+     - lock_settled on ``tests/cases/params_ss_cold.toml``; the hot end of ff is not covered
+   * - the divider and buffers must work at the fastest band at ff during searches
+     - not yet
+     - not covered
+   * - pll_vmon was missing from the drawing order
+     - not yet
+     - not covered
+
+Review of the oscillator budget and the read-strobe delay line
+--------------------------------------------------------------
+
+The plan gained two sections, the oscillator's budget over temperature and the read-strobe delay
+line, and a reading of both worked cases with the parameter files, run records, netlists and the
+kit's Liberty tables. Four more cases (E1 to E4) came from checks of the landed design.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 30 30
+
+   * - #
+     - Failing case
+     - Fix
+     - Covered by
+   * - T1
+     - The bandwidth window allows a loop-gain span of 2.4:1, and gain shape, temperature and
+       trim rounding together take the loop outside it.
+     - One allocation: gain shape 1.15, temperature 8%, trim resolution 8%.
+     - Not yet. The ring and the trim law that meet it are not built.
+   * - T2
+     - After 5% of drift the lock point sits past the monitor's trip, so the next write costs a
+       search.
+     - Reach per side from the logic's rule to the monitor's earliest trip.
+     - Not yet. A model row of no trip over -40 to 105 C waits for the measured monitor taps and
+       a ring without a flat top.
+   * - T3
+     - Equal or binary bank cells give steps that grow toward the top band; a larger fixed
+       capacitance leaves 500 MHz out of reach at ff.
+     - Graded cells sized at ss and the passive crossings, and a worst-step row.
+     - Not yet.
+   * - T4
+     - Moving the down dummy of the pump alone shifts both temperature ends the same way.
+     - Both dummies follow their own mirror inputs.
+     - Not yet. Row pump_zero_offset is unmet and listed.
+   * - T5
+     - A ring that draws a shared reference carries that reference's flicker noise.
+     - The ring's own large-device reference with a flicker row.
+     - Not yet.
+   * - E1
+     - The model's bandwidth and margin come from the continuous form, 5 to 8% above the exact
+       sampled loop.
+     - Both rows from the sampled loop.
+     - Not yet.
+   * - E2
+     - After the reference stops for 2 us and returns, lock stays low until a write.
+     - The codes in use are reloaded when the reference returns, lock follows the loop again and
+       lol stays sticky.
+     - Logic bench case reference_returns (``doc/runs/2026-12-23-logic.md``).
+   * - E3
+     - On a fresh clone ``make loop CORNER=tt`` stops at once, because the drawn detector and pump
+       are drawn only by ``make test``.
+     - Every make target that simulates a drawn cell draws it first.
+     - ``make loop CORNER=tt`` on a fresh clone, exit 0 in 14.1 minutes
+       (``doc/runs/2026-12-23-fresh-clone-loop.md``).
+   * - E4
+     - The bias's start-up from a supply ramp is judged nowhere.
+     - A start-up row at every corner and both temperature ends.
+     - Not yet.
+   * - L1 to L5
+     - The read-strobe delay line's shortest delay, release, front end, bench time and lock
+       sequence.
+     - Fixed in the plan.
+     - Not yet; the delay line is not built and every row of it stands in ``signoff/pending``.

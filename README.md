@@ -70,8 +70,8 @@ limit. Rows without a figure, and every unmet row, stand in `signoff/pending`.
 | phase margin, every stored code | at least 50 deg | 53.01 | 52.91 | 52.84 | 2.84 deg | model, blocks |
 | relock 500 to 800 MHz, every pair of stored codes | at most 4 us | 1.77 us | 2.52 us | 1.94 us | 1.48 us | model, blocks |
 | integrated random jitter, 100 kHz to 50 MHz (estimate) | at most 10 ps (stretch 7 ps) | 3.55 ps | 4.63 ps | 3.02 ps | 5.37 ps (stretch 2.37 ps) | estimate from .noise and impulse sensitivity, model, blocks |
-| logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | met | Icarus, logic |
-| logic setup slack (slow), hold slack (fast), routing and antenna violations | at least 0 ns, 0 ns, 0 | 0.314 ns, 0.182 ns, 0 | | | 0.182 ns | OpenROAD flow, flow |
+| logic bench failures, unknown outputs after reset (32 cases) | 0, 0 | 0, 0 | | | met | Icarus, logic, 2026-12-23-logic |
+| logic setup slack (slow), hold slack (fast), routing and antenna violations | at least 0 ns, 0 ns, 0 | 0.270 ns, 0.214 ns, 0 | | | 0.214 ns | OpenROAD flow, flow, 2026-12-23-logic |
 
 The project's own rows, at every corner and at -40 and 105 C where marked:
 
@@ -181,9 +181,11 @@ fdiv.
 | hold | out | detector held in reset, asserted from reset through calibration and each code reload |
 | pre_lo, pre_ml, pre_mid, pre_mh, pre_hi | out | one-hot filter preset to a ladder tap, or none |
 | en | out | bias enable, low in reset |
-| lock | out | four 32-cycle windows without a slip; dropped by a slip, a write or the watchdog |
-| lol | out | sticky loss of lock, armed at lock, set by two slips or the watchdog, cleared by a write or reset |
-| cal_fail | out | the rate in use failed calibration |
+| vmon_low, vmon_high | in | asynchronous outputs of pll_vmon, vctrl below its low tap and above its high tap |
+| lock | out | eight 32-cycle windows from release, the last four without a slip; low while cal_fail is set or the reference is stopped |
+| lol | out | sticky: two slips in lock, a stopped reference, or no lock within 32 windows of release; cleared by a write or reset |
+| cal_fail | out | the rate in use failed calibration, following the rate register with no stale cycle |
+| drift | out | sticky: the monitor tripped in lock, so every rate is searched again at its next write; cleared by a write or reset |
 
 | Register field | Reset | Codes |
 |---|---|---|
@@ -198,12 +200,26 @@ vc_lo and vc_hi counts, or else the other one is tried.
 A rate that neither band reaches sets its cal_fail bit. The gain is counted over 512 cycles
 between vc_ml and vc_mid for the code above the searched one and between vc_mid and vc_mh for the
 searched code, the side of vc_mid where each locks, and `trim + 1 = round(66 / dcount)`, saturated to 1..16. Every preset waits 70
-cycles before its count. The four rates take about 8,630 cycles (86.3 us) with the loop model, after
-which the programmed rate is loaded under hold with vctrl preset to vc_mid and then released. Lock
-was flagged 200 to 232 cycles after that in the start-up runs. A write during calibration is held
-until calibration ends. A write after that drops lock, reloads the stored codes under hold and
-restarts acquisition. Slips are counted from the Gray count, which the fref domain captures on the
-falling fref edge, half a period from the locked fdiv edge.
+cycles before its count. Every count is taken as two contiguous halves of its window and kept only
+when they agree within one edge, so a pause of the reference inside a window is caught. A count
+that disagrees four times fails the rate, and a stopped reference seen by the fdiv watchdog
+restarts the count. The four rates take about 8,630 cycles (86.3 us) with the loop model, after
+which the programmed rate is loaded under hold with vctrl preset to vc_mid and then released.
+
+lock is flagged at the end of the eighth 32-cycle window after release when the last four were
+clean, 3.28 us after a write. That covers the slowest settling of the detector-input phase to
+20 ps in the loop model over every rate change, 2.42 us at ss_hot, 2.24 us at ss, 1.71 V and
+-40 C, and less at tt and ff_cold. The hot end of ff has no parameter file and is not judged.
+Slips count towards lol only in lock, and a slip ages out after 16 clean windows. A release that
+brings no lock within 32 windows (10.24 us) sets lol. A write during calibration is held until
+calibration ends. A write to a rate that failed calibration, lost lock by slips or the timeout,
+or was made stale by the monitor searches that rate again (about 21 us). Other writes reload the
+stored codes under hold and restart acquisition. When the reference returns after the watchdog
+tripped, the codes in use are reloaded without a write and lol stays set. The monitor inputs are
+synchronised, sampled only in lock and must hold for 16 samples in a row before they trip.
+Slips are counted from the Gray count, which the fref domain captures on the falling fref edge,
+half a period from the locked fdiv edge. The register must be written from logic clocked by fref,
+and the flow's constraints hold that path.
 
 The calibration logic goes through the kit's stock OpenROAD flow, platform sky130hd, by
 `bench/flow.py` with the settings in `flow/`, and this is the `flow` bench of `signoff/pll.toml`
@@ -211,10 +227,10 @@ The calibration logic goes through the kit's stock OpenROAD flow, platform sky13
 and the fast corner (ff, -40 C, 1.95 V) with a 5% derate, with fref at 10 ns and fdiv at 3.0 ns,
 its fastest rate during calibration. After the floorplan, OpenROAD resynthesises the cones that
 fail at the slow corner, and the bench proves the routed netlist equal to the synthesized one
-register by register. On the present logic (K0 = 66, 512-cycle gain windows) the routed block holds
-1,466 cells on 195.5 x 195.5 um with 0.314 ns of setup slack, 0.182 ns of hold slack and no routing
-or antenna violation (`doc/runs/2026-12-22-stored-codes-loop.md`; the flow's settings and trials are
-in `doc/runs/2026-12-22-flow.md`).
+register by register. On the present logic the routed block holds 1,977 cells on 217.3 x 217.3 um
+with 0.270 ns of setup slack, 0.214 ns of hold slack and no routing or antenna violation, and 302
+registers and outputs proven equal to synthesis (`doc/runs/2026-12-23-logic.md`; the flow's
+settings and trials are in `doc/runs/2026-12-22-flow.md`).
 The routed block has not been through the kit's DRC deck or LVS. `lock` and `lol` carry the
 fdiv-domain watchdog flag through gates, so a reader in another clock domain must synchronise them.
 
@@ -272,6 +288,7 @@ takes `-DHEBE_STROBE_TABLE=\"tb_hebe_strobe_ss_hot.svh\"`.
 | cfg_we, cfg_rate[1:0] | in | rate write, sampled on the rising ref_in edge (0 to 3 for 500 to 800 MHz) |
 | ph[7:0] | out | ph0 to ph7 of the core, 45 degrees apart in that order, 50% duty |
 | lock, lol, cal_fail | out | lock, sticky loss of lock, calibration failed for the rate in use |
+| drift | out | sticky drift flag of the monitor, modelled as two ideal comparators of the model's vctrl at `VMON_LOW_V` and `VMON_HIGH_V` of the include |
 | band[3:0], trim[3:0] | out | codes in use, for observation |
 
 | Parameter, define or plusarg | Default | Meaning |
@@ -290,15 +307,15 @@ beside cal_fail.
 ### Timing at tt
 
 The start-up figures come from the loop model with the register-level logic
-(`doc/runs/2026-12-22-startup.md`, section "After K0 = 66", `make startup` on commit 79ccc4e), and
-the package model at tt gave the cycle counts below in the example testbench on the same commit.
+(`doc/runs/2026-12-23-logic.md`, section "Start-up table", `make startup` on commit b3d9cb9), and
+the package model at tt gave the cycle counts below in the example testbench on commit b17c0f5.
 
 | Figure | Model with register-level logic | Package model | Tolerance of the testbench |
 |---|---|---|---|
-| reset release to lock at 800 MHz | 88.58 us (8858 cycles) | 8859 cycles | 34 cycles |
+| reset release to lock at 800 MHz | 89.54 us (8954 cycles) | 8955 cycles | 34 cycles |
 | reset release to the end of calibration | 86.26 us (8626 cycles) | 8627 cycles | 2 cycles |
 | calibration of each rate | 21.06 us (2106 cycles) | 2106 to 2107 cycles | 2 cycles |
-| write to lock, 800 to 500, 500 to 600, 600 to 700 and 700 to 800 MHz | 2.32, 2.32, 2.32 and 2.00 us | 232, 232, 232 and 200 cycles | 34 cycles |
+| write to lock, every rate change | 3.28 us | 328 cycles | 34 cycles |
 
 Every window reads one edge more or less with the phase at its start, so the package model can
 store another code than the table where a count lies near a step (at tt, band 12 trim 2 against
@@ -311,8 +328,11 @@ at that rate, and runs at tt only.
 after each write, and checks the flags, the codes and the times against the table, ph0 within 0.1%
 of the rate and every phase spacing within 1 ps of the period over 8. With
 `+hebe_strobe_band_scale=0.65 +expect_cal_fail=8` it checks that cal_fail is set and lock stays low
-at 800 MHz while the other rates lock. It ends with `PASS tb_hebe_strobe` or `FAIL tb_hebe_strobe`
-and `$fatal` on failure, and `tests/test_package.py` runs both cases in CI (31 s).
+at 800 MHz while the other rates lock. It ends with a recovery case: every band is slowed a little
+each cycle at 800 MHz, as a warming die would, until drift and then lol are set, and one write must
+search 800 MHz again and lock (band 14 trim 3 in place of band 13, 2,436 cycles after the write).
+It ends with `PASS tb_hebe_strobe` or `FAIL tb_hebe_strobe`
+and `$fatal` on failure, and `tests/test_package.py` runs both cases in CI (about 30 s).
 
 ### What the model leaves out
 
@@ -340,7 +360,7 @@ and `$fatal` on failure, and `tests/test_package.py` runs both cases in CI (31 s
 | latch | vco, buf | whether the ring leaves its common-mode latched state, at both temperature ends |
 | drift | vco, buf | drift_pct of the ring with vctrl held near 800 MHz, 100 ns to 3 us after start and after a band change |
 | preset | bias, lf | preset_settle_ns from the opposite tap, preset_leak_na, the preset time constant |
-| logic | none (Icarus) | failures and reset_unknowns of the cocotb bench in `tests/logic/`, closed around the loop model at the three corners' parameter files |
+| logic | none (Icarus) | failures and reset_unknowns of the cocotb bench in `tests/logic/`, closed around the loop model at the three corners' parameter files, the generated file of ss, 1.71 V, -40 C (`tests/cases/params_ss_cold.toml`) and a synthetic file |
 | flow | none (OpenROAD, sky130hd) | setup_slack_ns (slow corner), hold_slack_ns (fast corner) and violations (routing and antenna) of the routed `pll_ctrl`, with the routed netlist proven equal to synthesis |
 | phases | vco, buf, div, mux4_1 | spacing_error_ps, the largest distance of any adjacent phase spacing from 156.25 ps over 20 cycles, rising and falling edges, with four whole mux4_1 cells on every phase and the real divider, vctrl set by secant runs to within 0.05% of 800 MHz |
 | bandhold | every leaf | band_hold_margin_pct, the least distance of each rate inside the reach of every band that the logic can store at the other temperature end, and for each stored code bandwidth_other_end_mhz and phase_margin_other_end_deg from the model on the band's curve, the pump's unit currents and the filter measured at the other end, with the pulse gain and charge delay at the corner's own temperature |

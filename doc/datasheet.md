@@ -123,6 +123,7 @@ The runs are named by their records:
 | A | "CI run of 1090b7d", `.ci/run` on a clean clone | 1090b7d |
 | B | "Loop rows on the stored codes, K0 = 66": blocks, loop, bandhold, logic and flow benches at each corner | 7af56b9 to 79ccc4e, as the record gives |
 | C | "Zero offset of the drawn detector and pump at low trim", pump bench at -40 and 105 C | 4bb4c7b |
+| D | "Calibration logic that holds": logic bench, start-up table, package testbench and flow on the present logic | 7d42304 to b8fcf3c, as the record gives |
 
 The CI run of 2bf4a3f (record "CI run of 2bf4a3f") ran every bench of these tables again on the
 present design and gave the figures of runs A and B to the digits shown. The ring, buffers,
@@ -148,9 +149,9 @@ figure from its limit.
 | integrated random jitter, 100 kHz to 50 MHz, 800 MHz (estimate) | at most 10 ps | 3.55 ps | 4.63 ps | 3.02 ps | 5.37 ps | model on simulated sensitivities and device noise | B |
 | integrated random jitter, stretch (estimate) | at most 7 ps | 3.55 ps | 4.63 ps | 3.02 ps | 2.37 ps | as above | B |
 | settling after 500 to 800 MHz, to 20 ps, every pair of stored codes | at most 4 us | 1.77 us | 2.52 us | 1.94 us | 1.48 us | model | B |
-| logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | met | Icarus, register level | B |
-| setup slack (slow), hold slack (fast) with 5% derate | at least 0 ns | 0.314 ns, 0.182 ns | | | 0.182 ns | OpenROAD flow, routed | B |
-| routing and antenna violations | 0 | 0 | | | met | OpenROAD flow, routed | B |
+| logic bench failures, unknown outputs after reset, 32 cases | 0, 0 | 0, 0 | | | met | Icarus, register level | D |
+| setup slack (slow), hold slack (fast) with 5% derate | at least 0 ns | 0.270 ns, 0.214 ns | | | 0.214 ns | OpenROAD flow, routed | D |
+| routing and antenna violations | 0 | 0 | | | met | OpenROAD flow, routed | D |
 
 The project's own rows:
 
@@ -226,7 +227,7 @@ Phase noise by source at ss_hot, the worst corner for jitter, at 800 MHz (estima
 
 Layouts of the detector (18.8 x 11.9 um) and the pump (83.2 x 132.5 um), drawn in Magic by
 `layout/pll_pfd.tcl` and `layout/pll_cp.tcl`, and the calibration logic routed by the OpenROAD flow
-(195.5 x 195.5 um, run B). The other blocks are not drawn.
+(217.3 x 217.3 um, run D). The other blocks are not drawn.
 
 ## Integration
 
