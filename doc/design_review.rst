@@ -440,58 +440,69 @@ kit's Liberty tables. Four more cases (E1 to E4) came from checks of the landed 
 
 .. list-table::
    :header-rows: 1
-   :widths: 4 36 30 30
+   :widths: 4 32 8 28 28
 
    * - #
      - Failing case
+     - Severity
      - Fix
      - Covered by
    * - T1
      - The bandwidth window allows a loop-gain span of 2.4:1, and gain shape, temperature and
        trim rounding together take the loop outside it.
+     - serious
      - One allocation: gain shape 1.15, temperature 8%, trim resolution 8%.
      - Not yet. The ring and the trim law that meet it are not built.
    * - T2
      - After 5% of drift the lock point sits past the monitor's trip, so the next write costs a
        search.
+     - serious
      - Reach per side from the logic's rule to the monitor's earliest trip.
      - Not yet. A model row of no trip over -40 to 105 C waits for the measured monitor taps and
        a ring without a flat top.
    * - T3
      - Equal or binary bank cells give steps that grow toward the top band; a larger fixed
        capacitance leaves 500 MHz out of reach at ff.
+     - serious
      - Graded cells sized at ss and the passive crossings, and a worst-step row.
      - Not yet.
    * - T4
      - Moving the down dummy of the pump alone shifts both temperature ends the same way.
+     - serious
      - Both dummies follow their own mirror inputs.
      - Not yet. Row pump_zero_offset is unmet and listed.
    * - T5
      - A ring that draws a shared reference carries that reference's flicker noise.
+     - serious
      - The ring's own large-device reference with a flicker row.
      - Not yet.
    * - E1
      - The model's bandwidth and margin come from the continuous form, 5 to 8% above the exact
        sampled loop.
+     - serious
      - Both rows from the sampled loop.
      - Not yet.
    * - E2
      - After the reference stops for 2 us and returns, lock stays low until a write.
+     - serious
      - The codes in use are reloaded when the reference returns, lock follows the loop again and
        lol stays sticky.
      - Logic bench case reference_returns (``doc/runs/2026-12-23-logic.md``).
    * - E3
      - On a fresh clone ``make loop CORNER=tt`` stops at once, because the drawn detector and pump
        are drawn only by ``make test``.
+     - serious
      - Every make target that simulates a drawn cell draws it first.
      - ``make loop CORNER=tt`` on a fresh clone, exit 0 in 14.1 minutes
        (``doc/runs/2026-12-23-fresh-clone-loop.md``).
    * - E4
      - The bias's start-up from a supply ramp is judged nowhere.
+     - serious
      - A start-up row at every corner and both temperature ends.
      - Not yet.
    * - L1 to L5
      - The read-strobe delay line's shortest delay, release, front end, bench time and lock
        sequence.
+     - serious
      - Fixed in the plan.
      - Not yet; the delay line is not built and every row of it stands in ``signoff/pending``.
