@@ -17,6 +17,10 @@ CYCLES = 20
 STEPS_PER_CYCLE = 200
 TOLERANCE = 5e-4
 REFINE_RUNS = 4
+SEARCH_SETTLE = 6e-9
+SEARCH_CYCLES = 6
+SEARCH_NEAR = 0.01
+MEASURE_RUNS = 3
 SLOPE_STEP = 0.01
 MUX_LOADS = 4
 
@@ -58,12 +62,12 @@ def deck(name, vdd, temp, band, vctrl, stop):
     return "\n".join(lines)
 
 
-def measured(name, vdd, temp, band, vctrl):
-    stop = SETTLE + (CYCLES + 2.5) / TARGET
+def measured(name, vdd, temp, band, vctrl, settle=SETTLE, cycles=CYCLES):
+    stop = settle + (cycles + 2.5) / TARGET
     _, wave = sim.run(deck(name, vdd, temp, band, vctrl, stop), name)
     edges = measure.crossings(wave["time"], wave["v(ph0)"], vdd / 2)
-    edges = edges[edges >= SETTLE]
-    if edges.size < CYCLES + 1:
+    edges = edges[edges >= settle]
+    if edges.size < cycles + 1:
         raise measure.MeasurementError(f"{name}: only {edges.size} ph0 edges after settling")
     return (edges.size - 1) / (edges[-1] - edges[0]), wave
 
@@ -78,15 +82,31 @@ def main():
     slope = (drift.frequency(vdd, temp, band, vctrl + SLOPE_STEP) - start_hz) / SLOPE_STEP
     if not slope > 0:
         raise measure.MeasurementError(f"band {band}: frequency does not rise with vctrl near {vctrl:.3f} V")
+
     points = []
-    for run in range(REFINE_RUNS):
-        hertz, wave = measured(f"phases_{run}", vdd, temp, band, vctrl)
+
+    def step(hertz):
+        nonlocal slope, vctrl
         points.append((vctrl, hertz))
-        if abs(hertz - TARGET) <= TOLERANCE * TARGET:
-            break
         if len(points) > 1 and points[-1][1] != points[-2][1]:
             slope = (points[-1][1] - points[-2][1]) / (points[-1][0] - points[-2][0])
         vctrl += (TARGET - hertz) / slope
+
+    # The first steps run this deck only to its first cycles, whose frequency is within a few
+    # tens of ppm of the measured window's. One step from within 1% lands well inside the tolerance.
+    for run in range(REFINE_RUNS):
+        hertz, _ = measured(f"phases_search_{run}", vdd, temp, band, vctrl, SEARCH_SETTLE, SEARCH_CYCLES)
+        step(hertz)
+        if abs(hertz - TARGET) <= SEARCH_NEAR * TARGET:
+            break
+    search_runs = run + 1
+
+    # whole runs until one is within the tolerance
+    for run in range(MEASURE_RUNS):
+        hertz, wave = measured(f"phases_{run}", vdd, temp, band, vctrl)
+        if abs(hertz - TARGET) <= TOLERANCE * TARGET:
+            break
+        step(hertz)
     phases.check_frequency(hertz, TARGET, TOLERANCE)
 
     time = wave["time"]
@@ -106,7 +126,8 @@ def main():
         print(f"spacing_error_{edge_name}_ps = {1e12 * np.max(np.abs(table - IDEAL)):.3f}")
     print(f"band = {band}")
     print(f"vctrl_v = {vctrl:.5f}")
-    print(f"secant_runs = {len(points)}")
+    print(f"secant_runs = {search_runs}")
+    print(f"measured_runs = {run + 1}")
     print(f"frequency_mhz = {hertz / 1e6:.3f}")
     print(f"divider_ratio = {(divided[-1] - divided[0]) / (divided.size - 1) * hertz:.3f}")
     print(f"cycle_spread_ps = {1e12 * max(np.ptp(table, axis=0).max() for table in tables.values()):.3f}")
