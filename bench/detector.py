@@ -18,7 +18,7 @@ FMAX_SWEEP_MHZ = np.arange(900.0, 4001.0, 100.0)
 def header(corner, title):
     return (f"* {title}\n" + sim.includes()
             + f".param vdd={corner['vdd']}\n.temp {corner['temp']}\n"
-            + ".options method=trap\n")
+            + ".options method=trap klu\n")
 
 
 def supplies(vdd):

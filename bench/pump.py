@@ -101,6 +101,7 @@ def pulse_deck(vdd, temp, trim, crossings, stop):
         f"* pump pulse transfer, trim {trim}",
         sim.includes("bench/loads.spice"),
         f".temp {temp:g}",
+        ".options klu",
         "",
         "* supplies and bias",
         f"vdda vdda 0 {vdd:g}",
