@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+import functools
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -49,6 +50,8 @@ def edges(name, vdd, temp, vctrl, bands, stop):
     return measure.crossings(wave["time"], wave["v(r0)"] - wave["v(r4)"], 0.0)
 
 
+# The band search meets its neighbour codes again, and the secant steps start where it ended.
+@functools.cache
 def frequency(vdd, temp, band, vctrl):
     name = f"short_b{band}_{vctrl:.4f}"
     stop = SETTLE + SHORT_CYCLES / (0.5 * TARGET)
