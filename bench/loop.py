@@ -60,6 +60,7 @@ def deck(name, *, band, trim, vctrl, stop, ref_edges, release=None, tap=None, st
     else:
         hold_source = f"vhold hold_drv 0 pwl(0 {vdd:g} {release:.4e} {vdd:g} {release + 100e-12:.4e} 0)"
     loads = "\n".join(f"xload{k} ph{k} vload 0 mux_inputs" for k in range(8))
+    loads += "\nxlow vmon_low vdda 0 logic_input\nxhigh vmon_high vdda 0 logic_input"
     phases = " ".join(f"ph{k}" for k in range(8))
     return f"""* {name}
 {sim.includes("ip/pll_core.spice", "bench/loads.spice")}
@@ -77,7 +78,7 @@ cpin ref_in 0 0.5p
 rhold hold_drv hold 1k
 
 x1 ref_in en hold pre_lo pre_ml pre_mid pre_mh pre_hi band0 band1 band2 band3 trim0 trim1 trim2 trim3 n_sel0 n_sel1
-+ {phases} vdda 0 pll_core
++ {phases} vmon_low vmon_high vdda 0 pll_core
 {loads}
 
 .ic v(x1.vctrl)={vctrl:.4f} v(x1.xlf.nz)={vctrl:.4f} v(x1.n0)={vdd:g} v(x1.n4)=0
@@ -223,7 +224,8 @@ def main():
                header="fref_edge_s,fdiv_minus_fref_s,vctrl_v")
     cells = Path(sim.environment("SIGNOFF_NETLIST")).read_text() + Path("ip/pll_core.spice").read_text()
     loads = Path("bench/loads.spice").read_text()
-    devices = device_count(cells, "pll_core") + 8 * device_count(loads, "mux_inputs")
+    devices = (device_count(cells, "pll_core") + 8 * device_count(loads, "mux_inputs")
+               + 2 * device_count(loads, "logic_input"))
 
     # transistor figures
     print(f"locked = {int(locked)}")

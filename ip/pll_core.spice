@@ -1,5 +1,5 @@
 .subckt pll_core ref_in en hold pre_lo pre_ml pre_mid pre_mh pre_hi band0 band1 band2 band3 trim0 trim1 trim2 trim3
-+ n_sel0 n_sel1 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdda vssa
++ n_sel0 n_sel1 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vmon_low vmon_high vdda vssa
 
 xrefrx ref_in fref vdda vssa pll_refrx
 xbias en iref vc_lo vc_ml vc_mid vc_mh vc_hi vdda vssa pll_bias
@@ -7,6 +7,7 @@ xpfd fref fdiv hold up upb dn dnb vdda vssa pll_pfd
 xcp up upb dn dnb trim0 trim1 trim2 trim3 iref vctrl vdda vssa pll_cp
 xlf vctrl pre_lo pre_ml pre_mid pre_mh pre_hi vc_lo vc_ml vc_mid vc_mh vc_hi vdda vssa pll_lf
 xvco vctrl band0 band1 band2 band3 n0 n1 n2 n3 n4 n5 n6 n7 vdda vssa pll_vco
+xvmon vctrl en vmon_low vmon_high vdda vssa pll_vmon
 
 * inverting buffers, so each phase takes the opposite ring node
 xbuf0 n4 ph0 tap0 vdda vssa pll_buf
