@@ -158,6 +158,37 @@ reference's own phase noise ahead of the receiver and supply noise are not inclu
 | phase buffer | 0.04 | 0.04 | 0.04 |
 | total | 3.55 | 4.63 | 3.02 |
 
+### Drift monitor
+
+The drift monitor `pll_vmon` flags vctrl below a low trip or above a high trip, each a tap of its
+own ratiometric ladder just inside the calibration window, for the logic to sample in the fref
+domain. Its figures come from the record "Drift monitor runs" (vmon bench, schematic, commit
+6923413), with no mismatch unless marked, and the worst of every corner at -40 and 105 C.
+
+| Port | Dir | Meaning |
+|---|---|---|
+| vctrl | in | control voltage, from the filter node, gate load only |
+| en | in | 1 runs the monitor, 0 turns it off with both outputs at 0 |
+| low | out | 1 while vctrl is below the low trip, full-swing CMOS on vdda |
+| high | out | 1 while vctrl is above the high trip, full-swing CMOS on vdda |
+| vdda, vssa | supply | the analog supply |
+
+| Figure | Value |
+|---|---|
+| low trip, vctrl falling | 0.3098 to 0.3117 of vdda, 15.5 to 21.9 mV above vc_lo |
+| high trip, vctrl rising | 0.6304 to 0.6317 of vdda, 14.8 to 22.0 mV below vc_hi |
+| hysteresis, both outputs | 3.9 to 4.5 mV |
+| trips inside the window, three sigma below the mean of 20 mismatch samples at tt | 10.1 mV (low), 9.4 mV (high) |
+| supply current, en high | 8.0 to 14.7 uA (10.7 uA at tt) |
+| supply current, en low | 2 to 197 nA, leakage |
+| load on vctrl | 32 to 34 fF |
+| largest step of vctrl at a trip, over the filter's C2 | 0.09 mV |
+
+The comparators are slow beside the loop but fast beside the temperature drift that they watch.
+On a 0.1 V/us ramp at tt the outputs switched 12 to 16 mV past the trips, so the trips above were
+taken at 1 mV/us. The outputs can pulse for some tens of nanoseconds after en rises, so they are
+read only after lock.
+
 ## Plots
 
 ![tuning curves at tt](tuning_tt.png)
