@@ -8,7 +8,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from hebe import measure, sim, vmon  # noqa: E402
 from hebe.netlist import subcircuits  # noqa: E402
 
-# the monitor's own trips as ratios of vdda
+# near the monitor's trips as ratios of vdda, where the first ramp slows down
 LOW_TRIP = 0.3106
 HIGH_TRIP = 0.6309
 HYSTERESIS = 0.0025
