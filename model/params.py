@@ -23,8 +23,9 @@ SCALARS = {
 }
 POSITIVE = {"supply.vdda_v", "reference.frequency_hz", "pump.unit_up_a", "pump.unit_dn_a", "pump.pulse_gain",
             "filter.r1_ohm", "filter.c1_f", "filter.c2_f", "filter.preset_tau_s"}
-# vctrl window monitor taps as fractions of vdda, used where a file has no [monitor] table
-MONITOR_DEFAULT = (0.33, 0.61)
+# vctrl window monitor trips as fractions of vdda, used where a file has no [monitor] table; the
+# asserting trips of pll_vmon lie at 0.3098 to 0.3117 and 0.6304 to 0.6317 of vdda over the corners
+MONITOR_DEFAULT = (0.311, 0.631)
 
 NOT_NEGATIVE = {"detector.reset_s", "divider.delay_s", "loop.sampling_delay_s"}
 

@@ -220,7 +220,7 @@ def test_vctrl_just_past_the_rail_and_pushed_on_stays_on_it():
 
 def test_band_scale_and_monitor_follow_vctrl():
     params = parse_params(straight())
-    assert params.monitor == pytest.approx((0.33 * params.vdda, 0.61 * params.vdda))
+    assert params.monitor == pytest.approx((0.311 * params.vdda, 0.631 * params.vdda))
     loop = Loop(params, vctrl=params.ladder["mid"])
     loop.apply(band=10)
     hertz = loop.frequency_hz()

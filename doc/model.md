@@ -73,8 +73,10 @@ and copies the file it writes. Every key below is required unless it is marked o
 | `monitor` (optional) | `low_v`, `high_v`, the window monitor's taps, in order inside vc_lo to vc_hi |
 | `oscillator.bandB`, B = 0 to 15 | `vctrl_v` and `frequency_hz`, at least seven points from vc_lo - 50 mV to vc_hi + 50 mV |
 
-The window monitor `pll_vmon` has not been measured yet, so no file carries a `monitor` table and
-the model takes its taps at 0.33 and 0.61 of vdda until the blocks bench measures them.
+No parameter file carries a `monitor` table yet, because the blocks bench does not hold
+`pll_vmon`. The model then takes the monitor's trips at 0.311 and 0.631 of vdda, the middle of the
+asserting trips that the `vmon` bench measured over the three corners at -40 and 105 C (0.3098 to
+0.3117 and 0.6304 to 0.6317 of vdda, run record "Drift monitor runs").
 
 Both lists of a curve must rise strictly. The curve is interpolated by PCHIP, so it stays
 monotonic between the points.
