@@ -88,8 +88,14 @@ The project's own rows, at every corner and at -40 and 105 C where marked:
 | pump zero offset at the lowest storable trim (-40, 105 C) | at most 100 ps | 211.6 ps (unmet; at most 24.7 ps elsewhere) | ss, 1.71 V, -40 C | -111.6 ps | drawn, pump, pump-offset |
 | detector reset overlap | 100 to 400 ps | 310 ps | ss_hot | 90 ps | extracted, pfd.toml, ci-7 |
 | pump up against down current at vc_mid | at most 8% | 5.67% | ff_cold | 2.33 points | extracted, cp.toml, ci-7 |
+| drift monitor trips inside vc_lo and vc_hi (-40, 105 C) | at least 11 mV | 14.80 mV | ss_hot, 105 C | 3.80 mV | schematic, vmon, vmon |
+| drift monitor trips inside the window, mean less three sigma of 20 samples | at least 0 mV | 9.44 mV | tt | 9.44 mV | schematic, vmon, vmon |
+| drift monitor kick on vctrl (-40, 105 C) | at most 0.1 mV | 0.088 mV | ss_hot, 105 C | 0.012 mV | schematic, vmon, vmon |
+| drift monitor current, en high and en low (-40, 105 C) | at most 20 uA, 500 nA | 14.69 uA, 196.5 nA | ff_cold | 5.31 uA | schematic, vmon, vmon |
 
-The record names are the files under `doc/runs/` dated 2026-12-22. The CI run of 2bf4a3f
+The record names are the files under `doc/runs/`, dated 2026-12-22 except vmon and the logic's
+(2026-12-23). The transistor loop at tt with the drift monitor in the core (record vmon) gave
+43.80 ps, -70.8 dBc, 3.67 mW and 15.71%. The CI run of 2bf4a3f
 (`doc/runs/2026-12-22-ci-8.md`, 61.8 minutes on eight cores) gave every figure of both tables
 again. The static phase error is
 judged on the 20 cycles before the reference step and on the last 20, the worse kept. The loop ran
@@ -161,6 +167,7 @@ from it by `doc/plots/layout.py` through `$PYTHON_EXE`.
 | pll_vco | vctrl band0..band3 n0..n7 vdda vssa | four-stage pseudo-differential ring, nfet-starved, 4-bit switched MIM bank on every node; a hold nfet across each bank capacitor keeps an off bottom plate at its node's mean |
 | pll_buf | in out tap vdda vssa | inverting phase buffer, output nfet and pfet both 3 um for phase matching, with a two-stage tap, so the tap follows the input |
 | pll_div | clk n_sel0 n_sel1 fdiv vdda vssa | TSPC divide by 5 + n_sel, modulus taken at the terminal count |
+| pll_vmon | vctrl en low high vdda vssa | drift monitor: two comparators against taps of its own 360 kohm res_high_po ladder, asserting trips at 0.310 and 0.631 of vdda (15 to 22 mV inside vc_lo and vc_hi), 4 mV of hysteresis switched in the ladder, 8 to 15 uA, both outputs 0 with en low |
 
 The band code rises with frequency, and code 15 has every bank capacitor off. Only ph0's tap drives
 the divider, and every buffer carries the same two-stage tap, so every ring node sees the same
@@ -365,6 +372,7 @@ and `$fatal` on failure, and `tests/test_package.py` runs both cases in CI (abou
 | phases | vco, buf, div, mux4_1 | spacing_error_ps, the largest distance of any adjacent phase spacing from 156.25 ps over 20 cycles, rising and falling edges, with four whole mux4_1 cells on every phase and the real divider, vctrl set by secant runs to within 0.05% of 800 MHz |
 | bandhold | every leaf | band_hold_margin_pct, the least distance of each rate inside the reach of every band that the logic can store at the other temperature end, and for each stored code bandwidth_other_end_mhz and phase_margin_other_end_deg from the model on the band's curve, the pump's unit currents and the filter measured at the other end, with the pulse gain and charge delay at the corner's own temperature |
 | pump | refrx, bias, pfd, cp, lf, buf, div | cp_zero_offset_low_trim_ps, the detector-input offset at which the drawn detector and pump deliver no charge, at the lowest trim that the logic can store, run at -40 and 105 C |
+| vmon | bias, lf, vmon | vmon_low_inside_mv and vmon_high_inside_mv (each output's asserting trip from the bias ladder's own vc_lo and vc_hi), the four trips, the hysteresis, the supply current with en high and low, the kick on vctrl over C2 and the load on vctrl; each trip from a 0.1 V/us ramp and two slower passes |
 | tuning | bias, vco, buf | every band at seven control voltages across the pump window (`make tuning`, not run in CI) |
 | overlap (pfd.toml) | pll_pfd, extracted | pfd_overlap_ps with fref and fdiv together, loaded by the pump's switches |
 | match (cp.toml) | pll_cp, extracted | cp_mismatch_pct, up against down current at vc_mid, trim 4 |
