@@ -60,7 +60,7 @@ params: setup layout
 
 .PHONY: crossings
 CROSSINGS := ss_cold ff_hot ff_low_hot ff_cold_rc_high ss_hot_rc_low
-CROSSING_BENCHES := latch bands bandhold drift preset blocks
+CROSSING_BENCHES := latch bands bandhold drift preset vmon blocks
 # outside CI, one run at a time; every bench runs at every crossing, and the first failure is the exit status
 crossings: setup layout
 	mkdir -p build/crossings

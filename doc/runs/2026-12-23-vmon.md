@@ -131,3 +131,20 @@ circuit, so the monitor leaves the loop unchanged within that noise. The loop wa
 ss_hot or ff_cold with the monitor. The deck's count holds the monitor's 45 elements (32 kit
 devices and 13 wire capacitors) where the comparison run had 3, and two output loads of 3 elements
 in both.
+
+## Crossings
+
+`signoff sim bench/crossings.toml vmon --corner C --out build/crossings/vmon-C` at the five
+crossings of `make crossings`, on the commit after 5b7c3e2 that added the monitor to
+`bench/crossings.toml`, five runs side by side, 16 to 19 s each. Schematic netlists.
+
+| Crossing | low inside | high inside | hysteresis low, high | current, en high and low | kick |
+|---|---|---|---|---|---|
+| ss_cold (ss, 1.71 V, -40 C) | 17.25 mV | 18.74 mV | 4.19, 4.17 mV | 8.65 uA, 3.9 nA | 0.032 mV |
+| ff_hot (ff, 1.89 V, 105 C) | 21.24 mV | 16.31 mV | 3.88, 4.00 mV | 13.49 uA, 196.5 nA | 0.023 mV |
+| ff_low_hot (ff, 1.71 V, 105 C) | 19.67 mV | 14.26 mV | 3.50, 3.59 mV | 10.63 uA, 157.3 nA | 0.043 mV |
+| ff_cold_rc_high (ff, 1.89 V, -40 C, high passives) | 20.17 mV | 20.03 mV | 4.55, 4.54 mV | 13.15 uA, 2.0 nA | 0.022 mV |
+| ss_hot_rc_low (ss, 1.71 V, 105 C, low passives) | 17.15 mV | 16.45 mV | 3.82, 3.87 mV | 9.31 uA, 8.8 nA | 0.087 mV |
+
+Every row of the monitor holds at the crossings. The least distance inside the window is 14.26 mV
+(high trip at ff, 1.71 V, 105 C) against the 11 mV limit.
