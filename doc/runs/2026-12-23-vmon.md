@@ -135,7 +135,7 @@ in both.
 ## Crossings
 
 `signoff sim bench/crossings.toml vmon --corner C --out build/crossings/vmon-C` at the five
-crossings of `make crossings`, on the commit after 5b7c3e2 that added the monitor to
+crossings of `make crossings`, on the tree of 15e3273 (run just before it was committed), which added the monitor to
 `bench/crossings.toml`, five runs side by side, 16 to 19 s each. Schematic netlists.
 
 | Crossing | low inside | high inside | hysteresis low, high | current, en high and low | kick |
