@@ -258,8 +258,9 @@ Review of the calibrated loop with the drawn detector and pump
 A later reading of the calibrated loop worked cases with the loop model and the committed
 parameter files, and ran the sign-off of a clean clone. C1 to C5 and C11 came from that reading,
 and C6 to C10 from a reading of the plan's section "Calibration that holds" that was written in
-answer to it. The logic's cases (C2, C5 to C8, C10) are covered by cases of the logic bench
-(``tests/logic/cases.py``) run around the loop model (``doc/runs/2026-12-23-logic.md``).
+answer to it. The logic's cases (C2, C5 to C8, C10) and the monitor (C9) are covered by cases of the logic bench
+(``tests/logic/cases.py``) run around the loop model (``doc/runs/2026-12-23-logic.md``) and by
+the ``vmon`` bench (``doc/runs/2026-12-23-vmon.md``).
 
 .. list-table::
    :header-rows: 1
@@ -356,9 +357,15 @@ answer to it. The logic's cases (C2, C5 to C8, C10) are covered by cases of the 
      - Monitor thresholds on vc_lo and vc_hi trip after the rows are lost, and an unsized
        comparator's offset moves the trip by 14 to 25 mV.
      - serious
-     - Not yet. ``pll_vmon`` with its own taps inside the window by more than three sigma of
-       offset plus hysteresis.
-     - Not covered yet.
+     - pll_vmon compares vctrl with taps of its own res_high_po ladder, ratiometric like the
+       bias ladder, through lvt and regular nfet pairs of 16 and 9 um2; its asserting trips lie
+       14.8 to 22.0 mV inside vc_lo and vc_hi at every corner and both temperature ends, with 4
+       mV of hysteresis switched in the ladder.
+     - vmon bench, rows vmon_low_inside and vmon_high_inside (at least 11 mV), their mismatch
+       rows over 20 samples (mean less three sigma 9.44 mV inside) and the crossings
+       (doc/runs/2026-12-23-vmon.md). The model rows at the trip points are covered by the
+       bandhold bench's rows loop_bandwidth_to_trip, phase_margin_to_trip and vmon_no_trip
+       where they are built.
    * - C10
      - A search runs the phases off rate for about 19 us, up to 1,009 MHz at ff.
      - serious
