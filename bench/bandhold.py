@@ -13,7 +13,10 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import bands  # noqa: E402
 import filter as loop_filter  # noqa: E402
 import pump as pump_bench  # noqa: E402
+import vmon as monitor_bench  # noqa: E402
 from hebe import bandhold, preset, sim  # noqa: E402
+from hebe import vmon as monitor  # noqa: E402
+from hebe.measure import MeasurementError  # noqa: E402
 from hebe.pump import sweep_charge_delay  # noqa: E402
 from model import analysis, calibration  # noqa: E402
 from model.params import BANDS, ModelError, Params, Tuning  # noqa: E402
@@ -64,12 +67,55 @@ class Bench:
     def filter(self, temp):
         return self.runs.get(("filter", temp), filter_values, self.vdd, temp)
 
+    def trips(self):
+        return self.runs.get(("monitor",), monitor_trips, self.vdd, tuple(ENDS.values()))
+
 
 def filter_values(vdd, temp):
     lines = loop_filter.deck(vdd).split("\n")
     lines.insert(2, f".temp {temp:g}")
     _, wave = sim.run("\n".join(lines), f"filter_ac_{temp:g}")
     return preset.fit_filter(np.real(wave["frequency"]), -wave["i(vac)"])
+
+
+class AtTemperature:
+    """The simulator with a .temp line put into every deck, for a bench that runs at the corner's own."""
+
+    def __init__(self, temp):
+        self.temp = temp
+
+    def run(self, deck, name, folder=None):
+        lines = deck.split("\n")
+        lines.insert(2, f".temp {self.temp:g}")
+        return sim.run("\n".join(lines), f"vmon_{name}_{self.temp:g}", folder)
+
+    def __getattr__(self, name):
+        return getattr(sim, name)
+
+
+def monitor_trips(vdd, temps):
+    """Asserting trips (low, high) of pll_vmon in volts at each temperature, as the vmon bench finds them.
+
+    The vmon bench's refinement runs through its module's simulator, which is swapped here for one
+    that sets the temperature. Both ends run in this one job, one after the other, because the swap
+    holds for the whole module.
+    """
+    found = {}
+    for temp in temps:
+        at = AtTemperature(temp)
+        monitor_bench.sim = at
+        try:
+            ramp, windows = monitor_bench.survey(vdd)
+            _, wave = at.run(monitor_bench.deck(vdd, ramp), "survey")
+            asserting = {}
+            for start, stop, output in windows:
+                coarse = monitor.trip_points(wave["time"], wave["v(vctrl)"], wave[f"v({output})"], vdd / 2,
+                                             start, stop)
+                asserting[output] = monitor_bench.refine(vdd, output, "rise", coarse["rise"], f"{output}_rise")
+        finally:
+            monitor_bench.sim = sim
+        found[temp] = (asserting["low"], asserting["high"])
+    return found
 
 
 def pulse_params(corner, trim):
@@ -142,7 +188,56 @@ def held(bench, modulus, kept_at, judged_at):
         except ModelError:
             pass
         case["lock_v"] = lock
+
+    for case in cases:
+        if not case["outcome"].failed:
+            try:
+                case["trip"] = to_trip(bench, case["outcome"], modulus, kept_at, judged_at)
+            except (ModelError, MeasurementError, sim.SimulationError) as error:
+                case["trip_error"] = str(error)
     return nominal, cases
+
+
+def with_points(bench, band, temp, curve, volts_wanted):
+    """The curve with a control point added at each wanted voltage not already near a point."""
+    volts, hertz = list(curve.volts), list(curve.hertz)
+    for volt in volts_wanted:
+        if min(abs(volt - other) for other in volts) > NEAREST:
+            point = bench.control(band, volt, temp)
+            volts.append(point["vctrl"])
+            hertz.append(1e6 * point["mhz"])
+    order = np.argsort(volts)
+    return Tuning(np.array(volts)[order], np.array(hertz)[order], f"band{band}")
+
+
+def to_trip(bench, outcome, modulus, kept_at, judged_at):
+    """Lock points at both ends against the monitor's trips, and the loop figures out to each trip.
+
+    At each end the loop is taken locked on the band's own curve at the lock point and at both trips,
+    the curve shifted along vctrl so that it gives the rate there, with the pump measured at that vctrl.
+    """
+    target = modulus * REFERENCE
+    trips = bench.trips()
+    points, loops = [], []
+    for temp in (kept_at, judged_at):
+        low, high = trips[temp]
+        curve, ladder = curve_at(bench, outcome.band, temp, target)
+        if curve is None:
+            raise ModelError(f"band {outcome.band} does not reach {target / 1e6:g} MHz at {temp:g} C")
+        lock = curve.control_for(target)
+        points.append((lock, low, high))
+        wide = with_points(bench, outcome.band, temp, curve, (low, high))
+        centre = wide.control_for(target)
+        fitted = bench.filter(temp)
+        for volt in (lock, low, high):
+            pump = bench.pump(outcome.trim, volt, temp)
+            shifted = Tuning(wide.volts + (volt - centre), wide.hertz, f"band{outcome.band}")
+            bands_here = tuple(shifted if index == outcome.band else None for index in range(calibration.BANDS))
+            params = dataclasses.replace(bench.base, unit_up=pump["unit_up"], unit_dn=pump["unit_dn"],
+                                         r1=fitted["r1_ohm"], c1=fitted["c1_f"], c2=fitted["c2_f"],
+                                         ladder=ladder, bands=bands_here)
+            loops.append(analysis.loop_figures(params, outcome.band, outcome.trim, modulus))
+    return {"margin_v": bandhold.trip_margin(points), **bandhold.loop_extremes(loops)}
 
 
 def main():
@@ -161,8 +256,15 @@ def main():
     print(f"pulse_trim = {trim}")
     print(f"pulse_gain = {base.pulse_gain:.4f}")
     print(f"pump_delay_ns = {base.pump_delay * 1e9:.3f}")
+    try:
+        for (end, temp), (low, high) in zip(ENDS.items(), (bench.trips()[temp] for temp in ENDS.values())):
+            print(f"vmon_low_trip_{end}_v = {low:.4f}")
+            print(f"vmon_high_trip_{end}_v = {high:.4f}")
+    except (MeasurementError, sim.SimulationError) as error:
+        print(f"monitor trips not measured: {error}", file=sys.stderr)
 
     margins, failed, unjudged = {}, 0, 0
+    to_trips, trip_missing = [], 0
     for (modulus, kept, judged), (nominal, found) in zip(cases, results):
         label = f"n{modulus}_{kept}"
         print(f"{label}_band = {nominal.band}")
@@ -179,6 +281,16 @@ def main():
             margin = case["margin"]
             worst = margin if worst is None else min(worst, margin)
             print(f"{name}_margin_pct = {margin:.2f}")
+            if "trip" in case:
+                trip = case["trip"]
+                to_trips.append(trip)
+                print(f"{name}_trip_margin_mv = {1e3 * trip['margin_v']:.2f}")
+                print(f"{name}_bandwidth_to_trip_low_mhz = {trip['lowest_bandwidth_hz'] / 1e6:.3f}")
+                print(f"{name}_bandwidth_to_trip_high_mhz = {trip['highest_bandwidth_hz'] / 1e6:.3f}")
+                print(f"{name}_phase_margin_to_trip_deg = {trip['lowest_phase_margin_deg']:.2f}")
+            else:
+                trip_missing += 1
+                print(f"{name}: no trip figures, {case.get('trip_error', 'not computed')}", file=sys.stderr)
             if "figures" not in case:
                 unjudged += 1
                 continue
@@ -194,6 +306,14 @@ def main():
             print(f"{label}_margin_pct = {worst:.2f}")
     print(f"failed_outcomes = {failed}")
     print(f"outcomes_out_of_reach = {unjudged}")
+    print(f"outcomes_without_trip_figures = {trip_missing}")
+
+    # the trip rows stay unmeasured unless every stored code has its figures
+    if not failed and not trip_missing and to_trips:
+        print(f"vmon_trip_margin_mv = {1e3 * min(trip['margin_v'] for trip in to_trips):.2f}")
+        print(f"bandwidth_to_trip_mhz = {min(trip['lowest_bandwidth_hz'] for trip in to_trips) / 1e6:.3f}")
+        print(f"bandwidth_to_trip_mhz = {max(trip['highest_bandwidth_hz'] for trip in to_trips) / 1e6:.3f}")
+        print(f"phase_margin_to_trip_deg = {min(trip['lowest_phase_margin_deg'] for trip in to_trips):.2f}")
 
     # a code that fails calibration leaves band_hold unmeasured, so its row fails
     if not failed:

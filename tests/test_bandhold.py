@@ -45,6 +45,43 @@ def test_worst_margin_in_either_order():
     assert bandhold.worst_margin({"a": 4.0, "b": 1.5}) == ("b", 1.5)
 
 
+def test_trip_margin_takes_the_nearer_trip_at_either_end():
+    assert bandhold.trip_margin([(0.9, 0.56, 1.136), (1.12, 0.56, 1.136)]) == pytest.approx(0.016)
+    assert bandhold.trip_margin([(1.12, 0.56, 1.136), (0.9, 0.56, 1.136)]) == pytest.approx(0.016)
+    assert bandhold.trip_margin([(0.6, 0.56, 1.136)]) == pytest.approx(0.04)
+
+
+def test_trip_margin_is_negative_past_a_trip():
+    assert bandhold.trip_margin([(1.15, 0.56, 1.136), (0.9, 0.55, 1.13)]) == pytest.approx(-0.014)
+    assert bandhold.trip_margin([(0.9, 0.55, 1.13), (0.54, 0.56, 1.136)]) == pytest.approx(-0.02)
+
+
+def test_trip_margin_refuses_garbled_input():
+    with pytest.raises(MeasurementError):
+        bandhold.trip_margin([])
+    with pytest.raises(MeasurementError):
+        bandhold.trip_margin([(0.9, 1.136, 0.56)])
+    with pytest.raises(MeasurementError):
+        bandhold.trip_margin([(float("nan"), 0.56, 1.136)])
+
+
+def test_loop_extremes_in_either_order():
+    first = {"bandwidth_hz": 1.5e6, "phase_margin_deg": 62.0}
+    second = {"bandwidth_hz": 3.2e6, "phase_margin_deg": 48.5}
+    for figures in ([first, second], [second, first]):
+        assert bandhold.loop_extremes(figures) == {"lowest_bandwidth_hz": 1.5e6, "highest_bandwidth_hz": 3.2e6,
+                                                    "lowest_phase_margin_deg": 48.5}
+
+
+def test_loop_extremes_refuse_nothing_or_nan():
+    with pytest.raises(MeasurementError):
+        bandhold.loop_extremes([])
+    with pytest.raises(MeasurementError):
+        bandhold.loop_extremes([{"bandwidth_hz": float("nan"), "phase_margin_deg": 60.0}])
+    with pytest.raises(MeasurementError):
+        bandhold.loop_extremes([{"bandwidth_hz": 2e6}])
+
+
 def test_worst_margin_refuses_nothing_or_nan():
     with pytest.raises(MeasurementError):
         bandhold.worst_margin({})
@@ -54,6 +91,7 @@ def test_worst_margin_refuses_nothing_or_nan():
 
 VOLTS = {"lo": 0.54, "ml": 0.756, "mid": 0.847, "mh": 0.937, "hi": 1.153}
 SCALES = {"lo": 0.9, "ml": 0.96, "mid": 1.0, "mh": 1.04, "hi": 1.1}
+TRIPS = (0.5598, 1.1358)
 
 
 class Curves:
@@ -80,6 +118,9 @@ class Curves:
     def filter(self, temp):
         return {"r1_ohm": self.base.r1, "c1_f": self.base.c1, "c2_f": self.base.c2}
 
+    def trips(self):
+        return {-40.0: TRIPS, 105.0: TRIPS}
+
 
 def test_held_band_is_the_search_choice_judged_at_the_other_end():
     bench = load_bench()
@@ -99,6 +140,31 @@ def test_held_band_is_the_search_choice_judged_at_the_other_end():
     assert cases[0]["margin"] == pytest.approx(100.0 * (800.0 - low) / 800.0)
 
 
+def test_stored_code_near_the_high_trip_when_hot():
+    bench = load_bench()
+    _, cases = bench.held(Curves(), 8, -40.0, 105.0)
+    # hot, band 7 locks on its straight segment from vc_mh to vc_hi
+    mh, hi = (400.0 * 1.1 ** 7 * SCALES[tap] * 0.94 for tap in ("mh", "hi"))
+    lock = VOLTS["mh"] + (800.0 - mh) / (hi - mh) * (VOLTS["hi"] - VOLTS["mh"])
+    trip = cases[0]["trip"]
+    assert trip["margin_v"] == pytest.approx(TRIPS[1] - lock, abs=2e-4)
+    # the hot segments at both trips are as steep as the hot lock point's, the cold lock point's is 1.6 times that
+    assert trip["lowest_bandwidth_hz"] == pytest.approx(cases[0]["figures"]["bandwidth_hz"], rel=1e-6)
+    assert trip["highest_bandwidth_hz"] > 1.4 * trip["lowest_bandwidth_hz"]
+    assert trip["lowest_phase_margin_deg"] <= cases[0]["figures"]["phase_margin_deg"] + 1e-9
+
+
+def test_missing_monitor_trips_leave_the_other_figures():
+    bench = load_bench()
+
+    class Unmeasured(Curves):
+        def trips(self):
+            raise MeasurementError("no trip")
+
+    _, cases = bench.held(Unmeasured(), 8, -40.0, 105.0)
+    assert all("figures" in case and "trip" not in case and case["trip_error"] for case in cases)
+
+
 def test_band_that_loses_its_rate_has_no_loop_figures():
     bench = load_bench()
 
@@ -108,6 +174,7 @@ def test_band_that_loses_its_rate_has_no_loop_figures():
 
     _, cases = bench.held(Shrunk(), 8, -40.0, 105.0)
     assert all(case["margin"] < 0 and "figures" not in case for case in cases)
+    assert all("trip" not in case and "reach" in case["trip_error"] for case in cases)
 
 
 def test_choose_band_falls_back_to_the_neighbour_that_brackets():
