@@ -213,8 +213,9 @@ def with_points(bench, band, temp, curve, volts_wanted):
 def to_trip(bench, outcome, modulus, kept_at, judged_at):
     """Lock points at both ends against the monitor's trips, and the loop figures out to each trip.
 
-    At each end the loop is taken locked on the band's own curve at the lock point and at both trips,
-    the curve shifted along vctrl so that it gives the rate there, with the pump measured at that vctrl.
+    At each end the loop is taken locked on the band's own curve at the lock point, as for the other
+    end's figures, and at both trips on the curve with points added there, shifted along vctrl so that
+    it gives the rate at the trip, with the pump measured at that vctrl.
     """
     target = modulus * REFERENCE
     trips = bench.trips()
@@ -231,7 +232,7 @@ def to_trip(bench, outcome, modulus, kept_at, judged_at):
         fitted = bench.filter(temp)
         for volt in (lock, low, high):
             pump = bench.pump(outcome.trim, volt, temp)
-            shifted = Tuning(wide.volts + (volt - centre), wide.hertz, f"band{outcome.band}")
+            shifted = curve if volt == lock else Tuning(wide.volts + (volt - centre), wide.hertz, f"band{outcome.band}")
             bands_here = tuple(shifted if index == outcome.band else None for index in range(calibration.BANDS))
             params = dataclasses.replace(bench.base, unit_up=pump["unit_up"], unit_dn=pump["unit_dn"],
                                          r1=fitted["r1_ohm"], c1=fitted["c1_f"], c2=fitted["c2_f"],
