@@ -85,6 +85,9 @@ The project's own rows, at every corner and at -40 and 105 C where marked:
 | band kept from one temperature end reaches its rate at the other, every stored code | at least 0% | -1.39% (unmet; tt 1.24%, ss_hot 6.07%) | ff_cold | -1.39 points | schematic, bandhold, stored-codes-loop |
 | model bandwidth at the other temperature end, every stored code | 2 to 5 MHz | 1.16 to 6.90 MHz (unmet at every corner) | tt | -1.90 MHz | schematic, drawn pump and model, bandhold, stored-codes-loop |
 | model phase margin at the other temperature end, every stored code | at least 50 deg | 45.11 deg (unmet; ss_hot 49.33, ff_cold 47.55) | tt | -4.89 deg | schematic, drawn pump and model, bandhold, stored-codes-loop |
+| lock point inside the drift monitor's asserting trips at both temperature ends, every stored code | at least 0 mV | 61.63 mV (ss_hot 157.42; ff_cold not measured, 8 codes out of reach at 105 C) | tt | unmet at ff_cold | schematic, bandhold, trip-rows |
+| model bandwidth from the lock point to each monitor trip, both ends, every stored code | 2 to 5 MHz | 1.155 to 6.896 MHz (unmet; ss_hot 1.548 to 4.837, ff_cold not measured) | tt | -1.90 MHz | schematic, drawn pump and model, bandhold, trip-rows |
+| model phase margin from the lock point to each monitor trip, both ends, every stored code | at least 50 deg | 45.11 deg (unmet; ss_hot 49.33, ff_cold not measured) | tt | -4.89 deg | schematic, drawn pump and model, bandhold, trip-rows |
 | pump zero offset at the lowest storable trim (-40, 105 C) | at most 100 ps | 211.6 ps (unmet; at most 24.7 ps elsewhere) | ss, 1.71 V, -40 C | -111.6 ps | drawn, pump, pump-offset |
 | detector reset overlap | 100 to 400 ps | 310 ps | ss_hot | 90 ps | extracted, pfd.toml, ci-7 |
 | pump up against down current at vc_mid | at most 8% | 5.67% | ff_cold | 2.33 points | extracted, cp.toml, ci-7 |
@@ -363,7 +366,7 @@ and `$fatal` on failure, and `tests/test_package.py` runs both cases in CI (abou
 | logic | none (Icarus) | failures and reset_unknowns of the cocotb bench in `tests/logic/`, closed around the loop model at the three corners' parameter files, the generated file of ss, 1.71 V, -40 C (`tests/cases/params_ss_cold.toml`) and a synthetic file |
 | flow | none (OpenROAD, sky130hd) | setup_slack_ns (slow corner), hold_slack_ns (fast corner) and violations (routing and antenna) of the routed `pll_ctrl`, with the routed netlist proven equal to synthesis |
 | phases | vco, buf, div, mux4_1 | spacing_error_ps, the largest distance of any adjacent phase spacing from 156.25 ps over 20 cycles, rising and falling edges, with four whole mux4_1 cells on every phase and the real divider, vctrl set by secant runs to within 0.05% of 800 MHz |
-| bandhold | every leaf | band_hold_margin_pct, the least distance of each rate inside the reach of every band that the logic can store at the other temperature end, and for each stored code bandwidth_other_end_mhz and phase_margin_other_end_deg from the model on the band's curve, the pump's unit currents and the filter measured at the other end, with the pulse gain and charge delay at the corner's own temperature |
+| bandhold | every leaf, vmon | band_hold_margin_pct, the least distance of each rate inside the reach of every band that the logic can store at the other temperature end, and for each stored code bandwidth_other_end_mhz and phase_margin_other_end_deg from the model on the band's curve, the pump's unit currents and the filter measured at the other end, with the pulse gain and charge delay at the corner's own temperature. It also measures the asserting trips of `pll_vmon` at both ends with the vmon bench's ramps and gives vmon_trip_margin_mv, the least distance of each stored code's lock point inside those trips at the calibration end and at the other end, and bandwidth_to_trip_mhz and phase_margin_to_trip_deg from the model with the loop locked on the band's own curve at the lock point and at each trip, pump and filter at that end |
 | pump | refrx, bias, pfd, cp, lf, buf, div | cp_zero_offset_low_trim_ps, the detector-input offset at which the drawn detector and pump deliver no charge, at the lowest trim that the logic can store, run at -40 and 105 C |
 | tuning | bias, vco, buf | every band at seven control voltages across the pump window (`make tuning`, not run in CI) |
 | overlap (pfd.toml) | pll_pfd, extracted | pfd_overlap_ps with fref and fdiv together, loaded by the pump's switches |
