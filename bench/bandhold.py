@@ -78,42 +78,17 @@ def filter_values(vdd, temp):
     return preset.fit_filter(np.real(wave["frequency"]), -wave["i(vac)"])
 
 
-class AtTemperature:
-    """The simulator with a .temp line put into every deck, for a bench that runs at the corner's own."""
-
-    def __init__(self, temp):
-        self.temp = temp
-
-    def run(self, deck, name, folder=None):
-        lines = deck.split("\n")
-        lines.insert(2, f".temp {self.temp:g}")
-        return sim.run("\n".join(lines), f"vmon_{name}_{self.temp:g}", folder)
-
-    def __getattr__(self, name):
-        return getattr(sim, name)
-
-
 def monitor_trips(vdd, temps):
-    """Asserting trips (low, high) of pll_vmon in volts at each temperature, as the vmon bench finds them.
-
-    The vmon bench's refinement runs through its module's simulator, which is swapped here for one
-    that sets the temperature. Both ends run in this one job, one after the other, because the swap
-    holds for the whole module.
-    """
+    """Asserting trips (low, high) of pll_vmon in volts at each temperature, as the vmon bench finds them."""
     found = {}
     for temp in temps:
-        at = AtTemperature(temp)
-        monitor_bench.sim = at
-        try:
-            ramp, windows = monitor_bench.survey(vdd)
-            _, wave = at.run(monitor_bench.deck(vdd, ramp), "survey")
-            asserting = {}
-            for start, stop, output in windows:
-                coarse = monitor.trip_points(wave["time"], wave["v(vctrl)"], wave[f"v({output})"], vdd / 2,
-                                             start, stop)
-                asserting[output] = monitor_bench.refine(vdd, output, "rise", coarse["rise"], f"{output}_rise")
-        finally:
-            monitor_bench.sim = sim
+        ramp, windows = monitor_bench.survey(vdd)
+        _, wave = sim.run(monitor_bench.deck(vdd, ramp, temp=temp), f"vmon_survey_{temp:g}")
+        asserting = {}
+        for start, stop, output in windows:
+            coarse = monitor.trip_points(wave["time"], wave["v(vctrl)"], wave[f"v({output})"], vdd / 2, start, stop)
+            asserting[output] = monitor_bench.refine(vdd, output, "rise", coarse["rise"],
+                                                     f"vmon_{output}_rise_{temp:g}", temp)
         found[temp] = (asserting["low"], asserting["high"])
     return found
 

@@ -71,10 +71,10 @@ def survey(vdd):
     return ramp, windows
 
 
-def deck(vdd, ramp, disable=None):
+def deck(vdd, ramp, disable=None, temp=None):
     enable = f"dc {vdd:g}" if disable is None else f"pwl(0 {vdd:g} {disable:.4e} {vdd:g} {disable + EDGE:.4e} 0)"
     return f"""* drift monitor on a vctrl ramp
-{sim.includes("bench/loads.spice")}
+{sim.includes("bench/loads.spice")}{"" if temp is None else f".temp {temp:g}"}
 vdda vdda 0 {vdd:g}
 vmon vmon_supply 0 {vdd:g}
 
@@ -104,7 +104,7 @@ xhigh high vdda 0 logic_input
 """
 
 
-def refine(vdd, output, edge, coarse, name):
+def refine(vdd, output, edge, coarse, name, temp=None):
     """The trip again from just before it on slower ramps; the control keeps its direction."""
     falling = (output == "low") == (edge == "rise")
     sign = 1 if falling else -1
@@ -117,7 +117,7 @@ def refine(vdd, output, edge, coarse, name):
         start = ramp.now
         ramp.to(found - sign * after, rate)
         ramp.hold(HOLD)
-        _, wave = sim.run(deck(vdd, ramp), f"{name}_{index}")
+        _, wave = sim.run(deck(vdd, ramp, temp=temp), f"{name}_{index}")
         time = wave["time"]
         edges = measure.crossings(time, wave[f"v({output})"], vdd / 2, edge)
         if edges.size != 1 or edges[0] < start:

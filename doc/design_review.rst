@@ -363,9 +363,9 @@ the ``vmon`` bench (``doc/runs/2026-12-23-vmon.md``).
        mV of hysteresis switched in the ladder.
      - vmon bench, rows vmon_low_inside and vmon_high_inside (at least 11 mV), their mismatch
        rows over 20 samples (mean less three sigma 9.44 mV inside) and the crossings
-       (doc/runs/2026-12-23-vmon.md). The model rows at the trip points are covered by the
-       bandhold bench's rows loop_bandwidth_to_trip, phase_margin_to_trip and vmon_no_trip
-       where they are built.
+       (doc/runs/2026-12-23-vmon.md). The model rows at the trip points are the bandhold
+       bench's loop_bandwidth_to_trip, phase_margin_to_trip and vmon_no_trip, all three unmet on
+       the present ring and listed in ``signoff/pending`` (doc/runs/2026-12-23-trip-rows.md).
    * - C10
      - A search runs the phases off rate for about 19 us, up to 1,009 MHz at ff.
      - serious
@@ -465,8 +465,9 @@ kit's Liberty tables. Four more cases (E1 to E4) came from checks of the landed 
        search.
      - serious
      - Reach per side from the logic's rule to the monitor's earliest trip.
-     - Not yet. A model row of no trip over -40 to 105 C waits for the measured monitor taps and
-       a ring without a flat top.
+     - Row vmon_no_trip of the bandhold bench on the monitor's measured trips: 61.63 mV at tt
+       and 157.42 mV at ss_hot, not measured at ff_cold, where 8 stored codes lose their rate at
+       105 C; listed in ``signoff/pending`` (doc/runs/2026-12-23-trip-rows.md).
    * - T3
      - Equal or binary bank cells give steps that grow toward the top band; a larger fixed
        capacitance leaves 500 MHz out of reach at ff.

@@ -38,6 +38,7 @@ Every run was made after `make layout`, with one other short run beside it at mo
 | `signoff sim signoff/pll.toml bandhold --corner tt --out build/signoff/bandhold-tt2` | tree of 79988c1 (before its failure note) | 6.12 min |
 | `signoff sim signoff/pll.toml bandhold --corner ss_hot --out build/signoff/bandhold-ss_hot` | 79988c1 | 6.38 min |
 | `signoff sim signoff/pll.toml bandhold --corner ff_cold --out build/signoff/bandhold-ff_cold` | 79988c1 | 7.58 min |
+| `signoff sim signoff/pll.toml bandhold --corner tt --out build/signoff/bandhold-tt` | tree of the commit that passes the temperature to the vmon deck directly | 6.0 min, the trips (0.5584, 1.1351, 0.5595 and 1.1357 V) and every row figure as in the run of 79988c1 |
 
 The first tt run at e5f9a59 took the loop figures at the lock point from the curve with the trip
 points added, which read 6.853 MHz and 45.27 deg for the worst code where the other end gives
