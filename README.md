@@ -46,26 +46,25 @@ parts that are not met or not built yet.
 
 ## Results
 
-The loop, model and logic figures below come from `doc/runs/2026-12-22-stored-codes-loop.md`
-(K0 = 66, every code the logic can store), the oscillator and phase figures from the CI run of
-1090b7d (`doc/runs/2026-12-22-ci-7.md`), whose ring, buffers and divider are unchanged since. The
-detector and pump are their extracted layouts and the other blocks their schematics ("drawn" in
-the table), and model figures are from the loop model with its parameters from the blocks bench at
-the same corner, on the same netlists. "Least margin" is the distance of the worst figure from its
-limit. Rows without a figure, and every unmet row, stand in `signoff/pending`.
+Every figure below comes from the CI run of 73f3776 (`doc/runs/2026-12-23-ci-9.md`), a clean
+clone's `.ci/run`, unless its row names another record. The detector and pump are their extracted
+layouts and the other blocks their schematics ("drawn" in the table), and model figures are from
+the loop model with its parameters from the blocks bench at the same corner, on the same netlists.
+"Least margin" is the distance of the worst figure from its limit. Rows without a figure, and
+every unmet row, stand in `signoff/pending`.
 
 | Row | Limit | tt | ss_hot | ff_cold | Least margin | Source, bench |
 |---|---|---|---|---|---|---|
 | lock on transistors | 1 | 1 | 1 | 1 | met | drawn, loop |
-| static phase error | at most 100 ps | 43.7 ps | 45.9 ps | 18.3 ps | 54.1 ps | drawn, loop |
-| reference spur | at most -32 dBc | -70.8 dBc | -74.9 dBc | -66.5 dBc | 34.5 dB | drawn, loop |
-| power, phase buffers included | at most 12 mW at tt | 3.65 mW | | | 8.35 mW | drawn, loop |
-| model against transistors, 100 ps step | at most 20% | 16.0% | 13.4% | 8.6% | 4.0 points | drawn and model, loop |
+| static phase error | at most 100 ps | 43.8 ps | 45.9 ps | 18.3 ps | 54.1 ps | drawn, loop |
+| reference spur | at most -32 dBc | -70.8 dBc | -74.9 dBc | -66.6 dBc | 34.6 dB | drawn, loop |
+| power, phase buffers and drift monitor included | at most 12 mW at tt | 3.67 mW | | | 8.33 mW | drawn, loop |
+| model against transistors, 100 ps step | at most 20% | 15.7% | 13.4% | 8.6% | 4.3 points | drawn and model, loop |
 | fastest band at vc_hi, worst of -40 and 105 C | at least 800 MHz | 1060.0 | 854.1 | 1279.9 | 54.1 MHz | schematic, bands |
 | slowest band at vc_lo, worst of -40 and 105 C | at most 500 MHz | 306.3 | 208.8 | 436.2 | 63.8 MHz | schematic, bands |
 | least band overlap, worst of -40 and 105 C | at least 10% | 41.8% | 35.6% | 46.7% | 25.6 points | schematic, bands |
-| phase spacing, no mismatch | at most 8 ps | 0.007 ps | 0.012 ps | 0.010 ps | 7.99 ps | schematic, phases |
-| phase spacing, 20 mismatch samples | at most 8 ps | 7.28 ps | | | 0.72 ps | schematic, phases |
+| phase spacing, no mismatch | at most 8 ps | 0.009 ps | 0.013 ps | 0.011 ps | 7.99 ps | schematic, phases |
+| phase spacing, 20 mismatch samples | at most 8 ps | 7.27 ps | | | 0.73 ps | schematic, phases |
 | closed-loop bandwidth, every stored code of every rate | 2 to 5 MHz | 2.24 to 4.35 | 2.09 to 3.72 | 2.34 to 4.18 | 0.09 MHz | model, blocks |
 | phase margin, every stored code | at least 50 deg | 53.01 | 52.91 | 52.84 | 2.84 deg | model, blocks |
 | relock 500 to 800 MHz, every pair of stored codes | at most 4 us | 1.77 us | 2.52 us | 1.94 us | 1.48 us | model, blocks |
@@ -77,14 +76,14 @@ The project's own rows, at every corner and at -40 and 105 C where marked:
 
 | Row | Limit | Worst | Where | Least margin | Source, bench, record |
 |---|---|---|---|---|---|
-| ring leaves the latched state (-40, 105 C) | 1 | 1 | every point | met | schematic, latch, ci-7 |
-| bank drift, 100 ns to 3 us after start and after a band change (-40, 105 C) | at most 0.05% | 0.0006% | tt, -40 C | 0.049 points | schematic, drift, ci-7 |
-| preset settling to 2 mV from the opposite tap (-40, 105 C) | at most 490 ns | 430 ns | ss, 105 C | 60 ns | schematic, preset, ci-7 |
-| pump charge settling after a 600 ps offset step | at most 3 cycles | 2 | tt, ss_hot | 1 cycle | drawn, blocks, stored-codes-loop |
-| stored codes with cal_fail at a rate whose nominal calibration passes | 0 | 0 | every corner | met | model, blocks, stored-codes-loop |
-| band kept from one temperature end reaches its rate at the other, every stored code | at least 0% | -1.39% (unmet; tt 1.24%, ss_hot 6.07%) | ff_cold | -1.39 points | schematic, bandhold, stored-codes-loop |
-| model bandwidth at the other temperature end, every stored code | 2 to 5 MHz | 1.16 to 6.90 MHz (unmet at every corner) | tt | -1.90 MHz | schematic, drawn pump and model, bandhold, stored-codes-loop |
-| model phase margin at the other temperature end, every stored code | at least 50 deg | 45.11 deg (unmet; ss_hot 49.33, ff_cold 47.55) | tt | -4.89 deg | schematic, drawn pump and model, bandhold, stored-codes-loop |
+| ring leaves the latched state (-40, 105 C) | 1 | 1 | every point | met | schematic, latch, ci-9 |
+| bank drift, 100 ns to 3 us after start and after a band change (-40, 105 C) | at most 0.05% | 0.0006% | tt, -40 C | 0.049 points | schematic, drift, ci-9 |
+| preset settling to 2 mV from the opposite tap (-40, 105 C) | at most 490 ns | 430 ns | ss, 105 C | 60 ns | schematic, preset, ci-9 |
+| pump charge settling after a 600 ps offset step | at most 3 cycles | 2 | tt, ss_hot | 1 cycle | drawn, blocks, ci-9 |
+| stored codes with cal_fail at a rate whose nominal calibration passes | 0 | 0 | every corner | met | model, blocks, ci-9 |
+| band kept from one temperature end reaches its rate at the other, every stored code | at least 0% | -1.39% (unmet; tt 1.24%, ss_hot 6.07%) | ff_cold | -1.39 points | schematic, bandhold, ci-9 |
+| model bandwidth at the other temperature end, every stored code | 2 to 5 MHz | 1.16 to 6.90 MHz (unmet at every corner) | tt | -1.90 MHz | schematic, drawn pump and model, bandhold, ci-9 |
+| model phase margin at the other temperature end, every stored code | at least 50 deg | 45.11 deg (unmet; ss_hot 49.33, ff_cold 47.55) | tt | -4.89 deg | schematic, drawn pump and model, bandhold, ci-9 |
 | lock point inside the drift monitor's asserting trips at both temperature ends, every stored code | at least 0 mV | 61.63 mV (ss_hot 157.42; ff_cold not measured, 8 codes out of reach at 105 C) | tt | unmet at ff_cold | schematic, bandhold, trip-rows |
 | model bandwidth from the lock point to each monitor trip, both ends, every stored code | 2 to 5 MHz | 1.155 to 6.896 MHz (unmet; ss_hot 1.548 to 4.837, ff_cold not measured) | tt | -1.90 MHz | schematic, drawn pump and model, bandhold, trip-rows |
 | model phase margin from the lock point to each monitor trip, both ends, every stored code | at least 50 deg | 45.11 deg (unmet; ss_hot 49.33, ff_cold not measured) | tt | -4.89 deg | schematic, drawn pump and model, bandhold, trip-rows |
@@ -96,14 +95,12 @@ The project's own rows, at every corner and at -40 and 105 C where marked:
 | drift monitor kick on vctrl (-40, 105 C) | at most 0.1 mV | 0.088 mV | ss_hot, 105 C | 0.012 mV | schematic, vmon, vmon |
 | drift monitor current, en high and en low (-40, 105 C) | at most 20 uA, 500 nA | 14.69 uA, 196.5 nA | ff_cold | 5.31 uA | schematic, vmon, vmon |
 
-The record names are the files under `doc/runs/`, dated 2026-12-22 except vmon and the logic's
-(2026-12-23). The transistor loop at tt with the drift monitor in the core (record vmon) gave
-43.80 ps, -70.8 dBc, 3.67 mW and 15.71%. The CI run of 2bf4a3f
-(`doc/runs/2026-12-22-ci-8.md`, 61.8 minutes on eight cores) gave every figure of both tables
-again. The static phase error is
+The record names in the tables are files under `doc/runs/`, dated 2026-12-22 except ci-9, vmon,
+logic and trip-rows (2026-12-23). The CI run of 73f3776 (`doc/runs/2026-12-23-ci-9.md`, 55.0
+minutes on eight cores) gave every figure of both tables, with the bench times. The static phase error is
 judged on the 20 cycles before the reference step and on the last 20, the worse kept. The loop ran
 the stored 800 MHz code with the least pump current: band 13 trim 2 at tt, band 15 trim 2 at
-ss_hot and band 9 trim 2 at ff_cold. One loop run took 14 to 19 minutes beside other runs.
+ss_hot and band 9 trim 2 at ff_cold. One loop run took 15 to 22 minutes beside other runs.
 
 The ring's tuning curve is flat above vc_mid and the ring slows by up to 7.7% from -40 to 105 C, so
 a code stored at one temperature end misses its rate at the other at ff_cold, and the gain at the
