@@ -124,11 +124,12 @@ The runs are named by their records:
 | B | "Loop rows on the stored codes, K0 = 66": blocks, loop, bandhold, logic and flow benches at each corner | 7af56b9 to 79ccc4e, as the record gives |
 | C | "Zero offset of the drawn detector and pump at low trim", pump bench at -40 and 105 C | 4bb4c7b |
 | D | "Calibration logic that holds": logic bench, start-up table, package testbench and flow on the present logic | 7d42304 to b8fcf3c, as the record gives |
+| E | "CI run of 73f3776", `.ci/run` on a clean clone, with the drift monitor in the core | 73f3776 |
 
-The CI run of 2bf4a3f (record "CI run of 2bf4a3f") ran every bench of these tables again on the
-present design and gave the figures of runs A and B to the digits shown. The ring, buffers,
-divider, bias and filter are unchanged since run A, so its oscillator, phase,
-latch, drift and preset figures still describe the design. The model's rows are judged on every
+The CI run of 73f3776 (run E) ran every bench of these tables again with the drift monitor in the
+core and the cheaper phases, drift, pump and detector decks. It gave the figures of runs A and B
+to the digits shown, except the rows marked E, which moved with the monitor's load and the
+phases bench's secant steps by the amounts shown. The model's rows are judged on every
 code that the logic can store, and the worst is given. "Least margin" is the distance of the worst
 figure from its limit.
 
@@ -138,12 +139,12 @@ figure from its limit.
 | slowest band at vc_lo | at most 500 MHz | 306.3 MHz | 208.8 MHz | 436.2 MHz | 63.8 MHz | schematic | A |
 | least overlap of adjacent bands | at least 10% | 41.8% | 35.6% | 46.7% | 25.6 points | schematic | A |
 | lock on transistors at 800 MHz | 1 | 1 | 1 | 1 | met | extracted | B |
-| static phase error, no trim | at most 100 ps | 43.7 ps | 45.9 ps | 18.3 ps | 54.1 ps | extracted | B |
-| reference spur at 800 MHz | at most -32 dBc | -70.8 dBc | -74.9 dBc | -66.5 dBc | 34.5 dB | extracted | B |
-| power at 800 MHz, buffers included | at most 12 mW at tt | 3.65 mW | | | 8.35 mW | extracted | B |
-| model against transistors on a 100 ps step | at most 20% | 16.0% | 13.4% | 8.6% | 4.0 points | extracted and model | B |
-| phase spacing at 800 MHz, no mismatch | at most 8 ps | 0.007 ps | 0.012 ps | 0.010 ps | 7.99 ps | schematic | A |
-| phase spacing, 20 mismatch samples | at most 8 ps | 7.28 ps | | | 0.72 ps | schematic | A |
+| static phase error, no trim | at most 100 ps | 43.8 ps | 45.9 ps | 18.3 ps | 54.1 ps | extracted | E |
+| reference spur at 800 MHz | at most -32 dBc | -70.8 dBc | -74.9 dBc | -66.6 dBc | 34.6 dB | extracted | E |
+| power at 800 MHz, buffers and drift monitor included | at most 12 mW at tt | 3.67 mW | | | 8.33 mW | extracted | E |
+| model against transistors on a 100 ps step | at most 20% | 15.7% | 13.4% | 8.6% | 4.3 points | extracted and model | E |
+| phase spacing at 800 MHz, no mismatch | at most 8 ps | 0.009 ps | 0.013 ps | 0.011 ps | 7.99 ps | schematic | E |
+| phase spacing, 20 mismatch samples | at most 8 ps | 7.27 ps | | | 0.73 ps | schematic | E |
 | bandwidth, every stored code of every rate | 2 to 5 MHz | 2.24 to 4.35 MHz | 2.09 to 3.72 MHz | 2.34 to 4.18 MHz | 0.09 MHz | model | B |
 | phase margin, every stored code | at least 50 deg | 53.0 | 52.9 | 52.8 | 2.8 deg | model | B |
 | integrated random jitter, 100 kHz to 50 MHz, 800 MHz (estimate) | at most 10 ps | 3.55 ps | 4.63 ps | 3.02 ps | 5.37 ps | model on simulated sensitivities and device noise | B |
