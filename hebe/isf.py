@@ -160,7 +160,11 @@ def noise_table(vectors, tolerance=0.02):
     if not spectra:
         raise IsfError("the noise table names no device")
 
-    parents = {name for name in spectra if any(other.startswith(name + ".") for other in spectra)}
+    # a name with any other name below it is a device whose generators are listed too
+    parents = set()
+    for name in spectra:
+        words = name.split(".")
+        parents.update(prefix for prefix in (".".join(words[:k]) for k in range(1, len(words))) if prefix in spectra)
     thermal, flicker = {}, {}
     for name in spectra:
         parent = name.rsplit(".", 1)[0]
