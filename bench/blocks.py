@@ -1,5 +1,8 @@
+import itertools
+import queue
 import sys
-from concurrent.futures import ThreadPoolExecutor
+import threading
+from concurrent.futures import Future
 from pathlib import Path
 
 import numpy as np
@@ -24,7 +27,7 @@ OPPOSITE = {"lo": "hi", "ml": "mh", "mid": "lo", "mh": "ml", "hi": "lo"}
 PRESET_RUN = 400e-9
 REFERENCE_HZ = 100e6
 SAMPLING_DELAY = 5e-9
-WORKERS = 2
+WORKERS = 3
 NOISE_MODULUS = 8
 TABLE_LOW, TABLE_HIGH, TABLE_POINTS = 10e3, 100e6, 81
 SOURCE_NETLISTS = "schematic netlists with the detector and pump extracted from layout"
@@ -35,6 +38,80 @@ PLATEAU_CYCLES = 14
 STEPS_PER_CYCLE = 60
 TOP_RATIO = 1.3
 LOW_RATIO = 0.7
+
+
+class Runs:
+    """At most a fixed number of simulations at once, the lowest rank first, then in order of submission.
+
+    A job given to submit runs whole on one worker and never waits on another job. Work that waits
+    goes to task, in a thread of its own, and every run it submits takes the task's rank.
+    """
+
+    def __init__(self, workers):
+        self.queue = queue.PriorityQueue()
+        self.order = itertools.count()
+        self.local = threading.local()
+        self.closed = False
+        self.workers = [threading.Thread(target=self.work) for _ in range(workers)]
+        for worker in self.workers:
+            worker.start()
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, kind, error, trace):
+        self.closed = True
+        # on a failure, drop the runs not started, so that none outlives the bench
+        if kind is not None:
+            while True:
+                try:
+                    self.queue.get_nowait()[2].cancel()
+                except queue.Empty:
+                    break
+        last = float("inf") if kind is None else float("-inf")
+        for _ in self.workers:
+            self.queue.put((last, next(self.order), None, None, None))
+        for worker in self.workers:
+            worker.join()
+
+    def rank(self, value):
+        self.local.rank = value
+
+    def submit(self, function, *args):
+        if self.closed:
+            raise RuntimeError("the run pool is closed")
+        future = Future()
+        self.queue.put((getattr(self.local, "rank", 1), next(self.order), future, function, args))
+        return future
+
+    def map(self, function, *iterables):
+        futures = [self.submit(function, *args) for args in zip(*iterables)]
+        return (future.result() for future in futures)
+
+    def task(self, rank, function, *args):
+        future = Future()
+
+        def body():
+            self.local.rank = rank
+            try:
+                future.set_result(function(*args))
+            except BaseException as error:
+                future.set_exception(error)
+
+        threading.Thread(target=body, daemon=True).start()
+        return future
+
+    def work(self):
+        while True:
+            _, _, future, function, args = self.queue.get()
+            if future is None:
+                return
+            if not future.set_running_or_notify_cancel():
+                continue
+            try:
+                future.set_result(function(*args))
+            except BaseException as error:
+                future.set_exception(error)
 
 
 def preset_deck(vdd, temp, tap):
@@ -78,9 +155,9 @@ def preset_fit(vectors, tap, values):
 
 
 def filter_tables(corner, pool):
-    values = loop_filter.values()
     runs = {tap: pool.submit(sim.run, preset_deck(corner["vdd"], corner["temp"], tap), f"preset_{tap}")
             for tap in TAPS}
+    values = pool.submit(loop_filter.values).result()
     fits = {tap: preset_fit(runs[tap].result()[1], tap, values) for tap in TAPS}
     taus = {tap: fit[0] for tap, fit in fits.items()}
     errors = {tap: fit[2] for tap, fit in fits.items()}
@@ -162,20 +239,27 @@ def tuning_tables(corner, ladder, pool):
             for band, points in enumerate(curves)}
 
 
-def main():
-    corner = sim.corner()
-    pump_figures = pump.main()
-    detector_figures = detector.main()
+def block_tables(corner, runs):
+    """The model's tables from every block, the preset figures, and the edge noise run beside them."""
+    # the pump and detector chains first, then the bands and divider searches fill the workers
+    pump_job = runs.task(0, pump.main, runs)
+    detector_job = runs.task(0, detector.detector_figures, corner, runs)
+    filter_job = runs.task(0, filter_tables, corner, runs)
+    modes_job = runs.task(1, detector.divides, corner, runs)
+    fmax_job = runs.task(1, detector.fmax, corner, runs)
+    delay = runs.submit(divider_delay, corner)
+    oscillator = runs.task(1, lambda: tuning_tables(corner, filter_job.result()[1], runs))
+    feedback = runs.task(2, edges.feedback_noise, corner, runs)
+
+    pump_figures = pump_job.result()
+    detector_figures = detector.report({**detector_job.result(), "div_ok": modes_job.result(),
+                                        "div_fmax_mhz": fmax_job.result()})
     for name, figures in (("pump", pump_figures), ("detector", detector_figures)):
         if not isinstance(figures, dict):
             raise sim.SimulationError(f"the {name} bench returned no figures for the model")
     # the pump bench leaves its pulse sweep in the run folder
     pump_delay = sweep_charge_delay(sim.read_raw(sim.workdir() / "pulse_sweep.raw"), corner["vdd"])
-
-    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        filter_values, ladder, taus, errors = filter_tables(corner, pool)
-        delay = pool.submit(divider_delay, corner)
-        oscillator = tuning_tables(corner, ladder, pool)
+    filter_values, ladder, taus, errors = filter_job.result()
 
     tables = {
         "supply": {"vdda_v": corner["vdd"]},
@@ -187,8 +271,20 @@ def main():
         "ladder": ladder,
         "divider": {"delay_s": delay.result()},
         "loop": {"sampling_delay_s": SAMPLING_DELAY},
-        "oscillator": oscillator,
+        "oscillator": oscillator.result(),
     }
+    return tables, taus, errors, feedback
+
+
+def main():
+    corner = sim.corner()
+    with Runs(WORKERS) as runs:
+        tables, taus, errors, feedback = block_tables(corner, runs)
+        model_figures(corner, runs, tables, taus, errors, feedback)
+
+
+def model_figures(corner, runs, tables, taus, errors, feedback):
+    """The parameter file, and the figures of the model from it, with the noise at the 800 MHz lock point."""
     path = sim.workdir() / "params.toml"
     comment = f"generated by bench/blocks.py at {corner['name']} from {SOURCE_NETLISTS}"
     path.write_text(format_params(tables, comment))
@@ -220,7 +316,8 @@ def main():
 
     loop_rows(params, results)
 
-    tables["noise"] = noise_table(corner, params, results[NOISE_MODULUS])
+    runs.rank(0)
+    tables["noise"] = noise_table(corner, params, results[NOISE_MODULUS], runs, feedback)
     path.write_text(format_params(tables, comment))
     jitter(corner, load_params(path), results[NOISE_MODULUS])
 
@@ -255,13 +352,16 @@ def outcome_label(modulus, outcome):
     return f"n{modulus}_b{outcome.band}_t{outcome.trim}" + ("_failed" if outcome.failed else "")
 
 
-def noise_table(corner, params, result):
+def noise_table(corner, params, result, runs=None, feedback=None):
     """Every source's white part and flicker coefficient at the rate's lock point."""
     lock = analysis.lock_control(params, result.band, NOISE_MODULUS)
     share = params.reset / params.ref_period
-    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        loop_part, figures = pumpnoise.pump_noise(corner, result.trim, lock, share, params.r1, params.c1, pool)
-        edge_part = edges.edge_noise(corner, result.band, lock, pool)
+    if runs is None:
+        with Runs(WORKERS) as own:
+            return noise_table(corner, params, result, own, feedback)
+    loop_job = runs.task(0, pumpnoise.pump_noise, corner, result.trim, lock, share, params.r1, params.c1, runs)
+    edge_part = edges.edge_noise(corner, result.band, lock, runs, feedback)
+    loop_part, figures = loop_job.result()
     for name, value in figures.items():
         print(f"{name} = {value:.4g}")
 

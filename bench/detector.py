@@ -13,6 +13,7 @@ CLOCK_PERIOD = 1.25e-9
 SWEEP_PS = np.arange(-150.0, 151.0, 15.0)
 SETTLE_CYCLES = 4
 FMAX_SWEEP_MHZ = np.arange(900.0, 4001.0, 100.0)
+FMAX_COARSE = 5
 
 
 def header(corner, title):
@@ -193,29 +194,58 @@ def divides(corner, runs):
     return 1
 
 
-def fmax(corner, runs):
-    def works(mhz):
-        period = 1e-6 / mhz
-        deck = divider_deck(corner, period, [(0.0, 0)], 45 * period)
-        _, wave = sim.run(deck, f"divider_{int(mhz)}mhz")
-        half = corner["vdd"] / 2
-        clock = measure.crossings(wave["time"], wave["v(ring)"], half, "rise")
-        output = measure.crossings(wave["time"], wave["v(fdiv)"], half, "rise")
-        output = output[output > 15 * period]
-        if output.size < 4:
-            return False
-        counts, errors = measure.cycle_counts(clock, output)
-        return bool(np.all(counts == 5) and np.all(errors < 0.2))
+def works(corner, mhz):
+    """1 when the divider at N = 5 counts every cycle of a clock at mhz."""
+    period = 1e-6 / mhz
+    deck = divider_deck(corner, period, [(0.0, 0)], 45 * period)
+    _, wave = sim.run(deck, f"divider_{int(mhz)}mhz")
+    half = corner["vdd"] / 2
+    clock = measure.crossings(wave["time"], wave["v(ring)"], half, "rise")
+    output = measure.crossings(wave["time"], wave["v(fdiv)"], half, "rise")
+    output = output[output > 15 * period]
+    if output.size < 4:
+        return False
+    counts, errors = measure.cycle_counts(clock, output)
+    return bool(np.all(counts == 5) and np.all(errors < 0.2))
 
-    # two frequencies at a time, upwards, until one fails
-    best = 0.0
-    for index in range(0, FMAX_SWEEP_MHZ.size, 2):
-        pair = FMAX_SWEEP_MHZ[index:index + 2]
-        for mhz, ok in zip(pair, runs.map(works, pair)):
-            if not ok:
-                return best
-            best = mhz
-    raise measure.MeasurementError(f"divider still works at {best:g} MHz, the top of the sweep")
+
+def highest_working(grid, coarse, test):
+    """The last grid frequency below the first failing one, as a sweep upwards from the bottom finds it.
+
+    Every coarse-th point and the top are tested first, all at once. Only the points between the
+    last coarse pass and the first coarse fail follow, so a failure that spans a coarse point
+    stops the search there as the sweep would; one narrower than the coarse step below the edge
+    is not seen.
+    """
+    grid = list(grid)
+    if not grid or coarse < 1:
+        raise measure.MeasurementError("the divider search has no frequencies")
+    first = sorted(set(range(0, len(grid), coarse)) | {len(grid) - 1})
+    passed = dict(zip(first, test([grid[index] for index in first])))
+    failing = [index for index in first if not passed[index]]
+    if not failing:
+        raise measure.MeasurementError(f"divider still works at {grid[-1]:g} MHz, the top of the sweep")
+    top = failing[0]
+    below = max([index for index in first if index < top], default=-1)
+    between = list(range(below + 1, top))
+    passed.update(zip(between, test([grid[index] for index in between])))
+    edge = next(index for index in range(below + 1, top + 1) if not passed[index])
+    if edge == 0:
+        return 0.0
+    return float(grid[edge - 1])
+
+
+def fmax(corner, runs):
+    return highest_working(FMAX_SWEEP_MHZ, FMAX_COARSE,
+                           lambda points: list(runs.map(lambda mhz: works(corner, mhz), points)))
+
+
+def report(figures):
+    """Print the figures; return them with the detector's two in seconds for the model."""
+    for name in ("pfd_reset_ps", "pfd_up_ps", "pfd_dn_ps", "pfd_offset_ps", "div_ok", "div_fmax_mhz",
+                 "pfd_power_uw", "div_power_uw", "refrx_power_uw"):
+        print(f"{name} = {figures[name]:.4g}")
+    return {"reset_s": figures["pfd_reset_ps"] * 1e-12, "offset_s": figures["pfd_offset_ps"] * 1e-12, **figures}
 
 
 def main():
@@ -224,10 +254,7 @@ def main():
         figures = detector_figures(corner, runs)
         figures["div_ok"] = divides(corner, runs)
         figures["div_fmax_mhz"] = fmax(corner, runs)
-    for name in ("pfd_reset_ps", "pfd_up_ps", "pfd_dn_ps", "pfd_offset_ps", "div_ok", "div_fmax_mhz",
-                 "pfd_power_uw", "div_power_uw", "refrx_power_uw"):
-        print(f"{name} = {figures[name]:.4g}")
-    return {"reset_s": figures["pfd_reset_ps"] * 1e-12, "offset_s": figures["pfd_offset_ps"] * 1e-12, **figures}
+    return report(figures)
 
 
 if __name__ == "__main__":

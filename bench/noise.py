@@ -262,14 +262,15 @@ def kick_run(corner, band, vctrl, period, node, charge, name):
 
 
 def ring_noise(corner, band, vctrl, pool):
-    deck, wave, period, bias_phases, points = ring_bias(corner, band, vctrl)
+    deck, wave, period, bias_phases, points = pool.submit(ring_bias, corner, band, vctrl).result()
+    # the tail's kick has a fixed charge, so it runs beside the frozen decks that size the others
+    tail_run = pool.submit(kick_run, corner, band, vctrl, period, "xvco.vsn", TAIL_KICK, "ring_kick_tail")
     sources = ring_sources(deck, bias_phases, points, pool)
     swing = np.array([point["n0"] for point in points])
     qmax = isf.charge_swing(swing, sources["capacitance"])
 
     runs = {size: pool.submit(kick_run, corner, band, vctrl, period, "n0", size * qmax, f"ring_kick{k}")
             for k, size in enumerate(KICK_SIZES)}
-    tail_run = pool.submit(kick_run, corner, band, vctrl, period, "xvco.vsn", TAIL_KICK, "ring_kick_tail")
     kicks = {size: run.result() for size, run in runs.items()}
     tail_phases, tail_sensitivity = tail_run.result()
 
@@ -395,7 +396,7 @@ def feedback_noise(corner, pool):
         stop = rises[-1] + period
         deck = "\n".join(line for line in detector.detector_deck(corner, rises, stop).splitlines()
                          if not line.lower().startswith(".save")) + "\n"
-        _, wave = sim.run(deck, f"edges{attempt}")
+        _, wave = pool.submit(sim.run, deck, f"edges{attempt}").result()
         fref, fdiv, up, dn = (output_edge(wave, node, stop) for node in ("fref", "fdiv", "up", "dn"))
         if None not in (fref, fdiv, up, dn) and fref < up < fref + 2e-9 and fdiv < dn < fdiv + 2e-9:
             break
@@ -413,12 +414,15 @@ def feedback_noise(corner, pool):
     return receiver, divider, detector_part
 
 
-def edge_noise(corner, band, vctrl, pool):
-    """Ring phase noise and the edge-time noise of buffer, divider, receiver and detector at one lock point."""
+def edge_noise(corner, band, vctrl, pool, feedback=None):
+    """Ring phase noise and the edge-time noise of buffer, divider, receiver and detector at one lock point.
+
+    feedback is the run of feedback_noise where it was started already, since it needs no lock point.
+    """
     ring = ring_noise(corner, band, vctrl, pool)
     details = ring.pop("details")
     buffer = buffer_noise(details["deck"], details["wave"], corner["vdd"], 1 / ring["vco_f0_hz"], pool)
-    receiver, divider, detector_part = feedback_noise(corner, pool)
+    receiver, divider, detector_part = feedback.result() if feedback else feedback_noise(corner, pool)
 
     figures = {
         **ring,

@@ -204,9 +204,14 @@ def pulse_sweep(vdd, temp, trim, tag=""):
     return sweep_transfer(*pulse_run(vdd, temp, trim, anchor, receiver, SWEEP, f"pulse_sweep{tag}"))
 
 
-def pulse_transfer(vdd, temp, trim, pool):
-    """Zero offset, slope and settling of the charge per cycle against the detector-input offset."""
-    anchor, receiver = probe(vdd, temp, trim)
+def pulse_transfer(vdd, temp, trim, pool, probing=None):
+    """Zero offset, slope and settling of the charge per cycle against the detector-input offset.
+
+    probing is the probe's run where it was started already.
+    """
+    if probing is None:
+        probing = pool.submit(probe, vdd, temp, trim)
+    anchor, receiver = probing.result()
     steps = {sign: [0] * WARM_CYCLES + [sign * STEP_PS] * STEP_BEFORE + [0] * STEP_AFTER for sign in (-1, 1)}
     runs = {"sweep": pool.submit(pulse_run, vdd, temp, trim, anchor, receiver, SWEEP, "pulse_sweep")}
     for sign, offsets in steps.items():
@@ -244,7 +249,15 @@ def calibrated_trim(name):
     return int(given)
 
 
-def main():
+def main(pool=None):
+    """Every pump figure, printed, and those the model takes returned.
+
+    Every simulation goes through pool, or two at a time without one. The probe of the pulse
+    transfer goes ahead of the dc points, since the pulse runs wait on it.
+    """
+    if pool is None:
+        with ThreadPoolExecutor(max_workers=2) as own:
+            return main(own)
     corner = sim.corner()
     vdd = corner["vdd"]
     own = corner["temp"]
@@ -252,9 +265,10 @@ def main():
     jobs = [(temp, trim, state) for temp in TEMPS.values() for trim in TRIMS for state in STATES]
     jobs += [(own, trim, state) for trim in sorted({0, trim_used}) for state in STATES]
     jobs = list(dict.fromkeys(jobs))
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        results = dict(zip(jobs, pool.map(lambda job: point(vdd, *job), jobs)))
-        transfer = pulse_transfer(vdd, own, trim_used, pool)
+    probing = pool.submit(probe, vdd, own, trim_used)
+    points = [pool.submit(point, vdd, *job) for job in jobs]
+    transfer = pulse_transfer(vdd, own, trim_used, pool, probing)
+    results = dict(zip(jobs, (run.result() for run in points)))
 
     idle_pct, mismatch, window_pct = [], [], []
     for label, temp in TEMPS.items():

@@ -307,7 +307,7 @@ LOOP_PART = {"pump_white_a2_hz": 2.5e-24, "pump_flicker_a2": 1.7e-18, "r1_white_
 
 def stubbed_blocks(monkeypatch, tmp_path, edges):
     blocks = bench_module("blocks")
-    monkeypatch.setattr(blocks.edges, "edge_noise", lambda corner, band, vctrl, pool: dict(edges))
+    monkeypatch.setattr(blocks.edges, "edge_noise", lambda corner, band, vctrl, pool, feedback=None: dict(edges))
     monkeypatch.setattr(blocks.pumpnoise, "pump_noise", lambda *args: (dict(LOOP_PART), {"cp_noise_pa": 2.0}))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     return blocks
