@@ -40,7 +40,7 @@ every run's process time (deck written to log written) is given as well.
 The figures include bandwidth 2.240 to 4.349 MHz, phase margin 53.01 to 55.43 degrees, relock 1.770 us,
 rj_rms_ps 3.553, band codes 7, 10, 12, 13 and div_fmax_mhz 3000 at tt. At ff_cold they include bandwidth 2.337 to
 4.176 MHz, relock 1.450 to 1.940 us, rj_rms_ps 3.016, band code 9 at 800 MHz and div_fmax_mhz 3800. Both corners
-give these before and after. phase_noise.csv is equal too, apart from its comment line.
+give these before and after. phase_noise.csv is identical too.
 
 At tt the pump chain now ends at 85 s and the detector chain at 120 s. The tuning bands end at 190 s, and the noise
 stage after the model takes 50 s, most of it the three kick transients side by side (34 s each). The wall target of
