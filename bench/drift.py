@@ -10,7 +10,8 @@ from hebe import measure, ring, sim  # noqa: E402
 TARGET = 800e6
 MID = 0.47
 SETTLE = 6e-9
-SHORT_CYCLES = 20
+SHORT_CYCLES = 10
+LEAST_CYCLES = 5
 STEPS_PER_CYCLE = 50
 FASTEST = 1.25 * TARGET
 EARLY = 100e-9
@@ -50,25 +51,29 @@ def edges(name, vdd, temp, vctrl, bands, stop):
     return measure.crossings(wave["time"], wave["v(r0)"] - wave["v(r4)"], 0.0)
 
 
-# The band search meets its neighbour codes again, and the secant steps start where it ended.
+# The secant steps start from the band search's run at vc_mid.
 @functools.cache
 def frequency(vdd, temp, band, vctrl):
+    """Ring frequency over SHORT_CYCLES of half the target after SETTLE.
+
+    Five cycles are asked in that window, so a slow band far from the target still
+    counts; near the target the window holds twenty.
+    """
     name = f"short_b{band}_{vctrl:.4f}"
     stop = SETTLE + SHORT_CYCLES / (0.5 * TARGET)
-    return ring.window_frequency(edges(name, vdd, temp, vctrl, [(0.0, band)], stop), SETTLE, stop)
+    found = edges(name, vdd, temp, vctrl, [(0.0, band)], stop)
+    return ring.window_frequency(found, SETTLE, stop, LEAST_CYCLES)
 
 
 def band_search(vdd, temp):
-    """Successive approximation at vc_mid, then the nearer of the code and the next one up."""
+    """Band nearest the target at vc_mid, the codes of each step run two at a time."""
     vctrl = MID * vdd
-    code = 0
-    for bit in (8, 4, 2, 1):
-        if frequency(vdd, temp, code | bit, vctrl) <= TARGET:
-            code |= bit
-    if code == 15:
-        return code
-    low, high = (frequency(vdd, temp, band, vctrl) for band in (code, code + 1))
-    return code if abs(low - TARGET) <= abs(high - TARGET) else code + 1
+
+    def measure_codes(codes):
+        with ThreadPoolExecutor(max_workers=2) as pool:
+            return list(pool.map(lambda band: frequency(vdd, temp, band, vctrl), codes))
+
+    return ring.band_for_target(measure_codes, TARGET)
 
 
 def control_for_target(vdd, temp, band):

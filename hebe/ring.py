@@ -57,3 +57,51 @@ def code_overlap_pct(low, high):
     overlap = np.where(rise > 0, high[:-1] - low[1:], rise)
     narrower = np.minimum(span[:-1], span[1:])
     return float(np.min(100 * overlap / narrower))
+
+
+def band_for_target(measure_codes, target, codes=16, first=(8, 15)):
+    """Band whose frequency at one control voltage lies nearest target, from its bracket.
+
+    measure_codes takes a list of codes and returns their frequencies, so the codes of one call
+    can run side by side. On bands that rise with the code the answer equals that of successive
+    approximation: the highest code at or under target, or the code above it where that lies nearer.
+    After the first two codes, each call measures the code that the period, taken as straight in
+    the code between the two measured codes nearest target, puts at target, and the code above it.
+    """
+    if codes < 2 or len(first) != 2 or first[0] == first[1] or not all(0 <= code < codes for code in first):
+        raise MeasurementError("need two bands or more and two different first codes among them")
+    known = {}
+
+    def ask(wanted):
+        wanted = sorted(code for code in set(wanted) if code not in known)
+        if not wanted:
+            return
+        found = [float(value) for value in measure_codes(wanted)]
+        if len(found) != len(wanted) or not np.all(np.isfinite(found)) or min(found) <= 0:
+            raise MeasurementError(f"codes {wanted} gave frequencies {found}")
+        known.update(zip(wanted, found))
+
+    def nearer(code):
+        return code if abs(known[code] - target) <= abs(known[code + 1] - target) else code + 1
+
+    ask(first)
+    while True:
+        low = max((code for code in known if known[code] <= target), default=None)
+        high = min((code for code in known if known[code] > target), default=None)
+        if low == codes - 1:
+            return low
+        if high == 0:
+            ask([1])
+            return nearer(0)
+        if low is not None and low + 1 == high:
+            return nearer(low)
+
+        # the period is close to straight in the code, so the two nearest codes predict the bracket
+        (c0, f0), (c1, f1) = sorted(sorted(known.items(), key=lambda item: abs(1 / item[1] - 1 / target))[:2])
+        if f1 == f0:
+            raise MeasurementError(f"codes {c0} and {c1} run at the same frequency")
+        guess = c0 + (1 / target - 1 / f0) / (1 / f1 - 1 / f0) * (c1 - c0)
+        floor = 0 if low is None else low
+        ceiling = codes - 1 if high is None else high - 1
+        code = int(min(max(np.floor(guess), floor), ceiling))
+        ask([code, code + 1] if code + 1 < codes else [code])

@@ -87,3 +87,58 @@ def test_code_overlap_refuses_garbled_bands():
         ring.code_overlap_pct([400.0, float("nan")], [600.0, 700.0])
     with pytest.raises(MeasurementError):
         ring.code_overlap_pct([400.0, 500.0], [600.0, 450.0])
+
+
+def successive_approximation(frequencies, target):
+    code = 0
+    for bit in (8, 4, 2, 1):
+        if frequencies[code | bit] <= target:
+            code |= bit
+    if code == 15:
+        return code
+    return code if abs(frequencies[code] - target) <= abs(frequencies[code + 1] - target) else code + 1
+
+
+def searched(frequencies, target):
+    calls = []
+
+    def measure_codes(codes):
+        calls.append(list(codes))
+        return [frequencies[code] for code in codes]
+
+    return ring.band_for_target(measure_codes, target), calls
+
+
+def test_band_search_of_a_known_bank():
+    # bands 12 and 13 run at 769.2 and 808.1 MHz
+    frequencies = 1e12 / (2050.0 - 62.5 * np.arange(16))
+    assert searched(frequencies, 800e6) == (13, [[8, 15], [12, 13]])
+    assert searched(frequencies, 780e6) == (12, [[8, 15], [12, 13]])
+    assert searched(frequencies, 2e9) == (15, [[8, 15]])
+    assert searched(frequencies, 400e6) == (0, [[8, 15], [0, 1]])
+
+
+def test_band_search_equals_successive_approximation_on_rising_banks():
+    rng = np.random.default_rng(7)
+    for _ in range(2000):
+        first = rng.uniform(1000.0, 4000.0)
+        slope = rng.uniform(0.01, 0.045) * first
+        bend = rng.uniform(-0.4, 0.4) * slope
+        period = first - slope * np.arange(16) + bend * np.arange(16) ** 2 / 15
+        frequencies = 1e12 / period
+        assert np.all(np.diff(frequencies) > 0)
+        target = rng.uniform(0.8 * frequencies[0], 1.2 * frequencies[15])
+        band, calls = searched(frequencies, target)
+        assert band == successive_approximation(frequencies, target)
+        assert sum(len(codes) for codes in calls) <= 7
+
+
+def test_band_search_refuses_garbled_frequencies():
+    with pytest.raises(MeasurementError):
+        ring.band_for_target(lambda codes: [800e6] * len(codes), 700e6)
+    with pytest.raises(MeasurementError):
+        ring.band_for_target(lambda codes: [float("nan")] * len(codes), 800e6)
+    with pytest.raises(MeasurementError):
+        ring.band_for_target(lambda codes: [700e6], 800e6)
+    with pytest.raises(MeasurementError):
+        ring.band_for_target(lambda codes: [1.0] * len(codes), 800e6, first=(3, 3))
