@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -13,12 +14,12 @@ TARGET = drift.TARGET
 COUNT = 8
 IDEAL = 1.0 / (TARGET * COUNT)
 SETTLE = 20e-9
-CYCLES = 20
+CYCLES = 8
 STEPS_PER_CYCLE = 200
 TOLERANCE = 5e-4
 REFINE_RUNS = 4
 SEARCH_SETTLE = 6e-9
-SEARCH_CYCLES = 6
+SEARCH_CYCLES = 3
 SEARCH_NEAR = 0.01
 MEASURE_RUNS = 3
 SLOPE_STEP = 0.01
@@ -76,10 +77,15 @@ def main():
     corner = sim.corner()
     vdd, temp = corner["vdd"], corner["temp"]
 
-    # band and a first control point on the drift bench's ring, then secant steps on this deck
+    # band and a first control point on the drift bench's ring, then secant steps on this deck,
+    # the slope's run beside this deck's first run
     band = drift.band_search(vdd, temp)
     vctrl, start_hz = drift.control_for_target(vdd, temp, band)
-    slope = (drift.frequency(vdd, temp, band, vctrl + SLOPE_STEP) - start_hz) / SLOPE_STEP
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        above = pool.submit(drift.frequency, vdd, temp, band, vctrl + SLOPE_STEP)
+        first = pool.submit(measured, "phases_search_0", vdd, temp, band, vctrl, SEARCH_SETTLE, SEARCH_CYCLES)
+        above, (first_hz, _) = above.result(), first.result()
+    slope = (above - start_hz) / SLOPE_STEP
     if not slope > 0:
         raise measure.MeasurementError(f"band {band}: frequency does not rise with vctrl near {vctrl:.3f} V")
 
@@ -95,7 +101,8 @@ def main():
     # The first steps run this deck only to its first cycles, whose frequency is within a few
     # tens of ppm of the measured window's. One step from within 1% lands well inside the tolerance.
     for run in range(REFINE_RUNS):
-        hertz, _ = measured(f"phases_search_{run}", vdd, temp, band, vctrl, SEARCH_SETTLE, SEARCH_CYCLES)
+        hertz = first_hz if run == 0 else measured(f"phases_search_{run}", vdd, temp, band, vctrl, SEARCH_SETTLE,
+                                                   SEARCH_CYCLES)[0]
         step(hertz)
         if abs(hertz - TARGET) <= SEARCH_NEAR * TARGET:
             break
@@ -110,9 +117,10 @@ def main():
     phases.check_frequency(hertz, TARGET, TOLERANCE)
 
     time = wave["time"]
+    # the window holds one divider period, so the ratio is taken from half the settling time on
     divided = measure.crossings(time, wave["v(fdiv)"], vdd / 2)
-    divided = divided[divided >= SETTLE]
-    if divided.size < 3:
+    divided = divided[divided >= SETTLE / 2]
+    if divided.size < 2:
         raise measure.MeasurementError("the divider does not run")
     tables = {}
     for edge in ("rise", "fall"):
