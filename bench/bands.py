@@ -14,6 +14,9 @@ CYCLES = 14
 STEPS_PER_CYCLE = 60
 KVCO_STEP = 0.05
 RETRIES = 3
+PREDICTED_CYCLES = 12
+PREDICTED_MARGIN = 0.9
+KEEP_CYCLES = 11.5
 
 
 def guess_mhz(band):
@@ -83,10 +86,10 @@ def analyse(vectors, vdd, band, control):
             "vctrl": float(np.mean(vectors[f"v({control})"][window]))}
 
 
-def point(job):
+def point(job, stop=None):
+    """One band at one tap or control voltage; stop shortens the first run below the guess's."""
     band, tap, vdd, temp, vctrl = job
     name = f"band{band}_{tap}_{temp:g}" if vctrl is None else f"kvco{band}_{vctrl:.3f}_{temp:g}"
-    stop = None
     for _ in range(RETRIES):
         _, vectors = sim.run(deck(band, tap, vdd, temp, name, vctrl, stop), name)
         edges = edges_after_start(vectors)
@@ -98,12 +101,36 @@ def point(job):
     return analyse(vectors, vdd, band, tap if vctrl is None else "vctrl")
 
 
+def predicted_stop(band, mhz_first, mhz_last):
+    """Stop for the cycles that the band's frequency needs, taken as straight in period between the end bands.
+
+    PREDICTED_CYCLES at PREDICTED_MARGIN of that frequency, unless the guess's own stop is earlier
+    and still holds KEEP_CYCLES, in which case the band keeps the guess's run.
+    """
+    period = (1.0 / mhz_first + (1.0 / mhz_last - 1.0 / mhz_first) * band / (BANDS - 1)) / 1e6
+    guessed = SETTLE + CYCLES / (0.6e6 * guess_mhz(band))
+    predicted = SETTLE + PREDICTED_CYCLES * period / PREDICTED_MARGIN
+    return guessed if predicted >= guessed >= SETTLE + KEEP_CYCLES * period else predicted
+
+
 def main():
     corner = sim.corner()
     vdd, temp = corner["vdd"], corner["temp"]
-    jobs = [(band, tap, vdd, temp, None) for band in range(BANDS) for tap in ("vc_lo", "vc_hi")]
+    taps = ("vc_lo", "vc_hi")
+
+    # the end bands on the guess, then the others for the cycles their frequency needs
+    ends = [(band, tap) for band in (0, BANDS - 1) for tap in taps]
+    inner = [(band, tap) for band in range(1, BANDS - 1) for tap in taps]
     with ThreadPoolExecutor(max_workers=2) as pool:
-        results = list(pool.map(point, jobs))
+        found = dict(zip(ends, pool.map(lambda key: point((*key, vdd, temp, None)), ends)))
+
+        def shortened(key):
+            band, tap = key
+            stop = predicted_stop(band, found[0, tap]["mhz"], found[BANDS - 1, tap]["mhz"])
+            return point((band, tap, vdd, temp, None), stop)
+
+        found.update(zip(inner, pool.map(shortened, inner)))
+    results = [found[band, tap] for band in range(BANDS) for tap in taps]
     low = [results[2 * band]["mhz"] for band in range(BANDS)]
     high = [results[2 * band + 1]["mhz"] for band in range(BANDS)]
 
