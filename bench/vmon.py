@@ -127,6 +127,23 @@ def refine(vdd, output, edge, coarse, name, temp=None):
     return found
 
 
+def find_trips(vdd, edges=("rise", "fall"), temp=None, off=False, prefix=""):
+    """The survey run and each output's trips read off it, then refined on slower ramps.
+
+    Returns the survey's ramp, windows and vectors, and {output: {edge: volts}}. With off, the
+    monitor is disabled for the survey's last OFF.
+    """
+    ramp, windows = survey(vdd)
+    disable = ramp.now - OFF if off else None
+    _, wave = sim.run(deck(vdd, ramp, disable, temp), f"{prefix}vmon")
+    found = {}
+    for start, stop, output in windows:
+        coarse = vmon.trip_points(wave["time"], wave["v(vctrl)"], wave[f"v({output})"], vdd / 2, start, stop)
+        found[output] = {edge: refine(vdd, output, edge, coarse[edge], f"{prefix}{output}_{edge}", temp)
+                         for edge in edges}
+    return ramp, windows, wave, found
+
+
 def filter_c2():
     """The filter's C2 from the netlist, the capacitance that takes a kick on vctrl first."""
     cells = subcircuits(Path(sim.environment("SIGNOFF_NETLIST")).read_text())
@@ -139,19 +156,13 @@ def filter_c2():
 
 def main():
     vdd = sim.corner()["vdd"]
-    ramp, windows = survey(vdd)
-    disable = ramp.now - OFF
-    _, wave = sim.run(deck(vdd, ramp, disable), "vmon")
+    ramp, windows, wave, trips = find_trips(vdd, off=True)
     time, control = wave["time"], wave["v(vctrl)"]
-    enabled = time < disable
+    enabled = time < ramp.now - OFF
     bottom = float(np.mean(wave["v(vc_lo)"][enabled]))
     top = float(np.mean(wave["v(vc_hi)"][enabled]))
 
     # low asserts on a falling control and releases on a rising one, high the other way round
-    trips = {}
-    for start, stop, output in windows:
-        coarse = vmon.trip_points(time, control, wave[f"v({output})"], vdd / 2, start, stop)
-        trips[output] = {edge: refine(vdd, output, edge, coarse[edge], f"{output}_{edge}") for edge in coarse}
     inside = vmon.window_distances(trips["low"], trips["high"], bottom, top)
     for name in ("low_fall", "low_rise", "high_rise", "high_fall"):
         print(f"vmon_{name}_inside_mv = {1e3 * inside[name]:.3f}")
