@@ -15,7 +15,6 @@ import filter as loop_filter  # noqa: E402
 import pump as pump_bench  # noqa: E402
 import vmon as monitor_bench  # noqa: E402
 from hebe import bandhold, preset, sim  # noqa: E402
-from hebe import vmon as monitor  # noqa: E402
 from hebe.measure import MeasurementError  # noqa: E402
 from hebe.pump import sweep_charge_delay  # noqa: E402
 from model import analysis, calibration  # noqa: E402
@@ -35,11 +34,14 @@ class Runs:
     def __init__(self, pool):
         self.pool, self.runs, self.lock = pool, {}, threading.Lock()
 
-    def get(self, key, job, *args):
+    def submit(self, key, job, *args):
         with self.lock:
             if key not in self.runs:
                 self.runs[key] = self.pool.submit(job, *args)
-        return self.runs[key].result()
+            return self.runs[key]
+
+    def get(self, key, job, *args):
+        return self.submit(key, job, *args).result()
 
 
 class Bench:
@@ -68,7 +70,15 @@ class Bench:
         return self.runs.get(("filter", temp), filter_values, self.vdd, temp)
 
     def trips(self):
-        return self.runs.get(("monitor",), monitor_trips, self.vdd, tuple(ENDS.values()))
+        found = {temp: self.runs.submit(("monitor", temp), monitor_trips, self.vdd, temp) for temp in ENDS.values()}
+        return {temp: future.result() for temp, future in found.items()}
+
+
+def side_by_side(function, items):
+    """function on each item in a thread of its own, so that the runs they wait for queue together."""
+    items = list(items)
+    with ThreadPoolExecutor(max_workers=max(1, len(items))) as threads:
+        return list(threads.map(function, items))
 
 
 def filter_values(vdd, temp):
@@ -78,19 +88,10 @@ def filter_values(vdd, temp):
     return preset.fit_filter(np.real(wave["frequency"]), -wave["i(vac)"])
 
 
-def monitor_trips(vdd, temps):
-    """Asserting trips (low, high) of pll_vmon in volts at each temperature, as the vmon bench finds them."""
-    found = {}
-    for temp in temps:
-        ramp, windows = monitor_bench.survey(vdd)
-        _, wave = sim.run(monitor_bench.deck(vdd, ramp, temp=temp), f"vmon_survey_{temp:g}")
-        asserting = {}
-        for start, stop, output in windows:
-            coarse = monitor.trip_points(wave["time"], wave["v(vctrl)"], wave[f"v({output})"], vdd / 2, start, stop)
-            asserting[output] = monitor_bench.refine(vdd, output, "rise", coarse["rise"],
-                                                     f"vmon_{output}_rise_{temp:g}", temp)
-        found[temp] = (asserting["low"], asserting["high"])
-    return found
+def monitor_trips(vdd, temp):
+    """Asserting trips (low, high) of pll_vmon in volts at temp, as the vmon bench finds them."""
+    *_, found = monitor_bench.find_trips(vdd, ("rise",), temp, prefix=f"monitor_{temp:g}_")
+    return found["low"]["rise"], found["high"]["rise"]
 
 
 def pulse_params(corner, trim):
@@ -112,18 +113,23 @@ def pulse_params(corner, trim):
 
 
 def curve_at(bench, band, temp, target):
-    """The band's tuning curve at temp from its five taps and two points beside the lock point."""
-    points = {tap: bench.tap(band, tap, temp) for tap in TAPS}
+    """The band's tuning curve at temp from its five taps and two points beside the lock point.
+
+    None, and no ladder, where vc_lo and vc_hi do not bracket the target; the inner taps are then not run.
+    """
+    low, high = side_by_side(lambda tap: bench.tap(band, tap, temp), ("lo", "hi"))
+    if not 1e6 * low["mhz"] <= target <= 1e6 * high["mhz"]:
+        return None, None
+    points = dict(zip(TAPS, side_by_side(lambda tap: bench.tap(band, tap, temp), TAPS)))
     ladder = {tap: point["vctrl"] for tap, point in points.items()}
     volts = [ladder[tap] for tap in TAPS]
     hertz = [1e6 * points[tap]["mhz"] for tap in TAPS]
-    if not hertz[0] <= target <= hertz[-1]:
-        return None, ladder
     lock = Tuning(volts, hertz, f"band{band}").control_for(target)
-    for volt in (lock - LOCK_STEP, lock + LOCK_STEP):
-        if min(abs(volt - other) for other in volts) > NEAREST:
-            volts.append(bench.control(band, volt, temp)["vctrl"])
-            hertz.append(1e6 * bench.control(band, volt, temp)["mhz"])
+    wanted = [volt for volt in (lock - LOCK_STEP, lock + LOCK_STEP)
+              if min(abs(volt - other) for other in volts) > NEAREST]
+    for point in side_by_side(lambda volt: bench.control(band, volt, temp), wanted):
+        volts.append(point["vctrl"])
+        hertz.append(1e6 * point["mhz"])
     order = np.argsort(volts)
     return Tuning(np.array(volts)[order], np.array(hertz)[order], f"band{band}"), ladder
 
@@ -136,21 +142,24 @@ def held(bench, modulus, kept_at, judged_at):
     nominal = calibration.calibrate_counts(
         lambda band, tap, cycles: calibration.window_count(1e6 * bench.mhz(band, tap, kept_at), cycles, modulus,
                                                            REFERENCE), modulus)
+    cases = [{"outcome": outcome} for outcome in calibration.outcomes_counts(exact, modulus)]
+    side_by_side(lambda case: judge(bench, case, modulus, kept_at, judged_at), cases)
+    return nominal, cases
+
+
+def judge(bench, case, modulus, kept_at, judged_at):
+    """The margin and loop figures of one stored code at judged_at, then its figures out to the trips."""
+    outcome = case["outcome"]
+    if outcome.failed:
+        return
     target = modulus * REFERENCE
-    cases = []
-    for outcome in calibration.outcomes_counts(exact, modulus):
-        case = {"outcome": outcome}
-        cases.append(case)
-        if outcome.failed:
-            continue
-        low, high = (bench.mhz(outcome.band, tap, judged_at) for tap in ("lo", "hi"))
-        case["margin"] = bandhold.hold_margin_pct(target / 1e6, low, high)
-        try:
-            curve, ladder = curve_at(bench, outcome.band, judged_at, target)
-        except ModelError:
-            continue
-        if curve is None:
-            continue
+    low, high = side_by_side(lambda tap: bench.mhz(outcome.band, tap, judged_at), ("lo", "hi"))
+    case["margin"] = bandhold.hold_margin_pct(target / 1e6, low, high)
+    try:
+        curve, ladder = curve_at(bench, outcome.band, judged_at, target)
+    except ModelError:
+        curve = None
+    if curve is not None:
         lock = curve.control_for(target)
         pump = bench.pump(outcome.trim, lock, judged_at)
         fitted = bench.filter(judged_at)
@@ -164,55 +173,64 @@ def held(bench, modulus, kept_at, judged_at):
             pass
         case["lock_v"] = lock
 
-    for case in cases:
-        if not case["outcome"].failed:
-            try:
-                case["trip"] = to_trip(bench, case["outcome"], modulus, kept_at, judged_at)
-            except (ModelError, MeasurementError, sim.SimulationError) as error:
-                case["trip_error"] = str(error)
-    return nominal, cases
+    try:
+        case["trip"] = to_trip(bench, case, modulus, kept_at, judged_at)
+    except (ModelError, MeasurementError, sim.SimulationError) as error:
+        case["trip_error"] = str(error)
 
 
 def with_points(bench, band, temp, curve, volts_wanted):
     """The curve with a control point added at each wanted voltage not already near a point."""
     volts, hertz = list(curve.volts), list(curve.hertz)
-    for volt in volts_wanted:
-        if min(abs(volt - other) for other in volts) > NEAREST:
-            point = bench.control(band, volt, temp)
-            volts.append(point["vctrl"])
-            hertz.append(1e6 * point["mhz"])
+    wanted = [volt for volt in volts_wanted if min(abs(volt - other) for other in volts) > NEAREST]
+    for point in side_by_side(lambda volt: bench.control(band, volt, temp), wanted):
+        volts.append(point["vctrl"])
+        hertz.append(1e6 * point["mhz"])
     order = np.argsort(volts)
     return Tuning(np.array(volts)[order], np.array(hertz)[order], f"band{band}")
 
 
-def to_trip(bench, outcome, modulus, kept_at, judged_at):
+def to_trip(bench, case, modulus, kept_at, judged_at):
     """Lock points at both ends against the monitor's trips, and the loop figures out to each trip.
 
     At each end the loop is taken locked on the band's own curve at the lock point, as for the other
     end's figures, and at both trips on the curve with points added there, shifted along vctrl so that
-    it gives the rate at the trip, with the pump measured at that vctrl.
+    it gives the rate at the trip, with the pump measured at that vctrl. At judged_at the lock point's
+    figures are those of the other end, already in the case.
     """
+    outcome = case["outcome"]
     target = modulus * REFERENCE
-    trips = bench.trips()
-    points, loops = [], []
-    for temp in (kept_at, judged_at):
-        low, high = trips[temp]
+
+    # a code that loses its rate at the other end gets no trip figures, so its runs are not made
+    if curve_at(bench, outcome.band, judged_at, target)[0] is None:
+        raise ModelError(f"band {outcome.band} does not reach {target / 1e6:g} MHz at {judged_at:g} C")
+
+    def end(temp):
         curve, ladder = curve_at(bench, outcome.band, temp, target)
         if curve is None:
             raise ModelError(f"band {outcome.band} does not reach {target / 1e6:g} MHz at {temp:g} C")
         lock = curve.control_for(target)
-        points.append((lock, low, high))
+        low, high = bench.trips()[temp]
         wide = with_points(bench, outcome.band, temp, curve, (low, high))
         centre = wide.control_for(target)
         fitted = bench.filter(temp)
-        for volt in (lock, low, high):
-            pump = bench.pump(outcome.trim, volt, temp)
+        pumps = side_by_side(lambda volt: bench.pump(outcome.trim, volt, temp), (lock, low, high))
+        loops = []
+        for volt, pump in zip((lock, low, high), pumps):
+            if volt == lock and temp == judged_at and "figures" in case:
+                loops.append(case["figures"])
+                continue
             shifted = curve if volt == lock else Tuning(wide.volts + (volt - centre), wide.hertz, f"band{outcome.band}")
             bands_here = tuple(shifted if index == outcome.band else None for index in range(calibration.BANDS))
             params = dataclasses.replace(bench.base, unit_up=pump["unit_up"], unit_dn=pump["unit_dn"],
                                          r1=fitted["r1_ohm"], c1=fitted["c1_f"], c2=fitted["c2_f"],
                                          ladder=ladder, bands=bands_here)
             loops.append(analysis.loop_figures(params, outcome.band, outcome.trim, modulus))
+        return (lock, low, high), loops
+
+    ends = side_by_side(end, (kept_at, judged_at))
+    points = [point for point, _ in ends]
+    loops = [figures for _, found in ends for figures in found]
     return {"margin_v": bandhold.trip_margin(points), **bandhold.loop_extremes(loops)}
 
 
@@ -220,9 +238,10 @@ def main():
     started = time.monotonic()
     corner = sim.corner()
     trim = pump_bench.calibrated_trim(corner["name"])
-    pulses = ThreadPoolExecutor(1).submit(pulse_params, corner, trim)
     cases = [(modulus, kept, judged) for modulus in calibration.MODULI
              for kept, judged in (("cold", "hot"), ("hot", "cold"))]
+
+    pulses = ThreadPoolExecutor(1).submit(pulse_params, corner, trim)
 
     # the cases wait on shared runs, so they get threads of their own beside the two simulation workers
     with ThreadPoolExecutor(max_workers=2) as simulations, ThreadPoolExecutor(max_workers=len(cases)) as searches:

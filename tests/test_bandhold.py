@@ -192,3 +192,50 @@ def test_choose_band_falls_back_to_the_neighbour_that_brackets():
     assert calibration.choose_band(counter) == (5, 6)
     counts[5, "hi"] = 62
     assert calibration.choose_band(counter) == (None, 6)
+
+
+class Counted(Curves):
+    """Curves that count the control runs asked of them at each temperature."""
+
+    def __init__(self):
+        self.controls = {}
+
+    def control(self, band, volts, temp):
+        self.controls[temp] = self.controls.get(temp, 0) + 1
+        return super().control(band, volts, temp)
+
+
+def test_code_that_loses_its_rate_asks_no_runs_at_the_calibration_end():
+    bench = load_bench()
+
+    class Shrunk(Counted):
+        def mhz(self, band, tap, temp):
+            return super().mhz(band, tap, temp) * (0.9 if temp > 0 else 1.0)
+
+    curves = Shrunk()
+    bench.held(curves, 8, -40.0, 105.0)
+    assert curves.controls == {}
+
+
+def test_trip_figures_take_the_other_end_figures_at_its_lock_point():
+    bench = load_bench()
+    _, cases = bench.held(Counted(), 8, -40.0, 105.0)
+    case = cases[0]
+    # a lock point figure that no other point can give shows in the trip extremes only if it is taken from the case
+    case["figures"] = {**case["figures"], "bandwidth_hz": 0.5e6}
+    trip = bench.to_trip(Counted(), case, 8, -40.0, 105.0)
+    assert trip["lowest_bandwidth_hz"] == 0.5e6
+
+
+def test_side_by_side_keeps_order_and_raises():
+    bench = load_bench()
+    assert bench.side_by_side(lambda value: 2 * value, [3, 1, 2]) == [6, 2, 4]
+    assert bench.side_by_side(lambda value: value, []) == []
+
+    def fails(value):
+        if value == 2:
+            raise MeasurementError("no run")
+        return value
+
+    with pytest.raises(MeasurementError):
+        bench.side_by_side(fails, [1, 2, 3])
