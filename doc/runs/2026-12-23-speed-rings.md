@@ -59,6 +59,7 @@ kvco, powers and the worst pair are equal in every run.
 
 ## Targets
 
-drift at tt (3.4 min) meets 3.5 minutes, ff_cold (3.9 min) does not: its change run alone takes
-about 230 s. phases (1.4 to 1.7 min a job) and bands at tt (1.25 min) are near but phases is above
-1.2 minutes. Nothing was tried and not taken.
+bands meets 1.5 minutes at every corner run (1.2 to 1.35 min). drift at tt (3.4 min) meets 3.5
+minutes, ff_cold (3.9 min) does not, since its change run alone takes about 230 s. phases (about
+1.7 min a job) stays above 1.2 minutes: its whole run and its search run on the phase deck are
+most of it. Nothing was tried and not taken.
