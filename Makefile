@@ -28,7 +28,13 @@ build/layout/%.gds: layout/%.tcl
 signoff: setup layout
 	status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
 
-test: pytest signoff
+# the unit tests run beside the sign-off, which takes most of the time
+test: setup layout
+	mkdir -p build
+	$(PYTHON) -m pytest -q tests > build/pytest.log 2>&1 & tests=$$!; \
+	status=0; $(MAKE) signoff || status=1; \
+	wait $$tests || { echo "pytest failed"; status=1; }; \
+	cat build/pytest.log; exit $$status
 
 clean:
 	rm -rf build
