@@ -97,10 +97,12 @@ The project's own rows, at every corner and at -40 and 105 C where marked:
 
 The record names in the tables are files under `doc/runs/`, dated 2026-12-22 except ci-9, vmon,
 logic and trip-rows (2026-12-23). The CI run of 73f3776 (`doc/runs/2026-12-23-ci-9.md`, 55.0
-minutes on eight cores) gave every figure of both tables, with the bench times. The static phase error is
+minutes on eight cores) gave every figure of both tables, with the bench times. The CI run of ae846af
+(`doc/runs/2026-12-23-ci-10.md`, 42.3 minutes, after the cheaper blocks, ring and bandhold benches)
+gave the same figures, the 20-sample phase spacing 7.272 ps in place of 7.273. The static phase error is
 judged on the 20 cycles before the reference step and on the last 20, the worse kept. The loop ran
 the stored 800 MHz code with the least pump current: band 13 trim 2 at tt, band 15 trim 2 at
-ss_hot and band 9 trim 2 at ff_cold. One loop run took 15 to 22 minutes beside other runs.
+ss_hot and band 9 trim 2 at ff_cold. One loop run took 15 to 27 minutes beside other runs.
 
 The ring's tuning curve is flat above vc_mid and the ring slows by up to 7.7% from -40 to 105 C, so
 a code stored at one temperature end misses its rate at the other at ff_cold, and the gain at the
