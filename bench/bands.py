@@ -24,10 +24,14 @@ def guess_mhz(band):
     return 350.0 + 70.0 * band
 
 
+def guessed_stop(band):
+    return SETTLE + CYCLES / (0.6e6 * guess_mhz(band))
+
+
 def deck(band, tap, vdd, temp, name, vctrl=None, stop=None):
     """One run: bias ladder, oscillator, eight buffers with their mux loads."""
     fastest = 1.6e6 * guess_mhz(band)
-    stop = stop or SETTLE + CYCLES / (0.6e6 * guess_mhz(band))
+    stop = stop or guessed_stop(band)
     step = 1.0 / (fastest * STEPS_PER_CYCLE)
     bits = [vdd if (band >> bit) & 1 else 0.0 for bit in range(4)]
     # .temp, since the header's .temp outranks an .options temp in the deck
@@ -108,7 +112,7 @@ def predicted_stop(band, mhz_first, mhz_last):
     and still holds KEEP_CYCLES, in which case the band keeps the guess's run.
     """
     period = (1.0 / mhz_first + (1.0 / mhz_last - 1.0 / mhz_first) * band / (BANDS - 1)) / 1e6
-    guessed = SETTLE + CYCLES / (0.6e6 * guess_mhz(band))
+    guessed = guessed_stop(band)
     predicted = SETTLE + PREDICTED_CYCLES * period / PREDICTED_MARGIN
     return guessed if predicted >= guessed >= SETTLE + KEEP_CYCLES * period else predicted
 
