@@ -19,7 +19,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 layout: $(LAYOUTS)
 
-build/layout/%.gds: layout/%.tcl
+build/layout/%.gds: layout/%.tcl $(wildcard layout/lib/*.tcl)
 	mkdir -p build/layout
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< < /dev/null > $*.log 2>&1 || { tail -20 $*.log; exit 1; }
 	test -s $@
@@ -45,6 +45,7 @@ plots: layout
 	$(PYTHON) doc/plots/step.py build/signoff/loop-tt/spec/loop/tt
 	$(PYTHON_EXE) doc/plots/layout.py pll_pfd
 	$(PYTHON_EXE) doc/plots/layout.py pll_cp
+	$(PYTHON_EXE) doc/plots/layout.py pll_vco
 	$(PYTHON) doc/plots/phase_noise.py build/signoff/blocks-ss_hot/spec/blocks/ss_hot "blocks bench at ss_hot, make blocks CORNER=ss_hot"
 
 .PHONY: loop-ss-cold
