@@ -1,0 +1,56 @@
+# Ring oscillator layout, sign-off of its analog configuration
+
+The ring oscillator `pll_vco` is drawn by `layout/pll_vco.tcl` from the kit's device generators and the kit's MIM generator `sky130_fd_pr__cap_mim_m3_1`. Eight identical stage columns sit at a 7 um pitch. Each column holds its stage's ring and latch pfets above the node bundle, its ring and latch nfets and one 8 um unit of the control device below it, and its node's four bank capacitors stacked underneath with their switches and holds beside them. The eight nodes run on metal2 tracks 56.7 um long between two grounded vssa shield tracks. Every drain stub (metal1), gate stub (metal3) and node spine (metal3) crosses the whole bundle and drops a via only on its own track, so every node sees the same wiring. The band decode and the floor-current device sit at the left end. The shapes are drawn by procedures in `layout/lib/shapes.tcl`, and every size is in one table at the top of the script.
+
+The schematic was resized for the drawn wiring and lost every estimated wire load (cvsn, cbandb0 to cbandb3, the 32 bottom-plate estimates cbp and the 8 node loads cwn).
+
+| Devices | Before | Now |
+|---|---|---|
+| ring pfets xmp0 to xmp7 | 6 / 0.15 | 12 / 0.15 |
+| ring nfets xmn0 to xmn7 | 3 / 0.15 | 6 / 0.15 |
+| latch pfets xlp0 to xlp7 | 3 / 0.15 | 6 / 0.15 |
+| latch nfets xln0 to xln7 | 3.75 / 0.15 | 7.5 / 0.15 |
+| control xmctl (lvt) | 16 / 0.35 | 64 / 0.35, drawn as 8 units of 8 um |
+| floor current xmfix | 3 / 0.15 | 6 / 0.15 |
+| bank capacitors, bits 0 to 3 (w x l) | 2.1 x 2.1, 4.2, 8.4, 16.8 | 3.1 x 3.13, 6.26, 12.52, 25.04 |
+
+Switches (1.1, 2.2, 4.4 and 8.8 um), holds (0.42 um) and the band decode kept their sizes.
+
+## Runs
+
+On commit 9f4f4d0 ("Ring oscillator sign-off: top band row on the drawn block, planted open via on a node track"):
+
+```
+make layout
+signoff run signoff/vco.toml -j 2
+for c in tt ss_hot ff_cold; do signoff sim signoff/vco.toml top --corner $c --schematic --out build/signoff/vco-top-sch-$c; done
+```
+
+`signoff run` ended in SIGNOFF PASS (DRC 11 s, the row's six runs 23 s, the fault 3 s). Magic's full rules and the kit's KLayout deck found no error, Netgen matched the 145 devices uniquely, and the planted fault `tests/faults/vco_output_via_open.patch` was caught by LVS ("port n3 lacks 2 nfet_01v8 source/drain, 2 pfet_01v8 source/drain"). The cell is 67.00 x 87.82 um (5883.9 um2 by signoff).
+
+## Extracted wiring
+
+Capacitance only. The wiring totals 797.9 fF.
+
+| Net | n0 | n1 | n2 | n3 | n4 | n5 | n6 | n7 | vsn |
+|---|---|---|---|---|---|---|---|---|---|
+| C (fF) | 55.77 | 56.20 | 56.19 | 56.94 | 56.14 | 56.17 | 56.19 | 56.28 | 53.65 |
+
+Of n2's 56.19 fF, 20.2 fF couple to its own bank's bottom plates, 13.5 fF to the neighbouring tracks n1 and n3, 12.1 fF to the supplies and 3.4 fF to vsn.
+
+## Top band
+
+Band 15 at the vc_hi tap of a copy of the bias cell's resistor ladder, each node loaded by a phase buffer (output pfet as two 3.1 um fingers, nfet 3 um, with its two-stage tap) and the mux load of `bench/loads.spice`. The deck is `bench/vco_top.sp`, ten periods after 6 ns. The row asks at least 800 MHz.
+
+| Corner, temperature | Extracted (MHz) | Schematic (MHz) | Extracted / schematic | vc_hi (V) |
+|---|---|---|---|---|
+| tt, -40 C | 1054.0 | 1697.7 | 0.621 | 1.155 |
+| tt, 105 C | 1008.5 | 1573.8 | 0.641 | 1.151 |
+| ss_hot, -40 C | 812.1 | 1313.2 | 0.618 | 1.097 |
+| ss_hot, 105 C | 830.5 | 1300.3 | 0.639 | 1.093 |
+| ff_cold, -40 C | 1343.6 | 2159.0 | 0.622 | 1.214 |
+| ff_cold, 105 C | 1169.4 | 1821.4 | 0.642 | 1.210 |
+
+The row is met by 12.1 MHz at ss_hot and -40 C, its worst case. The schematic carries no wire at all.
+
+The first run of the deck stopped at 18 ns and its last measure found no eleventh rising edge at ss_hot. The run now lasts 24 ns.
