@@ -2,6 +2,7 @@
 import math
 import re
 import sys
+import threading
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -31,7 +32,8 @@ FLICKER_BAND = (1e5, 5e7)
 ADMITTANCE_HZ = 1e9
 JITTER_BAND = (1e5, 50e6)
 DIVIDE = 8
-TAIL_DEVICES = ("xvco.xmctl.", "xvco.xmfix.")
+# no dot after xmctl, since an extracted ring's control device comes as units xmctl0, xmctl1, ...
+TAIL_DEVICES = ("xvco.xmctl", "xvco.xmfix.")
 TAIL_KINDS = ("xvco.xmctl", "xvco.xmfix")
 SOURCE_ON_TAIL = ("xvco.xmn", "xvco.xln")
 BANK_PLATES = (r"xvco\.sb\d+n\d+",)
@@ -44,12 +46,112 @@ def fail(text):
     raise sim.SimulationError(text)
 
 
+# extracted ring under its schematic names
+
+def ring_role(nets, gate, model):
+    """The schematic name of one ring device from the nets it joins, without a unit number."""
+    if model.endswith("cap_mim_m3_1"):
+        top, bottom = nets
+        match = re.fullmatch(r"sb(\d)(n\d)", bottom)
+        if not match or top != match.group(2):
+            return None
+        return f"xcb{match.group(1)}{match.group(2)}"
+    ends = set(nets)
+    if model.endswith("nfet_01v8_lvt") and gate == "vctrl" and ends == {"vsn", "vssa"}:
+        return "xmctl"
+    if gate == "vdda" and ends == {"vsn", "vssa"}:
+        return "xmfix"
+    match = re.fullmatch(r"band(\d)", gate)
+    if match:
+        bit = match.group(1)
+        if ends == {f"bandb{bit}", "vdda"}:
+            return f"xbp{bit}"
+        if ends == {f"bandb{bit}", "vssa"}:
+            return f"xbn{bit}"
+        plate = [net for net in ends if re.fullmatch(rf"sb{bit}n\d", net)]
+        if plate and ends == {plate[0], plate[0][len(f"sb{bit}"):]}:
+            return f"xmh{plate[0][2:]}"
+    match = re.fullmatch(r"bandb(\d)", gate)
+    if match:
+        plate = [net for net in ends if re.fullmatch(rf"sb{match.group(1)}n\d", net)]
+        if plate and ends == {plate[0], "vssa"}:
+            return f"xms{plate[0][2:]}"
+    match = re.fullmatch(r"n(\d)", gate)
+    if match:
+        driven = [net for net in ends if re.fullmatch(r"n\d", net)]
+        rail = "vdda" if "pfet" in model else "vsn"
+        if len(driven) != 1 or ends != {driven[0], rail}:
+            return None
+        node = int(driven[0][1:])
+        step = (int(match.group(1)) - node) % COUNT
+        kind = {3: "xm", COUNT // 2: "xl"}.get(step)
+        if kind:
+            return f"{kind}{'p' if 'pfet' in model else 'n'}{node}"
+    return None
+
+
+def schematic_names(netlist):
+    """The netlist with the devices of an extracted pll_vco renamed to their schematic roles.
+
+    Units of one role, such as the control device drawn as eight, are numbered from 0 after the role.
+    """
+    lines = netlist.splitlines()
+    inside, found = False, []
+    for index, line in enumerate(lines):
+        words = line.split()
+        if words[:2] == [".subckt", "pll_vco"]:
+            inside = True
+        elif words[:1] == [".ends"]:
+            inside = False
+        elif inside and words and words[0][0] in "Xx":
+            if not words[0][1:].isdigit():
+                return netlist
+            terminals = [word for word in words[1:] if "=" not in word]
+            model = terminals[-1]
+            if "cap_mim" in model:
+                role = ring_role(terminals[:2], None, model)
+            else:
+                drain, gate, source = terminals[:3]
+                role = ring_role((drain, source), gate, model)
+            if role is None:
+                fail(f"no schematic role for the extracted ring device: {line}")
+            found.append((index, role))
+    if not found:
+        return netlist
+    counts = {}
+    for _, role in found:
+        counts[role] = counts.get(role, 0) + 1
+    taken = {}
+    for index, role in found:
+        name = role
+        if counts[role] > 1:
+            if role != "xmctl":
+                fail(f"{counts[role]} extracted ring devices take the role {role}")
+            name = f"{role}{taken.setdefault(role, 0)}"
+            taken[role] += 1
+        words = lines[index].split(" ", 1)
+        lines[index] = f"{name} {words[1]}"
+    return "\n".join(lines) + "\n"
+
+
+def ring_includes():
+    """Models, cells and loads, with an extracted ring's devices under their schematic names."""
+    text = sim.includes("bench/loads.spice")
+    netlist = Path(sim.environment("SIGNOFF_NETLIST"))
+    named = sim.workdir() / "ring_named.spice"
+    if not named.exists():
+        partial = named.with_suffix(f".{threading.get_ident()}")
+        partial.write_text(schematic_names(netlist.read_text()))
+        partial.replace(named)
+    return text.replace(f".include {netlist}\n", f".include {named}\n")
+
+
 # ring with its buffers and loads
 
 def ring_deck(corner, band, vctrl, period, stop, kicks=(), kick_node="n0", saves=None, title="ring"):
     vdd, step = corner["vdd"], period / STEPS_PER_CYCLE
     bits = [vdd if (band >> bit) & 1 else 0.0 for bit in range(4)]
-    lines = [f"* {title}", sim.includes("bench/loads.spice"),
+    lines = [f"* {title}", ring_includes(),
              f".options temp={corner['temp']} method=trap klu", "",
              f"vvco vdd_vco 0 {vdd}", f"vbuf vdd_buf 0 {vdd}", f"vmux vdd_mux 0 {vdd}", "",
              "* control and band code through their source resistances",
