@@ -54,3 +54,28 @@ Band 15 at the vc_hi tap of a copy of the bias cell's resistor ladder, each node
 The row is met by 12.1 MHz at ss_hot and -40 C, its worst case. The schematic carries no wire at all.
 
 The first run of the deck stopped at 18 ns and its last measure found no eleventh rising edge at ss_hot. The run now lasts 24 ns.
+
+## Band bench with the drawn ring
+
+With the `[[cell]]` entry of `pll_vco` in `signoff/pll.toml` (the commit after this record), the band bench simulates the extracted ring with the schematics of `pll_bias` and `pll_buf` (3 um output pfet):
+
+```
+make layout
+signoff sim -j 1 signoff/pll.toml bands --corner tt --out build/signoff/bands-tt
+signoff sim -j 1 signoff/pll.toml bands --corner ss_hot --out build/signoff/bands-ss_hot
+```
+
+| Corner, temperature | band 15 at vc_hi (MHz) | band 0 at vc_lo (MHz) | band overlap (%) | band 2 at vc_hi (MHz) | band 8 at vc_hi (MHz) |
+|---|---|---|---|---|---|
+| tt, -40 C | 1078.9 | 273.5 | 53.07 | 390.32 | 559.96 |
+| tt, 105 C | 1034.2 | 270.08 | 53.92 | 384.56 | 548.76 |
+| ss_hot, -40 C | 829.99 | 184.11 | 52.36 | 272.87 | |
+| ss_hot, 105 C | 850.52 | 195.22 | 52.81 | 287.74 | |
+
+Every row of the bench was met. The bench was not run at ff_cold.
+
+The band bank swap fault was checked by hand in a copy of the tree with `tests/faults/band_bank_swap.patch` applied: `make layout` drew it with no DRC error, `signoff extract signoff/vco.toml pll_vco` matched it, and `signoff sim -j 1 signoff/pll.toml bands --corner tt` missed the band overlap row at -102.86 % (-40 C) and -97.68 % (105 C), with band 4 at vc_lo at 297.13 MHz under band 3 at 349.91 MHz (105 C).
+
+## Renamed ring devices
+
+The noise bench names the extracted ring's devices after their schematic roles from the nets each joins (`schematic_names` in `bench/noise.py`, tested by `tests/test_ring_names.py`), so its tables find the ring and tail devices as before. The eight control units become xmctl0 to xmctl7. On the extraction of this record all 145 devices took distinct roles that cover the schematic's names, and the top band deck at tt and -40 C gave the same 1054.01 MHz with the renamed netlist in plain ngspice. The noise bench itself (the blocks bench) was not run.
