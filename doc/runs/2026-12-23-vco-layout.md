@@ -57,7 +57,7 @@ The first run of the deck stopped at 18 ns and its last measure found no elevent
 
 ## Band bench with the drawn ring
 
-With the `[[cell]]` entry of `pll_vco` in `signoff/pll.toml` (the commit after this record), the band bench simulates the extracted ring with the schematics of `pll_bias` and `pll_buf` (3 um output pfet):
+With the `[[cell]]` entry of `pll_vco` in `signoff/pll.toml` (the commit after this record), the band bench simulates the extracted ring with the schematics of `pll_bias` and `pll_buf` (3 um output pfet). Signoff labels these runs "on the schematic" because of those two blocks:
 
 ```
 make layout
@@ -69,8 +69,8 @@ signoff sim -j 1 signoff/pll.toml bands --corner ss_hot --out build/signoff/band
 |---|---|---|---|---|---|
 | tt, -40 C | 1078.9 | 273.5 | 53.07 | 390.32 | 559.96 |
 | tt, 105 C | 1034.2 | 270.08 | 53.92 | 384.56 | 548.76 |
-| ss_hot, -40 C | 829.99 | 184.11 | 52.36 | 272.87 | |
-| ss_hot, 105 C | 850.52 | 195.22 | 52.81 | 287.74 | |
+| ss_hot, -40 C | 829.99 | 184.11 | 52.36 | 272.87 | 398.69 |
+| ss_hot, 105 C | 850.52 | 195.22 | 52.81 | 287.74 | 418.89 |
 
 Every row of the bench was met. The bench was not run at ff_cold.
 
