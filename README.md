@@ -18,8 +18,8 @@ pll_ctrl (SystemVerilog, on fref): start-up, band search, pump trim, lock and lo
 ```
 
 Every block is a hand-written SPICE subcircuit of kit devices under `ip/`, one block a file, and
-`ip/pll_core.spice` joins them. The detector and the pump are drawn in Magic from the kit's device
-generators by one Tcl script each under `layout/`, and every bench that holds them simulates their
+`ip/pll_core.spice` joins them. The detector, the pump and the ring oscillator are drawn in Magic from
+the kit's device generators by one Tcl script each under `layout/`, and every bench that holds them simulates their
 extracted netlists. The calibration logic is `rtl/pll_ctrl.sv`, and the loop model is the Python
 package `model/`.
 
@@ -31,10 +31,10 @@ make test
 ```
 
 The first command installs the Python packages and runs the closed transistor loop at the typical
-corner (about 12 minutes on one thread alone). The second runs the unit tests, draws the two
+corner (about 12 minutes on one thread alone). The second runs the unit tests, draws the three
 layouts (`make layout`, into `build/layout/`) and then runs `signoff run` on every configuration in
-`signoff/`: `pll.toml` (every bench at every corner and its planted faults), `pfd.toml` and
-`cp.toml` (DRC, LVS, extraction and one row of each drawn block). The whole takes about an hour on
+`signoff/`: `pll.toml` (every bench at every corner and its planted faults), `pfd.toml`,
+`cp.toml` and `vco.toml` (DRC, LVS, extraction and one row of each drawn block). The whole takes about an hour on
 eight cores.
 
 The project needs `signoff`, the sign-off command installed on this machine, with ngspice 45,
@@ -144,18 +144,25 @@ which lowers every curve by about 3%.
 |---|---|---|---|---|
 | pll_pfd | layout/pll_pfd.tcl | 18.8 x 11.9 um | 26 | Magic and KLayout DRC clean, Netgen LVS match, `signoff/pfd.toml` |
 | pll_cp | layout/pll_cp.tcl | 83.2 x 132.5 um | 73 and 12 shorted dummies | Magic and KLayout DRC clean, Netgen LVS match, `signoff/cp.toml` |
+| pll_vco | layout/pll_vco.tcl | 67.0 x 87.8 um | 145 | Magic and KLayout DRC clean, Netgen LVS match, `signoff/vco.toml` |
 
 The detector's divider flip-flop is the mirror image of its reference flip-flop about the centre
 line, where the reset gate sits, so fref and fdiv see the same wiring and up and dn leave with equal
 lengths. The pump's unit legs are interdigitated about the reference with dummies at the row ends,
 the mirror pairs are interleaved between dummies, and vctrl is one 13 fF track between the two
 mirrors with no switch line beside it. Its steered nodes carry 13 to 29 fF and its mirror inputs
-about 40 fF of wire. The GDS is built by `make layout` and never committed. The pictures are drawn
+about 40 fF of wire. The ring oscillator is drawn as eight identical stage columns at a 7 um
+pitch. Its eight nodes run on metal2 tracks between two grounded shield tracks, and every drain and
+gate stub crosses the whole bundle, so each node carries 55.8 to 56.9 fF of wire. Each column stacks
+its node's four bank capacitors with their switches and holds beside them, and the band decode sits
+at the left end. The GDS is built by `make layout` and never committed. The pictures are drawn
 from it by `doc/plots/layout.py` through `$PYTHON_EXE`.
 
 ![detector layout](doc/layout_pll_pfd.png)
 
 ![pump layout](doc/layout_pll_cp.png)
+
+![ring oscillator layout](doc/layout_pll_vco.png)
 
 ## Blocks
 

@@ -79,3 +79,7 @@ The band bank swap fault was checked by hand in a copy of the tree with `tests/f
 ## Renamed ring devices
 
 The noise bench names the extracted ring's devices after their schematic roles from the nets each joins (`schematic_names` in `bench/noise.py`, tested by `tests/test_ring_names.py`), so its tables find the ring and tail devices as before. The eight control units become xmctl0 to xmctl7. On the extraction of this record all 145 devices took distinct roles that cover the schematic's names, and the top band deck at tt and -40 C gave the same 1054.01 MHz with the renamed netlist in plain ngspice. The noise bench itself (the blocks bench) was not run.
+
+## Wider track pitch, tried and not taken
+
+In a copy of the tree the node tracks were drawn 0.2 um wide at a 1.0 um pitch (in place of 0.32 um at 0.7 um), ending 0.8 um past the last node spine, with every row below the bundle moved down by the 2.7 um that the bundle grew. `make layout` gave no DRC error, `signoff extract signoff/vco.toml pll_vco` matched, and `signoff sim signoff/vco.toml top --corner ss_hot` gave 818.2 MHz at -40 C and 835.65 MHz at 105 C (0.75% and 0.6% faster), with 53.42 to 54.53 fF on each node and 792.4 fF of wiring. Coupling to the neighbouring tracks fell from 6.7 to 5.1 fF a side, while the bank's bottom plates, which follow the node through their capacitors at band 15, still carry 6.46 fF to vssa for bit 3 alone. The gain was too small to redo the records, so the layout kept the 0.7 um pitch.
