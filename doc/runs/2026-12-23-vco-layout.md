@@ -26,7 +26,7 @@ signoff run signoff/vco.toml -j 2
 for c in tt ss_hot ff_cold; do signoff sim signoff/vco.toml top --corner $c --schematic --out build/signoff/vco-top-sch-$c; done
 ```
 
-`signoff run` ended in SIGNOFF PASS (DRC 11 s, the row's six runs 23 s, the fault 3 s). Magic's full rules and the kit's KLayout deck found no error, Netgen matched the 145 devices uniquely, and the planted fault `tests/faults/vco_output_via_open.patch` was caught by LVS ("port n3 lacks 2 nfet_01v8 source/drain, 2 pfet_01v8 source/drain"). The cell is 67.00 x 87.82 um (5883.9 um2 by signoff).
+`signoff run` ended in SIGNOFF PASS (DRC 11 s, the row's six runs 23 s, the fault 3 s). Magic's full rules and the kit's KLayout deck found no error, Netgen matched the 145 devices uniquely, and the planted fault `tests/faults/vco_output_via_open.patch` was caught by LVS ("port n3 lacks 2 nfet_01v8 source/drain, 2 pfet_01v8 source/drain"). The cell is 67.00 x 87.82 um (5883.9 um2 by signoff). The same `signoff run` on commit 2891c5d, the last before the `[[cell]]` entry, ended in SIGNOFF PASS with the same figures.
 
 ## Extracted wiring
 
