@@ -1,0 +1,58 @@
+* phase buffer rising against falling delay, ring-node edges, mux load
+
+.include bench/loads.spice
+
+vdd vdda 0 {vdd}
+
+* complementary stage inputs with the edges of the node before them
+va a 0 pulse(0 {vdd} 1n 120p 120p 505p 1.25n)
+vab ab 0 pulse({vdd} 0 1n 120p 120p 505p 1.25n)
+
+* one ring stage pair, devices as in the ring
+* Both nodes are driven by their main inverters and held by the latch inverters, and every nfet
+* discharges through the ring's starving devices at the corner's 800 MHz control voltage (vctl),
+* so each node has the ring's edges at lock, with their rising against falling asymmetry.
+xmpp p a vdda vdda sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmnp p a vsn 0 sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xlpp p q vdda vdda sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xlnp p q vsn 0 sky130_fd_pr__nfet_01v8 w=3.75 l=0.15 ad=1.087 as=1.087 pd=8.08 ps=8.08
+xmpq q ab vdda vdda sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmnq q ab vsn 0 sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xlpq q p vdda vdda sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xlnq q p vsn 0 sky130_fd_pr__nfet_01v8 w=3.75 l=0.15 ad=1.087 as=1.087 pd=8.08 ps=8.08
+vctl ctl 0 {vctl}
+xmctl vsn ctl 0 0 sky130_fd_pr__nfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmfix vsn vdda 0 0 sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+
+* next stage's gates on each node, and the bank capacitors that the corner's 800 MHz band leaves on (cbank)
+xgpp vdda p vdda vdda sky130_fd_pr__pfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58
+xgnp 0 p 0 0 sky130_fd_pr__nfet_01v8 w=6.75 l=0.15 ad=1.9575 as=1.9575 pd=14.08 ps=14.08
+xgpq vdda q vdda vdda sky130_fd_pr__pfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58
+xgnq 0 q 0 0 sky130_fd_pr__nfet_01v8 w=6.75 l=0.15 ad=1.9575 as=1.9575 pd=14.08 ps=14.08
+cbankp p 0 {cbank}
+cbankq q 0 {cbank}
+
+* buffers under test on both nodes, each into its mux inputs
+xbufp p php tapp vdda 0 pll_buf
+xbufq q phq tapq vdda 0 pll_buf
+xmuxp php vdda 0 mux_inputs
+xmuxq phq vdda 0 mux_inputs
+
+.tran 2p 6n 0 2p
+
+* third cycle
+.meas tran in_rise when v(p)={vdd/2} rise=1 td=3.2n
+.meas tran in_fall when v(p)={vdd/2} fall=1 td=3.2n
+.meas tran out_rise when v(php)={vdd/2} rise=1 td=3.2n
+.meas tran out_fall when v(php)={vdd/2} fall=1 td=3.2n
+.meas tran rise_delay_ps param='(out_rise - in_fall) * 1e12'
+.meas tran fall_delay_ps param='(out_fall - in_rise) * 1e12'
+.meas tran buf_match_ps param='abs(rise_delay_ps - fall_delay_ps)'
+.meas tran in20 when v(p)={0.2*vdd} rise=1 td=3.2n
+.meas tran in80 when v(p)={0.8*vdd} rise=1 td=3.2n
+.meas tran if80 when v(p)={0.8*vdd} fall=1 td=3.2n
+.meas tran if20 when v(p)={0.2*vdd} fall=1 td=3.2n
+.meas tran in_rise_ps param='(in80 - in20) * 1e12'
+.meas tran in_fall_ps param='(if20 - if80) * 1e12'
+
+.end
