@@ -121,7 +121,7 @@ via [expr {$x4 + 0.22}] $in_y
 
 # wells, taps and rails
 rect nwell 0 [expr {$pdiff_bottom - 0.7}] $width $height
-tap psubdiff psubdiffcont 0.24 0.4 [expr {$width - 0.4}]
+tap psubdiff psubdiffcont 0.33 0.4 [expr {$width - 0.4}]
 tap nsubdiff nsubdiffcont 10.46 0.4 [expr {$width - 0.4}]
 rect metal1 0 0 $width 0.54
 rect metal1 0 [expr {$height - 0.54}] $width $height
