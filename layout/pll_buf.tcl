@@ -9,10 +9,10 @@ cellname rename (UNNAMED) pll_buf
 
 set width 5.625
 set height 10.85
-set ndiff_top 2.5
+set ndiff_top 4.0
 set pdiff_bottom 5.9
-set in_y 3.6
-set out_y 4.6
+set in_y 4.6
+set out_y 5.2
 
 proc fmt {value} { return [format %.3f $value] }
 
@@ -120,7 +120,7 @@ hline metal2 $out_y [expr {$x3 + 0.02}] [expr {$x4 + 0.02}] 0.26
 via [expr {$x4 + 0.22}] $in_y
 
 # wells, taps and rails
-rect nwell 0 [expr {$pdiff_bottom - 0.7}] $width $height
+rect nwell 0 [expr {$pdiff_bottom - 0.5}] $width $height
 tap psubdiff psubdiffcont 0.33 0.4 [expr {$width - 0.4}]
 tap nsubdiff nsubdiffcont 10.46 0.4 [expr {$width - 0.4}]
 rect metal1 0 0 $width 0.54
