@@ -31,10 +31,10 @@ make test
 ```
 
 The first command installs the Python packages and runs the closed transistor loop at the typical
-corner (about 12 minutes on one thread alone). The second runs the unit tests, draws the two
+corner (about 12 minutes on one thread alone). The second runs the unit tests, draws the
 layouts (`make layout`, into `build/layout/`) and then runs `signoff run` on every configuration in
-`signoff/`: `pll.toml` (every bench at every corner and its planted faults), `pfd.toml` and
-`cp.toml` (DRC, LVS, extraction and one row of each drawn block). The whole takes about an hour on
+`signoff/`: `pll.toml` (every bench at every corner and its planted faults), `pfd.toml`, `cp.toml`
+and `buf.toml` (DRC, LVS, extraction and one row of each drawn block). The whole takes about an hour on
 eight cores.
 
 The project needs `signoff`, the sign-off command installed on this machine, with ngspice 45,
