@@ -45,11 +45,8 @@ plots: layout
 	$(PYTHON) doc/plots/step.py build/signoff/loop-tt/spec/loop/tt
 	$(PYTHON_EXE) doc/plots/layout.py pll_pfd
 	$(PYTHON_EXE) doc/plots/layout.py pll_cp
-<<<<<<< HEAD
 	$(PYTHON_EXE) doc/plots/layout.py pll_vco
-=======
 	$(PYTHON_EXE) doc/plots/layout.py pll_buf
->>>>>>> drawn-buf
 	$(PYTHON) doc/plots/phase_noise.py build/signoff/blocks-ss_hot/spec/blocks/ss_hot "blocks bench at ss_hot, make blocks CORNER=ss_hot"
 
 .PHONY: loop-ss-cold
