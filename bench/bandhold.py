@@ -27,6 +27,13 @@ TAPS = {"lo": "vc_lo", "ml": "vc_ml", "mid": "vc_mid", "mh": "vc_mh", "hi": "vc_
 LOCK_STEP = 0.02
 NEAREST = 5e-3
 
+# ring runs end after EDGES rising edges at a predicted lowest frequency
+EDGES = 6
+REFERENCE_BAND = 8
+TAP_RATIOS = {"lo": 0.87, "ml": 0.94, "mid": 1.0, "mh": 1.04, "hi": 1.08}
+TAP_MARGIN = 0.9
+CONTROL_MARGIN = 0.97
+
 
 class Runs:
     """Simulations keyed by what they measure, each run once and shared by every case."""
@@ -53,14 +60,27 @@ class Bench:
         return self.pulses.result()
 
     def tap(self, band, tap, temp):
-        return self.runs.get(("tap", band, tap, temp), bands.point, (band, TAPS[tap], self.vdd, temp, None))
+        key = ("tap", band, tap, temp)
+        stop = None
+        if key not in self.runs.runs and (band, tap) != (REFERENCE_BAND, "mid"):
+            # every search starts on the reference band's vc_mid, so each end has it before other taps
+            reference = self.mhz(REFERENCE_BAND, "mid", temp)
+            predicted = reference * TAP_RATIOS[tap] * bands.guess_mhz(band) / bands.guess_mhz(REFERENCE_BAND)
+            stop = ring_stop(TAP_MARGIN * predicted)
+        return self.runs.get(key, bands.point, (band, TAPS[tap], self.vdd, temp, None), stop, EDGES)
 
     def mhz(self, band, tap, temp):
         return self.tap(band, tap, temp)["mhz"]
 
     def control(self, band, volts, temp):
-        return self.runs.get(("control", band, round(volts, 4), temp), bands.point,
-                             (band, "vctrl", self.vdd, temp, round(volts, 4)))
+        volts = round(volts, 4)
+        key = ("control", band, volts, temp)
+        stop = None
+        if key not in self.runs.runs:
+            # the band's five taps at this end are run before any control point
+            taps = sorted((point["vctrl"], point["mhz"]) for point in (self.tap(band, tap, temp) for tap in TAPS))
+            stop = ring_stop(CONTROL_MARGIN * straight_through(taps, volts))
+        return self.runs.get(key, bands.point, (band, "vctrl", self.vdd, temp, volts), stop, EDGES)
 
     def pump(self, trim, volts, temp):
         volts = round(volts, 2)
@@ -72,6 +92,24 @@ class Bench:
     def trips(self):
         found = {temp: self.runs.submit(("monitor", temp), monitor_trips, self.vdd, temp) for temp in ENDS.values()}
         return {temp: future.result() for temp, future in found.items()}
+
+
+def ring_stop(lowest_mhz):
+    """End of a ring run that holds EDGES rising edges after the settle at lowest_mhz or above.
+
+    The stop changes only the end of the run, since the time step is set by the band's guess. A
+    run that sees too few edges is lengthened by bands.point.
+    """
+    return bands.SETTLE + (EDGES + 0.5) / (1e6 * lowest_mhz)
+
+
+def straight_through(points, volts):
+    """Frequency at volts, straight between the (volts, MHz) points either side, or on from the end segment."""
+    volts_known, mhz_known = (np.array(values, float) for values in zip(*points))
+    index = int(np.clip(np.searchsorted(volts_known, volts), 1, len(volts_known) - 1))
+    left, right = index - 1, index
+    slope = (mhz_known[right] - mhz_known[left]) / (volts_known[right] - volts_known[left])
+    return float(mhz_known[left] + slope * (volts - volts_known[left]))
 
 
 def side_by_side(function, items):

@@ -17,6 +17,7 @@ RETRIES = 3
 PREDICTED_CYCLES = 12
 PREDICTED_MARGIN = 0.9
 KEEP_CYCLES = 11.5
+EDGES = 11
 
 
 def guess_mhz(band):
@@ -73,10 +74,10 @@ def edges_after_start(vectors):
     return edges[edges > SETTLE]
 
 
-def analyse(vectors, vdd, band, control):
+def analyse(vectors, vdd, band, control, least=EDGES):
     time = vectors["time"]
     edges = edges_after_start(vectors)
-    if edges.size < 11:
+    if edges.size < least:
         raise measure.MeasurementError(f"band {band}: only {edges.size} rising edges after start-up")
     frequency = (edges.size - 1) / (edges[-1] - edges[0])
     window = (time >= edges[0]) & (time <= edges[-1])
@@ -90,19 +91,22 @@ def analyse(vectors, vdd, band, control):
             "vctrl": float(np.mean(vectors[f"v({control})"][window]))}
 
 
-def point(job, stop=None):
-    """One band at one tap or control voltage; stop shortens the first run below the guess's."""
+def point(job, stop=None, least=EDGES):
+    """One band at one tap or control voltage, read from at least least rising edges.
+
+    stop sets the first run's end in place of the guess's.
+    """
     band, tap, vdd, temp, vctrl = job
     name = f"band{band}_{tap}_{temp:g}" if vctrl is None else f"kvco{band}_{vctrl:.3f}_{temp:g}"
     for _ in range(RETRIES):
         _, vectors = sim.run(deck(band, tap, vdd, temp, name, vctrl, stop), name)
         edges = edges_after_start(vectors)
-        if edges.size >= 11:
+        if edges.size >= least:
             break
         # slower than the guess, so lengthen the run from the edges seen
         seen = (edges.size - 1) / (edges[-1] - edges[0]) if edges.size >= 3 else 0.5 / (vectors["time"][-1] - SETTLE)
         stop = SETTLE + 1.3 * CYCLES / seen
-    return analyse(vectors, vdd, band, tap if vctrl is None else "vctrl")
+    return analyse(vectors, vdd, band, tap if vctrl is None else "vctrl", least)
 
 
 def predicted_stop(band, mhz_first, mhz_last):

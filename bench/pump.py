@@ -334,12 +334,26 @@ def unit_currents(trim, vctrl, vdd, temp=None):
 
     temp sets the deck's own temperature; without it the corner's holds.
     """
-    current = {}
+    states = {"up": (1, 0), "dn": (0, 1), "idle": (0, 0)}
     label = "" if temp is None else f"_{temp:g}"
-    for state, (up, dn) in {"up": (1, 0), "dn": (0, 1), "idle": (0, 0)}.items():
-        drives = {"up": up, "upb": 1 - up, "dn": dn, "dnb": 1 - dn, **{f"trim{k}": (trim >> k) & 1 for k in range(4)}}
-        sources = "\n".join(f"v{net} {net} 0 {vdd * level:g}" for net, level in drives.items())
-        text = f"""* pump {state} at {vctrl:.4f} V
+
+    def drives(up, dn):
+        return {"up": up, "upb": 1 - up, "dn": dn, "dnb": 1 - dn}
+
+    # one deck holds the three states, since its set-up costs more than an operating point
+    steps = []
+    for index, (up, dn) in enumerate(states.values()):
+        if index:
+            steps += [f"alter v{net} dc={vdd * level:g}" for net, level in drives(up, dn).items()]
+        steps.append("op")
+    steps += [f"let current_{state} = op{index + 1}.i(vctrl)" for index, state in enumerate(states)]
+    name = f"pump_t{trim}_{1000 * vctrl:.0f}mv{label}"
+    steps.append(f"write {name}.raw " + " ".join(f"current_{state}" for state in states))
+
+    levels = {**drives(*states["up"]), **{f"trim{k}": (trim >> k) & 1 for k in range(4)}}
+    sources = "\n".join(f"v{net} {net} 0 {vdd * level:g}" for net, level in levels.items())
+    steps = "\n".join(steps)
+    text = f"""* pump up, down and idle at {vctrl:.4f} V
 {sim.includes()}
 {"" if temp is None else f".temp {temp:g}"}
 vdda vdda 0 {vdd:g}
@@ -348,12 +362,15 @@ xbias en iref vc_lo vc_ml vc_mid vc_mh vc_hi vdda 0 pll_bias
 xcp up upb dn dnb trim0 trim1 trim2 trim3 iref vctrl vdda 0 pll_cp
 {sources}
 vctrl vctrl 0 {vctrl:.4f}
-.op
+.control
+set num_threads=1
+{steps}
+.endc
 .end
 """
-        # a source's current is positive into its plus node, which the pump drives
-        _, wave = sim.run(text, f"pump_{state}_t{trim}_{1000 * vctrl:.0f}mv{label}")
-        current[state] = float(np.real(wave["i(vctrl)"][0]))
+    # a source's current is positive into its plus node, which the pump drives
+    _, wave = sim.run(text, name)
+    current = {state: float(np.real(wave[f"i(current_{state})"][0])) for state in states}
     units = trim + 1
     return {"unit_up": (current["up"] - current["idle"]) / units, "unit_dn": (current["idle"] - current["dn"]) / units,
             "idle": current["idle"]}

@@ -1,4 +1,5 @@
 import importlib.util
+from concurrent.futures import Future
 from pathlib import Path
 
 import numpy as np
@@ -239,3 +240,54 @@ def test_side_by_side_keeps_order_and_raises():
 
     with pytest.raises(MeasurementError):
         bench.side_by_side(fails, [1, 2, 3])
+
+
+def test_straight_through_between_and_beyond_the_points():
+    bench = load_bench()
+    points = [(0.5, 400.0), (0.7, 500.0), (1.1, 600.0)]
+    assert bench.straight_through(points, 0.6) == pytest.approx(450.0)
+    assert bench.straight_through(points, 0.9) == pytest.approx(550.0)
+    assert bench.straight_through(points, 0.4) == pytest.approx(350.0)
+    assert bench.straight_through(points, 1.3) == pytest.approx(650.0)
+
+
+class Immediate:
+    """A pool that runs each job at once and records the stop that each ring run was given."""
+
+    def __init__(self):
+        self.stops = {}
+
+    def submit(self, job, *args):
+        future = Future()
+        future.set_result(job(*args))
+        return future
+
+
+def test_ring_runs_end_after_their_edges_at_the_predicted_frequency(monkeypatch):
+    bench = load_bench()
+    pool = Immediate()
+    # the ring runs at 0.6 of the guess at vc_mid, 0.85 of that at vc_lo and in between elsewhere
+    shares = {"vc_lo": 0.85, "vc_ml": 0.93, "vc_mid": 1.0, "vc_mh": 1.05, "vc_hi": 1.1}
+    volts = {"vc_lo": 0.54, "vc_ml": 0.76, "vc_mid": 0.85, "vc_mh": 0.94, "vc_hi": 1.15}
+
+    def point(job, stop=None, least=11):
+        band, tap, _, temp, vctrl = job
+        share = shares[tap] if vctrl is None else np.interp(vctrl, list(volts.values()), list(shares.values()))
+        mhz = 0.6 * share * bench.bands.guess_mhz(band)
+        pool.stops[band, tap if vctrl is None else vctrl, temp] = stop
+        assert least == bench.EDGES
+        # the edges the run holds after the settle
+        assert stop is None or (stop - bench.bands.SETTLE) * mhz * 1e6 >= least
+        return {"mhz": mhz, "vctrl": volts[tap] if vctrl is None else vctrl}
+
+    monkeypatch.setattr(bench.bands, "point", point)
+    runs = bench.Bench(pool, 1.8, None)
+    runs.tap(11, "lo", -40.0)
+    # the reference band's vc_mid ran first on the guess's stop
+    assert list(pool.stops)[0] == (bench.REFERENCE_BAND, "vc_mid", -40.0)
+    assert pool.stops[bench.REFERENCE_BAND, "vc_mid", -40.0] is None
+    for tap in bench.TAPS:
+        runs.tap(11, tap, -40.0)
+    runs.control(11, 0.8, -40.0)
+    reference = 0.6 * bench.bands.guess_mhz(11) * 1e6
+    assert pool.stops[11, "vc_hi", -40.0] < pool.stops[11, "vc_lo", -40.0] < bench.bands.SETTLE + 10 / reference
