@@ -74,10 +74,10 @@ def edges_after_start(vectors):
     return edges[edges > SETTLE]
 
 
-def analyse(vectors, vdd, band, control, least=EDGES):
+def analyse(vectors, vdd, band, control, fewest=EDGES):
     time = vectors["time"]
     edges = edges_after_start(vectors)
-    if edges.size < least:
+    if edges.size < fewest:
         raise measure.MeasurementError(f"band {band}: only {edges.size} rising edges after start-up")
     frequency = (edges.size - 1) / (edges[-1] - edges[0])
     window = (time >= edges[0]) & (time <= edges[-1])
@@ -91,22 +91,23 @@ def analyse(vectors, vdd, band, control, least=EDGES):
             "vctrl": float(np.mean(vectors[f"v({control})"][window]))}
 
 
-def point(job, stop=None, least=EDGES):
-    """One band at one tap or control voltage, read from at least least rising edges.
+def point(job, stop=None, fewest=EDGES):
+    """One band at one tap or control voltage, its frequency read from the rising edges after the settle.
 
-    stop sets the first run's end in place of the guess's.
+    stop sets the first run's end in place of the guess's. A run that holds fewer than fewest edges
+    is run again for longer.
     """
     band, tap, vdd, temp, vctrl = job
     name = f"band{band}_{tap}_{temp:g}" if vctrl is None else f"kvco{band}_{vctrl:.3f}_{temp:g}"
     for _ in range(RETRIES):
         _, vectors = sim.run(deck(band, tap, vdd, temp, name, vctrl, stop), name)
         edges = edges_after_start(vectors)
-        if edges.size >= least:
+        if edges.size >= fewest:
             break
         # slower than the guess, so lengthen the run from the edges seen
         seen = (edges.size - 1) / (edges[-1] - edges[0]) if edges.size >= 3 else 0.5 / (vectors["time"][-1] - SETTLE)
         stop = SETTLE + 1.3 * CYCLES / seen
-    return analyse(vectors, vdd, band, tap if vctrl is None else "vctrl", least)
+    return analyse(vectors, vdd, band, tap if vctrl is None else "vctrl", fewest)
 
 
 def predicted_stop(band, mhz_first, mhz_last):

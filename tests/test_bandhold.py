@@ -270,14 +270,14 @@ def test_ring_runs_end_after_their_edges_at_the_predicted_frequency(monkeypatch)
     shares = {"vc_lo": 0.85, "vc_ml": 0.93, "vc_mid": 1.0, "vc_mh": 1.05, "vc_hi": 1.1}
     volts = {"vc_lo": 0.54, "vc_ml": 0.76, "vc_mid": 0.85, "vc_mh": 0.94, "vc_hi": 1.15}
 
-    def point(job, stop=None, least=11):
+    def point(job, stop=None, fewest=11):
         band, tap, _, temp, vctrl = job
         share = shares[tap] if vctrl is None else np.interp(vctrl, list(volts.values()), list(shares.values()))
         mhz = 0.6 * share * bench.bands.guess_mhz(band)
         pool.stops[band, tap if vctrl is None else vctrl, temp] = stop
-        assert least == bench.EDGES
+        assert fewest == bench.EDGES
         # the edges the run holds after the settle
-        assert stop is None or (stop - bench.bands.SETTLE) * mhz * 1e6 >= least
+        assert stop is None or (stop - bench.bands.SETTLE) * mhz * 1e6 >= fewest
         return {"mhz": mhz, "vctrl": volts[tap] if vctrl is None else vctrl}
 
     monkeypatch.setattr(bench.bands, "point", point)
