@@ -30,6 +30,7 @@ NEAREST = 5e-3
 # ring runs end after EDGES rising edges at a predicted lowest frequency
 EDGES = 6
 REFERENCE_BAND = 8
+# each tap's frequency over vc_mid's at tt, the margins covering other bands and corners
 TAP_RATIOS = {"lo": 0.87, "ml": 0.94, "mid": 1.0, "mh": 1.04, "hi": 1.08}
 TAP_MARGIN = 0.9
 CONTROL_MARGIN = 0.97
