@@ -66,8 +66,9 @@ run before, at about 2. ngspice time is summed from each deck's file times.
 | ss_hot | 381 s (6.29) | 706 s | 191 s (3.14) | 473 s | 202 and 33 repeats, 138 |
 | ff_cold | 419 s (6.92) | 955 s | 208 s (3.41) | 513 s | 252, 182 |
 
-A second tt run at f543ead, with a load average of 7 to 10, took 232 s (bandhold_minutes 3.79) and wrote the same 171 decks as the
-run of c8bc05e, apart from the folder in their include lines, with all 179 figures equal.
+A second tt run at f543ead, with a load average of 7 to 10, took 232 s (bandhold_minutes 3.79). It
+wrote the same 171 decks as the run of c8bc05e, apart from the folder in their include lines, and
+printed all 179 figures equal.
 
 The ring runs take 70 to 75% of the summed time after the change, and each still spends about 1.3 s in
 subcircuit and parameter expansion of its kit devices. The pulse sweep (82 to 89 s) still runs as a
