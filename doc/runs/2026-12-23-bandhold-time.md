@@ -21,8 +21,10 @@ gave the same time points and node voltages within 0.74 nV of the full run.
 
 A run that sees fewer than six edges is still lengthened by `bands.point`. None was in the after
 runs. Each ring run there held 6 to 11 edges, apart from band 8 at vc_mid on the guess's stop, which
-held 14 at tt and 18 and 20 at ff_cold. Before, 33 of the 92 ring decks at ss_hot saw fewer than 11
-edges and ran twice. Those rings ran at 0.38 to 0.47 of the guess, and the runs on the guess's stop
+held 14 at tt and 18 and 20 at ff_cold. Every other tap run ran at no less than 1.078 times the
+frequency that its stop assumed (least 1.102 at tt, 1.131 at ss_hot, 1.078 at ff_cold). A ring whose
+taps run up to about 7% below these predictions therefore still needs no second run. Before, 33 of the
+92 ring decks at ss_hot saw fewer than 11 edges and ran twice. Those rings ran at 0.38 to 0.47 of the guess, and the runs on the guess's stop
 assume 0.6.
 
 ## Choice of the edge count
