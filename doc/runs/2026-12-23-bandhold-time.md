@@ -24,8 +24,8 @@ runs. Each ring run there held 6 to 11 edges, apart from band 8 at vc_mid on the
 held 14 at tt and 18 and 20 at ff_cold. Every other tap run ran at no less than 1.078 times the
 frequency that its stop assumed (least 1.102 at tt, 1.131 at ss_hot, 1.078 at ff_cold). A ring whose
 taps run up to about 7% below these predictions therefore still needs no second run. Before, 33 of the
-92 ring decks at ss_hot saw fewer than 11 edges and ran twice. Those rings ran at 0.38 to 0.47 of the guess, and the runs on the guess's stop
-assume 0.6.
+92 ring decks at ss_hot saw fewer than 11 edges and ran twice. Those rings ran at 0.38 to 0.47 of the
+guess, and the runs on the guess's stop assume 0.6.
 
 ## Choice of the edge count
 
