@@ -1,6 +1,6 @@
 # Run time of the bandhold bench
 
-The bandhold bench now takes 3.1 to 3.5 minutes at every corner alone, against 5.1 to 6.9 minutes
+The bandhold bench now takes 3.1 to 3.8 minutes at every corner alone, against 5.1 to 6.9 minutes
 before. Every ring run ends after six rising edges at a predicted frequency, and the pump's three
 operating points at a control voltage share one deck. No run is dropped, so the same calibration
 outcomes, lock points and loop cases are judged. Loop figures move by one or two units in their last
