@@ -24,8 +24,11 @@ HOLD_RELEASE = 30e-9
 PHASE_ERROR = 1e-9
 PRESET_OFFSET = 0.03
 SECANT_STEPS = 2
+# An earlier step at tt leaves from the other edge of the loop's 10 ps hunting band, where
+# model agreement reads 22%, so the step stays where the signed-off runs placed it.
 STEP_AT = 2.5e-6
 STEP = 100e-12
+# the step response needs 1.1 us at ff_cold to settle under SETTLED_DRIFT
 AFTER_STEP = 1.2e-6
 SETTLED_DRIFT = 2e-12
 LOCK_CYCLES = 20
@@ -264,6 +267,8 @@ def main():
     # A comparison that cannot run leaves model_error_pct out, so only its own row fails and
     # the figures above still reach their rows.
     try:
+        if not settled_before:
+            raise measure.MeasurementError("the loop has not settled before the reference step")
         after = measure.delayed_crossings(ref, edges, STEP_AT)
         after = after[after < t[-1] - REF_PERIOD / 2]
         _, transistor = measure.detector_offsets(after, div)

@@ -390,8 +390,11 @@ the magnitude of the mean offset over 20 cycles, and `phase_offset_ps` keeps its
 is read from the ph0 edges of the last 40 reference cycles. For `model_error_pct` the bench
 measures the pump's unit currents, its pulse transfer at the loop's trim (run beside the loop) and
 the filter at its corner, builds the model from them and the band's seven measured curve points,
-and compares the two step responses, each from its own settled offset. The transistor figures are
-printed before that comparison, so a comparison that cannot run leaves only `model_error_pct` out.
+and compares the two step responses, each from its own settled offset. The comparison runs only
+when `settled_before_step` is 1. The transistor figures are printed before that comparison, so a
+comparison that cannot run leaves only `model_error_pct` out. At tt the loop hunts across a 10 ps
+band of offsets (`doc/failures/loop-hunting-tt.md`), so a step taken elsewhere in that band gives a
+different model agreement.
 
 Development decks under `bench/dev/` (a behavioural loop around the kit filter, the bias start-up,
 pump pulses, detector frequency response) are not signed off. The measurement code in `hebe/` has

@@ -1,0 +1,16 @@
+# Loop hunts across a 10 ps band at tt
+
+A loop bench with the reference step at 1.5 us, 0.3 us after the loop had settled, missed model
+agreement at tt with 22.05%. The same loop read 15.6 to 15.7% with the step at 1.9 or 2.5 us.
+
+The transistor loop at tt does not hold one detector-input offset. It stays near -34.4 ps for
+0.3 to 0.35 us while vctrl rises by about 0.08 mV, moves to about -44 ps within 0.1 us, and stays
+there while vctrl falls. Both offsets pass the bench's settling test, and the up and dn pulses
+follow the offset (32 and 42 ps apart), so the pump's net charge stays near zero across the band.
+The step response from the -34 ps edge lagged the model by up to 22 ps in its first 150 ns, and
+from the -44 ps edge by up to 16 ps. The loop model has no such band.
+
+The bench keeps its step at 2.5 us, where every corner is settled and tt leaves from the -44 ps
+edge, and compares the model only from a settled start. The band itself is not repaired. It needs
+the pump's charge against offset measured in steps of a few ps between -60 and -20 ps at tt,
+which the 25 ps pulse sweep does not resolve (record "Run time of the loop bench, second round").
