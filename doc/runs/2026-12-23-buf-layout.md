@@ -64,3 +64,7 @@ The ring with its eight buffers and mux loads was run at ss_hot, band 15 and 0.6
 | 6.4/0.35 lvt pfet, 3.5/0.18 nfet, attempt 3 | 728.00 |
 
 With the drawn buffer simulated from its extraction in `signoff/pll.toml`, `signoff sim -j 1 signoff/pll.toml bands --corner ss_hot` gave 801.44 MHz for `vco_top_mhz` at -40 C. At 105 C no band reached 800 MHz, so the bench stopped and printed nothing for `band_top`, `band_bottom` and `band_overlap` there. Band 15 at vc_hi ran 780.15 MHz on the first layout and 785.06 MHz on the present one (`--at temp=105`), read from the bench's raw file. The 6.2 um pfet therefore costs the ring its speed margin at ss_hot, and every wider or longer output stage that met the match row more closely would cost more.
+
+## Benches of the PLL configuration with the drawn buffer
+
+These runs had the buffer's layout key in `signoff/pll.toml`, so the ring benches held its extracted netlist. `signoff sim -j 1 signoff/pll.toml bands --corner tt` met its three rows, with `vco_top_mhz` 1048 MHz at -40 C and 971.06 MHz at 105 C. `signoff sim -j 1 signoff/pll.toml phases --corner tt` met both spacing rows: the worst of the 20 mismatch samples was 6.964 ps (3.078 ps the least), against 7.27 ps with the schematic buffers, and 0.016 ps without mismatch. The bench took about 38 minutes on one thread. Neither bench was run at ff_cold, and phases was not run at ss_hot, where the band search cannot reach 800 MHz at 105 C.
