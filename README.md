@@ -18,8 +18,8 @@ pll_ctrl (SystemVerilog, on fref): start-up, band search, pump trim, lock and lo
 ```
 
 Every block is a hand-written SPICE subcircuit of kit devices under `ip/`, one block a file, and
-`ip/pll_core.spice` joins them. The detector and the pump are drawn in Magic from the kit's device
-generators by one Tcl script each under `layout/`, and every bench that holds them simulates their
+`ip/pll_core.spice` joins them. The detector, the pump and the phase buffer are drawn in Magic from
+the kit's device generators by one Tcl script each under `layout/`, and every bench that holds them simulates their
 extracted netlists. The calibration logic is `rtl/pll_ctrl.sv`, and the loop model is the Python
 package `model/`.
 
