@@ -30,7 +30,7 @@ SAMPLING_DELAY = 5e-9
 WORKERS = 3
 NOISE_MODULUS = 8
 TABLE_LOW, TABLE_HIGH, TABLE_POINTS = 10e3, 100e6, 81
-SOURCE_NETLISTS = "schematic netlists with the detector and pump extracted from layout"
+SOURCE_NETLISTS = "schematic netlists with the detector, pump, ring and phase buffers extracted from layout"
 
 SETTLE = 3e-9
 RAMP = 0.2e-9

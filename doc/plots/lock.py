@@ -23,7 +23,7 @@ def main(run_folder, output="doc/lock_tt.png"):
     bottom.set_ylabel("vctrl (V)")
     bottom.set_xlabel("time (us)")
     bottom.grid(alpha=0.3)
-    top.set_title("closed loop on transistors, tt, 800 MHz (detector and pump extracted)", fontsize=9)
+    top.set_title("closed loop on transistors, tt, 800 MHz (detector, pump, ring and buffers extracted)", fontsize=9)
     figure.tight_layout()
     figure.savefig(output)
 

@@ -37,7 +37,7 @@ def main(run_folder, run_name, output="doc/phase_noise.png"):
     axes.grid(alpha=0.3, which="both")
     axes.legend(fontsize=7, ncol=2, loc="lower left")
     axes.set_title(f"estimated phase noise by source at {corner}, loop model on block noise from schematic\n"
-                   f"netlists with the detector and pump extracted, {run_name}", fontsize=8)
+                   f"netlists with the detector, pump, ring and buffers extracted, {run_name}", fontsize=8)
     figure.tight_layout()
     figure.savefig(output)
 

@@ -22,7 +22,7 @@ def main(run_folder, output="doc/step_tt.png"):
     axes.set_ylabel("fdiv - fref, from settled (ps)")
     axes.grid(alpha=0.3)
     axes.legend(fontsize=8)
-    axes.set_title("phase step response, tt, 800 MHz (detector and pump extracted)", fontsize=9)
+    axes.set_title("phase step response, tt, 800 MHz (detector, pump, ring and buffers extracted)", fontsize=9)
     figure.tight_layout()
     figure.savefig(output)
 
