@@ -1,13 +1,13 @@
-# The output inverter is two pfet and two nfet fingers in the left columns, the tap stages one
-# column each on the right. Gates are joined by poly across the channel and drains by metal1, so
-# the channel holds only two metal2 tracks. Rails, wells and taps run the whole width and stop at
+# The output inverter is two pfet and two nfet fingers in the left columns, the second, first and
+# tap stages one column each on the right. Gates are joined by poly across the channel and drains
+# by metal1, so the channel holds only two metal2 tracks. Rails, wells and taps run the whole width and stop at
 # the cell's sides, so cells abut in a row on one pitch. Units are um.
 
 drc off
 snap internal
 cellname rename (UNNAMED) pll_buf
 
-set width 5.625
+set width 6.775
 set height 10.85
 set ndiff_top 4.0
 set pdiff_bottom 5.9
@@ -74,14 +74,15 @@ proc device {name type x w} {
     identify $name
 }
 
-# columns: output fingers, then the two tap stages
+# columns: output fingers, second, first and tap stages
 set columns {
-    0.8  3.1  1.5  in  out
-    2.0  3.1  1.5  in  out
-    3.35 0.84 0.42 in  mid
-    4.6  0.84 0.42 mid tap
+    0.8  3.1  1.5  drive out
+    2.0  3.1  1.5  drive out
+    3.25 2.6  1.3  mid   drive
+    4.5  0.84 0.42 in    mid
+    5.75 0.84 0.42 mid   tap
 }
-set names {xpo1 xno1 xpo2 xno2 xpi xni xpt xnt}
+set names {xpo1 xno1 xpo2 xno2 xpm xnm xpi xni xpt xnt}
 
 set index 0
 foreach {x wp wn gate drain} $columns {
@@ -102,7 +103,7 @@ foreach {x wp wn gate drain} $columns {
     vline metal1 [expr {$x + 0.22}] [expr {$ndiff_top - 0.1}] [expr {$pdiff_bottom + 0.1}] 0.23
 
     # gate contact left of the poly, on the track of its net
-    set contact_y [expr {$gate eq "in" ? $in_y : $out_y}]
+    set contact_y [expr {$gate eq "mid" ? $out_y : $in_y}]
     gate_contact [expr {$x - 0.18}] $contact_y
 }
 
@@ -111,13 +112,15 @@ set x1 [lindex $columns 0]
 set x2 [lindex $columns 5]
 set x3 [lindex $columns 10]
 set x4 [lindex $columns 15]
-hline metal2 $in_y [expr {$x1 - 0.38}] [expr {$x3 + 0.02}] 0.26
+set x5 [lindex $columns 20]
+via [expr {$x3 + 0.22}] $in_y
+hline metal2 $in_y [expr {$x1 - 0.38}] [expr {$x3 + 0.42}] 0.26
 via [expr {$x1 + 0.22}] $out_y
 via [expr {$x2 + 0.22}] $out_y
 hline metal2 $out_y [expr {$x1 + 0.02}] [expr {$x2 + 0.42}] 0.26
-via [expr {$x3 + 0.22}] $out_y
-hline metal2 $out_y [expr {$x3 + 0.02}] [expr {$x4 + 0.02}] 0.26
-via [expr {$x4 + 0.22}] $in_y
+via [expr {$x4 + 0.22}] $out_y
+hline metal2 $out_y [expr {$x3 - 0.38}] [expr {$x5 + 0.02}] 0.26
+via [expr {$x5 + 0.22}] $in_y
 
 # wells, taps and rails
 rect nwell 0 [expr {$pdiff_bottom - 0.5}] $width $height
@@ -128,8 +131,8 @@ rect metal1 0 [expr {$height - 0.54}] $width $height
 
 # port labels in the schematic's order
 set ports [list \
-    in [list [expr {$x1 - 0.18}] $in_y metal2] out [list [expr {($x1 + $x2) / 2.0 + 0.22}] $out_y metal2] \
-    tap [list [expr {$x4 + 0.22}] $in_y metal2] \
+    in [list [expr {$x4 - 0.18}] $in_y metal2] out [list [expr {($x1 + $x2) / 2.0 + 0.22}] $out_y metal2] \
+    tap [list [expr {$x5 + 0.22}] $in_y metal2] \
     vdda [list 0.1 [expr {$height - 0.24}] metal1] vssa [list 0.1 0.24 metal1]]
 set index 1
 foreach {name place} $ports {
