@@ -174,13 +174,13 @@ from it by `doc/plots/layout.py` through `$PYTHON_EXE`.
 | pll_cp | up upb dn dnb trim0..trim3 iref vctrl vdda vssa | current-amplifier pump, Icp = I_unit x (trim + 1); up current from repeated 4 um nfet legs into the pfet mirror input, down current from repeated 4 um pfet legs into the nfet mirror input, both inputs kept on by the standby |
 | pll_lf | vctrl pre_lo pre_ml pre_mid pre_mh pre_hi vc_lo vc_ml vc_mid vc_mh vc_hi vdda vssa | R1 = 11.9 kohm with C1 = 26.7 pF, C2 = 1.78 pF; lvt preset gates from the zero node to the ladder taps |
 | pll_vco | vctrl band0..band3 n0..n7 vdda vssa | four-stage pseudo-differential ring, nfet-starved, 4-bit switched MIM bank on every node; a hold nfet across each bank capacitor keeps an off bottom plate at its node's mean |
-| pll_buf | in out tap vdda vssa | inverting phase buffer, output nfet and pfet both 3 um for phase matching, with a two-stage tap, so the tap follows the input |
+| pll_buf | in out tap vdda vssa | inverting phase buffer in three tapered stages (pfet/nfet 0.84/0.42, 2.6/1.3 and 6.2/3 um), the tap inverter driven from the first stage, so the tap follows the input |
 | pll_div | clk n_sel0 n_sel1 fdiv vdda vssa | TSPC divide by 5 + n_sel, modulus taken at the terminal count |
 | pll_vmon | vctrl en low high vdda vssa | drift monitor: two comparators against taps of its own 360 kohm res_high_po ladder, asserting trips at 0.310 and 0.631 of vdda (15 to 22 mV inside vc_lo and vc_hi), 4 mV of hysteresis switched in the ladder, 8 to 15 uA, both outputs 0 with en low |
 
 The band code rises with frequency, and code 15 has every bank capacitor off. Only ph0's tap drives
-the divider, and every buffer carries the same two-stage tap, so every ring node sees the same
-load.
+the divider, and every ring node sees only the first stage of its buffer, which also drives the
+tap, so every node carries the same load.
 
 ## Calibration logic
 
