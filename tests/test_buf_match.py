@@ -42,6 +42,14 @@ def test_match_is_the_distance_whichever_edge_is_slower(tmp_path):
     assert figures["buf_match_ps"] > 0
 
 
+def test_output_edge_before_its_input_edge_in_the_window(tmp_path):
+    # the rising output of the previous cycle lands just after 3.2 ns, before the falling input
+    figures = run(tmp_path, 280e-12, 290e-12)
+    assert figures["fall_delay_ps"] == pytest.approx(280.0, abs=0.2)
+    assert figures["rise_delay_ps"] == pytest.approx(290.0, abs=0.2)
+    assert figures["buf_match_ps"] == pytest.approx(10.0, abs=0.3)
+
+
 def test_deck_measures_the_node_edges(tmp_path):
     # a 120 ps ramp crosses 20 and 80% of the supply 72 ps apart
     figures = run(tmp_path, 50e-12, 62e-12)
