@@ -24,8 +24,8 @@ HOLD_RELEASE = 30e-9
 PHASE_ERROR = 1e-9
 PRESET_OFFSET = 0.03
 SECANT_STEPS = 2
-# An earlier step at tt leaves from the other edge of the loop's 10 ps hunting band, where
-# model agreement reads 22%, so the step stays where the signed-off runs placed it.
+# A step at 1.5 us leaves tt from the other edge of the loop's 10 ps hunting band, where model
+# agreement reads 22%, and a 10 mV preset leaves ff_cold unsettled again from 1.79 us.
 STEP_AT = 2.5e-6
 STEP = 100e-12
 # the step response needs 1.1 us at ff_cold to settle under SETTLED_DRIFT

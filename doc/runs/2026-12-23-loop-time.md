@@ -63,11 +63,11 @@ drift is under SETTLED_DRIFT (2 ps). The times are the ends of the windows, from
 
 | Run | First settled window | Last unsettled window before the step | Settled means before the step |
 |---|---|---|---|
-| base-tt, 30 mV | 1.559 us | 2.209 us | -34.1 to -44.4 ps |
-| base-ff_cold, 30 mV | 1.549 us | 2.409 us | -18.1 to -25.1 ps |
+| base-tt, 30 mV | 1.559 us | 2.209 us, unsettled from 1.949 us | -34.1 to -44.4 ps |
+| base-ff_cold, 30 mV | 1.549 us | 2.409 us, unsettled from 2.169 us | -18.1 to -25.1 ps |
 | tt, 10 mV (ngspice alone, new1-tt, step19-tt) | 1.239 us | 1.829 us, unsettled again from about 1.58 us | -34.4, then -44.9 ps |
 | ss_hot, 10 mV (new1-ss_hot) | 0.880 us | 1.310 us | -32.0 to -42.8 ps |
-| ff_cold, 10 mV (ngspice alone, and new1-ff_cold) | 1.35 us | none up to 1.75 us, drift then 1.73 ps and rising | -22.0 to -24.4 ps |
+| ff_cold, 10 mV (ngspice alone, and new1-ff_cold) | 1.319 to 1.369 us | unsettled again from 1.789 us, the end of the 1.8 us run | -22.0 to -24.4 ps |
 
 After the 100 ps step the last unsettled window ends 1.05 us after the step at ff_cold and 1.19 us
 at tt, where the loop again moves to its other offset. AFTER_STEP = 1.2 us is the least tail that
