@@ -8,7 +8,9 @@ The transistor loop at tt does not hold one detector-input offset. It stays near
 there while vctrl falls. Both offsets pass the bench's settling test, and the up and dn pulses
 follow the offset (32 and 42 ps apart), so the pump's net charge stays near zero across the band.
 The step response from the -34 ps edge lagged the model by up to 22 ps in its first 150 ns, and
-from the -44 ps edge by up to 16 ps. The loop model has no such band.
+from the -44 ps edge by up to 16 ps. The loop model has no such band. With a largest step of 12.5 ps in place of 25 ps the lock point
+moved by 4.2 mV and no jump appeared in the 0.37 us of settled loop that the run held, so the band
+may come from the simulation step rather than the circuit.
 
 The bench keeps its step at 2.5 us, where every corner is settled and tt leaves from the -44 ps
 edge, and compares the model only from a settled start. The band itself is not repaired. It needs

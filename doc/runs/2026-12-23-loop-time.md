@@ -2,8 +2,8 @@
 
 A shorter closed-loop deck was measured at the three corners and not kept. With a 10 mV preset and
 the reference step at 1.5 us the bench ran in 11.2 to 16.0 minutes beside one other run, against
-16.0 (tt) and 19.7 minutes (ff_cold) for the deck of main, and every row but one was met. Model agreement at tt
-read 22.05% against the limit of 20%, because the tt loop does not hold one offset. It hunts
+16.0 (tt) and 19.7 minutes (ff_cold) for the deck of main, and every row but one was met.
+Model agreement at tt read 22.05% against the limit of 20%, because the tt loop does not hold one offset. It hunts
 between two offsets about 10 ps apart, and the step response differs with the offset it starts
 from. The bench keeps STEP_AT = 2.5 us, AFTER_STEP = 1.2 us and the 30 mV preset, and it now
 compares the model only from a start that `settled_before_step` accepts.
@@ -26,9 +26,9 @@ tree with the constants below in `bench/loop.py` and are not committed.
 | step19-tt | tt | preset 10 mV, step at 1.9 us, 1.2 us after | new1-ff_cold | 867 s | 14.38 | 712 s |
 
 The open-loop runs, the divider phase run and the pump's follow-up runs took 2.3 minutes at tt
-and 2.8 minutes at ff_cold, so the closed-loop deck is 85% of the bench. It costs 220 to 290 s for
-each simulated microsecond. A bench of 11 minutes at ff_cold would therefore need a closed-loop
-deck of about 2.0 us.
+and 2.8 minutes at ff_cold, so the closed-loop deck is 85% of the bench. It costs 205 to 290 s for
+each simulated microsecond. A bench of 11 minutes alone at ff_cold would therefore need a
+closed-loop deck of about 2.0 us.
 
 Two closed-loop decks of base-tt and base-ff_cold were also rerun with ngspice alone, 1.8 us long,
 with vctrl and the filter's internal node preset 10 mV above the secant result (the deck of the
@@ -43,7 +43,7 @@ holds the README's figures of the CI run.
 
 | Figure | tt, base | tt, new1 | tt, step19 | ss_hot, CI | ss_hot, new1 | ff_cold, base | ff_cold, new1 |
 |---|---|---|---|---|---|---|---|
-| locked, before the step, settled before the step | 1, 1, 1 | 1, 1, 1 | 1, 1, 1 | 1, 1, 1 | 1, 1, 1 | 1, 1, 1 | 1, 1, 1 |
+| locked, before the step, settled before the step | 1, 1, 1 | 1, 1, 1 | 1, 1, 1 | 1 | 1, 1, 1 | 1, 1, 1 | 1, 1, 1 |
 | static_phase_error_ps | 43.803 | 39.908 | 44.806 | 45.9 | 45.296 | 18.283 | 24.014 |
 | offset before the step, at the end (ps) | -43.802, -37.113 | -34.449, -39.793 | -44.863, -36.442 | | -42.77, -45.231 | -18.174, -18.276 | -24.077, -18.275 |
 | drift before the step, at the end (ps) | 0.58, -10.167 | -0.378, -2.145 | 1.945, -6.604 | | -1.454, -1.205 | 0.056, -0.261 | 1.259, -0.232 |
@@ -76,12 +76,11 @@ unsettled window.
 
 The 10 mV preset removes the large-signal part of the acquisition (with the 30 mV preset at ff_cold vctrl
 fell to 8 mV below its lock point and the offset swung to -1.4 ns) and saves 0.2 to 0.3 us,
-but the loop then takes about 1 us more to settle to 2 ps, as after the 100 ps step. The loop
+but the loop still takes until 1.24 us at tt and 1.32 to 1.37 us at ff_cold to settle to 2 ps. The loop
 model (`model.loop.Loop` on each corner's parameter file, driven by a throwaway script that is not
 kept) needs 0.4 to 2.2 us to settle to 2 ps from a 0.2 to 1 ns phase error with presets from -10 to
 30 mV, and never less than 0.86 us at ff_cold, because the filter zero at 0.5 MHz leaves a slow
-tail. A deck of 2.0 us leaves no
-room for both settlings.
+tail. A deck of 2.0 us leaves no room for both settlings.
 
 ## Hunting at tt
 
@@ -89,14 +88,14 @@ At tt the loop holds an offset near -34.4 ps for 0.3 to 0.35 us while vctrl rise
 0.08 mV, then moves to about -44 ps within 0.1 us and holds that while vctrl falls. It did so in
 every tt run long enough to show it: before the step at 1.93 us (30 mV preset) and 1.58 us (10 mV preset), and after
 the step. The up and dn pulses of base-tt were 272 and 304 ps wide on the first offset and 270
-and 312 ps on the second, so the detector follows the offset and the pump's net charge stays near
-zero across that band. The pump's pulse sweep steps by 25 ps and does not resolve it. At ss_hot
+and 312 ps on the second, so the detector follows the offset, while vctrl moves by under 0.2 mV, so the
+pump's net charge stays near zero across that band. The pump's pulse sweep steps by 25 ps and does not resolve it. At ss_hot
 (new1-ss_hot) the offset creeps by 1.3 to 1.8 ps in each 20 cycles, just inside SETTLED_DRIFT, from
 -41.5 to -42.3 ps before the step and from -41.8 to -44.9 ps in the last 0.4 us. At ff_cold the
 settled offset lies between -18 and -25 ps.
 
 The step response at tt depends on the edge of the band it leaves from. From -34.4 ps (new1-tt)
-the transistor offset lagged the model by 17 to 19 ps from 50 to 150 ns after the step, and model
+the transistor offset lagged the model by 17 to 22 ps from 50 to 150 ns after the step, and model
 agreement read 22.05%. From -44.9 ps (step19-tt) it read 15.60%, and from -43.8 ps (main) 15.71%.
 The static phase error also follows the offset that each window lands on (39.9 to 44.8 ps at
 tt, 18.3 to 24.0 ps at ff_cold).
@@ -131,5 +130,6 @@ the band comes from the step. The open-loop runs that place the preset use the s
 | fewer open-loop runs | they take 2.3 to 2.8 minutes together. Skipping the second secant run where the first lands within 0.5 mV would save about 10 s, and every other run feeds the calibration or the model's curve |
 
 The bench target of about 11 minutes at ff_cold is not met. A shorter deck needs a loop that
-settles to one offset, which asks for a detector and pump whose charge changes steadily with the
-offset near the lock point at tt.
+settles to one offset. That asks first for a finer step in a check deck long enough to show
+whether the band is the circuit's, and then, if it is, for a detector and pump whose charge
+changes steadily with the offset near the lock point at tt.
