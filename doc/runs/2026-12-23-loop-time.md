@@ -32,7 +32,8 @@ closed-loop deck of about 2.0 us.
 
 Two closed-loop decks of base-tt and base-ff_cold were also rerun with ngspice alone, 1.8 us long,
 with vctrl and the filter's internal node preset 10 mV above the secant result (the deck of the
-bench with its `.ic` and stop time edited, the same reference edges). They took 408 s and 495 s of
+bench with its `.ic` and stop time edited, the same reference edges, run as `ngspice -b -r NAME.raw
+NAME.sp` with `SPICE_USERINIT_DIR` on the start-up folder that signoff wrote for base-tt). They took 408 s and 495 s of
 ngspice time and gave the settling times of the 10 mV preset below.
 
 ## Figures
