@@ -105,20 +105,21 @@ tt, 18.3 to 24.0 ps at ff_cold).
 
 The tt deck with the 10 mV preset was run twice more with ngspice alone to 1.8 us, as a check of
 the simulation and not as a bench: once with a largest step of 12.5 ps in place of 25 ps (647 s),
-and once with `reltol=1e-4` added to `.options klu`. The bench's own step and tolerances are
+and once with `reltol=1e-4` added to `.options klu` (1014 s). The bench's own step and tolerances are
 unchanged.
 
 | Deck | vctrl at lock | Last unsettled window | Offset when settled |
 |---|---|---|---|
 | 25 ps, default reltol | 0.8092 V | 1.229 us, then 1.58 to 1.829 us | -34.4 ps, then -44 ps |
 | 12.5 ps | 0.8050 V | 1.419 us | -39.0 ps at 1.53 us to -39.9 ps at 1.78 us, no jump |
-| 25 ps, reltol 1e-4, read at 1.53 us while running | 0.8076 V | 1.509 us | -36.4 to -38.2 ps, creeping 1.3 to 1.8 ps in 20 cycles |
+| 25 ps, reltol 1e-4 | 0.8076 V | 1.479 us | -37.2 ps at 1.43 us to -39.3 ps at 1.78 us, no jump |
 
 The ring's lock point moves by 4.2 mV when the largest step is halved, so its frequency at a given
 vctrl is not converged at 25 ps (50 steps a cycle at 800 MHz, the least that this project takes
-for a frequency). The 12.5 ps run shows no jump in its 0.37 us of settled loop, about as long as
-the 25 ps runs held their first offset before the jump (0.34 us), so it does not settle whether
-the band comes from the step. The open-loop runs that place the preset use the same
+for a frequency). Neither run shows a jump. Each settles to one offset near -39 ps, between the two
+edges of the band, but each holds its settled loop for only 0.3 to 0.37 us, about as long as the
+25 ps runs held their first offset before the jump (0.34 us), so they point to the step and the
+tolerance as the band's cause without settling it. The open-loop runs that place the preset use the same
 25 ps step, so the bench is consistent with itself.
 
 ## Not taken
