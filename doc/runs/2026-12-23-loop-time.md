@@ -112,12 +112,12 @@ unchanged.
 |---|---|---|---|
 | 25 ps, default reltol | 0.8092 V | 1.229 us, then 1.58 to 1.829 us | -34.4 ps, then -44 ps |
 | 12.5 ps | 0.8050 V | 1.419 us | -39.0 ps at 1.53 us to -39.9 ps at 1.78 us, no jump |
-| 25 ps, reltol 1e-4 | 0.8076 V | 1.479 us | -37.2 ps at 1.43 us to -39.3 ps at 1.78 us, no jump |
+| 25 ps, reltol 1e-4 | 0.8076 V | 1.509 us | -37.2 ps at 1.43 us to -39.3 ps at 1.78 us, no jump |
 
 The ring's lock point moves by 4.2 mV when the largest step is halved, so its frequency at a given
 vctrl is not converged at 25 ps (50 steps a cycle at 800 MHz, the least that this project takes
 for a frequency). Neither run shows a jump. Each settles to one offset near -39 ps, between the two
-edges of the band, but each holds its settled loop for only 0.3 to 0.37 us, about as long as the
+edges of the band, but each holds its settled loop for only 0.29 to 0.37 us, about as long as the
 25 ps runs held their first offset before the jump (0.34 us), so they point to the step and the
 tolerance as the band's cause without settling it. The open-loop runs that place the preset use the same
 25 ps step, so the bench is consistent with itself.
