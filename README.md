@@ -393,8 +393,8 @@ the filter at its corner, builds the model from them and the band's seven measur
 and compares the two step responses, each from its own settled offset. The comparison runs only
 when `settled_before_step` is 1. The transistor figures are printed before that comparison, so a
 comparison that cannot run leaves only `model_error_pct` out. At tt the loop hunts across a 10 ps
-band of offsets (`doc/failures/loop-hunting-tt.md`), so a step taken elsewhere in that band gives a
-different model agreement.
+band of offsets at the bench's 25 ps step, and not at 12.5 ps (`doc/failures/loop-hunting-tt.md`),
+so a step taken elsewhere in that band gives a different model agreement.
 
 Development decks under `bench/dev/` (a behavioural loop around the kit filter, the bias start-up,
 pump pulses, detector frequency response) are not signed off. The measurement code in `hebe/` has

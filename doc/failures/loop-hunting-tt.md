@@ -9,10 +9,9 @@ there while vctrl falls. Both offsets pass the bench's settling test, and the up
 follow the offset (32 and 42 ps apart), so the pump's net charge stays near zero across the band.
 The step response from the -34 ps edge lagged the model by up to 22 ps in its first 150 ns, and
 from the -44 ps edge by up to 16 ps. The loop model has no such band. With a largest step of 12.5 ps in place of 25 ps the lock point
-moved by 4.2 mV and no jump appeared in the 0.37 us of settled loop that the run held, so the band
-may come from the simulation step rather than the circuit.
+moved by 4.2 mV and the loop held one offset near -40.6 ps for 1.08 us with no jump, so the band
+most likely comes from the 25 ps step rather than the circuit.
 
 The bench keeps its step at 2.5 us, where every corner is settled and tt leaves from the -44 ps
-edge, and compares the model only from a settled start. The band itself is not repaired. It needs
-the pump's charge against offset measured in steps of a few ps between -60 and -20 ps at tt,
-which the 25 ps pulse sweep does not resolve (record "Run time of the loop bench, second round").
+edge, and compares the model only from a settled start. The bench's 25 ps step is unchanged. A finer step, checked at every
+corner, is the likely repair (record "Run time of the loop bench, second round").

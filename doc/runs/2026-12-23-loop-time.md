@@ -112,14 +112,17 @@ unchanged.
 |---|---|---|---|
 | 25 ps, default reltol | 0.8092 V | 1.229 us, then 1.58 to 1.829 us | -34.4 ps, then -44 ps |
 | 12.5 ps | 0.8050 V | 1.419 us | -39.0 ps at 1.53 us to -39.9 ps at 1.78 us, no jump |
+| 12.5 ps, rerun to 2.5 us (847 s) | 0.8050 V | 1.419 us | -39.0 ps at 1.53 us to -40.6 ps from 2.3 us, drift under 0.3 ps from 1.9 us, no jump |
 | 25 ps, reltol 1e-4 | 0.8076 V | 1.509 us | -37.2 ps at 1.43 us to -39.3 ps at 1.78 us, no jump |
 
 The ring's lock point moves by 4.2 mV when the largest step is halved, so its frequency at a given
 vctrl is not converged at 25 ps (50 steps a cycle at 800 MHz, the least that this project takes
-for a frequency). Neither run shows a jump. Each settles to one offset near -39 ps, between the two
-edges of the band, but each holds its settled loop for only 0.29 to 0.37 us, about as long as the
-25 ps runs held their first offset before the jump (0.34 us), so they point to the step and the
-tolerance as the band's cause without settling it. The open-loop runs that place the preset use the same
+for a frequency). None of these runs shows a jump. Each settles to one offset near -39 to -41 ps, between
+the two edges of the band. The 12.5 ps deck rerun to 2.5 us held one offset for 1.08 us, three
+times as long as the 25 ps runs held their first offset before the jump (0.34 us), with its drift
+falling below 0.3 ps. The band is therefore most likely a product of the 25 ps step, not of the
+detector and pump. The bench's step was not changed here, since the figures and the open-loop
+runs that place the preset rest on it. The open-loop runs that place the preset use the same
 25 ps step, so the bench is consistent with itself.
 
 ## Not taken
@@ -132,6 +135,6 @@ tolerance as the band's cause without settling it. The open-loop runs that place
 | fewer open-loop runs | they take 2.3 to 2.8 minutes together. Skipping the second secant run where the first lands within 0.5 mV would save about 10 s, and every other run feeds the calibration or the model's curve |
 
 The bench target of about 11 minutes at ff_cold is not met. A shorter deck needs a loop that
-settles to one offset. That asks first for a finer step in a check deck long enough to show
-whether the band is the circuit's, and then, if it is, for a detector and pump whose charge
-changes steadily with the offset near the lock point at tt.
+settles to one offset. At 12.5 ps the tt loop does so from about 1.4 us, but a deck at
+that step costs about twice the time points, so it is no shorter than the present one. A step
+between the two, checked at every corner for the lock point and the band, is the open choice.
