@@ -3,7 +3,7 @@
 A shorter closed-loop deck was measured at the three corners and not kept. With a 10 mV preset and
 the reference step at 1.5 us the bench ran in 11.2 to 16.0 minutes beside one other run, against
 16.0 (tt) and 19.7 minutes (ff_cold) for the deck of main, and every row but one was met.
-Model agreement at tt read 22.05% against the limit of 20%, because the tt loop does not hold one offset. It hunts
+Model agreement at tt read 22.05% against the limit of 20%, because the tt loop at the bench's 25 ps step does not hold one offset. It hunts
 between two offsets about 10 ps apart, and the step response differs with the offset it starts
 from. The bench keeps STEP_AT = 2.5 us, AFTER_STEP = 1.2 us and the 30 mV preset, and it now
 compares the model only from a start that `settled_before_step` accepts.
