@@ -76,6 +76,8 @@ The bench simulates the extracted ring and buffers and the bias schematic. It me
 
 Band 15 at -40 C rose from 799.8 MHz with the single-stage buffer to 868.75 MHz, 8.6% above 800 MHz.
 
+`signoff sim -j 1 signoff/pll.toml bands --corner tt --out build/signoff/bands-tt` met the same three rows. It gave 1132.2 and 1087.5 MHz for `vco_top_mhz` at -40 and 105 C (1048 and 971.06 MHz with the single-stage buffer), 278.36 and 275.01 MHz for `vco_bottom_mhz`, and 50.44 and 51.21% for `band_overlap_pct`.
+
 ## Not run
 
-The phases bench was not run, so the spacing rows were not checked with the new buffer. The tap stage now shares mid with the second stage, so the divider's load on ph0's tap reaches ph0's own path through the tap stage's gate-drain overlap (it no longer reaches the ring node). The pump, loop and blocks benches and the ff_cold bands bench were not run.
+The phases bench was not run, so the spacing rows were not checked with the new buffer. The tap stage now shares mid with the second stage, so the divider's load on ph0's tap reaches ph0's own path through the tap stage's gate-drain overlap (it no longer reaches the ring node). The pump, loop and blocks benches and the ff_cold bands bench were not run. The model's buffer noise and the power figures predate the taper.
