@@ -59,7 +59,7 @@ A stronger first-stage nfet brings the three corners together, but moves them al
 
 ## Top band
 
-Commands, on the same commit:
+Commands, on commit "Phase buffer tapered to three stages so only a small first stage loads the ring node" (the commits after it change no circuit or layout):
 
 ```
 make layout
