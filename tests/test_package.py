@@ -11,8 +11,8 @@ SOURCES = [PACKAGE / "hebe_strobe.sv", PACKAGE / "tb_hebe_strobe.sv"]
 INCLUDES = ("hebe_strobe_tt.svh", "tb_hebe_strobe_tt.svh")
 VERDICTS = ("PASS tb_hebe_strobe", "FAIL tb_hebe_strobe")
 # the tt run simulates about 88 us and the unreachable-rate run about 120 us
-# the drawn ring tops out near 1050 MHz at tt, so 0.72 leaves 800 MHz out of reach and 700 MHz in
-UNREACHABLE = ["+hebe_strobe_band_scale=0.72", "+expect_cal_fail=8"]
+# the drawn ring tops out near 1110 MHz at tt, so 0.67 leaves 800 MHz out of reach and 700 MHz in
+UNREACHABLE = ["+hebe_strobe_band_scale=0.67", "+expect_cal_fail=8"]
 
 
 def tool(name):

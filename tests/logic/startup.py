@@ -250,6 +250,8 @@ def startup_case(corner):
                 raise StartupError(f"{corner}: {megahertz(end)} MHz locked with other codes than stored")
             await dwell(end)
             stop = bench.cycle * period
+            # one more cycle, so that the fdiv edge of the last fref edge is recorded where fdiv lags fref
+            await bench.step()
             ref = [edge for edge in fref_seen if write_edge * period < edge <= stop]
             div = [edge for edge in fdiv_seen if write_edge * period < edge <= stop + period]
             settle = settle_time(ref, div, write_edge * period, period)
