@@ -224,698 +224,12 @@ plainly that none does yet.
      - The buffer's output nfet as wide as its pfet, 3 um. The ring runs about 3% slower.
      - ``phases`` bench, rows phase_spacing (20 samples at tt) and phase_spacing_corners.
    * - D6
-     - A band chosen cold does not hold 800 MHz hot at tt: band 12 reaches 794.7 MHz at vc_hi
-       at 105 C. Adjacent bands overlap by about 10% of the rate, and the ring slows by 5.6%
-       from -40 to 105 C.
+     - The three-stage buffer of D2 spreads the phases under mismatch: 15.71 to 40.47 ps over the 20
+       samples at tt in the CI run of 4354c27, against the specification's 8 ps, where the
+       single-stage buffer gave 6.96 ps for the worst sample. Without mismatch the spacing error is
+       3.446 ps at ss_hot and 2.6 ps at ff_cold. The minimum first stage carries the mismatch of
+       every edge, and its delay is longer than a phase spacing.
      - serious
-     - Not fixed. A smaller floor device in the ring held every rate on a copy, but doubles
-       the gain in the lower half of the window and was not run through the loop.
-     - ``bandhold`` bench, row band_hold, unmet and listed in ``signoff/pending``.
-   * - D7
-     - The trim law reads the gain between vc_ml and vc_mh, but a rate that lands near a
-       window edge locks where the curve is flatter. At tt N = 7 locks at vc_mh with half
-       the gain of N = 8 at the same trim, 2.09 MHz, and at ff with high passives N = 5
-       gave 1.62 MHz.
-     - moderate
-     - The band search now counts the code above at vc_ml and keeps it where it reaches the
-       target there, so the loop settles between vc_ml and vc_mid. The least bandwidth at the
-       locked corners rose to 2.16 MHz (ss_hot, N = 7), tt N = 7 to 2.71 MHz, and
-       ff_cold_rc_high N = 6 and 7 from 1.63 and 1.45 MHz to 3.64 and 3.34 MHz.
-     - Rows loop_bandwidth and phase_margin (locked corners), ``tests/test_model_calibration.py``,
-       the logic bench; the crossings are run outside CI.
-   * - D8
-     - The drift and bands decks write their few vectors themselves, but the runner also
-       passed ``-r``, which saves every node, so a CI run wrote 15 GB of waveforms and its
-       planted-fault stage then failed, most likely for want of disk (the CI log shows only
-       the error).
-     - serious
-     - A deck that writes its own raw file runs without ``-r``.
-     - ``tests/test_sim.py``.
-
-Review of the calibrated loop with the drawn detector and pump
---------------------------------------------------------------
-
-A later reading of the calibrated loop worked cases with the loop model and the committed
-parameter files, and ran the sign-off of a clean clone. C1 to C5 and C11 came from that reading,
-and C6 to C10 from a reading of the plan's section "Calibration that holds" that was written in
-answer to it. The logic's cases (C2, C5 to C8, C10) and the monitor (C9) are covered by cases of the logic bench
-(``tests/logic/cases.py``) run around the loop model (``doc/runs/2026-12-23-logic.md``) and by
-the ``vmon`` bench (``doc/runs/2026-12-23-vmon.md``).
-
-.. list-table::
-   :header-rows: 1
-   :widths: 4 30 8 30 28
-
-   * - #
-     - Failing case
-     - Severity
-     - Fix
-     - Covered by
-   * - C1
-     - The die warms or cools after calibration and the lock point moves along the flat top
-       of its band's tuning curve. At tt, 700 MHz in band 11 trim 3 stored at -40 C gives
-       1.40 MHz at 105 C; at ff, -40 C, 800 MHz in band 9 misses its rate at 105 C by 1.39%.
-     - serious
-     - Not fixed. A ring without a flat top, whose drift over temperature keeps one small
-       sign at every corner, is needed. Two rounds of attempts are recorded in
-       ``doc/runs/2026-12-22-band-hold.md``, ``doc/runs/2026-12-22-ring-linear.md`` and
-       ``doc/runs/2026-12-22-ring-drift-second.md``; none met every row, so the ring is
-       unchanged.
-     - ``bandhold`` bench: rows band_hold, loop_bandwidth_drift and phase_margin_drift, each
-       judged on every code stored at one temperature end and measured at the other
-       (``doc/runs/2026-12-22-other-end.md``). All three are unmet and listed in
-       ``signoff/pending``.
-   * - C2
-     - A band stored cold stops reaching its rate hot; slips set lol, a write reloads the same
-       band, and lock, lol and cal_fail all stay low until reset.
-     - serious
-     - A write to a rate that lost lock by slips or by the acquisition timeout, that failed
-       calibration, or that the drift monitor made stale searches that rate again and stores
-       its new codes. Other writes reload.
-     - Logic bench case band_lost_recovered (the 800 MHz band runs out while locked, one write
-       searches again and locks), and the recovery case of the package testbench
-       (doc/runs/2026-12-23-logic.md).
-   * - C3
-     - The model counted each window as if it began on an fdiv edge, while the logic's windows
-       read one edge more or less with their phase, so the logic stores codes (tt 700 MHz band
-       11 trim 3, ss_hot 800 MHz trim 2) on which no row was judged.
-     - serious
-     - ``calibration.outcomes`` enumerates every code that the logic can store when each
-       count reads either way, and the logic bench checks its stored codes against it. The
-       gain is counted beside the lock point over 512 cycles. The loop bench runs the stored
-       code with the least pump current.
-     - Rows loop_bandwidth, phase_margin and relock_time print one figure for each stored code
-       (``blocks``), row calibration_outcomes counts stored codes with cal_fail set;
-       ``tests/test_model_calibration.py``, ``tests/test_loop_codes.py``
-       (``doc/runs/2026-12-22-outcomes.md``).
-   * - C4
-     - At ss, 1.71 V, -40 C the drawn pump's zero offset is 134.6 ps at trim 2 and the loop
-       locked with 158 ps of static phase error, after a slow tail while vctrl stayed flat.
-       The loop bench then stopped in its model comparison and printed nothing.
-     - serious
-     - Not fixed. The down steered node hands b a charge that grows with the trimmed current,
-       so a trim floor cannot help (130 ps at every trim from 2 up), and no change of the
-       switches, the down cascode, the dummy or the standby held both temperature ends. The
-       slow tail is the loop's own closed-loop pole (about 0.3 us) settling to that offset.
-       The loop bench prints its transistor figures ahead of the model comparison.
-     - ``pump`` bench, row pump_zero_offset at the lowest storable trim, -40 C and 105 C,
-       every corner: 211.6 ps at ss and -40 C, unmet and listed. ``make loop-ss-cold``,
-       157.8 ps (``doc/runs/2026-12-22-pump-offset.md``, ``doc/runs/2026-12-22-loop-ss-cold.md``).
-   * - C5
-     - lock asserts 200 to 232 cycles after a write while the detector-input phase is still up
-       to 109 ps from final at ss_hot.
-     - serious
-     - lock is flagged at the end of the eighth 32-cycle window after release when the last
-       four were clean, 3.28 us after a write, and is low while cal_fail is set or the
-       reference is stopped. The slowest modelled settling to 20 ps is 2.42 us (ss_hot) and
-       2.24 us (ss, 1.71 V, -40 C).
-     - Logic bench cases lock_settled at tt, ss_hot, ff_cold and ss, 1.71 V, -40 C over every
-       rate change; make startup fails on a flag before the phase is within 20 ps. The hot end
-       of ff has no parameter file and is not judged.
-   * - C6
-     - lol armed at hold release sets beside a good lock when the first windows slip.
-     - serious
-     - Slips count towards lol only in lock and age out after 16 clean windows. An acquisition
-       timeout of 32 windows after release sets lol and makes the rate stale.
-     - Logic bench cases relock_slips and acquisition_timeout.
-   * - C7
-     - A drift of the die while at 500 MHz leaves the 800 MHz codes stale, and the next write
-       to 800 MHz times out.
-     - serious
-     - A drift trip in lock sets the sticky drift output and marks all four rates stale.
-     - Logic bench cases warmed_at_500 and drift_monitor, with the monitor modelled by its
-       thresholds in the loop model.
-   * - C8
-     - A short reference pause inside a 256-cycle gain window moves the trim by up to five
-       codes with no flag.
-     - serious
-     - Every count is taken as two contiguous halves and kept only when they agree within one
-       edge, otherwise taken again; four disagreements fail the rate. The halves add up to the
-       window, so the model's outcome list is unchanged.
-     - Logic bench case pause_in_counts (10-cycle pauses in search, bracket and gain windows).
-   * - C9
-     - Monitor thresholds on vc_lo and vc_hi trip after the rows are lost, and an unsized
-       comparator's offset moves the trip by 14 to 25 mV.
-     - serious
-     - pll_vmon compares vctrl with taps of its own res_high_po ladder, ratiometric like the
-       bias ladder, through lvt and regular nfet pairs of 16 and 9 um2; its asserting trips lie
-       14.8 to 22.0 mV inside vc_lo and vc_hi at every corner and both temperature ends, with 4
-       mV of hysteresis switched in the ladder.
-     - vmon bench, rows vmon_low_inside and vmon_high_inside (at least 11 mV), their mismatch
-       rows over 20 samples (mean less three sigma 9.44 mV inside) and the crossings
-       (doc/runs/2026-12-23-vmon.md). The model rows at the trip points are the bandhold
-       bench's loop_bandwidth_to_trip, phase_margin_to_trip and vmon_no_trip, all three unmet on
-       the present ring and listed in ``signoff/pending`` (doc/runs/2026-12-23-trip-rows.md).
-   * - C10
-     - A search runs the phases off rate for about 19 us, up to 1,009 MHz at ff.
-     - serious
-     - The datasheet's start-up section states the off-rate span of a search (704 to 1,009 MHz
-       for 800 MHz at ff_cold), its outage, and that a write is made with the DRAM in
-       self-refresh and the PHY's clock gated by lock.
-     - doc/datasheet.md, section on the start-up sequence.
-   * - C11
-     - With 10 fF of wire on each ring node no band reaches 800 MHz at ss, so the range row
-       will not survive drawing the ring.
-     - serious
-     - Not fixed. The committed ring keeps its 3 fF estimate and reaches 854 MHz at ss. The
-       ring attempts with a floorplan estimate of 10 fF reached 1039 to 1064 MHz at ss at 2.7
-       to 4 times the ring's widths and power, but missed band hold, bank drift or the gain
-       shape.
-     - ``bands`` row band_top on the schematic; listed in ``signoff/pending`` as the ring's
-       speed margin.
-
-The lesser cases of the same reading and of the plan's amendment, with what covers each (logic
-bench cases of ``tests/logic/cases.py``, ``doc/runs/2026-12-23-logic.md``):
-
-.. list-table::
-   :header-rows: 1
-   :widths: 40 30 30
-
-   * - Case
-     - Fix
-     - Covered by
-   * - lock asserts beside cal_fail
-     - lock is held low while cal_fail is set
-     - rate_out_of_reach
-   * - the watchdog is blind during calibration
-     - a stopped reference restarts the count in progress
-     - pause_in_counts (a 2 us stop inside an 800 MHz gain count)
-   * - an illegal state goes to BIAS without hold
-     - illegal states return to bias settling with hold asserted
-     - illegal_state
-   * - slips never decay
-     - a slip ages out after 16 clean windows
-     - relock_slips
-   * - cfg_we and cfg_rate have no synchroniser
-     - the register is written from logic clocked by fref, and the flow's constraints hold that
-       path's setup and hold; a writer clocked by the IP's own phases is excluded in the datasheet
-     - synchronous_writer, ``flow/constraint.sdc``
-   * - cal_fail shows the previous rate's bit for one cycle after a write
-     - cal_fail follows the rate register
-     - rate_out_of_reach
-   * - at band_first = 15 ABOVE counts band 14 where the model counts nothing
-     - no code above band 15 is counted, as in the model
-     - highest_band
-   * - lol must reach the PHY while fref is stopped
-     - lock and lol take the fdiv watchdog through gates only
-     - reference_stopped, reference_returns
-   * - a failed rate should be searched at its next write
-     - a failed rate is stale
-     - rate_out_of_reach
-   * - a watchdog lol should not make a rate stale
-     - only slips in lock, the timeout and the monitor make a rate stale
-     - reference_returns
-   * - the drift flag must be masked from hold until lock and filtered
-     - the monitor inputs are sampled only in lock and must hold for 16 samples
-     - drift_monitor, and the harness's check in every case that drift stays low
-   * - relock at the other temperature end sets the lock criterion
-     - the criterion covers the settling at ss, 1.71 V, -40 C
-     - lock_settled on ``tests/cases/params_ss_cold.toml``; the hot end of ff is not covered
-   * - the divider and buffers must work at the fastest band at ff during searches
-     - not yet
-     - not covered
-   * - pll_vmon was missing from the drawing order
-     - not yet
-     - not covered
-
-Review of the oscillator budget and the read-strobe delay line
---------------------------------------------------------------
-
-The plan gained two sections, the oscillator's budget over temperature and the read-strobe delay
-line, and a reading of both worked cases with the parameter files, run records, netlists and the
-kit's Liberty tables. Four more cases (E1 to E4) came from checks of the landed design.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 4 32 8 28 28
-
-   * - #
-     - Failing case
-     - Severity
-     - Fix
-     - Covered by
-   * - T1
-     - The bandwidth window allows a loop-gain span of 2.4:1, and gain shape, temperature and
-       trim rounding together take the loop outside it.
-     - serious
-     - One allocation: gain shape 1.15, temperature 8%, trim resolution 8%.
-     - Not yet. The ring and the trim law that meet it are not built.
-   * - T2
-     - After 5% of drift the lock point sits past the monitor's trip, so the next write costs a
-       search.
-     - serious
-     - Reach per side from the logic's rule to the monitor's earliest trip.
-     - Row vmon_no_trip of the bandhold bench on the monitor's measured trips: 61.63 mV at tt
-       and 157.42 mV at ss_hot, not measured at ff_cold, where 8 stored codes lose their rate at
-       105 C; listed in ``signoff/pending`` (doc/runs/2026-12-23-trip-rows.md).
-   * - T3
-     - Equal or binary bank cells give steps that grow toward the top band; a larger fixed
-       capacitance leaves 500 MHz out of reach at ff.
-     - serious
-     - Graded cells sized at ss and the passive crossings, and a worst-step row.
-     - Not yet.
-   * - T4
-     - Moving the down dummy of the pump alone shifts both temperature ends the same way.
-     - serious
-     - Both dummies follow their own mirror inputs.
-     - Not yet. Row pump_zero_offset is unmet and listed.
-   * - T5
-     - A ring that draws a shared reference carries that reference's flicker noise.
-     - serious
-     - The ring's own large-device reference with a flicker row.
-     - Not yet.
-   * - E1
-     - The model's bandwidth and margin come from the continuous form, 5 to 8% above the exact
-       sampled loop.
-     - serious
-     - Both rows from the sampled loop.
-     - Not yet.
-   * - E2
-     - After the reference stops for 2 us and returns, lock stays low until a write.
-     - serious
-     - The codes in use are reloaded when the reference returns, lock follows the loop again and
-       lol stays sticky.
-     - Logic bench case reference_returns (``doc/runs/2026-12-23-logic.md``).
-   * - E3
-     - On a fresh clone ``make loop CORNER=tt`` stops at once, because the drawn detector and pump
-       are drawn only by ``make test``.
-     - serious
-     - Every make target that simulates a drawn cell draws it first.
-     - ``make loop CORNER=tt`` on a fresh clone, exit 0 in 14.1 minutes
-       (``doc/runs/2026-12-23-fresh-clone-loop.md``).
-   * - E4
-     - The bias's start-up from a supply ramp is judged nowhere.
-     - serious
-     - A start-up row at every corner and both temperature ends.
-     - Not yet.
-   * - L1 to L5
-     - The read-strobe delay line's shortest delay, release, front end, bench time and lock
-       sequence.
-     - serious
-     - Fixed in the plan.
-     - Not yet; the delay line is not built and every row of it stands in ``signoff/pending``.
-
-Drawing of the ring and the phase buffers
------------------------------------------
-
-The ring and the phase buffers were drawn (``layout/pll_vco.tcl``, ``layout/pll_buf.tcl``) and every
-bench that holds them now simulates their extraction. The cases below were found on the way, by the
-project's own runs; their records are under ``doc/runs/`` and ``doc/failures/``.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 4 32 8 28 28
-
-   * - #
-     - Failing case
-     - Severity
-     - Fix
-     - Covered by
-   * - D1
-     - The extracted ring runs at 0.618 to 0.642 of its bare schematic at every corner and both
-       temperature ends (band 15 at vc_hi, 55.8 to 56.9 fF of wire on each node, 20 fF of it to the
-       node's own bank plates).
-     - serious
-     - Ring devices twice as wide, a control device of 64 um, the bank 2.2 times larger and a compact
-       floorplan with one wire length for every node.
-     - Row top_band of ``signoff/vco.toml`` at -40 and 105 C (``doc/runs/2026-12-23-vco-layout.md``).
-   * - D2
-     - The drawn single-stage phase buffer (6.2/3 um) on each ring node took band 15 at vc_hi at ss,
-       1.71 V, -40 C to 799.8 MHz, below the top band's 800 MHz, and the bands and drift benches
-       stopped there.
-     - serious
-     - A three-stage taper whose 0.84/0.42 um first stage is the only load on the ring node:
-       868.75 MHz there.
-     - Row band_top of the bands bench at ss_hot, -40 C (``doc/runs/2026-12-23-buf-taper.md``,
-       ``doc/failures/buf-ring-load.md``).
-   * - D3
-     - On the drawn ring the model's bandwidth over the codes the logic can store leaves the
-       2 to 5 MHz window at every corner with K0 = 66 (down to 1.31 MHz at ss_hot): a stored code's
-       lock point can lie outside the window in which its gain was counted, where the local gain
-       differs from the counted secant by up to 1.85 times. A sweep of K0 from 60 to 96 found no value
-       that holds all three corners, since ff_cold alone spans 2.95:1 against the window's 2.5:1.
-     - serious
-     - K0 = 90, which meets ss_hot and misses tt by 0.017 MHz and ff_cold at 7.13 MHz. The rest
-       waits for the ring's gain shape and a gain count on the side where the loop settles (cases T1,
-       T3 and C3).
-     - Row loop_bandwidth, listed in ``signoff/pending`` (``doc/runs/2026-12-23-drawn-loop.md``).
-   * - D4
-     - The loop bench built its model with a pulse gain of 1, so with the drawn pump the
-       model agreement fell to 18.3 and 18.5% at ss_hot and ff_cold against the 20% limit.
-     - moderate
-     - The loop bench measures the pulse transfer at its own trim, beside the loop run, and
-       gives it to the model.
-     - Row model_agreement at every corner.
-   * - D5
-     - With fixed-seed mismatch the phase spacing reached 9.73 ps at tt (4 of 20 samples over
-       8 ps), mostly from the buffer's 1.5 um output nfet on falling edges.
-     - serious
-     - The buffer's output nfet as wide as its pfet, 3 um. The ring runs about 3% slower.
-     - ``phases`` bench, rows phase_spacing (20 samples at tt) and phase_spacing_corners.
-   * - D6
-     - A band chosen cold does not hold 800 MHz hot at tt: band 12 reaches 794.7 MHz at vc_hi
-       at 105 C. Adjacent bands overlap by about 10% of the rate, and the ring slows by 5.6%
-       from -40 to 105 C.
-     - serious
-     - Not fixed. A smaller floor device in the ring held every rate on a copy, but doubles
-       the gain in the lower half of the window and was not run through the loop.
-     - ``bandhold`` bench, row band_hold, unmet and listed in ``signoff/pending``.
-   * - D7
-     - The trim law reads the gain between vc_ml and vc_mh, but a rate that lands near a
-       window edge locks where the curve is flatter. At tt N = 7 locks at vc_mh with half
-       the gain of N = 8 at the same trim, 2.09 MHz, and at ff with high passives N = 5
-       gave 1.62 MHz.
-     - moderate
-     - The band search now counts the code above at vc_ml and keeps it where it reaches the
-       target there, so the loop settles between vc_ml and vc_mid. The least bandwidth at the
-       locked corners rose to 2.16 MHz (ss_hot, N = 7), tt N = 7 to 2.71 MHz, and
-       ff_cold_rc_high N = 6 and 7 from 1.63 and 1.45 MHz to 3.64 and 3.34 MHz.
-     - Rows loop_bandwidth and phase_margin (locked corners), ``tests/test_model_calibration.py``,
-       the logic bench; the crossings are run outside CI.
-   * - D8
-     - The drift and bands decks write their few vectors themselves, but the runner also
-       passed ``-r``, which saves every node, so a CI run wrote 15 GB of waveforms and its
-       planted-fault stage then failed, most likely for want of disk (the CI log shows only
-       the error).
-     - serious
-     - A deck that writes its own raw file runs without ``-r``.
-     - ``tests/test_sim.py``.
-
-Review of the calibrated loop with the drawn detector and pump
---------------------------------------------------------------
-
-A later reading of the calibrated loop worked cases with the loop model and the committed
-parameter files, and ran the sign-off of a clean clone. C1 to C5 and C11 came from that reading,
-and C6 to C10 from a reading of the plan's section "Calibration that holds" that was written in
-answer to it. The logic's cases (C2, C5 to C8, C10) and the monitor (C9) are covered by cases of the logic bench
-(``tests/logic/cases.py``) run around the loop model (``doc/runs/2026-12-23-logic.md``) and by
-the ``vmon`` bench (``doc/runs/2026-12-23-vmon.md``).
-
-.. list-table::
-   :header-rows: 1
-   :widths: 4 30 8 30 28
-
-   * - #
-     - Failing case
-     - Severity
-     - Fix
-     - Covered by
-   * - C1
-     - The die warms or cools after calibration and the lock point moves along the flat top
-       of its band's tuning curve. At tt, 700 MHz in band 11 trim 3 stored at -40 C gives
-       1.40 MHz at 105 C; at ff, -40 C, 800 MHz in band 9 misses its rate at 105 C by 1.39%.
-     - serious
-     - Not fixed. A ring without a flat top, whose drift over temperature keeps one small
-       sign at every corner, is needed. Two rounds of attempts are recorded in
-       ``doc/runs/2026-12-22-band-hold.md``, ``doc/runs/2026-12-22-ring-linear.md`` and
-       ``doc/runs/2026-12-22-ring-drift-second.md``; none met every row, so the ring is
-       unchanged.
-     - ``bandhold`` bench: rows band_hold, loop_bandwidth_drift and phase_margin_drift, each
-       judged on every code stored at one temperature end and measured at the other
-       (``doc/runs/2026-12-22-other-end.md``). All three are unmet and listed in
-       ``signoff/pending``.
-   * - C2
-     - A band stored cold stops reaching its rate hot; slips set lol, a write reloads the same
-       band, and lock, lol and cal_fail all stay low until reset.
-     - serious
-     - A write to a rate that lost lock by slips or by the acquisition timeout, that failed
-       calibration, or that the drift monitor made stale searches that rate again and stores
-       its new codes. Other writes reload.
-     - Logic bench case band_lost_recovered (the 800 MHz band runs out while locked, one write
-       searches again and locks), and the recovery case of the package testbench
-       (doc/runs/2026-12-23-logic.md).
-   * - C3
-     - The model counted each window as if it began on an fdiv edge, while the logic's windows
-       read one edge more or less with their phase, so the logic stores codes (tt 700 MHz band
-       11 trim 3, ss_hot 800 MHz trim 2) on which no row was judged.
-     - serious
-     - ``calibration.outcomes`` enumerates every code that the logic can store when each
-       count reads either way, and the logic bench checks its stored codes against it. The
-       gain is counted beside the lock point over 512 cycles. The loop bench runs the stored
-       code with the least pump current.
-     - Rows loop_bandwidth, phase_margin and relock_time print one figure for each stored code
-       (``blocks``), row calibration_outcomes counts stored codes with cal_fail set;
-       ``tests/test_model_calibration.py``, ``tests/test_loop_codes.py``
-       (``doc/runs/2026-12-22-outcomes.md``).
-   * - C4
-     - At ss, 1.71 V, -40 C the drawn pump's zero offset is 134.6 ps at trim 2 and the loop
-       locked with 158 ps of static phase error, after a slow tail while vctrl stayed flat.
-       The loop bench then stopped in its model comparison and printed nothing.
-     - serious
-     - Not fixed. The down steered node hands b a charge that grows with the trimmed current,
-       so a trim floor cannot help (130 ps at every trim from 2 up), and no change of the
-       switches, the down cascode, the dummy or the standby held both temperature ends. The
-       slow tail is the loop's own closed-loop pole (about 0.3 us) settling to that offset.
-       The loop bench prints its transistor figures ahead of the model comparison.
-     - ``pump`` bench, row pump_zero_offset at the lowest storable trim, -40 C and 105 C,
-       every corner: 211.6 ps at ss and -40 C, unmet and listed. ``make loop-ss-cold``,
-       157.8 ps (``doc/runs/2026-12-22-pump-offset.md``, ``doc/runs/2026-12-22-loop-ss-cold.md``).
-   * - C5
-     - lock asserts 200 to 232 cycles after a write while the detector-input phase is still up
-       to 109 ps from final at ss_hot.
-     - serious
-     - lock is flagged at the end of the eighth 32-cycle window after release when the last
-       four were clean, 3.28 us after a write, and is low while cal_fail is set or the
-       reference is stopped. The slowest modelled settling to 20 ps is 2.42 us (ss_hot) and
-       2.24 us (ss, 1.71 V, -40 C).
-     - Logic bench cases lock_settled at tt, ss_hot, ff_cold and ss, 1.71 V, -40 C over every
-       rate change; make startup fails on a flag before the phase is within 20 ps. The hot end
-       of ff has no parameter file and is not judged.
-   * - C6
-     - lol armed at hold release sets beside a good lock when the first windows slip.
-     - serious
-     - Slips count towards lol only in lock and age out after 16 clean windows. An acquisition
-       timeout of 32 windows after release sets lol and makes the rate stale.
-     - Logic bench cases relock_slips and acquisition_timeout.
-   * - C7
-     - A drift of the die while at 500 MHz leaves the 800 MHz codes stale, and the next write
-       to 800 MHz times out.
-     - serious
-     - A drift trip in lock sets the sticky drift output and marks all four rates stale.
-     - Logic bench cases warmed_at_500 and drift_monitor, with the monitor modelled by its
-       thresholds in the loop model.
-   * - C8
-     - A short reference pause inside a 256-cycle gain window moves the trim by up to five
-       codes with no flag.
-     - serious
-     - Every count is taken as two contiguous halves and kept only when they agree within one
-       edge, otherwise taken again; four disagreements fail the rate. The halves add up to the
-       window, so the model's outcome list is unchanged.
-     - Logic bench case pause_in_counts (10-cycle pauses in search, bracket and gain windows).
-   * - C9
-     - Monitor thresholds on vc_lo and vc_hi trip after the rows are lost, and an unsized
-       comparator's offset moves the trip by 14 to 25 mV.
-     - serious
-     - pll_vmon compares vctrl with taps of its own res_high_po ladder, ratiometric like the
-       bias ladder, through lvt and regular nfet pairs of 16 and 9 um2; its asserting trips lie
-       14.8 to 22.0 mV inside vc_lo and vc_hi at every corner and both temperature ends, with 4
-       mV of hysteresis switched in the ladder.
-     - vmon bench, rows vmon_low_inside and vmon_high_inside (at least 11 mV), their mismatch
-       rows over 20 samples (mean less three sigma 9.44 mV inside) and the crossings
-       (doc/runs/2026-12-23-vmon.md). The model rows at the trip points are the bandhold
-       bench's loop_bandwidth_to_trip, phase_margin_to_trip and vmon_no_trip, all three unmet on
-       the present ring and listed in ``signoff/pending`` (doc/runs/2026-12-23-trip-rows.md).
-   * - C10
-     - A search runs the phases off rate for about 19 us, up to 1,009 MHz at ff.
-     - serious
-     - The datasheet's start-up section states the off-rate span of a search (704 to 1,009 MHz
-       for 800 MHz at ff_cold), its outage, and that a write is made with the DRAM in
-       self-refresh and the PHY's clock gated by lock.
-     - doc/datasheet.md, section on the start-up sequence.
-   * - C11
-     - With 10 fF of wire on each ring node no band reaches 800 MHz at ss, so the range row
-       will not survive drawing the ring.
-     - serious
-     - Not fixed. The committed ring keeps its 3 fF estimate and reaches 854 MHz at ss. The
-       ring attempts with a floorplan estimate of 10 fF reached 1039 to 1064 MHz at ss at 2.7
-       to 4 times the ring's widths and power, but missed band hold, bank drift or the gain
-       shape.
-     - ``bands`` row band_top on the schematic; listed in ``signoff/pending`` as the ring's
-       speed margin.
-
-The lesser cases of the same reading and of the plan's amendment, with what covers each (logic
-bench cases of ``tests/logic/cases.py``, ``doc/runs/2026-12-23-logic.md``):
-
-.. list-table::
-   :header-rows: 1
-   :widths: 40 30 30
-
-   * - Case
-     - Fix
-     - Covered by
-   * - lock asserts beside cal_fail
-     - lock is held low while cal_fail is set
-     - rate_out_of_reach
-   * - the watchdog is blind during calibration
-     - a stopped reference restarts the count in progress
-     - pause_in_counts (a 2 us stop inside an 800 MHz gain count)
-   * - an illegal state goes to BIAS without hold
-     - illegal states return to bias settling with hold asserted
-     - illegal_state
-   * - slips never decay
-     - a slip ages out after 16 clean windows
-     - relock_slips
-   * - cfg_we and cfg_rate have no synchroniser
-     - the register is written from logic clocked by fref, and the flow's constraints hold that
-       path's setup and hold; a writer clocked by the IP's own phases is excluded in the datasheet
-     - synchronous_writer, ``flow/constraint.sdc``
-   * - cal_fail shows the previous rate's bit for one cycle after a write
-     - cal_fail follows the rate register
-     - rate_out_of_reach
-   * - at band_first = 15 ABOVE counts band 14 where the model counts nothing
-     - no code above band 15 is counted, as in the model
-     - highest_band
-   * - lol must reach the PHY while fref is stopped
-     - lock and lol take the fdiv watchdog through gates only
-     - reference_stopped, reference_returns
-   * - a failed rate should be searched at its next write
-     - a failed rate is stale
-     - rate_out_of_reach
-   * - a watchdog lol should not make a rate stale
-     - only slips in lock, the timeout and the monitor make a rate stale
-     - reference_returns
-   * - the drift flag must be masked from hold until lock and filtered
-     - the monitor inputs are sampled only in lock and must hold for 16 samples
-     - drift_monitor, and the harness's check in every case that drift stays low
-   * - relock at the other temperature end sets the lock criterion
-     - the criterion covers the settling at ss, 1.71 V, -40 C
-     - lock_settled on ``tests/cases/params_ss_cold.toml``; the hot end of ff is not covered
-   * - the divider and buffers must work at the fastest band at ff during searches
-     - not yet
-     - not covered
-   * - pll_vmon was missing from the drawing order
-     - not yet
-     - not covered
-
-Review of the oscillator budget and the read-strobe delay line
---------------------------------------------------------------
-
-The plan gained two sections, the oscillator's budget over temperature and the read-strobe delay
-line, and a reading of both worked cases with the parameter files, run records, netlists and the
-kit's Liberty tables. Four more cases (E1 to E4) came from checks of the landed design.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 4 32 8 28 28
-
-   * - #
-     - Failing case
-     - Severity
-     - Fix
-     - Covered by
-   * - T1
-     - The bandwidth window allows a loop-gain span of 2.4:1, and gain shape, temperature and
-       trim rounding together take the loop outside it.
-     - serious
-     - One allocation: gain shape 1.15, temperature 8%, trim resolution 8%.
-     - Not yet. The ring and the trim law that meet it are not built.
-   * - T2
-     - After 5% of drift the lock point sits past the monitor's trip, so the next write costs a
-       search.
-     - serious
-     - Reach per side from the logic's rule to the monitor's earliest trip.
-     - Row vmon_no_trip of the bandhold bench on the monitor's measured trips: 61.63 mV at tt
-       and 157.42 mV at ss_hot, not measured at ff_cold, where 8 stored codes lose their rate at
-       105 C; listed in ``signoff/pending`` (doc/runs/2026-12-23-trip-rows.md).
-   * - T3
-     - Equal or binary bank cells give steps that grow toward the top band; a larger fixed
-       capacitance leaves 500 MHz out of reach at ff.
-     - serious
-     - Graded cells sized at ss and the passive crossings, and a worst-step row.
-     - Not yet.
-   * - T4
-     - Moving the down dummy of the pump alone shifts both temperature ends the same way.
-     - serious
-     - Both dummies follow their own mirror inputs.
-     - Not yet. Row pump_zero_offset is unmet and listed.
-   * - T5
-     - A ring that draws a shared reference carries that reference's flicker noise.
-     - serious
-     - The ring's own large-device reference with a flicker row.
-     - Not yet.
-   * - E1
-     - The model's bandwidth and margin come from the continuous form, 5 to 8% above the exact
-       sampled loop.
-     - serious
-     - Both rows from the sampled loop.
-     - Not yet.
-   * - E2
-     - After the reference stops for 2 us and returns, lock stays low until a write.
-     - serious
-     - The codes in use are reloaded when the reference returns, lock follows the loop again and
-       lol stays sticky.
-     - Logic bench case reference_returns (``doc/runs/2026-12-23-logic.md``).
-   * - E3
-     - On a fresh clone ``make loop CORNER=tt`` stops at once, because the drawn detector and pump
-       are drawn only by ``make test``.
-     - serious
-     - Every make target that simulates a drawn cell draws it first.
-     - ``make loop CORNER=tt`` on a fresh clone, exit 0 in 14.1 minutes
-       (``doc/runs/2026-12-23-fresh-clone-loop.md``).
-   * - E4
-     - The bias's start-up from a supply ramp is judged nowhere.
-     - serious
-     - A start-up row at every corner and both temperature ends.
-     - Not yet.
-   * - L1 to L5
-     - The read-strobe delay line's shortest delay, release, front end, bench time and lock
-       sequence.
-     - serious
-     - Fixed in the plan.
-     - Not yet; the delay line is not built and every row of it stands in ``signoff/pending``.
-
-Drawing of the ring and the phase buffers
------------------------------------------
-
-The ring and the phase buffers were drawn (``layout/pll_vco.tcl``, ``layout/pll_buf.tcl``) and every
-bench that holds them now simulates their extraction. The cases below were found on the way, by the
-project's own runs; their records are under ``doc/runs/`` and ``doc/failures/``.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 4 32 8 28 28
-
-   * - #
-     - Failing case
-     - Severity
-     - Fix
-     - Covered by
-   * - D1
-     - The extracted ring runs at 0.618 to 0.642 of its bare schematic at every corner and both
-       temperature ends (band 15 at vc_hi, 55.8 to 56.9 fF of wire on each node, 20 fF of it to the
-       node's own bank plates).
-     - serious
-     - Ring devices twice as wide, a control device of 64 um, the bank 2.2 times larger and a compact
-       floorplan with one wire length for every node.
-     - Row top_band of ``signoff/vco.toml`` at -40 and 105 C (``doc/runs/2026-12-23-vco-layout.md``).
-   * - D2
-     - The drawn single-stage phase buffer (6.2/3 um) on each ring node took band 15 at vc_hi at ss,
-       1.71 V, -40 C to 799.8 MHz, below the top band's 800 MHz, and the bands and drift benches
-       stopped there.
-     - serious
-     - A three-stage taper whose 0.84/0.42 um first stage is the only load on the ring node:
-       868.75 MHz there.
-     - Row band_top of the bands bench at ss_hot, -40 C (``doc/runs/2026-12-23-buf-taper.md``,
-       ``doc/failures/buf-ring-load.md``).
-   * - D3
-     - On the drawn ring the model's bandwidth over the codes the logic can store leaves the
-       2 to 5 MHz window at every corner with K0 = 66: a stored code's lock point lies on either side
-       of its counted window, where the local gain differs from the counted secant by up to 1.7
-       times. A sweep of K0 from 66 to 96 found no value that holds all three corners, since ff_cold
-       alone spans 3.0:1 against the window's 2.5:1.
-     - serious
-     - Not yet. The ring's gain shape and graded bank steps of cases T1 and T3; K0 stays 66.
-     - Row loop_bandwidth, listed in ``signoff/pending`` (``doc/runs/2026-12-23-drawn-loop.md``).
-   * - D4
-     - The phase buffer's rising and falling delays differ by 10.6, -8.6 and 24.1 ps (tt, ss_hot,
-       ff_cold, extracted), because the inverters' switching points move in opposite directions at
-       the two process ends.
-     - moderate
-     - Not yet. Fifteen stage sizes were tried on the schematic; none held 2 ps at every corner.
-     - Row rise_fall_match of ``signoff/buf.toml``, listed in ``signoff/pending``.
-   * - D5
-     - Once the ring is drawn, a fault planted in its schematic no longer reaches the benches.
-     - moderate
-     - The band bank swap fault patches the layout script's size table and the schematic alike and
-       rebuilds the layout.
-     - Fault band_bank_swap of ``signoff/pll.toml``.
+     - Not yet. A buffer that keeps the ring's top band at ss and the spacing together: a first
+       stage sized for matching, with its load taken from the ring's speed budget.
+     - Row phase_spacing, listed in ``signoff/pending`` (``doc/failures/buf-taper-spacing.md``).

@@ -46,87 +46,48 @@ parts that are not met or not built yet.
 
 ## Results
 
-Every figure below comes from the CI run of 73f3776 (`doc/runs/2026-12-23-ci-9.md`), a clean
-clone's `.ci/run`, unless its row names another record. The detector and pump are their extracted
-layouts and the other blocks their schematics ("drawn" in the table), and model figures are from
-the loop model with its parameters from the blocks bench at the same corner, on the same netlists.
-"Least margin" is the distance of the worst figure from its limit. Rows without a figure, and
-every unmet row, stand in `signoff/pending`.
+Every figure below comes from the CI run of 4354c27 (`doc/runs/2026-12-23-ci-11.md`), a clean
+clone's `.ci/run`, unless its row names another record. The detector, pump, ring oscillator and
+phase buffers are their extracted layouts and the other blocks their schematics, and model figures
+are from the loop model with its parameters from the blocks bench at the same corner, on the same
+netlists. Every unmet row stands in `signoff/pending`. That run ended in ERROR in the spec stage of
+`signoff/pll.toml`, because the loop bench at ff_cold had not finished after its 40 minutes; those rows
+were then listed as not measured, and no CI run was made after that.
 
-| Row | Limit | tt | ss_hot | ff_cold | Least margin | Source, bench |
-|---|---|---|---|---|---|---|
-| lock on transistors | 1 | 1 | 1 | 1 | met | drawn, loop |
-| static phase error | at most 100 ps | 43.8 ps | 45.9 ps | 18.3 ps | 54.1 ps | drawn, loop |
-| reference spur | at most -32 dBc | -70.8 dBc | -74.9 dBc | -66.6 dBc | 34.6 dB | drawn, loop |
-| power, phase buffers and drift monitor included | at most 12 mW at tt | 3.67 mW | | | 8.33 mW | drawn, loop |
-| model against transistors, 100 ps step | at most 20% | 15.7% | 13.4% | 8.6% | 4.3 points | drawn and model, loop |
-| fastest band at vc_hi, worst of -40 and 105 C | at least 800 MHz | 1060.0 | 854.1 | 1279.9 | 54.1 MHz | schematic, bands |
-| slowest band at vc_lo, worst of -40 and 105 C | at most 500 MHz | 306.3 | 208.8 | 436.2 | 63.8 MHz | schematic, bands |
-| least band overlap, worst of -40 and 105 C | at least 10% | 41.8% | 35.6% | 46.7% | 25.6 points | schematic, bands |
-| phase spacing, no mismatch | at most 8 ps | 0.009 ps | 0.013 ps | 0.011 ps | 7.99 ps | schematic, phases |
-| phase spacing, 20 mismatch samples | at most 8 ps | 7.27 ps | | | 0.73 ps | schematic, phases |
-| closed-loop bandwidth, every stored code of every rate | 2 to 5 MHz | 2.24 to 4.35 | 2.09 to 3.72 | 2.34 to 4.18 | 0.09 MHz | model, blocks |
-| phase margin, every stored code | at least 50 deg | 53.01 | 52.91 | 52.84 | 2.84 deg | model, blocks |
-| relock 500 to 800 MHz, every pair of stored codes | at most 4 us | 1.77 us | 2.52 us | 1.94 us | 1.48 us | model, blocks |
-| integrated random jitter, 100 kHz to 50 MHz (estimate) | at most 10 ps (stretch 7 ps) | 3.55 ps | 4.63 ps | 3.02 ps | 5.37 ps (stretch 2.37 ps) | estimate from .noise and impulse sensitivity, model, blocks |
-| logic bench failures, unknown outputs after reset (32 cases) | 0, 0 | 0, 0 | | | met | Icarus, logic, 2026-12-23-logic |
-| logic setup slack (slow), hold slack (fast), routing and antenna violations | at least 0 ns, 0 ns, 0 | 0.270 ns, 0.214 ns, 0 | | | 0.214 ns | OpenROAD flow, flow, 2026-12-23-logic |
-
-The project's own rows, at every corner and at -40 and 105 C where marked:
-
-| Row | Limit | Worst | Where | Least margin | Source, bench, record |
+| Row | Limit | tt | ss_hot | ff_cold | Source, bench |
 |---|---|---|---|---|---|
-| ring leaves the latched state (-40, 105 C) | 1 | 1 | every point | met | schematic, latch, ci-9 |
-| bank drift, 100 ns to 3 us after start and after a band change (-40, 105 C) | at most 0.05% | 0.0006% | tt, -40 C | 0.049 points | schematic, drift, ci-9 |
-| preset settling to 2 mV from the opposite tap (-40, 105 C) | at most 490 ns | 430 ns | ss, 105 C | 60 ns | schematic, preset, ci-9 |
-| pump charge settling after a 600 ps offset step | at most 3 cycles | 2 | tt, ss_hot | 1 cycle | drawn, blocks, ci-9 |
-| stored codes with cal_fail at a rate whose nominal calibration passes | 0 | 0 | every corner | met | model, blocks, ci-9 |
-| band kept from one temperature end reaches its rate at the other, every stored code | at least 0% | -1.39% (unmet; tt 1.24%, ss_hot 6.07%) | ff_cold | -1.39 points | schematic, bandhold, ci-9 |
-| model bandwidth at the other temperature end, every stored code | 2 to 5 MHz | 1.16 to 6.90 MHz (unmet at every corner) | tt | -1.90 MHz | schematic, drawn pump and model, bandhold, ci-9 |
-| model phase margin at the other temperature end, every stored code | at least 50 deg | 45.11 deg (unmet; ss_hot 49.33, ff_cold 47.55) | tt | -4.89 deg | schematic, drawn pump and model, bandhold, ci-9 |
-| lock point inside the drift monitor's asserting trips at both temperature ends, every stored code | at least 0 mV | 61.63 mV (ss_hot 157.42; ff_cold not measured, 8 codes out of reach at 105 C) | tt | unmet at ff_cold | schematic, bandhold, trip-rows |
-| model bandwidth from the lock point to each monitor trip, both ends, every stored code | 2 to 5 MHz | 1.155 to 6.896 MHz (unmet; ss_hot 1.548 to 4.837, ff_cold not measured) | tt | -1.90 MHz | schematic, drawn pump and model, bandhold, trip-rows |
-| model phase margin from the lock point to each monitor trip, both ends, every stored code | at least 50 deg | 45.11 deg (unmet; ss_hot 49.33, ff_cold not measured) | tt | -4.89 deg | schematic, drawn pump and model, bandhold, trip-rows |
-| pump zero offset at the lowest storable trim (-40, 105 C) | at most 100 ps | 211.6 ps (unmet; at most 24.7 ps elsewhere) | ss, 1.71 V, -40 C | -111.6 ps | drawn, pump, pump-offset |
-| detector reset overlap | 100 to 400 ps | 310 ps | ss_hot | 90 ps | extracted, pfd.toml, ci-7 |
-| pump up against down current at vc_mid | at most 8% | 5.67% | ff_cold | 2.33 points | extracted, cp.toml, ci-7 |
-| drift monitor trips inside vc_lo and vc_hi (-40, 105 C) | at least 11 mV | 14.80 mV | ss_hot, 105 C | 3.80 mV | schematic, vmon, vmon |
-| drift monitor trips inside the window, mean less three sigma of 20 samples | at least 0 mV | 9.44 mV | tt | 9.44 mV | schematic, vmon, vmon |
-| drift monitor kick on vctrl (-40, 105 C) | at most 0.1 mV | 0.088 mV | ss_hot, 105 C | 0.012 mV | schematic, vmon, vmon |
-| drift monitor current, en high and en low (-40, 105 C) | at most 20 uA, 500 nA | 14.69 uA, 196.5 nA | ff_cold | 5.31 uA | schematic, vmon, vmon |
+| lock on transistors | 1 | 1 | 1 | 1 (before CI) | extracted, loop |
+| static phase error | at most 100 ps | 37.1 ps | 50.9 ps | 3.6 ps (before CI) | extracted, loop |
+| reference spur | at most -32 dBc | -67.5 dBc | -72.4 dBc | -69.3 dBc (before CI) | extracted, loop |
+| power, phase buffers and drift monitor included | at most 12 mW at tt | 6.80 mW | | | extracted, loop |
+| model against transistors, 100 ps step | at most 20% | 17.9% | 5.3% | not measured (unmet) | extracted and model, loop |
+| fastest band at vc_hi, worst of -40 and 105 C | at least 800 MHz | 1087.5 | 868.8 | 1266.1 | extracted, bands |
+| slowest band at vc_lo, worst of -40 and 105 C | at most 500 MHz | 278.4 | 198.3 | 413.5 | extracted, bands |
+| least band overlap, worst of -40 and 105 C | at least 10% | 50.4% | 50.0% | 46.8% | extracted, bands |
+| phase spacing, no mismatch | at most 8 ps | | 3.45 ps | 2.60 ps | extracted, phases |
+| phase spacing, 20 mismatch samples | at most 8 ps | 40.47 ps (unmet) | | | extracted, phases |
+| closed-loop bandwidth, every stored code of every rate | 2 to 5 MHz | 2.80 to 5.02 (unmet) | 2.25 to 4.19 | 2.99 to 7.13 (unmet) | model, blocks |
+| phase margin, every stored code | at least 50 deg | 51.2 | 51.1 | 50.5 | model, blocks |
+| relock 500 to 800 MHz, every pair of stored codes | at most 4 us | 1.99 us | 2.25 us | 1.41 us | model, blocks |
+| integrated random jitter, 100 kHz to 50 MHz (estimate) | at most 10 ps (stretch 7 ps) | 2.97 ps | 3.76 ps | 2.06 ps | estimate from .noise and impulse sensitivity, model, blocks |
 
-The record names in the tables are files under `doc/runs/`, dated 2026-12-22 except ci-9, vmon,
-logic and trip-rows (2026-12-23). The CI run of 73f3776 (`doc/runs/2026-12-23-ci-9.md`, 55.0
-minutes on eight cores) gave every figure of both tables, with the bench times. The CI run of ae846af
-(`doc/runs/2026-12-23-ci-10.md`, 42.3 minutes, after the cheaper blocks, ring and bandhold benches)
-gave the same figures, the 20-sample phase spacing 7.272 ps in place of 7.273. The static phase error is
-judged on the 20 cycles before the reference step and on the last 20, the worse kept. The loop ran
-the stored 800 MHz code with the least pump current: band 13 trim 2 at tt, band 15 trim 2 at
-ss_hot and band 9 trim 2 at ff_cold. One loop run took 15 to 27 minutes beside other runs.
+The ff_cold loop figures marked "before CI" come from `signoff sim` of the same commit's bench with fewer
+runs beside it (`doc/runs/2026-12-23-drawn-loop.md`, 26.8 minutes). The project's own rows, the
+temperature-drift rows and the pump's zero offset are in the same CI record and in `signoff/pending`.
 
-The ring's tuning curve is flat above vc_mid and the ring slows by up to 7.7% from -40 to 105 C, so
-a code stored at one temperature end misses its rate at the other at ff_cold, and the gain at the
-lock point moves up to four times, which takes the model's bandwidth to 1.16 to 6.90 MHz and its
-margin to 45.11 degrees when the die drifts after calibration. Two rounds of ring attempts
-(`doc/runs/2026-12-22-ring-linear.md`, `doc/runs/2026-12-22-ring-drift-second.md`) found no ring
-that met band hold, range and gain shape together, so the ring is unchanged. The drawn pump
-delivers more charge a pulse than its current alone (pulse gain 1.22 to 1.38) and its output
-follows a pulse after 3.5 to 5.4 ns, and K0 was set from the model on every stored code with both.
-
-The pump's zero offset is unmet at ss, 1.71 V and -40 C, where it is 212 ps at trim 0 and about
-130 ps at every trim from 2 up, so a trim floor does not help. The down steered node gives the
-nfet mirror input a charge on every pulse that grows with the trimmed current
-(`doc/runs/2026-12-22-pump-offset.md`). The transistor loop there (`make loop-ss-cold`) locked with
-157.8 ps of static phase error on the design before K0 = 66 (`doc/runs/2026-12-22-loop-ss-cold.md`).
-
-The benches also ran at the crossings of process, supply, temperature and passives that the
-ranges allow (`make crossings`, outside CI, `doc/runs/2026-12-22-crossings.md`). Every miss there
-stands in `signoff/pending` with its figure.
+The drawn ring runs at 0.62 to 0.64 of its bare schematic (`doc/runs/2026-12-23-vco-layout.md`), so
+its devices were doubled and its bank enlarged, and the phase buffer became three tapered stages so
+that only a small first stage loads each ring node (`doc/runs/2026-12-23-buf-taper.md`). The top band
+then reaches 868.8 MHz at ss, 1.71 V, -40 C. Two rows that the schematic ring met are now missed.
+The taper's minimum first stage spreads the phases under mismatch, 40.47 ps for the worst of 20
+samples (`doc/failures/buf-taper-spacing.md`). And the loop bandwidth leaves its window at tt and
+ff_cold for the codes whose lock point lies outside the window where their gain was counted; no K0
+holds all three corners, and K0 = 90 was chosen (`doc/runs/2026-12-23-drawn-loop.md`).
 
 ![lock transient](doc/lock_tt.png)
 
 `doc/lock_tt.png` is drawn by `doc/plots/lock.py` and `doc/step_tt.png` by `doc/plots/step.py`,
-both from the tt loop run of `doc/runs/2026-12-22-stored-codes-loop.md`: the detector-input offset and vctrl from release
+both from the tt loop run of `doc/runs/2026-12-22-stored-codes-loop.md` on the schematic ring, before the ring and buffers were drawn: the detector-input offset and vctrl from release
 through the 100 ps reference step at 2.5 us, and the step response of the transistors beside the model's.
 
 ![step response](doc/step_tt.png)
@@ -145,6 +106,7 @@ which lowers every curve by about 3%.
 | pll_pfd | layout/pll_pfd.tcl | 18.8 x 11.9 um | 26 | Magic and KLayout DRC clean, Netgen LVS match, `signoff/pfd.toml` |
 | pll_cp | layout/pll_cp.tcl | 83.2 x 132.5 um | 73 and 12 shorted dummies | Magic and KLayout DRC clean, Netgen LVS match, `signoff/cp.toml` |
 | pll_vco | layout/pll_vco.tcl | 67.0 x 87.8 um | 145 | Magic and KLayout DRC clean, Netgen LVS match, `signoff/vco.toml` |
+| pll_buf | layout/pll_buf.tcl | 6.775 x 10.85 um | 10 | Magic and KLayout DRC clean, Netgen LVS match, eight cells abutted DRC clean, `signoff/buf.toml` |
 
 The detector's divider flip-flop is the mirror image of its reference flip-flop about the centre
 line, where the reset gate sits, so fref and fdiv see the same wiring and up and dn leave with equal
@@ -155,7 +117,9 @@ about 40 fF of wire. The ring oscillator is drawn as eight identical stage colum
 pitch. Its eight nodes run on metal2 tracks between two grounded shield tracks, and every drain and
 gate stub crosses the whole bundle, so each node carries 55.8 to 56.9 fF of wire. Each column stacks
 its node's four bank capacitors with their switches and holds beside them, and the band decode sits
-at the left end. The GDS is built by `make layout` and never committed. The pictures are drawn
+at the left end. The phase buffer is five columns of one row (two output fingers, then the second,
+first and tap stages) with rails, wells and taps across its width, so eight cells abut on one pitch,
+and its ring-node input carries 0.64 fF of wire. The GDS is built by `make layout` and never committed. The pictures are drawn
 from it by `doc/plots/layout.py` through `$PYTHON_EXE`.
 
 ![detector layout](doc/layout_pll_pfd.png)
@@ -163,6 +127,8 @@ from it by `doc/plots/layout.py` through `$PYTHON_EXE`.
 ![pump layout](doc/layout_pll_cp.png)
 
 ![ring oscillator layout](doc/layout_pll_vco.png)
+
+![phase buffer layout](doc/layout_pll_buf.png)
 
 ## Blocks
 
@@ -215,7 +181,7 @@ the tuning curve where the oscillator gain falls. The kept band must hold the ta
 vc_lo and vc_hi counts, or else the other one is tried.
 A rate that neither band reaches sets its cal_fail bit. The gain is counted over 512 cycles
 between vc_ml and vc_mid for the code above the searched one and between vc_mid and vc_mh for the
-searched code, the side of vc_mid where each locks, and `trim + 1 = round(66 / dcount)`, saturated to 1..16. Every preset waits 70
+searched code, the side of vc_mid where each locks, and `trim + 1 = round(90 / dcount)`, saturated to 1..16. Every preset waits 70
 cycles before its count. Every count is taken as two contiguous halves of its window and kept only
 when they agree within one edge, so a pause of the reference inside a window is caught. A count
 that disagrees four times fails the rate, and a stopped reference seen by the fdiv watchdog
