@@ -5,17 +5,17 @@ K0 = 90), with an empty HOME and CI=true, on an otherwise idle machine. The spec
 `signoff/pll.toml` ended in ERROR, because the loop bench at ff_cold had not finished after its
 40 minutes, so lock, static_phase_error, ref_spur and model_agreement had no ff_cold figure. Those rows
 were then listed in `signoff/pending`, and the row phase_spacing_corners, which this run met, was taken
-off it. No CI run was made after that change.
+off it. No CI run was made after that change. Checked against this run's report.json, every failed item of the spec stage now stands in `signoff/pending` and no listed row passed.
 
 | Step | Result |
 |---|---|
 | signoff/buf.toml | SIGNOFF OPEN, rise_fall_match 8.59 to 24.06 ps (listed), fault caught by LVS |
 | signoff/cp.toml, signoff/pfd.toml | SIGNOFF PASS |
 | signoff/pll.toml, spec | ERROR, 26 of 52 items passed in 2811 s |
-| signoff/pll.toml, faults | FAULTS_RESULT |
-| signoff/vco.toml | VCO_RESULT |
-| pytest | PYTEST_RESULT |
-| whole run | WHOLE_RESULT |
+| signoff/pll.toml, faults | OPEN, 3 of 4 caught in 1277 s: band_bank_swap, band_search_inverted and filter_r1_short caught, pump_output_narrow not caught and listed |
+| signoff/vco.toml | SIGNOFF PASS, fault vco_output_via_open caught by LVS |
+| pytest | 320 passed in 93 s, beside the sign-off |
+| whole run | exit 2 after 4129 s (68.8 minutes); `signoff/pll.toml` ended SIGNOFF FAIL on its spec stage |
 
 ## Figures of the spec stage
 
