@@ -9,34 +9,12 @@ file delete -force pll_cp.mag
 load pll_cp
 snap internal
 
+source [file join [file dirname [info script]] lib shapes.tcl]
+
 set model(n) sky130_fd_pr__nfet_01v8
 set model(nl) sky130_fd_pr__nfet_01v8_lvt
 set model(p) sky130_fd_pr__pfet_01v8
 set model(pl) sky130_fd_pr__pfet_01v8_lvt
-
-proc grid {value} { return [format %.3f [expr {round($value * 200.0) / 200.0}]] }
-
-proc rect {layer x1 y1 x2 y2} {
-    box [grid $x1]um [grid $y1]um [grid $x2]um [grid $y2]um
-    paint $layer
-}
-
-proc square {layer x y size} {
-    set half [expr {$size / 2.0}]
-    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-}
-
-proc via1 {x y} {
-    square m1 $x $y 0.32
-    square m2 $x $y 0.32
-    square via1 $x $y 0.26
-}
-
-proc via2 {x y} {
-    rect m2 [expr {$x - 0.16}] [expr {$y - 0.185}] [expr {$x + 0.16}] [expr {$y + 0.185}]
-    square m3 $x $y 0.38
-    square via2 $x $y 0.28
-}
 
 proc rep {count args} {
     set out {}

@@ -3,6 +3,8 @@
 # reset sits on the centre line. Wires are of minimum width, because every one of them on up, upb,
 # rst, aref and bref lengthens the reset overlap. Units are um.
 
+source [file join [file dirname [info script]] lib finish.tcl]
+
 drc off
 snap internal
 cellname rename (UNNAMED) pll_pfd
@@ -238,15 +240,4 @@ foreach {name place} $ports {
     incr index
 }
 
-select top cell
-drc on
-drc check
-drc catchup
-puts "drc errors: [drc list count total]"
-foreach {why places} [drc listall why] {
-    puts "drc: $why, [llength $places] at [lrange $places 0 2]"
-}
-
-writeall force
-gds write pll_pfd
-quit -noprompt
+finish pll_pfd

@@ -8,6 +8,7 @@ file delete -force pll_vco.mag
 load pll_vco
 snap internal
 source [file join [file dirname [info script]] lib shapes.tcl]
+source [file join [file dirname [info script]] lib finish.tcl]
 
 # sizes
 set size(ring_p) 12
@@ -261,13 +262,4 @@ pin vssa $edge $ptap_y metal1 15
 
 select top cell
 puts "pll_vco bbox [box values]"
-drc on
-drc check
-drc catchup
-puts "drc errors: [drc list count total]"
-foreach {why places} [drc listall why] {
-    puts "drc: $why, [llength $places] at [lrange $places 0 2]"
-}
-writeall force
-gds write pll_vco
-quit -noprompt
+finish pll_vco
