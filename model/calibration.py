@@ -96,13 +96,13 @@ def choose_band(counter, record=None):
     return next((band for band in (kept, other) if band is not None and brackets(band)), None), kept
 
 
-def gain_taps(chosen, searched):
+def gain_taps(middle):
     """Taps of the gain count, on the side of vc_mid where the chosen band will lock.
 
-    A band above the searched one runs faster than the target at vc_mid, so it locks below vc_mid,
-    and the searched band itself locks at or above it.
+    middle is the chosen band's own count at vc_mid over the gain window. Above the window's length
+    the band runs faster than the target there, so it locks below vc_mid, otherwise at or above it.
     """
-    return GAIN_TAPS["below"] if chosen > searched else GAIN_TAPS["above"]
+    return GAIN_TAPS["below"] if middle > GAIN_CYCLES else GAIN_TAPS["above"]
 
 
 def calibrate_counts(counter, modulus, k0=K0):
@@ -113,9 +113,13 @@ def calibrate_counts(counter, modulus, k0=K0):
         result.band, result.failed = kept, True
         return result
 
-    taps = gain_taps(chosen, result.counts["searched"])
-    low = counter(chosen, taps[0], GAIN_CYCLES)
-    high = counter(chosen, taps[1], GAIN_CYCLES)
+    # the vc_mid window comes first, since its count picks the side of the second
+    middle = counter(chosen, "mid", GAIN_CYCLES)
+    low_tap, high_tap = gain_taps(middle)
+    if low_tap == "mid":
+        low, high = middle, counter(chosen, high_tap, GAIN_CYCLES)
+    else:
+        low, high = counter(chosen, low_tap, GAIN_CYCLES), middle
     result.counts[chosen, "gain_low"], result.counts[chosen, "gain_high"] = low, high
     result.band, result.dcount = chosen, high - low
     result.trim = trim_code(result.dcount, k0)

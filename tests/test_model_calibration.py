@@ -79,18 +79,19 @@ def test_trim_from_the_gain_count_below_vc_mid():
     params = bands_at(spaced(800e6 / 1.05 ** 10))
     result = calibrate(params, 8)
     assert result.band == 11
-    assert calibration.gain_taps(11, 10) == ("ml", "mid")
     step = params.ladder["mid"] - params.ladder["ml"]
     cycles = calibration.GAIN_CYCLES
+    assert calibration.gain_taps(count(params, 11, "mid", 8, cycles)) == ("ml", "mid")
     dcount = count(params, 11, "mid", 8, cycles) - count(params, 11, "ml", 8, cycles)
     assert result.dcount == dcount == pytest.approx(cycles * 400e6 * step / 800e6, abs=1)
     assert result.trim + 1 == int(np.floor(K0 / dcount + 0.5))
 
 
-def test_searched_band_counts_its_gain_above_vc_mid():
-    assert calibration.gain_taps(10, 10) == ("mid", "mh")
-    assert calibration.gain_taps(9, 10) == ("mid", "mh")
-    assert calibration.gain_taps(11, 10) == ("ml", "mid")
+def test_gain_side_follows_the_vc_mid_gain_count():
+    cycles = calibration.GAIN_CYCLES
+    assert calibration.gain_taps(cycles + 1) == ("ml", "mid")
+    assert calibration.gain_taps(cycles) == ("mid", "mh")
+    assert calibration.gain_taps(cycles - 1) == ("mid", "mh")
 
 
 # every code the logic can store
@@ -144,6 +145,17 @@ def test_one_ambiguous_window_above_gives_two_bands():
     found = calibration.outcomes_counts(synthetic(LADDER, {(9, "ml", 64): 1.5}), 8, K0_TEST)
     assert codes(found) == [(8, 4, False), (9, 4, False)]
     assert [result.counts[result.band, "gain_low"] for result in found] == [512, 504]
+
+
+def test_searched_band_counts_its_gain_where_it_locks():
+    # band 8 is searched and kept, since band 9 counts 66 at vc_ml, and its vc_mid gain count reads
+    # 512 or 513, so its gain is counted above vc_mid (512 to 528) or below it (496 to 513)
+    steep = [64 + 4 * (band - 8) for band in range(16)]
+    gain = calibration.GAIN_CYCLES
+    found = calibration.outcomes_counts(synthetic(steep, {(8, "mid", gain): 0.5}), 8, K0_TEST)
+    assert codes(found) == [(8, 3, False), (8, 4, False)]
+    assert [(result.counts[8, "gain_low"], result.counts[8, "gain_high"]) for result in found] == [
+        (496, 513), (512, 528)]
 
 
 def test_readings_that_store_the_same_code_count_once():
