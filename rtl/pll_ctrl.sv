@@ -52,21 +52,14 @@ module pll_ctrl #(
         TAP_HI  = 5'b10000
     } tap_t;
 
-    // gain count on the side of vc_mid where the chosen band locks: below it for the band above the
-    // searched one, at or above it for the searched band
-    localparam tap_t GAIN_BELOW_LO = TAP_ML;
-    localparam tap_t GAIN_BELOW_HI = TAP_MID;
-    localparam tap_t GAIN_ABOVE_LO = TAP_MID;
-    localparam tap_t GAIN_ABOVE_HI = TAP_MH;
-
     typedef enum logic [3:0] {
         BIAS,
         SEARCH,
         ABOVE,
         BRACKET_LO,
         BRACKET_HI,
-        GAIN_LO,
-        GAIN_HI,
+        GAIN_MID,
+        GAIN_SIDE,
         DIVIDE,
         STORE,
         HOLD,
@@ -149,7 +142,7 @@ module pll_ctrl #(
     logic tried_other;
     logic gain_below;
     logic failed;
-    count_t count_low;
+    count_t gain_middle;
     logic [COUNT_BITS:0] dcount;
     logic [15:0] threshold;
     logic [4:0] quotient;
@@ -181,7 +174,8 @@ module pll_ctrl #(
     assign half_difference = half_first - half_second;
     assign halves_agree = half_difference == count_t'(0) || half_difference == count_t'(1)
                           || half_difference == '1;
-    assign difference = {1'b0, count} - {1'b0, count_low};
+    assign difference = gain_below ? {1'b0, gain_middle} - {1'b0, count}
+                                   : {1'b0, count} - {1'b0, gain_middle};
     assign measured = counting && timer == 0 && !lost_sync[1];
     assign trial = code | (4'b1000 >> bit_index);
 
@@ -208,7 +202,7 @@ module pll_ctrl #(
             gain_below <= 1'b0;
             failed <= 1'b0;
             brackets_low <= 1'b0;
-            count_low <= '0;
+            gain_middle <= '0;
             dcount <= '0;
             threshold <= '0;
             quotient <= '0;
@@ -250,14 +244,14 @@ module pll_ctrl #(
                     end
                 end
 
-                SEARCH, ABOVE, BRACKET_LO, BRACKET_HI, GAIN_LO, GAIN_HI: begin
+                SEARCH, ABOVE, BRACKET_LO, BRACKET_HI, GAIN_MID, GAIN_SIDE: begin
                     if (!counting && timer == 0 && !lost_sync[1]) begin
                         counting <= 1'b1;
                         base <= fdiv_count;
-                        timer <= 12'((state == GAIN_LO || state == GAIN_HI ? GAIN_WINDOW : SEARCH_WINDOW) - 1);
+                        timer <= 12'((state == GAIN_MID || state == GAIN_SIDE ? GAIN_WINDOW : SEARCH_WINDOW) - 1);
                     end
 
-                    if (counting && timer == 12'((state == GAIN_LO || state == GAIN_HI ? GAIN_WINDOW : SEARCH_WINDOW) / 2))
+                    if (counting && timer == 12'((state == GAIN_MID || state == GAIN_SIDE ? GAIN_WINDOW : SEARCH_WINDOW) / 2))
                         middle <= fdiv_count;
 
                     // halves apart: count again at once, and fail the rate after the last try
@@ -327,10 +321,8 @@ module pll_ctrl #(
                             BRACKET_HI: begin
                                 if (brackets_low && count >= TARGET) begin
                                     failed <= 1'b0;
-                                    state <= GAIN_LO;
-                                    gain_below <= band > band_first;
-                                    {pre_hi, pre_mh, pre_mid, pre_ml, pre_lo} <=
-                                        band > band_first ? GAIN_BELOW_LO : GAIN_ABOVE_LO;
+                                    state <= GAIN_MID;
+                                    {pre_hi, pre_mh, pre_mid, pre_ml, pre_lo} <= TAP_MID;
                                 end else if (!tried_other) begin
                                     tried_other <= 1'b1;
                                     band <= band_other;
@@ -345,13 +337,17 @@ module pll_ctrl #(
                                 end
                             end
 
-                            GAIN_LO: begin
-                                count_low <= count;
-                                state <= GAIN_HI;
-                                {pre_hi, pre_mh, pre_mid, pre_ml, pre_lo} <= gain_below ? GAIN_BELOW_HI : GAIN_ABOVE_HI;
+                            // The gain is counted on the side of vc_mid where the band will lock. A band that
+                            // beats the target at vc_mid locks below it, so vc_ml is counted next, else vc_mh.
+                            GAIN_MID: begin
+                                gain_middle <= count;
+                                gain_below <= count > count_t'(GAIN_WINDOW);
+                                state <= GAIN_SIDE;
+                                {pre_hi, pre_mh, pre_mid, pre_ml, pre_lo} <=
+                                    count > count_t'(GAIN_WINDOW) ? TAP_ML : TAP_MH;
                             end
 
-                            GAIN_HI: begin
+                            GAIN_SIDE: begin
                                 dcount <= difference;
                                 quotient <= 5'd1;
                                 threshold <= 16'(difference) + 16'({difference, 1'b0});

@@ -188,7 +188,7 @@ for _corner in corner_files():
 # counts taken in halves
 
 def window_of(state):
-    return GAIN_WINDOW if state in (STATE["GAIN_LO"], STATE["GAIN_HI"]) else SEARCH_WINDOW
+    return GAIN_WINDOW if state in (STATE["GAIN_MID"], STATE["GAIN_SIDE"]) else SEARCH_WINDOW
 
 
 async def pause_at(bench, rate, state, half, cycles=PAUSE_CYCLES, tries=None, limit=CALIBRATION_LIMIT):
@@ -221,8 +221,8 @@ async def pause_in_counts(dut):
     params = load("synthetic")
     bench = Closed(dut, params)
     await bench.start()
-    plan = ((0, STATE["SEARCH"], 1), (0, STATE["BRACKET_LO"], 2), (0, STATE["GAIN_LO"], 1), (1, STATE["SEARCH"], 2),
-            (1, STATE["BRACKET_HI"], 1), (1, STATE["GAIN_HI"], 2))
+    plan = ((0, STATE["SEARCH"], 1), (0, STATE["BRACKET_LO"], 2), (0, STATE["GAIN_MID"], 1), (1, STATE["SEARCH"], 2),
+            (1, STATE["BRACKET_HI"], 1), (1, STATE["GAIN_SIDE"], 2))
     for rate, state, half in plan:
         before = await pause_at(bench, rate, state, half)
         if before is None:
@@ -243,14 +243,14 @@ async def pause_in_counts(dut):
         check_stores(bench, params, rates=(0, 1))
 
     for attempt in range(4):
-        if await pause_at(bench, 2, STATE["GAIN_LO"], 1 + attempt % 2, cycles=SHORT_PAUSE, tries=attempt) is None:
+        if await pause_at(bench, 2, STATE["GAIN_MID"], 1 + attempt % 2, cycles=SHORT_PAUSE, tries=attempt) is None:
             break
     if await bench.until(lambda _: bench.internal("rate_cal") == 3, CALIBRATION_LIMIT) is None:
         bench.fail("rate 2 not stored after a pause in every try")
     elif stored_codes(bench, 2)[2] is not True:
         bench.fail(f"N = 7 stored {stored_codes(bench, 2)} after a pause in each of four tries, not failed")
 
-    tries = await pause_at(bench, 3, STATE["GAIN_HI"], 1, cycles=200)
+    tries = await pause_at(bench, 3, STATE["GAIN_SIDE"], 1, cycles=200)
     restarted = await bench.until(lambda _: not bench.internal("counting") and bench.internal("timer") > 60, 10)
     if restarted is None:
         bench.fail("count not restarted after fref stopped for 2 us")
@@ -610,6 +610,52 @@ async def trim_saturation(dut):
         if trim not in trims:
             bench.fail(f"{name} curves: no rate reached trim {trim}, trims {trims}")
         report(bench, f"trim_saturation ({name})")
+
+
+# gain counted where the band locks
+
+GAIN_SIDE_BAND = 10
+
+
+def gain_side_params(edges):
+    """The synthetic bands made twice as steep below vc_mid as above it, scaled so that band 10 counts
+    edges at vc_mid over a gain window at N = 8."""
+    shape = lambda x: 1 + np.where(x < 0, 0.36 * x, 0.18 * x)
+    mid = load("synthetic").ladder["mid"]
+    centre = float(variant(shape=shape, points=41).bands[GAIN_SIDE_BAND].frequency(mid))
+    return variant(shape=shape, points=41, scale=800e6 * edges / (GAIN_WINDOW * centre))
+
+
+@cocotb.test()
+async def gain_side(dut):
+    """N = 8 with its band's vc_mid gain count one edge over 512 stores the trim of the gain below vc_mid,
+    and one edge under 512 the trim of the gain above it."""
+    cases = {"below": gain_side_params(GAIN_WINDOW + 1.1), "above": gain_side_params(GAIN_WINDOW - 1.1)}
+    trims = {}
+    for side, params in cases.items():
+        exact = calibration.exact_count(params, GAIN_SIDE_BAND, "mid", 8, GAIN_WINDOW)
+        _, possible = outcomes(params, 8)
+        assert {band for band, _, _ in possible} == {GAIN_SIDE_BAND}, \
+            f"case built wrongly: N = 8 can store {sorted(possible)}"
+        assert all(calibration.gain_taps(reading) == calibration.GAIN_TAPS[side]
+                   for reading in calibration.readings(exact)), f"case built wrongly: {exact:.2f} edges at vc_mid"
+        trims[side] = {trim for _, trim, _ in possible}
+    assert not trims["below"] & trims["above"], f"case built wrongly: trims {trims} on both sides"
+
+    for side, params in cases.items():
+        bench = await startup(dut, params)
+        if not bench.failures:
+            middle, below = bench.internal("gain_middle"), bench.internal("gain_below")
+            trim = stored_codes(bench, 3)[1]
+            dut._log.info(f"gain {side} vc_mid: {middle} edges at vc_mid, trim {trim}, model trims "
+                          f"{sorted(trims[side])}")
+            if below != (side == "below"):
+                bench.fail(f"{middle} edges at vc_mid, gain counted {'below' if below else 'above'} vc_mid")
+            if trim not in trims[side]:
+                bench.fail(f"{middle} edges at vc_mid: trim {trim} stored, the gain {side} vc_mid gives "
+                           f"{sorted(trims[side])}")
+            await acquire(bench, 3)
+        report(bench, f"gain_side ({side})")
 
 
 # register writes

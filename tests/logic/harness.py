@@ -10,7 +10,7 @@ OUTPUTS = ("band", "trim", "n_sel", "hold", "pre_lo", "pre_ml", "pre_mid", "pre_
 PRESETS = {"pre_lo": "lo", "pre_ml": "ml", "pre_mid": "mid", "pre_mh": "mh", "pre_hi": "hi"}
 CODES = ("band", "trim", "n_sel")
 # codes of pll_ctrl's state_t
-STATES = ("BIAS", "SEARCH", "ABOVE", "BRACKET_LO", "BRACKET_HI", "GAIN_LO", "GAIN_HI", "DIVIDE", "STORE", "HOLD",
+STATES = ("BIAS", "SEARCH", "ABOVE", "BRACKET_LO", "BRACKET_HI", "GAIN_MID", "GAIN_SIDE", "DIVIDE", "STORE", "HOLD",
           "LOAD", "ACQUIRE")
 STATE = {name: code for code, name in enumerate(STATES)}
 

@@ -9,9 +9,9 @@ ROOT = HERE.parent.parent
 RESULTS = "results.xml"
 RESET_RECORD = "reset_unknowns.txt"
 CASES = ("reset_outputs", "constants_match_model", "rate_between_bands", "lowest_band", "highest_band",
-         "rate_out_of_reach", "trim_saturation", "writes_during_calibration", "write_during_acquisition",
-         "writes_repeated", "rate_change_500_to_800", "reference_stopped", "off_frequency_0p5", "off_frequency_2",
-         "fdiv_edge_sweep", "pause_in_counts",
+         "rate_out_of_reach", "trim_saturation", "gain_side", "writes_during_calibration",
+         "write_during_acquisition", "writes_repeated", "rate_change_500_to_800", "reference_stopped",
+         "off_frequency_0p5", "off_frequency_2", "fdiv_edge_sweep", "pause_in_counts",
          "reference_returns", "relock_slips", "acquisition_timeout",
          "drift_monitor", "band_lost_recovered", "warmed_at_500",
          "synchronous_writer", "illegal_state")
