@@ -6,7 +6,7 @@ concrete cases by hand. Each finding below holds for the plan as written and was
 before the first circuit. A second set of cases (S1 to S4) was read from the plan later and
 checked against the design as it now stands. A third set (P1 to P7) was read from the netlists
 and waveforms of the first closed loop on transistors, and four of them were measured with short
-probes of those netlists. A fourth set (D1 to D8) came up while the detector and pump were drawn
+probes of those netlists. A fourth set (D1 to D7) came up while the detector and pump were drawn
 and put back into the loop, and while the phases, band-hold and crossing benches were first run.
 The last column names the test or run that covers the case, or says
 plainly that none does yet.
@@ -233,3 +233,14 @@ plainly that none does yet.
      - Not yet. A buffer that keeps the ring's top band at ss and the spacing together: a first
        stage sized for matching, with its load taken from the ring's speed budget.
      - Row phase_spacing, listed in ``signoff/pending`` (``doc/failures/buf-taper-spacing.md``).
+   * - D7
+     - The band search set the side of the gain count. A band just above the target at vc_mid
+       whose 64-cycle window there read 64 edges was kept as the searched band, so its gain was
+       counted above vc_mid, while it locks below it. At ff_cold, 800 MHz in band 9 could store trim 7 or 8 from 162 to 178 MHz/V against
+       299 MHz/V at its lock point, 6.35 and 7.13 MHz in the model.
+     - serious
+     - The chosen band is counted at vc_mid first over the 512-cycle gain window. A count over
+       512 sends the second count to vc_ml, any other to vc_mh.
+     - Logic bench case ``gain_side`` (a vc_mid gain count one edge either side of 512) and the
+       start-up cases against the model's outcomes. Rows loop_bandwidth and phase_margin at every
+       rate and corner (``doc/failures/gain-count-side.md``).

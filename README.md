@@ -179,9 +179,11 @@ window counts at most 64 fdiv edges). The code above is then counted at vc_ml an
 counts at most 64 there, so that the loop settles between vc_ml and vc_mid, below the flat top of
 the tuning curve where the oscillator gain falls. The kept band must hold the target between its
 vc_lo and vc_hi counts, or else the other one is tried.
-A rate that neither band reaches sets its cal_fail bit. The gain is counted over 512 cycles
-between vc_ml and vc_mid for the code above the searched one and between vc_mid and vc_mh for the
-searched code, the side of vc_mid where each locks, and `trim + 1 = round(90 / dcount)`, saturated to 1..16. Every preset waits 70
+A rate that neither band reaches sets its cal_fail bit. The gain is counted over 512 cycles on the
+side of vc_mid where the chosen band locks. The band is counted at vc_mid first. A count above 512
+means it runs faster than the target there and locks below vc_mid, so vc_ml is counted next and
+`dcount = mid - ml`, otherwise vc_mh is counted and `dcount = mh - mid`. Then
+`trim + 1 = round(90 / dcount)`, saturated to 1..16. Every preset waits 70
 cycles before its count. Every count is taken as two contiguous halves of its window and kept only
 when they agree within one edge, so a pause of the reference inside a window is caught. A count
 that disagrees four times fails the rate, and a stopped reference seen by the fdiv watchdog
@@ -209,9 +211,9 @@ The calibration logic goes through the kit's stock OpenROAD flow, platform sky13
 and the fast corner (ff, -40 C, 1.95 V) with a 5% derate, with fref at 10 ns and fdiv at 3.0 ns,
 its fastest rate during calibration. After the floorplan, OpenROAD resynthesises the cones that
 fail at the slow corner, and the bench proves the routed netlist equal to the synthesized one
-register by register. On the present logic the routed block holds 1,977 cells on 217.3 x 217.3 um
-with 0.270 ns of setup slack, 0.214 ns of hold slack and no routing or antenna violation, and 302
-registers and outputs proven equal to synthesis (`doc/runs/2026-12-23-logic.md`; the flow's
+register by register. On the present logic the routed block holds 2,007 cells on 218.85 x 218.85 um
+with 0.3265 ns of setup slack, 0.0816 ns of hold slack and no routing or antenna violation, and 302
+registers and outputs proven equal to synthesis (`doc/runs/2026-12-24-gain-side.md`; the flow's
 settings and trials are in `doc/runs/2026-12-22-flow.md`).
 The routed block has not been through the kit's DRC deck or LVS. `lock` and `lol` carry the
 fdiv-domain watchdog flag through gates, so a reader in another clock domain must synchronise them.

@@ -62,9 +62,10 @@ timeout while in use. A stopped reference makes no rate stale.
 
 After reset is released the bias settles for 200 reference cycles. The logic then calibrates the
 four rates in turn with the detector held and vctrl preset to ladder taps: a band search at vc_mid,
-the code above counted at vc_ml, a bracket at vc_lo and vc_hi, and a gain count over 512 cycles that sets the pump trim,
-between vc_ml and vc_mid for the code above the searched one and between vc_mid and vc_mh for the
-searched code, the side of vc_mid where each locks. The top band has no code above it, so it is
+the code above counted at vc_ml, a bracket at vc_lo and vc_hi, and a gain count over 512 cycles that
+sets the pump trim. The gain count is taken on the side of vc_mid where the chosen band locks. The band
+is counted at vc_mid first, and a count above 512 means it locks below vc_mid, so vc_ml is counted
+next. Otherwise vc_mh is counted. The top band has no code above it, so it is
 bracketed alone. Every count is taken as two halves and kept only when they agree within one
 edge, so a pause of the reference inside a count never stores a code. A count whose halves
 disagree four times fails the rate. The rate in the register is then loaded with vctrl preset to

@@ -104,12 +104,13 @@ is at most 64, then counts the code above at vc_ml and keeps it when that count 
 the loop sits between vc_ml and vc_mid, below the flat top of the curve. The kept band must hold 64
 between its vc_lo and vc_hi counts, otherwise the other of the two is tried, otherwise the rate
 fails calibration. The gain count `dcount` is taken over 512 cycles on the side of vc_mid where
-the chosen band locks, vc_ml to vc_mid for the code above the searched one and vc_mid to vc_mh for
-the searched code, and `trim + 1 = floor(K0 / dcount + 1/2)`, saturated to 1..16, with 16 for a dcount of zero or less.
+the chosen band locks. The chosen band is counted at vc_mid first. Above 512 edges it locks below
+vc_mid, and `dcount` runs from vc_ml to vc_mid, otherwise from vc_mid to vc_mh. Then
+`trim + 1 = floor(K0 / dcount + 1/2)`, saturated to 1..16, with 16 for a dcount of zero or less.
 
 | Constant | Value | Use |
 |---|---|---|
-| `K0` | 76 | trim law, the same value in the logic |
+| `K0` | 90 | trim law, the same value in the logic |
 | `PRESET_CYCLES` | 70 | preset wait in reference cycles, the same value in the logic |
 
 `model/analysis.py` gives the linear loop at each rate's lock point: pump current after trim, the
