@@ -66,10 +66,10 @@ were then listed as not measured, and no CI run was made after that.
 | least band overlap, worst of -40 and 105 C | at least 10% | 50.4% | 50.0% | 46.8% | extracted, bands |
 | phase spacing, no mismatch | at most 8 ps | | 3.45 ps | 2.60 ps | extracted, phases |
 | phase spacing, 20 mismatch samples | at most 8 ps | 40.47 ps (unmet) | | | extracted, phases |
-| closed-loop bandwidth, every stored code of every rate | 2 to 5 MHz | 2.80 to 5.02 (unmet) | 2.25 to 4.19 | 2.99 to 7.13 (unmet) | model, blocks |
-| phase margin, every stored code | at least 50 deg | 51.2 | 51.1 | 50.5 | model, blocks |
-| relock 500 to 800 MHz, every pair of stored codes | at most 4 us | 1.99 us | 2.25 us | 1.41 us | model, blocks |
-| integrated random jitter, 100 kHz to 50 MHz (estimate) | at most 10 ps (stretch 7 ps) | 2.97 ps | 3.76 ps | 2.06 ps | estimate from .noise and impulse sensitivity, model, blocks |
+| closed-loop bandwidth, every stored code of every rate | 2 to 5 MHz | 2.80 to 5.02 (unmet) | 2.25 to 4.19 | 2.91 to 4.80 | model, blocks (`doc/runs/2026-12-24-gain-side.md`) |
+| phase margin, every stored code | at least 50 deg | 51.2 | 51.1 | 54.0 | model, blocks (`doc/runs/2026-12-24-gain-side.md`) |
+| relock 500 to 800 MHz, every pair of stored codes | at most 4 us | 1.99 us | 2.25 us | 1.41 us | model, blocks (`doc/runs/2026-12-24-gain-side.md`) |
+| integrated random jitter, 100 kHz to 50 MHz (estimate) | at most 10 ps (stretch 7 ps) | 2.97 ps | 3.76 ps | 2.54 ps | estimate from .noise and impulse sensitivity, model, blocks (`doc/runs/2026-12-24-gain-side.md`) |
 
 The ff_cold loop figures marked "before CI" come from `signoff sim` of the same commit's bench with fewer
 runs beside it (`doc/runs/2026-12-23-drawn-loop.md`, 26.8 minutes). The project's own rows, the
@@ -80,9 +80,11 @@ its devices were doubled and its bank enlarged, and the phase buffer became thre
 that only a small first stage loads each ring node (`doc/runs/2026-12-23-buf-taper.md`). The top band
 then reaches 868.8 MHz at ss, 1.71 V, -40 C. Two rows that the schematic ring met are now missed.
 The taper's minimum first stage spreads the phases under mismatch, 40.47 ps for the worst of 20
-samples (`doc/failures/buf-taper-spacing.md`). And the loop bandwidth leaves its window at tt and
-ff_cold for the codes whose lock point lies outside the window where their gain was counted; no K0
-holds all three corners, and K0 = 90 was chosen (`doc/runs/2026-12-23-drawn-loop.md`).
+samples (`doc/failures/buf-taper-spacing.md`). And the loop bandwidth leaves its window at tt by one
+code, 500 MHz in band 7 at 5.017 MHz, whose tuning curve bends between vc_mid and vc_mh. ff_cold holds
+the window since the gain is counted on the side of vc_mid where the chosen band locks
+(`doc/runs/2026-12-24-gain-side.md`). No K0 holds tt and ss_hot together, so K0 = 90 was kept
+(`doc/runs/2026-12-23-drawn-loop.md`).
 
 ![lock transient](doc/lock_tt.png)
 
