@@ -93,3 +93,26 @@ At ff_cold the codes the logic can store are 500 MHz band 1 trim 3 or 4, 600 MHz
 700 MHz band 7 trim 4 or 7 (band 7 counts within one edge of 512 at vc_mid there) and 800 MHz band 9
 trim 4. Before, 800 MHz could also store trim 7 or 8 (6.35 and 7.13 MHz). The dll_settle row of the
 same bench is not measured, since the read-strobe delay line is not built.
+
+## Loop bench at ff_cold
+
+`signoff sim -j 1 signoff/pll.toml loop --corner ff_cold --out build/signoff/loop-ff` (26.5 minutes, 26.42 of
+them in the loop run, one other run on the machine), extracted detector, pump, ring and phase buffers:
+
+| Figure | Value |
+|---|---|
+| calibration from open-loop transistor counts | band 9, trim 4, dcount 19, one outcome, none failed |
+| locked, locked before the step | 1, 1 |
+| settled_before_step | 0 |
+| static_phase_error (row at most 100 ps) | 3.595 ps |
+| ref_spur (row at most -32 dBc) | -69.32 dBc |
+| power | 10.095 mW |
+| vctrl at lock | 0.8624 V |
+| pulse gain, reset overlap | 1.2202, 228.8 ps |
+| model_agreement | not measured |
+
+The figures equal those of the earlier K0 = 90 run before CI, since the bench runs the stored code with
+the least pump current and trim 4 was among the codes the old rule could store. The loop had not
+settled when the reference stepped at 2.5 us (offset drift before the step 5.165 ps), so the bench left
+the model comparison out. From 1.2 to 2.4 us the detector offset, averaged over 200 ns, wandered between
+-2.1 and 8.8 ps with vctrl within 0.6 mV, which is a hunt across about 10 ps rather than a slow approach.
