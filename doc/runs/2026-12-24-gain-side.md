@@ -113,7 +113,7 @@ them in the loop run, one other run on the machine), extracted detector, pump, r
 
 The static phase error and spur equal the ff_cold figures that `signoff/pending` gave from a run before
 CI. The bench runs the stored code with the least pump current, and trim 4 was already the least of the
-codes the old rule could store for 800 MHz at ff_cold (4, 7 and 8). The loop had not
+codes the old rule could store for 800 MHz at ff_cold in the model (4, 7 and 8). The loop had not
 settled when the reference stepped at 2.5 us (offset drift before the step 5.165 ps), so the bench left
 the model comparison out. From 1.2 to 2.4 us the detector offset, averaged over 200 ns, wandered between
 -2.1 and 8.8 ps with vctrl within 0.6 mV, which is a hunt across about 10 ps rather than a slow approach.
