@@ -117,3 +117,8 @@ codes the old rule could store for 800 MHz at ff_cold in the model (4, 7 and 8).
 settled when the reference stepped at 2.5 us (offset drift before the step 5.165 ps), so the bench left
 the model comparison out. From 1.2 to 2.4 us the detector offset, averaged over 200 ns, wandered between
 -2.1 and 8.8 ps with vctrl within 0.6 mV, which is a hunt across about 10 ps rather than a slow approach.
+
+## Unit tests
+
+`python3 -m pytest -q tests` on the final commit: 321 passed. The model's tests hold a searched band whose
+vc_mid gain window reads 512 or 513 edges, and the two outcomes count their gain above and below vc_mid.
