@@ -47,8 +47,8 @@ xmuxq phq vdda 0 mux_inputs
 .meas tran out_fall when v(php)={vdd/2} fall=1 td=3.2n
 * The buffer's delay can pass the start of the window, so the first output edge in it may
 * belong to the input edge before. Each delay is taken modulo the 1.25 ns period to pair them.
-.meas tran rise_delay_ps param='((out_rise - in_fall) - 1.25e-9 * floor((out_rise - in_fall) / 1.25e-9)) * 1e12'
-.meas tran fall_delay_ps param='((out_fall - in_rise) - 1.25e-9 * floor((out_fall - in_rise) / 1.25e-9)) * 1e12'
+.meas tran rise_delay_ps param='((out_rise - in_rise) - 1.25e-9 * floor((out_rise - in_rise) / 1.25e-9)) * 1e12'
+.meas tran fall_delay_ps param='((out_fall - in_fall) - 1.25e-9 * floor((out_fall - in_fall) / 1.25e-9)) * 1e12'
 .meas tran buf_match_ps param='abs(rise_delay_ps - fall_delay_ps)'
 .meas tran in20 when v(p)={0.2*vdd} rise=1 td=3.2n
 .meas tran in80 when v(p)={0.8*vdd} rise=1 td=3.2n

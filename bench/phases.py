@@ -35,10 +35,10 @@ def deck(name, vdd, temp, band, vctrl, stop):
     for bit in range(4):
         lines += [f"vband{bit} bandsrc{bit} 0 {vdd * ((band >> bit) & 1):g}", f"rband{bit} bandsrc{bit} band{bit} 1k"]
 
-    lines += ["", "* core wiring, ph(k) from n(k+4)",
+    lines += ["", "* core wiring, ph(k) from n(k)",
               "xvco vctrl band0 band1 band2 band3 " + " ".join(f"n{k}" for k in range(COUNT)) + " vdda 0 pll_vco"]
     for k in range(COUNT):
-        lines += [f"xbuf{k} n{(k + 4) % COUNT} ph{k} tap{k} vdda 0 pll_buf"]
+        lines += [f"xbuf{k} n{k} ph{k} tap{k} vdda 0 pll_buf"]
     lines += ["xdiv tap0 vdda vdda fdiv vdda 0 pll_div", "cw_tap0 tap0 0 10f", "cw_fdiv fdiv 0 15f"]
 
     # A0 selected (S0 = S1 = 0), the other data inputs at ground, so every load sees the

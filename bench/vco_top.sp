@@ -1,20 +1,18 @@
 * ring frequency in band 15 at the vc_hi tap
 
 .subckt phase_buffer in out tap vdda vssa
-* the three-stage phase buffer of ip/pll_buf.spice, with estimated wire
-xpi mid in vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xni mid in vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpm drive mid vdda vdda sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78
-xnm drive mid vssa vssa sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
-xpo1 out drive vdda vdda sky130_fd_pr__pfet_01v8 w=3.1 l=0.15 ad=0.899 as=0.899 pd=6.78 ps=6.78
-xpo2 out drive vdda vdda sky130_fd_pr__pfet_01v8 w=3.1 l=0.15 ad=0.899 as=0.899 pd=6.78 ps=6.78
-xno out drive vssa vssa sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* the two-stage phase buffer of ip/pll_buf.spice, with estimated wire
+xpi mid in vdda vdda sky130_fd_pr__pfet_01v8 w=3.8 l=0.15 ad=1.102 as=1.102 pd=8.18 ps=8.18
+xni mid in vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpo1 out mid vdda vdda sky130_fd_pr__pfet_01v8_hvt w=3.1 l=0.15 ad=0.899 as=0.899 pd=6.78 ps=6.78
+xpo2 out mid vdda vdda sky130_fd_pr__pfet_01v8_hvt w=3.1 l=0.15 ad=0.899 as=0.899 pd=6.78 ps=6.78
+xno out mid vssa vssa sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=7.16 ps=7.16
 xpt tap mid vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xnt tap mid vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 cwi in vssa 1f
-cwm mid vssa 1f
-cwd drive vssa 1f
-cwt tap vssa 2f
+cwm mid vssa 4f
+cwo out vssa 3f
+cwt tap vssa 0.5f
 .ends phase_buffer
 
 * the phase-mux load of the band bench

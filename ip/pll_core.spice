@@ -9,15 +9,15 @@ xlf vctrl pre_lo pre_ml pre_mid pre_mh pre_hi vc_lo vc_ml vc_mid vc_mh vc_hi vdd
 xvco vctrl band0 band1 band2 band3 n0 n1 n2 n3 n4 n5 n6 n7 vdda vssa pll_vco
 xvmon vctrl en vmon_low vmon_high vdda vssa pll_vmon
 
-* inverting buffers, so each phase takes the opposite ring node
-xbuf0 n4 ph0 tap0 vdda vssa pll_buf
-xbuf1 n5 ph1 tap1 vdda vssa pll_buf
-xbuf2 n6 ph2 tap2 vdda vssa pll_buf
-xbuf3 n7 ph3 tap3 vdda vssa pll_buf
-xbuf4 n0 ph4 tap4 vdda vssa pll_buf
-xbuf5 n1 ph5 tap5 vdda vssa pll_buf
-xbuf6 n2 ph6 tap6 vdda vssa pll_buf
-xbuf7 n3 ph7 tap7 vdda vssa pll_buf
+* each phase follows its own ring node
+xbuf0 n0 ph0 tap0 vdda vssa pll_buf
+xbuf1 n1 ph1 tap1 vdda vssa pll_buf
+xbuf2 n2 ph2 tap2 vdda vssa pll_buf
+xbuf3 n3 ph3 tap3 vdda vssa pll_buf
+xbuf4 n4 ph4 tap4 vdda vssa pll_buf
+xbuf5 n5 ph5 tap5 vdda vssa pll_buf
+xbuf6 n6 ph6 tap6 vdda vssa pll_buf
+xbuf7 n7 ph7 tap7 vdda vssa pll_buf
 
 * only ph0's tap reaches the divider
 xdiv tap0 n_sel0 n_sel1 fdiv vdda vssa pll_div

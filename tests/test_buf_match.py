@@ -14,11 +14,11 @@ def measures():
 def run(tmp_path, fall_delay, rise_delay):
     """The deck's own measures on an ideal node and output whose delays are known."""
     # p crosses half the supply at 1.06 ns rising and 1.685 ns falling, every 1.25 ns
-    start = 1e-9 + fall_delay
-    width = 505e-12 + rise_delay - fall_delay
+    start = 1e-9 + rise_delay
+    width = 505e-12 + fall_delay - rise_delay
     lines = ["* known delays", ".param vdd = 1.8",
              "vp p 0 pulse(0 {vdd} 1n 120p 120p 505p 1.25n)",
-             f"vout php 0 pulse({{vdd}} 0 {start:.4e} 120p 120p {width:.4e} 1.25n)",
+             f"vout php 0 pulse(0 {{vdd}} {start:.4e} 120p 120p {width:.4e} 1.25n)",
              "rp p 0 1k", "rout php 0 1k",
              ".tran 1p 6n 0 1p", *measures(), ".end"]
     deck = tmp_path / "known.sp"
@@ -43,7 +43,7 @@ def test_match_is_the_distance_whichever_edge_is_slower(tmp_path):
 
 
 def test_output_edge_before_its_input_edge_in_the_window(tmp_path):
-    # the rising output of the previous cycle lands just after 3.2 ns, before the falling input
+    # the falling output of the previous cycle lands just after 3.2 ns, before the falling input
     figures = run(tmp_path, 280e-12, 290e-12)
     assert figures["fall_delay_ps"] == pytest.approx(280.0, abs=0.2)
     assert figures["rise_delay_ps"] == pytest.approx(290.0, abs=0.2)
