@@ -56,10 +56,11 @@ xmuxq phq vdda 0 mux_inputs
 .meas tran if20 when v(p)={0.2*vdd} fall=1 td=3.2n
 .meas tran in_rise_ps param='(in80 - in20) * 1e12'
 .meas tran in_fall_ps param='(if20 - if80) * 1e12'
-.meas tran or20 when v(php)={0.2*vdd} rise=1 td=3.2n
-.meas tran or80 when v(php)={0.8*vdd} rise=1 td=3.2n
-.meas tran of80 when v(php)={0.8*vdd} fall=1 td=3.2n
-.meas tran of20 when v(php)={0.2*vdd} fall=1 td=3.2n
+* output edges from 3.5 ns, after the tail of the rising edge that can straddle 3.2 ns
+.meas tran or20 when v(php)={0.2*vdd} rise=1 td=3.5n
+.meas tran or80 when v(php)={0.8*vdd} rise=1 td=3.5n
+.meas tran of80 when v(php)={0.8*vdd} fall=1 td=3.5n
+.meas tran of20 when v(php)={0.2*vdd} fall=1 td=3.5n
 .meas tran out_rise_ps param='(or80 - or20) * 1e12'
 .meas tran out_fall_ps param='(of20 - of80) * 1e12'
 
