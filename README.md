@@ -106,7 +106,7 @@ which lowers every curve by about 3%.
 | pll_pfd | layout/pll_pfd.tcl | 18.8 x 11.9 um | 26 | Magic and KLayout DRC clean, Netgen LVS match, `signoff/pfd.toml` |
 | pll_cp | layout/pll_cp.tcl | 83.2 x 132.5 um | 73 and 12 shorted dummies | Magic and KLayout DRC clean, Netgen LVS match, `signoff/cp.toml` |
 | pll_vco | layout/pll_vco.tcl | 67.0 x 87.8 um | 145 | Magic and KLayout DRC clean, Netgen LVS match, `signoff/vco.toml` |
-| pll_buf | layout/pll_buf.tcl | 6.775 x 10.85 um | 10 | Magic and KLayout DRC clean, Netgen LVS match, eight cells abutted DRC clean, `signoff/buf.toml` |
+| pll_buf | layout/pll_buf.tcl | 5.525 x 10.85 um | 8 | Magic and KLayout DRC clean, Netgen LVS match, eight cells abutted DRC clean, `signoff/buf.toml` |
 
 The detector's divider flip-flop is the mirror image of its reference flip-flop about the centre
 line, where the reset gate sits, so fref and fdiv see the same wiring and up and dn leave with equal
@@ -117,9 +117,9 @@ about 40 fF of wire. The ring oscillator is drawn as eight identical stage colum
 pitch. Its eight nodes run on metal2 tracks between two grounded shield tracks, and every drain and
 gate stub crosses the whole bundle, so each node carries 55.8 to 56.9 fF of wire. Each column stacks
 its node's four bank capacitors with their switches and holds beside them, and the band decode sits
-at the left end. The phase buffer is five columns of one row (two output fingers, then the second,
-first and tap stages) with rails, wells and taps across its width, so eight cells abut on one pitch,
-and its ring-node input carries 0.64 fF of wire. The GDS is built by `make layout` and never committed. The pictures are drawn
+at the left end. The phase buffer is four columns of one row (two output fingers, then the first and
+tap stages) with rails, wells and taps across its width, so eight cells abut on one pitch, and its
+ring-node input carries 0.77 fF of wire. The GDS is built by `make layout` and never committed. The pictures are drawn
 from it by `doc/plots/layout.py` through `$PYTHON_EXE`.
 
 ![detector layout](doc/layout_pll_pfd.png)
@@ -140,7 +140,7 @@ from it by `doc/plots/layout.py` through `$PYTHON_EXE`.
 | pll_cp | up upb dn dnb trim0..trim3 iref vctrl vdda vssa | current-amplifier pump, Icp = I_unit x (trim + 1); up current from repeated 4 um nfet legs into the pfet mirror input, down current from repeated 4 um pfet legs into the nfet mirror input, both inputs kept on by the standby |
 | pll_lf | vctrl pre_lo pre_ml pre_mid pre_mh pre_hi vc_lo vc_ml vc_mid vc_mh vc_hi vdda vssa | R1 = 11.9 kohm with C1 = 26.7 pF, C2 = 1.78 pF; lvt preset gates from the zero node to the ladder taps |
 | pll_vco | vctrl band0..band3 n0..n7 vdda vssa | four-stage pseudo-differential ring, nfet-starved, 4-bit switched MIM bank on every node; a hold nfet across each bank capacitor keeps an off bottom plate at its node's mean |
-| pll_buf | in out tap vdda vssa | inverting phase buffer in three tapered stages (pfet/nfet 0.84/0.42, 2.6/1.3 and 6.2/3 um), the tap inverter driven from the first stage, so the tap follows the input |
+| pll_buf | in out tap vdda vssa | phase buffer of two inverters (pfet/nfet 3.8/2 um, then 6.2/3 um with hvt pfets), so out follows in; the tap inverter (0.84/0.42 um) is driven from the first stage, so the tap follows in as well |
 | pll_div | clk n_sel0 n_sel1 fdiv vdda vssa | TSPC divide by 5 + n_sel, modulus taken at the terminal count |
 | pll_vmon | vctrl en low high vdda vssa | drift monitor: two comparators against taps of its own 360 kohm res_high_po ladder, asserting trips at 0.310 and 0.631 of vdda (15 to 22 mV inside vc_lo and vc_hi), 4 mV of hysteresis switched in the ladder, 8 to 15 uA, both outputs 0 with en low |
 
