@@ -52,7 +52,9 @@ phase buffers are their extracted layouts and the other blocks their schematics,
 are from the loop model with its parameters from the blocks bench at the same corner, on the same
 netlists. Every unmet row stands in `signoff/pending`. That run ended in ERROR in the spec stage of
 `signoff/pll.toml`, because the loop bench at ff_cold had not finished after its 40 minutes; those rows
-were then listed as not measured, and no CI run was made after that.
+were then listed as not measured, and no CI run was made after that. The figures that name
+`doc/runs/2026-12-24-buf-match.md` were measured on the two-stage phase buffer, and the others on
+the three-stage buffer that it replaced.
 
 | Row | Limit | tt | ss_hot | ff_cold | Source, bench |
 |---|---|---|---|---|---|
@@ -61,11 +63,11 @@ were then listed as not measured, and no CI run was made after that.
 | reference spur | at most -32 dBc | -67.5 dBc | -72.4 dBc | -69.3 dBc (before CI) | extracted, loop |
 | power, phase buffers and drift monitor included | at most 12 mW at tt | 6.80 mW | | | extracted, loop |
 | model against transistors, 100 ps step | at most 20% | 17.9% | 5.3% | not measured (unmet) | extracted and model, loop |
-| fastest band at vc_hi, worst of -40 and 105 C | at least 800 MHz | 1087.5 | 868.8 | 1266.1 | extracted, bands |
-| slowest band at vc_lo, worst of -40 and 105 C | at most 500 MHz | 278.4 | 198.3 | 413.5 | extracted, bands |
-| least band overlap, worst of -40 and 105 C | at least 10% | 50.4% | 50.0% | 46.8% | extracted, bands |
-| phase spacing, no mismatch | at most 8 ps | | 3.45 ps | 2.60 ps | extracted, phases |
-| phase spacing, 20 mismatch samples | at most 8 ps | 40.47 ps (unmet) | | | extracted, phases |
+| fastest band at vc_hi, worst of -40 and 105 C | at least 800 MHz | 1087.5 | 836.5 | 1266.1 | extracted, bands (ss_hot: `doc/runs/2026-12-24-buf-match.md`) |
+| slowest band at vc_lo, worst of -40 and 105 C | at most 500 MHz | 278.4 | 195.8 | 413.5 | extracted, bands (ss_hot: `doc/runs/2026-12-24-buf-match.md`) |
+| least band overlap, worst of -40 and 105 C | at least 10% | 50.4% | 51.9% | 46.8% | extracted, bands (ss_hot: `doc/runs/2026-12-24-buf-match.md`) |
+| phase spacing, no mismatch | at most 8 ps | 2.55 ps | 3.53 ps | 1.43 ps | extracted, phases (`doc/runs/2026-12-24-buf-match.md`) |
+| phase spacing, 20 mismatch samples | at most 8 ps | 9.62 ps (unmet) | | | extracted, phases (`doc/runs/2026-12-24-buf-match.md`) |
 | closed-loop bandwidth, every stored code of every rate | 2 to 5 MHz | 2.80 to 5.02 (unmet) | 2.25 to 4.19 | 2.99 to 7.13 (unmet) | model, blocks |
 | phase margin, every stored code | at least 50 deg | 51.2 | 51.1 | 50.5 | model, blocks |
 | relock 500 to 800 MHz, every pair of stored codes | at most 4 us | 1.99 us | 2.25 us | 1.41 us | model, blocks |
@@ -76,11 +78,13 @@ runs beside it (`doc/runs/2026-12-23-drawn-loop.md`, 26.8 minutes). The project'
 temperature-drift rows and the pump's zero offset are in the same CI record and in `signoff/pending`.
 
 The drawn ring runs at 0.62 to 0.64 of its bare schematic (`doc/runs/2026-12-23-vco-layout.md`), so
-its devices were doubled and its bank enlarged, and the phase buffer became three tapered stages so
-that only a small first stage loads each ring node (`doc/runs/2026-12-23-buf-taper.md`). The top band
-then reaches 868.8 MHz at ss, 1.71 V, -40 C. Two rows that the schematic ring met are now missed.
-The taper's minimum first stage spreads the phases under mismatch, 40.47 ps for the worst of 20
-samples (`doc/failures/buf-taper-spacing.md`). And the loop bandwidth leaves its window at tt and
+its devices were doubled and its bank enlarged. The phase buffer is now two stages whose first stage
+(3.8/2 um) is the only load on its ring node (`doc/runs/2026-12-24-buf-match.md`). The top band then
+reaches 836.5 MHz at ss, 1.71 V, -40 C, and the buffer's rising against falling delay is within 1.47
+ps at every corner. Two rows that the schematic ring met are now missed. The phases still spread under
+mismatch, 9.62 ps for the worst of 20 samples and 7.75 ps or less for the other 19, because the ring's
+own spread and its offset at the ph3 to ph4 spacing leave each buffer less than its first stage can
+match on the load the top band allows (`doc/failures/buf-taper-spacing.md`). And the loop bandwidth leaves its window at tt and
 ff_cold for the codes whose lock point lies outside the window where their gain was counted; no K0
 holds all three corners, and K0 = 90 was chosen (`doc/runs/2026-12-23-drawn-loop.md`).
 

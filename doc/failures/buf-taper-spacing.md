@@ -17,6 +17,12 @@ in full.
 
 ## Fix
 
-Not made yet. The buffer must be judged on band_top at ss cold and on the mismatch spacing row together
-before it is drawn: a first stage sized for matching, with its load taken from the ring's speed budget.
-The row stands in `signoff/pending`.
+The buffer is now two stages: a 3.8/2 um first stage on the ring node and a 6.2/3 um output stage
+with hvt pfets, with the tap inverter on the first stage's output (`doc/runs/2026-12-24-buf-match.md`).
+One buffer's delay now spreads 1.24 ps rising and 0.81 ps falling (standard deviation of 40 samples),
+and the worst of 20 samples at tt fell from 40.47 to 9.622 ps, with the other 19 samples at 7.754 ps or
+less. The row is still missed by one sample. The ring itself leaves about 1.4 ps of spread in each
+spacing and a 2.55 ps offset at the rising ph3 to ph4 spacing, so each buffer would need about 0.7 ps,
+which takes about three times the first nfet's area. The top band at ss, 1.71 V, -40 C already fell
+from 868.75 to 836.51 MHz with this stage, so the row waits for a ring with faster edges or more speed
+to spend on the buffer's load. It stands in `signoff/pending`.
