@@ -25,4 +25,5 @@ less. The row is still missed by one sample. The ring itself leaves about 1.4 ps
 spacing and a 2.55 ps offset at the rising ph3 to ph4 spacing, so each buffer would need about 0.7 ps,
 which takes about three times the first nfet's area. The top band at ss, 1.71 V, -40 C already fell
 from 868.75 to 836.51 MHz with this stage, so the row waits for a ring with faster edges or more speed
-to spend on the buffer's load. It stands in `signoff/pending`.
+to spend on the buffer's load. A 5.7/3 um first stage, run as a schematic, met the row (5.510 ps for
+the worst of 20 samples) with the top band at 822.58 MHz. It stands in `signoff/pending`.

@@ -66,8 +66,9 @@ inverse square root of its area. The output stage adds little.
 
 ## Phase spacing probes
 
-`signoff sim -j 2 signoff/pll.toml phases --corner tt --samples 6`, in copies of the tree whose
-configuration lacked the buffer's layout key, so the ring was extracted and the buffer a schematic:
+`signoff sim -j 2 signoff/pllsch.toml phases --corner tt --samples 6`, in copies of the tree where
+`signoff/pllsch.toml` was `signoff/pll.toml` without the buffer's `[[cell]]` entry, so the ring was
+extracted and the buffer a schematic:
 
 | First stage | Output stage | 6 samples (ps) | no mismatch (ps) |
 |---|---|---|---|
@@ -77,7 +78,9 @@ configuration lacked the buffer's layout key, so the ring was extracted and the 
 Without mismatch the worst spacing is always the rising ph3 to ph4 spacing (158.8 to 158.9 ps),
 with the falling ph7 to ph0 spacing next (158.2 to 158.4 ps). The same deck with a divider and its
 wire on every tap, not only on tap0, gave 158.85 and 158.78 ps for these two spacings with the 3.6/1.5
-um buffer (2.62 ps), so this offset comes from the ring and not from the divider's load.
+um buffer (2.62 ps, `signoff sim -j 1 signoff/pllsch.toml phases --corner tt --samples 0` with
+`bench/phases.py` edited in the copy), so this offset comes from the ring and not from the divider's
+load.
 
 ## Drawn buffer
 
@@ -166,6 +169,30 @@ to 2.94 ps for rising edges and 1.51 to 2.30 ps for falling edges. With one buff
 about 1.4 ps (rising) and 1.5 ps (falling) of each spacing's spread is left for the ring. The ring's
 share and its 2.55 ps offset at ph3 to ph4 leave about 0.7 ps for each buffer's rising delay, which
 would need about three times the drawn first nfet's gate area on the ring node.
+
+## A larger first stage
+
+To show what the row costs in speed, a copy of the tree with the same `signoff/pllsch.toml` ran a
+buffer scaled by about 1.5 (first stage 5.7/3 um, output stage 8.7/4.5 um with an hvt
+pfet, tap 0.84/0.42 um) as a schematic on the extracted ring. On the buffer deck it gave -2.36, 1.29
+and 0.35 ps of rising minus falling delay (schematic), and 0.92 ps rising and 0.64 ps falling of
+delay spread for 5.7/3 um with a 9.3/4.5 um output stage. It was not drawn.
+
+```
+signoff sim -j 2 signoff/pllsch.toml phases --corner tt --samples 20 --out build/ph20
+signoff sim -j 1 signoff/pllsch.toml bands --corner ss_hot --at temp=-40 --out build/bd
+```
+
+| Figure | drawn 3.8/2 um, extracted | 5.7/3 um, schematic |
+|---|---|---|
+| phase_spacing, worst of 20 samples at tt | 9.622 ps (sample 6) | 5.510 ps (sample 6) |
+| phase_spacing, other 19 samples | 2.677 to 7.754 ps | 2.495 to 5.492 ps |
+| spacing without mismatch at tt | 2.551 ps | 2.425 ps |
+| band 15 at vc_hi, ss, 1.71 V, -40 C | 836.51 MHz | 822.58 MHz |
+
+The larger stage meets phase_spacing with margin, and band_top still holds 800 MHz, but only 2.8%
+above it on a schematic buffer, where the extracted cell adds wire. The drawn cell keeps the 3.8/2 um
+stage, which leaves the top band nearer the 840 MHz kept as margin at ss, 1.71 V, -40 C.
 
 ## Tests
 
