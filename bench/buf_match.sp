@@ -47,8 +47,8 @@ xmuxq phq vdda 0 mux_inputs
 .meas tran out_fall when v(php)={vdd/2} fall=1 td=3.2n
 * The buffer's delay can pass the start of the window, so the first output edge in it may
 * belong to the input edge before. Each delay is taken modulo the 1.25 ns period to pair them.
-.meas tran rise_delay_ps param='((out_rise - in_fall) - 1.25e-9 * floor((out_rise - in_fall) / 1.25e-9)) * 1e12'
-.meas tran fall_delay_ps param='((out_fall - in_rise) - 1.25e-9 * floor((out_fall - in_rise) / 1.25e-9)) * 1e12'
+.meas tran rise_delay_ps param='((out_rise - in_rise) - 1.25e-9 * floor((out_rise - in_rise) / 1.25e-9)) * 1e12'
+.meas tran fall_delay_ps param='((out_fall - in_fall) - 1.25e-9 * floor((out_fall - in_fall) / 1.25e-9)) * 1e12'
 .meas tran buf_match_ps param='abs(rise_delay_ps - fall_delay_ps)'
 .meas tran in20 when v(p)={0.2*vdd} rise=1 td=3.2n
 .meas tran in80 when v(p)={0.8*vdd} rise=1 td=3.2n
@@ -56,10 +56,11 @@ xmuxq phq vdda 0 mux_inputs
 .meas tran if20 when v(p)={0.2*vdd} fall=1 td=3.2n
 .meas tran in_rise_ps param='(in80 - in20) * 1e12'
 .meas tran in_fall_ps param='(if20 - if80) * 1e12'
-.meas tran or20 when v(php)={0.2*vdd} rise=1 td=3.2n
-.meas tran or80 when v(php)={0.8*vdd} rise=1 td=3.2n
-.meas tran of80 when v(php)={0.8*vdd} fall=1 td=3.2n
-.meas tran of20 when v(php)={0.2*vdd} fall=1 td=3.2n
+* output edges from 3.5 ns, after the tail of the rising edge that can straddle 3.2 ns
+.meas tran or20 when v(php)={0.2*vdd} rise=1 td=3.5n
+.meas tran or80 when v(php)={0.8*vdd} rise=1 td=3.5n
+.meas tran of80 when v(php)={0.8*vdd} fall=1 td=3.5n
+.meas tran of20 when v(php)={0.2*vdd} fall=1 td=3.5n
 .meas tran out_rise_ps param='(or80 - or20) * 1e12'
 .meas tran out_fall_ps param='(of20 - of80) * 1e12'
 
