@@ -24,9 +24,11 @@ HOLD_RELEASE = 30e-9
 PHASE_ERROR = 1e-9
 PRESET_OFFSET = 0.03
 SECANT_STEPS = 2
-# A step at 1.5 us leaves tt from the other edge of the loop's 10 ps hunting band, where model
-# agreement reads 22%, and a 10 mV preset leaves ff_cold unsettled again from 1.79 us.
-STEP_AT = 2.5e-6
+# Every run of this bench takes at most 12.5 ps steps. At 25 ps the closed loop wandered by 5 to
+# 10 ps over about 1 us at ff_cold and tt, and ff_cold locked 8 mV higher.
+LOOP_STEP = 12.5e-12
+# ss_hot drifts 1.9 ps in the 20 cycles before a step at 2.0 us, and 0.6 ps before 2.4 us
+STEP_AT = 2.4e-6
 STEP = 100e-12
 # the step response needs 1.1 us at ff_cold to settle under SETTLED_DRIFT
 AFTER_STEP = 1.2e-6
@@ -48,7 +50,7 @@ def reference_source(edges, vdd, stop):
     return " ".join(f"{t:.6e} {v:g}" for t, v in points)
 
 
-def deck(name, *, band, trim, vctrl, stop, ref_edges, release=None, tap=None, step=25e-12):
+def deck(name, *, band, trim, vctrl, stop, ref_edges, release=None, tap=None, step=LOOP_STEP):
     vdd = sim.corner()["vdd"]
     levels = {
         "en": 1, "pre_lo": tap == "lo", "pre_ml": tap == "ml", "pre_mid": tap == "mid", "pre_mh": tap == "mh",

@@ -20,8 +20,9 @@ def step_response(params, band, trim, modulus, step=STEP, cycles=CYCLES, vctrl=N
     period = params.ref_period
     loop, start = settled_loop(params, band, trim, modulus, vctrl, settle_cycles)
 
+    # run half a period on, since an fdiv that lags fref comes after the last fref edge
     before = start + period * np.arange(BEFORE_CYCLES)
-    divs = loop.run_until(before[-1], before)
+    divs = loop.run_until(before[-1] + period / 2, before)
     settled = detector_offsets(before, divs, period)
     if not np.all(np.isfinite(settled)) or np.ptp(settled) > SETTLED_WANDER:
         raise ModelError("the loop has not settled before the step")

@@ -100,6 +100,16 @@ def test_error_pct_refuses_bad_input(transistor, model, step):
         compare.error_pct(transistor, model, step)
 
 
+@pytest.mark.parametrize("offset", [-20e-12, 3.4e-12])
+def test_step_response_from_either_sign_of_zero_offset(offset):
+    values = second_order()[0].tables
+    values["pump"]["zero_offset_s"] = offset
+    response = compare.step_response(parse_params(values), band=10, trim=0, modulus=MODULUS, cycles=40)
+    reference = compare.step_response(second_order()[0], band=10, trim=0, modulus=MODULUS, cycles=40)
+    assert np.all(np.isfinite(response))
+    assert np.max(np.abs(response - reference)) < 1e-12
+
+
 def test_step_response_moves_in_the_first_cycle_after_the_step():
     params, gain, zero = second_order()
     natural = np.sqrt(gain)

@@ -12,6 +12,13 @@ from the -44 ps edge by up to 16 ps. The loop model has no such band. With a lar
 moved by 4.2 mV and the loop held one offset near -40.6 ps for 1.08 us with no jump, so the band
 most likely comes from the 25 ps step rather than the circuit.
 
-The bench keeps its step at 2.5 us, where every corner is settled and tt leaves from the -44 ps
-edge, and compares the model only from a settled start. The bench's 25 ps step is unchanged. A finer step, checked at every
-corner, is the likely repair (record "Run time of the loop bench, second round").
+The bench first kept its step at 2.5 us and compared the model only from a settled start, with
+its 25 ps step unchanged (record "Run time of the loop bench, second round").
+
+## Fix
+
+The same wander kept ff_cold from settling on the drawn ring (5.2 ps of drift before the step,
+so model_agreement went unmeasured). Rerun with a largest step of 12.5 ps, the closed loop at
+ff_cold and tt held one offset from about 1.5 us on, and ff_cold locked 8 mV lower. Every run
+of the loop bench now takes at most 12.5 ps steps, and the reference steps at 2.4 us, where
+ss_hot has settled to 0.6 ps of drift (record "Loop bench at 12.5 ps").
