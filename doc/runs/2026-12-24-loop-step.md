@@ -50,7 +50,7 @@ it about 0.4 us of closed loop longer than loopall.
 
 ## Time
 
-The closed-loop deck at 12.5 ps costs about 9 minutes for each simulated microsecond on one
-thread at a load near 5, against about 6 at 25 ps, because the ring's own edges already hold the
+The closed-loop deck at 12.5 ps cost about 9 minutes for each simulated microsecond on one
+thread beside other runs (step125), against about 6 at 25 ps (loop-ff-mid), because the ring's own edges already hold the
 step near 12.5 ps for much of each cycle. The bench at 12.5 ps took 36 to 41 minutes a corner
 beside three other runs and the helpers' work.
