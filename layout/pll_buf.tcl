@@ -1,5 +1,5 @@
-# The output inverter is two pfet and two nfet fingers in the left columns, the first and tap stages
-# one column each on the right. Gates are joined by poly across the channel and drains by metal1, so
+# The output and first inverters are two pfet and two nfet fingers each in the left columns, the tap
+# stage one column on the right. Gates are joined by poly across the channel and drains by metal1, so
 # the channel holds only two metal2 tracks. Rails, wells and taps run the whole width and stop at the
 # cell's sides, so cells abut in a row on one pitch. Units are um.
 
@@ -9,7 +9,7 @@ drc off
 snap internal
 cellname rename (UNNAMED) pll_buf
 
-set width 5.525
+set width 6.775
 set height 10.85
 set ndiff_top 4.0
 set pdiff_bottom 5.9
@@ -45,12 +45,13 @@ proc finger {name model x w} {
 
 # columns: output fingers, first and tap stages
 set columns {
-    0.8  pfet_01v8_hvt 3.1  1.5  mid out
-    2.0  pfet_01v8_hvt 3.1  1.5  mid out
-    3.25 pfet_01v8     3.8  2.0  in  mid
-    4.5  pfet_01v8     0.84 0.42 mid tap
+    0.8  pfet_01v8_hvt 3.1  1.4  mid out
+    2.0  pfet_01v8_hvt 3.1  1.4  mid out
+    3.25 pfet_01v8     2.8  1.5  in  mid
+    4.5  pfet_01v8     2.8  1.5  in  mid
+    5.75 pfet_01v8     0.84 0.42 mid tap
 }
-set names {xpo1 xno1 xpo2 xno2 xpi xni xpt xnt}
+set names {xpo1 xno1 xpo2 xno2 xpi1 xni1 xpi2 xni2 xpt xnt}
 
 set index 0
 foreach {x pmodel wp wn gate drain} $columns {
@@ -79,12 +80,17 @@ set x1 [lindex $columns 0]
 set x2 [lindex $columns 6]
 set x3 [lindex $columns 12]
 set x4 [lindex $columns 18]
+set x5 [lindex $columns 24]
 via [expr {$x3 + 0.22}] $mid_y
-hline metal2 $mid_y [expr {$x1 - 0.38}] [expr {$x4 + 0.02}] 0.26
+via [expr {$x4 + 0.22}] $mid_y
+hline metal2 $mid_y [expr {$x1 - 0.38}] [expr {$x5 + 0.02}] 0.26
 via [expr {$x1 + 0.22}] $out_y
 via [expr {$x2 + 0.22}] $out_y
 hline metal2 $out_y [expr {$x1 + 0.02}] [expr {$x2 + 0.42}] 0.26
-via [expr {$x4 + 0.22}] $out_y
+
+# in joins the two first-stage gates on the upper track
+hline metal2 $out_y [expr {$x3 - 0.38}] [expr {$x4 + 0.02}] 0.26
+via [expr {$x5 + 0.22}] $out_y
 
 # one hvt implant over both output pfets
 rect hvtp [expr {$x1 - 0.6}] [expr {$pdiff_bottom - 0.4}] [expr {$x2 + 0.6}] [expr {$pdiff_bottom + 3.5}]
@@ -99,7 +105,7 @@ rect metal1 0 [expr {$height - 0.54}] $width $height
 # port labels in the schematic's order
 set ports [list \
     in [list [expr {$x3 - 0.18}] $out_y metal2] out [list [expr {($x1 + $x2) / 2.0 + 0.22}] $out_y metal2] \
-    tap [list [expr {$x4 + 0.22}] $out_y metal2] \
+    tap [list [expr {$x5 + 0.22}] $out_y metal2] \
     vdda [list 0.1 [expr {$height - 0.24}] metal1] vssa [list 0.1 0.24 metal1]]
 set index 1
 foreach {name place} $ports {

@@ -6,7 +6,7 @@ gds read pll_buf.gds
 cellname rename (UNNAMED) pll_buf_row
 load pll_buf_row
 
-set pitch 5.525
+set pitch 6.775
 for {set index 0} {$index < 8} {incr index} {
     set x [format %.3f [expr {$index * $pitch}]]
     box ${x}um 0um ${x}um 0um
