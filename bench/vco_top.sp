@@ -2,17 +2,18 @@
 
 .subckt phase_buffer in out tap vdda vssa
 * the two-stage phase buffer of ip/pll_buf.spice, with estimated wire
-xpi mid in vdda vdda sky130_fd_pr__pfet_01v8 w=3.8 l=0.15 ad=1.102 as=1.102 pd=8.18 ps=8.18
-xni mid in vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpi1 mid in vdda vdda sky130_fd_pr__pfet_01v8 w=2.8 l=0.15 ad=0.812 as=0.812 pd=6.18 ps=6.18
+xpi2 mid in vdda vdda sky130_fd_pr__pfet_01v8 w=2.8 l=0.15 ad=0.812 as=0.812 pd=6.18 ps=6.18
+xni mid in vssa vssa sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=7.16 ps=7.16
 xpo1 out mid vdda vdda sky130_fd_pr__pfet_01v8_hvt w=3.1 l=0.15 ad=0.899 as=0.899 pd=6.78 ps=6.78
 xpo2 out mid vdda vdda sky130_fd_pr__pfet_01v8_hvt w=3.1 l=0.15 ad=0.899 as=0.899 pd=6.78 ps=6.78
-xno out mid vssa vssa sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=7.16 ps=7.16
+xno out mid vssa vssa sky130_fd_pr__nfet_01v8 w=2.8 l=0.15 ad=0.812 as=0.812 pd=6.18 ps=6.18
 xpt tap mid vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xnt tap mid vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-cwi in vssa 1f
-cwm mid vssa 4f
-cwo out vssa 3f
-cwt tap vssa 0.5f
+cwi in vssa 1.5f
+cwm mid vssa 5.3f
+cwo out vssa 3.4f
+cwt tap vssa 0.65f
 .ends phase_buffer
 
 * the phase-mux load of the band bench
