@@ -53,8 +53,9 @@ are from the loop model with its parameters from the blocks bench at the same co
 netlists. Every unmet row stands in `signoff/pending`. That run ended in ERROR in the spec stage of
 `signoff/pll.toml`, because the loop bench at ff_cold had not finished after its 40 minutes; those rows
 were then listed as not measured, and no CI run was made after that. The figures that name
-`doc/runs/2026-12-24-buf-match.md` were measured on the two-stage phase buffer, and the others on
-the three-stage buffer that it replaced.
+`doc/runs/2026-12-24-buf-match.md` were measured on the two-stage phase buffer with its 5.6/3 um
+first stage (section "Drawn 5.6/3 um first stage"), and the others on the three-stage buffer that it
+replaced.
 
 | Row | Limit | tt | ss_hot | ff_cold | Source, bench |
 |---|---|---|---|---|---|
@@ -63,11 +64,11 @@ the three-stage buffer that it replaced.
 | reference spur | at most -32 dBc | -67.5 dBc | -72.4 dBc | -69.3 dBc (before CI) | extracted, loop |
 | power, phase buffers and drift monitor included | at most 12 mW at tt | 6.80 mW | | | extracted, loop |
 | model against transistors, 100 ps step | at most 20% | 17.9% | 5.3% | not measured (unmet) | extracted and model, loop |
-| fastest band at vc_hi, worst of -40 and 105 C | at least 800 MHz | 1087.5 | 836.5 | 1266.1 | extracted, bands (ss_hot: `doc/runs/2026-12-24-buf-match.md`) |
-| slowest band at vc_lo, worst of -40 and 105 C | at most 500 MHz | 278.4 | 195.8 | 413.5 | extracted, bands (ss_hot: `doc/runs/2026-12-24-buf-match.md`) |
-| least band overlap, worst of -40 and 105 C | at least 10% | 50.4% | 51.9% | 46.8% | extracted, bands (ss_hot: `doc/runs/2026-12-24-buf-match.md`) |
-| phase spacing, no mismatch | at most 8 ps | 2.55 ps | 3.53 ps | 1.43 ps | extracted, phases (`doc/runs/2026-12-24-buf-match.md`) |
-| phase spacing, 20 mismatch samples | at most 8 ps | 9.62 ps (unmet) | | | extracted, phases (`doc/runs/2026-12-24-buf-match.md`) |
+| fastest band at vc_hi, worst of -40 and 105 C | at least 800 MHz | 1087.5 | 813.1 | 1266.1 | extracted, bands (ss_hot: `doc/runs/2026-12-24-buf-match.md`) |
+| slowest band at vc_lo, worst of -40 and 105 C | at most 500 MHz | 278.4 | 193.9 | 413.5 | extracted, bands (ss_hot: `doc/runs/2026-12-24-buf-match.md`) |
+| least band overlap, worst of -40 and 105 C | at least 10% | 50.4% | 53.4% | 46.8% | extracted, bands (ss_hot: `doc/runs/2026-12-24-buf-match.md`) |
+| phase spacing, no mismatch | at most 8 ps | 2.38 ps | 3.36 ps | 1.35 ps | extracted, phases (`doc/runs/2026-12-24-buf-match.md`) |
+| phase spacing, 20 mismatch samples | at most 8 ps | 6.52 ps | | | extracted, phases (`doc/runs/2026-12-24-buf-match.md`) |
 | closed-loop bandwidth, every stored code of every rate | 2 to 5 MHz | 2.80 to 5.02 (unmet) | 2.25 to 4.19 | 2.91 to 4.80 | model, blocks (`doc/runs/2026-12-24-gain-side.md`) |
 | phase margin, every stored code | at least 50 deg | 51.2 | 51.1 | 54.0 | model, blocks (`doc/runs/2026-12-24-gain-side.md`) |
 | relock 500 to 800 MHz, every pair of stored codes | at most 4 us | 1.99 us | 2.25 us | 1.41 us | model, blocks (`doc/runs/2026-12-24-gain-side.md`) |
@@ -79,12 +80,11 @@ temperature-drift rows and the pump's zero offset are in the same CI record and 
 
 The drawn ring runs at 0.62 to 0.64 of its bare schematic (`doc/runs/2026-12-23-vco-layout.md`), so
 its devices were doubled and its bank enlarged. The phase buffer is now two stages whose first stage
-(3.8/2 um) is the only load on its ring node (`doc/runs/2026-12-24-buf-match.md`). The top band then
-reaches 836.5 MHz at ss, 1.71 V, -40 C, and the buffer's rising against falling delay is within 1.47
-ps at every corner. Two rows that the schematic ring met are now missed. The phases still spread under
-mismatch, 9.62 ps for the worst of 20 samples and 7.75 ps or less for the other 19, because the ring's
-own spread and its offset at the ph3 to ph4 spacing leave each buffer less than its first stage can
-match on the load the top band allows (`doc/failures/buf-taper-spacing.md`). And the loop bandwidth
+(5.6/3 um) is the only load on its ring node (`doc/runs/2026-12-24-buf-match.md`). Its size is set by
+the phases' spread under mismatch, 6.52 ps for the worst of 20 samples at tt, against the top band,
+which reaches 813.1 MHz at ss, 1.71 V, -40 C (`doc/failures/buf-taper-spacing.md`). The buffer's
+rising against falling delay is within 1.47 ps at every corner. One row that the schematic ring met
+is now missed. The loop bandwidth
 leaves its window at tt by one code, 500 MHz in band 7 at 5.017 MHz, whose tuning curve bends between
 vc_mid and vc_mh. ff_cold holds the window since the gain is counted on the side of vc_mid where the
 chosen band locks (`doc/runs/2026-12-24-gain-side.md`). No K0 holds tt and ss_hot together, so K0 = 90
@@ -112,7 +112,7 @@ which lowers every curve by about 3%.
 | pll_pfd | layout/pll_pfd.tcl | 18.8 x 11.9 um | 26 | Magic and KLayout DRC clean, Netgen LVS match, `signoff/pfd.toml` |
 | pll_cp | layout/pll_cp.tcl | 83.2 x 132.5 um | 73 and 12 shorted dummies | Magic and KLayout DRC clean, Netgen LVS match, `signoff/cp.toml` |
 | pll_vco | layout/pll_vco.tcl | 67.0 x 87.8 um | 145 | Magic and KLayout DRC clean, Netgen LVS match, `signoff/vco.toml` |
-| pll_buf | layout/pll_buf.tcl | 5.525 x 10.85 um | 8 | Magic and KLayout DRC clean, Netgen LVS match, eight cells abutted DRC clean, `signoff/buf.toml` |
+| pll_buf | layout/pll_buf.tcl | 6.775 x 10.85 um | 10 | Magic and KLayout DRC clean, Netgen LVS match, eight cells abutted DRC clean, `signoff/buf.toml` |
 
 The detector's divider flip-flop is the mirror image of its reference flip-flop about the centre
 line, where the reset gate sits, so fref and fdiv see the same wiring and up and dn leave with equal
@@ -123,9 +123,9 @@ about 40 fF of wire. The ring oscillator is drawn as eight identical stage colum
 pitch. Its eight nodes run on metal2 tracks between two grounded shield tracks, and every drain and
 gate stub crosses the whole bundle, so each node carries 55.8 to 56.9 fF of wire. Each column stacks
 its node's four bank capacitors with their switches and holds beside them, and the band decode sits
-at the left end. The phase buffer is four columns of one row (two output fingers, then the first and
-tap stages) with rails, wells and taps across its width, so eight cells abut on one pitch, and its
-ring-node input carries 0.77 fF of wire. The GDS is built by `make layout` and never committed. The pictures are drawn
+at the left end. The phase buffer is five columns of one row (two output fingers, two first-stage
+fingers, then the tap stage) with rails, wells and taps across its width, so eight cells abut on one
+pitch, and its ring-node input carries 1.46 fF of wire. The GDS is built by `make layout` and never committed. The pictures are drawn
 from it by `doc/plots/layout.py` through `$PYTHON_EXE`.
 
 ![detector layout](doc/layout_pll_pfd.png)
@@ -146,7 +146,7 @@ from it by `doc/plots/layout.py` through `$PYTHON_EXE`.
 | pll_cp | up upb dn dnb trim0..trim3 iref vctrl vdda vssa | current-amplifier pump, Icp = I_unit x (trim + 1); up current from repeated 4 um nfet legs into the pfet mirror input, down current from repeated 4 um pfet legs into the nfet mirror input, both inputs kept on by the standby |
 | pll_lf | vctrl pre_lo pre_ml pre_mid pre_mh pre_hi vc_lo vc_ml vc_mid vc_mh vc_hi vdda vssa | R1 = 11.9 kohm with C1 = 26.7 pF, C2 = 1.78 pF; lvt preset gates from the zero node to the ladder taps |
 | pll_vco | vctrl band0..band3 n0..n7 vdda vssa | four-stage pseudo-differential ring, nfet-starved, 4-bit switched MIM bank on every node; a hold nfet across each bank capacitor keeps an off bottom plate at its node's mean |
-| pll_buf | in out tap vdda vssa | phase buffer of two inverters (pfet/nfet 3.8/2 um, then 6.2/3 um with hvt pfets), so out follows in; the tap inverter (0.84/0.42 um) is driven from the first stage, so the tap follows in as well |
+| pll_buf | in out tap vdda vssa | phase buffer of two inverters (pfet/nfet 5.6/3 um, then 6.2/2.8 um with hvt pfets), so out follows in; the tap inverter (0.84/0.42 um) is driven from the first stage, so the tap follows in as well |
 | pll_div | clk n_sel0 n_sel1 fdiv vdda vssa | TSPC divide by 5 + n_sel, modulus taken at the terminal count |
 | pll_vmon | vctrl en low high vdda vssa | drift monitor: two comparators against taps of its own 360 kohm res_high_po ladder, asserting trips at 0.310 and 0.631 of vdda (15 to 22 mV inside vc_lo and vc_hi), 4 mV of hysteresis switched in the ladder, 8 to 15 uA, both outputs 0 with en low |
 

@@ -21,9 +21,10 @@ The buffer is now two stages: a 3.8/2 um first stage on the ring node and a 6.2/
 with hvt pfets, with the tap inverter on the first stage's output (`doc/runs/2026-12-24-buf-match.md`).
 One buffer's delay now spreads 1.24 ps rising and 0.81 ps falling (standard deviation of 40 samples),
 and the worst of 20 samples at tt fell from 40.47 to 9.622 ps, with the other 19 samples at 7.754 ps or
-less. The row is still missed by one sample. The ring itself leaves about 1.4 ps of spread in each
-spacing and a 2.55 ps offset at the rising ph3 to ph4 spacing, so each buffer would need about 0.7 ps,
-which takes about three times the first nfet's area. The top band at ss, 1.71 V, -40 C already fell
-from 868.75 to 836.51 MHz with this stage, so the row waits for a ring with faster edges or more speed
-to spend on the buffer's load. A 5.7/3 um first stage, run as a schematic, met the row (5.510 ps for
-the worst of 20 samples) with the top band at 822.58 MHz. It stands in `signoff/pending`.
+less. The row was still missed by one sample, because the ring itself leaves about 1.4 ps of spread in
+each spacing and a 2.55 ps offset at the rising ph3 to ph4 spacing.
+
+The first stage is now 5.6/3 um in two fingers each, with the output nfet at 2.8 um to keep rising
+against falling delay within 1.47 ps on the extracted cell. The worst of 20 samples at tt is 6.516 ps
+on the drawn ring and buffers, and the top band at ss, 1.71 V, -40 C is 813.10 MHz, so phase_spacing
+and band_top are both met, the latter with 1.6% to spare (`doc/runs/2026-12-24-buf-match.md`).

@@ -194,14 +194,102 @@ The larger stage meets phase_spacing with margin, and band_top still holds 800 M
 above it on a schematic buffer, where the extracted cell adds wire. The drawn cell keeps the 3.8/2 um
 stage, which leaves the top band nearer the 840 MHz kept as margin at ss, 1.71 V, -40 C.
 
+## Drawn 5.6/3 um first stage
+
+The first stage was then drawn at 5.6/3 um, the pfet and the nfet each in two fingers (2.8 and 1.5
+um), and the output nfet narrowed to 2.8 um (two 1.4 um fingers) to hold rising against falling
+delay. The output pfets (hvt, 6.2 um) and the tap inverter are unchanged. `layout/pll_buf.tcl` now
+draws five columns: the two output fingers, the two first-stage fingers and the tap stage. The in pin
+joins the two first-stage gates on the upper metal2 track, and the lower track carries mid from both
+first-stage drains. The cell is 6.775 x 10.85 um (73.51 um2), and the row check abuts eight cells
+on that pitch. The ring node now carries 1.46 fF of extracted wire (0.52 fF to mid, 0.53 fF to vssa,
+0.36 fF to vdda, 0.05 fF to out) and mid 5.28 fF. The planted fault was remade for the new script
+and still removes the via from the first output finger to the out track. `bench/vco_top.sp` holds the
+new sizes, with 1.5, 5.3, 3.4 and 0.65 fF of estimated wire on in, mid, out and tap.
+
+Sizes were chosen on the schematic first (`signoff sim -j 3 signoff/buf.toml match --corner
+tt,ss_hot,ff_cold --schematic`), then on the drawn cell (`make layout`, then the same command without
+`--schematic`) with the finger widths of the script and the schematic edited together. The figures
+are rising minus falling delay in ps. The output pfet is hvt in every line.
+
+| First stage | Output stage | Netlist | tt | ss_hot | ff_cold |
+|---|---|---|---|---|---|
+| 5.7/3 | 6.2/3 | schematic | -0.81 | 2.35 | 2.44 |
+| 5.6/3 | 6.2/3 | schematic | -1.49 | 1.52 | 1.85 |
+| 5.7/3.1 | 6.2/3 | schematic | -2.09 | 0.85 | 1.26 |
+| 5.7/3 | 6.2/2.9 | schematic | -1.75 | 1.16 | 1.66 |
+| 5.7/3 | 8.7/4.5 | schematic | -2.36 | 1.29 | 0.35 |
+| 5.6/3 | 6.2/3 | extracted | 0.90 | 4.69 | 0.40 |
+| 5.6/3.2 | 6.2/3 | extracted | -2.00 | 1.05 | -2.09 |
+| 5.6/3 | 6.2/2.9 | extracted | -0.23 | 3.13 | -0.48 |
+| 5.6/3 | 6.4/2.9 | extracted | -1.68 | 1.35 | -0.76 |
+| 5.5/3 | 6.2/2.8 | extracted | -2.21 | 0.50 | -2.12 |
+| 5.6/3 (drawn) | 6.2/2.8 | extracted | -1.42 | 1.46 | -1.40 |
+
+On the drawn cell ss_hot sits 2.9 to 3.8 ps above tt and ff_cold, where the schematic put ff_cold
+highest, because mid's wire slows the output stage most at ss_hot.
+
+Commands, on commit "Phase buffer first stage 5.6/3 um in two fingers each, output nfet 2.8 um, cell
+6.775 um wide; row check pitch and fault patch follow the new script", after `make layout`:
+
+```
+python3 -m pytest -q tests/test_buf_row.py tests/test_buf_match.py
+signoff run signoff/buf.toml -j 3
+```
+
+Magic's DRC found no error in the cell or in the row of eight, LVS matched, the planted fault failed
+LVS as it should, and the run ended in SIGNOFF PASS.
+
+| Figure (ps, extracted) | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| rising minus falling delay (row rise_fall_match, at most 2 in magnitude) | -1.42 | 1.47 | -1.40 |
+| rising, falling delay | 109.94, 111.36 | 134.45, 132.99 | 94.88, 96.28 |
+| ring-stage node rising, falling edge, 20 to 80% | 122.7, 108.8 | 111.5, 117.4 | 131.8, 112.9 |
+| output rising, falling edge, 20 to 80% | 55.6, 35.6 | 65.6, 47.6 | 54.6, 28.4 |
+
+On commit "Band deck's copy of the phase buffer takes the new sizes and the extracted cell's wire",
+after `make layout`:
+
+```
+signoff sim -j 2 signoff/pll.toml bands --corner ss_hot --out build/signoff/bands-ss
+signoff sim -j 1 signoff/pll.toml phases --corner ss_hot --samples 0 --out build/signoff/phases-ss_hot
+signoff sim -j 3 signoff/pll.toml phases --corner tt --samples 20 --out build/signoff/ph20
+signoff sim -j 1 signoff/pll.toml phases --corner ff_cold --samples 0 --out build/signoff/phases-ff_cold
+signoff run signoff/vco.toml -j 2
+```
+
+Ring and buffers are extracted, the bias, divider and mux loads are schematics.
+
+| Figure (MHz) | ss_hot, -40 C | ss_hot, 105 C |
+|---|---|---|
+| vco_top_mhz (bands, row band_top at least 800) | 813.10 | 832.55 |
+| vco_bottom_mhz (bands, row band_bottom at most 500) | 182.94 | 193.93 |
+| band_overlap_pct (bands, row at least 10) | 53.44 | 53.87 |
+| top_band_mhz (`signoff/vco.toml`, row at least 800) | 813.90 | 833.58 |
+
+| Figure | tt, 20 samples | tt | ss_hot | ff_cold |
+|---|---|---|---|---|
+| spacing_error_ps (rows phase_spacing and phase_spacing_corners, at most 8) | 2.539 to 6.516 | 2.376 | 3.356 | 1.347 |
+| worst spacing | 162.77 ps, falling ph7 to ph0, sample 6 | 158.63 ps, rising ph3 to ph4 | 159.61 ps, rising ph3 to ph4 | 157.60 ps, rising ph3 to ph4 |
+| band, vctrl | 13, 0.8792 to 0.9199 V | 13, 0.9055 V | 15, 0.8866 V | 9, 1.0910 V |
+
+The 20 samples gave 3.870, 2.716, 4.752, 4.125, 4.135, 6.516, 4.185, 3.917, 6.326, 4.118, 2.601,
+4.062, 3.874, 3.858, 4.686, 2.539, 4.695, 5.032, 3.522 and 4.729 ps. Both phase_spacing and band_top
+are met. Band 15 at -40 C falls from 836.51 to 813.10 MHz, 1.6% above 800 MHz and 9.5 MHz below the
+schematic probe of the larger stage. The drawn cell puts 0.69 fF more wire on each ring node than the
+3.8/2 um cell.
+The lock point moves up in vctrl by 0.07 V at tt, 0.08 V at ss_hot and 0.14 V at ff_cold, since
+the ring is slower at every code.
+
 ## Tests
 
 `python3 -m pytest -q tests -x -k "buf or ring or phase"` passed 44 tests, and `python3 -m pytest -q
-tests` passed all 320.
+tests` passed all 320. With the 5.6/3 um stage, `python3 -m pytest -q tests` passed all 321.
 
 ## Not run
 
-The blocks, loop and bandhold benches were not run, and the bands bench ran at ss_hot only. The
+The blocks, loop and bandhold benches were not run, and the bands bench ran at ss_hot only, also for
+the 5.6/3 um stage. The buffer's delay spread was not measured again on the drawn 5.6/3 um cell. The
 model's parameters, the start-up table and the package includes were not made again, so the model's
 buffer noise and the power figures predate the two-stage buffer. The divider now takes its clock from
 a tap that follows n0, where it followed n4 before, so it counts the opposite edge of the ring.
