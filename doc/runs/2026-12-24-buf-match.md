@@ -247,8 +247,9 @@ LVS as it should, and the run ended in SIGNOFF PASS.
 | ring-stage node rising, falling edge, 20 to 80% | 122.7, 108.8 | 111.5, 117.4 | 131.8, 112.9 |
 | output rising, falling edge, 20 to 80% | 55.6, 35.6 | 65.6, 47.6 | 54.6, 28.4 |
 
-On commit "Band deck's copy of the phase buffer takes the new sizes and the extracted cell's wire",
-after `make layout`:
+On the same commit, after `make layout`, with `bench/vco_top.sp` as in the next commit ("Band deck's
+copy of the phase buffer takes the new sizes and the extracted cell's wire"), which only
+`signoff/vco.toml` reads:
 
 ```
 signoff sim -j 2 signoff/pll.toml bands --corner ss_hot --out build/signoff/bands-ss
