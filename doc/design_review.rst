@@ -6,7 +6,7 @@ concrete cases by hand. Each finding below holds for the plan as written and was
 before the first circuit. A second set of cases (S1 to S4) was read from the plan later and
 checked against the design as it now stands. A third set (P1 to P7) was read from the netlists
 and waveforms of the first closed loop on transistors, and four of them were measured with short
-probes of those netlists. A fourth set (D1 to D7) came up while the detector and pump were drawn
+probes of those netlists. A fourth set (D1 to D8) came up while the detector and pump were drawn
 and put back into the loop, and while the phases, band-hold and crossing benches were first run.
 The last column names the test or run that covers the case, or says
 plainly that none does yet.
@@ -230,9 +230,11 @@ plainly that none does yet.
        3.446 ps at ss_hot and 2.6 ps at ff_cold. The minimum first stage carries the mismatch of
        every edge, and its delay is longer than a phase spacing.
      - serious
-     - Not yet. A buffer that keeps the ring's top band at ss and the spacing together: a first
-       stage sized for matching, with its load taken from the ring's speed budget.
-     - Row phase_spacing, listed in ``signoff/pending`` (``doc/failures/buf-taper-spacing.md``).
+     - Two stages, the first 5.6/3 um and the only load on the ring node, the output pfets hvt
+       so that rising and falling delays match. 2.539 to 6.516 ps over the 20 samples, and the
+       top band at ss, 1.71 V, -40 C falls to 813.10 MHz (``doc/runs/2026-12-24-buf-match.md``).
+     - Row phase_spacing (``doc/failures/buf-taper-spacing.md``), and band_top, whose margin is
+       listed as ring_speed_margin in ``signoff/pending``.
    * - D7
      - The band search set the side of the gain count. A band just above the target at vc_mid
        whose 64-cycle window there read 64 edges was kept as the searched band, so its gain was
@@ -244,3 +246,13 @@ plainly that none does yet.
      - Logic bench case ``gain_side`` (a vc_mid gain count one edge either side of 512) and the
        start-up cases against the model's outcomes. Rows loop_bandwidth and phase_margin at every
        rate and corner (``doc/failures/gain-count-side.md``).
+   * - D8
+     - The loop bench at ff_cold never reached model_agreement. At its 25 ps step the closed loop
+       wandered by 5 to 10 ps over about 1 us, so it was never settled at the reference step, and
+       once it settled at 12.5 ps the model's settled start read a NaN, because the divider lags
+       the reference by 3.4 ps there and the model stopped at the last reference edge.
+     - serious
+     - Every run of the loop bench at 12.5 ps, the reference step at 2.4 us, and the model run half
+       a period past its last reference edge (``doc/runs/2026-12-24-loop-step.md``).
+     - Row model_agreement at every corner, and a model test with a zero offset of either sign
+       (``doc/failures/model-lagging-divider.md``).
