@@ -4,6 +4,7 @@
 # cell's sides, so cells abut in a row on one pitch. Units are um.
 
 source [file join [file dirname [info script]] lib shapes.tcl]
+source [file join [file dirname [info script]] lib finish.tcl]
 
 drc off
 snap internal
@@ -117,15 +118,5 @@ foreach {name place} $ports {
 }
 
 select top cell
-drc on
-drc check
-drc catchup
-puts "drc errors: [drc list count total]"
-foreach {why places} [drc listall why] {
-    puts "drc: $why, [llength $places] at [lrange $places 0 2]"
-}
 puts "bbox: [box values]"
-
-writeall force
-gds write pll_buf
-quit -noprompt
+finish pll_buf
