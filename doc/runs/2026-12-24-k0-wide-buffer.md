@@ -1,0 +1,58 @@
+# Parameter files and K0 on the two-stage buffer
+
+The two-stage phase buffer with its 5.6/3 um first stage loads each ring node more than the
+three-stage buffer did, so the ring's tuning curves, and with them the model's parameter files,
+changed. The files were made again from the blocks bench, K0 was chosen again from them, and the
+start-up table and package includes were made again with their generators.
+
+## Commands
+
+On 60509e7 (main with the drawn 5.6/3 um buffer), after `make layout`, the four runs beside each
+other:
+
+```
+make params CORNER=tt
+make params CORNER=ss_hot
+make params CORNER=ff_cold
+signoff sim signoff/pll.toml blocks --corner ss_hot --at temp=-40 --out build/signoff/params-ss_cold
+python3 bench/dev/k0_sweep.py model/params/tt.toml model/params/ss_hot.toml model/params/ff_cold.toml \
+    tests/cases/params_ss_cold.toml --k0 66 68 ... 96
+make startup
+```
+
+The ss, 1.71 V, -40 C run was copied to `tests/cases/params_ss_cold.toml` under its header line.
+
+## K0 sweep (model, every code the logic can store at every rate)
+
+| K0 | tt | ss_hot | ff_cold | ss, 1.71 V, -40 C |
+|---|---|---|---|---|
+| 66 | 2.27 to 4.11 MHz, 53.6 deg | 2.09 to 3.56, 53.5 | 1.83 to 3.39, 50.2 | 1.35 to 2.69, 53.8 |
+| 70 | 2.87 to 4.11, 53.6 | 2.14 to 3.56, 53.5 | 1.83 to 3.45, 50.2 | 1.35 to 5.35, 47.3 |
+| 74, 76 | 2.87 to 4.11, 53.6 | 2.14 to 3.77, 52.7 | 2.36 to 3.45, 53.2 | 1.35 to 5.35, 47.3 |
+| 78, 80 | 2.87 to 4.96, 51.4 | 2.71 to 3.77, 52.7 | 2.36 to 3.45, 53.2 | 1.35 to 5.35, 47.3 |
+| 86 to 90 | 3.49 to 4.96, 51.4 | 2.71 to 4.42, 50.2 | 2.36 to 4.38, 53.2 | 1.77 to 5.35, 47.3 |
+| 92 | 3.49 to 5.75, 48.9 | 2.71 to 4.42, 50.2 | 2.36 to 4.38, 53.2 | 1.77 to 5.35, 47.3 |
+
+K0 from 74 to 90 holds the bandwidth window and the 50 degree margin at the three signed corners.
+K0 = 76 is kept, since it leaves the widest room at both ends of the window there (2.14 and 4.11
+MHz) and the largest least margin (52.7 deg). At ss, 1.71 V, -40 C no K0 holds: its codes span
+1.35 to 5.35 MHz, which stands with the other crossings in `signoff/pending`.
+
+Nominal codes (band, trim) at K0 = 76:
+
+| Corner | 500 MHz | 600 MHz | 700 MHz | 800 MHz |
+|---|---|---|---|---|
+| tt | 8, 2 | 10, 4 | 12, 2 | 13, 4 |
+| ss_hot | 11, 3 | 13, 2 | 14, 3 | 15, 4 |
+| ff_cold | 2, 3 | 5, 3 | 8, 3 | 10, 3 |
+
+`bench/pump.py` takes the 800 MHz trims for its calibrated row (4, 4 and 3).
+
+## Blocks bench figures of the same runs (K0 = 90, before the change)
+
+| Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| vco_f0_mhz | 800.415 | 800.789 | 800.878 |
+| rj_rms_ps (estimate) | 2.551 | 2.899 | 2.452 |
+| cp_zero_offset_ps | -43.231 | -50.298 | 8.696 |
+| relock_us | 1.82, 1.84 | 2.31, 2.35 | 1.30, 1.30 |
