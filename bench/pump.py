@@ -25,9 +25,9 @@ PERIOD = 10e-9
 CLOCK_PERIOD = 1.25e-9
 MODULUS = 8
 
-# nominal 800 MHz trims at each corner on the drawn ring and two-stage buffers, K0 = 76, gain
+# nominal 800 MHz trims at each corner on the drawn ring and two-stage buffers, K0 = 84, gain
 # counted over 512 cycles on the side of vc_mid where the band locks
-CALIBRATED_TRIM = {"tt": 4, "ss_hot": 4, "ff_cold": 3}
+CALIBRATED_TRIM = {"tt": 5, "ss_hot": 4, "ff_cold": 3}
 
 # detector-input offsets, fdiv minus fref
 SWEEP_PS = (-150, -100, -50, -25, 0, 25, 50, 100, 150)

@@ -5,7 +5,7 @@ import numpy as np
 
 from .params import BANDS, ModelError
 
-K0 = 76
+K0 = 84
 PRESET_CYCLES = 70
 SEARCH_CYCLES = 64
 GAIN_CYCLES = 512

@@ -1,7 +1,7 @@
 module pll_ctrl #(
     parameter int BIAS_CYCLES = 200,
     parameter int PRESET_CYCLES = 70,
-    parameter int K0 = 76
+    parameter int K0 = 84
 ) (
     input  logic       fref,
     input  logic       rst_n,

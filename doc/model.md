@@ -110,7 +110,7 @@ vc_mid, and `dcount` runs from vc_ml to vc_mid, otherwise from vc_mid to vc_mh. 
 
 | Constant | Value | Use |
 |---|---|---|
-| `K0` | 76 | trim law, the same value in the logic |
+| `K0` | 84 | trim law, the same value in the logic |
 | `PRESET_CYCLES` | 70 | preset wait in reference cycles, the same value in the logic |
 
 `model/analysis.py` gives the linear loop at each rate's lock point: pump current after trim, the

@@ -34,19 +34,25 @@ The ss, 1.71 V, -40 C run was copied to `tests/cases/params_ss_cold.toml` under 
 | 92 | 3.49 to 5.75, 48.9 | 2.71 to 4.42, 50.2 | 2.36 to 4.38, 53.2 | 1.77 to 5.35, 47.3 |
 
 K0 from 74 to 90 holds the bandwidth window and the 50 degree margin at the three signed corners.
-K0 = 76 is kept, since it leaves the widest room at both ends of the window there (2.14 and 4.11
-MHz) and the largest least margin (52.7 deg). At ss, 1.71 V, -40 C no K0 holds: its codes span
-1.35 to 5.35 MHz, which stands with the other crossings in `signoff/pending`.
+K0 = 76 leaves the widest room there (2.14 to 4.11 MHz, 52.7 deg), but at ss, 1.71 V, -40 C it
+stores trim 2 for 800 MHz (1.35 MHz), and the logic bench's case lock_settled_ss_cold then failed:
+the lock flag rose 10 to 30 ns before the detector-input phase came within 20 ps of final, on the
+three changes to 800 MHz (`signoff sim -j 1 signoff/pll.toml logic --corner tt`, 32 of 33 cases).
+With K0 = 84 and with K0 = 90 that code is trim 3 (1.77 MHz), and the logic bench passed all 33
+cases for both, each with its start-up table made again. K0 = 84 is kept: tt 3.49 to 4.96 MHz,
+ss_hot 2.71 to 4.42 MHz with 50.2 deg, ff_cold 2.36 to 4.31 MHz. The top of tt and the margin of
+ss_hot are thin. At ss, 1.71 V, -40 C no K0 holds the window (1.77 to 5.35 MHz, 47.3 deg at 84),
+which stands with the other crossings in `signoff/pending`.
 
-Nominal codes (band, trim) at K0 = 76:
+Nominal codes (band, trim) at K0 = 84:
 
 | Corner | 500 MHz | 600 MHz | 700 MHz | 800 MHz |
 |---|---|---|---|---|
-| tt | 8, 2 | 10, 4 | 12, 2 | 13, 4 |
-| ss_hot | 11, 3 | 13, 2 | 14, 3 | 15, 4 |
+| tt | 8, 2 | 10, 5 | 12, 2 | 13, 5 |
+| ss_hot | 11, 3 | 13, 2 | 14, 4 | 15, 4 |
 | ff_cold | 2, 3 | 5, 3 | 8, 3 | 10, 3 |
 
-`bench/pump.py` takes the 800 MHz trims for its calibrated row (4, 4 and 3).
+`bench/pump.py` takes the 800 MHz trims for its calibrated row (5, 4 and 3).
 
 ## Blocks bench figures of the same runs (K0 = 90, before the change)
 
