@@ -364,8 +364,8 @@ The `loop` bench calibrates as the logic does, from open-loop runs with the dete
 band search at vc_mid, the bracket at vc_lo and vc_hi, and the trim from the gain counts beside
 the lock point. It reads every count both ways, as the logic's windows can, and runs the stored
 code with the least pump current. It finds the control voltage for 800 MHz with two secant runs, presets vctrl 30 mV above
-it, releases the detector with a 1 ns phase error, steps the reference by 100 ps at 2.5 us and
-runs 1.2 us more. `locked` is 1 when each of the last 20 reference cycles holds exactly 8
+it, releases the detector with a 1 ns phase error, steps the reference by 100 ps at 2.4 us and
+runs 1.2 us more. Every run of the bench takes at most 12.5 ps steps. `locked` is 1 when each of the last 20 reference cycles holds exactly 8
 oscillator cycles and the detector-input offset moves less than 10 ps. The static phase error is
 the magnitude of the mean offset over 20 cycles, and `phase_offset_ps` keeps its sign. The spur
 is read from the ph0 edges of the last 40 reference cycles. For `model_error_pct` the bench
@@ -373,9 +373,9 @@ measures the pump's unit currents, its pulse transfer at the loop's trim (run be
 the filter at its corner, builds the model from them and the band's seven measured curve points,
 and compares the two step responses, each from its own settled offset. The comparison runs only
 when `settled_before_step` is 1. The transistor figures are printed before that comparison, so a
-comparison that cannot run leaves only `model_error_pct` out. At tt the loop hunts across a 10 ps
-band of offsets at the bench's 25 ps step, and not at 12.5 ps (`doc/failures/loop-hunting-tt.md`),
-so a step taken elsewhere in that band gives a different model agreement.
+comparison that cannot run leaves only `model_error_pct` out. At a 25 ps step the loop wandered
+across a 5 to 10 ps band of offsets at tt and ff_cold, which 12.5 ps removes
+(`doc/failures/loop-hunting-tt.md`, `doc/runs/2026-12-24-loop-step.md`).
 
 Development decks under `bench/dev/` (a behavioural loop around the kit filter, the bias start-up,
 pump pulses, detector frequency response) are not signed off. The measurement code in `hebe/` has
