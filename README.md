@@ -46,49 +46,40 @@ parts that are not met or not built yet.
 
 ## Results
 
-Every figure below comes from the CI run of 4354c27 (`doc/runs/2026-12-23-ci-11.md`), a clean
-clone's `.ci/run`, unless its row names another record. The detector, pump, ring oscillator and
-phase buffers are their extracted layouts and the other blocks their schematics, and model figures
-are from the loop model with its parameters from the blocks bench at the same corner, on the same
-netlists. Every unmet row stands in `signoff/pending`. That run ended in ERROR in the spec stage of
-`signoff/pll.toml`, because the loop bench at ff_cold had not finished after its 40 minutes; those rows
-were then listed as not measured, and no CI run was made after that. The figures that name
-`doc/runs/2026-12-24-buf-match.md` were measured on the two-stage phase buffer with its 5.6/3 um
-first stage (section "Drawn 5.6/3 um first stage"), and the others on the three-stage buffer that it
-replaced.
+Every figure below comes from the CI run of 16a609d (`doc/runs/2026-12-24-ci-13.md`), a clean
+clone's `.ci/run`. The detector, pump, ring oscillator and phase buffers are their extracted
+layouts and the other blocks their schematics, and model figures are from the loop model with its
+parameters from the blocks bench at the same corner, on the same netlists. Every unmet row stands in
+`signoff/pending`. The spec stage of `signoff/pll.toml` ended in ERROR in that run, because the logic
+bench passed its 10 minutes beside the other benches; its limit is now 30 minutes.
 
 | Row | Limit | tt | ss_hot | ff_cold | Source, bench |
 |---|---|---|---|---|---|
-| lock on transistors | 1 | 1 | 1 | 1 (before CI) | extracted, loop |
-| static phase error | at most 100 ps | 37.1 ps | 50.9 ps | 3.6 ps (before CI) | extracted, loop |
-| reference spur | at most -32 dBc | -67.5 dBc | -72.4 dBc | -69.3 dBc (before CI) | extracted, loop |
-| power, phase buffers and drift monitor included | at most 12 mW at tt | 6.80 mW | | | extracted, loop |
-| model against transistors, 100 ps step | at most 20% | 17.9% | 5.3% | not measured (unmet) | extracted and model, loop |
-| fastest band at vc_hi, worst of -40 and 105 C | at least 800 MHz | 1087.5 | 813.1 | 1266.1 | extracted, bands (ss_hot: `doc/runs/2026-12-24-buf-match.md`) |
-| slowest band at vc_lo, worst of -40 and 105 C | at most 500 MHz | 278.4 | 193.9 | 413.5 | extracted, bands (ss_hot: `doc/runs/2026-12-24-buf-match.md`) |
-| least band overlap, worst of -40 and 105 C | at least 10% | 50.4% | 53.4% | 46.8% | extracted, bands (ss_hot: `doc/runs/2026-12-24-buf-match.md`) |
-| phase spacing, no mismatch | at most 8 ps | 2.38 ps | 3.36 ps | 1.35 ps | extracted, phases (`doc/runs/2026-12-24-buf-match.md`) |
-| phase spacing, 20 mismatch samples | at most 8 ps | 6.52 ps | | | extracted, phases (`doc/runs/2026-12-24-buf-match.md`) |
-| closed-loop bandwidth, every stored code of every rate | 2 to 5 MHz | 2.80 to 5.02 (unmet) | 2.25 to 4.19 | 2.91 to 4.80 | model, blocks (`doc/runs/2026-12-24-gain-side.md`) |
-| phase margin, every stored code | at least 50 deg | 51.2 | 51.1 | 54.0 | model, blocks (`doc/runs/2026-12-24-gain-side.md`) |
-| relock 500 to 800 MHz, every pair of stored codes | at most 4 us | 1.99 us | 2.25 us | 1.41 us | model, blocks (`doc/runs/2026-12-24-gain-side.md`) |
-| integrated random jitter, 100 kHz to 50 MHz (estimate) | at most 10 ps (stretch 7 ps) | 2.97 ps | 3.76 ps | 2.54 ps | estimate from .noise and impulse sensitivity, model, blocks (`doc/runs/2026-12-24-gain-side.md`) |
-
-The ff_cold loop figures marked "before CI" come from `signoff sim` of the same commit's bench with fewer
-runs beside it (`doc/runs/2026-12-23-drawn-loop.md`, 26.8 minutes). The project's own rows, the
-temperature-drift rows and the pump's zero offset are in the same CI record and in `signoff/pending`.
+| lock on transistors | 1 | 1 | 1 | 1 | extracted, loop |
+| static phase error | at most 100 ps | 22.0 ps | 55.0 ps | 3.0 ps | extracted, loop |
+| reference spur | at most -32 dBc | -74.3 dBc | -76.1 dBc | -66.5 dBc | extracted, loop |
+| power, phase buffers and drift monitor included | at most 12 mW at tt | 7.29 mW | | | extracted, loop |
+| model against transistors, 100 ps step | at most 20% | 7.68% | 4.65% | 4.55% | extracted and model, loop |
+| fastest band at vc_hi, worst of -40 and 105 C | at least 800 MHz | 1011.8 | 813.1 | 1174.4 | extracted, bands |
+| slowest band at vc_lo, worst of -40 and 105 C | at most 500 MHz | 271.5 | 193.9 | 401.4 | extracted, bands |
+| least band overlap, worst of -40 and 105 C | at least 10% | 54.2% | 53.4% | 51.1% | extracted, bands |
+| phase spacing, no mismatch | at most 8 ps | 2.38 ps | 3.36 ps | 1.35 ps | extracted, phases |
+| phase spacing, 20 mismatch samples | at most 8 ps | 2.54 to 6.52 ps | | | extracted, phases |
+| closed-loop bandwidth, every stored code of every rate | 2 to 5 MHz | 3.04 to 4.34 | 2.80 to 4.53 | 2.47 to 4.55 | model, blocks |
+| phase margin, every stored code | at least 50 deg | 53.8 | 50.1 | 53.3 | model, blocks |
+| relock 500 to 800 MHz, every pair of stored codes | at most 4 us | 1.76 us | 2.36 us | 1.33 us | model, blocks |
+| integrated random jitter, 100 kHz to 50 MHz (estimate) | at most 10 ps (stretch 7 ps) | 2.73 ps | 3.06 ps | 2.63 ps | estimate from .noise and impulse sensitivity, model, blocks |
 
 The drawn ring runs at 0.62 to 0.64 of its bare schematic (`doc/runs/2026-12-23-vco-layout.md`), so
-its devices were doubled and its bank enlarged. The phase buffer is now two stages whose first stage
+its devices were doubled and its bank enlarged. The phase buffer is two stages whose first stage
 (5.6/3 um) is the only load on its ring node (`doc/runs/2026-12-24-buf-match.md`). Its size is set by
-the phases' spread under mismatch, 6.52 ps for the worst of 20 samples at tt, against the top band,
-which reaches 813.1 MHz at ss, 1.71 V, -40 C (`doc/failures/buf-taper-spacing.md`). The buffer's
-rising against falling delay is within 1.47 ps at every corner. One row that the schematic ring met
-is now missed. The loop bandwidth
-leaves its window at tt by one code, 500 MHz in band 7 at 5.017 MHz, whose tuning curve bends between
-vc_mid and vc_mh. ff_cold holds the window since the gain is counted on the side of vc_mid where the
-chosen band locks (`doc/runs/2026-12-24-gain-side.md`). No K0 holds tt and ss_hot together, so K0 = 90
-was kept (`doc/runs/2026-12-23-drawn-loop.md`).
+the phases' spread under mismatch against the top band, which reaches 813.1 MHz at ss, 1.71 V,
+-40 C, 1.6% above its limit (`doc/failures/buf-taper-spacing.md`). The buffer's rising against
+falling delay is within 1.47 ps at every corner. The gain is counted on the side of vc_mid where the
+chosen band locks (`doc/runs/2026-12-24-gain-side.md`), and K0 = 84 was chosen on the parameter
+files of this buffer (`doc/runs/2026-12-24-k0-wide-buffer.md`). The loop bench runs at 12.5 ps
+(`doc/runs/2026-12-24-loop-step.md`). The temperature-drift rows, the band hold at ff_cold and the
+pump's zero offset at ss, 1.71 V, -40 C are missed and listed in `signoff/pending`.
 
 ![lock transient](doc/lock_tt.png)
 

@@ -110,9 +110,9 @@ The following cases are not covered by the logic:
 
 The ring oscillator and phase buffers are now drawn, and every bench simulates their extraction. The
 tables of this section come from runs A to E, made on their schematics before they were drawn, and
-have not been made again. The figures of the drawn design, and the rows it now misses (the 20-sample
-phase spacing, the loop bandwidth at tt, and the loop bench at ff_cold in CI), are in the
-README's results from the CI run of 4354c27 (record "CI run of 4354c27") and in `signoff/pending`.
+have not been made again. The figures of the drawn design, with the two-stage phase buffer and
+K0 = 84, are in the README's results from the CI run of 16a609d (record "CI run of 16a609d"), and
+the rows it misses are in `signoff/pending`.
 
 The specification asks every row to hold from -40 to 105 C. The corners are tt (1.8 V, 27 C),
 ss_hot (ss, 1.71 V, 105 C, high resistors and capacitors) and ff_cold (ff, 1.89 V, -40 C, low
