@@ -7,7 +7,7 @@ xni mid in vssa vssa sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=7.16 
 
 * phase output
 xpo out mid vdda vdda sky130_fd_pr__pfet_01v8_hvt w=6.2 l=0.15 ad=1.798 as=1.798 pd=13.56 ps=13.56  $ two 3.1 fingers, hvt sets rising against falling delay at ff cold
-xno out mid vssa vssa sky130_fd_pr__nfet_01v8 w=2.8 l=0.15 ad=0.812 as=0.812 pd=6.18 ps=6.18  $ two 1.4 fingers
+xno out mid vssa vssa sky130_fd_pr__nfet_01v8 w=2.8 l=0.15 ad=0.812 as=0.812 pd=6.18 ps=6.18  $ two 1.4 fingers, 2.8 rather than 3 so rise and fall match on the drawn cell
 
 * divider tap
 * The divider loads only the tap of ph0. Its slow, state-dependent edge reaches the node that
