@@ -326,21 +326,25 @@ beside cal_fail.
 
 ### Timing at tt
 
-The start-up figures come from the loop model with the register-level logic
-(`doc/runs/2026-12-23-logic.md`, section "Start-up table", `make startup` on commit b3d9cb9), and
-the package model at tt gave the cycle counts below in the example testbench on commit b17c0f5.
+The start-up figures come from `tests/cases/startup.toml`, which `make startup` writes with
+`tests/logic/startup.py` from the start-up cases of the register-level logic closed around the loop
+model on the committed parameter files. `pkg/generate.py` makes the testbench's include,
+`pkg/tb_hebe_strobe_tt.svh`, from the same file. The figures below are its tt section, in
+reference cycles of 10 ns.
 
-| Figure | Model with register-level logic | Package model | Tolerance of the testbench |
-|---|---|---|---|
-| reset release to lock at 800 MHz | 89.54 us (8954 cycles) | 8955 cycles | 34 cycles |
-| reset release to the end of calibration | 86.26 us (8626 cycles) | 8627 cycles | 2 cycles |
-| calibration of each rate | 21.06 us (2106 cycles) | 2106 to 2107 cycles | 2 cycles |
-| write to lock, every rate change | 3.28 us | 328 cycles | 34 cycles |
+| Figure | Cycles | Time |
+|---|---|---|
+| reset release to lock at 800 MHz | 8960 | 89.60 us |
+| reset release to the end of calibration | 8632 | 86.32 us |
+| calibration of 500, 600, 700 and 800 MHz | 2106, 2109, 2106 and 2109 | 21.06 to 21.09 us |
+| write to lock, every rate change | 328 | 3.28 us |
+| stored band and trim, 500 to 800 MHz | 8 and 2, 10 and 5, 12 and 2, 13 and 5 | |
 
-Every window reads one edge more or less with the phase at its start, so the package model can
-store another code than the table where a count lies near a step (at tt, band 12 trim 2 against
-band 11 trim 3 at 700 MHz). The testbench accepts every code that the model's calibration can store
-at that rate, and runs at tt only.
+The testbench accepts the package model's times within 2 cycles for each calibration and within 34
+cycles (one 32-cycle window and two) for lock. Every window reads one edge more or less with the
+phase at its start, so the package model can store another code than the table where a count lies
+near a step (at tt, band 10 trim 4 against trim 5 at 600 MHz). The testbench accepts every code
+that the model's calibration can store at that rate, and runs at tt only.
 
 ### Example testbench
 
