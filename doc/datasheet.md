@@ -72,20 +72,26 @@ disagree four times fails the rate. The rate in the register is then loaded with
 vc_mid, and the detector is released. lock is flagged eight 32-cycle windows after the release
 when the last four of them held exactly 32 divider edges, which covers the slowest settling of
 the detector-input phase to within 20 ps in the loop model (2.42 us after the write at ss_hot,
-2.24 us at ss, 1.71 V and -40 C) with 0.86 us to spare. Where lock has not come 32 windows
-(10.24 us) after the release, lol is set.
+2.24 us at ss, 1.71 V and -40 C, run record "Calibration logic that holds") with 0.86 us to
+spare. Where lock has not come 32 windows (10.24 us) after the release, lol is set.
 
-The times below come from the loop model with the register-level logic at each corner (run record
-"Calibration logic that holds", `make startup`). They are model figures in reference cycles of 10 ns.
+The times below come from the start-up cases of the register-level logic closed around the loop
+model at each corner, as `make startup` writes them to `tests/cases/startup.toml` on the committed
+parameter files (K0 = 84). They are model figures in reference cycles of 10 ns. The bias settles
+for 200 cycles before the first search.
 
 | Event | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| bias settling | 2.02 us | 2.02 us | 2.02 us |
-| calibration of each rate | 21.06 us | 19.72 to 21.06 us | 21.06 to 21.08 us |
-| reset release to the end of calibration | 86.26 us | 84.92 us | 86.30 us |
-| reset release to lock at 800 MHz (cold start) | 89.54 us | 88.20 us | 89.58 us |
+| calibration of each rate | 21.06 to 21.09 us | 19.74 to 21.08 us | 21.07 us |
+| reset release to the end of calibration | 86.32 us | 84.97 us | 86.30 us |
+| reset release to lock at 800 MHz (cold start) | 89.60 us | 88.25 us | 89.58 us |
 | register write to lock flag, any rate change | 3.28 us | 3.28 us | 3.28 us |
-| register write to phase within 20 ps, slowest change | 1.93 us (500 to 700 MHz) | 2.42 us (500 to 800 MHz) | 1.79 us (800 to 500 MHz) |
+
+The settling of the detector-input phase to 20 ps after a write is not in that file. The run record
+"Calibration logic that holds" gave 1.93 us at tt (500 to 700 MHz), 2.42 us at ss_hot (500 to
+800 MHz) and 1.79 us at ff_cold (800 to 500 MHz) for the slowest change, on the parameter files of
+its time, and the logic bench's lock_settled cases check on the present files that the flag never
+comes first.
 
 During a search the phases run off rate. The oscillator steps through the bands of the search at
 the ladder taps, so at ff_cold an 800 MHz search runs the phases from 704 to 1,009 MHz and a
@@ -108,109 +114,103 @@ The following cases are not covered by the logic:
 
 ## Characteristics
 
-The ring oscillator and phase buffers are now drawn, and every bench simulates their extraction. The
-tables of this section come from runs A to E, made on their schematics before they were drawn, and
-have not been made again. The figures of the drawn design, with the two-stage phase buffer and
-K0 = 84, are in the README's results from the CI run of 16a609d (record "CI run of 16a609d"), and
-the rows it misses are in `signoff/pending`.
+Every figure of this section comes from the CI run of 16a609d (run record "CI run of 16a609d",
+`.ci/run` on a clean clone), with the two-stage phase buffer and K0 = 84, or from the record that it
+names ("Parameter files and K0 on the two-stage buffer"), unless the text names another run. The
+rows that the design misses are listed in `signoff/pending`.
 
 The specification asks every row to hold from -40 to 105 C. The corners are tt (1.8 V, 27 C),
 ss_hot (ss, 1.71 V, 105 C, high resistors and capacitors) and ff_cold (ff, 1.89 V, -40 C, low
 resistors and capacitors). Rows with two temperatures were run at -40 and 105 C at each corner's
 process and supply, and the worse figure is given. The source column says where each figure comes
-from: "extracted" where the detector and pump are their netlists extracted from layout and the
-other blocks schematics, "schematic" where every block in the bench is a schematic, and "model"
-where the loop model computes the figure from parameters that the blocks bench measured on the
-extracted pair and the schematics at the same corner.
-
-The runs are named by their records:
-
-| Run | Record | Commit |
-|---|---|---|
-| A | "CI run of 1090b7d", `.ci/run` on a clean clone | 1090b7d |
-| B | "Loop rows on the stored codes, K0 = 66": blocks, loop, bandhold, logic and flow benches at each corner | 7af56b9 to 79ccc4e, as the record gives |
-| C | "Zero offset of the drawn detector and pump at low trim", pump bench at -40 and 105 C | 4bb4c7b |
-| D | "Calibration logic that holds": logic bench, start-up table, package testbench and flow on the present logic | 7d42304 to b8fcf3c, as the record gives |
-| E | "CI run of 73f3776", `.ci/run` on a clean clone, with the drift monitor in the core | 73f3776 |
-
-The CI run of 73f3776 (run E) ran every bench of these tables again with the drift monitor in the
-core and the cheaper phases, drift, pump and detector decks. It gave the figures of runs A and B
-to the digits shown, except the rows marked E, which moved with the monitor's load and the
-phases bench's secant steps by the amounts shown. The model's rows are judged on every
+from: "extracted" where the detector, pump, ring oscillator and phase buffers are their netlists
+extracted from layout and the other blocks schematics, "schematic" where every block in the bench
+is a schematic, and "model" where the loop model computes the figure from parameters that the
+blocks bench measured on those netlists at the same corner. The model's rows are judged on every
 code that the logic can store, and the worst is given. "Least margin" is the distance of the worst
-figure from its limit.
+figure from its limit, at the corner given, and margins of percentages are in percentage points.
+The record names every item that failed but gives no figure for some rows that passed, and those
+cells read "not in the record".
 
-| Row | Limit | tt | ss_hot | ff_cold | Least margin | Source | Run |
-|---|---|---|---|---|---|---|---|
-| fastest band at vc_hi | at least 800 MHz | 1060.0 MHz | 854.1 MHz | 1279.9 MHz | 54.1 MHz | schematic | A |
-| slowest band at vc_lo | at most 500 MHz | 306.3 MHz | 208.8 MHz | 436.2 MHz | 63.8 MHz | schematic | A |
-| least overlap of adjacent bands | at least 10% | 41.8% | 35.6% | 46.7% | 25.6 points | schematic | A |
-| lock on transistors at 800 MHz | 1 | 1 | 1 | 1 | met | extracted | B |
-| static phase error, no trim | at most 100 ps | 43.8 ps | 45.9 ps | 18.3 ps | 54.1 ps | extracted | E |
-| reference spur at 800 MHz | at most -32 dBc | -70.8 dBc | -74.9 dBc | -66.6 dBc | 34.6 dB | extracted | E |
-| power at 800 MHz, buffers and drift monitor included | at most 12 mW at tt | 3.67 mW | | | 8.33 mW | extracted | E |
-| model against transistors on a 100 ps step | at most 20% | 15.7% | 13.4% | 8.6% | 4.3 points | extracted and model | E |
-| phase spacing at 800 MHz, no mismatch | at most 8 ps | 0.009 ps | 0.013 ps | 0.011 ps | 7.99 ps | schematic | E |
-| phase spacing, 20 mismatch samples | at most 8 ps | 7.27 ps | | | 0.73 ps | schematic | E |
-| bandwidth, every stored code of every rate | 2 to 5 MHz | 2.24 to 4.35 MHz | 2.09 to 3.72 MHz | 2.34 to 4.18 MHz | 0.09 MHz | model | B |
-| phase margin, every stored code | at least 50 deg | 53.0 | 52.9 | 52.8 | 2.8 deg | model | B |
-| integrated random jitter, 100 kHz to 50 MHz, 800 MHz (estimate) | at most 10 ps | 3.55 ps | 4.63 ps | 3.02 ps | 5.37 ps | model on simulated sensitivities and device noise | B |
-| integrated random jitter, stretch (estimate) | at most 7 ps | 3.55 ps | 4.63 ps | 3.02 ps | 2.37 ps | as above | B |
-| settling after 500 to 800 MHz, to 20 ps, every pair of stored codes | at most 4 us | 1.77 us | 2.52 us | 1.94 us | 1.48 us | model | B |
-| logic bench failures, unknown outputs after reset, 32 cases | 0, 0 | 0, 0 | | | met | Icarus, register level | D |
-| setup slack (slow), hold slack (fast) with 5% derate | at least 0 ns | 0.270 ns, 0.214 ns | | | 0.214 ns | OpenROAD flow, routed | D |
-| routing and antenna violations | 0 | 0 | | | met | OpenROAD flow, routed | D |
+| Row | Limit | tt | ss_hot | ff_cold | Least margin | Source |
+|---|---|---|---|---|---|---|
+| fastest band at vc_hi | at least 800 MHz | 1011.80 MHz | 813.10 MHz | 1174.39 MHz | 13.10 MHz (ss_hot, -40 C) | extracted |
+| slowest band at vc_lo | at most 500 MHz | 271.54 MHz | 193.93 MHz | 401.38 MHz | 98.62 MHz (ff_cold, -40 C) | extracted |
+| least overlap of adjacent bands | at least 10% | not in the record | not in the record | not in the record | not in the record (met) | extracted |
+| lock on transistors at 800 MHz | 1 | 1 | 1 | 1 | met | extracted |
+| static phase error, no trim | at most 100 ps | 21.96 ps | 54.96 ps | 3.01 ps | 45.04 ps (ss_hot) | extracted |
+| reference spur at 800 MHz | at most -32 dBc | -74.33 dBc | -76.12 dBc | -66.49 dBc | 34.49 dB (ff_cold) | extracted |
+| power at 800 MHz, buffers and drift monitor included | at most 12 mW at tt | 7.29 mW | 5.50 mW | 9.59 mW | 4.71 mW (tt) | extracted |
+| model against transistors on a 100 ps step | at most 20% | 7.68% | 4.65% | 4.55% | 12.32 points (tt) | extracted and model |
+| phase spacing at 800 MHz, no mismatch | at most 8 ps | 2.376 ps | 3.356 ps | 1.347 ps | 4.644 ps (ss_hot) | extracted |
+| phase spacing, 20 mismatch samples | at most 8 ps | 2.539 to 6.516 ps | | | 1.484 ps (tt) | extracted |
+| bandwidth, every stored code of every rate | 2 to 5 MHz | 3.04 to 4.34 MHz | 2.80 to 4.53 MHz | 2.47 to 4.55 MHz | 0.45 MHz (ff_cold) | model |
+| phase margin, every stored code | at least 50 deg | 53.81 deg | 50.12 deg | 53.28 deg | 0.12 deg (ss_hot) | model |
+| integrated random jitter, 100 kHz to 50 MHz, 800 MHz (estimate) | at most 10 ps | 2.727 ps | 3.058 ps | 2.629 ps | 6.942 ps (ss_hot) | model on simulated sensitivities and device noise |
+| integrated random jitter, stretch (estimate) | at most 7 ps | 2.727 ps | 3.058 ps | 2.629 ps | 3.942 ps (ss_hot) | as above |
+| settling after 500 to 800 MHz, to 20 ps, every pair of stored codes | at most 4 us | 1.76 us | 2.36 us | 1.33 us | 1.64 us (ss_hot) | model |
+| logic bench failures, unknown outputs after reset, 33 cases | 0, 0 | no value, stopped at 10 minutes | | | not measured | Icarus, register level |
+| setup slack (slow), hold slack (fast) with 5% derate | at least 0 ns | 0.2904 ns, 0.1841 ns | | | 0.1841 ns (hold) | OpenROAD flow, routed |
+| routing and antenna violations | 0 | 0 | | | met | OpenROAD flow, routed |
+
+The logic bench stopped at its 10-minute limit beside the other benches of that run, so its rows
+have no value there. Alone on the same logic, parameter files and K0 it passed all 33 cases (record
+"Parameter files and K0 on the two-stage buffer"), and its limit is now 30 minutes. The power limit
+is set at tt, and the other corners are given for information.
 
 The project's own rows:
 
-| Row | Limit | tt | ss_hot | ff_cold | Least margin | Source | Run |
-|---|---|---|---|---|---|---|---|
-| ring leaves its latched state | 1 | 1 | 1 | 1 | met | schematic | A |
-| bank drift, 100 ns to 3 us | at most 0.05% | 0.0006% | 0.0003% | 0.0000% | 0.049 points | schematic | A |
-| preset settling from the opposite tap | at most 490 ns | 337.5 ns | 430.0 ns | 258.3 ns | 60 ns | schematic | A |
-| pump charge settling after 600 ps | at most 3 cycles | 2 | 2 | 1 | 1 cycle | extracted | B |
-| stored codes with cal_fail where the nominal calibration passes | 0 | 0 | 0 | 0 | met | model | B |
-| band kept from one temperature end reaches each rate at the other, every stored code | at least 0% | 1.24% | 6.07% | -1.39% (unmet) | -1.39 points | schematic | B |
-| bandwidth at the other temperature end, every stored code | 2 to 5 MHz | 1.16 to 6.90 MHz (unmet) | 1.55 to 4.84 MHz (unmet) | 1.44 to 6.57 MHz (unmet) | -1.90 MHz | schematic and model | B |
-| phase margin at the other temperature end, every stored code | at least 50 deg | 45.1 (unmet) | 49.3 (unmet) | 47.6 (unmet) | -4.9 deg | schematic and model | B |
-| pump zero offset at the lowest storable trim, worst of -40 and 105 C | at most 100 ps | 24.7 ps | 211.6 ps (unmet, at -40 C) | 14.7 ps | -111.6 ps | extracted | C |
-| detector reset overlap | 100 to 400 ps | 245 ps | 310 ps | 197 ps | 90 ps | extracted | A |
-| pump up against down current at vc_mid | at most 8% | 5.35% | 5.02% | 5.67% | 2.33 points | extracted | A |
+| Row | Limit | tt | ss_hot | ff_cold | Least margin | Source |
+|---|---|---|---|---|---|---|
+| ring leaves its latched state, -40 and 105 C | 1 | not in the record | not in the record | not in the record | not in the record (met) | extracted |
+| bank drift, 100 ns to 3 us, -40 and 105 C | at most 0.05% | not in the record | not in the record | not in the record | not in the record (met) | extracted |
+| preset settling from the opposite tap, -40 and 105 C | at most 490 ns | not in the record | not in the record | not in the record | not in the record (met) | schematic |
+| pump charge settling after 600 ps | at most 3 cycles | not in the record | not in the record | not in the record | not in the record (met) | extracted |
+| stored codes with cal_fail where the nominal calibration passes | 0 | not in the record | not in the record | not in the record | not in the record (met) | model |
+| band kept from one temperature end reaches each rate at the other, every stored code | at least 0% | 2.27% | 1.64% | -6.13% (missed) | -6.13 points (ff_cold) | extracted |
+| bandwidth at the other temperature end, every stored code | 2 to 5 MHz | not in the record | not in the record | not in the record | not in the record (failed) | extracted and model |
+| phase margin at the other temperature end, every stored code | at least 50 deg | not in the record | not in the record | not in the record | not in the record (failed) | extracted and model |
+| lock point inside the drift monitor's trips at both temperature ends, every stored code | at least 0 mV | not in the record | not in the record | not in the record | not in the record (failed) | extracted |
+| bandwidth from the lock point to each monitor trip, both ends, every stored code | 2 to 5 MHz | not in the record | not in the record | not in the record | not in the record (failed) | extracted and model |
+| phase margin from the lock point to each monitor trip, both ends, every stored code | at least 50 deg | not in the record | not in the record | not in the record | not in the record (failed) | extracted and model |
+| pump zero offset at the lowest storable trim, worst of -40 and 105 C | at most 100 ps | not in the record | 181.51 ps (missed, at -40 C) | not in the record | -81.51 ps (ss_hot, -40 C) | extracted |
+| drift monitor trips inside vc_lo and vc_hi, -40 and 105 C | at least 11 mV | not in the record | not in the record | not in the record | not in the record (met) | schematic |
+| drift monitor trips inside the window, mean less three sigma of 20 samples | at least 0 mV | not in the record | | | not in the record (met) | schematic |
+| drift monitor kick on vctrl, -40 and 105 C | at most 0.1 mV | not in the record | not in the record | not in the record | not in the record (met) | schematic |
+| drift monitor current, en high and en low, -40 and 105 C | at most 20 uA, 500 nA | not in the record | not in the record | not in the record | not in the record (met) | schematic |
+| detector reset overlap | 100 to 400 ps | not in the record | not in the record | not in the record | not in the record (met) | extracted |
+| pump up against down current at vc_mid | at most 8% | not in the record | not in the record | not in the record | not in the record (met) | extracted |
+| ring in band 15 at vc_hi, -40 and 105 C | at least 800 MHz | not in the record | not in the record | not in the record | not in the record (met) | extracted ring, schematic buffers |
+| phase buffer rising against falling delay | at most 2 ps | not in the record | not in the record | not in the record | not in the record (met) | extracted |
 
-Band hold is unmet at ff_cold, where the ring slows by 7.7% from -40 to 105 C and its tuning
-curve is flat above vc_mid. A band chosen at -40 C misses 800 MHz at 105 C by 1.39% and 700 MHz
-by 0.59%, so at this corner a part calibrated at -40 C cannot hold 700 or 800 MHz at 105 C until a
-reset calibrates it again. The same flat top moves the gain at the lock point up to four times
-between the two temperature ends, so the loop's bandwidth and margin leave their limits when the
-die drifts after calibration at every corner. The ring attempts (run records "Band codes held
-across temperature", "Ring with a linear tuning curve: attempts" and the second round) met no set of
-rows together.
+Band hold is missed at ff_cold, where a code stored at -40 C does not reach its rate at 105 C, so at
+this corner a part calibrated cold cannot hold every rate once the die is hot until that rate is
+searched again (section "Registers"). The ring's tuning curves flatten toward the top of the
+window, so the gain at the lock point moves between the two temperature ends, and the loop's
+bandwidth and margin at the other end and at the monitor's trips failed in that run. The ring attempts (run records "Band codes
+held across temperature", "Ring with a linear tuning curve: attempts" and "Ring drift over
+temperature: second round of attempts") met no set of rows together.
 
-The pump's zero offset at ss, 1.71 V and -40 C is 212 ps at trim 0 and about 130 ps from trim 2
-up, so the static phase error there exceeds 100 ps: the transistor loop at that point locked with
-157.8 ps (run record "Loop at ss, 1.71 V and -40 C", before K0 = 66).
+The pump's zero offset at ss, 1.71 V and -40 C is 181.51 ps at the lowest trim that the logic can
+store, so the static phase error there can exceed 100 ps. The transistor loop at that point locked
+with 157.8 ps on the schematic ring, before K0 = 66 (run record "Loop at ss, 1.71 V and -40 C"), and
+has not been run there since the ring and buffers were drawn.
 
 The random jitter is an estimate. ngspice has no periodic noise analysis and its devices are
 silent in transient, so the ring's noise comes from its impulse sensitivity (charge kicks in one
 transient) and `.noise` at bias points across the cycle, the other blocks' from `.noise` at their
 switching points, and the loop model shapes every source at the trim chosen at that corner. The
-reference's own phase noise ahead of the receiver and supply noise are not included.
-
-| Source of jitter (estimate, ps rms, run B) | tt | ss_hot | ff_cold |
-|---|---|---|---|
-| ring | 2.80 | 4.00 | 2.52 |
-| pump | 1.86 | 1.95 | 1.50 |
-| filter resistor R1 | 1.17 | 1.26 | 0.69 |
-| receiver, divider, detector | 0.08 | 0.09 | 0.09 |
-| phase buffer | 0.04 | 0.04 | 0.04 |
-| total | 3.55 | 4.63 | 3.02 |
+reference's own phase noise ahead of the receiver and supply noise are not included. The record
+gives the total at each corner, and the share of each source is not in the record.
 
 ### Drift monitor
 
 The drift monitor `pll_vmon` flags vctrl below a low trip or above a high trip, each a tap of its
 own ratiometric ladder just inside the calibration window, for the logic to sample in the fref
-domain. Its figures come from the record "Drift monitor runs" (vmon bench, schematic, commit
-6923413), with no mismatch unless marked, and the worst of every corner at -40 and 105 C.
+domain. The CI run of 16a609d met every row of the monitor, but its record gives no figure. The
+figures below come from the record "Drift monitor runs" (vmon bench, schematic, commit 6923413),
+with no mismatch unless marked, and the worst of every corner at -40 and 105 C. The monitor, the
+bias ladder and the filter are unchanged since that run.
 
 | Port | Dir | Meaning |
 |---|---|---|
@@ -238,17 +238,21 @@ read only after lock.
 
 ## Plots
 
+The plots below were drawn before the ring oscillator and phase buffers were drawn, from the
+schematic ring of that time, and have not been made again on the drawn design.
+
 ![tuning curves at tt](tuning_tt.png)
 
 Tuning curves of all 16 bands at tt across the pump's window (schematic, `tuning` bench, run on the
 commit "README, review table P1 to P7 and run records for the repaired pump and ring, the logic and
-the model"). They predate the 3 um buffer output nfet, which lowers every curve by about 3%.
+the model"). The drawn ring is a different, resized ring and runs at 0.62 to 0.64 of its own bare
+schematic (run record "Ring oscillator layout, sign-off of its analog configuration").
 
 ![lock transient at tt](lock_tt.png)
 
 Lock transient at tt on transistors: detector-input offset and vctrl from the release of the
-detector through the 100 ps reference step at 2.5 us (extracted detector and pump, loop bench,
-run B).
+detector through the 100 ps reference step at 2.5 us (extracted detector and pump, schematic ring
+and buffers, loop bench, run record "Loop rows on the stored codes, K0 = 66").
 
 ![step response at tt](step_tt.png)
 
@@ -256,17 +260,23 @@ Response to the 100 ps reference step, transistors beside the model (same run).
 
 ![phase noise by source at ss_hot](phase_noise.png)
 
-Phase noise by source at ss_hot, the worst corner for jitter, at 800 MHz (estimate, run B).
+Phase noise by source at ss_hot, the worst corner for jitter, at 800 MHz (estimate, same run
+record).
 
 ![detector layout](layout_pll_pfd.png)
 
 ![pump layout](layout_pll_cp.png)
 
+![ring oscillator layout](layout_pll_vco.png)
+
+![phase buffer layout](layout_pll_buf.png)
+
 ![routed calibration logic](layout_pll_ctrl.png)
 
-Layouts of the detector (18.8 x 11.9 um) and the pump (83.2 x 132.5 um), drawn in Magic by
-`layout/pll_pfd.tcl` and `layout/pll_cp.tcl`, and the calibration logic routed by the OpenROAD flow
-(217.3 x 217.3 um, run D). The other blocks are not drawn.
+Layouts of the detector (18.8 x 11.9 um), the pump (83.2 x 132.5 um), the ring oscillator
+(67.0 x 87.8 um) and the phase buffer (6.775 x 10.85 um), drawn in Magic by the scripts under
+`layout/`, and the calibration logic routed by the OpenROAD flow (217.3 x 217.3 um, run record
+"Calibration logic that holds"). The other blocks are not drawn.
 
 ## Integration
 
