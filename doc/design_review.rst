@@ -798,7 +798,7 @@ form of the fine control and tracking was read again by one more reviewer (W1 to
        search with the phases swept over 704 to 1,009 MHz at ff.
      - serious
      - A search starts only on a write; a watchdog return reloads the stored codes of the rate
-       in use.
+       in use. In the plan.
      - not yet: logic bench case for a watchdog return at a stale rate
    * - V3
      - Codes stored at one temperature end do not hold at the other. At ff, 600 MHz in band 5
@@ -819,7 +819,7 @@ form of the fine control and tracking was read again by one more reviewer (W1 to
      - serious
      - Start from the model's settled state at the stored codes with a phase error of a few
        hundred ps, under 30 minutes a corner in CI with its limit at least 1.5 times that, or
-       else the specification's two-run form.
+       else the specification's two-run form. In the plan.
      - not yet: loop bench started from the model's settled state, bench times in the CI record
    * - V5
      - This table lost C1 to C11 and everything after D8, about 700 lines, and the README lost
