@@ -54,6 +54,11 @@ plots: layout
 loop-ss-cold: setup layout
 	$(SIGNOFF) sim signoff/pll.toml loop --corner ss_hot --at temp=-40 --out build/signoff/loop-ss-cold
 
+.PHONY: loop-package
+# the loop at tt with the supply through a package and on-chip decoupling, outside CI
+loop-package: setup layout
+	$(SIGNOFF) sim signoff/pll.toml loop_package --corner tt --out build/signoff/loop-package
+
 .PHONY: logic
 logic: setup
 	$(SIGNOFF) sim signoff/pll.toml logic --corner tt --out build/signoff/logic-tt

@@ -21,21 +21,28 @@ TARGET = 800e6
 REF_PERIOD = 10e-9
 REF_EDGE = 250e-12
 HOLD_RELEASE = 30e-9
-PHASE_ERROR = 1e-9
-PRESET_OFFSET = 0.03
+# fdiv leads its settled offset by this much at release
+PHASE_ERROR = 300e-12
 SECANT_STEPS = 2
 # Every run of this bench takes at most 12.5 ps steps. At 25 ps the closed loop wandered by 5 to
 # 10 ps over about 1 us at ff_cold and tt, and ff_cold locked 8 mV higher.
 LOOP_STEP = 12.5e-12
-# ss_hot drifts 1.9 ps in the 20 cycles before a step at 2.0 us, and 0.6 ps before 2.4 us
-STEP_AT = 2.4e-6
+# From the model's quiet start the model settles under SETTLED_DRIFT within 0.56 to 0.69 us at the
+# three corners, so the 40 cycles before the step begin about 0.1 us after that.
+STEP_AT = 1.15e-6
 STEP = 100e-12
-# the step response needs 1.1 us at ff_cold to settle under SETTLED_DRIFT
-AFTER_STEP = 1.2e-6
+# The end of the run lies in the step's slow tail (3 to 7 ps off in the model), so the static
+# phase error and the spur are read before the step, and the end is judged for lock only.
+AFTER_STEP = 0.8e-6
 SETTLED_DRIFT = 2e-12
+# reset overlap of the model's start, before the loop has shown its own
+START_RESET = 150e-12
 LOCK_CYCLES = 20
 SPUR_CYCLES = 40
 RATIOS = {"lo": 0.30, "ml": 0.42, "mid": 0.47, "mh": 0.52, "hi": 0.64}
+# a bond wire and pin in series with vdda, and on-chip MIM decoupling (eight 79 x 79 um plates)
+PACKAGE = "--package" in sys.argv[1:]
+PACKAGE_R, PACKAGE_L, DECAP_PLATES, DECAP_SIDE = 0.5, 1e-9, 8, 79
 
 
 def reference_source(edges, vdd, stop):
@@ -50,7 +57,7 @@ def reference_source(edges, vdd, stop):
     return " ".join(f"{t:.6e} {v:g}" for t, v in points)
 
 
-def deck(name, *, band, trim, vctrl, stop, ref_edges, release=None, tap=None, step=LOOP_STEP):
+def deck(name, *, band, trim, vctrl, stop, ref_edges, release=None, tap=None, step=LOOP_STEP, vzero=None):
     vdd = sim.corner()["vdd"]
     levels = {
         "en": 1, "pre_lo": tap == "lo", "pre_ml": tap == "ml", "pre_mid": tap == "mid", "pre_mh": tap == "mh",
@@ -67,10 +74,16 @@ def deck(name, *, band, trim, vctrl, stop, ref_edges, release=None, tap=None, st
     loads = "\n".join(f"xload{k} ph{k} vload 0 mux_inputs" for k in range(8))
     loads += "\nxlow vmon_low vdda 0 logic_input\nxhigh vmon_high vdda 0 logic_input"
     phases = " ".join(f"ph{k}" for k in range(8))
+    if PACKAGE:
+        supply = f"vdda vdd_pin 0 {vdd:g}\nrpackage vdd_pin vdd_bond {PACKAGE_R:g}\nlpackage vdd_bond vdda {PACKAGE_L:g}\n"
+        supply += "\n".join(f"xdecap{k} vdda 0 sky130_fd_pr__cap_mim_m3_1 w={DECAP_SIDE} l={DECAP_SIDE}"
+                             for k in range(DECAP_PLATES))
+    else:
+        supply = f"vdda vdda 0 {vdd:g}"
     return f"""* {name}
 {sim.includes("ip/pll_core.spice", "bench/loads.spice")}
 .options klu
-vdda vdda 0 {vdd:g}
+{supply}
 vload vload 0 {vdd:g}
 
 * reference through 50 ohm into the pin
@@ -86,7 +99,7 @@ x1 ref_in en hold pre_lo pre_ml pre_mid pre_mh pre_hi band0 band1 band2 band3 tr
 + {phases} vmon_low vmon_high vdda 0 pll_core
 {loads}
 
-.ic v(x1.vctrl)={vctrl:.4f} v(x1.xlf.nz)={vctrl:.4f} v(x1.n0)={vdd:g} v(x1.n4)=0
+.ic v(x1.vctrl)={vctrl:.4f} v(x1.xlf.nz)={vctrl if vzero is None else vzero:.5f} v(x1.n0)={vdd:g} v(x1.n4)=0
 .save v(ph0) v(x1.fref) v(x1.fdiv) v(x1.vctrl) v(x1.up) v(x1.dn) i(vdda) v(x1.vc_lo) v(x1.vc_ml) v(x1.vc_mid) v(x1.vc_mh) v(x1.vc_hi) v(ref_in)
 .tran {step:.3e} {stop:.4e} 0 {step:.3e}
 .end
@@ -175,7 +188,7 @@ def main():
     print(f"calibration_outcomes = {len(found)}")
     print(f"failed_outcomes = {sum(result.failed for result in found)}")
 
-    # the pump's pulse transfer at this trim runs beside the loop, so it adds no wall time
+    # the pump's pulse transfer at this trim runs beside the secant runs; the model's start needs it
     pulses = ThreadPoolExecutor(1).submit(pump_bench.pulse_sweep, vdd, sim.corner()["temp"], trim)
     points = [(oscillator.taps[tap], oscillator.at(band, tap)) for tap in ("lo", "mid", "hi")]
     volts, freqs = zip(*points)
@@ -188,23 +201,40 @@ def main():
         frequency = oscillator.at_control(band, guess)
         local = (frequency - last[1]) / (guess - last[0])
         last, guess = (guess, frequency), guess + (TARGET - frequency) / local
-    preset = guess + PRESET_OFFSET
     curve = [(oscillator.taps[tap], oscillator.at(band, tap)) for tap in RATIOS]
     curve = sorted(curve + [point for point in oscillator.controls[band]
                             if min(abs(point[0] - volts) for volts, _ in curve) > 5e-3])
 
+    # the model's start: the zero node that leaves no slow tail after the phase error
+    fitted = filter_fit.values()
+    transfer = pulses.result()
+    pump_delay = sweep_charge_delay(sim.read_raw(sim.workdir() / "pulse_sweep.raw"), vdd)
+    pump = pump_bench.unit_currents(trim, guess, vdd)
+    icp = (pump["unit_up"] + pump["unit_dn"]) / 2 * (trim + 1)
+    start_params = model_params(curve, oscillator.taps, pump, fitted, START_RESET, transfer["zero"], band,
+                                transfer["slope"] / icp, pump_delay)
+    try:
+        vzero, settled_model = compare.quiet_start(start_params, band, trim, MODULUS, guess, -PHASE_ERROR)
+    except ModelError as failure:
+        # the loop still runs, from both filter nodes at the lock point, and settles more slowly
+        print(f"model start not found: {failure}", file=sys.stderr)
+        vzero, settled_model = guess, transfer["zero"]
+    print(f"start_vctrl_v = {guess:.4f}")
+    print(f"start_zero_node_mv = {1000 * (vzero - guess):.2f}")
+    print(f"start_offset_ps = {(settled_model - PHASE_ERROR) * 1e12:.1f}")
+
     # divider phase with the detector held, to place the first reference edge
-    _, wave = sim.run(deck("phase", band=band, trim=trim, vctrl=preset, stop=HOLD_RELEASE + 30e-9,
+    _, wave = sim.run(deck("phase", band=band, trim=trim, vctrl=guess, vzero=vzero, stop=HOLD_RELEASE + 30e-9,
                            ref_edges=[HOLD_RELEASE + 12e-9]), "phase")
     t = wave["time"]
     divider = measure.crossings(t, wave["v(x1.fdiv)"], vdd / 2)
     receiver = measure.crossings(t, wave["v(x1.fref)"], vdd / 2) - measure.crossings(t, wave["v(ref_in)"], vdd / 2)
-    first = divider[divider > HOLD_RELEASE + 2e-9][0] + PHASE_ERROR - receiver[0]
+    first = divider[divider > HOLD_RELEASE + 2e-9][0] - (settled_model - PHASE_ERROR) - receiver[0]
     stop = STEP_AT + AFTER_STEP
     edges = first + REF_PERIOD * np.arange(-int(first // REF_PERIOD), int((stop - first) // REF_PERIOD) + 1)
     edges = np.where(edges > STEP_AT, edges + STEP, edges)
 
-    _, wave = sim.run(deck("loop", band=band, trim=trim, vctrl=preset, stop=stop, ref_edges=edges,
+    _, wave = sim.run(deck("loop", band=band, trim=trim, vctrl=guess, vzero=vzero, stop=stop, ref_edges=edges,
                            release=HOLD_RELEASE), "loop")
     t = wave["time"]
     ref = measure.crossings(t, wave["v(x1.fref)"], vdd / 2)
@@ -217,11 +247,12 @@ def main():
     locked, offset = measure.lock_state(ref, div, osc, MODULUS, LOCK_CYCLES)
     drift = measure.offset_drift(ref, div, LOCK_CYCLES)
 
-    # judged before the step and at the end, the worse kept
-    error = max(measure.static_phase_error(before, div, LOCK_CYCLES), measure.static_phase_error(ref, div, LOCK_CYCLES))
-    spur_from = ref[-(SPUR_CYCLES + 1)]
+    # settled figures from the cycles before the step
+    error = measure.static_phase_error(before, div, LOCK_CYCLES)
+    spur_from = before[-(SPUR_CYCLES + 1)]
     spur = measure.reference_spur_dbc(osc[osc >= spur_from][:SPUR_CYCLES * MODULUS], REF_PERIOD, MODULUS)
-    power = measure.mean_power(t, -wave["i(vdda)"], vdd, ref[-(LOCK_CYCLES + 1)], ref[-1])
+    power = measure.mean_power(t, -wave["i(vdda)"], vdd, before[-(LOCK_CYCLES + 1)], before[-1])
+    periods = np.diff(osc[(osc >= spur_from) & (osc <= before[-1])])
 
     times, offsets = measure.detector_offsets(ref[ref > HOLD_RELEASE], div)
     control = np.interp(times, t, wave["v(x1.vctrl)"])
@@ -237,28 +268,28 @@ def main():
     print(f"locked_before_step = {int(locked_before)}")
     print(f"settled_before_step = {int(settled_before)}")
     print(f"static_phase_error_ps = {error * 1e12:.3f}")
-    print(f"phase_offset_ps = {offset * 1e12:.3f}")
-    print(f"phase_offset_before_step_ps = {offset_before * 1e12:.3f}")
+    print(f"phase_offset_ps = {offset_before * 1e12:.3f}")
+    print(f"phase_offset_end_ps = {offset * 1e12:.3f}")
     print(f"offset_drift_ps = {drift * 1e12:.3f}")
     print(f"offset_drift_before_step_ps = {drift_before * 1e12:.3f}")
     print(f"ref_spur_dbc = {spur:.2f}")
     print(f"power_mw = {power * 1e3:.4f}")
+    # deterministic in a noiseless run: the pump's and the supply's pattern, not random jitter
+    print(f"period_spread_rms_ps = {np.std(periods) * 1e12:.3f}")
     print(f"band_code = {band}")
     print(f"trim_code = {trim}")
     print(f"gain_dcount = {dcount}")
-    locked_control = float(np.mean(wave["v(x1.vctrl)"][t > ref[-(LOCK_CYCLES + 1)]]))
-    print(f"vctrl_locked_v = {locked_control:.4f}")
-    print(f"preset_offset_mv = {1000 * (preset - locked_control):.1f}")
+    settled_from = before[-(LOCK_CYCLES + 1)]
+    control_before = float(np.mean(wave["v(x1.vctrl)"][(t > settled_from) & (t < STEP_AT)]))
+    print(f"vctrl_locked_v = {control_before:.4f}")
+    print(f"preset_offset_mv = {1000 * (guess - control_before):.1f}")
     print(f"loop_devices = {devices}")
 
     # pump, detector and filter as the model takes them
-    settled_from = before[-(LOCK_CYCLES + 1)]
     reset = reset_overlap(t, wave["v(x1.up)"], wave["v(x1.dn)"], settled_from, before[-1])
-    control_before = float(np.mean(wave["v(x1.vctrl)"][(t > settled_from) & (t < STEP_AT)]))
     pump = pump_bench.unit_currents(trim, control_before, vdd)
     icp = (pump["unit_up"] + pump["unit_dn"]) / 2 * (trim + 1)
-    pulse_gain = pulses.result()["slope"] / icp
-    fitted = filter_fit.values()
+    pulse_gain = transfer["slope"] / icp
     print(f"icp_ua = {icp * 1e6:.3f}")
     print(f"pulse_gain = {pulse_gain:.4f}")
     print(f"reset_overlap_ps = {reset * 1e12:.1f}")
@@ -277,7 +308,6 @@ def main():
         if transistor.size != after.size:
             raise measure.MeasurementError("an fdiv edge is missing after the reference step")
         transistor = transistor - offset_before
-        pump_delay = sweep_charge_delay(sim.read_raw(sim.workdir() / "pulse_sweep.raw"), vdd)
         params = model_params(curve, oscillator.taps, pump, fitted, reset, offset_before, band, pulse_gain,
                               pump_delay)
         predicted = compare.step_response(params, band, trim, MODULUS, STEP, cycles=transistor.size,

@@ -132,3 +132,44 @@ def test_pump_delay_adds_to_the_sampling_delay(split):
     figures = analysis.loop_figures(parse_params(values), band=10, trim=0, modulus=MODULUS)
     reference = analysis.loop_figures(second_order(icp=20e-6, delay=5e-9)[0], band=10, trim=0, modulus=MODULUS)
     assert figures["phase_margin_deg"] == pytest.approx(reference["phase_margin_deg"], abs=1e-9)
+
+
+# quiet start
+
+def overdamped(damping=1.5):
+    """The second-order loop with enough pump current for two real poles."""
+    _, _, zero = second_order()
+    gain = (2 * damping / zero) ** 2
+    params, _, _ = second_order(icp=gain * MODULUS * load_params(SYNTHETIC).c1 / KVCO)
+    return params, gain, zero
+
+
+def test_quiet_start_lies_on_the_fast_pole():
+    params, gain, zero = overdamped()
+    fast = (-gain * zero - np.sqrt((gain * zero) ** 2 - 4 * gain)) / 2
+    vctrl = params.bands[10].control_for(800e6)
+    phase_error = -300e-12
+    vzero, settled = compare.quiet_start(params, 10, 0, MODULUS, vctrl, phase_error)
+    expected = params.icp(0) * phase_error / (params.ref_period * params.c1 * fast)
+    assert vzero - vctrl == pytest.approx(expected, rel=0.1)
+    assert abs(settled) < 1e-12
+
+
+@pytest.mark.parametrize("phase_error", [-300e-12, 250e-12])
+def test_quiet_start_leaves_no_slow_tail(phase_error):
+    params, _, _ = overdamped()
+    vctrl = params.bands[10].control_for(800e6)
+    vzero, settled = compare.quiet_start(params, 10, 0, MODULUS, vctrl, phase_error)
+    quiet = compare.started_offsets(params, 10, 0, MODULUS, vctrl, vzero, settled + phase_error, 21)
+    plain = compare.started_offsets(params, 10, 0, MODULUS, vctrl, vctrl, settled + phase_error, 21)
+    assert quiet[0] - settled == pytest.approx(phase_error, abs=1e-12)
+    assert abs(quiet[20] - settled) < 0.01 * abs(phase_error)
+    assert abs(plain[20] - settled) > 0.05 * abs(phase_error)
+
+
+@pytest.mark.parametrize("phase_error", [3e-9, -2.6e-9, float("nan")])
+def test_quiet_start_refuses_a_phase_error_past_a_quarter_period(phase_error):
+    params, _, _ = overdamped()
+    vctrl = params.bands[10].control_for(800e6)
+    with pytest.raises(ModelError, match="quarter"):
+        compare.quiet_start(params, 10, 0, MODULUS, vctrl, phase_error)
