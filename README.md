@@ -397,19 +397,35 @@ and `$fatal` on failure, and `tests/test_package.py` runs both cases in CI (abou
 The `loop` bench calibrates as the logic does, from open-loop runs with the detector held: the
 band search at vc_mid, the bracket at vc_lo and vc_hi, and the trim from the gain counts beside
 the lock point. It reads every count both ways, as the logic's windows can, and runs the stored
-code with the least pump current. It finds the control voltage for 800 MHz with two secant runs, presets vctrl 30 mV above
-it, releases the detector with a 1 ns phase error, steps the reference by 100 ps at 2.4 us and
-runs 1.2 us more. Every run of the bench takes at most 12.5 ps steps. `locked` is 1 when each of the last 20 reference cycles holds exactly 8
-oscillator cycles and the detector-input offset moves less than 10 ps. The static phase error is
-the magnitude of the mean offset over 20 cycles, and `phase_offset_ps` keeps its sign. The spur
-is read from the ph0 edges of the last 40 reference cycles. For `model_error_pct` the bench
-measures the pump's unit currents, its pulse transfer at the loop's trim (run beside the loop) and
-the filter at its corner, builds the model from them and the band's seven measured curve points,
-and compares the two step responses, each from its own settled offset. The comparison runs only
-when `settled_before_step` is 1. The transistor figures are printed before that comparison, so a
-comparison that cannot run leaves only `model_error_pct` out. At a 25 ps step the loop wandered
-across a 5 to 10 ps band of offsets at tt and ff_cold, which 12.5 ps removes
-(`doc/failures/loop-hunting-tt.md`, `doc/runs/2026-12-24-loop-step.md`).
+code with the least pump current. It finds the control voltage for 800 MHz with two secant runs
+and measures the pump's unit currents, its pulse transfer at that trim and the filter. From these
+the loop model gives the start: vctrl at the secant's lock point, the filter's zero node a few
+millivolts away, and the first reference edge 300 ps after the model's settled offset, so that the
+phase error settles at the loop bandwidth with no slow tail near the filter zero
+(`model.compare.quiet_start`). The detector is released at 30 ns, the reference steps by 100 ps at
+1.15 us, and the run ends 0.8 us later, 1.95 us of closed loop where the start from a 1 ns error
+and a 30 mV preset took 3.6 us (`doc/runs/2026-12-24-loop-quiet-start.md`). Every run of the bench
+takes at most 12.5 ps steps.
+
+The settled figures come from the cycles before the step. `settled_before_step` is 1 when the
+last 20 of them are locked and the offset drifts less than 2 ps across them. The static phase
+error is the magnitude of the mean offset over those 20 cycles (`phase_offset_ps` keeps its sign),
+the spur is read from the ph0 edges of the 40 cycles before the step, and the power over the last
+20. `locked` is 1 when each of the last 20 reference cycles of the run holds exactly 8 oscillator
+cycles and the offset moves less than 10 ps. The end of the run lies in the step's slow tail (3 to
+7 ps from the final offset in the model), so it is judged for lock only and its offset is printed
+as `phase_offset_end_ps`. For `model_error_pct` the bench builds the model from the measured pump,
+pulse transfer, filter and the band's seven measured curve points, and compares the two step
+responses, each from its own settled offset. The comparison runs only when `settled_before_step`
+is 1. The transistor figures are printed before that comparison, so a comparison that cannot run
+leaves only `model_error_pct` out. At a 25 ps step the loop wandered across a 5 to 10 ps band of
+offsets at tt and ff_cold, which 12.5 ps removes (`doc/failures/loop-hunting-tt.md`,
+`doc/runs/2026-12-24-loop-step.md`).
+
+`make loop-package` runs the same bench at tt with the supply through 0.5 ohm and 1 nH and 100 pF
+of MIM decoupling on vdda (bench `loop_package`, not run in CI), and both print
+`period_spread_rms_ps`, the rms spread of the ring's periods over the 40 settled cycles. In a
+noiseless run that spread is the pump's and the supply's periodic pattern, not random jitter.
 
 Development decks under `bench/dev/` (a behavioural loop around the kit filter, the bias start-up,
 pump pulses, detector frequency response) are not signed off. The measurement code in `hebe/` has
