@@ -10,27 +10,38 @@ vab ab 0 pulse({vdd} 0 1n 120p 120p 505p 1.25n)
 
 * one ring stage pair, devices as in the ring
 * Both nodes are driven by their main inverters and held by the latch inverters, and every nfet
-* discharges through the ring's starving devices at the corner's 800 MHz control voltage (vctl),
-* so each node has the ring's edges at lock, with their rising against falling asymmetry.
-xmpp p a vdda vdda sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xmnp p a vsn 0 sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xlpp p q vdda vdda sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xlnp p q vsn 0 sky130_fd_pr__nfet_01v8 w=3.75 l=0.15 ad=1.087 as=1.087 pd=8.08 ps=8.08
-xmpq q ab vdda vdda sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xmnq q ab vsn 0 sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xlpq q p vdda vdda sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xlnq q p vsn 0 sky130_fd_pr__nfet_01v8 w=3.75 l=0.15 ad=1.087 as=1.087 pd=8.08 ps=8.08
+* discharges through the ring's starving devices at the corner's 800 MHz control voltage (vctl).
+* The nodes rise about 30 ps faster than the drawn ring's (20 to 80%), and rising minus falling
+* delay reads 0.3 to 0.9 ps above that of the ring's own buffers at lock.
+xmpp p a vdda vdda sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xmnp p a vsn 0 sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xlpp p q vdda vdda sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xlnp p q vsn 0 sky130_fd_pr__nfet_01v8 w=7.5 l=0.15 ad=2.175 as=2.175 pd=15.58 ps=15.58
+xmpq q ab vdda vdda sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xmnq q ab vsn 0 sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xlpq q p vdda vdda sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xlnq q p vsn 0 sky130_fd_pr__nfet_01v8 w=7.5 l=0.15 ad=2.175 as=2.175 pd=15.58 ps=15.58
 vctl ctl 0 {vctl}
-xmctl vsn ctl 0 0 sky130_fd_pr__nfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xmfix vsn vdda 0 0 sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmctl vsn ctl 0 0 sky130_fd_pr__nfet_01v8_lvt w=64 l=0.35 ad=18.56 as=18.56 pd=128.6 ps=128.6
+xmfix vsn vdda 0 0 sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
-* next stage's gates on each node, and the bank capacitors that the corner's 800 MHz band leaves on (cbank)
-xgpp vdda p vdda vdda sky130_fd_pr__pfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58
-xgnp 0 p 0 0 sky130_fd_pr__nfet_01v8 w=6.75 l=0.15 ad=1.9575 as=1.9575 pd=14.08 ps=14.08
-xgpq vdda q vdda vdda sky130_fd_pr__pfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58
-xgnq 0 q 0 0 sky130_fd_pr__nfet_01v8 w=6.75 l=0.15 ad=1.9575 as=1.9575 pd=14.08 ps=14.08
+* next stage's gates on each node
+* main inverter 12/6 and latch 6/7.5 of the stages that each node drives
+xgpp vdda p vdda vdda sky130_fd_pr__pfet_01v8 w=18 l=0.15 ad=5.22 as=5.22 pd=36.58 ps=36.58
+xgnp 0 p 0 0 sky130_fd_pr__nfet_01v8 w=13.5 l=0.15 ad=3.915 as=3.915 pd=27.58 ps=27.58
+xgpq vdda q vdda vdda sky130_fd_pr__pfet_01v8 w=18 l=0.15 ad=5.22 as=5.22 pd=36.58 ps=36.58
+xgnq 0 q 0 0 sky130_fd_pr__nfet_01v8 w=13.5 l=0.15 ad=3.915 as=3.915 pd=27.58 ps=27.58
+
+* bank capacitors that the corner's 800 MHz band leaves on (cbank)
 cbankp p 0 {cbank}
 cbankq q 0 {cbank}
+
+* node wire of the drawn ring
+* 56.2 fF is the mean over n0 to n7 of every capacitance on the node in the extracted pll_vco
+* (signoff extract signoff/vco.toml pll_vco), 55.8 to 56.9 fF, lumped to ground. It includes the
+* node's coupling to the other ring nodes and to its own bank plates.
+cwirep p 0 56.2f
+cwireq q 0 56.2f
 
 * buffers under test on both nodes, each into its mux inputs
 xbufp p php tapp vdda 0 pll_buf
