@@ -11,7 +11,7 @@ vab ab 0 pulse({vdd} 0 1n 120p 120p 505p 1.25n)
 * one ring stage pair, devices as in the ring
 * Both nodes are driven by their main inverters and held by the latch inverters, and every nfet
 * discharges through the ring's starving devices at the corner's 800 MHz control voltage (vctl).
-* The nodes rise about 30 ps faster than the drawn ring's (20 to 80%), and rising minus falling
+* The nodes rise 30 to 39 ps faster than the drawn ring's (20 to 80%), and rising minus falling
 * delay reads 0.3 to 0.9 ps above that of the ring's own buffers at lock.
 xmpp p a vdda vdda sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xmnp p a vsn 0 sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
