@@ -31,7 +31,7 @@ make test
 ```
 
 The first command installs the Python packages and runs the closed transistor loop at the typical
-corner (about 12 minutes on one thread alone). The second runs the unit tests, draws the four
+corner (19.5 minutes from a fresh clone beside other runs, `doc/runs/2026-12-24-loop-quiet-start.md`). The second runs the unit tests, draws the four
 layouts (`make layout`, into `build/layout/`) and then runs `signoff run` on every configuration in
 `signoff/`: `pll.toml` (every bench at every corner and its planted faults), `pfd.toml`, `cp.toml`,
 `vco.toml` and `buf.toml` (DRC, LVS, extraction and one row of each drawn block). The whole takes about an hour on
@@ -114,7 +114,10 @@ its devices were doubled and its bank enlarged. The phase buffer is two stages w
 (5.6/3 um) is the only load on its ring node (`doc/runs/2026-12-24-buf-match.md`). Its size is set by
 the phases' spread under mismatch against the top band, which reaches 813.1 MHz at ss, 1.71 V,
 -40 C, 1.6% above its limit (`doc/failures/buf-taper-spacing.md`). The buffer's rising against
-falling delay is within 1.47 ps at every corner. The gain is counted on the side of vc_mid where the
+falling delay is 0.63, 3.82 and 1.14 ps at tt, ss_hot and ff_cold on its match deck, whose ring
+stage follows the drawn ring at the stored codes, so it misses 2 ps at ss_hot
+(`doc/runs/2026-12-24-buf-match-deck.md`). Outside CI, the 20 mismatch samples of the phase
+spacing at ss_hot give 3.08 to 8.43 ps, one sample over 8 ps (`doc/runs/2026-12-24-phases-ss-mismatch.md`). The gain is counted on the side of vc_mid where the
 chosen band locks (`doc/runs/2026-12-24-gain-side.md`), and K0 = 84 was chosen on the parameter
 files of this buffer (`doc/runs/2026-12-24-k0-wide-buffer.md`). The loop bench runs at 12.5 ps
 (`doc/runs/2026-12-24-loop-step.md`). The temperature-drift rows, the band hold at ff_cold and the

@@ -55,3 +55,7 @@ the wait for the pulse transfer 0.7, the phase run 0.3 and the closed loop 11.3 
 minutes a simulated microsecond). The old bench took 26.1 to 26.8 minutes alone and 52 to 54 in CI,
 about twice its time alone, so the new one is expected near 30 minutes in CI; the CI record of
 the next clean-clone run gives the figure.
+
+The README's first command, `make loop CORNER=tt` in a fresh clone of 72e5064 (`git clone
+/work/main`, then the command, on two cores beside another loop run and three workers' runs), ended
+with exit 0 after 1172 s (19.5 minutes), with the tt figures above to the digit.
