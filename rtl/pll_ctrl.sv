@@ -158,6 +158,7 @@ module pll_ctrl #(
     logic [3:0] stale;
     logic drift_trip;
     logic single, searched_once;
+    logic watchdog_return;
     logic write_after_cal;
     logic measured;
     logic [3:0] trial, searched;
@@ -210,6 +211,7 @@ module pll_ctrl #(
             stale <= '0;
             single <= 1'b0;
             searched_once <= 1'b0;
+            watchdog_return <= 1'b0;
             for (int r = 0; r < 4; r++) begin
                 band_store[r] <= '0;
                 trim_store[r] <= '0;
@@ -225,7 +227,10 @@ module pll_ctrl #(
         end else begin
             en <= 1'b1;
             acquire_start <= 1'b0;
-            if (write_after_cal) searched_once <= 1'b0;
+            if (write_after_cal) begin
+                searched_once <= 1'b0;
+                watchdog_return <= 1'b0;
+            end
 
             if (timer != 0) timer <= timer - 1'b1;
 
@@ -405,7 +410,8 @@ module pll_ctrl #(
                     end
                 end
 
-                // a stale or failed rate is searched again, once a write
+                // A stale or failed rate is searched again, once a write. A return from the watchdog
+                // reloads the codes in use even at a stale rate, so that no search runs without a write.
                 HOLD: begin
                     rate_use <= rate;
                     band <= band_store[rate];
@@ -414,7 +420,8 @@ module pll_ctrl #(
                     timer <= 12'(PRESET_CYCLES - 1);
                     {pre_hi, pre_mh, pre_mid, pre_ml, pre_lo} <= TAP_MID;
                     if (!cfg_we) begin
-                        if ((stale[rate] || fail_store[rate]) && !(searched_once && rate == rate_cal)) begin
+                        if ((stale[rate] || fail_store[rate]) && !watchdog_return
+                            && !(searched_once && rate == rate_cal)) begin
                             state <= SEARCH;
                             single <= 1'b1;
                             rate_cal <= rate;
@@ -433,6 +440,7 @@ module pll_ctrl #(
                 LOAD: begin
                     if (cfg_we || lost_sync[1]) begin
                         state <= HOLD;
+                        if (!cfg_we) watchdog_return <= 1'b1;
                     end else if (timer == 0) begin
                         state <= ACQUIRE;
                         hold <= 1'b0;
@@ -445,8 +453,12 @@ module pll_ctrl #(
                     if (cfg_we || lost_sync[1]) begin
                         state <= HOLD;
                         hold <= 1'b1;
+                        if (!cfg_we) watchdog_return <= 1'b1;
                     end
-                    if (timed_out || slip_lost) stale[rate_use] <= 1'b1;
+
+                    // The fref domain sees the divider count of a stop one cycle before the watchdog flag,
+                    // so a window that spans the stop can slip. That loss belongs to the watchdog.
+                    if ((timed_out || slip_lost) && !lost_sync[1]) stale[rate_use] <= 1'b1;
                     if (drift_trip) stale <= '1;
                 end
 
@@ -458,6 +470,7 @@ module pll_ctrl #(
                     counting <= 1'b0;
                     calibrated <= 1'b0;
                     single <= 1'b0;
+                    watchdog_return <= 1'b0;
                     {pre_hi, pre_mh, pre_mid, pre_ml, pre_lo} <= TAP_MID;
                 end
             endcase

@@ -5,7 +5,7 @@ import numpy as np
 from cocotb.triggers import ReadOnly, Timer
 
 import model.calibration as calibration
-from harness import STATE, Closed, OUTPUTS
+from harness import CODES, STATE, Closed, OUTPUTS
 from reference import RATES, corner_files, load, outcomes, settling_files, variant
 from startup import CHANGES, StartupError, settle_time
 
@@ -25,6 +25,10 @@ RELOCK_BUDGET = 400
 SETTLE_DWELL = 100
 DRIFT_SAMPLES = 16
 WARMING_STEP = 1e-4
+STOP_CYCLES = 200
+RETURN_BUDGET = 340
+COUNT_STATES = {STATE[name] for name in ("SEARCH", "ABOVE", "BRACKET_LO", "BRACKET_HI", "GAIN_MID", "GAIN_SIDE",
+                                         "DIVIDE", "STORE")}
 
 
 def report(bench, name):
@@ -275,12 +279,18 @@ def settled_after(bench, start):
     return settle_time(ref, div, start * period, period)
 
 
-async def relock_settled(bench, start, label):
-    """Lock after cycle start within the relock budget and never before the phase is within 20 ps of final.
+async def relock_settled(bench, start, label, budget=RELOCK_BUDGET, watch=None):
+    """Lock after cycle start within budget cycles and never before the phase is within 20 ps of final.
 
-    Gives (cycles to lock, settling time in s), or None.
+    watch(state), where given, sees every cycle up to lock. Gives (cycles to lock, settling time in s),
+    or None.
     """
-    if await bench.until(lambda state: state["lock"], LOCK_LIMIT) is None:
+    def locked(state):
+        if watch is not None:
+            watch(state)
+        return state["lock"]
+
+    if await bench.until(locked, LOCK_LIMIT) is None:
         bench.fail(f"{label}: no lock within {LOCK_LIMIT} cycles")
         return None
     cycles = bench.cycle - start
@@ -298,8 +308,8 @@ async def relock_settled(bench, start, label):
     if cycles * period < settle:
         bench.fail(f"{label}: lock after {cycles * period * 1e6:.2f} us, phase within 20 ps only after "
                    f"{settle * 1e6:.2f} us")
-    if cycles > RELOCK_BUDGET:
-        bench.fail(f"{label}: lock after {cycles} cycles, over the {RELOCK_BUDGET}-cycle relock budget")
+    if cycles > budget:
+        bench.fail(f"{label}: lock after {cycles} cycles, over the budget of {budget}")
     bench.dut._log.info(f"{label}: lock after {cycles * period * 1e6:.2f} us, within 20 ps after "
                         f"{settle * 1e6:.2f} us")
     return cycles, settle
@@ -348,6 +358,82 @@ async def reference_returns(dut):
     if bench.internal("stale"):
         bench.fail(f"stale rates {bench.internal('stale'):04b} after a stopped reference")
     report(bench, "reference_returns")
+
+
+@cocotb.test()
+async def reference_returns_stale(dut):
+    """Every rate stale after a monitor trip at 800 MHz, then fref stopped for 2 us: the codes in use are reloaded
+    with no search, lock returns once settled and within 3.4 us of fref, and the next write searches that rate."""
+    for name in (name for name in corner_files() if name != "synthetic"):
+        params = load(name)
+        bench = await loaded(dut, params)
+        await acquire(bench, 3, f"{name}: ")
+        bench.drift_expected = True
+        bench.monitor_forced = (0, 1)
+        await bench.until(lambda state: state["drift"], DRIFT_SAMPLES + 10)
+        bench.monitor_forced = None
+        if not bench.state["drift"] or not bench.state["lock"] or bench.internal("stale") != 15:
+            bench.fail(f"{name}: monitor trip in lock left drift {bench.state['drift']}, lock "
+                       f"{bench.state['lock']}, stale rates {bench.internal('stale'):04b}")
+            report(bench, f"reference_returns_stale ({name})")
+        codes = {code: bench.state[code] for code in CODES}
+
+        bench.reference = False
+        await bench.run(STOP_CYCLES)
+        if bench.state["lock"] or not bench.state["lol"]:
+            bench.fail(f"{name}: fref stopped 2 us: lock {bench.state['lock']}, lol {bench.state['lol']}")
+        bench.reference = True
+        returned = bench.cycle
+        seen = {"moved": set(), "counted": set(), "releases": 0, "hold": bench.state["hold"]}
+
+        def watch(state):
+            seen["moved"] |= {code for code in CODES if state[code] != codes[code]}
+            if bench.internal("state") in COUNT_STATES or bench.internal("counting"):
+                seen["counted"].add(bench.internal("state"))
+            if seen["hold"] and not state["hold"]:
+                seen["releases"] += 1
+            seen["hold"] = state["hold"]
+
+        label = f"{name}: fref back at a stale rate"
+        found = await relock_settled(bench, returned, label, RETURN_BUDGET, watch)
+        if seen["moved"] or seen["counted"] or seen["releases"] != 1:
+            bench.fail(f"{label}: codes changed {sorted(seen['moved'])}, count states {sorted(seen['counted'])}, "
+                       f"{seen['releases']} releases of hold")
+        if not bench.state["lol"] or not bench.state["drift"] or bench.internal("stale") != 15:
+            bench.fail(f"{label}: lol {bench.state['lol']}, drift {bench.state['drift']}, stale rates "
+                       f"{bench.internal('stale'):04b} after lock returned")
+        if found is not None:
+            dut._log.info(f"{label}: band {codes['band']} trim {codes['trim']} reloaded, lock {found[0]} cycles "
+                          "after fref returned")
+        await searched_again(bench, 3, params)
+        report(bench, f"reference_returns_stale ({name})")
+
+
+@cocotb.test()
+async def reference_returns_after_slip(dut):
+    """One slip in lock not yet aged out, then fref stopped for 2 us so that the first window after its return
+    spans the stop: lol is set by the watchdog alone and no rate is made stale."""
+    bench = await loaded(dut, load("tt"), rate=2)
+    await acquire(bench, 2)
+    bench.drop_edges = 1
+    if await bench.until(lambda state: not state["lock"], 2 * LOCK_WINDOW) is None:
+        bench.fail("no slip after a dropped fdiv edge")
+    if await bench.until(lambda state: state["lock"], LOCK_LIMIT) is None:
+        bench.fail("no lock after the slip")
+    if bench.internal("slips") != 1:
+        bench.fail(f"slips {bench.internal('slips')} before the stop, 1 expected")
+
+    # the window then ends on the second rising fref edge after the return, a cycle before the watchdog flag
+    await bench.until(lambda _: bench.internal("window_timer") == 1, LOCK_WINDOW + 1)
+    bench.reference = False
+    await bench.run(STOP_CYCLES)
+    bench.reference = True
+    await relock_settled(bench, bench.cycle, "after fref returned")
+    if not bench.state["lol"]:
+        bench.fail("lol cleared when lock returned")
+    if bench.internal("stale"):
+        bench.fail(f"stale rates {bench.internal('stale'):04b} after a stopped reference")
+    report(bench, "reference_returns_after_slip")
 
 
 # loss of lock only from lock
