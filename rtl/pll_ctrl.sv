@@ -32,6 +32,7 @@ module pll_ctrl #(
     localparam int COUNT_TRIES = 4;
     localparam int LOCK_WINDOW = 32;
     localparam int CLEAN_WINDOWS = 4;
+    localparam int SLIP_CLEAN_WINDOWS = 10;
     localparam int SETTLE_WINDOWS = 8;
     localparam int AGE_WINDOWS = 16;
     localparam int ACQUIRE_WINDOWS = 32;
@@ -482,7 +483,7 @@ module pll_ctrl #(
     logic [4:0] window_timer;
     count_t window_base;
     count_t window_count;
-    logic [2:0] clean;
+    logic [3:0] clean;
     logic [5:0] windows;
     logic [4:0] age;
     logic [1:0] slips;
@@ -494,8 +495,9 @@ module pll_ctrl #(
     assign slipped = window_count != count_t'(LOCK_WINDOW);
 
     // Lock needs SETTLE_WINDOWS windows from release, the last CLEAN_WINDOWS of them clean, so that
-    // it never comes before the slowest modelled settling. A slip counts toward lol only in lock, or
-    // while an earlier slip taken in lock has not aged out.
+    // it never comes before the slowest modelled settling. The windows from release no longer cover a
+    // slip once lock has come, so lock then returns only after SLIP_CLEAN_WINDOWS clean windows. A slip
+    // counts toward lol only in lock, or while an earlier slip taken in lock has not aged out.
     always_ff @(posedge fref or negedge reset_n)
         if (!reset_n) begin
             window_timer <= '0;
@@ -547,8 +549,9 @@ module pll_ctrl #(
                         end
                     end
                 end else begin
-                    if (clean != 3'(CLEAN_WINDOWS)) clean <= clean + 1'b1;
-                    if ((clean >= 3'(CLEAN_WINDOWS - 1)) && windows >= 6'(SETTLE_WINDOWS - 1)) begin
+                    if (clean != 4'(SLIP_CLEAN_WINDOWS)) clean <= clean + 1'b1;
+                    if (clean >= 4'((reached ? SLIP_CLEAN_WINDOWS : CLEAN_WINDOWS) - 1)
+                        && windows >= 6'(SETTLE_WINDOWS - 1)) begin
                         lock_q <= 1'b1;
                         reached <= 1'b1;
                     end

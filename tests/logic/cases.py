@@ -29,6 +29,10 @@ STOP_CYCLES = 200
 RETURN_BUDGET = 340
 COUNT_STATES = {STATE[name] for name in ("SEARCH", "ABOVE", "BRACKET_LO", "BRACKET_HI", "GAIN_MID", "GAIN_SIDE",
                                          "DIVIDE", "STORE")}
+# slowest settling to 20 ps after a write, ss at 1.71 V and -40 C (lock_settled_ss_cold)
+SLOWEST_SETTLING = 2.64e-6
+# a kick on vctrl that slips the ss_hot loop model at 500 MHz by exactly one cycle
+KICK_FILE, KICK_RATE, KICK_VOLTS = "ss_hot", 0, 0.35
 
 
 def report(bench, name):
@@ -471,6 +475,44 @@ async def relock_slips(dut):
     if not bench.internal("stale") & 1:
         bench.fail("500 MHz not marked for a new search after lol")
     report(bench, "relock_slips")
+
+
+@cocotb.test()
+async def slip_relock_settled(dut):
+    """vctrl knocked 0.35 V up in lock at ss_hot, 500 MHz, so that the loop slips one cycle: lock falls, lol stays
+    low, and lock returns only after clean windows that cover the slowest settling and once the phase is within
+    20 ps."""
+    params = load(KICK_FILE)
+    bench = await loaded(dut, params, rate=KICK_RATE)
+    await acquire(bench, KICK_RATE)
+    label = f"{KICK_FILE}, N = {5 + KICK_RATE}, vctrl {1000 * KICK_VOLTS:+.0f} mV"
+
+    # the kick comes as a window starts, so that the slip falls inside that window
+    await bench.until(lambda _: bench.internal("window_timer") == LOCK_WINDOW - 1, LOCK_WINDOW + 1)
+    start = bench.cycle
+    bench.loop.vctrl += KICK_VOLTS
+    bench.loop.vzero += KICK_VOLTS
+    fell = await bench.until(lambda state: not state["lock"] or state["lol"], 2 * LOCK_WINDOW)
+    if fell is None or bench.state["lol"]:
+        bench.fail(f"{label}: no slip, or lol at once (lol {bench.state['lol']})")
+        report(bench, "slip_relock_settled")
+    fell += start
+
+    lost = []
+    found = await relock_settled(bench, start, label,
+                                 watch=lambda state: lost.append(bench.cycle) if state["lol"] else None)
+    if lost:
+        bench.fail(f"{label}: lol set {lost[0] - start} cycles after the kick")
+    if found is not None:
+        back = (start + found[0] - fell) * bench.period * 1e-12
+        if back < SLOWEST_SETTLING:
+            bench.fail(f"{label}: lock back {back * 1e6:.2f} us after it fell, under the slowest settling of "
+                       f"{SLOWEST_SETTLING * 1e6:.2f} us")
+        dut._log.info(f"{label}: lock fell {fell - start} cycles after the kick and came back {back * 1e6:.2f} us "
+                      "later")
+    if bench.internal("stale"):
+        bench.fail(f"{label}: stale rates {bench.internal('stale'):04b} after one slip")
+    report(bench, "slip_relock_settled")
 
 
 @cocotb.test()

@@ -12,7 +12,7 @@ CASES = ("reset_outputs", "constants_match_model", "rate_between_bands", "lowest
          "rate_out_of_reach", "trim_saturation", "gain_side", "writes_during_calibration",
          "write_during_acquisition", "writes_repeated", "rate_change_500_to_800", "reference_stopped",
          "off_frequency_0p5", "off_frequency_2", "fdiv_edge_sweep", "pause_in_counts",
-         "reference_returns", "reference_returns_stale", "reference_returns_after_slip", "relock_slips",
+         "reference_returns", "reference_returns_stale", "reference_returns_after_slip", "relock_slips", "slip_relock_settled",
          "acquisition_timeout",
          "drift_monitor", "band_lost_recovered", "warmed_at_500",
          "synchronous_writer", "illegal_state")
