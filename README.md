@@ -161,7 +161,7 @@ fdiv.
 | pre_lo, pre_ml, pre_mid, pre_mh, pre_hi | out | one-hot filter preset to a ladder tap, or none |
 | en | out | bias enable, low in reset |
 | vmon_low, vmon_high | in | asynchronous outputs of pll_vmon, vctrl below its low tap and above its high tap |
-| lock | out | eight 32-cycle windows from release, the last four without a slip; low while cal_fail is set or the reference is stopped |
+| lock | out | eight 32-cycle windows from release, the last four without a slip, and after a slip in lock ten clean windows; low while cal_fail is set or the reference is stopped |
 | lol | out | sticky: two slips in lock, a stopped reference, or no lock within 32 windows of release; cleared by a write or reset |
 | cal_fail | out | the rate in use failed calibration, following the rate register with no stale cycle |
 | drift | out | sticky: the monitor tripped in lock, so every rate is searched again at its next write; cleared by a write or reset |
@@ -189,14 +189,18 @@ which the programmed rate is loaded under hold with vctrl preset to vc_mid and t
 
 lock is flagged at the end of the eighth 32-cycle window after release when the last four were
 clean, 3.28 us after a write. That covers the slowest settling of the detector-input phase to
-20 ps in the loop model over every rate change, 2.42 us at ss_hot, 2.24 us at ss, 1.71 V and
--40 C, and less at tt and ff_cold. The hot end of ff has no parameter file and is not judged.
+20 ps in the loop model over every rate change, 2.64 us at ss, 1.71 V and -40 C, 2.39 us at
+ss_hot, and less at tt and ff_cold (`doc/runs/2026-12-24-logic-v2.md`). The hot end of ff has no
+parameter file and is not judged. A slip in lock drops lock, which then returns only after ten
+clean windows (3.2 us), so that it covers the same settling.
 Slips count towards lol only in lock, and a slip ages out after 16 clean windows. A release that
 brings no lock within 32 windows (10.24 us) sets lol. A write during calibration is held until
 calibration ends. A write to a rate that failed calibration, lost lock by slips or the timeout,
 or was made stale by the monitor searches that rate again (about 21 us). Other writes reload the
-stored codes under hold and restart acquisition. When the reference returns after the watchdog
-tripped, the codes in use are reloaded without a write and lol stays set. The monitor inputs are
+stored codes under hold and restart acquisition. After start-up a search starts only on a
+write. When the reference returns after the watchdog tripped, the stored codes of the rate in use
+are reloaded under hold, even where that rate is stale or failed, and lol stays set. A stopped
+reference makes no rate stale, and a stale rate is searched at its next write. The monitor inputs are
 synchronised, sampled only in lock and must hold for 16 samples in a row before they trip.
 Slips are counted from the Gray count, which the fref domain captures on the falling fref edge,
 half a period from the locked fdiv edge. The register must be written from logic clocked by fref,
