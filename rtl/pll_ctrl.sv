@@ -32,6 +32,7 @@ module pll_ctrl #(
     localparam int COUNT_TRIES = 4;
     localparam int LOCK_WINDOW = 32;
     localparam int CLEAN_WINDOWS = 4;
+    localparam int SLIP_CLEAN_WINDOWS = 10;
     localparam int SETTLE_WINDOWS = 8;
     localparam int AGE_WINDOWS = 16;
     localparam int ACQUIRE_WINDOWS = 32;
@@ -158,6 +159,7 @@ module pll_ctrl #(
     logic [3:0] stale;
     logic drift_trip;
     logic single, searched_once;
+    logic watchdog_return;
     logic write_after_cal;
     logic measured;
     logic [3:0] trial, searched;
@@ -210,6 +212,7 @@ module pll_ctrl #(
             stale <= '0;
             single <= 1'b0;
             searched_once <= 1'b0;
+            watchdog_return <= 1'b0;
             for (int r = 0; r < 4; r++) begin
                 band_store[r] <= '0;
                 trim_store[r] <= '0;
@@ -225,7 +228,10 @@ module pll_ctrl #(
         end else begin
             en <= 1'b1;
             acquire_start <= 1'b0;
-            if (write_after_cal) searched_once <= 1'b0;
+            if (write_after_cal) begin
+                searched_once <= 1'b0;
+                watchdog_return <= 1'b0;
+            end
 
             if (timer != 0) timer <= timer - 1'b1;
 
@@ -405,7 +411,8 @@ module pll_ctrl #(
                     end
                 end
 
-                // a stale or failed rate is searched again, once a write
+                // A stale or failed rate is searched again, once a write. A return from the watchdog
+                // reloads the codes in use even at a stale rate, so that no search runs without a write.
                 HOLD: begin
                     rate_use <= rate;
                     band <= band_store[rate];
@@ -414,7 +421,8 @@ module pll_ctrl #(
                     timer <= 12'(PRESET_CYCLES - 1);
                     {pre_hi, pre_mh, pre_mid, pre_ml, pre_lo} <= TAP_MID;
                     if (!cfg_we) begin
-                        if ((stale[rate] || fail_store[rate]) && !(searched_once && rate == rate_cal)) begin
+                        if ((stale[rate] || fail_store[rate]) && !watchdog_return
+                            && !(searched_once && rate == rate_cal)) begin
                             state <= SEARCH;
                             single <= 1'b1;
                             rate_cal <= rate;
@@ -433,6 +441,7 @@ module pll_ctrl #(
                 LOAD: begin
                     if (cfg_we || lost_sync[1]) begin
                         state <= HOLD;
+                        if (!cfg_we) watchdog_return <= 1'b1;
                     end else if (timer == 0) begin
                         state <= ACQUIRE;
                         hold <= 1'b0;
@@ -445,8 +454,12 @@ module pll_ctrl #(
                     if (cfg_we || lost_sync[1]) begin
                         state <= HOLD;
                         hold <= 1'b1;
+                        if (!cfg_we) watchdog_return <= 1'b1;
                     end
-                    if (timed_out || slip_lost) stale[rate_use] <= 1'b1;
+
+                    // The fref domain sees the divider count of a stop one cycle before the watchdog flag,
+                    // so a window that spans the stop can slip. That loss belongs to the watchdog.
+                    if ((timed_out || slip_lost) && !lost_sync[1]) stale[rate_use] <= 1'b1;
                     if (drift_trip) stale <= '1;
                 end
 
@@ -458,6 +471,7 @@ module pll_ctrl #(
                     counting <= 1'b0;
                     calibrated <= 1'b0;
                     single <= 1'b0;
+                    watchdog_return <= 1'b0;
                     {pre_hi, pre_mh, pre_mid, pre_ml, pre_lo} <= TAP_MID;
                 end
             endcase
@@ -469,7 +483,7 @@ module pll_ctrl #(
     logic [4:0] window_timer;
     count_t window_base;
     count_t window_count;
-    logic [2:0] clean;
+    logic [3:0] clean;
     logic [5:0] windows;
     logic [4:0] age;
     logic [1:0] slips;
@@ -481,8 +495,9 @@ module pll_ctrl #(
     assign slipped = window_count != count_t'(LOCK_WINDOW);
 
     // Lock needs SETTLE_WINDOWS windows from release, the last CLEAN_WINDOWS of them clean, so that
-    // it never comes before the slowest modelled settling. A slip counts toward lol only in lock, or
-    // while an earlier slip taken in lock has not aged out.
+    // it never comes before the slowest modelled settling. The windows from release no longer cover a
+    // slip once lock has come, so lock then returns only after SLIP_CLEAN_WINDOWS clean windows. A slip
+    // counts toward lol only in lock, or while an earlier slip taken in lock has not aged out.
     always_ff @(posedge fref or negedge reset_n)
         if (!reset_n) begin
             window_timer <= '0;
@@ -534,8 +549,9 @@ module pll_ctrl #(
                         end
                     end
                 end else begin
-                    if (clean != 3'(CLEAN_WINDOWS)) clean <= clean + 1'b1;
-                    if ((clean >= 3'(CLEAN_WINDOWS - 1)) && windows >= 6'(SETTLE_WINDOWS - 1)) begin
+                    if (clean != 4'(SLIP_CLEAN_WINDOWS)) clean <= clean + 1'b1;
+                    if (clean >= 4'((reached ? SLIP_CLEAN_WINDOWS : CLEAN_WINDOWS) - 1)
+                        && windows >= 6'(SETTLE_WINDOWS - 1)) begin
                         lock_q <= 1'b1;
                         reached <= 1'b1;
                     end
