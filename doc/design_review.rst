@@ -798,8 +798,10 @@ form of the fine control and tracking was read again by one more reviewer (W1 to
        search with the phases swept over 704 to 1,009 MHz at ff.
      - serious
      - A search starts only on a write; a watchdog return reloads the stored codes of the rate
-       in use. In the plan.
-     - not yet: logic bench case for a watchdog return at a stale rate
+       in use under hold, even when it is stale, and a stop seen as a slip marks no rate stale.
+     - Logic bench cases reference_returns_stale (lock 3.36 us after the reference returns at
+       tt, ss_hot and ff_cold, then the write searches) and reference_returns_after_slip
+       (``doc/runs/2026-12-24-logic-v2.md``).
    * - V3
      - Codes stored at one temperature end do not hold at the other. At ff, 600 MHz in band 5
        stored cold misses its rate at 105 C by 6.13%; stored hot, band 7 gives 7.98 to 10.04 MHz
@@ -819,8 +821,12 @@ form of the fine control and tracking was read again by one more reviewer (W1 to
      - serious
      - Start from the model's settled state at the stored codes with a phase error of a few
        hundred ps, under 30 minutes a corner in CI with its limit at least 1.5 times that, or
-       else the specification's two-run form. In the plan.
-     - not yet: loop bench started from the model's settled state, bench times in the CI record
+       else the specification's two-run form. The bench starts at the secant's lock point with
+       the zero node that the model gives for a 300 ps phase error with no slow tail, and runs
+       1.95 us of closed loop in place of 3.6 us.
+     - 15.0 to 16.4 minutes a corner beside other runs, static phase error and spur at ff_cold
+       within 0.17 ps and 0.03 dB of the long run (``doc/runs/2026-12-24-loop-quiet-start.md``);
+       the bench times in CI are in the record of the next clean-clone run.
    * - V5
      - This table lost C1 to C11 and everything after D8, about 700 lines, and the README lost
        its table of the project's own rows with each row's least margin, in one commit whose
@@ -843,18 +849,22 @@ The lesser cases of the same review:
    * - the buffer-match deck's ring stage is the half-size ring of before the drawing, at the old
        ring's control voltages and codes
      - lesser
-     - none yet
-     - not yet: buffer-match deck on the drawn ring
+     - the deck's ring stage follows the drawn ring, its devices, gate loads and extracted node
+       wire, at the stored 800 MHz codes; it now shows rise_fall_match missed at ss_hot
+       (3.82 ps), listed in ``signoff/pending``
+     - ``signoff/buf.toml`` row rise_fall_match (``doc/runs/2026-12-24-buf-match-deck.md``)
    * - after one slip lock returns after four clean windows (1.3 to 1.6 us), while the slowest
        settling is 2.4 us
      - lesser
-     - none yet
-     - not yet: logic bench case
+     - after a slip in lock, lock returns only after ten clean windows (3.2 us), beyond the
+       slowest modelled settling of 2.64 us
+     - logic bench case slip_relock_settled (``doc/runs/2026-12-24-logic-v2.md``)
    * - the mismatch samples of the phase spacing run at tt only, while ss_hot carries about 1 ps
        more systematic error and slower buffers (about 8.4 ps by scaling, an estimate)
      - lesser
-     - none yet
-     - not yet: a phase_spacing row of 20 samples at ss_hot in the ``phases`` bench
+     - run once outside CI: 3.078 to 8.429 ps over 20 samples, one over 8 ps, listed in
+       ``signoff/pending`` until the folded ring removes the systematic part
+     - ``doc/runs/2026-12-24-phases-ss-mismatch.md``
    * - the datasheet's characteristics still print 3.67 mW and an 854 MHz top band
      - lesser
      - the characteristics taken from the CI run of 16a609d

@@ -254,10 +254,10 @@ The calibration logic goes through the kit's stock OpenROAD flow, platform sky13
 and the fast corner (ff, -40 C, 1.95 V) with a 5% derate, with fref at 10 ns and fdiv at 3.0 ns,
 its fastest rate during calibration. After the floorplan, OpenROAD resynthesises the cones that
 fail at the slow corner, and the bench proves the routed netlist equal to the synthesized one
-register by register. On the present logic the routed block holds 2,007 cells on 218.85 x 218.85 um
-with 0.3265 ns of setup slack, 0.0816 ns of hold slack and no routing or antenna violation, and 302
-registers and outputs proven equal to synthesis (`doc/runs/2026-12-24-gain-side.md`; the flow's
-settings and trials are in `doc/runs/2026-12-22-flow.md`).
+register by register. On the present logic the routed block holds 2,407 cells with 0.1872 ns of
+setup slack, 0.0867 ns of hold slack and no routing or antenna violation, and 304 registers and
+outputs proven equal to synthesis (`doc/runs/2026-12-24-logic-v2.md`; the flow's settings and
+trials are in `doc/runs/2026-12-22-flow.md`).
 The routed block has not been through the kit's DRC deck or LVS. `lock` and `lol` carry the
 fdiv-domain watchdog flag through gates, so a reader in another clock domain must synchronise them.
 

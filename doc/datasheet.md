@@ -29,7 +29,7 @@ with preset gates to a resistor ladder.
 | cfg_we | in | register write strobe, sampled on the rising ref_in edge |
 | cfg_rate[1:0] | in | rate field of the write |
 | ph0 to ph7 | out | eight phases, ph(k) lags ph0 by k x 45 degrees, each loaded by the PHY's phase mux |
-| lock | out | phase settled: eight 32-cycle windows from the release of the detector, the last four without a slip; low while cal_fail is set or the reference is stopped |
+| lock | out | phase settled: eight 32-cycle windows from the release of the detector, the last four without a slip, and after a slip in lock ten clean windows (3.2 us); low while cal_fail is set or the reference is stopped |
 | lol | out | sticky loss of lock: two slips in lock, a stopped reference in lock, or no lock within 32 windows of release |
 | cal_fail | out | the rate in the register failed calibration |
 | drift | out | sticky: vctrl left the monitor's window while locked, so every rate is searched again at its next write |
