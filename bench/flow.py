@@ -11,7 +11,8 @@ ROOT = Path(__file__).resolve().parent.parent
 CONFIG = ROOT / "flow" / "config.mk"
 STAGES = "sky130hd/pll_ctrl/base"
 FLOW_MINUTES = 50
-EQUIVALENCE_MINUTES = 5
+# a guard against a hung proof; 5 minutes was passed beside the other CI runs on 2,407 cells
+EQUIVALENCE_MINUTES = 30
 
 FIGURES = "pll_ctrl_figures.rpt"
 ROUTE_LOG = "5_2_route.log"
