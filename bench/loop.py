@@ -31,9 +31,10 @@ LOOP_STEP = 12.5e-12
 # three corners, so the 40 cycles before the step begin about 0.1 us after that.
 STEP_AT = 1.15e-6
 STEP = 100e-12
-# The end of the run lies in the step's slow tail (3 to 7 ps off in the model), so the static
-# phase error and the spur are read before the step, and the end is judged for lock only.
-AFTER_STEP = 0.8e-6
+# The end of the run lies in the step's slow tail (4 to 10 ps off in the model), so the static
+# phase error and the spur are read before the step, and the end is judged for lock only. 70
+# cycles after the step the offset moved 2.0 to 4.6 ps in 20 cycles at the three corners.
+AFTER_STEP = 0.7e-6
 SETTLED_DRIFT = 2e-12
 # reset overlap of the model's start, before the loop has shown its own
 START_RESET = 150e-12
@@ -142,11 +143,24 @@ class Oscillator:
 
     def at(self, band, tap):
         if (band, tap) not in self.frequency:
-            start = self.taps.get(tap, RATIOS[tap] * sim.corner()["vdd"])
-            self.frequency[band, tap], wave = self._open_loop(f"open_b{band}_{tap}", band, start, tap)
+            self.prefetch([(band, tap)])
+        return self.frequency[band, tap]
+
+    def prefetch(self, points, workers=1):
+        """Open-loop runs at (band, tap) points, recorded in the order given whatever order they end in."""
+        points = [point for point in dict.fromkeys(points) if point not in self.frequency]
+        starts = {tap: self.taps.get(tap, RATIOS[tap] * sim.corner()["vdd"]) for _, tap in points}
+
+        def run(point):
+            band, tap = point
+            return self._open_loop(f"open_b{band}_{tap}", band, starts[tap], tap)
+
+        with ThreadPoolExecutor(max_workers=workers) as pool:
+            results = list(pool.map(run, points))
+        for point, (frequency, wave) in zip(points, results):
+            self.frequency[point] = frequency
             for name in RATIOS:
                 self.taps[name] = float(wave[f"v(x1.vc_{name})"][-1])
-        return self.frequency[band, tap]
 
     def at_control(self, band, volts):
         """Frequency with vctrl left on the filter at volts, no preset gate on."""
@@ -168,6 +182,12 @@ def stored_codes(oscillator):
     The loop runs the stored code with the least pump current, which gives the lowest bandwidth and the
     largest static phase error.
     """
+    # The search runs first. Every tap of the band it settles on is needed for the bracket, the gain
+    # and the model's curve, so those runs go together.
+    searched = {}
+    calibration.search_counts(oscillator.count, searched)
+    oscillator.prefetch([(searched["searched"], tap) for tap in RATIOS], workers=4)
+
     nominal = calibration.calibrate_counts(oscillator.count, MODULUS)
     found = calibration.outcomes_counts(oscillator.exact, MODULUS)
     passing = [result for result in found if not result.failed]
