@@ -823,7 +823,7 @@ form of the fine control and tracking was read again by one more reviewer (W1 to
        hundred ps, under 30 minutes a corner in CI with its limit at least 1.5 times that, or
        else the specification's two-run form. The bench starts at the secant's lock point with
        the zero node that the model gives for a 300 ps phase error with no slow tail, and runs
-       1.95 us of closed loop in place of 3.6 us.
+       1.85 us of closed loop in place of 3.6 us.
      - 15.0 to 16.4 minutes a corner beside other runs, static phase error and spur at ff_cold
        within 0.17 ps and 0.03 dB of the long run (``doc/runs/2026-12-24-loop-quiet-start.md``);
        the bench times in CI are in the record of the next clean-clone run.

@@ -410,17 +410,18 @@ the loop model gives the start: vctrl at the secant's lock point, the filter's z
 millivolts away, and the first reference edge 300 ps after the model's settled offset, so that the
 phase error settles at the loop bandwidth with no slow tail near the filter zero
 (`model.compare.quiet_start`). The detector is released at 30 ns, the reference steps by 100 ps at
-1.15 us, and the run ends 0.8 us later, 1.95 us of closed loop where the start from a 1 ns error
-and a 30 mV preset took 3.6 us (`doc/runs/2026-12-24-loop-quiet-start.md`). Every run of the bench
-takes at most 12.5 ps steps.
+1.15 us, and the run ends 0.7 us later, 1.85 us of closed loop where the start from a 1 ns error
+and a 30 mV preset took 3.6 us (`doc/runs/2026-12-24-loop-quiet-start.md`). The open-loop runs at
+the taps of the band that the search settles on go four at a time. Every run of the bench takes at
+most 12.5 ps steps.
 
 The settled figures come from the cycles before the step. `settled_before_step` is 1 when the
 last 20 of them are locked and the offset drifts less than 2 ps across them. The static phase
 error is the magnitude of the mean offset over those 20 cycles (`phase_offset_ps` keeps its sign),
 the spur is read from the ph0 edges of the 40 cycles before the step, and the power over the last
 20. `locked` is 1 when each of the last 20 reference cycles of the run holds exactly 8 oscillator
-cycles and the offset moves less than 10 ps. The end of the run lies in the step's slow tail (3 to
-7 ps from the final offset in the model), so it is judged for lock only and its offset is printed
+cycles and the offset moves less than 10 ps. The end of the run lies in the step's slow tail (4 to
+10 ps from the final offset in the model), so it is judged for lock only and its offset is printed
 as `phase_offset_end_ps`. For `model_error_pct` the bench builds the model from the measured pump,
 pulse transfer, filter and the band's seven measured curve points, and compares the two step
 responses, each from its own settled offset. The comparison runs only when `settled_before_step`

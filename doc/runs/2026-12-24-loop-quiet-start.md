@@ -59,3 +59,15 @@ the next clean-clone run gives the figure.
 The README's first command, `make loop CORNER=tt` in a fresh clone of 72e5064 (`git clone
 /work/main`, then the command, on two cores beside another loop run and three workers' runs), ended
 with exit 0 after 1172 s (19.5 minutes), with the tt figures above to the digit.
+
+## Shorter tail and taps together
+
+The CI run of 733ad87 (`doc/runs/2026-12-24-ci-14.md`) took 30.8 to 31.5 minutes a corner. Its
+waveforms show the offset moving 4.6, 3.2 and 2.0 ps over the 20 cycles that end 70 cycles after
+the step at tt, ss_hot and ff_cold (against 10 ps for lock), and the largest step-response error
+falling within the first 50 cycles at every corner, so the run now ends 0.7 us after the step. The
+open-loop runs at the five taps of the searched band, which the bracket, the gain count and the
+model's curve need, now run together after the search and are recorded in the order of the taps.
+`signoff sim -j 1 signoff/pll.toml loop --corner tt` with two at a time, beside the fault stage of
+that CI run (load 11 to 15): locked 1, settled before the step, static phase error 20.322 ps, spur
+-74.27 dBc, model against transistors 7.53%, offset drift at the end -4.55 ps, 24.8 minutes.
