@@ -182,11 +182,10 @@ def stored_codes(oscillator):
     The loop runs the stored code with the least pump current, which gives the lowest bandwidth and the
     largest static phase error.
     """
-    # The search runs first. Every tap of the band it settles on is needed for the bracket, the gain
-    # and the model's curve, so those runs go together.
-    searched = {}
-    calibration.search_counts(oscillator.count, searched)
-    oscillator.prefetch([(searched["searched"], tap) for tap in RATIOS], workers=4)
+    # The search runs first. Every tap of the band it keeps is needed for the bracket, the gain and
+    # the model's curve, so those runs go together.
+    kept, _ = calibration.search_counts(oscillator.count)
+    oscillator.prefetch([(kept, tap) for tap in RATIOS], workers=4)
 
     nominal = calibration.calibrate_counts(oscillator.count, MODULUS)
     found = calibration.outcomes_counts(oscillator.exact, MODULUS)
