@@ -24,11 +24,11 @@ build/layout/%.gds: layout/%.tcl $(wildcard layout/lib/*.tcl)
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< < /dev/null > $*.log 2>&1 || { tail -20 $*.log; exit 1; }
 	test -s $@
 
-# every configuration runs, and the first failure is the exit status
 # Six runs at a time, since most benches run two or three simulations each: eight runs put a load of
 # 13 to 16 on eight cores and gave the loop bench 2.0 to 2.5 times its time beside fewer runs.
 SIGNOFF_JOBS ?= 6
 
+# every configuration runs, and the first failure is the exit status
 signoff: setup layout
 	status=0; for config in $(CONFIGS); do $(SIGNOFF) run -j $(SIGNOFF_JOBS) $$config || status=1; done; exit $$status
 
