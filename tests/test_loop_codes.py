@@ -23,6 +23,9 @@ def fake_oscillator(bench, extra_hz=None):
         def at(self, band, tap):
             return (56 + band + OFFSETS[tap]) / SEARCH_WINDOW + extra_hz.get((band, tap), 0.0)
 
+        def prefetch(self, points, workers=1):
+            self.fetched = list(points)
+
     return Fake()
 
 
@@ -55,3 +58,34 @@ def test_unreachable_rate_stops_the_bench():
     slow = {(band, tap): -20 / SEARCH_WINDOW for band in range(16) for tap in OFFSETS}
     with pytest.raises(SystemExit):
         bench.stored_codes(fake_oscillator(bench, slow))
+
+
+def test_taps_of_the_kept_band_are_fetched_ahead():
+    bench = load_bench()
+    oscillator = fake_oscillator(bench)
+    bench.stored_codes(oscillator)
+    assert oscillator.fetched == [(9, tap) for tap in bench.RATIOS]
+
+
+def test_prefetch_records_in_the_order_given(monkeypatch):
+    import time
+
+    bench = load_bench()
+    for name, value in {"SIGNOFF_CORNER": "tt", "SIGNOFF_VDD": "1.8", "SIGNOFF_TEMP": "27"}.items():
+        monkeypatch.setenv(name, value)
+    ends = []
+
+    class Timed(bench.Oscillator):
+        def _open_loop(self, name, band, vctrl, tap=None):
+            # the first point ends last, so the runs end out of order
+            time.sleep(0.3 if tap == "lo" else 0.0)
+            ends.append(tap)
+            wave = {f"v(x1.vc_{other})": [0.0, 1.0 + band + (tap == other)] for other in bench.RATIOS}
+            return 1e6 * band + OFFSETS[tap], wave
+
+    oscillator = Timed()
+    points = [(3, "lo"), (3, "hi"), (4, "mid")]
+    oscillator.prefetch(points, workers=3)
+    assert ends[-1] == "lo"
+    assert oscillator.frequency == {(3, "lo"): 3e6 - 8, (3, "hi"): 3e6 + 8, (4, "mid"): 4e6}
+    assert oscillator.taps["mid"] == 6.0 and oscillator.taps["lo"] == 5.0
