@@ -46,68 +46,62 @@ parts that are not met or not built yet.
 
 ## Results
 
-Every figure below comes from the CI run of 16a609d (`doc/runs/2026-12-24-ci-13.md`), a clean
-clone's `.ci/run`, or from the run record that it names. The detector, pump, ring oscillator and
-phase buffers are their extracted layouts and the other blocks their schematics, and model figures
-are from the loop model with its parameters from the blocks bench at the same corner, on the same
-netlists. The least margin is the distance of the worst figure from its limit, at the corner given,
-and margins of percentages are in percentage points. Every unmet row stands in `signoff/pending`.
-
-The spec stage of `signoff/pll.toml` ended in ERROR in that run, because the logic bench passed its
-10 minutes beside the other benches; its limit is now 30 minutes. Alone, on the same logic,
-parameter files and K0, the logic bench passed all 33 cases (`doc/runs/2026-12-24-k0-wide-buffer.md`).
-The record names every item that failed, which are the two logic rows and the items of
-`signoff/pending`, but it gives no figure for some rows that passed. Those cells read "not in the
-record".
+Every figure below comes from the CI run of a88ed05 (`doc/runs/2026-12-24-ci-16.md`), a clean
+clone's `.ci/run`, which exited 0 with every failed item listed in `signoff/pending`. The detector,
+pump, ring oscillator and phase buffers are their extracted layouts and the other blocks their
+schematics, and model figures are from the loop model with its parameters from the blocks bench at
+the same corner, on the same netlists. The least margin is the distance of the worst figure from
+its limit, at the corner given, and margins of percentages are in percentage points.
 
 | Row | Limit | tt | ss_hot | ff_cold | Least margin | Source, bench |
 |---|---|---|---|---|---|---|
 | lock on transistors | 1 | 1 | 1 | 1 | met | extracted, loop |
-| static phase error | at most 100 ps | 21.96 ps | 54.96 ps | 3.01 ps | 45.04 ps (ss_hot) | extracted, loop |
-| reference spur | at most -32 dBc | -74.33 dBc | -76.12 dBc | -66.49 dBc | 34.49 dB (ff_cold) | extracted, loop |
-| power, phase buffers and drift monitor included | at most 12 mW at tt | 7.29 mW | 5.50 mW | 9.59 mW | 4.71 mW (tt) | extracted, loop |
-| model against transistors, 100 ps step | at most 20% | 7.68% | 4.65% | 4.55% | 12.32 points (tt) | extracted and model, loop |
+| static phase error | at most 100 ps | 20.32 ps | 52.33 ps | 2.86 ps | 47.67 ps (ss_hot) | extracted, loop |
+| reference spur | at most -32 dBc | -74.27 dBc | -75.73 dBc | -66.46 dBc | 34.46 dB (ff_cold) | extracted, loop |
+| power, phase buffers and drift monitor included | at most 12 mW at tt | 7.29 mW | | | 4.71 mW (tt) | extracted, loop |
+| model against transistors, 100 ps step | at most 20% | 7.53% | 5.34% | 4.47% | 12.47 points (tt) | extracted and model, loop |
 | fastest band at vc_hi, worst of -40 and 105 C | at least 800 MHz | 1011.80 MHz | 813.10 MHz | 1174.39 MHz | 13.10 MHz (ss_hot, -40 C) | extracted, bands |
 | slowest band at vc_lo, worst of -40 and 105 C | at most 500 MHz | 271.54 MHz | 193.93 MHz | 401.38 MHz | 98.62 MHz (ff_cold, -40 C) | extracted, bands |
-| least band overlap, worst of -40 and 105 C | at least 10% | not in the record | not in the record | not in the record | not in the record (met) | extracted, bands |
+| least band overlap, worst of -40 and 105 C | at least 10% | 54.19% | 53.44% | 51.08% | 41.08 points (ff_cold, -40 C) | extracted, bands |
 | phase spacing, no mismatch | at most 8 ps | 2.376 ps | 3.356 ps | 1.347 ps | 4.644 ps (ss_hot) | extracted, phases |
 | phase spacing, 20 mismatch samples | at most 8 ps | 2.539 to 6.516 ps | | | 1.484 ps (tt) | extracted, phases |
 | closed-loop bandwidth, every stored code of every rate | 2 to 5 MHz | 3.04 to 4.34 MHz | 2.80 to 4.53 MHz | 2.47 to 4.55 MHz | 0.45 MHz (ff_cold) | model, blocks |
 | phase margin, every stored code | at least 50 deg | 53.81 deg | 50.12 deg | 53.28 deg | 0.12 deg (ss_hot) | model, blocks |
 | relock 500 to 800 MHz, every pair of stored codes | at most 4 us | 1.76 us | 2.36 us | 1.33 us | 1.64 us (ss_hot) | model, blocks |
 | integrated random jitter, 100 kHz to 50 MHz (estimate) | at most 10 ps (stretch 7 ps) | 2.727 ps | 3.058 ps | 2.629 ps | 6.942 ps, stretch 3.942 ps (ss_hot) | estimate from .noise and impulse sensitivity, model, blocks |
-| logic bench failures, unknown outputs after reset (33 cases) | 0, 0 | no value, stopped at 10 minutes | | | not measured | Icarus, logic |
-| logic setup slack (slow), hold slack (fast), routing and antenna violations | at least 0 ns, 0 ns, 0 | 0.2904 ns, 0.1841 ns, 0 | | | 0.1841 ns (hold) | OpenROAD flow, flow |
+| logic bench failures, unknown outputs after reset (36 cases) | 0, 0 | 0, 0 | | | met | Icarus, logic |
+| logic setup slack (slow), hold slack (fast), routing and antenna violations | at least 0 ns, 0 ns, 0 | 0.1872 ns, 0.0867 ns, 0 | | | 0.0867 ns (hold) | OpenROAD flow, flow |
 
 The project's own rows, at every corner and at -40 and 105 C where marked. The last four are the
 rows of the drawn blocks' own configurations.
 
 | Row | Limit | tt | ss_hot | ff_cold | Least margin | Source, bench |
 |---|---|---|---|---|---|---|
-| ring leaves the latched state (-40, 105 C) | 1 | not in the record | not in the record | not in the record | not in the record (met) | extracted, latch |
-| bank drift, 100 ns to 3 us after start and after a band change (-40, 105 C) | at most 0.05% | not in the record | not in the record | not in the record | not in the record (met) | extracted, drift |
-| preset settling to 2 mV from the opposite tap (-40, 105 C) | at most 490 ns | not in the record | not in the record | not in the record | not in the record (met) | schematic, preset |
-| pump charge settling after a 600 ps offset step | at most 3 cycles | not in the record | not in the record | not in the record | not in the record (met) | extracted, blocks |
-| stored codes with cal_fail at a rate whose nominal calibration passes | 0 | not in the record | not in the record | not in the record | not in the record (met) | model, blocks |
+| ring leaves the latched state (-40, 105 C) | 1 | 1 | 1 | 1 | met | extracted, latch |
+| bank drift, 100 ns to 3 us after start and after a band change (-40, 105 C) | at most 0.05% | 0.0002% | 0.0002% | 0.0015% | 0.0485 points (ff_cold, -40 C) | extracted, drift |
+| preset settling to 2 mV from the opposite tap (-40, 105 C) | at most 490 ns | 337.5 ns | 430.0 ns | 258.3 ns | 60.0 ns (ss_hot, 105 C) | schematic, preset |
+| pump charge settling after a 600 ps offset step | at most 3 cycles | 2 | 2 | 1 | 1 cycle (tt, ss_hot) | extracted, blocks |
+| stored codes with cal_fail at a rate whose nominal calibration passes | 0 | 0 | 0 | 0 | met | model, blocks |
 | band kept from one temperature end reaches its rate at the other, every stored code | at least 0% | 2.27% | 1.64% | -6.13% (missed) | -6.13 points (ff_cold) | extracted, bandhold |
-| model bandwidth at the other temperature end, every stored code | 2 to 5 MHz | not in the record | not in the record | not in the record | not in the record (failed) | extracted and model, bandhold |
-| model phase margin at the other temperature end, every stored code | at least 50 deg | not in the record | not in the record | not in the record | not in the record (failed) | extracted and model, bandhold |
-| lock point inside the drift monitor's asserting trips at both temperature ends, every stored code | at least 0 mV | not in the record | not in the record | not in the record | not in the record (failed) | extracted, bandhold |
-| model bandwidth from the lock point to each monitor trip, both ends, every stored code | 2 to 5 MHz | not in the record | not in the record | not in the record | not in the record (failed) | extracted and model, bandhold |
-| model phase margin from the lock point to each monitor trip, both ends, every stored code | at least 50 deg | not in the record | not in the record | not in the record | not in the record (failed) | extracted and model, bandhold |
-| pump zero offset at the lowest storable trim (-40, 105 C) | at most 100 ps | not in the record | 181.51 ps at -40 C (missed) | not in the record | -81.51 ps (ss_hot, -40 C) | extracted, pump |
-| drift monitor trips inside vc_lo and vc_hi (-40, 105 C) | at least 11 mV | not in the record | not in the record | not in the record | not in the record (met) | schematic, vmon |
-| drift monitor trips inside the window, mean less three sigma of 20 samples | at least 0 mV | not in the record | | | not in the record (met) | schematic, vmon |
-| drift monitor kick on vctrl (-40, 105 C) | at most 0.1 mV | not in the record | not in the record | not in the record | not in the record (met) | schematic, vmon |
-| drift monitor current, en high and en low (-40, 105 C) | at most 20 uA, 500 nA | not in the record | not in the record | not in the record | not in the record (met) | schematic, vmon |
-| detector reset overlap | 100 to 400 ps | not in the record | not in the record | not in the record | not in the record (met) | extracted, overlap, `signoff/pfd.toml` |
-| pump up against down current at vc_mid | at most 8% | not in the record | not in the record | not in the record | not in the record (met) | extracted, match, `signoff/cp.toml` |
-| ring in band 15 at vc_hi (-40, 105 C) | at least 800 MHz | not in the record | not in the record | not in the record | not in the record (met) | extracted ring with schematic buffers, top, `signoff/vco.toml` |
-| phase buffer rising against falling delay | at most 2 ps | not in the record | not in the record | not in the record | not in the record (met) | extracted, match, `signoff/buf.toml` |
+| model bandwidth at the other temperature end, every stored code | 2 to 5 MHz | 1.574 to 6.292 MHz (missed) | 1.784 to 4.325 MHz (missed) | 4.61 to 10.446 MHz (missed) | -5.446 MHz (ff_cold) | extracted and model, bandhold |
+| model phase margin at the other temperature end, every stored code | at least 50 deg | 48.39 deg (missed) | 50.97 deg | 39.00 deg (missed) | -11.00 deg (ff_cold) | extracted and model, bandhold |
+| lock point inside the drift monitor's asserting trips at both temperature ends, every stored code | at least 0 mV | 148.08 mV | 85.14 mV | no value (missed) | not measured at ff_cold | extracted, bandhold |
+| model bandwidth from the lock point to each monitor trip, both ends, every stored code | 2 to 5 MHz | 1.572 to 6.294 MHz (missed) | 1.588 to 5.207 MHz (missed) | no value (missed) | -1.294 MHz (tt) | extracted and model, bandhold |
+| model phase margin from the lock point to each monitor trip, both ends, every stored code | at least 50 deg | 48.38 deg (missed) | 48.24 deg (missed) | no value (missed) | -1.76 deg (ss_hot) | extracted and model, bandhold |
+| pump zero offset at the lowest storable trim (-40, 105 C) | at most 100 ps | 24.68 ps | 181.51 ps at -40 C (missed) | 12.55 ps | -81.51 ps (ss_hot, -40 C) | extracted, pump |
+| drift monitor trips inside vc_lo and vc_hi (-40, 105 C) | at least 11 mV | 15.54 mV | 14.80 mV | 16.31 mV | 3.80 mV (ss_hot, 105 C) | schematic, vmon |
+| drift monitor trips inside the window, mean less three sigma of 20 samples | at least 0 mV | 9.44 mV | | | 9.44 mV (tt, high trip) | schematic, vmon |
+| drift monitor kick on vctrl (-40, 105 C) | at most 0.1 mV | 0.045 mV | 0.088 mV | 0.025 mV | 0.012 mV (ss_hot, 105 C) | schematic, vmon |
+| drift monitor current, en high and en low (-40, 105 C) | at most 20 uA, 500 nA | 11.26 uA, 31.9 nA | 8.65 uA, 8.6 nA | 14.69 uA, 196.5 nA | 5.31 uA (ff_cold, -40 C), 303.5 nA (ff_cold, 105 C) | schematic, vmon |
+| detector reset overlap | 100 to 400 ps | 245.3 ps | 309.5 ps | 197.2 ps | 90.5 ps (ss_hot) | extracted, overlap, `signoff/pfd.toml` |
+| pump up against down current at vc_mid | at most 8% | 5.35% | 5.02% | 5.67% | 2.33 points (ff_cold) | extracted, match, `signoff/cp.toml` |
+| ring in band 15 at vc_hi (-40, 105 C) | at least 800 MHz | 1012.96 MHz | 813.90 MHz | 1175.66 MHz | 13.90 MHz (ss_hot, -40 C) | extracted ring with schematic buffers, top, `signoff/vco.toml` |
+| phase buffer rising against falling delay | at most 2 ps | 0.63 ps | 3.82 ps (missed) | 1.14 ps | -1.82 ps (ss_hot) | extracted, match, `signoff/buf.toml` |
 
 The loop ran the stored 800 MHz code with the least pump current: band 13 trim 4 at tt, band 15
 trim 4 at ss_hot and band 10 trim 3 at ff_cold, and it settled before the reference step at every
-corner. The loop bench took 52.2 to 54.3 minutes a corner beside the other runs.
+corner. The loop bench took 16.8 to 21.2 minutes a corner beside the other runs, against its limit
+of 60 (`doc/runs/2026-12-24-ci-16.md`).
 
 The drawn ring runs at 0.62 to 0.64 of its bare schematic (`doc/runs/2026-12-23-vco-layout.md`), so
 its devices were doubled and its bank enlarged. The phase buffer is two stages whose first stage

@@ -114,9 +114,9 @@ The following cases are not covered by the logic:
 
 ## Characteristics
 
-Every figure of this section comes from the CI run of 16a609d (run record "CI run of 16a609d",
-`.ci/run` on a clean clone), with the two-stage phase buffer and K0 = 84, or from the record that it
-names ("Parameter files and K0 on the two-stage buffer"), unless the text names another run. The
+Every figure of this section comes from the CI run of a88ed05 (run record "CI run of a88ed05",
+`.ci/run` on a clean clone), with the two-stage phase buffer, K0 = 84 and the loop bench started
+from the model's quiet start, unless the text names another run. The
 rows that the design misses are listed in `signoff/pending`.
 
 The specification asks every row to hold from -40 to 105 C. The corners are tt (1.8 V, 27 C),
@@ -129,19 +129,17 @@ is a schematic, and "model" where the loop model computes the figure from parame
 blocks bench measured on those netlists at the same corner. The model's rows are judged on every
 code that the logic can store, and the worst is given. "Least margin" is the distance of the worst
 figure from its limit, at the corner given, and margins of percentages are in percentage points.
-The record names every item that failed but gives no figure for some rows that passed, and those
-cells read "not in the record".
 
 | Row | Limit | tt | ss_hot | ff_cold | Least margin | Source |
 |---|---|---|---|---|---|---|
 | fastest band at vc_hi | at least 800 MHz | 1011.80 MHz | 813.10 MHz | 1174.39 MHz | 13.10 MHz (ss_hot, -40 C) | extracted |
 | slowest band at vc_lo | at most 500 MHz | 271.54 MHz | 193.93 MHz | 401.38 MHz | 98.62 MHz (ff_cold, -40 C) | extracted |
-| least overlap of adjacent bands | at least 10% | not in the record | not in the record | not in the record | not in the record (met) | extracted |
+| least overlap of adjacent bands | at least 10% | 54.19% | 53.44% | 51.08% | 41.08 points (ff_cold, -40 C) | extracted |
 | lock on transistors at 800 MHz | 1 | 1 | 1 | 1 | met | extracted |
-| static phase error, no trim | at most 100 ps | 21.96 ps | 54.96 ps | 3.01 ps | 45.04 ps (ss_hot) | extracted |
-| reference spur at 800 MHz | at most -32 dBc | -74.33 dBc | -76.12 dBc | -66.49 dBc | 34.49 dB (ff_cold) | extracted |
+| static phase error, no trim | at most 100 ps | 20.32 ps | 52.33 ps | 2.86 ps | 47.67 ps (ss_hot) | extracted |
+| reference spur at 800 MHz | at most -32 dBc | -74.27 dBc | -75.73 dBc | -66.46 dBc | 34.46 dB (ff_cold) | extracted |
 | power at 800 MHz, buffers and drift monitor included | at most 12 mW at tt | 7.29 mW | 5.50 mW | 9.59 mW | 4.71 mW (tt) | extracted |
-| model against transistors on a 100 ps step | at most 20% | 7.68% | 4.65% | 4.55% | 12.32 points (tt) | extracted and model |
+| model against transistors on a 100 ps step | at most 20% | 7.53% | 5.34% | 4.47% | 12.47 points (tt) | extracted and model |
 | phase spacing at 800 MHz, no mismatch | at most 8 ps | 2.376 ps | 3.356 ps | 1.347 ps | 4.644 ps (ss_hot) | extracted |
 | phase spacing, 20 mismatch samples | at most 8 ps | 2.539 to 6.516 ps | | | 1.484 ps (tt) | extracted |
 | bandwidth, every stored code of every rate | 2 to 5 MHz | 3.04 to 4.34 MHz | 2.80 to 4.53 MHz | 2.47 to 4.55 MHz | 0.45 MHz (ff_cold) | model |
@@ -149,39 +147,107 @@ cells read "not in the record".
 | integrated random jitter, 100 kHz to 50 MHz, 800 MHz (estimate) | at most 10 ps | 2.727 ps | 3.058 ps | 2.629 ps | 6.942 ps (ss_hot) | model on simulated sensitivities and device noise |
 | integrated random jitter, stretch (estimate) | at most 7 ps | 2.727 ps | 3.058 ps | 2.629 ps | 3.942 ps (ss_hot) | as above |
 | settling after 500 to 800 MHz, to 20 ps, every pair of stored codes | at most 4 us | 1.76 us | 2.36 us | 1.33 us | 1.64 us (ss_hot) | model |
-| logic bench failures, unknown outputs after reset, 33 cases | 0, 0 | no value, stopped at 10 minutes | | | not measured | Icarus, register level |
-| setup slack (slow), hold slack (fast) with 5% derate | at least 0 ns | 0.2904 ns, 0.1841 ns | | | 0.1841 ns (hold) | OpenROAD flow, routed |
+| logic bench failures, unknown outputs after reset, 36 cases | 0, 0 | 0, 0 | | | met | Icarus, register level |
+| setup slack (slow), hold slack (fast) with 5% derate | at least 0 ns | 0.1872 ns, 0.0867 ns | | | 0.0867 ns (hold) | OpenROAD flow, routed |
 | routing and antenna violations | 0 | 0 | | | met | OpenROAD flow, routed |
 
-The logic bench stopped at its 10-minute limit beside the other benches of that run, so its rows
-have no value there. Alone on the same logic, parameter files and K0 it passed all 33 cases (record
-"Parameter files and K0 on the two-stage buffer"), and its limit is now 30 minutes. The power limit
-is set at tt, and the other corners are given for information.
+The power limit is set at tt, and the other corners are given for information.
 
 The project's own rows:
 
 | Row | Limit | tt | ss_hot | ff_cold | Least margin | Source |
 |---|---|---|---|---|---|---|
-| ring leaves its latched state, -40 and 105 C | 1 | not in the record | not in the record | not in the record | not in the record (met) | extracted |
-| bank drift, 100 ns to 3 us, -40 and 105 C | at most 0.05% | not in the record | not in the record | not in the record | not in the record (met) | extracted |
-| preset settling from the opposite tap, -40 and 105 C | at most 490 ns | not in the record | not in the record | not in the record | not in the record (met) | schematic |
-| pump charge settling after 600 ps | at most 3 cycles | not in the record | not in the record | not in the record | not in the record (met) | extracted |
-| stored codes with cal_fail where the nominal calibration passes | 0 | not in the record | not in the record | not in the record | not in the record (met) | model |
-| band kept from one temperature end reaches each rate at the other, every stored code | at least 0% | 2.27% | 1.64% | -6.13% (missed) | -6.13 points (ff_cold) | extracted |
-| bandwidth at the other temperature end, every stored code | 2 to 5 MHz | not in the record | not in the record | not in the record | not in the record (failed) | extracted and model |
-| phase margin at the other temperature end, every stored code | at least 50 deg | not in the record | not in the record | not in the record | not in the record (failed) | extracted and model |
-| lock point inside the drift monitor's trips at both temperature ends, every stored code | at least 0 mV | not in the record | not in the record | not in the record | not in the record (failed) | extracted |
-| bandwidth from the lock point to each monitor trip, both ends, every stored code | 2 to 5 MHz | not in the record | not in the record | not in the record | not in the record (failed) | extracted and model |
-| phase margin from the lock point to each monitor trip, both ends, every stored code | at least 50 deg | not in the record | not in the record | not in the record | not in the record (failed) | extracted and model |
-| pump zero offset at the lowest storable trim, worst of -40 and 105 C | at most 100 ps | not in the record | 181.51 ps (missed, at -40 C) | not in the record | -81.51 ps (ss_hot, -40 C) | extracted |
-| drift monitor trips inside vc_lo and vc_hi, -40 and 105 C | at least 11 mV | not in the record | not in the record | not in the record | not in the record (met) | schematic |
-| drift monitor trips inside the window, mean less three sigma of 20 samples | at least 0 mV | not in the record | | | not in the record (met) | schematic |
-| drift monitor kick on vctrl, -40 and 105 C | at most 0.1 mV | not in the record | not in the record | not in the record | not in the record (met) | schematic |
-| drift monitor current, en high and en low, -40 and 105 C | at most 20 uA, 500 nA | not in the record | not in the record | not in the record | not in the record (met) | schematic |
-| detector reset overlap | 100 to 400 ps | not in the record | not in the record | not in the record | not in the record (met) | extracted |
-| pump up against down current at vc_mid | at most 8% | not in the record | not in the record | not in the record | not in the record (met) | extracted |
-| ring in band 15 at vc_hi, -40 and 105 C | at least 800 MHz | not in the record | not in the record | not in the record | not in the record (met) | extracted ring, schematic buffers |
-| phase buffer rising against falling delay | at most 2 ps | not in the record | not in the record | not in the record | not in the record (met) | extracted |
+| ring leaves the latched state (-40, 105 C) | 1 | 1 | 1 | 1 | met | extracted, latch |
+| bank drift, 100 ns to 3 us after start and after a band change (-40, 105 C) | at most 0.05% | 0.0002% | 0.0002% | 0.0015% | 0.0485 points (ff_cold, -40 C) | extracted, drift |
+| preset settling to 2 mV from the opposite tap (-40, 105 C) | at most 490 ns | 337.5 ns | 430.0 ns | 258.3 ns | 60.0 ns (ss_hot, 105 C) | schematic, preset |
+| pump charge settling after a 600 ps offset step | at most 3 cycles | 2 | 2 | 1 | 1 cycle (tt, ss_hot) | extracted, blocks |
+| stored codes with cal_fail at a rate whose nominal calibration passes | 0 | 0 | 0 | 0 | met | model, blocks |
+| band kept from one temperature end reaches its rate at the other, every stored code | at least 0% | 2.27% | 1.64% | -6.13% (missed) | -6.13 points (ff_cold) | extracted, bandhold |
+| model bandwidth at the other temperature end, every stored code | 2 to 5 MHz | 1.574 to 6.292 MHz (missed) | 1.784 to 4.325 MHz (missed) | 4.61 to 10.446 MHz (missed) | -5.446 MHz (ff_cold) | extracted and model, bandhold |
+| model phase margin at the other temperature end, every stored code | at least 50 deg | 48.39 deg (missed) | 50.97 deg | 39.00 deg (missed) | -11.00 deg (ff_cold) | extracted and model, bandhold |
+| lock point inside the drift monitor's asserting trips at both temperature ends, every stored code | at least 0 mV | 148.08 mV | 85.14 mV | no value (missed) | not measured at ff_cold | extracted, bandhold |
+| model bandwidth from the lock point to each monitor trip, both ends, every stored code | 2 to 5 MHz | 1.572 to 6.294 MHz (missed) | 1.588 to 5.207 MHz (missed) | no value (missed) | -1.294 MHz (tt) | extracted and model, bandhold |
+| model phase margin from the lock point to each monitor trip, both ends, every stored code | at least 50 deg | 48.38 deg (missed) | 48.24 deg (missed) | no value (missed) | -1.76 deg (ss_hot) | extracted and model, bandhold |
+| pump zero offset at the lowest storable trim (-40, 105 C) | at most 100 ps | 24.68 ps | 181.51 ps at -40 C (missed) | 12.55 ps | -81.51 ps (ss_hot, -40 C) | extracted, pump |
+| drift monitor trips inside vc_lo and vc_hi (-40, 105 C) | at least 11 mV | 15.54 mV | 14.80 mV | 16.31 mV | 3.80 mV (ss_hot, 105 C) | schematic, vmon |
+| drift monitor trips inside the window, mean less three sigma of 20 samples | at least 0 mV | 9.44 mV |  |  | 9.44 mV (tt, high trip) | schematic, vmon |
+| drift monitor kick on vctrl (-40, 105 C) | at most 0.1 mV | 0.045 mV | 0.088 mV | 0.025 mV | 0.012 mV (ss_hot, 105 C) | schematic, vmon |
+| drift monitor current, en high and en low (-40, 105 C) | at most 20 uA, 500 nA | 11.26 uA, 31.9 nA | 8.65 uA, 8.6 nA | 14.69 uA, 196.5 nA | 5.31 uA (ff_cold, -40 C), 303.5 nA (ff_cold, 105 C) | schematic, vmon |
+| detector reset overlap | 100 to 400 ps | 245.3 ps | 309.5 ps | 197.2 ps | 90.5 ps (ss_hot) | extracted, overlap, `signoff/pfd.toml` |
+| pump up against down current at vc_mid | at most 8% | 5.35% | 5.02% | 5.67% | 2.33 points (ff_cold) | extracted, match, `signoff/cp.toml` |
+| ring in band 15 at vc_hi (-40, 105 C) | at least 800 MHz | 1012.96 MHz | 813.90 MHz | 1175.66 MHz | 13.90 MHz (ss_hot, -40 C) | extracted ring with schematic buffers, top, `signoff/vco.toml` |
+| phase buffer rising against falling delay | at most 2 ps | 0.63 ps | 3.82 ps (missed) | 1.14 ps | -1.82 ps (ss_hot) | extracted, match, `signoff/buf.toml` |
+| Cell | Script | Size | Devices | Checks |
+| pll_pfd | layout/pll_pfd.tcl | 18.8 x 11.9 um | 26 | Magic and KLayout DRC clean, Netgen LVS match, `signoff/pfd.toml` |
+| pll_cp | layout/pll_cp.tcl | 83.2 x 132.5 um | 73 and 12 shorted dummies | Magic and KLayout DRC clean, Netgen LVS match, `signoff/cp.toml` |
+| pll_vco | layout/pll_vco.tcl | 67.0 x 87.8 um | 145 | Magic and KLayout DRC clean, Netgen LVS match, `signoff/vco.toml` |
+| pll_buf | layout/pll_buf.tcl | 6.775 x 10.85 um | 10 | Magic and KLayout DRC clean, Netgen LVS match, eight cells abutted DRC clean, `signoff/buf.toml` |
+| Cell | Ports | Function |
+| pll_refrx | in out vdda vssa | two-inverter receiver for the reference after its 50 ohm source |
+| pll_bias | en iref_cp vc_lo vc_ml vc_mid vc_mh vc_hi vdda vssa | beta multiplier with start-up, unit current sunk from the pump's `iref`, res_high_po ladder at 0.30, 0.42, 0.47, 0.52 and 0.64 of vdda |
+| pll_pfd | fref fdiv hold up upb dn dnb vdda vssa | full-range TSPC detector with reset device mr1 in each flip-flop and a pseudo-NOR reset; `hold` forces reset |
+| pll_cp | up upb dn dnb trim0..trim3 iref vctrl vdda vssa | current-amplifier pump, Icp = I_unit x (trim + 1); up current from repeated 4 um nfet legs into the pfet mirror input, down current from repeated 4 um pfet legs into the nfet mirror input, both inputs kept on by the standby |
+| pll_lf | vctrl pre_lo pre_ml pre_mid pre_mh pre_hi vc_lo vc_ml vc_mid vc_mh vc_hi vdda vssa | R1 = 11.9 kohm with C1 = 26.7 pF, C2 = 1.78 pF; lvt preset gates from the zero node to the ladder taps |
+| pll_vco | vctrl band0..band3 n0..n7 vdda vssa | four-stage pseudo-differential ring, nfet-starved, 4-bit switched MIM bank on every node; a hold nfet across each bank capacitor keeps an off bottom plate at its node's mean |
+| pll_buf | in out tap vdda vssa | phase buffer of two inverters (pfet/nfet 5.6/3 um, then 6.2/2.8 um with hvt pfets), so out follows in; the tap inverter (0.84/0.42 um) is driven from the first stage, so the tap follows in as well |
+| pll_div | clk n_sel0 n_sel1 fdiv vdda vssa | TSPC divide by 5 + n_sel, modulus taken at the terminal count |
+| pll_vmon | vctrl en low high vdda vssa | drift monitor: two comparators against taps of its own 360 kohm res_high_po ladder, asserting trips at 0.310 and 0.631 of vdda (15 to 22 mV inside vc_lo and vc_hi), 4 mV of hysteresis switched in the ladder, 8 to 15 uA, both outputs 0 with en low |
+| Port | Dir | Meaning |
+| fref | in | 100 MHz reference |
+| rst_n | in | active-low reset, asserted asynchronously, released through two flip-flops in each clock domain |
+| cfg_we, cfg_rate[1:0] | in | register write, sampled on the rising fref edge |
+| fdiv | in | divider output |
+| band[3:0], trim[3:0], n_sel[1:0] | out | codes in use, changed only while hold is asserted |
+| hold | out | detector held in reset, asserted from reset through calibration and each code reload |
+| pre_lo, pre_ml, pre_mid, pre_mh, pre_hi | out | one-hot filter preset to a ladder tap, or none |
+| en | out | bias enable, low in reset |
+| vmon_low, vmon_high | in | asynchronous outputs of pll_vmon, vctrl below its low tap and above its high tap |
+| lock | out | eight 32-cycle windows from release, the last four without a slip, and after a slip in lock ten clean windows; low while cal_fail is set or the reference is stopped |
+| lol | out | sticky: two slips in lock, a stopped reference, or no lock within 32 windows of release; cleared by a write or reset |
+| cal_fail | out | the rate in use failed calibration, following the rate register with no stale cycle |
+| drift | out | sticky: the monitor tripped in lock, so every rate is searched again at its next write; cleared by a write or reset |
+| Register field | Reset | Codes |
+| cfg_rate[1:0] | 3 | 0: N = 5 (500 MHz), 1: N = 6 (600 MHz), 2: N = 7 (700 MHz), 3: N = 8 (800 MHz) |
+| Port | Dir | Meaning |
+| ref_in | in | 100 MHz reference |
+| rst_n | in | active-low reset of the logic, asynchronous |
+| cfg_we, cfg_rate[1:0] | in | rate write, sampled on the rising ref_in edge (0 to 3 for 500 to 800 MHz) |
+| ph[7:0] | out | ph0 to ph7 of the core, 45 degrees apart in that order, 50% duty |
+| lock, lol, cal_fail | out | lock, sticky loss of lock, calibration failed for the rate in use |
+| drift | out | sticky drift flag of the monitor, modelled as two ideal comparators of the model's vctrl at `VMON_LOW_V` and `VMON_HIGH_V` of the include |
+| band[3:0], trim[3:0] | out | codes in use, for observation |
+| Parameter, define or plusarg | Default | Meaning |
+| `HEBE_STROBE_PARAMS` (define) | `"hebe_strobe_tt.svh"` | include with the corner's figures |
+| `BAND_SCALE` (parameter) | 1.0 | test hook of the model, every band's frequency scaled |
+| `+hebe_strobe_band_scale=X` | none | the same hook at run time, over the parameter |
+| Figure | Cycles | Time |
+| reset release to lock at 800 MHz | 8960 | 89.60 us |
+| reset release to the end of calibration | 8632 | 86.32 us |
+| calibration of 500, 600, 700 and 800 MHz | 2106, 2109, 2106 and 2109 | 21.06 to 21.09 us |
+| write to lock, every rate change | 328 | 3.28 us |
+| stored band and trim, 500 to 800 MHz | 8 and 2, 10 and 5, 12 and 2, 13 and 5 |  |
+| Bench | Cells | Prints |
+| bands | bias, vco, buf | all 16 bands at the ladder's own vc_lo and vc_hi, vco_top_mhz, vco_bottom_mhz, band_overlap_pct, Kvco, power |
+| loop | every leaf | locked, static_phase_error_ps, offset drift before the step and at the end, ref_spur_dbc, power_mw, model_error_pct, the nominal code and the stored code with the least pump current that it runs, device count |
+| blocks | every leaf | pump figures (currents over trim, window and temperature, idle current, pulse transfer on the core's wiring, cp_settle_cycles), detector figures, each preset gate's conductance against the voltage across it with preset_gate_error_mv, the tuning curves of all 16 bands, the pump's charge delay, and from the model bandwidth_mhz and phase_margin_deg for every code that the logic can store, relock_us for every pair of stored 500 and 800 MHz codes, failed_outcomes, and the estimated rj_rms_ps at 800 MHz with its share by source from the ring's impulse sensitivity and the blocks' `.noise` |
+| latch | vco, buf | whether the ring leaves its common-mode latched state, at both temperature ends |
+| drift | vco, buf | drift_pct of the ring with vctrl held near 800 MHz, 100 ns to 3 us after start and after a band change |
+| preset | bias, lf | preset_settle_ns from the opposite tap, preset_leak_na, the preset time constant |
+| logic | none (Icarus) | failures and reset_unknowns of the cocotb bench in `tests/logic/`, closed around the loop model at the three corners' parameter files, the generated file of ss, 1.71 V, -40 C (`tests/cases/params_ss_cold.toml`) and a synthetic file |
+| flow | none (OpenROAD, sky130hd) | setup_slack_ns (slow corner), hold_slack_ns (fast corner) and violations (routing and antenna) of the routed `pll_ctrl`, with the routed netlist proven equal to synthesis |
+| phases | vco, buf, div, mux4_1 | spacing_error_ps, the largest distance of any adjacent phase spacing from 156.25 ps over 20 cycles, rising and falling edges, with four whole mux4_1 cells on every phase and the real divider, vctrl set by secant runs to within 0.05% of 800 MHz |
+| bandhold | every leaf, vmon | band_hold_margin_pct, the least distance of each rate inside the reach of every band that the logic can store at the other temperature end, and for each stored code bandwidth_other_end_mhz and phase_margin_other_end_deg from the model on the band's curve, the pump's unit currents and the filter measured at the other end, with the pulse gain and charge delay at the corner's own temperature. It also measures the asserting trips of `pll_vmon` at both ends with the vmon bench's ramps and gives vmon_trip_margin_mv, the least distance of each stored code's lock point inside those trips at the calibration end and at the other end, and bandwidth_to_trip_mhz and phase_margin_to_trip_deg from the model with the loop locked on the band's own curve at the lock point and at each trip, pump and filter at that end |
+| pump | refrx, bias, pfd, cp, lf, buf, div | cp_zero_offset_low_trim_ps, the detector-input offset at which the drawn detector and pump deliver no charge, at the lowest trim that the logic can store, run at -40 and 105 C |
+| vmon | bias, lf, vmon | vmon_low_inside_mv and vmon_high_inside_mv (each output's asserting trip from the bias ladder's own vc_lo and vc_hi), the four trips, the hysteresis, the supply current with en high and low, the kick on vctrl over C2 and the load on vctrl; each trip from a 0.1 V/us ramp and two slower passes |
+| tuning | bias, vco, buf | every band at seven control voltages across the pump window (`make tuning`, not run in CI) |
+| overlap (pfd.toml) | pll_pfd, extracted | pfd_overlap_ps with fref and fdiv together, loaded by the pump's switches |
+| match (cp.toml) | pll_cp, extracted | cp_mismatch_pct, up against down current at vc_mid, trim 4 |
+| Patch | Slip | Caught by |
+| tests/faults/pump_output_narrow.patch | pump output mirror at a quarter of its width in the schematic | LVS of pll_cp (`signoff/cp.toml`); in `signoff/pll.toml` it aims at loop_bandwidth and is a listed miss, since every bench there simulates the drawn pump |
+| tests/faults/filter_r1_short.patch | filter resistor drawn a quarter of its length | loop_bandwidth (model) |
+| tests/faults/band_bank_swap.patch | capacitor sizes of bank bits 1 and 2 swapped | band_overlap |
+| tests/faults/band_search_inverted.patch | band search comparison inverted | logic_bench |
+| tests/faults/pfd_dnb_via_open.patch | the via from the dnb output to its pin left out of the detector's script | LVS of pll_pfd |
 
 Band hold is missed at ff_cold, where a code stored at -40 C does not reach its rate at 105 C, so at
 this corner a part calibrated cold cannot hold every rate once the die is hot until that rate is

@@ -71,3 +71,11 @@ model's curve need, now run together after the search and are recorded in the or
 `signoff sim -j 1 signoff/pll.toml loop --corner tt` with two at a time, beside the fault stage of
 that CI run (load 11 to 15): locked 1, settled before the step, static phase error 20.322 ps, spur
 -74.27 dBc, model against transistors 7.53%, offset drift at the end -4.55 ps, 24.8 minutes.
+
+## In CI
+
+With eight sign-off runs at a time the bench took 30.8 to 31.5 minutes a corner (CI run of
+733ad87) and 29.8 to 37.7 (b955eb6), at a load of 13 to 17. With six at a time, and the taps of the
+kept band fetched together, it took 16.8 to 21.2 minutes (CI run of a88ed05,
+`doc/runs/2026-12-24-ci-16.md`), with the figures above but for ff_cold, where the tap runs start
+in another order: 2.863 ps and 4.47%.
