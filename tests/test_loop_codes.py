@@ -68,18 +68,22 @@ def test_taps_of_the_kept_band_are_fetched_ahead():
 
 
 def test_prefetch_records_in_the_order_given(monkeypatch):
-    import time
+    import threading
 
     bench = load_bench()
     for name, value in {"SIGNOFF_CORNER": "tt", "SIGNOFF_VDD": "1.8", "SIGNOFF_TEMP": "27"}.items():
         monkeypatch.setenv(name, value)
     ends = []
+    others_done = threading.Event()
 
     class Timed(bench.Oscillator):
         def _open_loop(self, name, band, vctrl, tap=None):
             # the first point ends last, so the runs end out of order
-            time.sleep(0.3 if tap == "lo" else 0.0)
+            if tap == "lo":
+                assert others_done.wait(timeout=10.0)
             ends.append(tap)
+            if len(ends) == 2:
+                others_done.set()
             wave = {f"v(x1.vc_{other})": [0.0, 1.0 + band + (tap == other)] for other in bench.RATIOS}
             return 1e6 * band + OFFSETS[tap], wave
 
