@@ -25,7 +25,7 @@ build/layout/%.gds: layout/%.tcl $(wildcard layout/lib/*.tcl)
 	test -s $@
 
 # Six runs at a time, since most benches run two or three simulations each: eight runs put a load of
-# 13 to 16 on eight cores and gave the loop bench 2.0 to 2.5 times its time beside fewer runs.
+# 13 to 17 on eight cores and gave the loop bench 2.0 to 2.5 times its time beside fewer runs.
 SIGNOFF_JOBS ?= 6
 
 # every configuration runs, and the first failure is the exit status

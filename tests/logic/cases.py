@@ -344,6 +344,16 @@ for _name in settling_files():
     globals()[f"lock_settled_{_name}"] = settled_case(_name)
 
 
+async def reference_back(bench):
+    """fref restarted: lock returns settled, lol stays up, and no rate is stale."""
+    bench.reference = True
+    await relock_settled(bench, bench.cycle, "after fref returned")
+    if not bench.state["lol"]:
+        bench.fail("lol cleared when lock returned")
+    if bench.internal("stale"):
+        bench.fail(f"stale rates {bench.internal('stale'):04b} after a stopped reference")
+
+
 @cocotb.test()
 async def reference_returns(dut):
     """fref stops for 2 us at 700 MHz and returns: lol is set and stays, lock returns once settled without
@@ -355,12 +365,7 @@ async def reference_returns(dut):
     await bench.run(200)
     if bench.state["lock"] or not bench.state["lol"]:
         bench.fail(f"fref stopped 2 us: lock {bench.state['lock']}, lol {bench.state['lol']}")
-    bench.reference = True
-    await relock_settled(bench, bench.cycle, "after fref returned")
-    if not bench.state["lol"]:
-        bench.fail("lol cleared when lock returned")
-    if bench.internal("stale"):
-        bench.fail(f"stale rates {bench.internal('stale'):04b} after a stopped reference")
+    await reference_back(bench)
     report(bench, "reference_returns")
 
 
@@ -431,12 +436,7 @@ async def reference_returns_after_slip(dut):
     await bench.until(lambda _: bench.internal("window_timer") == 1, LOCK_WINDOW + 1)
     bench.reference = False
     await bench.run(STOP_CYCLES)
-    bench.reference = True
-    await relock_settled(bench, bench.cycle, "after fref returned")
-    if not bench.state["lol"]:
-        bench.fail("lol cleared when lock returned")
-    if bench.internal("stale"):
-        bench.fail(f"stale rates {bench.internal('stale'):04b} after a stopped reference")
+    await reference_back(bench)
     report(bench, "reference_returns_after_slip")
 
 
