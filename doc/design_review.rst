@@ -827,8 +827,10 @@ form of the fine control and tracking was read again by one more reviewer (W1 to
      - 15.0 to 16.4 minutes a corner beside other runs, static phase error and spur at ff_cold
        within 0.17 ps and 0.03 dB of the long run (``doc/runs/2026-12-24-loop-quiet-start.md``);
        16.8 to 21.2 minutes a corner in the CI run of a88ed05 with six sign-off runs at a time,
-       against a limit of 60 (``doc/runs/2026-12-24-ci-16.md``). The whole CI run took 68.2
-       minutes, over the 45 asked, and stays listed as ``ci_time``.
+       against a limit of 60 (``doc/runs/2026-12-24-ci-16.md``), and 14.1 to 16.0 in the CI run
+       of 2e7cd62 (``doc/runs/2026-12-24-ci-17.md``). That whole CI run took 53.9 minutes, over
+       the 45 asked, near the 53 minutes of eight busy cores that the benches' processor time
+       gives (``doc/runs/2026-12-24-bench-cpu.md``), and stays listed as ``ci_time``.
    * - V5
      - This table lost C1 to C11 and everything after D8, about 700 lines, and the README lost
        its table of the project's own rows with each row's least margin, in one commit whose

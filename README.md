@@ -34,8 +34,8 @@ The first command installs the Python packages and runs the closed transistor lo
 corner (19.5 minutes from a fresh clone beside other runs, `doc/runs/2026-12-24-loop-quiet-start.md`). The second runs the unit tests, draws the four
 layouts (`make layout`, into `build/layout/`) and then runs `signoff run` on every configuration in
 `signoff/`: `pll.toml` (every bench at every corner and its planted faults), `pfd.toml`, `cp.toml`,
-`vco.toml` and `buf.toml` (DRC, LVS, extraction and one row of each drawn block). The whole takes about an hour on
-eight cores.
+`vco.toml` and `buf.toml` (DRC, LVS, extraction and one row of each drawn block). The whole took 54 minutes on
+eight cores in the CI run of 2e7cd62 (`doc/runs/2026-12-24-ci-17.md`).
 
 The project needs `signoff`, the sign-off command installed on this machine, with ngspice 45,
 Magic, Netgen and KLayout, the SKY130 kit under `$PDK_ROOT`, the OpenROAD flow under `$FLOW_HOME` with
@@ -46,7 +46,7 @@ parts that are not met or not built yet.
 
 ## Results
 
-Every figure below comes from the CI run of a88ed05 (`doc/runs/2026-12-24-ci-16.md`), a clean
+Every figure below comes from the CI run of 2e7cd62 (`doc/runs/2026-12-24-ci-17.md`), a clean
 clone's `.ci/run`, which exited 0 with every failed item listed in `signoff/pending`. The detector,
 pump, ring oscillator and phase buffers are their extracted layouts and the other blocks their
 schematics, and model figures are from the loop model with its parameters from the blocks bench at
@@ -100,8 +100,8 @@ rows of the drawn blocks' own configurations.
 
 The loop ran the stored 800 MHz code with the least pump current: band 13 trim 4 at tt, band 15
 trim 4 at ss_hot and band 10 trim 3 at ff_cold, and it settled before the reference step at every
-corner. The loop bench took 16.8 to 21.2 minutes a corner beside the other runs, against its limit
-of 60 (`doc/runs/2026-12-24-ci-16.md`).
+corner. The loop bench took 14.1 to 16.0 minutes a corner beside the other runs, against its limit
+of 60 (`doc/runs/2026-12-24-ci-17.md`).
 
 The drawn ring runs at 0.62 to 0.64 of its bare schematic (`doc/runs/2026-12-23-vco-layout.md`), so
 its devices were doubled and its bank enlarged. The phase buffer is two stages whose first stage

@@ -114,7 +114,7 @@ The following cases are not covered by the logic:
 
 ## Characteristics
 
-Every figure of this section comes from the CI run of a88ed05 (run record "CI run of a88ed05",
+Every figure of this section comes from the CI run of 2e7cd62 (run record "CI run of 2e7cd62",
 `.ci/run` on a clean clone), with the two-stage phase buffer, K0 = 84 and the loop bench started
 from the model's quiet start, unless the text names another run. The
 rows that the design misses are listed in `signoff/pending`.
