@@ -13,7 +13,9 @@ minutes), against 68.2 for a88ed05 (`doc/runs/2026-12-24-ci-16.md`).
 | pytest | 331 passed in 73 s | beside the sign-off |
 
 Every failed item is listed in `signoff/pending`, and the fault pump_output_narrow is the listed
-miss. No listed row passed. Every figure of `build/signoff/pll/spec/values.csv` and of the loop and
+miss. No listed row passed. The detector, pump, ring and phase buffers ran as their extracted layouts and the
+other blocks as schematics; the model rows come from the loop model on the blocks bench's parameters
+at each corner. Every figure of `build/signoff/pll/spec/values.csv` and of the loop and
 band-hold logs equals the CI run of a88ed05: the loop rows (static phase error 20.322, 52.331 and
 2.863 ps, spur -74.27, -75.73 and -66.46 dBc, model against transistors 7.53, 5.34 and 4.47%,
 power 7.2941 mW at tt), band_hold (2.27, 1.64 and -6.13%), the drift and to-trip rows, the pump
