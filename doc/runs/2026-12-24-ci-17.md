@@ -60,3 +60,11 @@ of each bench at tt (`doc/runs/2026-12-24-bench-cpu.md`), taken for every corner
 configuration at about 424 processor-minutes, 39 minutes of eight busy cores for the spec stage and
 14 for the faults. This run's 40.2 and 13.0 minutes are that close, so the stages kept the cores
 nearly full, and a shorter CI needs less simulation. The item stays listed as `ci_time`.
+
+## Second run, e841e52
+
+A clean clone of e841e52, whose only change to 2e7cd62's sources is a comment in
+`signoff/pll.toml`, ran `.ci/run` the same way (`rm -rf ../clean-ci && git clone . ../clean-ci`).
+It exited 0 after 3383 s (56.4 minutes): spec stage 2474 s, faults 876 s, pytest 331 passed, the
+same verdicts, and the same loop, band-hold and pump offset figures as above. The two runs of the
+same sources differ by 2.5 minutes.
