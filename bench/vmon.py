@@ -11,7 +11,7 @@ from hebe.netlist import subcircuits  # noqa: E402
 # near the monitor's trips as ratios of vdda, where the first ramp slows down
 LOW_TRIP = 0.3106
 HIGH_TRIP = 0.6309
-HYSTERESIS = 0.0025
+HYSTERESIS = 0.0008
 MID = 0.47
 SPAN = 0.030
 SOURCE = 1e3
@@ -27,6 +27,9 @@ FAST = 0.5e6
 COARSE = 0.1e6
 PASSES = ((10e3, 0.025, 0.003), (1e3, 0.002, 0.0015))
 FAR = 0.035
+TAPS = {"low": "reflo", "high": "refhi"}
+# the tap is read before the output's own hysteresis can move it
+TAP_GUARD = 20e-9
 KICK_SPAN = 100e-9
 KICK_GUARD = 15e-9
 MIM_F_PER_UM2 = 2e-15
@@ -98,14 +101,17 @@ xlow low vdda 0 logic_input
 xhigh high vdda 0 logic_input
 
 .ic v(vctrl)={ramp.points[0][1]:.5f} v(xlf.nz)={ramp.points[0][1]:.5f}
-.save v(vctrl) v(low) v(high) v(vc_lo) v(vc_hi) i(vsense) i(vmon)
+.save v(vctrl) v(low) v(high) v(vc_lo) v(vc_hi) v(xvmon.reflo) v(xvmon.refhi) i(vsense) i(vmon)
 .tran {STEP:.2e} {ramp.now:.4e} 0 {STEP:.2e}
 .end
 """
 
 
 def refine(vdd, output, edge, coarse, name, temp=None):
-    """The trip again from just before it on slower ramps; the control keeps its direction."""
+    """The trip again from just before it on slower ramps; the control keeps its direction.
+
+    Returns the trip and the comparator's own tap just before the output moved.
+    """
     falling = (output == "low") == (edge == "rise")
     sign = 1 if falling else -1
     found = coarse
@@ -124,14 +130,16 @@ def refine(vdd, output, edge, coarse, name, temp=None):
             raise measure.MeasurementError(f"{edges.size} {edge} edges of {output} in pass {index} near "
                                            f"{1e3 * found:.1f} mV, one on the slow ramp expected")
         found = float(np.interp(edges[0], time, wave["v(vctrl)"]))
-    return found
+        tap = float(np.interp(edges[0] - TAP_GUARD, time, wave[f"v(xvmon.{TAPS[output]})"]))
+    return found, tap
 
 
-def find_trips(vdd, edges=("rise", "fall"), temp=None, off=False, prefix=""):
+def find_trips(vdd, edges=("rise", "fall"), temp=None, off=False, prefix="", taps=None):
     """The survey run and each output's trips read off it, then refined on slower ramps.
 
     Returns the survey's ramp, windows and vectors, and {output: {edge: volts}}. With off, the
-    monitor is disabled for the survey's last OFF.
+    monitor is disabled for the survey's last OFF. A dict given as taps receives the comparator's
+    own tap at each trip, keyed as the trips.
     """
     ramp, windows = survey(vdd)
     disable = ramp.now - OFF if off else None
@@ -139,8 +147,11 @@ def find_trips(vdd, edges=("rise", "fall"), temp=None, off=False, prefix=""):
     found = {}
     for start, stop, output in windows:
         coarse = vmon.trip_points(wave["time"], wave["v(vctrl)"], wave[f"v({output})"], vdd / 2, start, stop)
-        found[output] = {edge: refine(vdd, output, edge, coarse[edge], f"{prefix}{output}_{edge}", temp)
-                         for edge in edges}
+        refined = {edge: refine(vdd, output, edge, coarse[edge], f"{prefix}{output}_{edge}", temp)
+                   for edge in edges}
+        found[output] = {edge: trip for edge, (trip, _) in refined.items()}
+        if taps is not None:
+            taps[output] = {edge: tap for edge, (_, tap) in refined.items()}
     return ramp, windows, wave, found
 
 
@@ -156,7 +167,8 @@ def filter_c2():
 
 def main():
     vdd = sim.corner()["vdd"]
-    ramp, windows, wave, trips = find_trips(vdd, off=True)
+    taps = {}
+    ramp, windows, wave, trips = find_trips(vdd, off=True, taps=taps)
     time, control = wave["time"], wave["v(vctrl)"]
     enabled = time < ramp.now - OFF
     bottom = float(np.mean(wave["v(vc_lo)"][enabled]))
@@ -174,6 +186,11 @@ def main():
     print(f"vmon_high_assert_ratio = {trips['high']['rise'] / vdd:.5f}")
     print(f"vc_lo_ratio = {bottom / vdd:.5f}")
     print(f"vc_hi_ratio = {top / vdd:.5f}")
+
+    # asserting trip less the comparator's own tap in the same run, so the ladder's mismatch stays out
+    for output in ("low", "high"):
+        print(f"vmon_{output}_offset_mv = {1e3 * (trips[output]['rise'] - taps[output]['rise']):.3f}")
+        print(f"vmon_{output}_tap_ratio = {taps[output]['rise'] / vdd:.5f}")
 
     # supply current with vctrl at vc_mid, on and then off
     supply = -wave["i(vmon)"]
