@@ -175,7 +175,7 @@ from it by `doc/plots/layout.py` through `$PYTHON_EXE`.
 | pll_vco | vctrl band0..band3 n0..n7 vdda vssa | four-stage pseudo-differential ring, nfet-starved, 4-bit switched MIM bank on every node; a hold nfet across each bank capacitor keeps an off bottom plate at its node's mean |
 | pll_buf | in out tap vdda vssa | phase buffer of two inverters (pfet/nfet 5.6/3 um, then 6.2/2.8 um with hvt pfets), so out follows in; the tap inverter (0.84/0.42 um) is driven from the first stage, so the tap follows in as well |
 | pll_div | clk n_sel0 n_sel1 fdiv vdda vssa | TSPC divide by 5 + n_sel, modulus taken at the terminal count |
-| pll_vmon | vctrl en low high vdda vssa | drift monitor: two comparators against taps of its own 360 kohm res_high_po ladder, asserting trips at 0.310 and 0.631 of vdda (15 to 22 mV inside vc_lo and vc_hi), 4 mV of hysteresis switched in the ladder, 8 to 15 uA, both outputs 0 with en low |
+| pll_vmon | vctrl en low high vdda vssa | drift monitor: two comparators against taps of its own 360 kohm res_high_po ladder, asserting trips at 0.310 and 0.631 of vdda (15 to 22 mV inside vc_lo and vc_hi), 1.5 mV of hysteresis switched in the ladder, 8 to 15 uA, both outputs 0 with en low |
 
 The band code rises with frequency, and code 15 has every bank capacitor off. Only ph0's tap drives
 the divider, and every ring node sees only the first stage of its buffer, which also drives the
@@ -390,7 +390,7 @@ and `$fatal` on failure, and `tests/test_package.py` runs both cases in CI (abou
 | phases | vco, buf, div, mux4_1 | spacing_error_ps, the largest distance of any adjacent phase spacing from 156.25 ps over 20 cycles, rising and falling edges, with four whole mux4_1 cells on every phase and the real divider, vctrl set by secant runs to within 0.05% of 800 MHz |
 | bandhold | every leaf, vmon | band_hold_margin_pct, the least distance of each rate inside the reach of every band that the logic can store at the other temperature end, and for each stored code bandwidth_other_end_mhz and phase_margin_other_end_deg from the model on the band's curve, the pump's unit currents and the filter measured at the other end, with the pulse gain and charge delay at the corner's own temperature. It also measures the asserting trips of `pll_vmon` at both ends with the vmon bench's ramps and gives vmon_trip_margin_mv, the least distance of each stored code's lock point inside those trips at the calibration end and at the other end, and bandwidth_to_trip_mhz and phase_margin_to_trip_deg from the model with the loop locked on the band's own curve at the lock point and at each trip, pump and filter at that end |
 | pump | refrx, bias, pfd, cp, lf, buf, div | cp_zero_offset_low_trim_ps, the detector-input offset at which the drawn detector and pump deliver no charge, at the lowest trim that the logic can store, run at -40 and 105 C |
-| vmon | bias, lf, vmon | vmon_low_inside_mv and vmon_high_inside_mv (each output's asserting trip from the bias ladder's own vc_lo and vc_hi), the four trips, the hysteresis, the supply current with en high and low, the kick on vctrl over C2 and the load on vctrl; each trip from a 0.1 V/us ramp and two slower passes |
+| vmon | bias, lf, vmon | vmon_low_inside_mv and vmon_high_inside_mv (each output's asserting trip from the bias ladder's own vc_lo and vc_hi), the four trips, the hysteresis, each comparator's offset against its own tap and the tap, the supply current with en high and low, the kick on vctrl over C2 and the load on vctrl; each trip from a 0.1 V/us ramp and two slower passes |
 | tuning | bias, vco, buf | every band at seven control voltages across the pump window (`make tuning`, not run in CI) |
 | overlap (pfd.toml) | pll_pfd, extracted | pfd_overlap_ps with fref and fdiv together, loaded by the pump's switches |
 | match (cp.toml) | pll_cp, extracted | cp_mismatch_pct, up against down current at vc_mid, trim 4 |
