@@ -5,10 +5,10 @@ trip and a regular nfet pair of 12/0.5 for the high trip, each with a 4/4 lvt pf
 second stage) and its 360 kohm ladder. Its two hysteresis segments at the foot of the ladder were
 cut from 2.91 and 6.38 squares to 1.80 squares at twice the width (low) and 1.71 squares (high),
 and the segment below the low tap grew by 4.67 squares, so the taps that set the asserting trips
-stay where they were. Each segment's contact heads add about 0.5 mV to its step, which the new
-lengths include. Every figure below is from schematic netlists (bias ladder, filter and monitor),
-run on the tree of this record's commit after `make layout`, with the cores pinned by
-`taskset -c 5-6`.
+stay where they were. Each segment's contact heads add a fixed 0.5 to 1 mV to its step, which the
+new lengths include. Every figure below is from schematic netlists (bias ladder, filter and
+monitor), run on the netlist and bench of commit 2ab2e9a after `make layout`, with the cores pinned
+by `taskset -c 5-6`.
 
 ## Method
 
@@ -22,10 +22,10 @@ offset includes the lag of the 1 mV/us ramp, about 0.1 mV.
 
 | Command | Runs | Wall time |
 |---|---|---|
-| `signoff sim signoff/pll.toml vmon -j 2 --corner tt --out build/signoff/vmon-tt` | -40 and 105 C, 20 mismatch samples at 27 C | about 2.0 min |
+| `signoff sim signoff/pll.toml vmon -j 2 --corner tt --out build/signoff/vmon-tt` | -40 and 105 C, 20 mismatch samples at 27 C | about 2 min |
 | `signoff sim signoff/pll.toml vmon -j 2 --corner ss_hot --out build/signoff/vmon-ss_hot` | -40 and 105 C, 20 mismatch samples at 105 C | 2.0 min |
 | `signoff sim signoff/pll.toml vmon -j 2 --corner ff_cold --out build/signoff/vmon-ff_cold` | -40 and 105 C, 20 mismatch samples at -40 C | 2.0 min |
-| `signoff sim signoff/pll.toml vmon -j 2 --corner tt --at temp=27 --out build/signoff/vmon-base-tt` | the parent commit, 27 C, 20 samples | 112 s |
+| `signoff sim signoff/pll.toml vmon -j 2 --corner tt --at temp=27 --out build/signoff/vmon-base-tt` | the parent commit's netlist with this bench, 27 C, 20 samples | 112 s |
 | `python3 -m pytest -q tests/test_vmon.py` | | 10 passed |
 
 ## Trips, hysteresis, kick and current, no mismatch
@@ -116,7 +116,16 @@ its row. Attempt 3 reached the sigma the rows need but loaded vctrl with 0.7 pF,
 filter's C2, and broke the kick, the hysteresis and the bench's trip search. The note on the
 monitor's offset against its kick gives the cause.
 
+## Band hold
+
+The band-hold bench reads the asserting trips through the vmon bench's trip search, so it was run
+once at tt on the same netlist: `signoff sim signoff/pll.toml bandhold -j 2 --corner tt --out
+build/signoff/bandhold-tt`, 239 s. The trips read 0.5583 and 1.1351 V cold and 0.5594 and 1.1357 V
+hot, vmon_no_trip met at 148.04 mV (148.08 mV in the CI run of 2e7cd62), band_hold at 2.27%, and
+the drift and to-trip rows missed with the figures that the pending list already gives (1.572 to
+6.294 MHz, 48.38 deg).
+
 ## Not run
 
-The loop, band-hold and crossings benches were not run on the new hysteresis. The band-hold bench
-reads the asserting trips through the vmon bench's trip search, whose results did not change.
+The loop and crossings benches, and the band-hold bench at ss_hot and ff_cold, were not run on the
+new hysteresis.
