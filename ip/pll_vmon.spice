@@ -16,8 +16,8 @@ xrhh tapa tapb vssa sky130_fd_pr__res_high_po w=1 l=1.71 $ high hysteresis, 1.5 
 xrbot tapb reflo vssa sky130_fd_pr__res_high_po w=1 l=344.67 $ low trip at 0.3089 vdda, 0.5 mv sigma over 1100 um2
 xrmid reflo refhi vssa sky130_fd_pr__res_high_po w=1 l=360.78
 xrtop refhi vdda vssa sky130_fd_pr__res_high_po w=1 l=417.11 $ high trip at 0.6295 vdda, 0.5 mv sigma
-xswl tapa lowb foot vssa sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ about 200 ohm, well under the segment
-xswh tapb high tapa vssa sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ about 150 ohm, well under the segment
+xswl tapa lowb foot vssa sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ about 200 ohm, counted in the 1.5 mv step
+xswh tapb high tapa vssa sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ about 150 ohm, counted in the 1.5 mv step
 
 * bias, about 1 ua
 xbp vbn vssa vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=12 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long pfet as the resistor
