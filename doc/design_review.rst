@@ -919,8 +919,13 @@ The lesser cases of the same review:
      - Steps of at most 0.25%, comparators of at most 3 mV offset and 2 mV hysteresis, a window
        from the measured gain curves with a margin of 1.5, and a ring redrawn to widen the
        straight span. In the plan; not built.
-     - Not yet: the to-trip rows at both window edges, and pll_vmon offset rows under mismatch
-       at 3 mV (the present mismatch rows judge the old trips against vc_lo and vc_hi).
+     - Rows vmon_low_hysteresis and vmon_high_hysteresis, met with 1.13 to 1.57 mV after the
+       monitor's hysteresis segments were cut; rows vmon_low_offset_mismatch and
+       vmon_high_offset_mismatch, missed and listed in ``signoff/pending`` (mean and three sigma
+       of -5.95 to 9.65 mV and -3.21 to 8.02 mV at tt), since a pair large enough for 3 mV
+       kicked vctrl past vmon_kick (``doc/runs/2026-12-25-vmon-offset.md``,
+       ``doc/failures/vmon-offset-input-area.md``). Not yet: the to-trip rows at both window
+       edges.
    * - W4
      - One instant step moves the detector-input phase by 33 to 568 ps, against 20 ps for a
        settled loop, which the DRAM side sees as phase wander.
