@@ -788,10 +788,14 @@ form of the fine control and tracking was read again by one more reviewer (W1 to
      - serious
      - A folded placement, each node's wire at most 25 fF and equal within 5%, buffers at their
        own columns, the ring sized again for power, and systematic spacing at most 1 ps on the
-       extracted cell. In the plan; the ring is not drawn again yet.
-     - Not yet: rows of ``signoff/vco.toml`` on the redrawn cell for the node wire and the
-       systematic spacing, with the ``bands`` and ``phases`` benches. Row
-       phase_spacing_corners holds 8 ps today (3.356 ps at ss_hot in the CI run of 16a609d).
+       extracted cell. In the plan. A folded layout of the unchanged ring gave 23.02 to 23.62 fF
+       on each node (2.53% apart), 918.53 MHz in band 15 at vc_hi at ss, 1.71 V, -40 C and 1.135 ps
+       of systematic spacing at tt, but lost band_hold at ss (-0.41%), so it is not on the main
+       line until the fine control is in the ring (``doc/runs/2026-12-25-folded-ring.md``,
+       ``doc/failures/vco-folded-band-hold-ss.md``).
+     - Not yet on the main line: rows node_wire and node_wire_spread of a ``wire`` bench come
+       with the folded layout. Row phase_spacing_corners holds 8 ps today (3.356 ps at ss_hot in
+       the CI run of 16a609d).
    * - V2
      - A reference that stops at a stale rate searches without a write: the logic's HOLD state
        applies the write's rule to a return from the watchdog, which gives about 21 us of
@@ -899,7 +903,9 @@ The lesser cases of the same review:
        fine reach upward where 64 steps of 0.1% give 6.4%.
      - serious
      - Nine bits, steps of 0.1 to 0.25%, the stored code within half a band step of mid-range,
-       each side at least abs(d) + 2% plus half a band step. In the plan; not built.
+       each side at least abs(d) + 2% plus half a band step. In the plan. Two schematic forms
+       reach 21 to 39% each way but step 0.04 to 0.29% across the code, so neither is on the
+       main line (``doc/runs/2026-12-25-fine-control.md``).
      - Not yet: row fine_reach, and row vmon_no_trip for the end of range.
    * - W2
      - Kvco at a fixed vctrl falls to 0.65 to 0.85 of its cold value hot at ss and tt, which takes
@@ -931,7 +937,9 @@ The lesser cases of the same review:
        settled loop, which the DRAM side sees as phase wander.
      - serious
      - Each step slewed over at least 10 us in lock, with the slew shorted under hold; the
-       decision wait covers the slew. In the plan; not built.
+       decision wait covers the slew. In the plan. The schematic forms slew 9.0 to 20.3 us from
+       10 to 90% with hold low and settle in 0.1 to 0.8 us with hold high
+       (``doc/runs/2026-12-25-fine-control.md``); not on the main line.
      - Not yet: a model row with one slewed step within 20 ps.
    * - W5
      - Tracking hides drift from the other rates: 500 MHz tracked hot and then 800 MHz written
