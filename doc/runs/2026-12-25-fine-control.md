@@ -56,10 +56,30 @@ nominal size. One direct ring run of the worst sample gave 0.0952% where 0.0975%
 With hold low the code 0 to 511 takes 16.7 us from 10 to 90%; with hold high a one-code carry
 overshoots and stays outside 10% of its step for 0.43 us.
 
+## Second form with the standing current on its own reference
+
+Commit 4ae1c80 gives xpbase a reference copy of its own that xfb does not reach, widens xfb from
+0.42 to 1.15 um and narrows xmfine, so the unit grows with the code (235 devices in the cell).
+
+| Step | tt, 27 C | ff 1.89 V, -40 C | ss 1.71 V, -40 C |
+|---|---|---|---|
+| 0 to 1 | 0.130% | 0.135% | 0.149% |
+| 31 to 32 | 0.119% | 0.119% | 0.136% |
+| 255 to 256 | 0.123% | 0.124% | 0.130% |
+| 351 to 352 | 0.120% | 0.116% | 0.116% |
+| 479 to 480 | 0.092% | 0.061% | 0.095% |
+| 510 to 511 | 0.098% | 0.065% | 0.119% |
+| reach at 0 and 511 | -25.8%, +38.2% | -25.9%, +33.2% | -29.3%, +40.0% |
+
+The thermometer boundary at 479 to 480 stays just under 0.1% at tt and ss, and at ff, -40 C the
+ring gains less frequency per microampere near 4 mA, so the top codes fall to 0.06%. Mismatch and
+the other temperature ends were not run on it.
+
 ## What is not met
 
-- Steps under 0.1% above about code 340 at every corner run, in both forms, because the standing
-  current follows the code (`doc/failures/vco-fine-step-profile.md`,
+- Steps under 0.1% above about code 340 at every corner run in the first two forms, because the
+  standing current follows the code, and under 0.1% at 479 to 480 at every corner and above about
+  code 416 at ff, -40 C in the third (`doc/failures/vco-fine-step-profile.md`,
   `doc/failures/vco-fine-ring-saturation.md`).
 - Settling under hold near code 0 (first form) and after a one-code carry (second form)
   (`doc/failures/vco-fine-hold-settling.md`).
