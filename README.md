@@ -35,7 +35,7 @@ corner (19.5 minutes from a fresh clone beside other runs, `doc/runs/2026-12-24-
 layouts (`make layout`, into `build/layout/`) and then runs `signoff run` on every configuration in
 `signoff/`: `pll.toml` (every bench at every corner and its planted faults), `pfd.toml`, `cp.toml`,
 `vco.toml` and `buf.toml` (DRC, LVS, extraction and one row of each drawn block). The whole took 54 minutes on
-eight cores in the CI run of 2e7cd62 (`doc/runs/2026-12-24-ci-17.md`).
+eight cores in the CI run of 27813a1 (`doc/runs/2026-12-25-ci-18.md`).
 
 The project needs `signoff`, the sign-off command installed on this machine, with ngspice 45,
 Magic, Netgen and KLayout, the SKY130 kit under `$PDK_ROOT`, the OpenROAD flow under `$FLOW_HOME` with
@@ -47,7 +47,9 @@ parts that are not met or not built yet.
 ## Results
 
 Every figure below comes from the CI run of 2e7cd62 (`doc/runs/2026-12-24-ci-17.md`), a clean
-clone's `.ci/run`, which exited 0 with every failed item listed in `signoff/pending`. The detector,
+clone's `.ci/run`, which exited 0 with every failed item listed in `signoff/pending`. The CI run of
+27813a1 (`doc/runs/2026-12-25-ci-18.md`), after the drift monitor's hysteresis was cut, gave the
+same figures for every row that both runs hold except the monitor's, whose rows below name it. The detector,
 pump, ring oscillator and phase buffers are their extracted layouts and the other blocks their
 schematics, and model figures are from the loop model with its parameters from the blocks bench at
 the same corner, on the same netlists. The least margin is the distance of the worst figure from
@@ -89,9 +91,9 @@ rows of the drawn blocks' own configurations.
 | model bandwidth from the lock point to each monitor trip, both ends, every stored code | 2 to 5 MHz | 1.572 to 6.294 MHz (missed) | 1.588 to 5.207 MHz (missed) | no value (missed) | -1.294 MHz (tt) | extracted and model, bandhold |
 | model phase margin from the lock point to each monitor trip, both ends, every stored code | at least 50 deg | 48.38 deg (missed) | 48.24 deg (missed) | no value (missed) | -1.76 deg (ss_hot) | extracted and model, bandhold |
 | pump zero offset at the lowest storable trim (-40, 105 C) | at most 100 ps | 24.68 ps | 181.51 ps at -40 C (missed) | 12.55 ps | -81.51 ps (ss_hot, -40 C) | extracted, pump |
-| drift monitor trips inside vc_lo and vc_hi (-40, 105 C) | at least 11 mV | 15.54 mV | 14.80 mV | 16.31 mV | 3.80 mV (ss_hot, 105 C) | schematic, vmon |
-| drift monitor trips inside the window, mean less three sigma of 20 samples | at least 0 mV | 9.44 mV | | | 9.44 mV (tt, high trip) | schematic, vmon |
-| drift monitor kick on vctrl (-40, 105 C) | at most 0.1 mV | 0.045 mV | 0.088 mV | 0.025 mV | 0.012 mV (ss_hot, 105 C) | schematic, vmon |
+| drift monitor trips inside vc_lo and vc_hi (-40, 105 C) | at least 11 mV | 15.58 mV | 14.85 mV | 16.35 mV | 3.85 mV (ss_hot, 105 C) | schematic, vmon, CI run of 27813a1 |
+| drift monitor trips inside the window, mean less three sigma of 20 samples | at least 0 mV | 9.48 mV | | | 9.48 mV (tt, high trip) | schematic, vmon, CI run of 27813a1 |
+| drift monitor kick on vctrl (-40, 105 C) | at most 0.1 mV | 0.053 mV | 0.097 mV | 0.032 mV | 0.003 mV (ss_hot, 105 C) | schematic, vmon, CI run of 27813a1 |
 | drift monitor current, en high and en low (-40, 105 C) | at most 20 uA, 500 nA | 11.26 uA, 31.9 nA | 8.65 uA, 8.6 nA | 14.69 uA, 196.5 nA | 5.31 uA (ff_cold, -40 C), 303.5 nA (ff_cold, 105 C) | schematic, vmon |
 | detector reset overlap | 100 to 400 ps | 245.3 ps | 309.5 ps | 197.2 ps | 90.5 ps (ss_hot) | extracted, overlap, `signoff/pfd.toml` |
 | pump up against down current at vc_mid | at most 8% | 5.35% | 5.02% | 5.67% | 2.33 points (ff_cold) | extracted, match, `signoff/cp.toml` |

@@ -169,9 +169,9 @@ The project's own rows:
 | model bandwidth from the lock point to each monitor trip, both ends, every stored code | 2 to 5 MHz | 1.572 to 6.294 MHz (missed) | 1.588 to 5.207 MHz (missed) | no value (missed) | -1.294 MHz (tt) | extracted and model, bandhold |
 | model phase margin from the lock point to each monitor trip, both ends, every stored code | at least 50 deg | 48.38 deg (missed) | 48.24 deg (missed) | no value (missed) | -1.76 deg (ss_hot) | extracted and model, bandhold |
 | pump zero offset at the lowest storable trim (-40, 105 C) | at most 100 ps | 24.68 ps | 181.51 ps at -40 C (missed) | 12.55 ps | -81.51 ps (ss_hot, -40 C) | extracted, pump |
-| drift monitor trips inside vc_lo and vc_hi (-40, 105 C) | at least 11 mV | 15.54 mV | 14.80 mV | 16.31 mV | 3.80 mV (ss_hot, 105 C) | schematic, vmon |
-| drift monitor trips inside the window, mean less three sigma of 20 samples | at least 0 mV | 9.44 mV |  |  | 9.44 mV (tt, high trip) | schematic, vmon |
-| drift monitor kick on vctrl (-40, 105 C) | at most 0.1 mV | 0.045 mV | 0.088 mV | 0.025 mV | 0.012 mV (ss_hot, 105 C) | schematic, vmon |
+| drift monitor trips inside vc_lo and vc_hi (-40, 105 C) | at least 11 mV | 15.58 mV | 14.85 mV | 16.35 mV | 3.85 mV (ss_hot, 105 C) | schematic, vmon, CI run of 27813a1 |
+| drift monitor trips inside the window, mean less three sigma of 20 samples | at least 0 mV | 9.48 mV |  |  | 9.48 mV (tt, high trip) | schematic, vmon, CI run of 27813a1 |
+| drift monitor kick on vctrl (-40, 105 C) | at most 0.1 mV | 0.053 mV | 0.097 mV | 0.032 mV | 0.003 mV (ss_hot, 105 C) | schematic, vmon, CI run of 27813a1 |
 | drift monitor current, en high and en low (-40, 105 C) | at most 20 uA, 500 nA | 11.26 uA, 31.9 nA | 8.65 uA, 8.6 nA | 14.69 uA, 196.5 nA | 5.31 uA (ff_cold, -40 C), 303.5 nA (ff_cold, 105 C) | schematic, vmon |
 | detector reset overlap | 100 to 400 ps | 245.3 ps | 309.5 ps | 197.2 ps | 90.5 ps (ss_hot) | extracted, overlap, `signoff/pfd.toml` |
 | pump up against down current at vc_mid | at most 8% | 5.35% | 5.02% | 5.67% | 2.33 points (ff_cold) | extracted, match, `signoff/cp.toml` |
