@@ -87,7 +87,7 @@ rows of the drawn blocks' own configurations.
 | band kept from one temperature end reaches its rate at the other, every stored code | at least 0% | 2.27% | 1.64% | -6.13% (missed) | -6.13 points (ff_cold) | extracted, bandhold |
 | model bandwidth at the other temperature end, every stored code | 2 to 5 MHz | 1.574 to 6.292 MHz (missed) | 1.784 to 4.325 MHz (missed) | 4.61 to 10.446 MHz (missed) | -5.446 MHz (ff_cold) | extracted and model, bandhold |
 | model phase margin at the other temperature end, every stored code | at least 50 deg | 48.39 deg (missed) | 50.97 deg | 39.00 deg (missed) | -11.00 deg (ff_cold) | extracted and model, bandhold |
-| lock point inside the drift monitor's asserting trips at both temperature ends, every stored code | at least 0 mV | 148.08 mV | 85.14 mV | no value (missed) | not measured at ff_cold | extracted, bandhold |
+| lock point inside the drift monitor's asserting trips at both temperature ends, every stored code | at least 0 mV | 148.04 mV | 85.11 mV | no value (missed) | not measured at ff_cold | CI run of 27813a1, extracted, bandhold |
 | model bandwidth from the lock point to each monitor trip, both ends, every stored code | 2 to 5 MHz | 1.572 to 6.294 MHz (missed) | 1.588 to 5.207 MHz (missed) | no value (missed) | -1.294 MHz (tt) | extracted and model, bandhold |
 | model phase margin from the lock point to each monitor trip, both ends, every stored code | at least 50 deg | 48.38 deg (missed) | 48.24 deg (missed) | no value (missed) | -1.76 deg (ss_hot) | extracted and model, bandhold |
 | pump zero offset at the lowest storable trim (-40, 105 C) | at most 100 ps | 24.68 ps | 181.51 ps at -40 C (missed) | 12.55 ps | -81.51 ps (ss_hot, -40 C) | extracted, pump |

@@ -15,14 +15,15 @@ segments, and `signoff/pll.toml` gained the monitor's offset and hysteresis rows
 
 Every failed item is listed in `signoff/pending`, and the fault pump_output_narrow is the listed
 miss. The detector, pump, ring and phase buffers ran as their extracted layouts and the other
-blocks as schematics. Every figure of `build/signoff/pll/report.json` outside the monitor's rows
-equals that of the earlier run: static phase error 52.331 ps at ss_hot, spur -66.46 dBc at ff_cold, power 7.2941 mW
+blocks as schematics. Every figure of `build/signoff/pll/report.json` outside the monitor's rows and
+vmon_no_trip equals that of the earlier run: static phase error 52.331 ps at ss_hot, spur -66.46 dBc at ff_cold, power 7.2941 mW
 at tt, model against transistors 7.53% at tt, band_hold -6.13% at ff_cold, loop_bandwidth_drift
 10.446 MHz, phase_margin_drift 39 deg, pump_zero_offset 181.51 ps, phase_spacing 6.516 ps. The
 monitor's new rows gave a hysteresis of 1.129 to 1.557 mV (low) and 1.228 to 1.573 mV (high), met,
 and offsets of -5.95 to 9.65 mV (low) and -3.21 to 8.02 mV (high) as mean less and plus three sigma
 of 20 samples at tt, missed. The monitor's older rows moved with its hysteresis: vmon_kick read 0.0969 mV against 0.1
-(0.088 before), and the nearest trip lay 14.845 mV inside the window at ss_hot, 105 C (14.80 before).
+(0.088 before), and the nearest trip lay 14.845 mV inside the window at ss_hot, 105 C (14.80 before), and vmon_no_trip gave 148.04 mV at tt and 85.11 mV at ss_hot (148.08 and 85.14
+before).
 
 ## Bench times
 
