@@ -979,3 +979,8 @@ The lesser cases of that reading:
      - ``make crossings`` runs the ``bandhold`` bench with the other short benches
      - ``doc/runs/2026-12-22-crossings.md``, on the schematic ring; not run again on the drawn
        ring (item crossings of ``signoff/pending``)
+   * - the documents named three misses at fewer corners than fail
+     - lesser
+     - written as failing: spacing at ss, both ends; bandwidth at ff, 1.71 V, 105 C; phase
+       error at ss, 1.71 V, -40 C
+     - ``signoff/pending`` items phase_spacing_ss and crossings

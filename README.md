@@ -113,8 +113,11 @@ the phases' spread under mismatch against the top band, which reaches 813.1 MHz 
 falling delay is 0.63, 3.82 and 1.14 ps at tt, ss_hot and ff_cold on its match deck, whose ring
 stage follows the drawn ring at the stored codes, so it misses 2 ps at ss_hot
 (`doc/runs/2026-12-24-buf-match-deck.md`). Outside CI, the 20 mismatch samples of the phase
-spacing at ss_hot give 3.08 to 8.43 ps, one sample over 8 ps (`doc/runs/2026-12-24-phases-ss-mismatch.md`). The gain is counted on the side of vc_mid where the
-chosen band locks (`doc/runs/2026-12-24-gain-side.md`), and K0 = 84 was chosen on the parameter
+spacing at ss_hot give 3.08 to 8.43 ps, one sample over 8 ps
+(`doc/runs/2026-12-24-phases-ss-mismatch.md`), and at ss, 1.71 V, -40 C one sample of the same
+seeds also exceeds 8 ps, so the row fails at ss at both temperature ends (listed in
+`signoff/pending`; no run record of the project holds the -40 C case). The gain is counted on the
+side of vc_mid where the chosen band locks (`doc/runs/2026-12-24-gain-side.md`), and K0 = 84 was chosen on the parameter
 files of this buffer (`doc/runs/2026-12-24-k0-wide-buffer.md`). The loop bench runs at 12.5 ps
 (`doc/runs/2026-12-24-loop-step.md`). The temperature-drift rows, the band hold at ff_cold and the
 pump's zero offset at ss, 1.71 V, -40 C are missed and listed in `signoff/pending`.
@@ -218,7 +221,7 @@ A rate that neither band reaches sets its cal_fail bit. The gain is counted over
 side of vc_mid where the chosen band locks. The band is counted at vc_mid first. A count above 512
 means it runs faster than the target there and locks below vc_mid, so vc_ml is counted next and
 `dcount = mid - ml`, otherwise vc_mh is counted and `dcount = mh - mid`. Then
-`trim + 1 = round(90 / dcount)`, saturated to 1..16. Every preset waits 70
+`trim + 1 = round(84 / dcount)`, saturated to 1..16. Every preset waits 70
 cycles before its count. Every count is taken as two contiguous halves of its window and kept only
 when they agree within one edge, so a pause of the reference inside a window is caught. A count
 that disagrees four times fails the rate, and a stopped reference seen by the fdiv watchdog

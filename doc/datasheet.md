@@ -153,6 +153,17 @@ figure from its limit, at the corner given, and margins of percentages are in pe
 
 The power limit is set at tt, and the other corners are given for information.
 
+The model rows (bandwidth, phase margin, jitter, settling) are judged at each corner's own
+temperature: tt at 27 C, ss_hot at 105 C and ff_cold at -40 C. At ff, 1.71 V, 105 C with low
+passives, a crossing that no column holds, the bandwidth for 600 MHz at the code that the
+calibration's nominal counts store exceeds 5 MHz, so loop_bandwidth fails there; it is listed in
+`signoff/pending` (item crossings) and has no run record of the project.
+
+The mismatch row of the phase spacing is signed at tt. It fails at ss at both temperature ends:
+one of the 20 samples exceeds 8 ps at ss_hot (run record "Phase spacing under mismatch at
+ss_hot") and one at ss, 1.71 V, -40 C, the second with no run record of the project. It is listed
+in `signoff/pending`.
+
 The project's own rows:
 
 | Row | Limit | tt | ss_hot | ff_cold | Least margin | Source |
@@ -259,8 +270,11 @@ temperature: second round of attempts") met no set of rows together.
 
 The pump's zero offset at ss, 1.71 V and -40 C is 181.51 ps at the lowest trim that the logic can
 store, so the static phase error there can exceed 100 ps. The transistor loop at that point locked
-with 157.8 ps on the schematic ring, before K0 = 66 (run record "Loop at ss, 1.71 V and -40 C"), and
-has not been run there since the ring and buffers were drawn.
+with 157.8 ps on the schematic ring, before K0 = 66 (run record "Loop at ss, 1.71 V and -40 C"). On
+the drawn design it fails there: with the extracted detector, pump, ring and buffers at the 800 MHz
+code that the logic stores, the static phase error stays above 100 ps and still grows at the end
+of the run. That case has no run record of the project, and it is listed in `signoff/pending`
+(item crossings).
 
 The random jitter is an estimate. ngspice has no periodic noise analysis and its devices are
 silent in transient, so the ring's noise comes from its impulse sensitivity (charge kicks in one
