@@ -35,7 +35,9 @@ corner (19.5 minutes from a fresh clone beside other runs, `doc/runs/2026-12-24-
 layouts (`make layout`, into `build/layout/`) and then runs `signoff run` on every configuration in
 `signoff/`: `pll.toml` (every bench at every corner and its planted faults), `pfd.toml`, `cp.toml`,
 `vco.toml` and `buf.toml` (DRC, LVS, extraction and one row of each drawn block). The whole took 54 minutes on
-eight cores in the CI run of 27813a1 (`doc/runs/2026-12-25-ci-18.md`).
+eight cores in the CI run of 27813a1 (`doc/runs/2026-12-25-ci-18.md`), and 75 minutes with the same
+circuits in the CI run of c909ef3, whose bands and loop benches ran about twice as long
+(`doc/runs/2026-12-25-ci-19.md`).
 
 The project needs `signoff`, the sign-off command installed on this machine, with ngspice 45,
 Magic, Netgen and KLayout, the SKY130 kit under `$PDK_ROOT`, the OpenROAD flow under `$FLOW_HOME` with
