@@ -159,10 +159,9 @@ passives, a crossing that no column holds, the bandwidth for 600 MHz at the code
 calibration's nominal counts store exceeds 5 MHz, so loop_bandwidth fails there; it is listed in
 `signoff/pending` (item crossings) and has no run record of the project.
 
-The mismatch row of the phase spacing is signed at tt. It fails at ss at both temperature ends:
-one of the 20 samples exceeds 8 ps at ss_hot (run record "Phase spacing under mismatch at
-ss_hot") and one at ss, 1.71 V, -40 C, the second with no run record of the project. It is listed
-in `signoff/pending`.
+The mismatch row of the phase spacing, signed at tt, fails at ss at both temperature ends (one of
+the 20 samples over 8 ps at ss_hot, run record "Phase spacing under mismatch at ss_hot", and one at
+ss, 1.71 V, -40 C, which no run record of the project holds) and is listed in `signoff/pending`.
 
 The project's own rows:
 
