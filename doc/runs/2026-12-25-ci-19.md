@@ -14,7 +14,8 @@ and `signoff/pending` differ; no circuit, bench, logic or limit. It exited 0 aft
 | pytest | 331 passed in 128 s | beside the sign-off |
 
 Every failed item is listed in `signoff/pending`, and the fault pump_output_narrow is the listed
-miss. Every figure of `build/signoff/pll/report.json` equals that of the run of 27813a1: static
+miss. These figures of `build/signoff/pll/report.json`, read against the record of 27813a1 and
+the README, are the same as there (the report of 27813a1 itself is not kept): static
 phase error 52.331 ps at ss_hot, spur -66.46 dBc at ff_cold, power 7.2941 mW at tt, model against
 transistors 7.53% at tt, band_hold -6.13% at ff_cold, loop_bandwidth 2.465 to 4.55 MHz,
 phase_margin 50.12 deg at ss_hot, phase_spacing 6.516 ps, vmon_kick 0.0969 mV.
