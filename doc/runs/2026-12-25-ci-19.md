@@ -51,3 +51,31 @@ same clone, under `/usr/bin/time`), took 4.3 minutes of wall time and 8.5 minute
 for its two runs, against 2.7 minutes a run inside the whole CI of 27813a1, so that bench ran slower
 on this machine in this session. The cause was not looked into further. CI stays over the 45
 minutes asked and the 30 that the specification aims at.
+
+## Second run, af4cedc
+
+`.ci/run` again in a fresh clone of af4cedc (the same circuits; the commits after c909ef3 touch
+only this record, the README's CI-time sentence, `signoff/pending`'s ci_time reason and one
+datasheet sentence), started with no other simulation on the machine: exit 0 after 4944 s
+(82.4 minutes). The same verdicts: buf OPEN, cp, pfd, vco PASS, pll OPEN with spec 34 of 56 in
+3553 s and faults 3 of 4 in 1339 s, pump_output_narrow the listed miss, pytest 331 passed. The
+figures listed above read the same in its report.
+
+| Bench | Start | End | tt | ss_hot | ff_cold |
+|---|---|---|---|---|---|
+| bands | 0.0 | 3.8 | 3.3 (-40 C), 3.1 (105 C) | 3.8, 3.6 | 3.0, 3.1 |
+| loop | 3.1 | 26.6 | 22.3 | 20.6 | 23.5 |
+| phases | 3.3 | 28.5 | 2.9, with 20 samples of 2.6 to 3.4 | 3.6 | 4.3 |
+| blocks | 24.4 | 38.6 | 12.8 | 12.5 | 13.2 |
+| logic | 26.6 | 37.1 | 10.4 | | |
+| flow | 27.3 | 47.6 | 20.4 | | |
+| drift | 28.5 | 54.6 | 13.6 (-40 C), 12.1 (105 C) | 11.3, 9.9 | 15.8, 12.5 |
+| bandhold | 47.1 | 57.3 | 8.9 | 9.7 | 8.4 |
+| pump | 49.2 | 58.6 | 4.6 (-40 C), 2.6 (105 C) | 2.3, 2.3 | 2.2, 2.3 |
+| vmon | 56.7 | 58.9 | with 20 samples at tt | | |
+| latch, preset | 58.7 | 59.2 | 0.1 to 0.2 | 0.0 to 0.3 | 0.0 to 0.3 |
+
+The fault stage took 22.3 minutes: band_bank_swap 18.0, band_search_inverted 5.3, filter_r1_short
+21.9 and pump_output_narrow 22.3. Here the bands and loop benches ran faster than in the first run
+and blocks, logic, flow, drift and bandhold 1.4 to 1.9 times as long as in the run of 27813a1, so
+the machine's speed moved within the session from bench to bench; the cause was not looked into.
