@@ -77,5 +77,6 @@ figures listed above read the same in its report.
 
 The fault stage took 22.3 minutes: band_bank_swap 18.0, band_search_inverted 5.3, filter_r1_short
 21.9 and pump_output_narrow 22.3. Here the bands and loop benches ran faster than in the first run
-and blocks, logic, flow, drift and bandhold 1.4 to 1.9 times as long as in the run of 27813a1, so
-the machine's speed moved within the session from bench to bench; the cause was not looked into.
+(still 1.2 to 1.5 times as long as in the run of 27813a1), and blocks, logic, flow, drift and
+bandhold 1.3 to 1.9 times as long as there, so the machine's speed moved within the session from
+bench to bench; the cause was not looked into.
